@@ -1,0 +1,183 @@
+#!/usr/bin/env bash
+# PRBS7 through detector, pads and the transistor lane at one corner.
+# usage: benches/lane.sh [rate]   (run by signoff from the project root)
+set -euo pipefail
+
+root=$(pwd)
+rate=${1:-16e9}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+
+meas=$root/build/bin/lanemeas
+make -s -C "$root" meas >&2
+[ -x "$meas" ] || { echo "lanemeas missing" >&2; exit 1; }
+
+ui=$(awk -v r="$rate" 'BEGIN { printf "%.6e", 1 / r }')
+pattern_start=1e-9
+window_start=6e-9
+window_bits=256
+latency=1.5e-9
+read -r window_stop tstop bits_from bits_to pattern_bits < <(awk -v u="$ui" -v w="$window_start" \
+    -v n="$window_bits" -v l="$latency" -v p="$pattern_start" 'BEGIN {
+  stop = w + n * u
+  t = stop + l + 0.5e-9
+  printf "%.6e %.6e %.6e %.6e %d\n", stop, t, w + l, t, int((t - p) / u) + 8 }')
+
+# codes and trims of this corner
+row=$(awk -v c="$SIGNOFF_CORNER" '$1 == c { print; exit }' "$root/benches/lane_codes.txt")
+[ -n "$row" ] || { echo "no codes for corner $SIGNOFF_CORNER" >&2; exit 1; }
+read -r _ data_code trim_d0 trim_d1 trim_e0 trim_e1 <<< "$row"
+edge_code=$(( (data_code + 16) % 64 ))
+
+cd "$SIGNOFF_DIR"
+cat > .spiceinit <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+setcs sourcepath = ( \$sourcepath '$root' )
+INIT
+
+# cells, with behavioural stand-ins swapped in for debugging (LANE_STANDIN="tia la ...")
+standin=${LANE_STANDIN:-}
+[ -z "$standin" ] || [ "${CI:-}" != true ] || { echo "stand-ins are for debugging, not for CI" >&2; exit 1; }
+awk -v drop=" $standin " '
+  tolower($1) == ".subckt" { skip = index(drop, " " $2 " ") > 0 }
+  !skip { print }
+  tolower($1) == ".ends" { skip = 0 }' "$SIGNOFF_NETLIST" > cells.inc
+for cell in $standin; do
+  echo ".include $root/benches/standin/$cell.sp" >> cells.inc
+  echo "stand-in: $cell" >&2
+done
+
+"$meas" prbs --rate "$rate" --bits "$pattern_bits" --start "$pattern_start" --rise 10e-12 --node pat > pattern.inc
+
+# static controls through 1 kOhm
+level() { [ "$1" -eq 1 ] && echo "{vdd}" || echo 0; }
+selects() {
+  local name=$1 code=$2 k phase gray
+  for ((k = 0; k < 16; k++)); do
+    phase=$(( ((code + 15 - k) / 16) % 4 ))
+    gray=$(( phase ^ (phase >> 1) ))
+    echo "V${name}$((2*k+1)) c${name}$((2*k+1)) 0 $(level $(( (gray >> 1) & 1 )))"
+    echo "R${name}$((2*k+1)) c${name}$((2*k+1)) ${name}$((2*k+1)) 1k"
+    echo "V${name}$((2*k)) c${name}$((2*k)) 0 $(level $(( gray & 1 )))"
+    echo "R${name}$((2*k)) c${name}$((2*k)) ${name}$((2*k)) 1k"
+  done
+}
+trims() {
+  local name=$1 value=$2 magnitude bit sign=0
+  magnitude=${value#-}
+  [ "$value" -lt 0 ] && sign=1
+  echo "V${name}5 c${name}5 0 $(level $sign)"
+  echo "R${name}5 c${name}5 ${name}5 1k"
+  for ((bit = 0; bit < 5; bit++)); do
+    echo "V${name}${bit} c${name}${bit} 0 $(level $(( (magnitude >> bit) & 1 )))"
+    echo "R${name}${bit} c${name}${bit} ${name}${bit} 1k"
+  done
+}
+{
+  selects seld "$data_code"
+  selects sele "$edge_code"
+  trims trd0_ "$trim_d0"
+  trims trd1_ "$trim_d1"
+  trims tre0_ "$trim_e0"
+  trims tre1_ "$trim_e1"
+} > controls.inc
+
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+outputs="d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0 e0q3 e0q2 e0q1 e0q0 e1q3 e1q2 e1q1 e1q0"
+probes="v(ck2)"
+for q in $outputs; do probes="$probes v($q)"; done
+
+cat > lane.sp <<DECK
+* tulip-lock lane at $SIGNOFF_CORNER, PRBS7 at $rate b/s, aggressor on
+.include $SIGNOFF_HEADER
+.include cells.inc
+.include $root/circuits/lane.sp
+.include $root/benches/detector.inc
+.include pattern.inc
+.include controls.inc
+
+* supply network and aggressor
+Vsup vext 0 {vdd}
+Rsup vext vl {0.2*res_scale}
+Lsup vl vdie 0.5n
+Cdie vdie 0 {1n*cap_scale}
+Iagg vdie 0 PULSE(0 16m 0 50p 50p 950p 2n)
+Vmeas vdie vlane 0
+
+* detector and pads
+Xdet pat inp inn detector
+Xpad inp inn pads
+
+* bias reference
+Iref 0 iref 20u
+Rref iref 0 1meg
+
+* quadrature clocks through 100 Ohm
+Vip cip 0 PULSE(0 {vdd} 0 15p 15p 47.5p 125p)
+Vin cin 0 PULSE({vdd} 0 0 15p 15p 47.5p 125p)
+Vqp cqp 0 PULSE(0 {vdd} 31.25p 15p 15p 47.5p 125p)
+Vqn cqn 0 PULSE({vdd} 0 31.25p 15p 15p 47.5p 125p)
+Rip cip ip 100
+Rin cin in 100
+Rqp cqp qp 100
+Rqn cqn qn 100
+
+* reset and calibration enable
+Vrst crst 0 PWL(0 0 0.5n 0 0.52n {vdd})
+Rrst crst rstb 1k
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+
+Xlane inp inn ip in qp qn iref cal_en rstb
++ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22 seld21 seld20 seld19 seld18 seld17 seld16
++ seld15 seld14 seld13 seld12 seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
++ sele31 sele30 sele29 sele28 sele27 sele26 sele25 sele24 sele23 sele22 sele21 sele20 sele19 sele18 sele17 sele16
++ sele15 sele14 sele13 sele12 sele11 sele10 sele9 sele8 sele7 sele6 sele5 sele4 sele3 sele2 sele1 sele0
++ trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0
++ tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0
++ $outputs ck2 ck2b
++ vlane 0 lane
+
+* logic inputs
+.param logic_load=1f
+$(for q in $outputs ck2 ck2b; do echo "Cl_$q $q 0 {logic_load}"; done)
+
+.control
+tran 1p $tstop 0 1p
+let tlast = time[length(time) - 1]
+echo "tlast = \$&tlast"
+meas tran tsample when v(xlane.clk_d)=$half rise=1 from=$window_start
+echo "tsample = \$&tsample"
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt $probes v(xlane.slp) v(xlane.sln) v(xlane.xla.lpp) v(xlane.xla.lpn) v(xlane.clk_d) v(vlane) i(vmeas)
+.endc
+.end
+DECK
+
+/usr/bin/time -o cpu.txt -f "%U %S" ngspice -b lane.sp > lane.log 2>&1 \
+  || { tail -20 lane.log >&2; echo "ngspice failed" >&2; exit 1; }
+cpu=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' cpu.txt)
+tlast=$(awk '/^tlast = / { print $3 }' lane.log)
+awk -v t="$tlast" -v s="$tstop" 'BEGIN { exit !(t != "" && t >= s * 0.9999) }' \
+  || { echo "transient stopped at ${tlast:-?} of $tstop" >&2; exit 1; }
+tsample=$(awk '/^tsample = / && $3 ~ /^[-+0-9.eE]+$/ { print $3 }' lane.log)
+[ -n "$tsample" ] || { echo "no data clock edge in the window" >&2; exit 1; }
+
+# bits at the demultiplexer outputs, serial order of the word
+"$meas" bits --file lane.txt --clock "v(ck2)" --vth "$half" \
+  --from "$bits_from" --to "$bits_to" \
+  --columns "v(d0q0),v(d1q1),v(d0q1),v(d1q2),v(d0q2),v(d1q3),v(d0q3),v(d1q0)+1"
+
+"$meas" eye --file lane.txt --p "v(xlane.slp)" --n "v(xlane.sln)" --rate "$rate" \
+  --from "$window_start" --to "$window_stop" --sample "$tsample" --fold eye.txt
+
+"$meas" energy --file lane.txt --v "v(vlane)" --i "i(vmeas)" --from "$window_start" --to "$window_stop" --rate "$rate"
+
+"$meas" drift --file lane.txt --p "v(xlane.xla.lpp)" --n "v(xlane.xla.lpn)" \
+  --at "$window_start" --at "$window_stop" --ratio "${LANE_OC_RATIO:-1}"
+
+echo "data_code = $data_code"
+echo "cpu_s = $cpu"
+awk -v c="$cpu" -v t="$tstop" -v r="$rate" 'BEGIN { printf "cpu_s_per_bit = %.3f\n", c / (t * r) }'
