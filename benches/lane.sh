@@ -3,13 +3,8 @@
 # usage: benches/lane.sh [rate]   (run by signoff from the project root)
 set -euo pipefail
 
-root=$(pwd)
 rate=${1:-16e9}
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
-
-meas=$root/build/bin/lanemeas
-make -s -C "$root" meas >&2
-[ -x "$meas" ] || { echo "lanemeas missing" >&2; exit 1; }
+source benches/common.sh
 
 ui=$(awk -v r="$rate" 'BEGIN { printf "%.6e", 1 / r }')
 pattern_start=1e-9
@@ -28,25 +23,7 @@ row=$(awk -v c="$SIGNOFF_CORNER" '$1 == c { print; exit }' "$root/benches/lane_c
 read -r _ data_code trim_d0 trim_d1 trim_e0 trim_e1 <<< "$row"
 edge_code=$(( (data_code + 16) % 64 ))
 
-cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-setcs sourcepath = ( \$sourcepath '$root' )
-INIT
-
-# cells, with behavioural stand-ins swapped in for debugging (LANE_STANDIN="tia la ...")
-standin=${LANE_STANDIN:-}
-[ -z "$standin" ] || [ "${CI:-}" != true ] || { echo "stand-ins are for debugging, not for CI" >&2; exit 1; }
-awk -v drop=" $standin " '
-  tolower($1) == ".subckt" { skip = index(drop, " " $2 " ") > 0 }
-  !skip { print }
-  tolower($1) == ".ends" { skip = 0 }' "$SIGNOFF_NETLIST" > cells.inc
-for cell in $standin; do
-  echo ".include $root/benches/standin/$cell.sp" >> cells.inc
-  echo "stand-in: $cell" >&2
-done
+enter_run_folder
 
 "$meas" prbs --rate "$rate" --bits "$pattern_bits" --start "$pattern_start" --rise 10e-12 --node pat > pattern.inc
 
@@ -83,7 +60,6 @@ trims() {
   trims tre1_ "$trim_e1"
 } > controls.inc
 
-half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 outputs="d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0 e0q3 e0q2 e0q1 e0q0 e1q3 e1q2 e1q1 e1q0"
 probes="v(ck2)"
 for q in $outputs; do probes="$probes v($q)"; done
@@ -93,25 +69,11 @@ cat > lane.sp <<DECK
 .include $SIGNOFF_HEADER
 .include cells.inc
 .include $root/circuits/lane.sp
-.include $root/benches/detector.inc
-.include pattern.inc
 .include controls.inc
 
-* supply network and aggressor
-Vsup vext 0 {vdd}
-Rsup vext vl {0.2*res_scale}
-Lsup vl vdie 0.5n
-Cdie vdie 0 {1n*cap_scale}
-Iagg vdie 0 PULSE(0 16m 0 50p 50p 950p 2n)
-Vmeas vdie vlane 0
-
-* detector and pads
-Xdet pat inp inn detector
-Xpad inp inn pads
-
-* bias reference
-Iref 0 iref 20u
-Rref iref 0 1meg
+* supply network, aggressor, detector and pads
+$(supply_network 1)
+$(front_end_sources)
 
 * quadrature clocks through 100 Ohm
 Vip cip 0 PULSE(0 {vdd} 0 15p 15p 47.5p 125p)
@@ -156,27 +118,23 @@ wrdata lane.txt $probes v(xlane.slp) v(xlane.sln) v(xlane.xla.lpp) v(xlane.xla.l
 .end
 DECK
 
-/usr/bin/time -o cpu.txt -f "%U %S" ngspice -b lane.sp > lane.log 2>&1 \
-  || { tail -20 lane.log >&2; echo "ngspice failed" >&2; exit 1; }
-cpu=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' cpu.txt)
-tlast=$(awk '/^tlast = / { print $3 }' lane.log)
-awk -v t="$tlast" -v s="$tstop" 'BEGIN { exit !(t != "" && t >= s * 0.9999) }' \
-  || { echo "transient stopped at ${tlast:-?} of $tstop" >&2; exit 1; }
+run_ngspice lane.sp lane.log "$tstop"
 tsample=$(awk '/^tsample = / && $3 ~ /^[-+0-9.eE]+$/ { print $3 }' lane.log)
 [ -n "$tsample" ] || { echo "no data clock edge in the window" >&2; exit 1; }
 
 # bits at the demultiplexer outputs, serial order of the word
 "$meas" bits --file lane.txt --clock "v(ck2)" --vth "$half" \
   --from "$bits_from" --to "$bits_to" \
-  --columns "v(d0q0),v(d1q1),v(d0q1),v(d1q2),v(d0q2),v(d1q3),v(d0q3),v(d1q0)+1"
+  --columns "v(d0q0),v(d1q0),v(d0q1),v(d1q1),v(d0q2),v(d1q2),v(d0q3),v(d1q3)"
 
 "$meas" eye --file lane.txt --p "v(xlane.slp)" --n "v(xlane.sln)" --rate "$rate" \
   --from "$window_start" --to "$window_stop" --sample "$tsample" --fold eye.txt
 
 "$meas" energy --file lane.txt --v "v(vlane)" --i "i(vmeas)" --from "$window_start" --to "$window_stop" --rate "$rate"
 
+ratio=$(offset_loop_ratio)
 "$meas" drift --file lane.txt --p "v(xlane.xla.lpp)" --n "v(xlane.xla.lpn)" \
-  --at "$window_start" --at "$window_stop" --ratio "${LANE_OC_RATIO:-1}"
+  --at "$window_start" --at "$window_stop" --ratio "$ratio"
 
 echo "data_code = $data_code"
 echo "cpu_s = $cpu"

@@ -42,13 +42,9 @@ Xdd1 sd1 clk_db clk_db ck4 ck2 d1q3 d1q2 d1q1 d1q0 vdd vss demux
 Xde0 se0 clk_d clk_db ck4 ck2 e0q3 e0q2 e0q1 e0q0 vdd vss demux
 Xde1 se1 clk_db clk_db ck4 ck2 e1q3 e1q2 e1q1 e1q0 vdd vss demux
 
-* edge clock dummies
-* the edge buffer carries copies of the divider and retimer clock loads, so both buffers see the same load
-Xdivx clk_e clk_eb vss xck4 xck4b xck2 xck2b vdd vss divider
-Xdx0 vss clk_e clk_eb vss vss xd0q3 xd0q2 xd0q1 xd0q0 vdd vss demux
-Xdx1 vss clk_eb clk_eb vss vss xd1q3 xd1q2 xd1q1 xd1q0 vdd vss demux
-Xdx2 vss clk_e clk_eb vss vss xe0q3 xe0q2 xe0q1 xe0q0 vdd vss demux
-Xdx3 vss clk_eb clk_eb vss vss xe1q3 xe1q2 xe1q1 xe1q0 vdd vss demux
+* edge clock dummy
+* the edge buffer carries a copy of the divider and retimer gate load, so both buffers see the same load
+Xckx clk_e clk_eb vdd vss clkload
 
 * wire loads
 Cw_vbn_tia vbn_tia vss {0.15f*cap_scale}

@@ -1,0 +1,81 @@
+# Shared parts of the command benches, sourced from the project root.
+
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+root=$(pwd)
+meas=$root/build/bin/lanemeas
+make -s -C "$root" meas >&2
+[ -x "$meas" ] || { echo "lanemeas missing" >&2; exit 1; }
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+# run folder with its own spiceinit, and the cells, with behavioural
+# stand-ins swapped in for debugging only (LANE_STANDIN="tia la ...")
+enter_run_folder() {
+  cd "$SIGNOFF_DIR"
+  cat > .spiceinit <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
+setcs sourcepath = ( \$sourcepath '$root' )
+INIT
+  local standin=${LANE_STANDIN:-} cell
+  [ -z "$standin" ] || [ "${CI:-}" != true ] || { echo "stand-ins are for debugging, not for CI" >&2; exit 1; }
+  awk -v drop=" $standin " '
+    tolower($1) == ".subckt" { skip = index(drop, " " $2 " ") > 0 }
+    !skip { print }
+    tolower($1) == ".ends" { skip = 0 }' "$SIGNOFF_NETLIST" > cells.inc
+  for cell in $standin; do
+    echo ".include $root/benches/standin/$cell.sp" >> cells.inc
+    echo "stand-in: $cell" >&2
+  done
+}
+
+# supply network into the die node vdie, the lane's pin vlane behind an
+# ammeter, and the word-clock aggressor (scale 1 on, 0 off)
+supply_network() {
+  local aggressor=$1
+  cat <<NET
+Vsup vext 0 {vdd}
+Rsup vext vl {0.2*res_scale}
+Lsup vl vdie 0.5n
+Cdie vdie 0 {1n*cap_scale}
+Iagg vdie 0 PULSE(0 {16m*$aggressor} 0 50p 50p 950p 2n)
+Vmeas vdie vlane 0
+NET
+}
+
+# detector with its pattern, pads and the bias reference
+front_end_sources() {
+  cat <<NET
+.include $root/benches/detector.inc
+.include pattern.inc
+Xdet pat inp inn detector
+Xpad inp inn pads
+Iref 0 iref 20u
+Rref iref 0 1meg
+NET
+}
+
+# ngspice in the run folder, its CPU seconds in the variable cpu,
+# and a check that the transient reached its stop time
+run_ngspice() {
+  local deck=$1 log=$2 stop=$3 last
+  /usr/bin/time -o "$log.cpu" -f "%U %S" ngspice -b "$deck" > "$log" 2>&1 \
+    || { tail -20 "$log" >&2; echo "ngspice failed on $deck" >&2; exit 1; }
+  cpu=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' "$log.cpu")
+  last=$(awk '/^tlast = / { print $3 }' "$log")
+  awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t != "" && t >= s * 0.9999) }' \
+    || { echo "transient of $deck stopped at ${last:-?} of $stop" >&2; exit 1; }
+}
+
+# the LA's input-referred offset per volt of its low-pass differential,
+# from the la_oc deck at this corner, for the R1 check
+offset_loop_ratio() {
+  { echo "* offset loop ratio at $SIGNOFF_CORNER"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include cells.inc"
+    tail -n +2 "$root/benches/la_oc.sp"
+  } > la_oc.sp
+  ngspice -b la_oc.sp > la_oc.log 2>&1 || { tail -20 la_oc.log >&2; echo "ngspice failed on la_oc.sp" >&2; exit 1; }
+  awk '$1 == "oc_ratio" && $3 ~ /^[-+0-9.eE]+$/ { print $3; found = 1 } END { exit !found }' la_oc.log \
+    || { echo "no oc_ratio in la_oc.log" >&2; exit 1; }
+}

@@ -1,0 +1,233 @@
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace {
+
+std::string directory;
+
+std::vector<int> reference_prbs7(int count)
+{
+    std::vector<int> bits;
+    for (int n = 0; n < count; ++n)
+        bits.push_back(n < 7 ? 1 : bits[n - 6] ^ bits[n - 7]);
+    return bits;
+}
+
+// levels with ramps centred on each boundary
+struct Levels {
+    std::vector<double> boundary;
+    std::vector<double> level;
+    double rise;
+
+    double at(double t) const
+    {
+        double v = level.front();
+        for (std::size_t k = 1; k < level.size(); ++k) {
+            double t_begin = boundary[k] - rise / 2;
+            if (t <= t_begin)
+                break;
+            double fraction = std::min(1.0, (t - t_begin) / rise);
+            v = level[k - 1] + fraction * (level[k] - level[k - 1]);
+        }
+        return v;
+    }
+};
+
+std::vector<double> uneven_grid(double t_end, double short_step, double long_step)
+{
+    std::vector<double> grid;
+    double t = 0.0;
+    for (int k = 0; t < t_end; ++k) {
+        grid.push_back(t);
+        t += (k % 2) ? long_step : short_step;
+    }
+    grid.push_back(t_end);
+    return grid;
+}
+
+void write(const std::string& name, const std::vector<std::string>& header, const std::vector<double>& grid,
+           const std::vector<std::function<double(double)>>& columns)
+{
+    std::string path = directory + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::perror(path.c_str());
+        std::exit(1);
+    }
+    for (const std::string& word : header)
+        std::fprintf(file, " %-15s", word.c_str());
+    std::fprintf(file, "\n");
+    for (double t : grid) {
+        std::fprintf(file, " %.8e", t);
+        for (const auto& column : columns)
+            std::fprintf(file, " % .8e", column(t));
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+}
+
+// four demultiplexer outputs at 2 GHz
+void write_words(const std::string& name, int flipped_bit, int late_column, double skew)
+{
+    const double period = 500e-12;
+    const double first_edge = 1e-9;
+    const int words = 80;
+    const double high = 0.7;
+    std::vector<int> bits = reference_prbs7(5 + 4 * (words + 2));
+    bits.erase(bits.begin(), bits.begin() + 5);
+    if (flipped_bit >= 0)
+        bits[static_cast<std::size_t>(flipped_bit)] ^= 1;
+
+    Levels clock{{}, {}, 20e-12};
+    for (int k = 0; k < 2 * (words + 4); ++k) {
+        clock.boundary.push_back(first_edge - period + k * period / 2);
+        clock.level.push_back(k % 2 ? 0.0 : high);
+    }
+
+    std::vector<Levels> data(4, Levels{{}, {}, 10e-12});
+    std::vector<Levels> inverse(4, Levels{{}, {}, 10e-12});
+    for (int column = 0; column < 4; ++column)
+        for (int w = 0; w < words; ++w) {
+            int word = column == late_column ? w - 1 : w;
+            int bit = word < 0 ? 0 : bits[static_cast<std::size_t>(4 * word + column)];
+            double boundary = first_edge + w * period + skew;
+            data[column].boundary.push_back(boundary);
+            data[column].level.push_back(bit ? high : 0.0);
+            inverse[column].boundary.push_back(boundary);
+            inverse[column].level.push_back(bit ? 0.0 : high);
+        }
+
+    std::vector<double> grid = uneven_grid(first_edge + words * period, 3e-12, 7e-12);
+    std::vector<std::function<double(double)>> columns = {[&](double t) { return clock.at(t); }};
+    for (int column = 0; column < 4; ++column)
+        columns.push_back([&, column](double t) { return data[column].at(t); });
+    for (int column = 0; column < 4; ++column)
+        columns.push_back([&, column](double t) { return inverse[column].at(t); });
+    write(name, {"time", "v(ck2)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(qb0)", "v(qb1)", "v(qb2)", "v(qb3)"},
+          grid, columns);
+}
+
+// differential eye at 16 Gb/s
+struct EyeShape {
+    double amplitude = 0.1;
+    double post_cursor = 0.0;
+    double rising_delay = 0.0;
+    double falling_delay = 0.0;
+    int weak_bit = -1;
+    double weak_level = 0.0;
+};
+
+void write_eye(const std::string& name, const EyeShape& shape)
+{
+    const double ui = 62.5e-12;
+    const double first_boundary = 1.01e-9;
+    const int count = 420;
+    std::vector<int> bits = reference_prbs7(37 + count);
+    bits.erase(bits.begin(), bits.begin() + 37);
+
+    int weak_bit = shape.weak_bit;
+    if (weak_bit >= 0)
+        while (bits[static_cast<std::size_t>(weak_bit)] != (shape.weak_level > 0.0 ? 1 : 0))
+            ++weak_bit;
+
+    Levels signal{{first_boundary - ui}, {0.0}, 10e-12};
+    for (int k = 0; k < count; ++k) {
+        double sign = bits[k] ? 1.0 : -1.0;
+        double previous = k > 0 ? (bits[k - 1] ? 1.0 : -1.0) : 0.0;
+        double level = shape.amplitude * sign + shape.post_cursor * previous;
+        if (k == weak_bit)
+            level = shape.weak_level;
+        double boundary = first_boundary + k * ui;
+        if (k > 0 && bits[k] > bits[k - 1])
+            boundary += shape.rising_delay;
+        if (k > 0 && bits[k] < bits[k - 1])
+            boundary += shape.falling_delay;
+        signal.boundary.push_back(boundary);
+        signal.level.push_back(level);
+    }
+
+    std::vector<double> grid = uneven_grid(first_boundary + count * ui, 0.7e-12, 1.3e-12);
+    write(name, {"time", "v(slp)", "v(sln)"}, grid,
+          {[&](double t) { return 0.45 + signal.at(t) / 2; }, [&](double t) { return 0.45 - signal.at(t) / 2; }});
+}
+
+// first-order low-pass response and pulse
+const double pi = std::acos(-1.0);
+const double gain = 120e-6;
+
+void write_lowpass_ac(const std::string& name, double corner)
+{
+    std::vector<double> grid;
+    for (int k = 0; k <= 100; ++k)
+        grid.push_back(1e6 * std::pow(10.0, k / 20.0));
+    auto response = [corner](double f) { return std::complex<double>(gain) / std::complex<double>(1.0, f / corner); };
+    write(name, {"frequency", "i(vdiff)", "i(vdiff)"}, grid,
+          {[&](double f) { return response(f).real(); }, [&](double f) { return response(f).imag(); }});
+}
+
+void write_lowpass_pulse(const std::string& name, double corner, double sign)
+{
+    const double ui = 62.5e-12;
+    const double rise = 10e-12;
+    const double baseline = 3e-6;
+    double tau = 1.0 / (2.0 * pi * corner);
+    auto ramp = [tau](double t) { return t <= 0.0 ? 0.0 : t - tau * (1.0 - std::exp(-t / tau)); };
+    auto pulse = [&](double t) {
+        return baseline + sign * gain * (ramp(t) - ramp(t - rise) - ramp(t - ui) + ramp(t - ui - rise)) / rise;
+    };
+    write(name, {"time", "i(vdiff)"}, uneven_grid(1e-9, 0.4e-12, 1.1e-12), {pulse});
+}
+
+// supply current ramp and offset step
+void write_supply(const std::string& name, double sign)
+{
+    write(name, {"time", "v(vdd_die)", "i(vdd)"}, uneven_grid(10e-9, 2e-12, 9e-12),
+          {[](double) { return 0.7; }, [sign](double t) { return sign * (5e-3 + 1e-3 * t / 1e-9); }});
+}
+
+void write_step(const std::string& name)
+{
+    Levels offset{{0.0, 3e-9}, {5e-3, 7e-3}, 10e-12};
+    write(name, {"time", "v(offp)", "v(offn)"}, uneven_grid(6e-9, 3e-12, 11e-12),
+          {[&](double t) { return 0.5 + offset.at(t) / 2; }, [&](double t) { return 0.5 - offset.at(t) / 2; }});
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: generate_cases DIRECTORY\n");
+        return 2;
+    }
+    directory = argv[1];
+
+    write_words("words_clean.txt", -1, -1, -250e-12);
+    write_words("words_flip_early.txt", 9, -1, -250e-12);
+    write_words("words_flip_late.txt", 301, -1, -250e-12);
+    write_words("words_late_q3.txt", -1, 3, -250e-12);
+    write_words("words_change_before_edge.txt", -1, -1, -15e-12);
+    write_words("words_change_after_edge.txt", -1, -1, -485e-12);
+
+    write_eye("eye_jitter.txt", EyeShape{0.1, 0.0, 6e-12, -2e-12, -1, 0.0});
+    write_eye("eye_isi.txt", EyeShape{0.1, 0.02, 0.0, 0.0, -1, 0.0});
+    write_eye("eye_weak_one_early.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 24, 0.04});
+    write_eye("eye_weak_one_late.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 400, 0.04});
+    write_eye("eye_weak_zero_early.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 24, -0.04});
+    write_eye("eye_weak_zero_late.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 400, -0.04});
+
+    write_supply("supply.txt", 1.0);
+    write_supply("supply_reversed.txt", -1.0);
+    write_step("offset_step.txt");
+
+    write_lowpass_ac("lowpass_ac.txt", 10e9);
+    write_lowpass_pulse("lowpass_pulse.txt", 10e9, 1.0);
+    write_lowpass_pulse("lowpass_pulse_slow.txt", 5e9, 1.0);
+    write_lowpass_pulse("lowpass_pulse_inverted.txt", 10e9, -1.0);
+    return 0;
+}

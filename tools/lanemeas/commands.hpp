@@ -1,0 +1,12 @@
+#pragma once
+
+#include "options.hpp"
+
+#include <string>
+
+std::string run_prbs(Options& options);
+std::string run_bits(Options& options);
+std::string run_eye(Options& options);
+std::string run_energy(Options& options);
+std::string run_drift(Options& options);
+std::string run_detector(Options& options);

@@ -1,0 +1,112 @@
+#include "commands.hpp"
+#include "measure.hpp"
+
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage = R"(usage: lanemeas SUBCOMMAND OPTIONS
+
+Reads ngspice wrdata files written with wr_singlescale and wr_vecnames and
+prints one "name = value" line a figure. Times and frequencies take SPICE
+suffixes (6n, 62.5p, 16g). A column is named as in the header, and a bare
+node name also finds v(node), i(node) or node#branch. Any missing or garbled
+input, empty window or non-finite result prints a message on stderr, no
+figures, and exits with status 1.
+
+PRBS7 convention: x^7 + x^6 + 1 as a Fibonacci register, seeded with all
+ones. Each bit is the register's last stage before the shift, so bit n =
+bit n-6 xor bit n-7 and the sequence opens with 1111111000000100. Shift s
+means that received bit i is compared with PRBS7 bit (i + s) mod 127.
+
+  prbs --rate R --bits N --start T --rise T --node NODE [--name Vpat]
+      Prints a PWL source from 0 to 1 V holding the PRBS7 mean (64/127)
+      until --start, then N bits of 1/R each. Every edge is a linear ramp of
+      --rise centred on its bit boundary.
+
+  bits --file F --clock NAME --vth V --from T0 --to T1 --columns c0,c1,...
+      Samples each column at every rising crossing of the clock through vth
+      in [T0, T1] and slices it at vth. A word is the columns in the order
+      given, and the stream is word after word. name+1 takes the column
+      from the next clock edge, name-1 from the previous one. Prints bits,
+      errors and shift against PRBS7, and inverted_errors for the inverted
+      stream (an inverted stream counts as errors). At least 127 bits.
+
+  eye --file F --p NAME --n NAME --rate R --from T0 --to T1 [--sample T]
+      [--fold OUT]
+      Folds v(p) - v(n) at the unit interval. The PRBS7 alignment comes from
+      the phase (1/64 UI steps) whose signs match best, and the eye is
+      measured with it over two UIs around that phase. Prints eye_height_mv
+      (largest min of ones less max of zeros, negative when closed),
+      eye_width_ui (open run around the tallest phase, edges interpolated),
+      eye_center_ps (tallest phase from T0, modulo one UI) and, with
+      --sample, the margins from T to the early and late edges of the open
+      run. A closed eye has both edges at its tallest phase. --fold writes
+      phase_ps and value_mv of every point in the window.
+
+  energy --file F --v NAME --i NAME --from T0 --to T1 --rate R
+      Mean of v*i over [T0, T1] by the trapezoid rule: power_mw and
+      energy_pj per bit. The current is taken with its sign as written, and
+      a negative mean power is an error.
+
+  drift --file F --p NAME --n NAME --at T0 --at T1 --ratio K
+      Mean of v(p) - v(n) over the 1 ns ending at each instant, printed as
+      offset_loop_start_mv and offset_loop_end_mv, and their signed change
+      times K as offset_loop_change_in_mv.
+
+  detector --ac F --pulse F --ui T --rise T --at F [--start T]
+      The ac file holds frequency, real and imaginary part of one current,
+      the pulse file time and that current for a pattern pulse of one UI
+      whose leading ramp starts at --start (default 0) and lasts --rise,
+      with the trailing ramp starting one UI later, as from
+      PULSE(0 1 start rise rise ui-rise). Prints loss_db at --at
+      against the lowest frequency, and pulse_error_pct, the largest
+      difference between the pulse (less its value at --start) and the
+      inverse FFT of H(f) times the spectrum of the same pulse, over the
+      peak of the pulse. H is interpolated in magnitude and unwrapped phase
+      onto a uniform grid, held at its lowest frequency down to DC and zero
+      above its highest.
+)";
+
+}
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> words(argv + 1, argv + argc);
+    if (words.empty()) {
+        std::cerr << usage;
+        return 2;
+    }
+    if (words.front() == "help" || words.front() == "--help" || words.front() == "-h") {
+        std::cout << usage;
+        return 0;
+    }
+
+    const std::map<std::string, std::string (*)(Options&)> commands = {
+        {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
+        {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
+    };
+    auto command = commands.find(words.front());
+    if (command == commands.end()) {
+        std::cerr << "lanemeas: unknown subcommand '" << words.front() << "'\n";
+        return 2;
+    }
+
+    std::string output;
+    try {
+        Options options(std::vector<std::string>(words.begin() + 1, words.end()));
+        output = command->second(options);
+    } catch (const MeasureError& error) {
+        std::cerr << "lanemeas " << words.front() << ": " << error.what() << "\n";
+        return 1;
+    } catch (const std::exception& error) {
+        std::cerr << "lanemeas " << words.front() << ": " << error.what() << "\n";
+        return 1;
+    }
+    std::cout << output << std::flush;
+    return std::cout ? 0 : 1;
+}

@@ -1,0 +1,19 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+[[noreturn]] void fail(const std::string& message);
+
+struct Figure {
+    std::string name;
+    double value;
+    bool count;
+};
+
+std::string format_figures(const std::vector<Figure>& figures);
