@@ -136,6 +136,7 @@ ratio=$(offset_loop_ratio)
 "$meas" drift --file lane.txt --p "v(xlane.xla.lpp)" --n "v(xlane.xla.lpn)" \
   --at "$window_start" --at "$window_stop" --ratio "$ratio"
 
+awk -v t="$tsample" -v w="$window_start" -v u="$ui" 'BEGIN { x = (t - w) / u; printf "sample_phase_ps = %.3f\n", (x - int(x)) * u * 1e12 }'
 echo "data_code = $data_code"
 echo "cpu_s = $cpu"
 awk -v c="$cpu" -v t="$tstop" -v r="$rate" 'BEGIN { printf "cpu_s_per_bit = %.3f\n", c / (t * r) }'

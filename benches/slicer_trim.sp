@@ -48,6 +48,8 @@ Nloadqb loadqb qb 0 0 nmos_lvt nfin=2
 Nploadqb loadqb qb bench bench pmos_lvt nfin=2
 Cqb qb 0 1f
 
+.option reltol=1e-4
+
 .control
 * the second decision is read just before the third clock edge
 setplot const
@@ -104,7 +106,7 @@ foreach signed 0 1 -1 2 -2 8 -8 15 -15 16 -16 31 -31 0 0
   while step < 13
     let middle = (low + top)/2
     alter vtrial dc = $&middle
-    tran 0.5p 355p
+    tran 0.2p 355p 0 0.2p
     let qread = -1
     meas tran qread find v(q) at=345p
     let stop_time = time[length(time)-1]

@@ -4,7 +4,7 @@ set -euo pipefail
 
 signoff sim signoff/lane.toml detector_ac --corner tt
 run=build/signoff/lane.sim.detector_ac/spec/detector_ac/tt
-result=$(build/bin/lanemeas detector --ac "$run/ac.txt" --pulse "$run/pulse.txt" --ui 62.5p --rise 10p --at 8g)
+result=$(build/bin/lanemeas detector --ac "$run/ac.txt" --pulse "$run/pulse.txt" --ui 62.5p --rise 10p --start 100p --at 8g)
 echo "$result"
 
 # the pulse must follow its own .ac response within 2% of its peak

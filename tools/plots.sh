@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# Remakes the datasheet plots: the detector's loss from detector_ac, and the
+# slicer-input eye of the last typical lane run (make lane first).
+set -euo pipefail
+command -v gnuplot >/dev/null || { echo "gnuplot missing (apt-get install gnuplot-nox)" >&2; exit 1; }
+
+signoff sim signoff/lane.toml detector_ac --corner tt >/dev/null
+ac=build/signoff/lane.sim.detector_ac/spec/detector_ac/tt/ac.txt
+eye=build/signoff/lane.sim.lane/spec/lane/tt/eye.txt
+[ -f "$ac" ] || { echo "missing $ac" >&2; exit 1; }
+[ -f "$eye" ] || { echo "missing $eye: run make lane first" >&2; exit 1; }
+center=$(awk '$1 == "sample_phase_ps" { s = $3 } $1 == "margin_early_ps" { e = $3 } $1 == "margin_late_ps" { l = $3 }
+  END { if (s != "" && e != "" && l != "") print s + (l - e) / 2 }' "$(dirname "$eye")/command.log")
+[ -n "$center" ] || { echo "no sampling phase or margins in the lane run" >&2; exit 1; }
+
+awk 'NR == 2 { base = sqrt($2 * $2 + $3 * $3) }
+     NR >= 2 && $1 <= 40e9 && (NR % 50 == 2) { print $1 / 1e9, 20 * log(sqrt($2 * $2 + $3 * $3) / base) / log(10) }' \
+  "$ac" > build/detector_loss.dat
+
+gnuplot <<PLOT
+set terminal png size 640,400 font ",10"
+set output "doc/plots/detector_loss.png"
+set logscale x
+set xlabel "frequency (GHz)"
+set ylabel "difference current (dB)"
+set grid
+set key bottom left
+set xrange [0.01:40]
+set arrow from 8, graph 0 to 8, graph 1 nohead dashtype 2
+plot "build/detector_loss.dat" using 1:2 with lines linewidth 2 title "detector difference, against low frequency"
+
+set output "doc/plots/eye_tt.png"
+unset logscale x
+unset arrow
+set xlabel "phase (ps)"
+set ylabel "slicer input, differential (mV)"
+set xrange [0:62.5]
+# the opening is centred on the plot
+plot "$eye" using (x = \$1 - $center + 31.25, x - 62.5 * floor(x / 62.5)):2 every 3 with dots linecolor rgb "#1f4e79" notitle
+PLOT
+echo "wrote doc/plots/detector_loss.png doc/plots/eye_tt.png"
