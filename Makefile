@@ -22,6 +22,7 @@ build/tests/generate_cases: tests/generate_cases.cpp
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
 test: build/bin/lanemeas build/tests/generate_cases
+	tests/circuits_check.sh
 	tests/run_tests.sh
 
 # the pattern include is committed, so it is remade only on request

@@ -143,7 +143,73 @@ Ports
      - supply
      - 0.7 V, 5% either way
 
-LANE_RESULTS
+Lane results
+------------
+
+The lane bench (``benches/lane.sh``, bench ``lane``) runs the whole
+transistor lane at one corner: the bench detector carrying PRBS7 at 16 Gb/s
+through its pads, the supply network with its 1 nF of decoupling and the
+16 mA aggressor at 500 MHz, quadrature 8 GHz clocks with 15 ps edges through
+100 Ohm, and static controls through 1 kOhm. It compares 264 bits at the
+demultiplexer outputs with those sent after a start-up of 6 ns, and measures
+the eye at the slicer input over 256 bits. The figures below come from
+``signoff run signoff/lane.toml`` on 2026-12-20, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Errors in bits compared
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+   * - Slicer-input eye height (mV)
+     - 282.3
+     - 250.9
+     - 253.0
+   * - Slicer-input eye width (UI)
+     - 0.92
+     - 0.80
+     - 0.92
+   * - Margin from the data clock to the early and late eye edge (ps)
+     - 31.1, 26.5
+     - 27.2, 22.6
+     - 31.2, 26.2
+   * - Lane power, aggressor excluded (mW)
+     - 10.43
+     - 7.90
+     - 14.90
+   * - Energy a bit (pJ)
+     - 0.65
+     - 0.49
+     - 0.93
+   * - Offset-loop change over the window, at the LA input (mV)
+     - -0.38
+     - -0.25
+     - -0.45
+   * - Data code applied
+     - 12
+     - 13
+     - 13
+
+The margins are measured from the data clock's crossing of vdd/2 at the
+slicer, not from the slicer's own sampling instant. The codes are a stand-in
+for the logic's training on the model, which is not built yet. They were
+chosen from runs at code 0 and are listed with their derivation in
+``benches/lane_codes.txt``. All slicer trims are zero.
+
+The frontend bench (``benches/frontend.sh``) runs the detector, pads, TIA and
+LA into four slicers on bench clocks, once quiet and once with the aggressor.
+At ss the eye height is 255.3 mV quiet and 253.7 mV with the aggressor, a fall
+of 0.63%.
+
+.. image:: plots/eye_tt.png
+
+The plot shows the slicer-input eye of the tt lane run, folded at one UI and
+centred on its opening, with the data clock's crossing marked.
 
 Block figures
 -------------
@@ -217,7 +283,7 @@ diffusion 22 uA at 1.5 GHz with 50% on the shielded strip) times a double pole
 at 15.33 GHz, fitted for 4.0 dB of loss in the difference at 8 GHz, after
 "Design of CMOS Receivers for Optical Communications", section 4.2.1. Its
 pulse agrees with the inverse FFT of its .ac response within
-``DETECTOR_PULSE_ERROR`` of the peak (``make detector-check``).
+0.05% of the peak (``make detector-check`` at tt, which runs ``detector_ac`` and ``lanemeas detector``).
 
 .. image:: plots/detector_loss.png
 
@@ -309,4 +375,79 @@ worst slack at every corner is the hold of the D0 retiming flop or of the D0
 and E0 alignment latch. The logic's flow constrains its 16 inputs with the
 ck2-to-q above.
 
-SLICER_FIGURES
+.. list-table:: Slicer
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss
+     - ff
+   * - ``slicer_tran`` clock to q at 2 mV (ps)
+     - 33.0
+     - 45.7
+     - 25.7
+   * - ``slicer_tran`` clock to q at 150 mV (ps)
+     - 25.1
+     - 33.9
+     - 19.5
+   * - ``slicer_tran`` power at 8 GHz (uW)
+     - 53
+     - 40
+     - 72
+   * - ``slicer_tran`` kickback, differential and common mode (mV)
+     - 1.2, 16.9
+     - 0.7, 11.5
+     - 2.0, 25.3
+
+The trim raises the threshold with the signed code (bit 5 low is positive).
+A cut-down copy of ``slicer_trim`` with fewer codes, run at tt, read -0.41 mV
+at code 0, +46.0 mV at +31 and -46.8 mV at -31, about 1.5 mV a step on
+average. Steps near zero are about 0.8 mV and the step from 15 to 16 is about
+2 mV. At ss, +31 and -31 read +43.5 and -43.5 mV. The full ``slicer_trim``
+bench has not run at any corner, and no trim figure exists at ff.
+
+Integration rules
+-----------------
+
+These rules come from the design review and bind the logic that drives the
+lane.
+
+* The interpolator select registers must reset asynchronously to a valid
+  code, without ck2. With eight cells on I and eight on Ib the interpolator
+  output cancels, ``clk_d`` stops and ck2 never runs, so a synchronous reset
+  never takes effect. Release ``rstb`` of the divider before the logic's own
+  synchronised reset.
+* A code step moves exactly one cell to the next phase. Step the code by at
+  most one a word, so one select bit flips at a time.
+* The edge code is the data code plus 16.
+* Find slicer trims with ``cal_en`` high, then wait 200 ns after ``cal_en``
+  falls before using the slicers, for the offset loop to settle. The trims
+  carry the LA dummy pair's offset, 1.6 mV sigma at the slicers (``la_oc`` at
+  tt), into normal operation.
+* Capture the 16 outputs on the rise of ck2. They change 21 to 48 ps after its
+  fall (``demux_r4``, ff to ss).
+
+Simulation cost
+---------------
+
+The transistor lane holds 1,854 BSIM-CMG devices and runs 24 ns of transient
+at a 1 ps step. It took 4.46, 4.10 and 4.67 CPU seconds a bit at tt, ss and ff
+in the run above, against the plan's estimate of 1 CPU second a bit. Each
+lane corner takes 26 to 30 CPU minutes, so ``signoff run`` runs the three
+corners in parallel.
+
+.. list-table:: CPU time of one CI run, 8 cores, benches in parallel
+   :header-rows: 1
+
+   * - Item
+     - CPU min
+   * - Transistor lane, 24 ns at tt, ss and ff
+     - 85
+   * - Frontend bench at ss, quiet and with the aggressor
+     - 10
+   * - Interpolator bench at tt, ss and ff
+     - 5
+   * - Measurement tests and detector check
+     - 1
+   * - Total, about 35 minutes on 8 cores
+     - 101

@@ -48,7 +48,8 @@ item also stands in ``signoff/pending``.
        decision, and every stream changes on ``clk_db``.
      - ``demux_r3``: slicer plus demultiplexer with 2 mV and 150 mV inputs,
        walking one on all 16 outputs, setup and hold slack of every retiming
-       flop. Run once at tt; ss and ff are not run yet.
+       flop. Run at tt, ss and ff while designing (worst slack 9.9 ps at ff).
+       Not a locked row.
    * - R4
      - medium
      - The split flops and the logic's capture sampled within a few ps of the
@@ -56,8 +57,9 @@ item also stands in ``signoff/pending``.
      - ck4 and ck2 come from ``clk_d`` and sample mid-way between changes on
        ``clk_db``. Outputs change on the fall of ck2 and the logic captures on
        its rise.
-     - ``demux_r4`` prints split-flop slack and the ck2-to-q for the flow's
-       input delays. Run once at tt.
+     - ``demux_r4`` prints split-flop slack (worst 14.0 ps at ff) and the
+       ck2-to-q for the flow's input delays. Run at tt, ss and ff while
+       designing.
    * - R5
      - high
      - The model lacked the absolute delay from the bench clock to each
@@ -80,8 +82,9 @@ item also stands in ``signoff/pending``.
      - 16 rotating unit cells with 2-bit Gray selects, so a code step flips
        exactly one select bit.
      - ``pi_r7`` steps 15/16, 31/32 and 63/0 through interpolator, clock
-       buffer and divider and prints the clk_d and ck2 periods. Run once at
-       tt.
+       buffer and divider and prints the clk_d and ck2 periods: 124.87 to
+       126.44 ps and 499.96 to 501.45 ps over tt, ss and ff, inside
+       125 +- 3 ps and 500 +- 3 ps.
    * - R8
      - medium
      - Noise at ss and 105 C with 20% larger passives reached about 2.9 uA,
@@ -89,20 +92,25 @@ item also stands in ``signoff/pending``.
      - Noise referred to a current source at the illuminated pad with both
        shunts in place, input gm 55 mS a side.
      - The signed-off noise bench and its known-answer tests are not built
-       yet (pending). ``tia_noise`` gives a design figure.
+       yet (pending). ``tia_noise`` gives 2.60 uA rms at ss as a design
+       figure.
    * - R9
      - medium
      - Unequal loads on the data and edge clock buffers gave about 4 ps of
        skew, passed straight to the data samplers.
      - Both buffers drive equal loads: the edge side carries a dummy divider
        and dummy retimers.
-     - The clock skew bench at ss is not built yet (pending).
+     - ``clk_skew`` runs both interpolators and clock buffers with the lane's
+       loads. Skew plus duty error reads 0.70 ps at tt, 2.23 ps at ss and
+       1.37 ps at ff, so ss is over the 2 ps budget (open, pending).
    * - R10
      - medium
      - The CPU table left out the faults, and a serial run would take three
        times the CI target.
      - Faults aim at short benches, and benches run in parallel.
-     - CI prints each bench's time. The lane records its CPU seconds a bit.
+     - CI prints each bench's time. The lane prints its CPU seconds a bit,
+       4.1 to 4.8 on the schematic, four times the plan's estimate, and the
+       datasheet's CPU table uses the measured figure.
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells
@@ -116,10 +124,12 @@ item also stands in ``signoff/pending``.
      - high
      - The trims are found with ``cal_en`` high, so the dummy pair's own
        offset is trimmed into every slicer and returns when ``cal_en`` falls.
-     - The dummy pair is sized so that a 2-sigma dummy leaves well under
-       10 mV at the slicers.
-     - The offset bench that finds trims through the LA's mismatched dummy
-       pair is not built yet (pending).
+     - The dummy pair is degenerated (32 fins, 1 kOhm a leg) so that a
+       2-sigma dummy leaves well under 10 mV at the slicers.
+     - ``la_oc`` reads 1.6 mV sigma at the slicers from a threshold
+       sensitivity times the kit's sigma (no mismatch run). The offset bench
+       that finds trims through the mismatched dummy pair is not built yet
+       (pending).
    * - S3
      - high
      - Clock-path mismatch is budgeted at 4 ps but no run applies it, so

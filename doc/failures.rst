@@ -62,6 +62,87 @@ LA high-pass corner spread (open)
    the loop gain's temperature dependence set it. A two-stage error amplifier
    widened the spread to 8.7 times and was dropped. Not fixed yet.
 
+Slicer
+------
+
+Slicer operating point
+   The DC solution failed with trim switches in series with the current
+   cells, because nodes sat between two off devices. The trim bits now switch
+   the cell gates, so no node sits inside an off current path. The slicer's
+   operating point still needs gmin stepping, and with its clock held low its
+   tail node floats, so benches start the slicer clocks high.
+
+Trim offset at code 0
+   Code 0 read 4 mV of offset because the two sides' cell gates were held off
+   by drivers of different strength. The drivers are now identical on both
+   sides.
+
+Erratic trim steps
+   NMOS current sinks with a low gate bias worked mostly in the final latch
+   phase, so the steps depended exponentially on their bias. The trim uses
+   PMOS current sources into the integrating nodes.
+
+Trim charge injection
+   With a switch in series, code 1 alone moved the threshold by 16 mV, because
+   the node between switch and cell dumped its charge into the integrating
+   node. The cells are switched at their gates.
+
+Trim step at the MSB
+   The step from code 15 to 16 jumped by 4.4 mV because an NMOS pass device
+   passing the 0.45 V trim bias was nearly off and left the cell gates
+   floating. A PMOS pass device fixed it. The step there is still about 2 mV
+   against 0.8 mV near zero.
+
+Trim threshold noise in the bench
+   Measured thresholds wandered by about 0.4 mV with the default tolerance and
+   a 0.5 ps step. ``slicer_trim`` runs with reltol 1e-4 and a 0.2 ps step.
+
+Clock path
+----------
+
+Interpolator at ss not monotonic
+   The first cut read non-monotonic with 8.4 degrees of DNL at ss, because the
+   bench clocks rested at a rail for the operating point and the AC coupling
+   was still settling at code 0. The bench clocks start at mid-rail.
+
+Interpolator INL at ff
+   A single 5 GHz shaping pole left a clipped wave and 11.8 degrees of INL at
+   ff. A 180 ps pole shapes the clocks into near triangles, which interpolate
+   linearly.
+
+Clock buffer latch-up at ss
+   A cross-coupled pair at the second stage latched at about 25 mV a side and
+   the clock stopped. The cross-coupled pair became a weak keeper on the
+   outputs, and a gain stage was added.
+
+Clock buffer INL
+   The inverter chain's delay depends on amplitude, so mid codes with smaller
+   amplitude added 5 to 8 degrees of INL at ss. slvt gain stages, less output
+   wiring and more swing at ss reduced it.
+
+R7 bench stepping too fast
+   The first ``pi_r7`` stepped one code every 260 ps, faster than the loop's
+   one step a word, and read ck2 periods up to 504.6 ps. The bench now steps
+   only the named transitions, 2 ns or more apart.
+
+Clock buffer duty error at ss (open)
+   Skew plus duty error comes to 2.23 ps at ss against 2 ps in the sampling
+   budget. The duty error spreads from -1.3 ps at ss to 0.8 ps at ff. A
+   smaller change of the third stage's ratio that centres the spread is the
+   next step, not applied yet.
+
+Divider and demultiplexer
+-------------------------
+
+R3 bench operating point
+   ``demux_r3`` found no operating point while the slicer clocks were low.
+   The bench clocks start high.
+
+Hold side of the latch sweep
+   ``demux_r4`` reported no hold failure because the hold time is negative and
+   the run never reached the failing window. The bench tracks the earliest and
+   latest failing offsets, with a phased data source for each latch.
+
 Lane bench
 ----------
 

@@ -1,16 +1,17 @@
 #!/usr/bin/env bash
 # Remakes the datasheet plots: the detector's loss from detector_ac, and the
-# slicer-input eye of the last typical lane run (make lane first).
+# slicer-input eye of the last typical lane run (make lane first, or LANE_RUN=folder).
 set -euo pipefail
 command -v gnuplot >/dev/null || { echo "gnuplot missing (apt-get install gnuplot-nox)" >&2; exit 1; }
 
 signoff sim signoff/lane.toml detector_ac --corner tt >/dev/null
 ac=build/signoff/lane.sim.detector_ac/spec/detector_ac/tt/ac.txt
-eye=build/signoff/lane.sim.lane/spec/lane/tt/eye.txt
+eye=${LANE_RUN:-build/signoff/lane.sim.lane/spec/lane/tt}/eye.txt
 [ -f "$ac" ] || { echo "missing $ac" >&2; exit 1; }
 [ -f "$eye" ] || { echo "missing $eye: run make lane first" >&2; exit 1; }
 center=$(awk '$1 == "sample_phase_ps" { s = $3 } $1 == "margin_early_ps" { e = $3 } $1 == "margin_late_ps" { l = $3 }
-  END { if (s != "" && e != "" && l != "") print s + (l - e) / 2 }' "$(dirname "$eye")/command.log")
+  END { if (s != "" && e != "" && l != "") print s + (l - e) / 2, 31.25 - (l - e) / 2 }' "$(dirname "$eye")/command.log")
+read -r center sample <<< "$center"
 [ -n "$center" ] || { echo "no sampling phase or margins in the lane run" >&2; exit 1; }
 
 awk 'NR == 2 { base = sqrt($2 * $2 + $3 * $3) }
@@ -35,6 +36,8 @@ unset arrow
 set xlabel "phase (ps)"
 set ylabel "slicer input, differential (mV)"
 set xrange [0:62.5]
+set arrow from $sample, graph 0 to $sample, graph 1 nohead dashtype 2
+set label "data clock" at $sample, graph 0.95 offset 0.5, 0
 # the opening is centred on the plot
 plot "$eye" using (x = \$1 - $center + 31.25, x - 62.5 * floor(x / 62.5)):2 every 3 with dots linecolor rgb "#1f4e79" notitle
 PLOT

@@ -15,6 +15,16 @@ for config in signoff/*.toml; do
     *) status=1 ;;
   esac
   [ "$rc" -eq 0 ] || status=1
+
+  # wall time of each bench run, from its first input to its last log line
+  echo "Bench times ($name):"
+  for run in build/signoff/"$name"/spec/*/*/; do
+    [ -d "$run" ] || continue
+    first=$(stat -c %Y "$run"/*.cmd 2>/dev/null | sort -n | head -n 1)
+    last=$(stat -c %Y "$run"/*.log 2>/dev/null | sort -n | tail -n 1)
+    [ -n "$first" ] && [ -n "$last" ] || continue
+    echo "  $(basename "$(dirname "$run")") $(basename "$run"): $((last - first)) s"
+  done
 done
 
 echo

@@ -13,7 +13,40 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of a whole `signoff run signoff/lane.toml` made on 2026-12-20 on the circuits, benches and codes committed here, as `make check` runs it. Every figure comes from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. A row marked not measured has no bench yet and stands in `signoff/pending`. That run ended SIGNOFF FAIL only on pending rows that had become stale, rows met since they were listed. Those rows were removed, so every row that still fails is a part not built yet and stands in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 at 16 Gb/s through detector, pads, TIA, LA, slicers and demultiplexer on transistors, aggressor on, bits compared with those sent | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits compared in that run: two whole PRBS7 periods at least | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
+| PRBS7 at 16 Gb/s on transistors at the typical corner, aggressor on | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits compared in the typical run | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
+| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 250.85 | mV | ss | 250.85 | 250.85 | met on the schematic |
+| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.79657 | UI | ss | 0.79657 | 0.79657 | met on the schematic |
+| fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 0.633 | % | ss | 0.633 | 0.633 | met on the schematic |
+| input-referred noise current integrated to 12 GHz, from .noise | at most 3 |  | uA rms |  |  |  | not measured |
+| slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 |  | mV |  |  |  | not measured |
+| slicer offset before trim, worst of the same run, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| interpolator codes in one period of the 8 GHz clock | at least 64, at most 64 | 64 | codes per clock period | tt | 64 | 64 | met on the schematic |
+| interpolator phase rises at every code step | at least 1 | 1 | 1 when every code step moves the phase forward | tt | 1 | 1 | met on the schematic |
+| interpolator integral nonlinearity | at most 14 | 3.2322 | degrees | ss | 3.2322 | 3.2322 | met on the schematic |
+| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 |  |  |  |  |  | not measured |
+| random jitter that the estimate assumes, reported | no limit |  | ps rms |  |  |  | not measured (stretch) |
+| supply ripple that the estimate replays, reported | no limit |  | mV peak to peak |  |  |  | not measured (stretch) |
+| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.65182 | pJ/bit | tt | 0.65182 | 0.65182 | met on the schematic |
+| PRBS7 at 20 Gb/s on transistors | at most 0 |  | bits |  |  |  | not measured (stretch) |
+| bits compared in the 20 Gb/s run | at least 254 |  | bits |  |  |  | not measured (stretch) |
+| lock from reset on the model | at most 10 |  | us |  |  |  | not measured (stretch) |
+| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 |  | % |  |  |  | not measured |
+| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| cases run, one of them a calibration that cannot succeed | at least 3 |  |  |  |  |  | not measured |
+| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| outputs checked by the reset test | at least 1 |  |  |  |  |  | not measured |
+| routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Running it
 
