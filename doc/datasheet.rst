@@ -153,7 +153,8 @@ through its pads, the supply network with its 1 nF of decoupling and the
 100 Ohm, and static controls through 1 kOhm. It compares 264 bits at the
 demultiplexer outputs with those sent after a start-up of 6 ns, and measures
 the eye at the slicer input over 256 bits. The figures below come from
-``signoff run signoff/lane.toml`` on 2026-12-20, on the schematic.
+``signoff run signoff/lane.toml`` on 2026-12-20, on the schematic, and a
+fresh-clone run of ``make check`` the same day gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # tulip-lock
 
-tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reach optical module, on the ASAP7 0.7 V FinFET models. Photocurrent from a spatially modulated detector goes in, and the lane's own half-rate bang-bang clock recovery retimes it into four 8 Gb/s streams, which a transistor 1:4 demultiplexer brings down to 16 bits at 2 GHz for the logic. The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The TIA is a differential shunt-feedback amplifier whose forward path is a three-stage Cherry-Hooper with zero-nested active feedback, and a second feedback path through an RC pole into the node between its second and third stages peaks the response against the detector's loss.
+tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reach optical module, on the ASAP7 0.7 V FinFET models. Photocurrent from a spatially modulated detector goes in, four half-rate StrongARM slicers (two data, two edge) sample it on clocks from two phase interpolators, and a transistor 1:4 demultiplexer brings the four 8 Gb/s streams down to 16 bits at 2 GHz for the logic, whose bang-bang loop steers the interpolators. The logic and the lane model that trains it are not built yet, so the transistor lane runs on interpolator codes chosen against its measured eye. The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The TIA is a differential shunt-feedback amplifier whose forward path is a three-stage Cherry-Hooper with zero-nested active feedback, and a second feedback path through an RC pole into the node between its second and third stages peaks the response against the detector's loss.
 
 ```
  detector (bench)      +-----+   +---------+   +-> slicer D0 (clk_d)  -+
@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `spec/table.md` of a whole `signoff run signoff/lane.toml` made on 2026-12-20 on the circuits, benches and codes committed here, as `make check` runs it. Every figure comes from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. A row marked not measured has no bench yet and stands in `signoff/pending`. That run ended SIGNOFF FAIL only on pending rows that had become stale, rows met since they were listed. Those rows were removed, so every row that still fails is a part not built yet and stands in `signoff/pending`.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command) run on a fresh clone of this repository on 2026-12-20, which ended SIGNOFF OPEN. Every figure comes from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The table is `spec/table.md` of a whole `signoff run signoff/lane.toml` made on 
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source, runs the measurement tests and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source, runs the measurement tests and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 30 CPU minutes a corner, and `make check` about 35 minutes on 8 cores, with the three lane corners in parallel.
 
 ```
 tools/setup.sh && make lane
