@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
-# PRBS7 through detector, pads and the transistor lane at one corner.
-# usage: benches/lane.sh [rate]   (run by signoff from the project root)
+# PRBS7 at 16 Gb/s through detector, pads and the transistor lane at one corner.
 set -euo pipefail
 
-rate=${1:-16e9}
+rate=16e9
 source benches/common.sh
 
 ui=$(awk -v r="$rate" 'BEGIN { printf "%.6e", 1 / r }')

@@ -36,23 +36,20 @@ near() {
     fi
 }
 
-above() {
-    local value
+# a figure strictly beyond a bound, on the side named by above or below
+beyond() {
+    local value side=$1
+    shift
     value=$(figure "$1" "$2")
-    if [ -z "$value" ] || ! awk -v v="$value" -v b="$3" 'BEGIN { exit !(v > b) }'; then
-        echo "$2 = ${value:-missing}, expected above $3. "
+    if [ -z "$value" ] || ! awk -v v="$value" -v b="$3" -v s="$side" \
+        'BEGIN { exit !(s == "above" ? v > b : v < b) }'; then
+        echo "$2 = ${value:-missing}, expected $side $3. "
         return 1
     fi
 }
 
-below() {
-    local value
-    value=$(figure "$1" "$2")
-    if [ -z "$value" ] || ! awk -v v="$value" -v b="$3" 'BEGIN { exit !(v < b) }'; then
-        echo "$2 = ${value:-missing}, expected below $3. "
-        return 1
-    fi
-}
+above() { beyond above "$@"; }
+below() { beyond below "$@"; }
 
 # run a command that must succeed, keeping its output
 run_case() {
