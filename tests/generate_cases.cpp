@@ -120,6 +120,9 @@ struct EyeShape {
     double falling_delay = 0.0;
     int weak_bit = -1;
     double weak_level = 0.0;
+    // share of the level lost across each bit: positive falls from the
+    // bit's start, negative rises toward its end
+    double tilt = 0.0;
 };
 
 void write_eye(const std::string& name, const EyeShape& shape)
@@ -151,9 +154,14 @@ void write_eye(const std::string& name, const EyeShape& shape)
         signal.level.push_back(level);
     }
 
+    auto tilted = [&](double t) {
+        double x = std::fmod(t - first_boundary + 4 * ui, ui) / ui;
+        double gain = shape.tilt >= 0.0 ? 1.0 - shape.tilt * x : 1.0 + shape.tilt * (1.0 - x);
+        return signal.at(t) * gain;
+    };
     std::vector<double> grid = uneven_grid(first_boundary + count * ui, 0.7e-12, 1.3e-12);
     write(name, {"time", "v(slp)", "v(sln)"}, grid,
-          {[&](double t) { return 0.45 + signal.at(t) / 2; }, [&](double t) { return 0.45 - signal.at(t) / 2; }});
+          {[&](double t) { return 0.45 + tilted(t) / 2; }, [&](double t) { return 0.45 - tilted(t) / 2; }});
 }
 
 // first-order low-pass response and pulse
@@ -220,6 +228,8 @@ int main(int argc, char** argv)
     write_eye("eye_weak_one_late.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 400, 0.04});
     write_eye("eye_weak_zero_early.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 24, -0.04});
     write_eye("eye_weak_zero_late.txt", EyeShape{0.1, 0.0, 0.0, 0.0, 400, -0.04});
+    write_eye("eye_tallest_early.txt", EyeShape{0.1, 0.0, 0.0, 0.0, -1, 0.0, 0.5});
+    write_eye("eye_tallest_late.txt", EyeShape{0.1, 0.0, 0.0, 0.0, -1, 0.0, -0.5});
 
     write_supply("supply.txt", 1.0);
     write_supply("supply_reversed.txt", -1.0);

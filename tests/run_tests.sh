@@ -228,6 +228,32 @@ if run_case eye_jitter eye --file "$work/eye_jitter.txt" "${eye_window[@]}" --sa
     verdict eye_jitter "$problem"
 fi
 
+# clock far past the tallest phase but inside the eye: both margins positive
+if run_case eye_clock_after_tallest eye --file "$work/eye_tallest_early.txt" "${eye_window[@]}" --sample 2.3775n; then
+    problem=$(near "$last_output" margin_early_ps 55.1 0.5)
+    problem+=$(near "$last_output" margin_late_ps 7.3 0.5)
+    verdict eye_clock_after_tallest "$problem"
+fi
+
+if run_case eye_clock_before_tallest eye --file "$work/eye_tallest_late.txt" "${eye_window[@]}" --sample 2.3275n; then
+    problem=$(near "$last_output" margin_early_ps 4.8 0.5)
+    problem+=$(near "$last_output" margin_late_ps 57.6 0.5)
+    verdict eye_clock_before_tallest "$problem"
+fi
+
+# clock more than half the width past the centre, just outside each edge
+if run_case eye_clock_past_late_edge eye --file "$work/eye_jitter.txt" "${eye_window[@]}" --sample 2.385n; then
+    problem=$(near "$last_output" margin_early_ps 56.5 0.3)
+    problem+=$(near "$last_output" margin_late_ps -2 0.3)
+    verdict eye_clock_past_late_edge "$problem"
+fi
+
+if run_case eye_clock_before_early_edge eye --file "$work/eye_jitter.txt" "${eye_window[@]}" --sample 2.3275n; then
+    problem=$(near "$last_output" margin_early_ps -1 0.3)
+    problem+=$(near "$last_output" margin_late_ps 55.5 0.3)
+    verdict eye_clock_before_early_edge "$problem"
+fi
+
 if run_case eye_window_origin eye --file "$work/eye_jitter.txt" --p slp --n sln --rate 16e9 --from 2.03n --to 27n; then
     check eye_window_origin near "$last_output" eye_center_ps 13.25 1
 fi

@@ -2,7 +2,7 @@
 # Installs what the build, the benches and the tests use on a fresh machine.
 set -euo pipefail
 
-packages="g++ make gawk time coreutils"
+packages="g++ make gawk time coreutils gnuplot-nox"
 missing=""
 for package in $packages; do
   dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -13,8 +13,8 @@ if [ -n "$missing" ]; then
   apt-get install -y -qq --no-install-recommends $missing >/dev/null
 fi
 
-# ngspice with OSDI, the ASAP7 models and signoff come with the machine
-for tool in ngspice signoff; do
+# ngspice with OSDI, the ASAP7 models, Verilator, Icarus and signoff come with the machine
+for tool in ngspice verilator iverilog signoff; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || { echo "missing the ASAP7 OSDI models under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }

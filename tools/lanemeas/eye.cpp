@@ -183,8 +183,10 @@ std::string run_eye(Options& options)
         {"eye_center_ps", center_time * 1e12, false},
     };
     if (sample_time) {
+        // the copy of the sampling instant nearest the open run's centre, so
+        // that a clock inside the eye has two positive margins
         double position = (*sample_time - t0) / step - origin;
-        position -= phases * std::round((position - tallest) / phases);
+        position -= phases * std::round((position - 0.5 * (early + late)) / phases);
         figures.push_back({"margin_early_ps", (position - early) * step * 1e12, false});
         figures.push_back({"margin_late_ps", (late - position) * step * 1e12, false});
     }
