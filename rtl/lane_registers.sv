@@ -119,14 +119,14 @@ module lane_registers (
       ki                  <= 16'd1024;
       calibration_dwell   <= 16'd64;
       offset_wait         <= 16'd512;
-      sweep_dwell         <= 16'd16;
+      sweep_dwell         <= 16'd4;
       cdr_settle          <= 16'd256;
       prbs_lock_run       <= 16'd16;
       prbs_check_length   <= 16'd1024;
       prbs_error_limit    <= 16'd0;
       timeout_calibration <= 16'd1024;
       timeout_offset_wait <= 16'd1024;
-      timeout_sweep       <= 16'd4096;
+      timeout_sweep       <= 16'd1024;
       timeout_walk        <= 16'd64;
       timeout_acquire     <= 16'd1024;
       timeout_prbs        <= 16'd4096;

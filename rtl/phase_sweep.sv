@@ -12,28 +12,31 @@ module phase_sweep (
   output logic              found,
   output logic [5:0]        lock_code
 );
-  localparam logic [15:0] SETTLE = 16'd8;
-  localparam logic [6:0]  LAST_POSITION = 7'd70;
-  localparam logic signed [15:0] SUM_MAX = 16'sd32767;
+  localparam int LATENCY = 5;
+  localparam logic [6:0] LAST_POSITION = 7'd70;
+  localparam logic signed [16:0] SUM_MAX = 17'sd32767;
 
-  typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, EVALUATING, WALKING, FINISHED} step_t;
+  typedef enum logic [2:0] {IDLE, SCANNING, DRAINING, WALKING, FINISHED} step_t;
 
   step_t step;
   logic [6:0]  position;
   logic [15:0] count;
+  logic [7:0]  pipe [LATENCY];
+  logic        bin_valid, evaluate;
+  logic [6:0]  bin_position, pushed_position;
   logic signed [15:0] sum;
   logic signed [16:0] sum_next;
   logic signed [15:0] history [8];
   logic signed [18:0] score, best_score;
-  logic [5:0]  distance;
-  logic candidate;
+  logic [5:0]  first_code, distance;
+  logic        boundary, candidate;
 
   always_comb begin
     sum_next = {sum[15], sum} + 17'(vote);
-    if (sum_next > 17'(SUM_MAX))
-      sum_next = 17'(SUM_MAX);
-    else if (sum_next < -17'(SUM_MAX))
-      sum_next = -17'(SUM_MAX);
+    if (sum_next > SUM_MAX)
+      sum_next = SUM_MAX;
+    else if (sum_next < -SUM_MAX)
+      sum_next = -SUM_MAX;
   end
 
   // history[0] holds the newest code, and the candidate is the code three
@@ -44,9 +47,12 @@ module phase_sweep (
       score = score + 19'(history[i + 4]) - 19'(history[i]);
   end
 
-  assign candidate = position >= 7'd7 && history[4] > 0 && history[3] <= 0
+  assign candidate = evaluate && pushed_position >= 7'd7 && history[4] > 0 && history[3] <= 0
                      && (!found || score > best_score);
-  assign distance = lock_code - code;
+  assign distance  = lock_code - code;
+
+  // a vote belongs to the code set LATENCY words earlier
+  assign boundary = pipe[LATENCY-1][7] && (!bin_valid || pipe[LATENCY-1][6:0] != bin_position);
 
   assign active  = step != IDLE;
   assign walking = step == WALKING;
@@ -54,64 +60,84 @@ module phase_sweep (
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      step       <= IDLE;
-      position   <= '0;
-      count      <= '0;
-      sum        <= '0;
-      code       <= '0;
-      found      <= 1'b0;
-      lock_code  <= '0;
-      best_score <= '0;
+      step            <= IDLE;
+      position        <= '0;
+      count           <= '0;
+      code            <= '0;
+      bin_valid       <= 1'b0;
+      bin_position    <= '0;
+      pushed_position <= '0;
+      evaluate        <= 1'b0;
+      sum             <= '0;
+      found           <= 1'b0;
+      lock_code       <= '0;
+      first_code      <= '0;
+      best_score      <= '0;
+      for (int i = 0; i < LATENCY; i++)
+        pipe[i] <= '0;
       for (int i = 0; i < 8; i++)
         history[i] <= '0;
     end else if (!enable) begin
-      step <= IDLE;
-    end else
+      step      <= IDLE;
+      bin_valid <= 1'b0;
+      evaluate  <= 1'b0;
+      for (int i = 0; i < LATENCY; i++)
+        pipe[i] <= '0;
+    end else begin
+      // votes of each code, pushed when the delayed code moves on
+      pipe[0] <= {step == SCANNING, position};
+      for (int i = 1; i < LATENCY; i++)
+        pipe[i] <= pipe[i - 1];
+
+      evaluate <= 1'b0;
+      if (boundary || (bin_valid && !pipe[LATENCY-1][7])) begin
+        if (bin_valid) begin
+          history[0] <= sum;
+          for (int i = 1; i < 8; i++)
+            history[i] <= history[i - 1];
+          pushed_position <= bin_position;
+          evaluate        <= 1'b1;
+        end
+        bin_valid    <= pipe[LATENCY-1][7];
+        bin_position <= pipe[LATENCY-1][6:0];
+        sum          <= {{9{vote[6]}}, vote};
+      end else if (bin_valid)
+        sum <= sum_next[15:0];
+
+      if (candidate) begin
+        found      <= 1'b1;
+        best_score <= score;
+        lock_code  <= first_code + 6'(pushed_position) - 6'd3;
+      end
+
       case (step)
         IDLE: begin
-          step     <= SETTLING;
-          code     <= start_code;
+          step     <= SCANNING;
+          code       <= start_code;
+          first_code <= start_code;
           position <= '0;
           count    <= '0;
           found    <= 1'b0;
         end
 
-        SETTLING:
-          if (count == SETTLE - 16'd1) begin
-            step  <= COUNTING;
+        // one code a word, dwell words at each
+        SCANNING:
+          if (count + 16'd1 >= dwell) begin
             count <= '0;
-            sum   <= '0;
+            if (position == LAST_POSITION)
+              step <= DRAINING;
+            else begin
+              position <= position + 7'd1;
+              code     <= code + 6'd1;
+            end
           end else
             count <= count + 16'd1;
 
-        COUNTING: begin
-          count <= count + 16'd1;
-          sum   <= sum_next[15:0];
-          if (count >= dwell - 16'd1 || dwell == 16'd0) begin
-            step       <= EVALUATING;
-            history[0] <= sum_next[15:0];
-            for (int i = 1; i < 8; i++)
-              history[i] <= history[i - 1];
-          end
-        end
-
-        EVALUATING: begin
-          if (candidate) begin
-            found      <= 1'b1;
-            best_score <= score;
-            lock_code  <= code - 6'd3;
-          end
-          count <= '0;
-          if (position == LAST_POSITION)
+        DRAINING:
+          if (!pipe[LATENCY-1][7] && !bin_valid && !evaluate)
             step <= WALKING;
-          else begin
-            step     <= SETTLING;
-            position <= position + 7'd1;
-            code     <= code + 6'd1;
-          end
-        end
 
-        // one code a word, the short way round
+        // the short way round
         WALKING:
           if (!found || distance == 6'd0)
             step <= FINISHED;
@@ -122,4 +148,5 @@ module phase_sweep (
 
         default: ;
       endcase
+    end
 endmodule
