@@ -27,7 +27,8 @@ module lane_smoke_tb;
   logic [31:0] select_table [64];
   int     data_code, previous_code, last_code, unwrapped_code;
   longint cycle;
-  bit     jitter_on;
+  bit     jitter_on, measuring;
+  real    peak_error_ui;
 
   initial forever #250 ck2 = ~ck2;
 
@@ -85,6 +86,17 @@ module lane_smoke_tb;
     unwrapped_code += (data_code - last_code + 96) % 64 - 32;
     last_code = data_code;
     phase_ui = clock_offset_ui + real'(unwrapped_code) / 32.0;
+
+    // distance of the data sampling instant from the bit centre
+    if (measuring) begin
+      real position, error;
+      position = phase_ui - drift_ui;
+      if (jitter_on)
+        position -= sj_amplitude_ui * $sin(2.0 * 3.14159265358979 * sj_frequency * real'(cycle) * 500e-12);
+      error = position - $floor(position) - 0.5;
+      if (error < 0) error = -error;
+      if (error > peak_error_ui) peak_error_ui = error;
+    end
     for (int j = 0; j < 4; j++) begin
       t = real'(8 * cycle + 2 * j) + phase_ui;
       d0q[j] <= sample(0, t);
@@ -101,7 +113,7 @@ module lane_smoke_tb;
     int step;
     #1;
     step = (code_of(seld) - previous_code + 64) % 64;
-    if (rst_n && step != 0 && step != 1 && step != 63) begin
+    if (rst_n && !dut.manual && step != 0 && step != 1 && step != 63) begin
       $display("FAIL: code jumped from %0d to %0d", previous_code, code_of(seld));
       failures++;
     end
@@ -159,6 +171,7 @@ module lane_smoke_tb;
     slicer_offset[3] = 20.2;
     drift_ui = 0.0;
     jitter_on = 1'b0;
+    measuring = 1'b0;
     failures = 0;
     cycle = 0;
     previous_code = 0;
@@ -199,8 +212,13 @@ module lane_smoke_tb;
       $display("locked after %0d words (%0.2f us)", words_to_lock, words_to_lock * 2e-3);
       write_register(5'h0b, 16'd0);
       jitter_on = 1'b1;
+      repeat (500) @(posedge word_clk);
+      peak_error_ui = 0.0;
+      measuring = 1'b1;
       repeat (jitter_words) @(posedge word_clk);
+      measuring = 1'b0;
       report("tracking");
+      $display("peak sampling error while tracking: %0.3f UI", peak_error_ui);
       read_register(5'h0b, status);
       if (status != 16'd0 || !locked) begin
         $display("FAIL: %0d errors while tracking", status);
@@ -216,6 +234,23 @@ module lane_smoke_tb;
       read_register(5'h0b, status);
       $display("self-test errors after one injected error: %0d", status);
       if (status != 16'd1) failures++;
+
+      // manual mode: code and trims from the bus, loop held, cal_en low
+      write_register(5'h00, 16'h0005);
+      write_register(5'h02, 16'd20);
+      write_register(5'h04, 16'h0023);
+      write_register(5'h07, 16'h0007);
+      write_register(5'h0c, 16'd0);
+      repeat (4) @(posedge word_clk);
+      #1;
+      if (seld != select_table[20] || sele != select_table[36] || trim_d0 != 6'h23
+          || trim_e1 != 6'h07 || cal_en) begin
+        $display("FAIL: manual mode outputs");
+        failures++;
+      end
+      repeat (64) @(posedge word_clk);
+      report("manual");
+      if (code_of(seld) != 20) failures++;
     end
 
     $display("lane_smoke failures = %0d", failures);
