@@ -109,6 +109,9 @@ module lane_sequencer (
           if (timer >= timeout_walk) begin
             next_state  = FAILED;
             next_reason = WALK_TIMEOUT;
+          end else if (sweep_done && !sweep_found) begin
+            next_state  = FAILED;
+            next_reason = SWEEP_NO_LOCK_POINT;
           end else if (sweep_done)
             next_state = ACQUIRE;
 

@@ -135,11 +135,14 @@ module phase_sweep (
 
         DRAINING:
           if (!pipe[LATENCY-1][7] && !bin_valid && !evaluate)
-            step <= WALKING;
+            if (found)
+              step <= WALKING;
+            else
+              step <= FINISHED;
 
         // the short way round
         WALKING:
-          if (!found || distance == 6'd0)
+          if (distance == 6'd0)
             step <= FINISHED;
           else if (distance[5])
             code <= code - 6'd1;

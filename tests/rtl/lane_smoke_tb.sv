@@ -27,7 +27,7 @@ module lane_smoke_tb;
   logic [31:0] select_table [64];
   int     data_code, previous_code, last_code, unwrapped_code;
   longint cycle;
-  bit     jitter_on, measuring;
+  bit     jitter_on, measuring, dead;
   real    peak_error_ui;
 
   initial forever #250 ck2 = ~ck2;
@@ -54,6 +54,8 @@ module lane_smoke_tb;
     shifted = t - delay + jitter_rms_ui * gaussian();
     index = longint'($floor(shifted));
     level = prbs_table[int'(((index % 127) + 127) % 127)] ? 20.0 : -20.0;
+    if (dead)
+      level = -20.0;
     if (cal_en)
       level = gaussian();
     case (s)
@@ -156,6 +158,7 @@ module lane_smoke_tb;
     logic [15:0] status;
     int expect_fail;
     real d0_offset;
+    logic [63:0] hold_select;
 
     if (!$value$plusargs("offset=%f", clock_offset_ui)) clock_offset_ui = 0.3;
     if (!$value$plusargs("jitter=%f", jitter_rms_ui)) jitter_rms_ui = 0.03;
@@ -166,6 +169,7 @@ module lane_smoke_tb;
     if (!$value$plusargs("d0_offset=%f", d0_offset)) d0_offset = 5.3;
     slicer_offset[0] = d0_offset;
     if (!$value$plusargs("expect_fail=%d", expect_fail)) expect_fail = 0;
+    dead = $test$plusargs("dead");
     slicer_offset[1] = -12.7;
     slicer_offset[2] = 0.4;
     slicer_offset[3] = 20.2;
@@ -224,6 +228,18 @@ module lane_smoke_tb;
         $display("FAIL: %0d errors while tracking", status);
         failures++;
       end
+
+      // hold keeps both codes
+      write_register(5'h00, 16'h0003);
+      @(posedge word_clk);
+      #1 hold_select = {seld, sele};
+      repeat (64) @(posedge word_clk);
+      #1;
+      if ({seld, sele} != hold_select) begin
+        $display("FAIL: codes moved in hold");
+        failures++;
+      end
+      write_register(5'h00, 16'h0001);
 
       // self-test of the checker with one injected error
       write_register(5'h00, 16'h0009);
