@@ -1,8 +1,5 @@
 `timescale 1ps / 1ps
 
-// ideal lane around the logic: PRBS7 bits sampled at the instants set by the
-// select codes, with sampling jitter, slicer offsets, frequency offset and
-// sinusoidal jitter
 module lane_smoke_tb;
   logic        ck2 = 1'b0;
   logic        rst_n = 1'b0;
