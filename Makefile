@@ -21,9 +21,10 @@ build/tests/generate_cases: tests/generate_cases.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: build/bin/lanemeas build/tests/generate_cases
+test: build/bin/lanemeas build/tests/generate_cases rtl-lint
 	tests/circuits_check.sh
 	tests/run_tests.sh
+	tests/rtl/smoke.sh
 
 # the pattern include is committed, so it is remade only on request
 patterns: build/bin/lanemeas
@@ -35,6 +36,8 @@ clean:
 	rm -rf build/bin/lanemeas build/obj/lanemeas build/tests
 
 -include $(meas_objects:.o=.d)
+
+include rtl/rtl.mk
 
 # lane and sign-off
 .PHONY: lane check detector-check plots
