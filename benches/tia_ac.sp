@@ -23,13 +23,6 @@ Vcal cal_en_drive 0 0
 Xla outp outn la_outp la_outn cal_en vbn_la vdd 0 la
 
 .control
-let zt_lf = 0
-let response_8g = 0
-let bandwidth = 0
-let tia_8g = 0
-let response_peak = 0
-let response_8g_without = 0
-
 op
 let output_cm = (v(outp) + v(outn))/2
 let output_offset_mv = (v(outp) - v(outn))*1e3
@@ -71,7 +64,7 @@ ac dec 100 1meg 100g
 let output = v(outp) - v(outn)
 let response_db = db(output) - db(output[0])
 meas ac response_8g_without find response_db at=8g
-let zero_lift_8g_db = response_8g - response_8g_without
+let zero_lift_8g_db = ac1.response_8g - response_8g_without
 echo "zero_lift_8g_db = $&zero_lift_8g_db"
 .endc
 

@@ -21,15 +21,20 @@ Vcal cal_en_drive 0 0
 Xla outp outn la_outp la_outn cal_en vbn_la vdd 0 la
 
 .control
-let input_noise_ua = 0
-let output_noise_mv = 0
-
 noise v(outp,outn) Itest dec 50 1.2meg 12g
 setplot noise2
 let input_noise_ua = inoise_total*1e6
 let output_noise_mv = onoise_total*1e3
 echo "input_noise_ua = $&input_noise_ua"
 echo "output_noise_mv = $&output_noise_mv"
+
+* slicer input, which adds the la's own noise
+noise v(la_outp,la_outn) Itest dec 50 1.2meg 12g
+setplot noise4
+let input_noise_la_ua = inoise_total*1e6
+let output_noise_la_mv = onoise_total*1e3
+echo "input_noise_la_ua = $&input_noise_la_ua"
+echo "output_noise_la_mv = $&output_noise_la_mv"
 .endc
 
 .end

@@ -61,28 +61,28 @@ Rfeedback_p outp inp {600*res_scale}
 Rfeedback_n outn inn {600*res_scale}
 
 * active feedback to node 1
-* 10 fins, gmf1 of 0.8 mS
-Nfeedback1_p stage1_p outp tail_feedback1 vss nmos_lvt nfin=10
-Nfeedback1_n stage1_n outn tail_feedback1 vss nmos_lvt nfin=10
-* 24 fins, about 160 uA
-Ntail_feedback1 tail_feedback1 vbn vss vss nmos_lvt nfin=24
+* 6 fins, gmf1 of 0.44 mS, light so that the nested path sets the core gain
+Nfeedback1_p stage1_p outp tail_feedback1 vss nmos_lvt nfin=6
+Nfeedback1_n stage1_n outn tail_feedback1 vss nmos_lvt nfin=6
+* 12 fins, about 85 uA
+Ntail_feedback1 tail_feedback1 vbn vss vss nmos_lvt nfin=12
 
 * zero-nested feedback to node 2
-* 5 fins, gmf2 of 0.45 mS
-Nfeedback2_p zero_p outp tail_feedback2 vss nmos_lvt nfin=5
-Nfeedback2_n zero_n outn tail_feedback2 vss nmos_lvt nfin=5
-* 12 fins keep the pole node near 0.54 V
+* 20 fins, gmf2 of 1.1 mS
+Nfeedback2_p zero_p outp tail_feedback2 vss nmos_lvt nfin=20
+Nfeedback2_n zero_n outn tail_feedback2 vss nmos_lvt nfin=20
+* 12 fins keep the pole node near 0.44 V
 Ntail_feedback2 tail_feedback2 vbn vss vss nmos_lvt nfin=12
-* 3.3 kohm and 400 fF put the zero at 120 MHz
-Rzero_p vdd zero_p {3300*res_scale}
-Rzero_n vdd zero_n {3300*res_scale}
-Czero_p zero_p vss {400f*cap_scale}
-Czero_n zero_n vss {400f*cap_scale}
-* 32 fins, gmz of 2.4 mS
-Nzero_p stage2_p zero_p tail_zero vss nmos_lvt nfin=32
-Nzero_n stage2_n zero_n tail_zero vss nmos_lvt nfin=32
-* 80 fins, about 600 uA
-Ntail_zero tail_zero vbn vss vss nmos_lvt nfin=80
+* 4.3 kohm and 560 fF put the zero at 66 MHz, under the 0.5 GHz input pole
+Rzero_p vdd zero_p {4300*res_scale}
+Rzero_n vdd zero_n {4300*res_scale}
+Czero_p zero_p vss {560f*cap_scale}
+Czero_n zero_n vss {560f*cap_scale}
+* 64 fins, gmz of 5.5 mS, cut the core gain to 3.5 below the zero
+Nzero_p stage2_p zero_p tail_zero vss nmos_lvt nfin=64
+Nzero_n stage2_n zero_n tail_zero vss nmos_lvt nfin=64
+* 480 fins sit in triode, so the pole node sets about 1.8 mA and gmz follows the corner of the core
+Ntail_zero tail_zero vbn vss vss nmos_lvt nfin=480
 
 * wire loads
 Cw_stage1_p stage1_p vss {0.15f*cap_scale}
