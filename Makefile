@@ -50,3 +50,4 @@ check: test detector-check
 
 plots: meas
 	tools/plots.sh
+include model/model.mk

@@ -1,0 +1,33 @@
+#pragma once
+
+#include "lane.hpp"
+#include "metrics.hpp"
+
+#include <string>
+#include <vector>
+
+struct Lock {
+    bool locked;
+    double lock_us;
+    long words;
+};
+
+struct Analysis {
+    Eye eye;
+    double rj_ps;
+    double log10_error_rate;
+    double margin_sigma;
+    double peak_phase_error_ps;
+    double mean_phase_error_ps;
+    long samples;
+    long wrong;
+};
+
+Lock run_to_lock(Lane& lane, long word_limit);
+Eye data_eye(Waveform& waveform, long first_bit, long bits);
+Analysis analyse(Lane& lane, double rj_ps);
+double lane_rj_ps(const Model& model, const Lane& lane);
+
+#include <functional>
+
+std::vector<std::string> run_forked(int tasks, const std::function<std::string(int)>& task);

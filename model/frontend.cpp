@@ -1,0 +1,279 @@
+#include "frontend.hpp"
+#include "../tools/lanemeas/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace {
+
+constexpr double pre_step = 20e-12;
+constexpr double settle_window = 20e-12;
+constexpr std::size_t stage_taps = 160;
+constexpr double stage_window = 400e-12;
+
+std::vector<double> resample(const Trace& signal, double t0, std::size_t count)
+{
+    std::vector<double> values(count);
+    for (std::size_t n = 0; n < count; ++n)
+        values[n] = signal.at(t0 + static_cast<double>(n) * grid_step);
+    return values;
+}
+
+double baseline(const Trace& signal, double t_step)
+{
+    double t0 = std::max(signal.time.front(), t_step - pre_step - settle_window);
+    double t1 = t_step - pre_step;
+    if (!(t1 > t0))
+        fail(signal.name + " has no settled time before the step");
+    return signal.mean(t0, t1);
+}
+
+// symmetric positive definite solve, small systems only
+std::vector<double> cholesky_solve(std::vector<std::vector<double>> matrix, std::vector<double> right)
+{
+    std::size_t size = right.size();
+    for (std::size_t j = 0; j < size; ++j) {
+        double diagonal = matrix[j][j];
+        for (std::size_t k = 0; k < j; ++k)
+            diagonal -= matrix[j][k] * matrix[j][k];
+        if (!(diagonal > 0.0))
+            fail("step response deconvolution is singular");
+        matrix[j][j] = std::sqrt(diagonal);
+        for (std::size_t i = j + 1; i < size; ++i) {
+            double sum = matrix[i][j];
+            for (std::size_t k = 0; k < j; ++k)
+                sum -= matrix[i][k] * matrix[j][k];
+            matrix[i][j] = sum / matrix[j][j];
+        }
+    }
+    for (std::size_t i = 0; i < size; ++i) {
+        for (std::size_t k = 0; k < i; ++k)
+            right[i] -= matrix[i][k] * right[k];
+        right[i] /= matrix[i][i];
+    }
+    for (std::size_t i = size; i-- > 0;) {
+        for (std::size_t k = i + 1; k < size; ++k)
+            right[i] -= matrix[k][i] * right[k];
+        right[i] /= matrix[i][i];
+    }
+    return right;
+}
+
+Trace differential(const Table& table, const std::string& plus, const std::string& minus)
+{
+    return difference(table.trace(plus), table.trace(minus));
+}
+
+}
+
+TanhFit fit_tanh(const std::vector<double>& input, const std::vector<double>& output)
+{
+    std::size_t count = input.size();
+    if (count < 10 || output.size() != count)
+        fail("too few points for the tanh fit");
+    double reach = 0.0;
+    for (double x : input)
+        reach = std::max(reach, std::fabs(x));
+    if (!(reach > 0.0))
+        fail("the stage input does not move in the ramp");
+
+    auto solve = [&](double scale, TanhFit& fit) {
+        double s_pp = 0, s_p = 0, s_py = 0, s_y = 0;
+        for (std::size_t n = 0; n < count; ++n) {
+            double p = std::tanh(input[n] / scale);
+            s_pp += p * p;
+            s_p += p;
+            s_py += p * output[n];
+            s_y += output[n];
+        }
+        double determinant = s_pp * count - s_p * s_p;
+        fit.scale = scale;
+        fit.swing = (s_py * count - s_p * s_y) / determinant;
+        fit.offset = (s_pp * s_y - s_p * s_py) / determinant;
+        double residual = 0.0;
+        for (std::size_t n = 0; n < count; ++n) {
+            double e = output[n] - fit.swing * std::tanh(input[n] / scale) - fit.offset;
+            residual += e * e;
+        }
+        return residual;
+    };
+
+    // coarse log sweep, then golden section between the neighbours
+    const int points = 200;
+    double low = reach * 1e-3;
+    double high = reach * 100.0;
+    double ratio = std::pow(high / low, 1.0 / (points - 1));
+    TanhFit fit{};
+    int best = 0;
+    double best_residual = std::numeric_limits<double>::infinity();
+    for (int k = 0; k < points; ++k) {
+        double residual = solve(low * std::pow(ratio, k), fit);
+        if (residual < best_residual) {
+            best_residual = residual;
+            best = k;
+        }
+    }
+    double a = std::log(low * std::pow(ratio, std::max(best - 1, 0)));
+    double b = std::log(low * std::pow(ratio, std::min(best + 1, points - 1)));
+    const double golden = 0.5 * (std::sqrt(5.0) - 1.0);
+    for (int iteration = 0; iteration < 60; ++iteration) {
+        double c = b - golden * (b - a);
+        double d = a + golden * (b - a);
+        if (solve(std::exp(c), fit) < solve(std::exp(d), fit))
+            b = d;
+        else
+            a = c;
+    }
+    solve(std::exp(0.5 * (a + b)), fit);
+    if (!(fit.swing > 0.0) || !std::isfinite(fit.swing))
+        fail("the stage transfer does not rise with its input");
+    return fit;
+}
+
+std::vector<double> deconvolve(const std::vector<double>& input, const std::vector<double>& output, std::size_t taps)
+{
+    std::size_t count = input.size();
+    std::vector<std::vector<double>> matrix(taps, std::vector<double>(taps, 0.0));
+    std::vector<double> right(taps, 0.0);
+    for (std::size_t a = 0; a < taps; ++a) {
+        for (std::size_t n = a; n < count; ++n)
+            right[a] += input[n - a] * output[n];
+        for (std::size_t b = 0; b <= a; ++b) {
+            double sum = 0.0;
+            for (std::size_t n = a; n < count; ++n)
+                sum += input[n - a] * input[n - b];
+            matrix[a][b] = sum;
+            matrix[b][a] = sum;
+        }
+    }
+
+    // light ridge, so that a smooth input does not make the taps ring
+    double trace = 0.0;
+    for (std::size_t a = 0; a < taps; ++a)
+        trace += matrix[a][a];
+    for (std::size_t a = 0; a < taps; ++a)
+        matrix[a][a] += 1e-7 * trace / static_cast<double>(taps);
+    return cholesky_solve(matrix, right);
+}
+
+double FrontEnd::tia_at(double tau) const
+{
+    double position = (tau - step_start) / grid_step;
+    if (position <= 0.0)
+        return 0.0;
+    std::size_t index = static_cast<std::size_t>(position);
+    if (index + 1 >= tia_step.size())
+        return tia_final;
+    double fraction = position - static_cast<double>(index);
+    return tia_step[index] + fraction * (tia_step[index + 1] - tia_step[index]);
+}
+
+FrontEnd build_front_end(const Parameters& parameters)
+{
+    const Figures& figures = parameters.figures;
+    FrontEnd front_end;
+    front_end.level_per_mv = figures.la_level_per_mv;
+    front_end.vdd = figures.vdd;
+    front_end.zt_ohm = figures.zt_ohm;
+
+    // TIA step per unit of pattern
+    Trace tia = differential(parameters.frontend_step, "v(tiap)", "v(tian)");
+    double t_step = figures.t_step;
+    double start = std::max(tia.time.front(), t_step - pre_step);
+    double stop = tia.time.back();
+    if (!(stop - t_step > 2 * settle_window))
+        fail(parameters.frontend_step.path + " ends too soon after t_step");
+    double before = baseline(tia, t_step);
+    std::size_t count = static_cast<std::size_t>((stop - start) / grid_step);
+    front_end.step_start = start - t_step;
+    front_end.tia_step = resample(tia, start, count);
+    for (double& v : front_end.tia_step)
+        v = (v - before) / figures.step_delta;
+    front_end.tia_final = (tia.mean(stop - settle_window, stop) - before) / figures.step_delta;
+    if (!(std::fabs(front_end.tia_final) > 0.0))
+        fail(parameters.frontend_step.path + ": the TIA output does not move with the step");
+
+    // the settled tail adds nothing but time
+    std::size_t end = front_end.tia_step.size();
+    while (end > 1 && std::fabs(front_end.tia_step[end - 1] - front_end.tia_final) < 1e-4 * std::fabs(front_end.tia_final))
+        --end;
+    front_end.tia_step.resize(std::min(end + 1, front_end.tia_step.size()));
+
+    // LA stages: own linear response, then DC transfer at that delay
+    const std::array<std::array<std::string, 4>, 3> names = {{
+        {"v(lainp)", "v(lainn)", "v(la1p)", "v(la1n)"},
+        {"v(la1p)", "v(la1n)", "v(la2p)", "v(la2n)"},
+        {"v(la2p)", "v(la2n)", "v(slp)", "v(sln)"},
+    }};
+    double la_step_time = t_step;
+    for (std::size_t j = 0; j < 3; ++j) {
+        Trace step_in = differential(parameters.la_step, names[j][0], names[j][1]);
+        Trace step_out = differential(parameters.la_step, names[j][2], names[j][3]);
+        double from = std::max(step_in.time.front(), la_step_time - pre_step);
+        double to = std::min(step_in.time.back(), la_step_time + stage_window);
+        std::size_t points = static_cast<std::size_t>((to - from) / grid_step);
+        if (points < 2 * stage_taps)
+            fail(parameters.la_step.path + " holds too little after t_step");
+        std::vector<double> x = resample(step_in, from, points);
+        std::vector<double> y = resample(step_out, from, points);
+        double x0 = baseline(step_in, la_step_time);
+        double y0 = baseline(step_out, la_step_time);
+        for (std::size_t n = 0; n < points; ++n) {
+            x[n] -= x0;
+            y[n] -= y0;
+        }
+        std::vector<double> response = deconvolve(x, y, stage_taps);
+        double gain = 0.0;
+        for (double h : response)
+            gain += h;
+        if (!(gain > 0.0))
+            fail(parameters.la_step.path + ": stage " + std::to_string(j + 1) + " has no positive small-signal gain");
+        double delay = 0.0;
+        for (std::size_t m = 0; m < response.size(); ++m) {
+            response[m] /= gain;
+            delay += response[m] * static_cast<double>(m) * grid_step;
+        }
+
+        Trace ramp_in = differential(parameters.la_ramp, names[j][0], names[j][1]);
+        Trace ramp_out = differential(parameters.la_ramp, names[j][2], names[j][3]);
+        std::vector<double> inputs;
+        std::vector<double> outputs;
+        for (std::size_t n = 0; n < ramp_out.time.size(); ++n) {
+            double t = ramp_out.time[n] - delay;
+            if (t < ramp_in.time.front())
+                continue;
+            inputs.push_back(ramp_in.at(t));
+            outputs.push_back(ramp_out.value[n]);
+        }
+        TanhFit fit = fit_tanh(inputs, outputs);
+        front_end.stages[j] = Stage{fit.swing, fit.scale, response, delay};
+    }
+    return front_end;
+}
+
+// die supply resampled onto the model grid, its last period repeated
+Supply::Supply(const Parameters& parameters, bool aggressor) : vdd(parameters.figures.vdd), quiet(!aggressor)
+{
+    Trace trace = parameters.supply.trace("v(vdie)");
+    period_start = trace.time.back() - supply_period;
+    std::size_t count = static_cast<std::size_t>(trace.time.back() / grid_step);
+    die = resample(trace, 0.0, count);
+    period_start = std::floor(period_start / grid_step) * grid_step;
+}
+
+double Supply::at(double t) const
+{
+    if (quiet)
+        return vdd;
+    if (t < 0.0)
+        t = 0.0;
+    if (t > period_start)
+        t = period_start + std::fmod(t - period_start, supply_period);
+    double position = t / grid_step;
+    std::size_t index = static_cast<std::size_t>(position);
+    if (index + 1 >= die.size())
+        return die.back();
+    double fraction = position - static_cast<double>(index);
+    return die[index] + fraction * (die[index + 1] - die[index]);
+}

@@ -1,0 +1,54 @@
+#pragma once
+
+#include "params.hpp"
+
+#include <array>
+#include <vector>
+
+constexpr double unit_interval = 62.5e-12;
+constexpr int grid_per_ui = 64;
+constexpr double grid_step = unit_interval / grid_per_ui;
+constexpr double prbs7_mean = 64.0 / 127.0;
+
+struct Stage {
+    double swing;
+    double scale;
+    std::vector<double> response;
+    double delay;
+};
+
+struct FrontEnd {
+    double step_start;
+    std::vector<double> tia_step;
+    double tia_final;
+    std::array<Stage, 3> stages;
+    double level_per_mv;
+    double vdd;
+    double zt_ohm;
+
+    double tia_at(double tau) const;
+};
+
+struct TanhFit {
+    double swing;
+    double scale;
+    double offset;
+};
+
+TanhFit fit_tanh(const std::vector<double>& input, const std::vector<double>& output);
+std::vector<double> deconvolve(const std::vector<double>& input, const std::vector<double>& output, std::size_t taps);
+FrontEnd build_front_end(const Parameters& parameters);
+
+class Supply {
+public:
+    Supply(const Parameters& parameters, bool aggressor);
+    double at(double t) const;
+
+private:
+    std::vector<double> die;
+    double period_start;
+    double vdd;
+    bool quiet;
+};
+
+constexpr double supply_period = 2e-9;

@@ -1,0 +1,114 @@
+#include "lane.hpp"
+#include "../tools/lanemeas/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+Model::Model(const std::string& folder)
+    : parameters(load_parameters(folder)), front_end(build_front_end(parameters))
+{
+}
+
+Lane::Lane(const Model& model, const Conditions& conditions)
+    : model(model),
+      supply(model.parameters, conditions.aggressor),
+      waveform(model.front_end, supply, conditions.source),
+      clocking(model.parameters)
+{
+    read_outputs();
+}
+
+double Lane::now() const
+{
+    return static_cast<double>(count) * 4 * clock_period;
+}
+
+// bench clock instant plus the buffer's delay per mV of droop
+double Lane::sampling_time(double nominal_ps)
+{
+    double t = nominal_ps * 1e-12;
+    double die = supply.at(t);
+    die_low = std::min(die_low, die);
+    die_high = std::max(die_high, die);
+    return t + model.parameters.figures.clk_delay_ps_per_mv * (die - model.parameters.figures.vdd) * 1e3 * 1e-12;
+}
+
+Bundle Lane::sample_cycle()
+{
+    Bundle bundle;
+    for (int j = 0; j < 4; ++j) {
+        std::array<double, 4> instants = clocking.instants(4 * count + j);
+        std::array<int, 4> bits{};
+        for (int s = 0; s < 4; ++s) {
+            double t = sampling_time(instants[s]);
+            double threshold = model.parameters.threshold_mv[s][trim[s] + 31] * 1e-3;
+            double input = calibrating ? 0.0 : waveform.at(t);
+            bits[s] = input - threshold > 0.0;
+            if (record && (s == d0 || s == d1) && !calibrating)
+                samples.push_back({t, threshold, bits[s]});
+        }
+        bundle.d0q |= static_cast<std::uint8_t>(bits[d0] << j);
+        bundle.d1q |= static_cast<std::uint8_t>(bits[d1] << j);
+        bundle.e0q |= static_cast<std::uint8_t>(bits[e0] << j);
+        bundle.e1q |= static_cast<std::uint8_t>(bits[e1] << j);
+    }
+    return bundle;
+}
+
+void Lane::read_outputs()
+{
+    clocking.follow(code_of(logic.seld()), code_of(logic.sele()));
+    for (int s = 0; s < 4; ++s)
+        trim[s] = trim_of(logic.trim_bits(s));
+    calibrating = logic.cal_en();
+}
+
+void Lane::cycle()
+{
+    Bundle fresh = sample_cycle();
+    logic.clock(pending);
+    pending = fresh;
+    read_outputs();
+    if (record)
+        unwrapped_codes.push_back(clocking.unwrapped_code());
+    ++count;
+}
+
+void Lane::feed(const Bundle& inputs)
+{
+    logic.clock(inputs);
+    read_outputs();
+    ++count;
+}
+
+void Lane::cycles(long number)
+{
+    for (long k = 0; k < number; ++k)
+        cycle();
+}
+
+void Lane::reset()
+{
+    logic.hold_reset(true);
+    read_outputs();
+    cycles(8);
+    logic.hold_reset(false);
+    cycles(8);
+}
+
+// the bus is sampled on a word_clk rise, and one falls in every four ck2 cycles
+void Lane::write(int address, int value)
+{
+    logic.bus(true, address, value);
+    cycles(4);
+    logic.bus(false, address, 0);
+    cycles(4);
+}
+
+// read data is registered one word_clk after the address
+int Lane::read(int address)
+{
+    logic.bus(false, address, 0);
+    cycles(12);
+    return logic.read_data();
+}

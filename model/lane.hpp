@@ -1,0 +1,73 @@
+#pragma once
+
+#include "clocking.hpp"
+#include "frontend.hpp"
+#include "logic.hpp"
+#include "waveform.hpp"
+
+#include <array>
+#include <cstdint>
+#include <memory>
+#include <vector>
+
+struct Model {
+    explicit Model(const std::string& folder);
+    Parameters parameters;
+    FrontEnd front_end;
+};
+
+struct Conditions {
+    Source source;
+    bool aggressor = true;
+};
+
+struct DataSample {
+    double time;
+    double threshold;
+    int decision;
+};
+
+class Lane {
+public:
+    Lane(const Model& model, const Conditions& conditions);
+
+    void cycle();
+    void feed(const Bundle& inputs);
+    void cycles(long count);
+    void words(long count) { cycles(4 * count); }
+    void reset();
+    void write(int address, int value);
+    int read(int address);
+
+    int data_code() const { return clocking.data_code(); }
+    int edge_code() const { return clocking.edge_code(); }
+    std::array<int, 4> trims() const { return trim; }
+    bool cal_en() const { return calibrating; }
+    bool locked() const { return logic.locked(); }
+    bool failed() const { return logic.failed(); }
+    std::uint32_t word() const { return logic.word(); }
+    long cycle_count() const { return count; }
+    double now() const;
+    double ripple_mv() const { return (die_high - die_low) * 1e3; }
+
+    const Model& model;
+    Supply supply;
+    Waveform waveform;
+    Clocking clocking;
+    bool record = false;
+    std::vector<DataSample> samples;
+    std::vector<double> unwrapped_codes;
+
+private:
+    Bundle sample_cycle();
+    void read_outputs();
+    double sampling_time(double nominal_ps);
+
+    Logic logic;
+    Bundle pending;
+    std::array<int, 4> trim{};
+    bool calibrating = false;
+    long count = 0;
+    double die_low = 1e9;
+    double die_high = -1e9;
+};

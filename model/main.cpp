@@ -1,0 +1,333 @@
+#include "bench.hpp"
+#include "cases.hpp"
+#include "registers.hpp"
+#include "synth.hpp"
+#include "../tools/lanemeas/measure.hpp"
+#include "../tools/lanemeas/options.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage = R"(usage: lanemodel SUBCOMMAND OPTIONS
+
+  train --params DIR [--eye-file F] [--trace-file F]
+  jtol --params DIR
+  replay --file lane.txt --vth V --from T0 --to T1 --data-code C --trims a,b,c,d
+  logic --cases DIR [--work DIR]
+  synth --out DIR [key=value ...]
+
+Prints one "name = value" line a figure. Any missing or garbled input stops
+with a message on stderr and exit status 1.
+)";
+
+constexpr long lock_word_limit = 20000;
+constexpr long average_words = 64;
+constexpr long tracking_words = 640;
+constexpr long early_late_words = 64;
+
+std::string line(const std::string& name, double value, bool count = false)
+{
+    return format_figures({{name, value, count}});
+}
+
+std::string state_lines(Lane& lane)
+{
+    Status status = read_status(lane);
+    return line("state", status.state, true) + "fail_reason = " + status.reason + "\n";
+}
+
+// circular mean of the data code over the given words
+int average_code(Lane& lane, long words)
+{
+    double sum = 0.0;
+    for (long word = 0; word < words; ++word) {
+        lane.words(1);
+        sum += lane.clocking.unwrapped_code();
+    }
+    long mean = std::lround(sum / static_cast<double>(words));
+    return static_cast<int>(((mean % 64) + 64) % 64);
+}
+
+void write_eye_file(const std::string& path, Waveform& waveform, double t0, double t1)
+{
+    std::ofstream file(path);
+    if (!file)
+        fail("cannot write " + path);
+    file << "time v(slp) v(sln)\n";
+    // two extra points each side, so that the window survives rounding
+    long steps = std::lround((t1 - t0) / 1e-12);
+    char text[96];
+    for (long n = -2; n <= steps + 2; ++n) {
+        double t = t0 + static_cast<double>(n) * 1e-12;
+        double v = waveform.at(t);
+        std::snprintf(text, sizeof text, "%.9e %.9e %.9e\n", t, 0.5 * v, -0.5 * v);
+        file << text;
+    }
+    if (!file)
+        fail("cannot write " + path);
+}
+
+std::string run_train(Options& options)
+{
+    std::string folder = options.text("params");
+    std::optional<std::string> eye_path = options.optional_text("eye-file");
+    std::optional<std::string> trace_path = options.optional_text("trace-file");
+    options.finish();
+
+    Model model(folder);
+    Conditions deck;
+    Lane lane(model, deck);
+    Lock lock = run_to_lock(lane, lock_word_limit);
+    if (!lock.locked)
+        fail("the lane did not lock within " + std::to_string(lock_word_limit) + " words: " + state_lines(lane));
+
+    if (trace_path)
+        lane.record = true;
+    int code = average_code(lane, average_words);
+    lane.write(reg::control, reg::run | reg::hold);
+    std::array<int, 4> trims = lane.trims();
+    std::string state = state_lines(lane);
+
+    if (trace_path) {
+        std::ofstream file(*trace_path);
+        if (!file)
+            fail("cannot write " + *trace_path);
+        file << "cycle unwrapped_code\n";
+        for (std::size_t k = 0; k < lane.unwrapped_codes.size(); ++k)
+            file << k << " " << lane.unwrapped_codes[k] << "\n";
+    }
+
+    // applied-code run on the deck's bits and time base
+    Applied applied = applied_run(model, deck, code, trims, early_late_words);
+    const double window_start = 6e-9;
+    const double window_stop = window_start + 256 * unit_interval;
+    long first_bit = std::lround((window_start - pattern_start) / unit_interval);
+    Eye eye = data_eye(applied.waveform(), first_bit, 256);
+    double instant = applied.sampling_instant(window_start, window_stop) - pattern_start;
+    Margins margins = eye_margins(eye, instant, unit_interval);
+    if (eye_path)
+        write_eye_file(*eye_path, applied.waveform(), window_start, window_stop);
+
+    std::string text = line("data_code", code, true);
+    const char* names[] = {"trim_d0", "trim_d1", "trim_e0", "trim_e1"};
+    for (int s = 0; s < 4; ++s)
+        text += line(names[s], trims[s], true);
+    text += line("lock_us", lock.lock_us);
+    text += line("model_eye_height_mv", eye.height * 1e3);
+    text += line("model_eye_width_ui", eye.width / unit_interval);
+    text += line("model_margin_early_ps", margins.early * 1e12);
+    text += line("model_margin_late_ps", margins.late * 1e12);
+    text += line("model_early_late", applied.early_late, true);
+    text += state;
+    return text;
+}
+
+std::string assumptions_line()
+{
+    return "assumptions = random jitter Gaussian and independent of the sinusoidal jitter, input noise referred "
+           "through the mean TIA crossing slope, error rate the mean over data samples of both Gaussian tails past "
+           "the waveform's own threshold crossings, a wrong decision counted whole, supply replayed from supply.txt\n";
+}
+
+struct Tracking {
+    double log10_rate, sigma, peak, mean, lock_us, rj_ps, ripple_mv, wrong, samples;
+};
+
+// one run from reset, locked, then tracked with the data samples recorded
+Tracking track(const Model& model, const Source& source)
+{
+    Conditions conditions;
+    conditions.source = source;
+    Lane lane(model, conditions);
+    Lock lock = run_to_lock(lane, lock_word_limit);
+    if (!lock.locked)
+        fail("no lock at " + std::to_string(source.ppm) + " ppm with " + std::to_string(source.jitter_ui_pp) +
+             " UIpp of jitter: " + state_lines(lane));
+    lane.record = true;
+    lane.words(tracking_words);
+    double rj_ps = lane_rj_ps(model, lane);
+    Analysis analysis = analyse(lane, rj_ps);
+    return {analysis.log10_error_rate, analysis.margin_sigma, analysis.peak_phase_error_ps, analysis.mean_phase_error_ps,
+            lock.lock_us, rj_ps, lane.ripple_mv(), static_cast<double>(analysis.wrong), static_cast<double>(analysis.samples)};
+}
+
+std::string run_jtol(Options& options)
+{
+    std::string folder = options.text("params");
+    options.finish();
+    Model model(folder);
+
+    // four jitter start phases, then 100 ppm alone
+    const double pi = std::acos(-1.0);
+    const int phases = 4;
+    std::vector<std::string> texts = run_forked(phases + 1, [&](int k) {
+        Source source{100.0, k < phases ? 0.4 : 0.0, 4e6, 2.0 * pi * k / phases};
+        Tracking t = track(model, source);
+        char text[400];
+        std::snprintf(text, sizeof text, "%.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g", t.log10_rate, t.sigma,
+                      t.peak, t.mean, t.lock_us, t.rj_ps, t.ripple_mv, t.wrong, t.samples);
+        return std::string(text);
+    });
+    std::vector<Tracking> runs;
+    for (const std::string& text : texts) {
+        Tracking t{};
+        if (std::sscanf(text.c_str(), "%lf %lf %lf %lf %lf %lf %lf %lf %lf", &t.log10_rate, &t.sigma, &t.peak, &t.mean,
+                        &t.lock_us, &t.rj_ps, &t.ripple_mv, &t.wrong, &t.samples) != 9)
+            fail("garbled result from a worker: " + text);
+        runs.push_back(t);
+    }
+
+    Tracking worst{-1e9, 1e9, 0, 0, 0, 0, 0, 0, 0};
+    std::string per_phase;
+    for (int k = 0; k < phases; ++k) {
+        const Tracking& t = runs[static_cast<std::size_t>(k)];
+        worst.log10_rate = std::max(worst.log10_rate, t.log10_rate);
+        worst.sigma = std::min(worst.sigma, t.sigma);
+        worst.peak = std::max(worst.peak, t.peak);
+        worst.lock_us = std::max(worst.lock_us, t.lock_us);
+        worst.rj_ps = std::max(worst.rj_ps, t.rj_ps);
+        worst.ripple_mv = std::max(worst.ripple_mv, t.ripple_mv);
+        worst.wrong += t.wrong;
+        char text[200];
+        std::snprintf(text, sizeof text, "phase_%d = log10 ber %.1f, peak %.2f ps, mean %.2f ps, lock %.3f us, %.0f samples\n",
+                      k * 360 / phases, t.log10_rate, t.peak, t.mean, t.lock_us, t.samples);
+        per_phase += text;
+    }
+    const Tracking& quiet = runs.back();
+
+    std::string text = line("jtol_ber", std::pow(10.0, worst.log10_rate));
+    text += line("jtol_log10_ber", worst.log10_rate);
+    text += line("jtol_margin_sigma", worst.sigma);
+    text += line("rj_ps", worst.rj_ps);
+    text += line("ripple_mv", worst.ripple_mv);
+    text += line("lock_us", worst.lock_us);
+    text += line("peak_phase_error_ps", worst.peak);
+    text += line("peak_phase_error_no_jitter_ps", quiet.peak);
+    text += line("mean_phase_error_no_jitter_ps", quiet.mean);
+    text += line("decision_errors", worst.wrong, true);
+    text += per_phase;
+    text += assumptions_line();
+    return text;
+}
+
+std::vector<int> parse_trims(const std::string& text)
+{
+    std::vector<int> trims;
+    std::size_t begin = 0;
+    while (begin <= text.size()) {
+        std::size_t comma = text.find(',', begin);
+        if (comma == std::string::npos)
+            comma = text.size();
+        double value = parse_number(text.substr(begin, comma - begin));
+        if (value != std::round(value) || value < -31 || value > 31)
+            fail("trim '" + text.substr(begin, comma - begin) + "' is not a whole number from -31 to 31");
+        trims.push_back(static_cast<int>(value));
+        begin = comma + 1;
+    }
+    if (trims.size() != 4)
+        fail("--trims needs four values");
+    return trims;
+}
+
+std::string run_replay(Options& options)
+{
+    std::string path = options.text("file");
+    double vth = options.number("vth");
+    double t0 = options.number("from");
+    double t1 = options.number("to");
+    double code_value = options.number("data-code");
+    std::vector<int> trims = parse_trims(options.text("trims"));
+    options.finish();
+    if (code_value != std::round(code_value) || code_value < 0 || code_value > 63)
+        fail("--data-code must be a whole number from 0 to 63");
+
+    Table table = read_table(path);
+    std::vector<Bundle> bundles = deck_bundles(table, vth, t0, t1);
+    Replay replay = replay_logic(bundles, static_cast<int>(code_value), {trims[0], trims[1], trims[2], trims[3]});
+
+    std::string text = line("replay_words", replay.words, true);
+    text += line("replay_bits", replay.bits, true);
+    text += line("replay_checked_bits", replay.checked_bits, true);
+    text += line("replay_errors", replay.errors, true);
+    text += line("replay_locked", replay.locked, true);
+    text += line("replay_early_late", replay.early_late, true);
+    return text;
+}
+
+std::string run_logic(Options& options)
+{
+    std::string folder = options.text("cases");
+    std::string work = options.optional_text("work").value_or("build/model/logic");
+    options.finish();
+    return run_cases(folder, work);
+}
+
+std::string run_synth(const std::vector<std::string>& words)
+{
+    std::string folder;
+    std::map<std::string, double> overrides;
+    for (std::size_t k = 0; k < words.size(); ++k) {
+        if (words[k] == "--out") {
+            if (k + 1 >= words.size())
+                fail("option --out has no value");
+            folder = words[++k];
+            continue;
+        }
+        std::size_t equals = words[k].find('=');
+        if (equals == std::string::npos)
+            fail("expected key=value, got '" + words[k] + "'");
+        std::string key = words[k].substr(0, equals);
+        if (overrides.count(key))
+            fail("key " + key + " given twice");
+        overrides[key] = parse_number(words[k].substr(equals + 1));
+    }
+    if (folder.empty())
+        fail("option --out is required");
+    write_synthetic(folder, overrides);
+    return "";
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> words(argv + 1, argv + argc);
+    if (words.empty()) {
+        std::cerr << usage;
+        return 2;
+    }
+    if (words.front() == "help" || words.front() == "--help") {
+        std::cout << usage;
+        return 0;
+    }
+    const std::map<std::string, std::string (*)(Options&)> commands = {
+        {"train", run_train}, {"jtol", run_jtol}, {"replay", run_replay}, {"logic", run_logic},
+    };
+    std::vector<std::string> rest(words.begin() + 1, words.end());
+    std::string output;
+    try {
+        if (words.front() == "synth") {
+            output = run_synth(rest);
+        } else {
+            auto command = commands.find(words.front());
+            if (command == commands.end()) {
+                std::cerr << "lanemodel: unknown subcommand '" << words.front() << "'\n";
+                return 2;
+            }
+            Options options(rest);
+            output = command->second(options);
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "lanemodel " << words.front() << ": " << error.what() << "\n";
+        return 1;
+    }
+    std::cout << output << std::flush;
+    return std::cout ? 0 : 1;
+}

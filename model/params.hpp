@@ -1,0 +1,38 @@
+#pragma once
+
+#include "../tools/lanemeas/table.hpp"
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+struct Figures {
+    double t_step;
+    double step_delta;
+    double vdd;
+    double input_noise_ua;
+    double zt_ohm;
+    double la_level_per_mv;
+    double clk_delay_ps_per_mv;
+    double clock_jitter_ps;
+    double aperture_ps;
+    std::string corner;
+};
+
+struct Parameters {
+    std::string folder;
+    Figures figures;
+    Table frontend_step;
+    Table la_ramp;
+    Table la_step;
+    Table supply;
+    std::array<std::array<double, 64>, 4> instant_ps;
+    std::array<std::array<double, 63>, 4> threshold_mv;
+};
+
+enum Slicer { d0 = 0, d1 = 1, e0 = 2, e1 = 3 };
+
+std::map<std::string, std::string> read_keys(const std::string& path);
+Figures read_figures(const std::string& path);
+Parameters load_parameters(const std::string& folder);

@@ -1,0 +1,191 @@
+#include "synth.hpp"
+#include "../tools/lanemeas/measure.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sys/stat.h>
+#include <vector>
+
+namespace {
+
+const double pi = std::acos(-1.0);
+
+// first-order response to a linear ramp of the given rise, centred on zero, after a delay
+double ramp_response(double t, double rise, double tau)
+{
+    auto integral = [tau](double x) { return x <= 0.0 ? 0.0 : x - tau * (1.0 - std::exp(-x / tau)); };
+    double a = t + 0.5 * rise;
+    return (integral(a) - integral(a - rise)) / rise;
+}
+
+class Writer {
+public:
+    Writer(const std::string& path, const std::string& header) : path(path), file(path)
+    {
+        if (!file)
+            fail("cannot write " + path);
+        file << header << "\n";
+    }
+    void row(const std::vector<double>& values)
+    {
+        char text[32];
+        for (std::size_t k = 0; k < values.size(); ++k) {
+            std::snprintf(text, sizeof text, "%.9e", values[k]);
+            file << (k ? " " : "") << text;
+        }
+        file << "\n";
+    }
+    ~Writer() noexcept(false)
+    {
+        file.close();
+        if (!file)
+            fail("cannot write " + path);
+    }
+
+private:
+    std::string path;
+    std::ofstream file;
+};
+
+}
+
+std::map<std::string, double> synth_defaults()
+{
+    return {
+        {"t_step", 2e-9},         {"step_delta", 0.1},       {"vdd", 0.7},
+        {"input_noise_ua", 2.0},  {"zt_ohm", 600.0},         {"la_level_per_mv", 1e-3},
+        {"clk_delay_ps_per_mv", -0.03}, {"clock_jitter_ps", 0.3}, {"aperture_ps", 4.0},
+        {"swing_ua", 120.0},      {"tia_delay_ps", 15.0},    {"tia_tau_ps", 16.0},
+        {"la_swing1_mv", 150.0},  {"la_swing2_mv", 200.0},   {"la_swing3_mv", 160.0},
+        {"la_scale1_mv", 40.0},   {"la_scale2_mv", 50.0},    {"la_scale3_mv", 60.0},
+        {"la_tau_ps", 6.0},       {"la_delay_ps", 5.0},
+        {"ripple_mv", 10.0},      {"clock_offset_ps", 50.0}, {"edge_skew_ps", 0.0},
+        {"trim_step_mv", 1.5},    {"offset_d0_mv", 0.0},     {"offset_d1_mv", 0.0},
+        {"offset_e0_mv", 0.0},    {"offset_e1_mv", 0.0},
+    };
+}
+
+void write_synthetic(const std::string& folder, const std::map<std::string, double>& overrides)
+{
+    std::map<std::string, double> p = synth_defaults();
+    for (const auto& [key, value] : overrides) {
+        if (!p.count(key))
+            fail("unknown synthetic parameter " + key);
+        p[key] = value;
+    }
+    mkdir(folder.c_str(), 0777);
+    double t_step = p["t_step"];
+    double ps = 1e-12;
+
+    // figures
+    {
+        std::ofstream file(folder + "/figures.txt");
+        if (!file)
+            fail("cannot write " + folder + "/figures.txt");
+        for (const char* key : {"t_step", "step_delta", "vdd", "input_noise_ua", "zt_ohm", "la_level_per_mv",
+                                "clk_delay_ps_per_mv", "clock_jitter_ps", "aperture_ps"})
+            file << key << " = " << p[key] << "\n";
+        file << "corner = synth\n";
+    }
+
+    // LA stages: tanh transfer, then first order with a delay
+    std::array<double, 3> swing = {p["la_swing1_mv"] * 1e-3, p["la_swing2_mv"] * 1e-3, p["la_swing3_mv"] * 1e-3};
+    std::array<double, 3> scale = {p["la_scale1_mv"] * 1e-3, p["la_scale2_mv"] * 1e-3, p["la_scale3_mv"] * 1e-3};
+    double la_tau = p["la_tau_ps"] * ps;
+    double la_delay = p["la_delay_ps"] * ps;
+    const std::string la_header = "time v(lainp) v(lainn) v(la1p) v(la1n) v(la2p) v(la2n) v(slp) v(sln)";
+    const double common = 0.45;
+
+    // small step: each stage linear with gain swing / scale, cascaded first orders
+    auto la_small = [&](double x_step, double t, int stages) {
+        double gain = 1.0;
+        for (int j = 0; j < stages; ++j)
+            gain *= swing[j] / scale[j];
+        double delay = stages * la_delay;
+        // cascade of n equal first orders: gamma step response
+        double x = (t - delay) / la_tau;
+        if (x <= 0.0)
+            return 0.0;
+        double sum = 0.0, term = 1.0;
+        for (int k = 0; k < stages; ++k) {
+            sum += term;
+            term *= x / (k + 1);
+        }
+        return x_step * gain * (1.0 - std::exp(-x) * sum);
+    };
+
+    {
+        Writer step(folder + "/la_step.txt", la_header);
+        double x_step = 5e-3;
+        for (double t = 0.0; t <= t_step + 1e-9 + 0.5 * ps; t += ps) {
+            double u = t >= t_step ? x_step : 0.0;
+            std::array<double, 3> y = {la_small(x_step, t - t_step, 1), la_small(x_step, t - t_step, 2), la_small(x_step, t - t_step, 3)};
+            step.row({t, common + u / 2, common - u / 2, common + y[0] / 2, common - y[0] / 2,
+                      common + y[1] / 2, common - y[1] / 2, common + y[2] / 2, common - y[2] / 2});
+        }
+    }
+    {
+        Writer ramp(folder + "/la_ramp.txt", la_header);
+        for (double t = 0.0; t <= 3e-9 + 0.5 * ps; t += ps) {
+            auto input = [&](double time) { return std::clamp((time - 0.5e-9) / 2e-9, 0.0, 1.0) * 0.5 - 0.25; };
+            double x = input(t);
+            std::array<double, 3> y;
+            double chain = 0.0;
+            for (int j = 0; j < 3; ++j) {
+                double in = input(t - (j + 1) * (la_delay + la_tau));
+                for (int k = 0; k < j; ++k)
+                    in = swing[k] * std::tanh(in / scale[k]);
+                chain = swing[j] * std::tanh(in / scale[j]);
+                y[j] = chain;
+            }
+            ramp.row({t, common + x / 2, common - x / 2, common + y[0] / 2, common - y[0] / 2,
+                      common + y[1] / 2, common - y[1] / 2, common + y[2] / 2, common - y[2] / 2});
+        }
+    }
+
+    // front end step: TIA first order on the 10 ps pattern edge
+    {
+        Writer step(folder + "/frontend_step.txt", "time v(tiap) v(tian) v(la1p) v(la1n) v(la2p) v(la2n) v(slp) v(sln)");
+        double size = p["swing_ua"] * 1e-6 * p["zt_ohm"] * p["step_delta"];
+        for (double t = 0.0; t <= t_step + 3e-9 + 0.5 * ps; t += ps) {
+            double v = size * ramp_response(t - t_step - p["tia_delay_ps"] * ps, 10 * ps, p["tia_tau_ps"] * ps);
+            double y1 = swing[0] * std::tanh(v / scale[0]);
+            double y2 = swing[1] * std::tanh(y1 / scale[1]);
+            double y3 = swing[2] * std::tanh(y2 / scale[2]);
+            step.row({t, 0.35 + v / 2, 0.35 - v / 2, common + y1 / 2, common - y1 / 2,
+                      common + y2 / 2, common - y2 / 2, common + y3 / 2, common - y3 / 2});
+        }
+    }
+
+    // die supply: aggressor ripple at 500 MHz and a decaying ring
+    {
+        Writer supply(folder + "/supply.txt", "time v(vdie)");
+        double amplitude = 0.5 * p["ripple_mv"] * 1e-3;
+        for (double t = 0.0; t <= 12e-9 + 0.5 * ps; t += ps) {
+            double ring = 0.6 * amplitude * std::exp(-t / 5e-9) * std::sin(2 * pi * 225e6 * t);
+            supply.row({t, p["vdd"] - amplitude * std::sin(2 * pi * 500e6 * t) - ring});
+        }
+    }
+
+    {
+        Writer clock(folder + "/clock.txt", "code d0_ps d1_ps e0_ps e1_ps");
+        for (int code = 0; code < 64; ++code) {
+            double phase = p["clock_offset_ps"] + p["aperture_ps"] + code * 125.0 / 64;
+            double edge = phase + p["edge_skew_ps"];
+            auto wrap = [](double x) { return std::fmod(std::fmod(x, 125.0) + 125.0, 125.0); };
+            clock.row({static_cast<double>(code), wrap(phase), wrap(phase + 62.5), wrap(edge), wrap(edge + 62.5)});
+        }
+    }
+
+    {
+        Writer trim(folder + "/trim.txt", "code d0_mv d1_mv e0_mv e1_mv");
+        for (int code = -31; code <= 31; ++code) {
+            double step = p["trim_step_mv"] * code;
+            trim.row({static_cast<double>(code), p["offset_d0_mv"] + step, p["offset_d1_mv"] + step,
+                      p["offset_e0_mv"] + step, p["offset_e1_mv"] + step});
+        }
+    }
+}

@@ -1,0 +1,153 @@
+#include "waveform.hpp"
+#include "../tools/lanemeas/measure.hpp"
+
+#include <cmath>
+
+Pattern::Pattern(const Source& source) : source(source) {}
+
+void Pattern::extend(long k)
+{
+    while (static_cast<long>(bits.size()) <= k) {
+        long index = static_cast<long>(bits.size());
+        int out = (state >> 6) & 1;
+        unsigned feedback = ((state >> 6) ^ (state >> 5)) & 1;
+        state = ((state << 1) | feedback) & 0x7f;
+        bits.push_back(source.still ? 1 : out);
+        double nominal = pattern_start + static_cast<double>(index) * unit_interval * (1.0 + source.ppm * 1e-6);
+        times.push_back(nominal + jitter(nominal));
+    }
+}
+
+double Pattern::jitter(double t) const
+{
+    if (source.jitter_ui_pp == 0.0)
+        return 0.0;
+    const double two_pi = 2.0 * std::acos(-1.0);
+    return 0.5 * source.jitter_ui_pp * unit_interval * std::sin(two_pi * source.jitter_hz * t + source.jitter_phase);
+}
+
+double Pattern::time(long k)
+{
+    if (k < 0)
+        return pattern_start + static_cast<double>(k) * unit_interval;
+    extend(k);
+    return times[static_cast<std::size_t>(k)];
+}
+
+double Pattern::level(long k)
+{
+    if (k < 0)
+        return prbs7_mean;
+    extend(k);
+    return bits[static_cast<std::size_t>(k)];
+}
+
+int Pattern::bit(long k)
+{
+    if (k < 0)
+        fail("no bit before the pattern starts");
+    extend(k);
+    return bits[static_cast<std::size_t>(k)];
+}
+
+// bit whose eye, delay after its edge, lies nearest t
+long Pattern::nearest(double t, double delay)
+{
+    double period = unit_interval * (1.0 + source.ppm * 1e-6);
+    double edge = t - delay;
+    long k = std::lround((edge - pattern_start - jitter(edge)) / period);
+    for (int pass = 0; pass < 2; ++pass) {
+        double error = edge - time(std::max(k, 0L));
+        k += std::lround(error / period);
+    }
+    return k;
+}
+
+Waveform::Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source)
+    : pattern(source), front_end(front_end), supply(supply)
+{
+    for (const Stage& stage : front_end.stages) {
+        double largest = 0.0;
+        for (double h : stage.response)
+            largest = std::max(largest, std::fabs(h));
+        std::size_t first = 0;
+        std::size_t last = stage.response.size();
+        while (first < last && std::fabs(stage.response[first]) < 1e-5 * largest)
+            ++first;
+        while (last > first && std::fabs(stage.response[last - 1]) < 1e-5 * largest)
+            --last;
+        Filter filter;
+        filter.taps.assign(stage.response.begin() + static_cast<long>(first), stage.response.begin() + static_cast<long>(last));
+        filter.lead = first;
+        filter.history.assign(2 * (filter.taps.size() + first), 0.0);
+        filters.push_back(filter);
+    }
+}
+
+void Waveform::extend(double t)
+{
+    std::size_t needed = static_cast<std::size_t>(std::ceil(t / grid_step)) + 2;
+    double tail = front_end.step_start + static_cast<double>(front_end.tia_step.size()) * grid_step;
+    while (output.size() < needed) {
+        double now = static_cast<double>(output.size()) * grid_step;
+
+        // TIA: settled transitions fold into one level
+        while (pattern.time(next_bit) < now - front_end.step_start) {
+            double change = pattern.level(next_bit) - pattern.level(next_bit - 1);
+            if (change != 0.0)
+                transitions.push_back({pattern.time(next_bit), change});
+            ++next_bit;
+        }
+        while (first_active < transitions.size() && now - transitions[first_active].time >= tail) {
+            settled_level += transitions[first_active].change;
+            ++first_active;
+        }
+        double tia = settled_level * front_end.tia_final;
+        for (std::size_t k = first_active; k < transitions.size() && now - transitions[k].time > front_end.step_start; ++k)
+            tia += transitions[k].change * front_end.tia_at(now - transitions[k].time);
+        if (now > pattern_start && (tia > 0.0) != (previous_tia > 0.0)) {
+            slope_sum += std::fabs(tia - previous_tia) / (grid_step * 1e12);
+            ++slope_count;
+        }
+        previous_tia = tia;
+
+        // LA stages; each history is kept twice over so that the taps read it in one run
+        double x = tia;
+        for (std::size_t j = 0; j < filters.size(); ++j) {
+            const Stage& stage = front_end.stages[j];
+            Filter& filter = filters[j];
+            std::size_t length = filter.history.size() / 2;
+            filter.head = filter.head + 1 == length ? 0 : filter.head + 1;
+            double u = stage.swing * std::tanh(x / stage.scale);
+            filter.history[filter.head] = u;
+            filter.history[filter.head + length] = u;
+            const double* newest = filter.history.data() + filter.head + length - filter.lead;
+            double y = 0.0;
+            std::size_t count = filter.taps.size();
+            for (std::size_t i = 0; i < count; ++i)
+                y += filter.taps[i] * newest[-static_cast<long>(i)];
+            x = y;
+        }
+        double level = 1.0 + front_end.level_per_mv * (supply.at(now) - front_end.vdd) * 1e3;
+        output.push_back(x * level);
+    }
+}
+
+double Waveform::at(double t)
+{
+    if (t < 0.0)
+        fail("waveform asked before time zero");
+    extend(t);
+    double position = t / grid_step;
+    std::size_t index = static_cast<std::size_t>(position);
+    double fraction = position - static_cast<double>(index);
+    return output[index] + fraction * (output[index + 1] - output[index]);
+}
+
+// mean TIA slope at its zero crossings, referred to the input through zt
+double Waveform::tia_slope_ua_per_ps() const
+{
+    if (slope_count == 0)
+        fail("the TIA output never crossed zero");
+    return slope_sum / static_cast<double>(slope_count) / front_end.zt_ohm * 1e6;
+}

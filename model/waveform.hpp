@@ -1,0 +1,68 @@
+#pragma once
+
+#include "frontend.hpp"
+
+#include <cstddef>
+#include <vector>
+
+struct Source {
+    double ppm = 0.0;
+    double jitter_ui_pp = 0.0;
+    double jitter_hz = 0.0;
+    double jitter_phase = 0.0;
+    bool still = false;
+};
+
+constexpr double pattern_start = 1e-9;
+
+class Pattern {
+public:
+    explicit Pattern(const Source& source);
+    double time(long k);
+    double level(long k);
+    int bit(long k);
+    double jitter(double t) const;
+    long nearest(double t, double delay);
+
+private:
+    void extend(long k);
+    Source source;
+    std::vector<int> bits;
+    std::vector<double> times;
+    unsigned state = 0x7f;
+};
+
+class Waveform {
+public:
+    Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source);
+    double at(double t);
+    double tia_slope_ua_per_ps() const;
+    void extend(double t);
+    const std::vector<double>& values() const { return output; }
+    Pattern pattern;
+
+private:
+    struct Transition {
+        double time;
+        double change;
+    };
+
+    struct Filter {
+        std::vector<double> taps;
+        std::size_t lead;
+        std::vector<double> history;
+        std::size_t head = 0;
+    };
+
+    const FrontEnd& front_end;
+    const Supply& supply;
+    std::vector<double> output;
+    std::vector<Filter> filters;
+    std::vector<Transition> transitions;
+    std::size_t first_active = 0;
+    long next_bit = 0;
+    double settled_level = 0.0;
+    double previous_tia = 0.0;
+    double slope_sum = 0.0;
+    long slope_count = 0;
+};
