@@ -25,4 +25,4 @@ build/tests/test_model: $(model_test_sources) $(model_headers) $(model_meas)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $(model_test_sources) $(model_meas)
 
 test-model: build/tests/test_model build/bin/lanemodel
-	build/tests/test_model build/tests/model
+	build/tests/test_model build/tests/model build/bin/lanemodel

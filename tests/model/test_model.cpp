@@ -1,0 +1,556 @@
+#include "../../model/clocking.hpp"
+#include "../../model/frontend.hpp"
+#include "../../model/metrics.hpp"
+#include "../../model/params.hpp"
+#include "../../model/synth.hpp"
+#include "../../model/waveform.hpp"
+#include "../../tools/lanemeas/measure.hpp"
+#include "../../tools/lanemeas/options.hpp"
+
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <sys/stat.h>
+#include <vector>
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool good, const std::string& detail = "")
+{
+    if (good) {
+        std::printf("pass  %s\n", name.c_str());
+        ++passed;
+    } else {
+        std::printf("FAIL  %s %s\n", name.c_str(), detail.c_str());
+        ++failed;
+    }
+}
+
+std::string show(double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    check(name, std::fabs(value - expected) <= tolerance, "got " + show(value) + ", expected " + show(expected) + " +- " + show(tolerance));
+}
+
+void must_fail(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const MeasureError&) {
+        check(name, true);
+        return;
+    }
+    check(name, false, "did not fail");
+}
+
+// case runner: an unexpected exception is a failure of that case, not of the program
+void guarded(const std::string& name, const std::function<void()>& body)
+{
+    try {
+        body();
+    } catch (const std::exception& error) {
+        check(name, false, std::string("threw: ") + error.what());
+    }
+}
+
+// eye of an ideal trapezoid: ones at +a, zeros at -b, linear edges of width r around each boundary
+std::vector<std::vector<double>> trapezoid(const std::vector<int>& bits, double a, double b, double rise, int phases, double step)
+{
+    std::vector<std::vector<double>> samples(phases, std::vector<double>(bits.size()));
+    for (int p = 0; p < phases; ++p) {
+        double t = p * step;
+        for (std::size_t k = 0; k < bits.size(); ++k) {
+            int here = bits[k];
+            auto level = [&](int bit) { return bit ? a : -b; };
+            int before = k > 0 ? bits[k - 1] : here;
+            int after = k + 1 < bits.size() ? bits[k + 1] : here;
+            double v = level(here);
+            if (t < rise / 2)
+                v = level(before) + (level(here) - level(before)) * (0.5 + t / rise);
+            else if (t > 1.0 - rise / 2)
+                v = level(here) + (level(after) - level(here)) * (t - (1.0 - rise / 2)) / rise;
+            samples[p][k] = v;
+        }
+    }
+    return samples;
+}
+
+void test_eye()
+{
+    std::vector<int> bits = {1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0};
+    const int phases = 65;
+    const double step = 1.0 / 64;
+
+    // unequal levels, so height and the zero crossings are not symmetric
+    Eye eye = fold_eye(trapezoid(bits, 0.3, 0.1, 0.2, phases, step), bits, 0.0, step);
+    near("eye_height_unequal_levels", eye.height, 0.4, 1e-9);
+    // ones at 0.3 and zeros at -0.1: the falling edge crosses zero 0.05 after the boundary,
+    // and the rising edge 0.05 before the next one
+    near("eye_early_edge", eye.early, 0.05, 1e-6);
+    near("eye_late_edge", eye.late, 0.95, 1e-6);
+    near("eye_width_unequal_levels", eye.width, eye.late - eye.early, 1e-12);
+    check("eye_edges_ordered", eye.early < eye.center && eye.center < eye.late);
+
+    Eye flipped = fold_eye(trapezoid(bits, 0.1, 0.3, 0.2, phases, step), bits, 0.0, step);
+    near("eye_height_other_order", flipped.height, 0.4, 1e-9);
+    near("eye_early_edge_other_order", flipped.early, 0.05, 1e-6);
+    near("eye_late_edge_other_order", flipped.late, 0.95, 1e-6);
+    near("eye_center_flat_top", eye.center, 0.5, 1e-9);
+
+    // inverted data closes the eye
+    std::vector<int> inverted;
+    for (int bit : bits)
+        inverted.push_back(1 - bit);
+    Eye closed = fold_eye(trapezoid(bits, 0.3, 0.1, 0.2, phases, step), inverted, 0.0, step);
+    check("eye_swapped_polarity_closed", closed.height < 0.0 && closed.width == 0.0);
+
+    // origin and step scale the edges
+    Eye scaled = fold_eye(trapezoid(bits, 0.3, 0.1, 0.2, phases, step), bits, 10.0, 2 * step);
+    near("eye_origin_and_step", scaled.early, 10.0 + 2 * eye.early, 1e-9);
+
+    must_fail("eye_without_zeros", [] { fold_eye({{1}, {1}, {1}}, {1}, 0.0, 1.0); });
+}
+
+void test_margins()
+{
+    Eye eye{0.2, 40.0, 105.0, 80.0, 120.0};
+    Margins inside = eye_margins(eye, 90.0, 62.5);
+    near("margin_early_inside", inside.early, 10.0, 1e-9);
+    near("margin_late_inside", inside.late, 30.0, 1e-9);
+    near("margins_add_to_width", inside.early + inside.late, eye.width, 1e-9);
+
+    Margins wrapped = eye_margins(eye, 90.0 - 4 * 62.5, 62.5);
+    near("margin_early_from_other_period", wrapped.early, 10.0, 1e-9);
+    near("margin_late_from_other_period", wrapped.late, 30.0, 1e-9);
+
+    Margins late_side = eye_margins(eye, 115.0 + 62.5, 62.5);
+    near("margin_early_late_side", late_side.early, 35.0, 1e-9);
+    near("margin_late_late_side", late_side.late, 5.0, 1e-9);
+
+    // outside the open run one margin turns negative
+    Eye narrow{0.2, 10.0, 100.0, 95.0, 105.0};
+    Margins outside = eye_margins(narrow, 130.0, 62.5);
+    check("margin_outside_negative", outside.early > 0.0 && outside.late < 0.0,
+          "got " + show(outside.early) + " " + show(outside.late));
+}
+
+void test_tails_and_rates()
+{
+    near("gaussian_tail_at_7", gaussian_tail(7.0), 1.279812543885835e-12, 1e-20);
+    near("log_tail_matches_far_out", log10_gaussian_tail(29.9), std::log10(gaussian_tail(29.9)), 1e-6);
+    // phi(x) / x with its first correction, worked by hand at x = 40
+    near("log_tail_asymptote", log10_gaussian_tail(40.0), -349.4367, 0.005);
+    check("log_tail_continuous", std::fabs(log10_gaussian_tail(30.0) - std::log10(0.5 * std::erfc(30.0 / std::sqrt(2.0)))) < 0.01);
+
+    std::vector<SampleMargin> margins = {{7e-12, 14e-12, false}, {14e-12, 7e-12, false}};
+    double expected = std::log10((gaussian_tail(7) + gaussian_tail(14)) * 2 / 2);
+    near("error_rate_both_orders", log10_error_rate(margins, 1e-12), expected, 1e-9);
+    std::vector<SampleMargin> one = {{7e-12, 100e-12, false}};
+    near("error_rate_one_sample", log10_error_rate(one, 1e-12), std::log10(gaussian_tail(7)), 1e-9);
+    std::vector<SampleMargin> doubled = {{7e-12, 100e-12, false}};
+    near("error_rate_sigma_scales", log10_error_rate(doubled, 2e-12), std::log10(gaussian_tail(3.5)), 1e-9);
+    std::vector<SampleMargin> wrong = {{7e-12, 7e-12, true}, {50e-12, 50e-12, false}};
+    near("error_rate_wrong_counts_whole", log10_error_rate(wrong, 1e-12), std::log10(0.5), 1e-6);
+    must_fail("error_rate_no_samples", [] { log10_error_rate({}, 1e-12); });
+
+    Eye eye{0.2, 40.0, 100.0, 80.0, 120.0};
+    std::vector<double> rate = bathtub(eye, 2.0, {80.0, 100.0, 114.0});
+    near("bathtub_at_edge", rate[0], 0.5, 1e-9);
+    near("bathtub_middle", rate[1], 2 * gaussian_tail(10.0), 1e-30);
+    near("bathtub_near_late_edge", rate[2], gaussian_tail(3.0) + gaussian_tail(17.0), 1e-12);
+
+    near("random_jitter", random_jitter_ps(3.0, 1.0, 4.0), 5.0, 1e-12);
+    near("random_jitter_slope", random_jitter_ps(2.6, 3.6, 0.0), 2.6 / 3.6, 1e-12);
+    must_fail("random_jitter_zero_slope", [] { random_jitter_ps(1.0, 0.0, 1.0); });
+
+    near("lock_time", lock_time({0, 0, 0, 0, 0, 1, 1}, 2, 0.5), 1.5, 1e-12);
+    must_fail("lock_time_never", [] { lock_time({0, 0, 0}, 0, 1.0); });
+}
+
+void test_sample_margin()
+{
+    // triangle: rises through 0 at index 20, falls through 0 at index 60
+    std::vector<double> wave(100);
+    for (int n = 0; n < 100; ++n)
+        wave[n] = n < 40 ? (n - 20) * 0.01 : (60 - n) * 0.01;
+    SampleMargin inside = sample_margin(wave, 1.0, 30.0, 0.0, 1, 50.0);
+    near("sample_margin_early", inside.early, 10.0, 1e-9);
+    near("sample_margin_late", inside.late, 30.0, 1e-9);
+    check("sample_margin_right_decision", !inside.error);
+
+    SampleMargin threshold = sample_margin(wave, 1.0, 30.0, 0.05, 1, 50.0);
+    near("sample_margin_threshold_early", threshold.early, 5.0, 1e-9);
+    near("sample_margin_threshold_late", threshold.late, 25.0, 1e-9);
+
+    SampleMargin wrong = sample_margin(wave, 1.0, 30.0, 0.0, 0, 50.0);
+    check("sample_margin_wrong_decision", wrong.error);
+
+    SampleMargin reach = sample_margin(wave, 2.0, 60.0, -0.5, 1, 10.0);
+    near("sample_margin_capped", reach.early, 10.0, 1e-9);
+    must_fail("sample_margin_outside", [&] { sample_margin(wave, 1.0, 500.0, 0.0, 1, 5.0); });
+}
+
+void test_clocking(const std::string& folder)
+{
+    bool round_trip = true;
+    for (int code = 0; code < 64; ++code)
+        round_trip = round_trip && code_of(selects_of(code)) == code;
+    check("select_round_trip", round_trip);
+    check("select_code_0_all_on_i", selects_of(0) == 0u);
+    check("select_code_16_all_on_q", selects_of(16) == 0x55555555u);
+    check("select_code_1_cell_0_on_q", selects_of(1) == 1u);
+    bool one_bit = true;
+    for (int code = 0; code < 64; ++code)
+        one_bit = one_bit && __builtin_popcount(selects_of(code) ^ selects_of((code + 1) % 64)) == 1;
+    check("select_one_bit_a_step", one_bit);
+    must_fail("select_invalid_split", [] { code_of(0x0000aaaau); });
+    must_fail("select_invalid_order", [] { code_of(0x00000004u); });
+
+    check("trim_positive", trim_of(0x05) == 5 && trim_bits(5) == 0x05);
+    check("trim_negative", trim_of(0x25) == -5 && trim_bits(-5) == 0x25);
+    check("trim_extremes", trim_of(0x3f) == -31 && trim_of(0x1f) == 31);
+    must_fail("trim_out_of_range", [] { trim_bits(32); });
+
+    Parameters parameters = load_parameters(folder);
+    Clocking clocking(parameters);
+    clocking.follow(63, 15);
+    double before = clocking.instants(10)[d0];
+    clocking.follow(0, 16);
+    double after = clocking.instants(10)[d0];
+    near("instant_steps_forward_over_wrap", after - before, 125.0 / 64, 1e-9);
+    clocking.follow(63, 15);
+    near("instant_steps_back_over_wrap", clocking.instants(10)[d0], before, 1e-9);
+    std::array<double, 4> instants = clocking.instants(0);
+    near("d1_half_a_period_after_d0", instants[d1] - instants[d0], 62.5, 1e-9);
+    near("e0_quarter_after_d0", instants[e0] - instants[d0], 31.25, 1e-9);
+    near("e1_three_quarters_after_d0", instants[e1] - instants[d0], 93.75, 1e-9);
+}
+
+void test_front_end(const std::string& folder)
+{
+    // known tanh and first-order stages from the synthetic set
+    Parameters parameters = load_parameters(folder);
+    FrontEnd front_end = build_front_end(parameters);
+    near("tanh_swing_stage_1", front_end.stages[0].swing, 0.150, 0.0015);
+    near("tanh_scale_stage_1", front_end.stages[0].scale, 0.040, 0.0004);
+    near("tanh_swing_stage_3", front_end.stages[2].swing, 0.160, 0.0016);
+    near("tanh_scale_stage_2", front_end.stages[1].scale, 0.050, 0.0005);
+    near("stage_delay_first_order", front_end.stages[1].delay, 11e-12, 0.3e-12);
+    near("tia_final_per_unit", front_end.tia_final, 120e-6 * 600, 1e-6);
+    near("tia_half_point", front_end.tia_at(15e-12 + 16e-12 * std::log(2.0)), 0.036, 0.003);
+    near("tia_zero_before_step", front_end.tia_at(-10e-12), 0.0, 1e-9);
+
+    std::vector<double> input, output;
+    for (int n = -50; n <= 50; ++n) {
+        double x = n * 0.004;
+        input.push_back(x);
+        output.push_back(0.25 * std::tanh(x / 0.03) + 0.01);
+    }
+    TanhFit fit = fit_tanh(input, output);
+    near("fit_tanh_swing", fit.swing, 0.25, 1e-6);
+    near("fit_tanh_scale", fit.scale, 0.03, 1e-7);
+    near("fit_tanh_offset", fit.offset, 0.01, 1e-7);
+    for (double& y : output)
+        y = -y;
+    must_fail("fit_tanh_inverted", [&] { fit_tanh(input, output); });
+
+    // deconvolution of a known three-tap response
+    std::vector<double> x(60, 0.0), y(60, 0.0);
+    for (int n = 5; n < 60; ++n)
+        x[n] = 1.0 - std::exp(-(n - 5) / 3.0);
+    std::vector<double> taps = {0.0, 0.5, 0.3, 0.2};
+    for (int n = 0; n < 60; ++n)
+        for (int m = 0; m < 4; ++m)
+            if (n - m >= 0)
+                y[n] += taps[m] * x[n - m];
+    std::vector<double> found = deconvolve(x, y, 8);
+    near("deconvolve_tap_1", found[1], 0.5, 1e-3);
+    near("deconvolve_tap_3", found[3], 0.2, 1e-3);
+    near("deconvolve_tap_5", found[5], 0.0, 1e-3);
+
+    Supply supply(parameters, true);
+    near("supply_repeats_last_period", supply.at(50e-9 + 0.3e-9), supply.at(10e-9 + 0.3e-9), 1e-9);
+    near("supply_at_start", supply.at(0.0), 0.7, 1e-6);
+    Supply quiet(parameters, false);
+    near("supply_quiet", quiet.at(3.3e-9), 0.7, 1e-12);
+}
+
+void test_waveform(const std::string& folder)
+{
+    Parameters parameters = load_parameters(folder);
+    FrontEnd front_end = build_front_end(parameters);
+    Supply supply(parameters, false);
+    Waveform waveform(front_end, supply, Source{});
+
+    std::string first;
+    for (long k = 0; k < 16; ++k)
+        first += std::to_string(waveform.pattern.bit(k));
+    check("pattern_first_bits", first == "1111111000000100", first);
+    near("pattern_bit_time", waveform.pattern.time(10), 1e-9 + 10 * 62.5e-12, 1e-18);
+
+    // seven ones settle the chain near the saturated ones level
+    double settled = 0.0;
+    {
+        double x = (1.0 - 64.0 / 127.0) * front_end.tia_final;
+        for (const Stage& stage : front_end.stages)
+            x = stage.swing * std::tanh(x / stage.scale);
+        settled = x;
+    }
+    near("waveform_before_pattern", waveform.at(0.5e-9), 0.0, 1e-9);
+    near("waveform_settled_ones", waveform.at(1e-9 + 6.5 * 62.5e-12), settled, 0.01 * settled);
+    check("waveform_zeros_negative", waveform.at(1e-9 + 12 * 62.5e-12) < -0.1);
+
+    Source offset;
+    offset.ppm = 100.0;
+    Waveform slow(front_end, supply, offset);
+    near("pattern_ppm_stretch", slow.pattern.time(10000) - 1e-9, 10000 * 62.5e-12 * 1.0001, 1e-18);
+    Source jittered;
+    jittered.jitter_ui_pp = 0.4;
+    jittered.jitter_hz = 4e6;
+    jittered.jitter_phase = std::acos(-1.0) / 2;
+    Waveform moved(front_end, supply, jittered);
+    near("pattern_jitter_peak", moved.pattern.time(0) - 1e-9, 0.2 * 62.5e-12 * std::cos(2 * std::acos(-1.0) * 4e6 * 1e-9), 1e-16);
+    near("pattern_nearest", static_cast<double>(moved.pattern.nearest(moved.pattern.time(500) + 40e-12, 40e-12)), 500, 0);
+
+    // level scales with droop
+    Parameters droopy = parameters;
+    std::vector<double>& die = droopy.supply.columns[droopy.supply.column("v(vdie)")];
+    for (double& v : die)
+        v = 0.69;
+    Supply low(droopy, true);
+    Waveform scaled(front_end, low, Source{});
+    near("waveform_level_per_mv", scaled.at(1e-9 + 6.5 * 62.5e-12) / waveform.at(1e-9 + 6.5 * 62.5e-12),
+         1.0 + parameters.figures.la_level_per_mv * -10.0, 1e-9);
+}
+
+void copy_folder(const std::string& from, const std::string& to)
+{
+    mkdir(to.c_str(), 0777);
+    for (const char* name : {"figures.txt", "frontend_step.txt", "la_ramp.txt", "la_step.txt", "supply.txt", "clock.txt", "trim.txt"}) {
+        std::ifstream in(from + "/" + name);
+        std::ofstream out(to + "/" + name);
+        out << in.rdbuf();
+    }
+}
+
+void edit_file(const std::string& path, const std::function<std::string(std::string)>& change)
+{
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    in.close();
+    std::ofstream out(path);
+    out << change(text.str());
+}
+
+std::string replace_first(std::string text, const std::string& from, const std::string& to)
+{
+    std::size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("no '" + from + "' to replace");
+    return text.replace(at, from.size(), to);
+}
+
+void test_parameters(const std::string& good, const std::string& work)
+{
+    guarded("parameters_good", [&] {
+        Parameters parameters = load_parameters(good);
+        check("parameters_good", parameters.figures.corner == "synth" && parameters.threshold_mv[d0][31] == 0.0);
+        near("parameters_trim_code_minus_31", parameters.threshold_mv[d1][0], -46.5, 1e-9);
+    });
+
+    struct Broken {
+        std::string name;
+        std::string file;
+        std::function<std::string(std::string)> change;
+    };
+    std::vector<Broken> broken = {
+        {"missing_key", "figures.txt", [](std::string t) { return replace_first(t, "zt_ohm", "zt_kohm"); }},
+        {"garbled_key", "figures.txt", [](std::string t) { return replace_first(t, "vdd = 0.7", "vdd = 0.7x"); }},
+        {"key_without_value", "figures.txt", [](std::string t) { return replace_first(t, "vdd = 0.7", "vdd ="); }},
+        {"missing_column", "la_step.txt", [](std::string t) { return replace_first(t, "v(la2p)", "v(la2x)"); }},
+        {"garbled_number", "frontend_step.txt", [](std::string t) { return replace_first(t, "3.500000000e-01", "3.5O0000000e-01"); }},
+        {"short_row", "supply.txt", [](std::string t) { return replace_first(t, "\n1.000000000e-12 ", "\n "); }},
+        {"missing_clock_code", "clock.txt", [](std::string t) { return replace_first(t, "\n6.300000000e+01", "\n#6.3e+01"); }},
+        {"clock_out_of_range", "clock.txt", [](std::string t) { return replace_first(t, "5.400000000e+01", "1.300000000e+02"); }},
+        {"trim_code_skipped", "trim.txt", [](std::string t) { return replace_first(t, "\n0.000000000e+00", "\n1.000000000e+00"); }},
+        {"non_finite", "trim.txt", [](std::string t) { return replace_first(t, "-4.650000000e+01", "nan"); }},
+    };
+    for (const Broken& b : broken) {
+        std::string folder = work + "/" + b.name;
+        copy_folder(good, folder);
+        guarded(b.name, [&] {
+            edit_file(folder + "/" + b.file, b.change);
+            must_fail(b.name, [&] { load_parameters(folder); });
+        });
+    }
+    std::string folder = work + "/missing_file";
+    copy_folder(good, folder);
+    std::remove((folder + "/la_ramp.txt").c_str());
+    must_fail("missing_file", [&] { load_parameters(folder); });
+    must_fail("unknown_synthetic_key", [&] { write_synthetic(work + "/unused", {{"no_such_key", 1.0}}); });
+}
+
+void test_command_line(const std::string& binary, const std::string& work)
+{
+    auto status = [&](const std::string& arguments, const std::string& output) {
+        std::string command = binary + " " + arguments + " > " + output + " 2>/dev/null";
+        int code = std::system(command.c_str());
+        return WIFEXITED(code) ? WEXITSTATUS(code) : -1;
+    };
+    auto empty = [](const std::string& path) {
+        std::ifstream file(path);
+        return file.peek() == std::ifstream::traits_type::eof();
+    };
+    std::string out = work + "/command.txt";
+    check("train_missing_folder", status("train --params " + work + "/absent", out) == 1 && empty(out));
+    check("jtol_garbled_folder", status("jtol --params " + work + "/garbled_key", out) == 1 && empty(out));
+    check("train_unknown_option", status("train --params " + work + "/synth --speed 2", out) == 1 && empty(out));
+    check("replay_missing_file", status("replay --file " + work + "/absent.txt --vth 0.35 --from 1n --to 9n --data-code 3 --trims 0,0,0,0", out) == 1 && empty(out));
+    check("replay_bad_trims", status("replay --file " + work + "/absent.txt --vth 0.35 --from 1n --to 9n --data-code 3 --trims 0,0,0", out) == 1 && empty(out));
+    check("synth_garbled_value", status("synth --out " + work + "/bad tia_tau_ps=1x", out) == 1 && empty(out));
+}
+
+}
+
+// a deck-like lane.txt from the model's own samples at a fixed code: ck2 rises
+// every 500 ps, and the outputs of cycle c change on the fall after it
+void write_lane_file(const std::string& folder, const std::string& path, int code, bool q3_first, long& votes)
+{
+    Parameters parameters = load_parameters(folder);
+    FrontEnd front_end = build_front_end(parameters);
+    Supply supply(parameters, false);
+    Waveform waveform(front_end, supply, Source{});
+    Clocking clocking(parameters);
+    clocking.follow(code, (code + 16) % 64);
+
+    const long cycles = 80;
+    std::vector<std::array<int, 16>> outputs(cycles);
+    std::vector<int> data, edges;
+    for (long c = 0; c < cycles; ++c)
+        for (int j = 0; j < 4; ++j) {
+            std::array<double, 4> instants = clocking.instants(4 * c + j);
+            std::array<int, 4> bit{};
+            for (int s = 0; s < 4; ++s)
+                bit[s] = waveform.at(instants[s] * 1e-12) - parameters.threshold_mv[s][31] * 1e-3 > 0.0;
+            int slot = q3_first ? 3 - j : j;
+            for (int s = 0; s < 4; ++s)
+                outputs[c][4 * s + slot] = bit[s];
+            if (c >= 8 && c < 72) {
+                data.push_back(bit[d0]);
+                edges.push_back(bit[e0]);
+                data.push_back(bit[d1]);
+                edges.push_back(bit[e1]);
+            }
+        }
+    votes = 0;
+    for (std::size_t i = 0; i + 1 < data.size(); ++i)
+        if (data[i] != data[i + 1])
+            votes += edges[i] == data[i] ? 1 : -1;
+
+    std::ofstream file(path);
+    file << "time v(ck2)";
+    for (const char* stream : {"d0q", "d1q", "e0q", "e1q"})
+        for (int j = 0; j < 4; ++j)
+            file << " v(" << stream << j << ")";
+    file << "\n";
+    for (long n = 0; n <= cycles * 50; ++n) {
+        double t = n * 10e-12;
+        long c = n / 50;
+        bool high = n % 50 < 25;
+        long shown = high ? c - 1 : c;
+        file << t << " " << (high ? 0.7 : 0.0);
+        for (int k = 0; k < 16; ++k)
+            file << " " << (shown >= 0 && shown < cycles && outputs[shown][k] ? 0.7 : 0.0);
+        file << "\n";
+    }
+}
+
+double figure(const std::string& text, const std::string& name)
+{
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0)
+            return parse_number(line.substr(name.size() + 3));
+    throw std::runtime_error("no figure " + name);
+}
+
+std::string run_output(const std::string& command)
+{
+    std::string text;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("cannot run " + command);
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        text += buffer;
+    if (pclose(pipe) != 0)
+        throw std::runtime_error(command + " failed: " + text);
+    return text;
+}
+
+void test_replay(const std::string& folder, const std::string& binary, const std::string& work)
+{
+    long votes = 0;
+    std::string good = work + "/lane_good.txt";
+    write_lane_file(folder, good, 50, false, votes);
+    std::string window = " --vth 0.35 --from 4.1n --to 36.1n --data-code 50 --trims 0,0,0,0";
+    std::string text = run_output(binary + " replay --file " + good + window);
+    near("replay_words", figure(text, "replay_words"), 16, 0);
+    near("replay_bits", figure(text, "replay_bits"), 512, 0);
+    near("replay_errors", figure(text, "replay_errors"), 0, 0);
+    near("replay_locked", figure(text, "replay_locked"), 1, 0);
+    check("replay_checked_bits", figure(text, "replay_checked_bits") >= 256, text);
+    double early_late = figure(text, "replay_early_late");
+    check("replay_early_late_agrees", votes != 0 && std::fabs(early_late - votes) <= 4,
+          "logic " + show(early_late) + ", samples " + std::to_string(votes));
+
+    std::string swapped = work + "/lane_q3_first.txt";
+    write_lane_file(folder, swapped, 50, true, votes);
+    text = run_output(binary + " replay --file " + swapped + window);
+    check("replay_q3_first_caught", figure(text, "replay_errors") > 0 || figure(text, "replay_locked") == 0, text);
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_model WORK_DIR LANEMODEL\n");
+        return 2;
+    }
+    std::string work = argv[1];
+    std::string binary = argv[2];
+    mkdir(work.c_str(), 0777);
+    std::string synth = work + "/synth";
+
+    // synthetic set, written by the model's own generator at test time
+    guarded("synthetic_set", [&] { write_synthetic(synth, {}); });
+
+    guarded("eye", test_eye);
+    guarded("margins", test_margins);
+    guarded("rates", test_tails_and_rates);
+    guarded("sample_margin", test_sample_margin);
+    guarded("clocking", [&] { test_clocking(synth); });
+    guarded("front_end", [&] { test_front_end(synth); });
+    guarded("waveform", [&] { test_waveform(synth); });
+    guarded("parameters", [&] { test_parameters(synth, work); });
+    guarded("command_line", [&] { test_command_line(binary, work); });
+    guarded("replay", [&] { test_replay(synth, binary, work); });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
