@@ -411,9 +411,8 @@ std::string run_cases(const std::string& folder, const std::string& work)
     mkdir(work.c_str(), 0777);
 
     // a case that cannot run counts as failed and stays in the count
-    std::string text;
-    int failures = 0;
-    for (const std::string& name : names) {
+    std::vector<std::string> lines = run_forked(static_cast<int>(names.size()), [&](int index) {
+        const std::string& name = names[static_cast<std::size_t>(index)];
         std::string verdict;
         std::string shown;
         try {
@@ -432,8 +431,13 @@ std::string run_cases(const std::string& folder, const std::string& work)
         } catch (const std::exception& error) {
             verdict = std::string(" ") + error.what();
         }
-        failures += !verdict.empty();
-        text += "case " + name + " = " + (verdict.empty() ? "pass" : "FAIL") + shown + (verdict.empty() ? "" : " |" + verdict) + "\n";
+        return "case " + name + " = " + (verdict.empty() ? "pass" : "FAIL") + shown + (verdict.empty() ? "" : " |" + verdict) + "\n";
+    });
+    std::string text;
+    int failures = 0;
+    for (const std::string& line : lines) {
+        failures += line.find(" = FAIL") != std::string::npos;
+        text += line;
     }
     text += "cases = " + std::to_string(names.size()) + "\n";
     text += "failures = " + std::to_string(failures) + "\n";
