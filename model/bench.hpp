@@ -3,6 +3,7 @@
 #include "lane.hpp"
 #include "metrics.hpp"
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -27,7 +28,5 @@ Lock run_to_lock(Lane& lane, long word_limit);
 Eye data_eye(Waveform& waveform, long first_bit, long bits);
 Analysis analyse(Lane& lane, double rj_ps);
 double lane_rj_ps(const Model& model, const Lane& lane);
-
-#include <functional>
 
 std::vector<std::string> run_forked(int tasks, const std::function<std::string(int)>& task);

@@ -86,11 +86,6 @@ double Applied::sampling_instant(double t0, double t1) const
     return (lane->model.parameters.instant_ps[d0][code] + figures.clk_delay_ps_per_mv * droop * 1e3) * 1e-12;
 }
 
-Applied applied_run(const Model& model, const Conditions& conditions, int code, const std::array<int, 4>& trims, long words)
-{
-    return Applied(model, conditions, code, trims, words);
-}
-
 std::vector<Bundle> deck_bundles(const Table& table, double vth, double t0, double t1)
 {
     Trace clock = table.trace("v(ck2)");

@@ -23,6 +23,7 @@ class Applied {
 public:
     Applied(const Model& model, const Conditions& conditions, int code, const std::array<int, 4>& trims, long words);
     Waveform& waveform() { return lane->waveform; }
+    const Lane& applied_lane() const { return *lane; }
     double sampling_instant(double t0, double t1) const;
     long early_late;
 
@@ -30,8 +31,6 @@ private:
     std::unique_ptr<Lane> lane;
     int code;
 };
-
-Applied applied_run(const Model& model, const Conditions& conditions, int code, const std::array<int, 4>& trims, long words);
 
 struct Replay {
     long words;

@@ -18,18 +18,11 @@ Lane::Lane(const Model& model, const Conditions& conditions)
     read_outputs();
 }
 
-double Lane::now() const
-{
-    return static_cast<double>(count) * 4 * clock_period;
-}
-
 // bench clock instant plus the buffer's delay per mV of droop
 double Lane::sampling_time(double nominal_ps)
 {
     double t = nominal_ps * 1e-12;
     double die = supply.at(t);
-    die_low = std::min(die_low, die);
-    die_high = std::max(die_high, die);
     return t + model.parameters.figures.clk_delay_ps_per_mv * (die - model.parameters.figures.vdd) * 1e3 * 1e-12;
 }
 
@@ -71,13 +64,6 @@ void Lane::cycle()
     read_outputs();
     if (record)
         unwrapped_codes.push_back(clocking.unwrapped_code());
-    ++count;
-}
-
-void Lane::feed(const Bundle& inputs)
-{
-    logic.clock(inputs);
-    read_outputs();
     ++count;
 }
 

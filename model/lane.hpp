@@ -32,7 +32,6 @@ public:
     Lane(const Model& model, const Conditions& conditions);
 
     void cycle();
-    void feed(const Bundle& inputs);
     void cycles(long count);
     void words(long count) { cycles(4 * count); }
     void reset();
@@ -45,10 +44,8 @@ public:
     bool cal_en() const { return calibrating; }
     bool locked() const { return logic.locked(); }
     bool failed() const { return logic.failed(); }
-    std::uint32_t word() const { return logic.word(); }
     long cycle_count() const { return count; }
-    double now() const;
-    double ripple_mv() const { return (die_high - die_low) * 1e3; }
+    double ripple_mv() const { return waveform.ripple_mv(); }
 
     const Model& model;
     Supply supply;
@@ -68,6 +65,4 @@ private:
     std::array<int, 4> trim{};
     bool calibrating = false;
     long count = 0;
-    double die_low = 1e9;
-    double die_high = -1e9;
 };

@@ -51,7 +51,6 @@ bool Logic::cal_en() const { return top->cal_en; }
 bool Logic::locked() const { return top->locked; }
 bool Logic::failed() const { return top->failed; }
 bool Logic::word_clk() const { return top->word_clk; }
-std::uint32_t Logic::word() const { return top->word; }
 int Logic::read_data() const { return top->reg_read_data; }
 
 int Logic::trim_bits(int slicer) const

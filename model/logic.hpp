@@ -27,7 +27,6 @@ public:
     bool locked() const;
     bool failed() const;
     bool word_clk() const;
-    std::uint32_t word() const;
     int read_data() const;
 
 private:

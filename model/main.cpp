@@ -43,7 +43,7 @@ std::string state_lines(Lane& lane)
     return line("state", status.state, true) + "fail_reason = " + status.reason + "\n";
 }
 
-// circular mean of the data code over the given words
+// mean of the unwrapped data code over the given words
 int average_code(Lane& lane, long words)
 {
     double sum = 0.0;
@@ -84,12 +84,11 @@ std::string run_train(Options& options)
     Model model(folder);
     Conditions deck;
     Lane lane(model, deck);
+    lane.record = trace_path.has_value();
     Lock lock = run_to_lock(lane, lock_word_limit);
     if (!lock.locked)
         fail("the lane did not lock within " + std::to_string(lock_word_limit) + " words: " + state_lines(lane));
 
-    if (trace_path)
-        lane.record = true;
     int code = average_code(lane, average_words);
     lane.write(reg::control, reg::run | reg::hold);
     std::array<int, 4> trims = lane.trims();
@@ -99,13 +98,13 @@ std::string run_train(Options& options)
         std::ofstream file(*trace_path);
         if (!file)
             fail("cannot write " + *trace_path);
-        file << "cycle unwrapped_code\n";
+        file << "time_ns unwrapped_code\n";
         for (std::size_t k = 0; k < lane.unwrapped_codes.size(); ++k)
-            file << k << " " << lane.unwrapped_codes[k] << "\n";
+            file << static_cast<double>(k) * 4 * clock_period * 1e9 << " " << lane.unwrapped_codes[k] << "\n";
     }
 
     // applied-code run on the deck's bits and time base
-    Applied applied = applied_run(model, deck, code, trims, early_late_words);
+    Applied applied(model, deck, code, trims, early_late_words);
     const double window_start = 6e-9;
     const double window_stop = window_start + 256 * unit_interval;
     long first_bit = std::lround((window_start - pattern_start) / unit_interval);
@@ -114,6 +113,16 @@ std::string run_train(Options& options)
     Margins margins = eye_margins(eye, instant, unit_interval);
     if (eye_path)
         write_eye_file(*eye_path, applied.waveform(), window_start, window_stop);
+
+    // bathtub at the derived random jitter, open where the error rate is under 1e-12
+    double rj_ps = lane_rj_ps(model, applied.applied_lane());
+    std::vector<double> phases;
+    for (double phase = eye.early - 20e-12; phase <= eye.late + 20e-12; phase += 0.05e-12)
+        phases.push_back(phase);
+    std::vector<double> rates = bathtub(eye, rj_ps * 1e-12, phases);
+    double open = 0.0;
+    for (double rate : rates)
+        open += rate < 1e-12 ? 0.05e-12 : 0.0;
 
     std::string text = line("data_code", code, true);
     const char* names[] = {"trim_d0", "trim_d1", "trim_e0", "trim_e1"};
@@ -125,6 +134,9 @@ std::string run_train(Options& options)
     text += line("model_margin_early_ps", margins.early * 1e12);
     text += line("model_margin_late_ps", margins.late * 1e12);
     text += line("model_early_late", applied.early_late, true);
+    text += line("model_bathtub_width_ui", open / unit_interval);
+    text += line("rj_ps", rj_ps);
+    text += line("ripple_mv", applied.applied_lane().ripple_mv());
     text += state;
     return text;
 }

@@ -1,6 +1,7 @@
 #include "waveform.hpp"
 #include "../tools/lanemeas/measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 Pattern::Pattern(const Source& source) : source(source) {}
@@ -128,7 +129,10 @@ void Waveform::extend(double t)
                 y += filter.taps[i] * newest[-static_cast<long>(i)];
             x = y;
         }
-        double level = 1.0 + front_end.level_per_mv * (supply.at(now) - front_end.vdd) * 1e3;
+        double die = supply.at(now);
+        die_low = std::min(die_low, die);
+        die_high = std::max(die_high, die);
+        double level = 1.0 + front_end.level_per_mv * (die - front_end.vdd) * 1e3;
         output.push_back(x * level);
     }
 }

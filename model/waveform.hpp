@@ -37,6 +37,7 @@ public:
     Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source);
     double at(double t);
     double tia_slope_ua_per_ps() const;
+    double ripple_mv() const { return (die_high - die_low) * 1e3; }
     void extend(double t);
     const std::vector<double>& values() const { return output; }
     Pattern pattern;
@@ -63,6 +64,8 @@ private:
     long next_bit = 0;
     double settled_level = 0.0;
     double previous_tia = 0.0;
+    double die_low = 1e9;
+    double die_high = -1e9;
     double slope_sum = 0.0;
     long slope_count = 0;
 };
