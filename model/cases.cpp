@@ -208,6 +208,7 @@ struct Case {
     Conditions conditions;
     long words = 640;
     bool hold = false;
+    std::vector<std::pair<int, int>> writes;
     std::vector<Expectation> expectations;
 };
 
@@ -244,7 +245,7 @@ Case read_case(const std::string& path, const std::string& name)
             continue;
         }
         if (words.size() != 4 || words[2] != "=")
-            fail(where + ": expected 'set|source|run KEY = VALUE'");
+            fail(where + ": expected 'set|source|reg|run KEY = VALUE'");
         double value;
         try {
             value = parse_number(words[3]);
@@ -268,6 +269,20 @@ Case read_case(const std::string& path, const std::string& name)
             c.conditions.source.still = value == 0.0;
         } else if (words[0] == "source" && key == "aggressor") {
             c.conditions.aggressor = value != 0.0;
+        } else if (words[0] == "reg") {
+            static const std::map<std::string, int> addresses = {
+                {"kp", reg::kp}, {"ki", reg::ki}, {"calibration_dwell", reg::calibration_dwell},
+                {"offset_wait", reg::offset_wait}, {"sweep_dwell", reg::sweep_dwell}, {"cdr_settle", reg::cdr_settle},
+                {"timeout_calibration", reg::timeout_calibration}, {"timeout_offset_wait", reg::timeout_offset_wait},
+                {"timeout_sweep", reg::timeout_sweep}, {"timeout_walk", reg::timeout_walk},
+                {"timeout_acquire", reg::timeout_acquire}, {"timeout_prbs", reg::timeout_prbs},
+            };
+            auto address = addresses.find(key);
+            if (address == addresses.end())
+                fail(where + ": unknown register " + key);
+            if (value != std::round(value) || value < 0 || value > 65535)
+                fail(where + ": register value must be a whole number from 0 to 65535");
+            c.writes.push_back({address->second, static_cast<int>(value)});
         } else if (words[0] == "run" && key == "words") {
             c.words = std::lround(value);
         } else if (words[0] == "run" && key == "hold") {
@@ -301,6 +316,8 @@ Results run_case(const Case& c, const std::string& work)
     // from reset to locked or failed, watching cal_en and the codes
     lane.reset();
     long release = lane.cycle_count();
+    for (const auto& [address, value] : c.writes)
+        lane.write(address, value);
     long cal_fall = -1, first_move = -1;
     bool was_calibrating = false;
     int reset_code = lane.data_code();

@@ -526,6 +526,22 @@ void test_replay(const std::string& folder, const std::string& binary, const std
     check("replay_q3_first_caught", figure(text, "replay_errors") > 0 || figure(text, "replay_locked") == 0, text);
 }
 
+// a case that fails and one that cannot be read both stay in the count
+void test_logic_bench(const std::string& binary, const std::string& work)
+{
+    std::string folder = work + "/cases";
+    mkdir(folder.c_str(), 0777);
+    std::ofstream(folder + "/met.txt") << "reg timeout_calibration = 100\nexpect fail_reason = calibration_timeout\n";
+    std::ofstream(folder + "/missed.txt") << "reg timeout_calibration = 100\nexpect fail_reason = calibration_range\n";
+    std::ofstream(folder + "/garbled.txt") << "reg timeout_calibration = 1x00\nexpect failed = 1\n";
+    std::ofstream(folder + "/unknown.txt") << "set no_such_key = 1\nexpect failed = 1\n";
+    std::string text = run_output(binary + " logic --cases " + folder + " --work " + work + "/cases_work");
+    near("logic_bench_cases", figure(text, "cases"), 4, 0);
+    near("logic_bench_failures", figure(text, "failures"), 3, 0);
+    check("logic_bench_met_case", text.find("case met = pass") != std::string::npos, text);
+    check("logic_bench_missed_case", text.find("case missed = FAIL") != std::string::npos, text);
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -550,6 +566,7 @@ int main(int argc, char** argv)
     guarded("parameters", [&] { test_parameters(synth, work); });
     guarded("command_line", [&] { test_command_line(binary, work); });
     guarded("replay", [&] { test_replay(synth, binary, work); });
+    guarded("logic_bench", [&] { test_logic_bench(binary, work); });
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
