@@ -177,9 +177,10 @@ FrontEnd build_front_end(const Parameters& parameters)
     front_end.vdd = figures.vdd;
     front_end.zt_ohm = figures.zt_ohm;
 
-    // TIA step per unit of pattern
+    // TIA step per unit of pattern. The step's ramp starts at t_step, while the deck's
+    // pattern centres every ramp on its bit boundary, so the step is referred to its middle.
     Trace tia = differential(parameters.frontend_step, "v(tiap)", "v(tian)");
-    double t_step = figures.t_step;
+    double t_step = figures.t_step + 0.5 * pattern_rise;
     double start = std::max(tia.time.front(), t_step - pre_step);
     double stop = tia.time.back();
     if (!(stop - t_step > 2 * settle_window))
@@ -206,7 +207,7 @@ FrontEnd build_front_end(const Parameters& parameters)
         {"v(la1p)", "v(la1n)", "v(la2p)", "v(la2n)"},
         {"v(la2p)", "v(la2n)", "v(slp)", "v(sln)"},
     }};
-    double la_step_time = t_step;
+    double la_step_time = figures.t_step;
     for (std::size_t j = 0; j < 3; ++j) {
         Trace step_in = differential(parameters.la_step, names[j][0], names[j][1]);
         Trace step_out = differential(parameters.la_step, names[j][2], names[j][3]);

@@ -9,6 +9,7 @@ constexpr double unit_interval = 62.5e-12;
 constexpr int grid_per_ui = 64;
 constexpr double grid_step = unit_interval / grid_per_ui;
 constexpr double prbs7_mean = 64.0 / 127.0;
+constexpr double pattern_rise = 10e-12;
 
 struct Stage {
     double swing;

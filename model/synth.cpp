@@ -146,12 +146,12 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
         }
     }
 
-    // front end step: TIA first order on the 10 ps pattern edge
+    // front end step: TIA first order on a 10 ps ramp starting at t_step, as the block bench
     {
         Writer step(folder + "/frontend_step.txt", "time v(tiap) v(tian) v(la1p) v(la1n) v(la2p) v(la2n) v(slp) v(sln)");
         double size = p["swing_ua"] * 1e-6 * p["zt_ohm"] * p["step_delta"];
         for (double t = 0.0; t <= t_step + 3e-9 + 0.5 * ps; t += ps) {
-            double v = size * ramp_response(t - t_step - p["tia_delay_ps"] * ps, 10 * ps, p["tia_tau_ps"] * ps);
+            double v = size * ramp_response(t - t_step - 5 * ps - p["tia_delay_ps"] * ps, 10 * ps, p["tia_tau_ps"] * ps);
             double y1 = swing[0] * std::tanh(v / scale[0]);
             double y2 = swing[1] * std::tanh(y1 / scale[1]);
             double y3 = swing[2] * std::tanh(y2 / scale[2]);
