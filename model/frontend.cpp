@@ -253,6 +253,38 @@ FrontEnd build_front_end(const Parameters& parameters)
     return front_end;
 }
 
+// the whole chain against the measured slicer-input step of frontend_step
+double step_error_pct(const FrontEnd& front_end, const Parameters& parameters)
+{
+    const Figures& figures = parameters.figures;
+    Trace measured = differential(parameters.frontend_step, "v(slp)", "v(sln)");
+    double origin = figures.t_step + 0.5 * pattern_rise;
+    double before = baseline(measured, origin);
+    double start = front_end.step_start;
+    std::size_t count = static_cast<std::size_t>((measured.time.back() - origin - start) / grid_step);
+
+    std::vector<double> signal(count);
+    for (std::size_t n = 0; n < count; ++n)
+        signal[n] = figures.step_delta * front_end.tia_at(start + static_cast<double>(n) * grid_step);
+    for (const Stage& stage : front_end.stages) {
+        std::vector<double> shaped(count, 0.0);
+        for (std::size_t n = 0; n < count; ++n)
+            for (std::size_t m = 0; m < stage.response.size() && m <= n; ++m)
+                shaped[n] += stage.response[m] * stage.swing * std::tanh(signal[n - m] / stage.scale);
+        signal = shaped;
+    }
+
+    double peak = 0.0, worst = 0.0;
+    for (std::size_t n = 0; n < count; ++n) {
+        double truth = measured.at(origin + start + static_cast<double>(n) * grid_step) - before;
+        peak = std::max(peak, std::fabs(truth));
+        worst = std::max(worst, std::fabs(signal[n] - truth));
+    }
+    if (!(peak > 0.0))
+        fail(parameters.frontend_step.path + ": the slicer input does not move with the step");
+    return 100.0 * worst / peak;
+}
+
 // die supply resampled onto the model grid, its last period repeated
 Supply::Supply(const Parameters& parameters, bool aggressor) : vdd(parameters.figures.vdd), quiet(!aggressor)
 {

@@ -39,6 +39,7 @@ struct TanhFit {
 TanhFit fit_tanh(const std::vector<double>& input, const std::vector<double>& output);
 std::vector<double> deconvolve(const std::vector<double>& input, const std::vector<double>& output, std::size_t taps);
 FrontEnd build_front_end(const Parameters& parameters);
+double step_error_pct(const FrontEnd& front_end, const Parameters& parameters);
 
 class Supply {
 public:

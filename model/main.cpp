@@ -137,6 +137,7 @@ std::string run_train(Options& options)
     text += line("model_bathtub_width_ui", open / unit_interval);
     text += line("rj_ps", rj_ps);
     text += line("ripple_mv", applied.applied_lane().ripple_mv());
+    text += line("model_step_error_pct", step_error_pct(model.front_end, model.parameters));
     text += state;
     return text;
 }

@@ -150,12 +150,24 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
     {
         Writer step(folder + "/frontend_step.txt", "time v(tiap) v(tian) v(la1p) v(la1n) v(la2p) v(la2n) v(slp) v(sln)");
         double size = p["swing_ua"] * 1e-6 * p["zt_ohm"] * p["step_delta"];
-        for (double t = 0.0; t <= t_step + 3e-9 + 0.5 * ps; t += ps) {
-            double v = size * ramp_response(t - t_step - 5 * ps - p["tia_delay_ps"] * ps, 10 * ps, p["tia_tau_ps"] * ps);
-            double y1 = swing[0] * std::tanh(v / scale[0]);
-            double y2 = swing[1] * std::tanh(y1 / scale[1]);
-            double y3 = swing[2] * std::tanh(y2 / scale[2]);
-            step.row({t, 0.35 + v / 2, 0.35 - v / 2, common + y1 / 2, common - y1 / 2,
+        std::size_t count = static_cast<std::size_t>(std::lround((t_step + 3e-9) / ps)) + 1;
+        std::vector<std::vector<double>> node(4, std::vector<double>(count, 0.0));
+        for (std::size_t n = 0; n < count; ++n)
+            node[0][n] = size * ramp_response(n * ps - t_step - 5 * ps - p["tia_delay_ps"] * ps, 10 * ps, p["tia_tau_ps"] * ps);
+
+        // each stage: tanh, delay, then a first order stepped exactly for a linear input
+        long delay = std::lround(la_delay / ps);
+        double decay = std::exp(-ps / la_tau);
+        double lead = 1.0 - la_tau / ps * (1.0 - decay);
+        for (int j = 0; j < 3; ++j)
+            for (std::size_t n = 1; n < count; ++n) {
+                auto u = [&](long k) { return k < 0 ? 0.0 : swing[j] * std::tanh(node[j][static_cast<std::size_t>(k)] / scale[j]); };
+                double now = u(static_cast<long>(n) - delay), then = u(static_cast<long>(n) - 1 - delay);
+                node[j + 1][n] = decay * node[j + 1][n - 1] + (1.0 - decay) * then + lead * (now - then);
+            }
+        for (std::size_t n = 0; n < count; ++n) {
+            double v = node[0][n], y1 = node[1][n], y2 = node[2][n], y3 = node[3][n];
+            step.row({n * ps, 0.35 + v / 2, 0.35 - v / 2, common + y1 / 2, common - y1 / 2,
                       common + y2 / 2, common - y2 / 2, common + y3 / 2, common - y3 / 2});
         }
     }

@@ -254,6 +254,15 @@ void test_front_end(const std::string& folder)
     near("tia_half_point", front_end.tia_at(15e-12 + 16e-12 * std::log(2.0)), 0.036, 0.003);
     near("tia_zero_before_step", front_end.tia_at(-10e-12), 0.0, 1e-9);
 
+    // the chain reproduces the measured slicer-input step, and a doubled step_delta does not
+    check("chain_matches_measured_step", step_error_pct(front_end, parameters) < 3.0, show(step_error_pct(front_end, parameters)));
+    FrontEnd weak = front_end;
+    weak.stages[2].swing *= 0.5;
+    check("chain_catches_halved_swing", step_error_pct(weak, parameters) > 20.0, show(step_error_pct(weak, parameters)));
+    FrontEnd late = front_end;
+    late.stages[1].response.insert(late.stages[1].response.begin(), 10, 0.0);
+    check("chain_catches_late_stage", step_error_pct(late, parameters) > 5.0, show(step_error_pct(late, parameters)));
+
     std::vector<double> input, output;
     for (int n = -50; n <= 50; ++n) {
         double x = n * 0.004;
