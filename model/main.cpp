@@ -111,6 +111,9 @@ std::string run_train(Options& options)
     Eye eye = data_eye(applied.waveform(), first_bit, 256);
     double instant = applied.sampling_instant(window_start, window_stop) - pattern_start;
     Margins margins = eye_margins(eye, instant, unit_interval);
+
+    // the deck measures from the data clock's crossing, the aperture ahead of the instant
+    Margins clock_margins = eye_margins(eye, instant - model.parameters.figures.aperture_ps * 1e-12, unit_interval);
     if (eye_path)
         write_eye_file(*eye_path, applied.waveform(), window_start, window_stop);
 
@@ -133,6 +136,8 @@ std::string run_train(Options& options)
     text += line("model_eye_width_ui", eye.width / unit_interval);
     text += line("model_margin_early_ps", margins.early * 1e12);
     text += line("model_margin_late_ps", margins.late * 1e12);
+    text += line("model_clock_margin_early_ps", clock_margins.early * 1e12);
+    text += line("model_clock_margin_late_ps", clock_margins.late * 1e12);
     text += line("model_early_late", applied.early_late, true);
     text += line("model_bathtub_width_ui", open / unit_interval);
     text += line("rj_ps", rj_ps);
