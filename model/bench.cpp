@@ -66,7 +66,7 @@ Analysis analyse(Lane& lane, double rj_ps)
     // the ideal phase is the middle of the open eye, where a bang-bang loop settles
     double ideal = 0.5 * (analysis.eye.early + analysis.eye.late);
     std::vector<SampleMargin> margins;
-    double peak = 0.0, sum = 0.0, closest = 1.0;
+    double peak = 0.0, sum = 0.0;
     for (const DataSample& sample : lane.samples) {
         long k = waveform.pattern.nearest(sample.time, ideal);
         double error = sample.time - (waveform.pattern.time(k) + ideal);
@@ -76,13 +76,12 @@ Analysis analyse(Lane& lane, double rj_ps)
         if (margin.error != ((sample.decision != 0) != (waveform.pattern.bit(k) != 0)))
             fail("sample decision and margin disagree");
         analysis.wrong += margin.error;
-        closest = std::min(closest, margin.error ? 0.0 : std::min(margin.early, margin.late));
         margins.push_back(margin);
     }
     analysis.samples = static_cast<long>(margins.size());
     analysis.rj_ps = rj_ps;
     analysis.log10_error_rate = log10_error_rate(margins, rj_ps * 1e-12);
-    analysis.margin_sigma = closest / (rj_ps * 1e-12);
+    analysis.margin_sigma = closest_margin(margins) / (rj_ps * 1e-12);
     analysis.peak_phase_error_ps = peak * 1e12;
     analysis.mean_phase_error_ps = sum / static_cast<double>(margins.size()) * 1e12;
     return analysis;

@@ -154,10 +154,6 @@ std::string assumptions_line()
            "the waveform's own threshold crossings, a wrong decision counted whole, supply replayed from supply.txt\n";
 }
 
-struct Tracking {
-    double log10_rate, sigma, peak, mean, lock_us, rj_ps, ripple_mv, wrong, samples;
-};
-
 // one run from reset, locked, then tracked with the data samples recorded
 Tracking track(const Model& model, const Source& source)
 {
@@ -202,17 +198,11 @@ std::string run_jtol(Options& options)
         runs.push_back(t);
     }
 
-    Tracking worst{-1e9, 1e9, 0, 0, 0, 0, 0, 0, 0};
+    std::vector<Tracking> jittered(runs.begin(), runs.begin() + phases);
+    Tracking worst = worst_tracking(jittered);
     std::string per_phase;
     for (int k = 0; k < phases; ++k) {
         const Tracking& t = runs[static_cast<std::size_t>(k)];
-        worst.log10_rate = std::max(worst.log10_rate, t.log10_rate);
-        worst.sigma = std::min(worst.sigma, t.sigma);
-        worst.peak = std::max(worst.peak, t.peak);
-        worst.lock_us = std::max(worst.lock_us, t.lock_us);
-        worst.rj_ps = std::max(worst.rj_ps, t.rj_ps);
-        worst.ripple_mv = std::max(worst.ripple_mv, t.ripple_mv);
-        worst.wrong += t.wrong;
         char text[200];
         std::snprintf(text, sizeof text, "phase_%d = log10 ber %.1f, peak %.2f ps, mean %.2f ps, lock %.3f us, %.0f samples\n",
                       k * 360 / phases, t.log10_rate, t.peak, t.mean, t.lock_us, t.samples);

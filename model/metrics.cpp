@@ -162,6 +162,38 @@ double log10_error_rate(const std::vector<SampleMargin>& margins, double sigma)
     return std::min(0.0, largest + std::log10(sum / static_cast<double>(margins.size())));
 }
 
+// a wrong decision leaves no margin
+double closest_margin(const std::vector<SampleMargin>& margins)
+{
+    if (margins.empty())
+        fail("no samples for the closest margin");
+    double closest = std::numeric_limits<double>::infinity();
+    for (const SampleMargin& margin : margins)
+        closest = std::min(closest, margin.error ? 0.0 : std::min(margin.early, margin.late));
+    return closest;
+}
+
+// worst of every figure over the runs, errors and samples summed, mean of the first run
+Tracking worst_tracking(const std::vector<Tracking>& runs)
+{
+    if (runs.empty())
+        fail("no runs to take the worst of");
+    Tracking worst = runs.front();
+    worst.wrong = 0.0;
+    worst.samples = 0.0;
+    for (const Tracking& run : runs) {
+        worst.log10_rate = std::max(worst.log10_rate, run.log10_rate);
+        worst.sigma = std::min(worst.sigma, run.sigma);
+        worst.peak = std::max(worst.peak, run.peak);
+        worst.lock_us = std::max(worst.lock_us, run.lock_us);
+        worst.rj_ps = std::max(worst.rj_ps, run.rj_ps);
+        worst.ripple_mv = std::max(worst.ripple_mv, run.ripple_mv);
+        worst.wrong += run.wrong;
+        worst.samples += run.samples;
+    }
+    return worst;
+}
+
 double random_jitter_ps(double noise_ua, double slope_ua_per_ps, double clock_jitter_ps)
 {
     if (!(slope_ua_per_ps > 0.0))

@@ -173,6 +173,23 @@ void test_tails_and_rates()
     near("bathtub_middle", rate[1], 2 * gaussian_tail(10.0), 1e-30);
     near("bathtub_near_late_edge", rate[2], gaussian_tail(3.0) + gaussian_tail(17.0), 1e-12);
 
+    std::vector<SampleMargin> spread = {{9e-12, 4e-12, false}, {3e-12, 8e-12, false}};
+    near("closest_margin", closest_margin(spread), 3e-12, 1e-18);
+    std::vector<SampleMargin> reversed = {{3e-12, 8e-12, false}, {9e-12, 4e-12, false}};
+    near("closest_margin_other_order", closest_margin(reversed), 3e-12, 1e-18);
+    reversed.push_back({20e-12, 20e-12, true});
+    near("closest_margin_wrong_decision", closest_margin(reversed), 0.0, 0.0);
+
+    Tracking first{-20, 12, 4.0, 0.1, 5.0, 0.6, 10, 0, 100};
+    Tracking second{-30, 9, 5.5, -0.2, 4.8, 0.7, 12, 1, 50};
+    for (const auto& runs : {std::vector<Tracking>{first, second}, std::vector<Tracking>{second, first}}) {
+        Tracking worst = worst_tracking(runs);
+        check("worst_run_each_figure",
+              worst.log10_rate == -20 && worst.sigma == 9 && worst.peak == 5.5 && worst.lock_us == 5.0 &&
+                  worst.rj_ps == 0.7 && worst.ripple_mv == 12 && worst.wrong == 1 && worst.samples == 150);
+    }
+    must_fail("worst_run_none", [] { worst_tracking({}); });
+
     near("random_jitter", random_jitter_ps(3.0, 1.0, 4.0), 5.0, 1e-12);
     near("random_jitter_slope", random_jitter_ps(2.6, 3.6, 0.0), 2.6 / 3.6, 1e-12);
     must_fail("random_jitter_zero_slope", [] { random_jitter_ps(1.0, 0.0, 1.0); });
