@@ -50,4 +50,5 @@ check: test detector-check
 
 plots: meas
 	tools/plots.sh
+
 include model/model.mk
