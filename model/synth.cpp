@@ -158,12 +158,12 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
         // each stage: tanh, delay, then a first order stepped exactly for a linear input
         long delay = std::lround(la_delay / ps);
         double decay = std::exp(-ps / la_tau);
-        double lead = 1.0 - la_tau / ps * (1.0 - decay);
+        double ramp_weight = 1.0 - la_tau / ps * (1.0 - decay);
         for (int j = 0; j < 3; ++j)
             for (std::size_t n = 1; n < count; ++n) {
                 auto u = [&](long k) { return k < 0 ? 0.0 : swing[j] * std::tanh(node[j][static_cast<std::size_t>(k)] / scale[j]); };
                 double now = u(static_cast<long>(n) - delay), then = u(static_cast<long>(n) - 1 - delay);
-                node[j + 1][n] = decay * node[j + 1][n - 1] + (1.0 - decay) * then + lead * (now - then);
+                node[j + 1][n] = decay * node[j + 1][n - 1] + (1.0 - decay) * then + ramp_weight * (now - then);
             }
         for (std::size_t n = 0; n < count; ++n) {
             double v = node[0][n], y1 = node[1][n], y2 = node[2][n], y3 = node[3][n];

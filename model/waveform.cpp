@@ -79,7 +79,7 @@ Waveform::Waveform(const FrontEnd& front_end, const Supply& supply, const Source
             --last;
         Filter filter;
         filter.taps.assign(stage.response.begin() + static_cast<long>(first), stage.response.begin() + static_cast<long>(last));
-        filter.lead = first;
+        filter.delay_taps = first;
         filter.history.assign(2 * (filter.taps.size() + first), 0.0);
         filters.push_back(filter);
     }
@@ -122,7 +122,7 @@ void Waveform::extend(double t)
             double u = stage.swing * std::tanh(x / stage.scale);
             filter.history[filter.head] = u;
             filter.history[filter.head + length] = u;
-            const double* newest = filter.history.data() + filter.head + length - filter.lead;
+            const double* newest = filter.history.data() + filter.head + length - filter.delay_taps;
             double y = 0.0;
             std::size_t count = filter.taps.size();
             for (std::size_t i = 0; i < count; ++i)

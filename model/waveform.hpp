@@ -50,7 +50,7 @@ private:
 
     struct Filter {
         std::vector<double> taps;
-        std::size_t lead;
+        std::size_t delay_taps;
         std::vector<double> history;
         std::size_t head = 0;
     };
