@@ -21,7 +21,7 @@ build/tests/generate_cases: tests/generate_cases.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: build/bin/lanemeas build/tests/generate_cases rtl-lint
+test: build/bin/lanemeas build/tests/generate_cases rtl-lint test-model
 	tests/circuits_check.sh
 	tests/run_tests.sh
 	tests/rtl/smoke.sh
@@ -42,13 +42,13 @@ include rtl/rtl.mk
 # lane and sign-off
 .PHONY: lane check detector-check plots
 
-lane: meas
+lane: meas model
 	signoff sim signoff/lane.toml lane --corner tt
 
 detector-check: meas
 	tools/detector_check.sh
 
-check: test detector-check
+check: test detector-check model
 	tools/signoff_all.sh
 
 plots: meas

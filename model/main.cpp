@@ -4,6 +4,7 @@
 #include "synth.hpp"
 #include "../tools/lanemeas/measure.hpp"
 #include "../tools/lanemeas/options.hpp"
+#include "../tools/lanemeas/prbs.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -17,7 +18,7 @@ namespace {
 
 const char* usage = R"(usage: lanemodel SUBCOMMAND OPTIONS
 
-  train --params DIR [--eye-file F] [--trace-file F]
+  train --params DIR [--eye-from T] [--eye-bits N] [--eye-file F] [--trace-file F]
   jtol --params DIR
   replay --file lane.txt --vth V --from T0 --to T1 --data-code C --trims a,b,c,d
   logic --cases DIR [--work DIR]
@@ -79,7 +80,11 @@ std::string run_train(Options& options)
     std::string folder = options.text("params");
     std::optional<std::string> eye_path = options.optional_text("eye-file");
     std::optional<std::string> trace_path = options.optional_text("trace-file");
+    double window_start = options.optional_number("eye-from").value_or(4e-9);
+    double window_bits = options.optional_number("eye-bits").value_or(256);
     options.finish();
+    if (!(window_start >= pattern_start) || window_bits != std::round(window_bits) || window_bits < prbs7_period)
+        fail("--eye-from must lie after the pattern start and --eye-bits must hold a whole PRBS7 period");
 
     Model model(folder);
     Conditions deck;
@@ -105,10 +110,9 @@ std::string run_train(Options& options)
 
     // applied-code run on the deck's bits and time base
     Applied applied(model, deck, code, trims, early_late_words);
-    const double window_start = 6e-9;
-    const double window_stop = window_start + 256 * unit_interval;
+    const double window_stop = window_start + window_bits * unit_interval;
     long first_bit = std::lround((window_start - pattern_start) / unit_interval);
-    Eye eye = data_eye(applied.waveform(), first_bit, 256);
+    Eye eye = data_eye(applied.waveform(), first_bit, static_cast<long>(window_bits));
     double instant = applied.sampling_instant(window_start, window_stop) - pattern_start;
     Margins margins = eye_margins(eye, instant, unit_interval);
 
@@ -161,9 +165,10 @@ Tracking track(const Model& model, const Source& source)
     conditions.source = source;
     Lane lane(model, conditions);
     Lock lock = run_to_lock(lane, lock_word_limit);
+    // a lane that never locks delivers no data, so every decision counts as a coin toss
     if (!lock.locked)
-        fail("no lock at " + std::to_string(source.ppm) + " ppm with " + std::to_string(source.jitter_ui_pp) +
-             " UIpp of jitter: " + state_lines(lane));
+        return {std::log10(0.5), 0.0, 0.0, 0.0, lock_word_limit * 4 * clock_period * 1e6, 0.0, lane.ripple_mv(), 0.0, 0.0,
+                1.0};
     lane.record = true;
     lane.words(tracking_words);
     double rj_ps = lane_rj_ps(model, lane);
@@ -184,16 +189,16 @@ std::string run_jtol(Options& options)
     std::vector<std::string> texts = run_forked(phases + 1, [&](int k) {
         Source source{100.0, k < phases ? 0.4 : 0.0, 4e6, 2.0 * pi * k / phases};
         Tracking t = track(model, source);
-        char text[400];
-        std::snprintf(text, sizeof text, "%.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g", t.log10_rate, t.sigma,
-                      t.peak, t.mean, t.lock_us, t.rj_ps, t.ripple_mv, t.wrong, t.samples);
+        char text[440];
+        std::snprintf(text, sizeof text, "%.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g", t.log10_rate,
+                      t.sigma, t.peak, t.mean, t.lock_us, t.rj_ps, t.ripple_mv, t.wrong, t.samples, t.unlocked);
         return std::string(text);
     });
     std::vector<Tracking> runs;
     for (const std::string& text : texts) {
         Tracking t{};
-        if (std::sscanf(text.c_str(), "%lf %lf %lf %lf %lf %lf %lf %lf %lf", &t.log10_rate, &t.sigma, &t.peak, &t.mean,
-                        &t.lock_us, &t.rj_ps, &t.ripple_mv, &t.wrong, &t.samples) != 9)
+        if (std::sscanf(text.c_str(), "%lf %lf %lf %lf %lf %lf %lf %lf %lf %lf", &t.log10_rate, &t.sigma, &t.peak,
+                        &t.mean, &t.lock_us, &t.rj_ps, &t.ripple_mv, &t.wrong, &t.samples, &t.unlocked) != 10)
             fail("garbled result from a worker: " + text);
         runs.push_back(t);
     }
@@ -209,6 +214,9 @@ std::string run_jtol(Options& options)
         per_phase += text;
     }
     const Tracking& quiet = runs.back();
+    double unlocked = 0.0;
+    for (const Tracking& t : runs)
+        unlocked += t.unlocked;
 
     std::string text = line("jtol_ber", std::pow(10.0, worst.log10_rate));
     text += line("jtol_log10_ber", worst.log10_rate);
@@ -220,6 +228,7 @@ std::string run_jtol(Options& options)
     text += line("peak_phase_error_no_jitter_ps", quiet.peak);
     text += line("mean_phase_error_no_jitter_ps", quiet.mean);
     text += line("decision_errors", worst.wrong, true);
+    text += line("unlocked_runs", unlocked, true);
     text += per_phase;
     text += assumptions_line();
     return text;
