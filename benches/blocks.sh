@@ -1,0 +1,714 @@
+# Block decks at the current corner, written as the lane model's parameter folder.
+# Sourced after benches/common.sh and enter_run_folder.
+
+blocks_step_delta=0.1
+blocks_t_step=100e-12
+blocks_aperture_step=5e-3
+blocks_pattern_mean=0.503937
+
+# deck title, corner header and cells
+block_header() {
+  echo "* $1 at $SIGNOFF_CORNER"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $blocks_run/cells.inc"
+}
+
+# ngspice with its exit status, the stop time of every transient and the CPU tally;
+# each transient of a deck echoes "reached = TLAST STOP"
+block_run() {
+  local deck=$1 expected=$2 log=${1%.sp}.log used
+  /usr/bin/time -o "$log.cpu" -f "%U %S" ngspice -b "$deck" > "$log" 2>&1 \
+    || { tail -20 "$log" >&2; echo "ngspice failed on $deck" >&2; exit 1; }
+  used=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' "$log.cpu")
+  blocks_cpu=$(awk -v a="$blocks_cpu" -v b="$used" 'BEGIN { printf "%.1f", a + b }')
+  echo "$deck: $used s" >&2
+  awk -v want="$expected" '
+    $1 == "reached" { n++; if (!($3 >= $4 * 0.9999)) short++ }
+    END { exit !(n == want && !short) }' "$log" \
+    || { echo "$deck: a transient stopped early or is missing (want $expected)" >&2; exit 1; }
+}
+
+# one "name = number" line of a log, or stop
+block_value() {
+  local log=$1 name=$2 value
+  value=$(awk -v n="$name" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { print v }' "$log")
+  [ -n "$value" ] || { echo "no $name in $log" >&2; exit 1; }
+  echo "$value"
+}
+
+# rename the probe columns of a wrdata table to the names of the parameter set
+block_rename() {
+  local file=$1; shift
+  local expression="" pair
+  for pair in "$@"; do expression="$expression;s/${pair%%=*}/${pair#*=}/"; done
+  sed -i "1{${expression#;}}" "$file"
+}
+
+# table check: header names, a row count and numbers only
+block_table() {
+  local file=$1 header=$2 rows=$3
+  awk -v header="$header" -v rows="$rows" '
+    NR == 1 { $1 = $1; if ($0 != header) { print FILENAME ": header is \"" $0 "\"" > "/dev/stderr"; bad = 1 } next }
+    { for (i = 1; i <= NF; i++) if ($i !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { print FILENAME ":" NR ": bad field " $i > "/dev/stderr"; bad = 1 }
+      if (NF != split(header, names, " ")) bad = 1
+      n++ }
+    END { if (n < rows) { print FILENAME ": " n " rows, want " rows > "/dev/stderr"; bad = 1 } exit bad }' "$file" \
+    || { echo "table $file is malformed" >&2; exit 1; }
+}
+
+# four slicers as gate loads, clock held low, trim at zero
+slicer_loads() {
+  local input_p=$1 input_n=$2 index
+  echo "Vhold_clock hold_clock 0 0"
+  echo "Vhold_trim hold_trim 0 0"
+  for index in 0 1 2 3; do
+    echo "Xload$index $input_p $input_n hold_clock hold_trim hold_trim hold_trim hold_trim hold_trim hold_trim load_q$index load_qb$index vdd 0 slicer"
+    echo "Cload_q$index load_q$index 0 1f"
+  done
+}
+
+# select levels of one interpolator through 1 kOhm, from a schedule of "time code" pairs,
+# each change ramped over 20 ps from its time
+select_sources() {
+  local name=$1 schedule=$2
+  awk -v name="$name" -v schedule="$schedule" 'BEGIN {
+    count = split(schedule, word, " ")
+    for (bit = 0; bit < 32; bit++) {
+      k = int(bit / 2)
+      line = ""
+      for (i = 1; i < count; i += 2) {
+        code = word[i + 1]
+        phase = int((code + 15 - k) / 16) % 4
+        gray = (phase == 0) ? 0 : (phase == 1) ? 1 : (phase == 2) ? 3 : 2
+        level = (bit % 2 == 1) ? int(gray / 2) % 2 : gray % 2
+        if (i == 1) line = "0 " (level ? "{vdd}" : "0")
+        else if (level != last) line = line sprintf(" %.4fp %s %.4fp %s", word[i] * 1e12, last ? "{vdd}" : "0", word[i] * 1e12 + 20, level ? "{vdd}" : "0")
+        last = level
+      }
+      printf "V%s%d c%s%d 0 PWL(%s)\n", name, bit, name, bit, line
+      printf "R%s%d c%s%d %s%d 1k\n", name, bit, name, bit, name, bit
+    }
+  }'
+}
+
+# the bench clocks of the lane deck, begun at mid-rail so the ac coupling starts settled;
+# from 46 ps on they equal the lane's PULSE sources exactly
+bench_clocks() {
+  cat <<NET
+Vip cip 0 ac 1 PWL(0 {vdd/2} 15p {vdd} 62.5p {vdd} 77.5p 0 125p 0 140p {vdd}) r=15p
+Vin cin 0 PWL(0 {vdd/2} 15p 0 62.5p 0 77.5p {vdd} 125p {vdd} 140p 0) r=15p
+Vqp cqp 0 PWL(0 {vdd/2} 15p 0 31.25p 0 46.25p {vdd} 93.75p {vdd} 108.75p 0 156.25p 0 171.25p {vdd}) r=46.25p
+Vqn cqn 0 PWL(0 {vdd/2} 15p {vdd} 31.25p {vdd} 46.25p 0 93.75p 0 108.75p {vdd} 156.25p {vdd} 171.25p 0) r=46.25p
+Rip cip ip 100
+Rin cin in 100
+Rqp cqp qp 100
+Rqn cqn qn 100
+NET
+}
+
+bus() {
+  local name=$1 bit line=""
+  for ((bit = 31; bit >= 0; bit--)); do line="$line $name$bit"; done
+  echo "+$line"
+}
+
+# both interpolators and buffers, a clkload copy on each buffer for the divider and
+# retimer clock pins, and optionally the four slicers on static inputs
+clock_path() {
+  local common=$1 index clock
+  cat <<NET
+Xpid ip in qp qn
+$(bus seld)
++ pidp pidn vbn_pi vdd 0 pi
+Xpie ip in qp qn
+$(bus sele)
++ piep pien vbn_pi vdd 0 pi
+Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
+Xcke piep pien clk_e clk_eb vdd 0 clkbuf
+Xloadd clk_d clk_db vdd 0 clkload
+Xloade clk_e clk_eb vdd 0 clkload
+NET
+  if [ "$common" != none ]; then
+    echo "Vstatic_p static_p 0 {$common + 0.01}"
+    echo "Vstatic_n static_n 0 {$common - 0.01}"
+    echo "Vstatic_trim static_trim 0 0"
+    index=0
+    for clock in clk_d clk_db clk_e clk_eb; do
+      echo "Xslice$index static_p static_n $clock static_trim static_trim static_trim static_trim static_trim static_trim slice_q$index slice_qb$index vdd 0 slicer"
+      echo "Cslice_q$index slice_q$index 0 1f"
+      index=$((index + 1))
+    done
+  fi
+}
+
+# rising crossings of a column through a level, "time" per line in ps
+rising_crossings() {
+  local file=$1 column=$2 level=$3
+  awk -v c="$column" -v v="$level" '
+    NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; if (!k) exit 2; next }
+    { if (started && last < v && $k >= v) printf "%.4f\n", (t + (v - last) * ($1 - t) / ($k - last)) * 1e12
+      started = 1; last = $k; t = $1 }' "$file" || { echo "no column $column in $file" >&2; exit 1; }
+}
+
+measure_blocks() {
+  local out=$1 start_cpu
+  mkdir -p "$out"
+  out=$(cd "$out" && pwd)
+  blocks_run=$(pwd)
+  blocks_cpu=0
+  mkdir -p blocks
+  cp .spiceinit blocks/
+  cd blocks
+
+  local vdd=$SIGNOFF_VDD half
+  half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+  # operating points, input noise and transimpedance
+  { block_header "input noise with the detector, tia, la and slicer loads"
+    cat <<NET
+.include $root/benches/detector.inc
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Vpat pat 0 $blocks_pattern_mean
+Xdet pat inp inn detector
+Xpad inp inn pads
+Itest 0 inp dc 0 ac 1
+Xtia inp inn tiap tian vbn_tia vdd 0 tia
+Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+$(slicer_loads slp sln)
+
+.control
+op
+let tia_common = (v(tiap) + v(tian))/2
+let la_common = (v(slp) + v(sln))/2
+echo "tia_common = \$&tia_common"
+echo "la_common = \$&la_common"
+ac lin 1 1meg 1meg
+let zt = abs(v(tiap) - v(tian))
+echo "zt_ohm = \$&zt"
+noise v(slp,sln) Itest dec 20 1.2meg 12g
+setplot noise2
+let input_noise_ua = inoise_total*1e6
+echo "input_noise_ua = \$&input_noise_ua"
+.endc
+.end
+NET
+  } > noise.sp
+  block_run noise.sp 0
+  local tia_common la_common zt input_noise
+  tia_common=$(block_value noise.log tia_common)
+  la_common=$(block_value noise.log la_common)
+  zt=$(block_value noise.log zt_ohm)
+  input_noise=$(block_value noise.log input_noise_ua)
+
+  # clock path at code 0: noise at the crossing, and delay at two supplies
+  local delta_supply=10e-3
+  { block_header "interpolator and buffer delay per mV and noise at the crossing"
+    cat <<NET
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+$(bench_clocks)
+Vzero zero 0 0
+Xpi ip in qp qn
+$(bus zero | sed 's/zero[0-9]*/zero/g')
++ outp outn vbn_pi vdd 0 pi
+Xck outp outn clk clkb vdd 0 clkbuf
+Cload_clk clk 0 6f
+Cload_clkb clkb 0 7f
+
+.control
+* The buffer's later stages sit off their trip points in the operating point, because
+* the ac coupling leaves them open loop, so the noise is read after the second inverter.
+op
+let crossing_level = v(xck.second_p)
+echo "crossing_level = \$&crossing_level"
+noise v(xck.second_p) Vip dec 20 10meg 100g
+setplot noise2
+let node_noise = onoise_total
+echo "node_noise = \$&node_noise"
+$(for index in 0 1; do
+  change=$delta_supply; [ $index -eq 0 ] || change=-$delta_supply
+  echo "alter vdd dc = $(awk -v v="$vdd" -v s="$change" 'BEGIN { print v + s }')"
+  echo "tran 1p 1.5n 0 1p"
+  echo "let tlast = time[length(time) - 1]"
+  echo "echo \"reached = \$&tlast 1.5e-9\""
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "wrdata delay$index.txt v(clk)"
+done)
+.endc
+.end
+NET
+  } > delay.sp
+  block_run delay.sp 2
+  local crossing_level node_noise delay_high delay_low delay_ps_per_mv clock_zero
+  crossing_level=$(block_value delay.log crossing_level)
+  node_noise=$(block_value delay.log node_noise)
+  # delay as clk_delay takes it: mean of the first and fourth rise after 1 ns, modulo the period
+  read -r delay_high delay_low < <(for index in 0 1; do
+      rising_crossings delay$index.txt "v(clk)" "$half" | awk '$1 > 1000 { n++; if (n == 1) a = $1; if (n == 4) b = $1 }
+        END { if (n < 4) exit 1; e = (a + b - 375) / 2; printf "%.4f ", e - 125 * int(e / 125) }' \
+        || { echo "clk edges missing in delay$index.txt" >&2; exit 1; }
+    done; echo)
+  [ -n "$delay_low" ] || { echo "clock delay missing" >&2; exit 1; }
+  delay_ps_per_mv=$(awk -v h="$delay_high" -v l="$delay_low" -v d="$delta_supply" 'BEGIN { printf "%.5f", (h - l) / (2 * d * 1e3) }')
+  clock_zero=$(awk -v h="$delay_high" -v l="$delay_low" 'BEGIN { printf "%.3f", (h + l) / 2 }')
+
+  # all 64 codes in one transient; the data interpolator steps n -> n+1 while the edge
+  # one steps n+16 -> n+17, as in the lane, every 125 ps plus one code step, so each
+  # code's edges keep the same distance from their select change
+  local dwell=126.953125 offset=80 settle=1000 t0 schedule_d="" schedule_e="" n stop
+  t0=$(awk -v c="$clock_zero" -v a="$offset" -v s="$settle" 'BEGIN { t = c - a; while (t < s) t += 125; printf "%.4f", t }')
+  for ((n = 0; n <= 64; n++)); do
+    schedule_d="$schedule_d $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + n * d) * 1e-12 }') $((n % 64))"
+    schedule_e="$schedule_e $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + 31.25 + n * d) * 1e-12 }') $(((n + 16) % 64))"
+  done
+  stop=$(awk -v t="$t0" -v d="$dwell" -v a="$offset" 'BEGIN { printf "%.4e", (t + 64 * d + a + 140) * 1e-12 }')
+  { block_header "both clock paths stepped through every code"
+    cat <<NET
+Vdd vdd 0 {vdd}
+Vsense vdd vdd_sense 0
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+$(bench_clocks)
+$(select_sources seld "$schedule_d")
+$(select_sources sele "$schedule_e")
+$(clock_path none | sed 's/ vdd 0 / vdd_sense 0 /')
+
+.control
+tran 1p $stop 0 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $stop"
+meas tran path_current avg i(vsense) from=${settle}p to=$stop
+echo "path_current = \$&path_current"
+set wr_singlescale
+set wr_vecnames
+wrdata clock_wave.txt v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xckd.second_p)
+.endc
+.end
+NET
+  } > clock.sp
+  block_run clock.sp 1
+  local path_current
+  path_current=$(block_value clock.log path_current)
+
+  # crossing of every clock in its code's window
+  local crossing_file=crossings.txt clock
+  : > "$crossing_file"
+  for clock in clk_d clk_db clk_e clk_eb; do
+    rising_crossings clock_wave.txt "v($clock)" "$half" | sed "s/^/$clock /" >> "$crossing_file"
+  done
+  awk -v t0="$t0" -v d="$dwell" -v a="$offset" '
+    { t[$1, ++n[$1]] = $2 }
+    END {
+      shift["clk_d"] = 0; shift["clk_db"] = 62.5; shift["clk_e"] = 31.25; shift["clk_eb"] = 93.75
+      for (code = 0; code <= 64; code++)
+        for (c in shift) {
+          want = t0 + code * d + a + shift[c]; found = 0
+          for (i = 1; i <= n[c]; i++) if (t[c, i] > want - 40 && t[c, i] < want + 40) { found++; value = t[c, i] }
+          if (found != 1) { printf "%s: %d rises near %.1f ps\n", c, found, want > "/dev/stderr"; exit 1 }
+          print c, code, value
+        }
+    }' "$crossing_file" > edges.txt || { echo "clock edges missing" >&2; exit 1; }
+
+  # replica of clk_d at code 0 for the slicer decks, from 45 ps before its rise
+  local rise_zero replica_start
+  rise_zero=$(awk '$1 == "clk_d" && $2 == 0 { print $3 }' edges.txt)
+  replica_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 45 }')
+  awk -v s="$replica_start" 'NR > 1 { t = $1 * 1e12 - s; if (t >= 0 && t <= 125 && (!n || t > last + 1e-4)) { printf "+ %.5fp %.6f\n", t, $2; last = t; n++ } }' clock_wave.txt > replica.inc
+  [ "$(wc -l < replica.inc)" -gt 100 ] || { echo "clock replica too short" >&2; exit 1; }
+  local replica_rise
+  replica_rise=$(awk -v r="$rise_zero" -v s="$replica_start" 'BEGIN { printf "%.4f", r - s }')
+
+  # slope after the second inverter at its operating level, code 0, for the jitter
+  local slope
+  slope=$(awk -v r="$rise_zero" -v v="$crossing_level" '
+    NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xckd.second_p)") k = i; next }
+    { tt = $1 * 1e12
+      if (tt > r - 60 && tt < r && started && last < v && $k >= v) slope = ($k - last) / ((tt - t) * 1e-12)
+      started = 1; last = $k; t = tt }
+    END { if (slope <= 0) exit 1; printf "%.6e", slope }' clock_wave.txt) \
+    || { echo "no crossing of the second inverter before clk_d at code 0" >&2; exit 1; }
+  local jitter
+  jitter=$(awk -v n="$node_noise" -v s="$slope" 'BEGIN { printf "%.4f", n / s * 1e12 }')
+
+  # slicer threshold at the trim codes that set every bit weight, on the replica clock,
+  # driven through the la load resistance, its q into the retiming latch
+  # each trial stops 35 ps after the clock edge on the sign of the latch, which has
+  # resolved by then and gives the same thresholds as the set-reset output
+  local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 21 -31" trim_stop
+  trim_stop=$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 35) * 1e-12 }')
+  { block_header "slicer threshold against trim code, clk_d replica at code 0"
+    cat <<NET
+Vdd vdd 0 {vdd}
+Vclock clk 0 PWL(
+$(cat replica.inc)
++ )
+Vtrial trial 0 0
+Bp drive_p 0 v = $la_common + v(trial)/2
+Bn drive_n 0 v = $la_common - v(trial)/2
+Rp drive_p inp {680*res_scale}
+Rn drive_n inn {680*res_scale}
+Cw_inp inp 0 {0.15f*cap_scale}
+Cw_inn inn 0 {0.15f*cap_scale}
+$(for bit in 5 4 3 2 1 0; do echo "Vt$bit drive$bit 0 0"; echo "Rt$bit drive$bit trim$bit 1k"; done)
+X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
+Vlatch_open latch_open 0 0
+Xlatch q latch_open vdd latched vdd 0 demux_latch
+Cw_q q 0 {0.15f*cap_scale}
+Cw_qb qb 0 {0.15f*cap_scale}
+
+.control
+let zero = 0
+let slope_up = 1.3e-3
+let slope_down = 1.3e-3
+foreach signed $trim_codes
+  let code = \$signed
+  let sign_level = 0
+  if code < 0
+    let sign_level = $vdd
+  end
+  alter vt5 dc = \$&sign_level
+  let magnitude = abs(code)
+  let k = 0
+  while k < 5
+    let bit = floor(magnitude/(2^k)) - 2*floor(magnitude/(2^(k+1)))
+    let level = bit*$vdd
+    alter vt\$&k dc = \$&level
+    let k = k + 1
+  end
+  let center = zero + slope_up*code
+  if code < 0
+    let center = zero + slope_down*code
+  end
+  let width = 1e-3 + 0.15*abs(center - zero)
+  if code = 0
+    let width = 3e-3
+  end
+  let low = center - width
+  let top = center + width
+  let step = 0
+  while step < 8
+    let middle = (low + top)/2
+    alter vtrial dc = \$&middle
+    tran 1p $trim_stop 0 1p
+    let tlast = time[length(time) - 1]
+    echo "reached = \$&tlast $trim_stop"
+    let dlast = v(x1.out)[length(time) - 1] - v(x1.outb)[length(time) - 1]
+    set dvalue = "\$&dlast"
+    destroy all
+    let dread = \$dvalue
+    if dread > 0
+      let top = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let threshold = (low + top)/2
+  let edge = 0
+  if (threshold - (center - width)) < width/50
+    let edge = 1
+  end
+  if ((center + width) - threshold) < width/50
+    let edge = 1
+  end
+  if code = 0
+    let zero = threshold
+  end
+  if code > 0
+    let slope_up = (threshold - zero)/code
+  end
+  if code < 0
+    let slope_down = (threshold - zero)/code
+  end
+  let threshold_mv = threshold*1e3
+  echo "threshold \$&code = \$&threshold_mv \$&edge"
+end
+.endc
+.end
+NET
+  } > trim.sp
+  block_run trim.sp $(( $(wc -w <<< "$trim_codes") * 8 ))
+  awk '$1 == "threshold" && $5 == 1 { print "trim code " $2 ": threshold at the edge of its search window" > "/dev/stderr"; bad = 1 } END { exit bad }' trim.log \
+    || exit 1
+
+  # every code from the bit weights of its sign, checked at the composite codes
+  local trim_check
+  awk -v codes="$trim_codes" '
+    $1 == "threshold" && $3 == "=" { value[$2 + 0] = $4; seen[$2 + 0] = 1 }
+    END {
+      n = split(codes, list, " ")
+      for (i = 1; i <= n; i++) if (!seen[list[i] + 0]) { print "no threshold at trim code " list[i] > "/dev/stderr"; exit 1 }
+      print "code d0_mv d1_mv e0_mv e1_mv" > "trim_table.txt"
+      for (code = -31; code <= 31; code++) {
+        m = code < 0 ? -code : code; s = code < 0 ? -1 : 1; v = value[0]
+        for (w = 1; w <= 16; w *= 2) if (int(m / w) % 2) v += value[s * w] - value[0]
+        predicted[code] = v
+        printf "%d %.4f %.4f %.4f %.4f\n", code, v, v, v, v > "trim_table.txt"
+      }
+      worst = 0
+      for (i = 1; i <= n; i++) {
+        c = list[i] + 0; m = c < 0 ? -c : c
+        if (m != 0 && m != 1 && m != 2 && m != 4 && m != 8 && m != 16) {
+          e = value[c] - predicted[c]; if (e < 0) e = -e; if (e > worst) worst = e
+          name = c < 0 ? "minus" (-c) : c
+          printf "trim_code_%s_mv = %.4f\ntrim_code_%s_from_bits_mv = %.4f\n", name, value[c], name, predicted[c]
+        }
+      }
+      printf "trim_superposition_error_mv = %.4f\n", worst
+    }' trim.log > trim_check.txt || exit 1
+  cat trim_check.txt
+  local threshold_zero
+  threshold_zero=$(awk '$1 == "threshold" && $2 == 0 { print $4 / 1e3 }' trim.log)
+
+  # aperture: a data step against the clk_d replica, bisected on its time
+  { block_header "slicer aperture against the clk_d replica at code 0"
+    cat <<NET
+Vdd vdd 0 {vdd}
+Vclock clk 0 PWL(
+$(cat replica.inc)
++ )
+Vwhen when 0 0
+Bstep data 0 v = $threshold_zero + $blocks_aperture_step/2 * max(-1, min(1, (time - v(when))/5e-12))
+Bp inp 0 v = $la_common + v(data)/2
+Bn inn 0 v = $la_common - v(data)/2
+Vtrim trim 0 0
+X1 inp inn clk trim trim trim trim trim trim q qb vdd 0 slicer
+Vlatch_open latch_open 0 0
+Xlatch q latch_open vdd latched vdd 0 demux_latch
+Cw_q q 0 {0.15f*cap_scale}
+Cw_qb qb 0 {0.15f*cap_scale}
+
+.control
+let high = $vdd
+let early = ${replica_rise}e-12 - 25e-12
+let late = ${replica_rise}e-12 + 25e-12
+let step = 0
+while step < 11
+  let middle = (early + late)/2
+  alter vwhen dc = \$&middle
+  tran 1p $trim_stop 0 1p
+  let tlast = time[length(time) - 1]
+  echo "reached = \$&tlast $trim_stop"
+  let dlast = v(x1.out)[length(time) - 1] - v(x1.outb)[length(time) - 1]
+  set dvalue = "\$&dlast"
+  destroy all
+  let dread = \$dvalue
+  if dread > 0
+    let early = middle
+  else
+    let late = middle
+  end
+  let step = step + 1
+end
+let instant_ps = (early + late)/2*1e12
+echo "instant_ps = \$&instant_ps"
+.endc
+.end
+NET
+  } > aperture.sp
+  block_run aperture.sp 11
+  local instant aperture
+  instant=$(block_value aperture.log instant_ps)
+  aperture=$(awk -v i="$instant" -v r="$replica_rise" 'BEGIN { printf "%.4f", i - r }')
+  awk -v i="$instant" -v r="$replica_rise" 'BEGIN { if (i < r - 24 || i > r + 24) exit 1 }' \
+    || { echo "sampling instant at the edge of the aperture search" >&2; exit 1; }
+
+  # clock table: each clock's rise in its code's window plus the aperture, modulo 125 ps
+  awk -v a="$aperture" '
+    { t = $3 + a; t = t - 125 * int(t / 125); if (t < 0) t += 125; v[$1, $2] = t }
+    END {
+      print "code d0_ps d1_ps e0_ps e1_ps"
+      for (code = 0; code < 64; code++) {
+        e = (code + 48) % 64
+        printf "%d %.4f %.4f %.4f %.4f\n", code, v["clk_d", code], v["clk_db", code], v["clk_e", e], v["clk_eb", e]
+      }
+      r = v["clk_d", 64] - v["clk_d", 0]; r -= 125 * int(r / 125 + (r < 0 ? -0.5 : 0.5))
+      printf "clock_repeat_ps = %.4f\n", r > "/dev/stderr"
+    }' edges.txt > clock_table.txt || exit 1
+
+  # front end step from the operating point at the PRBS7 mean
+  local fe_stop=2.6e-9
+  { block_header "front end step response"
+    cat <<NET
+.include $root/benches/detector.inc
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Vpat pat 0 PWL(0 $blocks_pattern_mean $blocks_t_step $blocks_pattern_mean {$blocks_t_step + 10p} {$blocks_pattern_mean + $blocks_step_delta})
+Xdet pat inp inn detector
+Xpad inp inn pads
+Xtia inp inn tiap tian vbn_tia vdd 0 tia
+Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+$(slicer_loads slp sln)
+
+.control
+tran 1p $fe_stop 0 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $fe_stop"
+set wr_singlescale
+set wr_vecnames
+wrdata frontend_step.txt v(tiap) v(tian) v(xla.stage1p) v(xla.stage1n) v(xla.stage2p) v(xla.stage2n) v(slp) v(sln)
+.endc
+.end
+NET
+  } > frontend_step.sp
+  block_run frontend_step.sp 1
+
+  # la alone from the tia's output common mode through 100 Ohm a side, as in the offset loop deck
+  local ramp_stop=2.4e-9 step_stop=1.0e-9
+  la_deck() {
+    local name=$1 wave=$2 stop=$3 start=$4
+    { block_header "limiting amplifier, $name"
+      cat <<NET
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Vdifference difference 0 PWL($wave)
+Bp drive_p 0 v = $tia_common + v(difference)/2
+Bn drive_n 0 v = $tia_common - v(difference)/2
+Rp drive_p lainp 100
+Rn drive_n lainn 100
+Xla lainp lainn slp sln cal_en vbn_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+$(slicer_loads slp sln)
+
+.control
+tran 1p $stop $start 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $stop"
+set wr_singlescale
+set wr_vecnames
+wrdata $name.txt v(lainp) v(lainn) v(xla.stage1p) v(xla.stage1n) v(xla.stage2p) v(xla.stage2n) v(slp) v(sln)
+.endc
+.end
+NET
+    } > $name.sp
+    block_run $name.sp 1
+  }
+  # the input is parked at -250 mV before the ramp, fast against the offset loop
+  la_deck la_ramp "0 0 100p 0 150p -0.25 300p -0.25 2300p 0.25 2400p 0.25" $ramp_stop 300p
+  la_deck la_step "0 0 $blocks_t_step 0 {$blocks_t_step + 10p} 5m" $step_stop 0
+
+  # la limited swing at two supplies, slicers left out as they draw no dc current
+  { block_header "limiting amplifier swing against supply"
+    cat <<NET
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Vdifference difference 0 PWL(0 0 50p 0.25 300p 0.25 350p -0.25 600p -0.25)
+Bp drive_p 0 v = $tia_common + v(difference)/2
+Bn drive_n 0 v = $tia_common - v(difference)/2
+Rp drive_p lainp 100
+Rn drive_n lainn 100
+Xla lainp lainn slp sln cal_en vbn_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+
+.control
+$(for index in 0 1; do
+  change=$delta_supply; [ $index -eq 0 ] || change=-$delta_supply
+  echo "alter vdd dc = $(awk -v v="$vdd" -v s="$change" 'BEGIN { print v + s }')"
+  echo "tran 1p 600p 0 1p"
+  echo "let tlast = time[length(time) - 1]"
+  echo "echo \"reached = \$&tlast 600e-12\""
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "wrdata level$index.txt v(slp) v(sln)"
+done)
+.endc
+.end
+NET
+  } > la_level.sp
+  block_run la_level.sp 2
+  local swing_high swing_low level_per_mv
+  read -r swing_high swing_low < <(for index in 0 1; do
+      awk 'NR > 1 { t = $1 * 1e12; d = $2 - $3
+             if (t >= 200 && t <= 300) { a += d; na++ } if (t >= 500 && t <= 600) { b += d; nb++ } }
+           END { if (!na || !nb) exit 1; printf "%.6f ", a / na - b / nb }' level$index.txt \
+        || { echo "la swing missing in level$index.txt" >&2; exit 1; }
+    done; echo)
+  [ -n "$swing_low" ] || { echo "la swing missing" >&2; exit 1; }
+  level_per_mv=$(awk -v h="$swing_high" -v l="$swing_low" -v d="$delta_supply" 'BEGIN { printf "%.6f", (h - l) / ((h + l) / 2) / (2 * d * 1e3) }')
+
+  # supply: bias, tia and la on the supply network with the aggressor, the pattern of
+  # the lane deck at the detector, and the clock deck's mean current for both clock paths
+  local supply_stop=10.5e-9
+  "$meas" prbs --rate 16e9 --bits 180 --start 1e-9 --rise 10e-12 --node pat > pattern.inc
+  { block_header "die supply with the aggressor"
+    cat <<NET
+$(supply_network 1)
+$(front_end_sources)
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vlane 0 bias
+Xtia inp inn tiap tian vbn_tia vlane 0 tia
+Xla tiap tian slp sln cal_en vbn_la vlane 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+* interpolators and buffers by their mean current
+Iclock vlane 0 $path_current
+
+.control
+tran 1p $supply_stop 0 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $supply_stop"
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt v(vdie)
+.endc
+.end
+NET
+  } > supply.sp
+  block_run supply.sp 1
+
+  # parameter folder
+  block_rename frontend_step.txt "v(xla.stage1p)=v(la1p)" "v(xla.stage1n)=v(la1n)" "v(xla.stage2p)=v(la2p)" "v(xla.stage2n)=v(la2n)"
+  block_rename la_ramp.txt "v(xla.stage1p)=v(la1p)" "v(xla.stage1n)=v(la1n)" "v(xla.stage2p)=v(la2p)" "v(xla.stage2n)=v(la2n)"
+  block_rename la_step.txt "v(xla.stage1p)=v(la1p)" "v(xla.stage1n)=v(la1n)" "v(xla.stage2p)=v(la2p)" "v(xla.stage2n)=v(la2n)"
+  local columns="time v(tiap) v(tian) v(la1p) v(la1n) v(la2p) v(la2n) v(slp) v(sln)"
+  block_table frontend_step.txt "$columns" 2500
+  block_table la_ramp.txt "${columns/v(tiap) v(tian)/v(lainp) v(lainn)}" 2000
+  block_table la_step.txt "${columns/v(tiap) v(tian)/v(lainp) v(lainn)}" 900
+  block_table supply.txt "time v(vdie)" 10000
+  block_table clock_table.txt "code d0_ps d1_ps e0_ps e1_ps" 64
+  block_table trim_table.txt "code d0_mv d1_mv e0_mv e1_mv" 63
+  cp frontend_step.txt la_ramp.txt la_step.txt supply.txt "$out/"
+  cp clock_table.txt "$out/clock.txt"
+  # schematic: the four slicers are one circuit, so d0 on the clk_d replica stands for all four
+  cp trim_table.txt "$out/trim.txt"
+  cat > "$out/figures.txt" <<FIGURES
+corner = $SIGNOFF_CORNER
+vdd = $vdd
+t_step = $blocks_t_step
+step_delta = $blocks_step_delta
+input_noise_ua = $input_noise
+zt_ohm = $zt
+la_level_per_mv = $level_per_mv
+clk_delay_ps_per_mv = $delay_ps_per_mv
+clock_jitter_ps = $jitter
+aperture_ps = $aperture
+FIGURES
+
+  echo "tia_common_v = $tia_common"
+  echo "la_common_v = $la_common"
+  echo "clock_path_current_ma = $(awk -v i="$path_current" 'BEGIN { printf "%.3f", i * 1e3 }')"
+  echo "clock_zero_ps = $clock_zero"
+  echo "jitter_node_noise_v = $node_noise"
+  echo "jitter_slope_v_per_s = $slope"
+  awk 'NR > 1 { if (n == 0 || $2 > hi) hi = $2; if (n == 0 || $2 < lo) lo = $2; n++ } END { printf "supply_ripple_mv = %.3f\n", (hi - lo) * 1e3 }' supply.txt
+  echo "blocks_cpu_s = $blocks_cpu"
+  cd "$blocks_run"
+}
