@@ -9,6 +9,7 @@ source "$root/benches/blocks.sh"
 
 measure_blocks params
 stage_cpu=$blocks_cpu
+params=$(pwd)/params
 
 # data codes, with the edge interpolator 16 codes on as in the lane
 data_codes="0 21 42"
@@ -19,7 +20,7 @@ settle=250
 amplitude=$blocks_aperture_step
 
 common=$(block_value blocks/noise.log la_common)
-threshold=$(awk '$1 == 0 { print $2 / 1e3 }' <(grep -v '^#' params/trim.txt))
+threshold=$(awk '$1 == 0 { print $2 / 1e3 }' "$params/trim.txt")
 [ -n "$threshold" ] || { echo "no threshold at trim code 0" >&2; exit 1; }
 
 # predicted instants of every slicer at every code, from the clock table
@@ -31,7 +32,7 @@ predicted() {
     2) row=$(((code + 16) % 64)); column=4 ;;
     3) row=$(((code + 16) % 64)); column=5 ;;
   esac
-  awk -v r="$row" -v c="$column" 'NR > 1 && $1 == r { print $c; found = 1 } END { exit !found }' params/clock.txt \
+  awk -v r="$row" -v c="$column" 'NR > 1 && $1 == r { print $c; found = 1 } END { exit !found }' "$params/clock.txt" \
     || { echo "no row $row in clock.txt" >&2; exit 1; }
 }
 
@@ -183,7 +184,7 @@ for code in $data_codes; do
 done
 
 awk -v w="$worst" 'BEGIN { printf "sampling_error_ps = %.3f\n", w }'
-grep -v '^corner' params/figures.txt | awk '$2 == "=" { print "model_" $1 " = " $3 }'
+grep -v '^corner' "$params/figures.txt" | awk '$2 == "=" { print "model_" $1 " = " $3 }'
 echo "stage_cpu_s = $stage_cpu"
 echo "direct_cpu_s = $direct_cpu"
 awk -v a="$stage_cpu" -v b="$direct_cpu" 'BEGIN { printf "cpu_s = %.1f\n", a + b }'
