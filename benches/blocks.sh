@@ -343,7 +343,7 @@ NET
   # driven through the la load resistance, its q into the retiming latch
   # each trial stops 35 ps after the clock edge on the sign of the latch, which has
   # resolved by then and gives the same thresholds as the set-reset output
-  local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 21 -31" trim_stop
+  local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 31 -31 21 -11" trim_checks="21 -11" trim_stop
   trim_stop=$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 35) * 1e-12 }')
   { block_header "slicer threshold against trim code, clk_d replica at code 0"
     cat <<NET
@@ -440,30 +440,46 @@ NET
   awk '$1 == "threshold" && $5 == 1 { print "trim code " $2 ": threshold at the edge of its search window" > "/dev/stderr"; bad = 1 } END { exit bad }' trim.log \
     || exit 1
 
-  # every code from the bit weights of its sign, checked at the composite codes
+  # The cells are exact binary multiples, but the threshold grows faster than the sum of
+  # the bit weights (by up to 4 mV at code -31), so every code is interpolated instead:
+  # the shift per unit of trim current, linear in log2 of the magnitude between the
+  # measured codes of its sign. Two composite codes, held out of the anchors, check it.
   local trim_check
-  awk -v codes="$trim_codes" '
+  awk -v codes="$trim_codes" -v checks="$trim_checks" '
+    function shift(s, m, skip,   n, k, a, j, x0, x1, u0, u1) {
+      n = 0
+      for (k = 1; k <= 31; k++) if (seen[s * k] && s * k != skip) a[++n] = k
+      if (n < 2) { print "too few trim anchors" > "/dev/stderr"; exit 1 }
+      for (k = 1; k <= n; k++) if (a[k] == m) return value[s * m] - value[0]
+      j = 1
+      while (j < n - 1 && a[j + 1] < m) j++
+      x0 = log(a[j]); x1 = log(a[j + 1])
+      u0 = (value[s * a[j]] - value[0]) / a[j]; u1 = (value[s * a[j + 1]] - value[0]) / a[j + 1]
+      return m * (u0 + (u1 - u0) * (log(m) - x0) / (x1 - x0))
+    }
     $1 == "threshold" && $3 == "=" { value[$2 + 0] = $4; seen[$2 + 0] = 1 }
     END {
       n = split(codes, list, " ")
       for (i = 1; i <= n; i++) if (!seen[list[i] + 0]) { print "no threshold at trim code " list[i] > "/dev/stderr"; exit 1 }
+      worst = 0; bits = 0
+      n = split(checks, held, " ")
+      for (i = 1; i <= n; i++) {
+        c = held[i] + 0; m = c < 0 ? -c : c; s = c < 0 ? -1 : 1
+        guess = value[0] + shift(s, m, c)
+        sum = value[0]
+        for (w = 1; w <= 16; w *= 2) if (int(m / w) % 2) sum += value[s * w] - value[0]
+        e = value[c] - guess; if (e < 0) e = -e; if (e > worst) worst = e
+        e = value[c] - sum; if (e < 0) e = -e; if (e > bits) bits = e
+        name = c < 0 ? "minus" (-c) : c
+        printf "trim_code_%s_mv = %.4f\ntrim_code_%s_interpolated_mv = %.4f\ntrim_code_%s_bit_sum_mv = %.4f\n", name, value[c], name, guess, name, sum
+      }
+      printf "trim_interpolation_error_mv = %.4f\ntrim_bit_sum_error_mv = %.4f\n", worst, bits
       print "code d0_mv d1_mv e0_mv e1_mv" > "trim_table.txt"
       for (code = -31; code <= 31; code++) {
-        m = code < 0 ? -code : code; s = code < 0 ? -1 : 1; v = value[0]
-        for (w = 1; w <= 16; w *= 2) if (int(m / w) % 2) v += value[s * w] - value[0]
-        predicted[code] = v
+        m = code < 0 ? -code : code; s = code < 0 ? -1 : 1
+        v = code == 0 ? value[0] : value[0] + shift(s, m, 99)
         printf "%d %.4f %.4f %.4f %.4f\n", code, v, v, v, v > "trim_table.txt"
       }
-      worst = 0
-      for (i = 1; i <= n; i++) {
-        c = list[i] + 0; m = c < 0 ? -c : c
-        if (m != 0 && m != 1 && m != 2 && m != 4 && m != 8 && m != 16) {
-          e = value[c] - predicted[c]; if (e < 0) e = -e; if (e > worst) worst = e
-          name = c < 0 ? "minus" (-c) : c
-          printf "trim_code_%s_mv = %.4f\ntrim_code_%s_from_bits_mv = %.4f\n", name, value[c], name, predicted[c]
-        }
-      }
-      printf "trim_superposition_error_mv = %.4f\n", worst
     }' trim.log > trim_check.txt || exit 1
   cat trim_check.txt
   local threshold_zero
