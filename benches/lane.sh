@@ -37,7 +37,7 @@ fi
 
 # training run under the deck's conditions
 "$model" train --params params --eye-from "$window_start" --eye-bits "$window_bits" \
-  --eye-file model_eye.txt --trace-file trace.txt > train.txt
+  --eye-file model_eye.txt --trace-file trace.txt --bathtub-file bathtub.txt > train.txt
 cat train.txt
 trained() {
   awk -v n="$1" '$1 == n && $2 == "=" && $3 ~ /^-?[0-9]+$/ { print $3; found = 1 } END { exit !found }' train.txt \

@@ -19,6 +19,7 @@ namespace {
 const char* usage = R"(usage: lanemodel SUBCOMMAND OPTIONS
 
   train --params DIR [--eye-from T] [--eye-bits N] [--eye-file F] [--trace-file F]
+        [--bathtub-file F]
   jtol --params DIR
   replay --file lane.txt --vth V --from T0 --to T1 --data-code C --trims a,b,c,d
   logic --cases DIR [--work DIR]
@@ -80,6 +81,7 @@ std::string run_train(Options& options)
     std::string folder = options.text("params");
     std::optional<std::string> eye_path = options.optional_text("eye-file");
     std::optional<std::string> trace_path = options.optional_text("trace-file");
+    std::optional<std::string> bathtub_path = options.optional_text("bathtub-file");
     double window_start = options.optional_number("eye-from").value_or(4e-9);
     double window_bits = options.optional_number("eye-bits").value_or(256);
     options.finish();
@@ -130,6 +132,16 @@ std::string run_train(Options& options)
     double open = 0.0;
     for (double rate : rates)
         open += rate < 1e-12 ? 0.05e-12 : 0.0;
+    if (bathtub_path) {
+        std::ofstream file(*bathtub_path);
+        if (!file)
+            fail("cannot write " + *bathtub_path);
+        file << "phase_from_centre_ps error_rate\n";
+        for (std::size_t k = 0; k < phases.size(); ++k)
+            file << (phases[k] - 0.5 * (eye.early + eye.late)) * 1e12 << " " << rates[k] << "\n";
+        if (!file)
+            fail("cannot write " + *bathtub_path);
+    }
 
     std::string text = line("data_code", code, true);
     const char* names[] = {"trim_d0", "trim_d1", "trim_e0", "trim_e1"};

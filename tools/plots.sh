@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Remakes the datasheet plots: the detector's loss from detector_ac, and the
-# slicer-input eye of the last typical lane run (make lane first, or LANE_RUN=folder).
+# slicer-input eye, the model's training trace and its bathtub of the last
+# typical lane run (make lane first, or LANE_RUN=folder).
 set -euo pipefail
 command -v gnuplot >/dev/null || { echo "gnuplot missing (apt-get install gnuplot-nox)" >&2; exit 1; }
 
@@ -9,6 +10,11 @@ ac=build/signoff/lane.sim.detector_ac/spec/detector_ac/tt/ac.txt
 eye=${LANE_RUN:-build/signoff/lane.sim.lane/spec/lane/tt}/eye.txt
 [ -f "$ac" ] || { echo "missing $ac" >&2; exit 1; }
 [ -f "$eye" ] || { echo "missing $eye: run make lane first" >&2; exit 1; }
+trace=$(dirname "$eye")/trace.txt
+bathtub=$(dirname "$eye")/bathtub.txt
+for file in "$trace" "$bathtub"; do
+  [ -f "$file" ] || { echo "missing $file" >&2; exit 1; }
+done
 center=$(awk '$1 == "sample_phase_ps" { s = $3 } $1 == "margin_early_ps" { e = $3 } $1 == "margin_late_ps" { l = $3 }
   END { if (s != "" && e != "" && l != "") print s + (l - e) / 2, 31.25 - (l - e) / 2 }' "$(dirname "$eye")/command.log")
 read -r center sample <<< "$center"
@@ -37,8 +43,27 @@ set xlabel "phase (ps)"
 set ylabel "slicer input, differential (mV)"
 set xrange [0:62.5]
 set arrow from $sample, graph 0 to $sample, graph 1 nohead dashtype 2
-set label "data clock" at $sample, graph 0.95 offset 0.5, 0
+set label "sampling instant" at $sample, graph 0.95 offset 0.5, 0
 # the opening is centred on the plot
 plot "$eye" using (x = \$1 - $center + 31.25, x - 62.5 * floor(x / 62.5)):2 every 3 with dots linecolor rgb "#1f4e79" notitle
+
+set output "doc/plots/training_tt.png"
+unset arrow
+unset label
+set xlabel "time from reset (us)"
+set ylabel "data code, unwrapped"
+set autoscale x
+set autoscale y
+plot "$trace" using (\$1 / 1000):2 every ::1 with lines linewidth 1.5 linecolor rgb "#1f4e79" notitle
+
+set output "doc/plots/bathtub_tt.png"
+set logscale y
+set format y "1e%T"
+set xlabel "sampling phase from the eye centre (ps)"
+set ylabel "estimated error rate"
+set yrange [1e-30:1]
+set xrange [-40:40]
+set arrow from graph 0, first 1e-12 to graph 1, first 1e-12 nohead dashtype 2
+plot "$bathtub" using 1:2 every ::1 with lines linewidth 2 linecolor rgb "#1f4e79" notitle
 PLOT
-echo "wrote doc/plots/detector_loss.png doc/plots/eye_tt.png"
+echo "wrote doc/plots/detector_loss.png doc/plots/eye_tt.png doc/plots/training_tt.png doc/plots/bathtub_tt.png"
