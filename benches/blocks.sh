@@ -280,7 +280,7 @@ Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
 $(bench_clocks)
 $(select_sources seld "$schedule_d")
 $(select_sources sele "$schedule_e")
-$(clock_path "$la_common" | sed 's/ vdd 0 / vdd_sense 0 /')
+$(clock_path none | sed 's/ vdd 0 / vdd_sense 0 /')
 
 .control
 tran 1p $stop 0 1p
@@ -674,7 +674,7 @@ Xtia inp inn tiap tian vbn_tia vlane 0 tia
 Xla tiap tian slp sln cal_en vbn_la vlane 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
-* interpolators, buffers and slicers by their mean current
+* interpolators and buffers by their mean current
 Iclock vlane 0 $path_current
 
 .control
