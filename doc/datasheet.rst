@@ -2,12 +2,16 @@ tulip-lock receive lane
 =======================
 
 tulip-lock receives 16 Gb/s NRZ photocurrent from a spatially modulated
-detector and delivers four 8 Gb/s streams (two data, two edge) as 16 bits at
-2 GHz, with the 2 GHz clock, for the logic that finishes the 1:4, recovers
-the clock and trains the lane. It is a pre-layout design on the ASAP7 0.7 V
-predictive FinFET models. Every figure below comes from ngspice on the
-schematic, with estimated wire loads of 0.15 fF a net, and names the bench and
-corner that made it. Nothing is drawn or extracted.
+detector and delivers a 32-bit word at 500 MHz, retimed by its own bang-bang
+clock and data recovery. Four half-rate slicers feed a transistor 1:4
+demultiplexer, whose 16 bits at 2 GHz go to the logic, which finishes the
+1:4, recovers the clock through two phase interpolators and trains the lane.
+A bit-by-bit C++ model around the Verilated logic trains the lane at each
+corner and estimates its jitter tolerance. It is a pre-layout design on the
+ASAP7 0.7 V predictive FinFET models. Every figure below names the bench and
+corner that made it and says whether it comes from ngspice on the schematic,
+with estimated wire loads of 0.15 fF a net, or from the model. Nothing is
+drawn or extracted.
 
 Corners are those of the specification: tt (0.70 V, 25 C, passives nominal),
 ss (0.665 V, 105 C, passives +20%) and ff (0.735 V, -20 C, passives -20%).
@@ -142,6 +146,431 @@ Ports
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V, 5% either way
+
+Logic
+-----
+
+The logic (``rtl/``, top ``lane_logic``, sources in compile order in
+``rtl/files.f``) runs on ck2 from the divider and on a 500 MHz word clock
+that it divides from ck2 in a register. It assembles the 16 demultiplexer
+outputs of four ck2 cycles into a 32-bit data word and a 32-bit edge word,
+votes early or late on every transition, closes a second-order loop through
+both interpolators, and trains the lane from reset: slicer offset
+calibration, a wait for the LA's offset loop, a coarse phase sweep, loop
+acquisition and a PRBS7 check. Every output is a flop with an asynchronous
+reset. The select registers reset to data code 0 and edge code 16, both valid,
+so the interpolators run and ck2 starts while the logic is still in reset.
+
+In a ck2 cycle, data bit 2j of the word is ``d0q[j]`` and bit 2j+1 is
+``d1q[j]``, with q0 the earliest sample. Edge bit i lies between data bits i
+and i+1 (``e0q[j]`` is edge bit 2j, ``e1q[j]`` edge bit 2j+1), and edge bit 31
+lies between data bit 31 and bit 0 of the next word. On a transition, an edge
+sample equal to the earlier bit votes up (the clock is early, and a larger
+code moves it later), and one equal to the later bit votes down.
+
+.. list-table:: Ports of ``lane_logic``
+   :header-rows: 1
+   :widths: 28 10 10 52
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``ck2``
+     - in
+     - 1
+     - 2 GHz clock from the divider
+   * - ``rst_n``
+     - in
+     - 1
+     - reset, asserted low asynchronously, released through two ck2 and two
+       word-clock flops
+   * - ``d0q``, ``d1q``, ``e0q``, ``e1q``
+     - in
+     - 4 each
+     - demultiplexer outputs, captured on the rise of ck2
+   * - ``reg_write``, ``reg_address``, ``reg_write_data``
+     - in
+     - 1, 5, 16
+     - register bus, taken on the rise of ``word_clk``
+   * - ``reg_read_data``
+     - out
+     - 16
+     - data of ``reg_address``, one ``word_clk`` later
+   * - ``seld``, ``sele``
+     - out
+     - 32 each
+     - cell selects of the data and edge interpolators (edge code = data
+       code + 16)
+   * - ``trim_d0``, ``trim_d1``, ``trim_e0``, ``trim_e1``
+     - out
+     - 6 each
+     - slicer trims, bit 5 the sign (1 negative), bits 4 to 0 the magnitude
+   * - ``cal_en``
+     - out
+     - 1
+     - high while the offset search runs
+   * - ``word_clk``
+     - out
+     - 1
+     - ck2 divided by 4
+   * - ``word``
+     - out
+     - 32
+     - received data word, bit 0 the earliest
+   * - ``locked``, ``failed``
+     - out
+     - 1 each
+     - sequencer in its locked or failed state
+
+Sequencer
+~~~~~~~~~
+
+Training starts by itself after reset, because ``run`` resets to 1. Every
+state has a time-out register and a fail reason of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 44 22 14
+
+   * - State
+     - Name
+     - Leaves when
+     - Time-out register (default, words)
+     - Reason on time-out
+   * - 0
+     - idle
+     - ``run`` is set
+     - none
+     -
+   * - 1
+     - calibrate
+     - the search is done (reason 2 if a range flag is set)
+     - TIMEOUT_CALIBRATION (1024)
+     - 1
+   * - 2
+     - offset wait
+     - OFFSET_WAIT words have passed after ``cal_en`` fell
+     - TIMEOUT_OFFSET_WAIT (1024)
+     - 3
+   * - 3
+     - sweep
+     - all codes visited (reason 5 if no lock point)
+     - TIMEOUT_SWEEP (1024)
+     - 4
+   * - 4
+     - walk
+     - the chosen code is reached
+     - TIMEOUT_WALK (64)
+     - 6
+   * - 5
+     - acquire
+     - CDR_SETTLE words have passed and the integrator is off its limit
+     - TIMEOUT_ACQUIRE (1024)
+     - 7
+   * - 6
+     - PRBS check
+     - the checker locked, then PRBS_CHECK_LENGTH words with at most
+       PRBS_ERROR_LIMIT errors (reason 9 otherwise)
+     - TIMEOUT_PRBS (4096)
+     - 8
+   * - 7
+     - locked
+     - ``run`` cleared or ``manual`` set
+     - none, tracking
+     -
+   * - 8
+     - failed
+     - ``run`` cleared or ``manual`` set
+     - none
+     -
+   * - 9
+     - manual
+     - ``manual`` cleared
+     - none
+     -
+
+The offset search runs on all four slicers at once, by successive
+approximation on the offset-binary code u = trim + 32 from bit 5 down. Each
+step applies the trial trims, discards 8 words, and counts the slicer's 16
+samples a word over CALIBRATION_DWELL words with ``cal_en`` high. A strict
+majority of ones keeps the bit, because the threshold is still below the
+input. A search that ends at u = 0, 1 or 63 (at or beyond -31 or +31) sets
+that slicer's range flag and fails calibration with reason 2. The residual
+offset lies between zero and one trim step below zero. After ``cal_en``
+falls the sequencer waits OFFSET_WAIT words, 1.02 us by default, which is
+more than five time constants of the offset loop's slowest corner (``la_ac``:
+1.06 MHz at ss, 150 ns).
+
+The sweep steps the data code by one a SWEEP_DWELL words over 71 codes and
+sums the net vote at each code, credited to the code set 5 words earlier to
+cover the pipeline. Every code c with an up sum at c - 1 and a down or zero
+sum at c is a candidate, scored by the sum of the four codes before it less
+the sum of the four from it. The best candidate is the lock point, the first
+one on a tie. The logic walks there one code a word and hands over to the
+loop.
+
+Clock recovery loop
+~~~~~~~~~~~~~~~~~~~
+
+With s the sign of a word's net vote, the loop updates once a word:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Update
+   * - integrator F (1/65536 code a word)
+     - F + s ki, saturated at +-65535
+   * - step (1/256 code)
+     - floor(F / 256) + s kp, clamped to +-256
+   * - accumulator P (14 bits, 8 fractional)
+     - (P + step) mod 2^14
+   * - data code, edge code
+     - P[13:8], (P[13:8] + 16) mod 64
+
+The clamp moves the code by at most one step a word, so one select bit flips
+at a time. The selects leave 1.5 words after the last sample of a word.
+``hold`` freezes P and F and keeps both codes. Cell k of an interpolator at
+code n takes phase p = ((n + 15 - k) / 16) mod 4, sent Gray coded
+(I 00, Q 01, Ib 11, Qb 10). The default gains are given in the register
+table. 100 ppm moves the lock point 0.1 code a word, and 0.4 UIpp of jitter
+at 4 MHz has a peak slew of about 0.32 code a word.
+
+The PRBS7 checker (b[n] = b[n-6] xor b[n-7], bit 0 first) predicts each bit
+from the seven before it until PRBS_LOCK_RUN error-free words, then runs its
+own copy of the sequence so that one bit error counts once, and searches
+again after a word with more than 8 errors. The generator feeds the checker
+in self-test mode.
+
+Registers
+~~~~~~~~~
+
+Writes are taken on the rise of ``word_clk`` with ``reg_write`` high. Reads
+return the register of ``reg_address`` one word clock later. Unlisted
+addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 8 12 44
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x00
+     - CONTROL
+     - 0, 1, 2, 3, 4, 5
+     - 0x0001
+     - rw
+     - run, hold, manual, PRBS self-test, skip calibration, inject one
+       error into the generator (bit 5 reads 0)
+   * - 0x01
+     - STATUS
+     - 15:0
+     - 0
+     - r
+     - state (3:0), fail reason (7:4), range flags of d0, d1, e0, e1
+       (11:8), locked, failed, PRBS checker locked, sweep found a lock
+       point (15:12)
+   * - 0x02
+     - DATA_CODE
+     - 5:0
+     - 0
+     - r, w in manual
+     - live data code
+   * - 0x03
+     - PHASE
+     - 13:0
+     - 0x0080
+     - r
+     - loop accumulator, code in 13:8
+   * - 0x04 to 0x07
+     - TRIM_D0, TRIM_D1, TRIM_E0, TRIM_E1
+     - 5:0
+     - 0
+     - r, w in manual
+     - live trims, sign and magnitude
+   * - 0x08
+     - KP
+     - 8:0
+     - @KP@
+     - rw
+     - proportional gain, 1/256 code a vote
+   * - 0x09
+     - KI
+     - 15:0
+     - @KI@
+     - rw
+     - integral gain, 1/65536 code a word a vote
+   * - 0x0a
+     - FREQUENCY
+     - 15:0
+     - 0
+     - r
+     - integrator, signed, 1/16384 code a word
+   * - 0x0b
+     - PRBS_ERRORS
+     - 15:0
+     - 0
+     - r, write clears
+     - bit errors while the checker is locked, saturating
+   * - 0x0c
+     - EARLY_LATE
+     - 15:0
+     - 0
+     - r, write clears
+     - net votes, signed, saturating at +-32767
+   * - 0x0d
+     - SWEEP_RESULT
+     - 5:0
+     - 0
+     - r
+     - lock code of the last sweep
+   * - 0x10
+     - CALIBRATION_DWELL
+     - 15:0
+     - 64
+     - rw
+     - words counted for each bit of the offset search
+   * - 0x11
+     - OFFSET_WAIT
+     - 15:0
+     - 512
+     - rw
+     - words waited after ``cal_en`` falls
+   * - 0x12
+     - SWEEP_DWELL
+     - 15:0
+     - 4
+     - rw
+     - words at each code of the sweep
+   * - 0x13
+     - CDR_SETTLE
+     - 15:0
+     - @SETTLE@
+     - rw
+     - words of the acquire state
+   * - 0x14
+     - PRBS_LOCK_RUN
+     - 15:0
+     - 16
+     - rw
+     - error-free words for the checker to lock
+   * - 0x15
+     - PRBS_CHECK_LENGTH
+     - 15:0
+     - 1024
+     - rw
+     - words of the PRBS check
+   * - 0x16
+     - PRBS_ERROR_LIMIT
+     - 15:0
+     - 0
+     - rw
+     - errors allowed in the PRBS check
+   * - 0x18 to 0x1d
+     - TIMEOUT_CALIBRATION, TIMEOUT_OFFSET_WAIT, TIMEOUT_SWEEP,
+       TIMEOUT_WALK, TIMEOUT_ACQUIRE, TIMEOUT_PRBS
+     - 15:0
+     - 1024, 1024, 1024, 64, 1024, 4096
+     - rw
+     - time-out of each state, in words
+
+A time-out must exceed the time its state needs with the other settings, for
+example 6 (8 + CALIBRATION_DWELL) words for calibration. In manual mode the
+data code and trims come from their registers (set ``manual`` first, then
+write them), the loop is held, ``cal_en`` stays low, and the PRBS checker and
+the early-late counter keep running on the received words. The lane bench
+uses this mode to feed the transistor deck's outputs through the logic.
+
+Lane model
+----------
+
+The lane model (``model/``, built as ``build/bin/lanemodel`` by ``make
+model``) steps the lane one bit at a time on a grid of UI/64 and calls the
+Verilated ``lane_logic`` once a ck2 cycle, through its ports and register bus
+only. Its parameters come from block decks that the lane and model benches
+run at the same corner before the model (``benches/blocks.sh``), so the model
+never uses a figure from another corner or an earlier run. A missing file,
+column or key, or a garbled number, stops it with a message and exit status 1.
+
+Bit k of the PRBS7 source has its edge at
+
+   t_k = 1 ns + k UI (1 + ppm 1e-6) + (A_pp / 2) UI sin(2 pi f_j t_k + phi)
+
+and holds the PRBS7 mean before the first edge, as the deck's detector does.
+The TIA output is the superposition of the measured small step response s of
+detector, pads and TIA, with its absolute delay:
+
+   v_tia(t) = sum_k (b_k - b_(k-1)) s(t - t_k)
+
+Each LA stage j is a static limiter followed by its own normalised linear
+response h_j, from the stage's measured ramp and small step:
+
+   y_j = h_j * (A_j tanh(x_j / X_j)),   x_1 = v_tia,   x_(j+1) = y_j
+
+and the slicer input is y_3 (1 + k_la (v_die(t) - vdd)), with k_la the LA
+level per mV of supply. The die supply v_die(t) is the transistor supply
+waveform with the aggressor on from t = 0, and repeats its last 2 ns word
+period after the measured 10.5 ns. Slicer s samples at
+
+   t_s = m 125 ps + T_s(code) + k_ck (v_die(t_s) - vdd)
+
+where T_s is its measured sampling instant for every code (clock buffer
+crossing plus the slicer's aperture) and k_ck the clock path's delay per mV.
+A slicer decides one when v_sl(t_s) exceeds its threshold at its trim code,
+from the measured trim table, and sees zero differential while ``cal_en`` is
+high. The 16 samples of a ck2 cycle reach the logic one ck2 cycle later, as
+in the lane.
+
+Random jitter is derived, not assumed:
+
+   rj = sqrt((i_n / S)^2 + rj_ck^2)
+
+with i_n the input-referred noise current from .noise at the slicer input,
+S the mean slope of the model's own TIA output at its zero crossings referred
+to the input through the transimpedance (uA/ps), and rj_ck the clock path's
+own noise at its crossing over its slope, from .noise. The error-rate
+estimate is the mean over every data sample of Q(m_early / rj) +
+Q(m_late / rj), where m_early and m_late are the distances from the sampling
+instant to the waveform's own threshold crossings on either side, and a
+wrong decision counts whole. It is an estimate from a run of finite length
+on a noiseless waveform, not a count of errors. A lane that never locks
+counts 0.5.
+
+.. list-table:: Parameters, measured at each corner by ``benches/blocks.sh``
+   :header-rows: 1
+   :widths: 22 78
+
+   * - File
+     - Contents and deck
+   * - ``frontend_step.txt``
+     - detector, pads, TIA, LA and four slicer loads, a step of 0.1 of the
+       pattern swing from its mean, 10 ps edge, TIA and LA stage outputs
+   * - ``la_ramp.txt``
+     - LA alone from the TIA's output common mode, ramped from -250 mV to
+       +250 mV over 2 ns, each stage's output
+   * - ``la_step.txt``
+     - the same with a 5 mV step, each stage's linear response
+   * - ``supply.txt``
+     - die supply with the aggressor on, bias, TIA and LA on transistors,
+       the clock path's mean current as a sink
+   * - ``clock.txt``
+     - both interpolators and buffers with their loads and the four slicers,
+       stepped through all 64 codes, each slicer's sampling instant after
+       the I clock's time zero
+   * - ``trim.txt``
+     - slicer threshold at every trim code, bisected at 15 codes and
+       interpolated between them
+   * - ``figures.txt``
+     - input-referred noise, transimpedance, LA level and clock delay per mV,
+       clock-path jitter and the slicer's aperture
+
+The model has no offset-loop dynamics, no noise in the waveform itself (noise
+enters the estimate only), no slicer metastability and no mismatch.
 
 Lane results
 ------------
@@ -421,8 +850,9 @@ lane.
 * A code step moves exactly one cell to the next phase. Step the code by at
   most one a word, so one select bit flips at a time.
 * The edge code is the data code plus 16.
-* Find slicer trims with ``cal_en`` high, then wait 200 ns after ``cal_en``
-  falls before using the slicers, for the offset loop to settle. The trims
+* Find slicer trims with ``cal_en`` high, then wait at least 750 ns after
+  ``cal_en`` falls before using the slicers, five time constants of the
+  offset loop at its slowest corner. The logic waits 1.02 us. The trims
   carry the LA dummy pair's offset, 1.6 mV sigma at the slicers (``la_oc`` at
   tt), into normal operation.
 * Capture the 16 outputs on the rise of ck2. They change 21 to 48 ps after its

@@ -30,6 +30,19 @@ Noise integration grid
    1 MHz stopped short of 12 GHz. The sweep now runs ``dec 50 1.2meg 12g``,
    checked against a lone 500 Ohm resistor at 105 C (0.708 uA).
 
+TIA zero-nested path too weak
+   With the nested path's zero at 120 MHz, detector plus TIA read 2.5 dB down
+   at 8 GHz at tt and 3.2 dB at ff. The path cut the core's low-frequency gain
+   only to about 21, so the transimpedance RF A/(1+A) stayed flat above the
+   zero. Moving the zero to 1.2 GHz and above made the response worse at every
+   corner, because a zero above the input pole of the feedback resistor and
+   the input capacitance (about 0.5 GHz) cannot raise the transimpedance. The
+   path now holds the core gain near 3.5 below a 66 MHz zero, and its Gmz tail
+   sits in triode so that its current follows the inverter core's corner. The
+   pole node then sits at 0.39 V at ss, below the 0.5 V of the resonance fix
+   above, and ``tia_ac`` reads 1.28 dB of peaking at ss, so that resonance did
+   not return.
+
 Eye width always 1 UI
    The TIA eye bench classed bits by the threshold, which makes every phase
    look open. Bits are now classed by the pattern at their centre.
@@ -145,6 +158,21 @@ Hold side of the latch sweep
 
 Lane bench
 ----------
+
+Eye margins wrapped past the tallest phase
+   With the bench clocks moved 20 ps late at tt, the lane read
+   ``margin_early_ps`` -11.5 and ``margin_late_ps`` 69.1 with no errors,
+   although the clock sat inside the eye. The measurement wrapped the
+   sampling instant to the copy nearest the tallest phase, which lies near
+   one edge when the eye tilts. It now wraps to the copy nearest the open
+   run's centre, and the tests hold a clock far on either side of the tallest
+   phase and just outside each edge.
+
+Trim bit weights do not add
+   A trim table built from the six bit weights was up to 4.2 mV off at code
+   -31, because the threshold grows faster than the trim current. The block
+   deck now bisects the threshold at 15 codes and interpolates between them,
+   within 1.1 mV at two codes held out of the anchors.
 
 Lane CPU time with full dummies
    With a dummy divider and four dummy demultiplexers on the edge clock, the
