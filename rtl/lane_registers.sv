@@ -116,7 +116,7 @@ module lane_registers (
       manual_trim_e0      <= '0;
       manual_trim_e1      <= '0;
       kp                  <= 9'd64;
-      ki                  <= 16'd1024;
+      ki                  <= 16'd2304;
       calibration_dwell   <= 16'd64;
       offset_wait         <= 16'd512;
       sweep_dwell         <= 16'd4;
