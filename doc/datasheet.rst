@@ -396,13 +396,13 @@ addresses read 0.
    * - 0x08
      - KP
      - 8:0
-     - @KP@
+     - 64
      - rw
      - proportional gain, 1/256 code a vote
    * - 0x09
      - KI
      - 15:0
-     - @KI@
+     - 2304
      - rw
      - integral gain, 1/65536 code a word a vote
    * - 0x0a
@@ -450,7 +450,7 @@ addresses read 0.
    * - 0x13
      - CDR_SETTLE
      - 15:0
-     - @SETTLE@
+     - 256
      - rw
      - words of the acquire state
    * - 0x14
