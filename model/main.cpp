@@ -177,10 +177,11 @@ Tracking track(const Model& model, const Source& source)
     conditions.source = source;
     Lane lane(model, conditions);
     Lock lock = run_to_lock(lane, lock_word_limit);
-    // a lane that never locks delivers no data, so every decision counts as a coin toss
+    // a lane that never locks delivers no data, so every decision counts as a
+    // coin toss, and the lock time is printed as the whole wait
     if (!lock.locked)
-        return {std::log10(0.5), 0.0, 0.0, 0.0, lock_word_limit * 4 * clock_period * 1e6, 0.0, lane.ripple_mv(), 0.0, 0.0,
-                1.0};
+        return {std::log10(0.5), 0.0, 0.0, 0.0, lock_word_limit * 16 * clock_period * 1e6, 0.0, lane.ripple_mv(), 0.0,
+                0.0, 1.0};
     lane.record = true;
     lane.words(tracking_words);
     double rj_ps = lane_rj_ps(model, lane);

@@ -1,6 +1,6 @@
 # tulip-lock
 
-tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reach optical module, on the ASAP7 0.7 V FinFET models. Photocurrent from a spatially modulated detector goes in, four half-rate StrongARM slicers (two data, two edge) sample it on clocks from two phase interpolators, and a transistor 1:4 demultiplexer brings the four 8 Gb/s streams down to 16 bits at 2 GHz for the logic, whose bang-bang loop steers the interpolators. The logic and the lane model that trains it are not built yet, so the transistor lane runs on interpolator codes chosen against its measured eye. The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The TIA is a differential shunt-feedback amplifier whose forward path is a three-stage Cherry-Hooper with zero-nested active feedback, and a second feedback path through an RC pole into the node between its second and third stages peaks the response against the detector's loss.
+tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reach optical module, on the ASAP7 0.7 V FinFET models. Photocurrent from a spatially modulated detector goes in, four half-rate StrongARM slicers (two data, two edge) sample it on clocks from two phase interpolators, and a transistor 1:4 demultiplexer brings the four 8 Gb/s streams down to 16 bits at 2 GHz for the logic. The logic (SystemVerilog in `rtl/`) finishes the 1:4 into a 32-bit word at 500 MHz, steers the interpolators with a bang-bang clock and data recovery loop, and trains the lane: slicer offset calibration, a coarse phase sweep, loop acquisition and a PRBS7 check. A bit-by-bit C++ model (`model/`) around the Verilated logic takes its parameters from block simulations at the same corner, trains the lane and estimates its jitter tolerance, and the transistor lane runs on the codes and trims that the logic found on the model. The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The TIA is a differential shunt-feedback amplifier whose forward path is a three-stage Cherry-Hooper with zero-nested active feedback, and a second feedback path through an RC pole into the node between its second and third stages shapes the response against the detector's loss.
 
 ```
  detector (bench)      +-----+   +---------+   +-> slicer D0 (clk_d)  -+
@@ -57,18 +57,20 @@ tools/setup.sh && make lane
 tools/setup.sh && make check
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make check` prints. It also needs ngspice 45 with OSDI, and the ASAP7 models and BSIM-CMG OSDI library under `$PDK_ROOT/asap7`, which the machine provides. `make plots` remakes the plots in `doc/` and needs gnuplot.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make check` prints. It also needs ngspice 45 with OSDI, the ASAP7 models and BSIM-CMG OSDI library under `$PDK_ROOT/asap7`, Verilator 5 and Icarus Verilog, which the machine provides. `make plots` remakes the plots in `doc/` and needs gnuplot.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | leaf blocks (bias, tia, la, slicer, pi, clkbuf, divider, demux, clkload) and the lane top `lane.sp` |
-| `benches/` | ngspice decks and command benches, the bench detector, the codes applied to the lane |
+| `rtl/` | the logic, one module a file, in compile order in `rtl/files.f` |
+| `model/` | the lane model around the Verilated logic (`make model`) |
+| `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the sampling-instant check, the logic and reset benches |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
 | `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check |
-| `tests/` | tests of the measurement code, with inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code and the model, the logic's smoke cases, the logic bench's cases in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration `lane.toml` and the open list `pending` |
-| `doc/` | datasheet, design review, design failures |
+| `doc/` | datasheet, design review, design failures, plots |
 
-The lane model, the logic and its flow are not built yet, and neither are the noise, offset and lane20 benches. The list of what is open is `signoff/pending`.
+The noise, offset and lane20 benches and the logic's OpenROAD flow are not built yet. The list of what is open is `signoff/pending`.
