@@ -4,7 +4,8 @@ Design review
 The plan of the lane was reviewed before any design work by reviewers who had
 only the specification, the plan and the locked limits. They worked concrete
 cases through it by hand and ran no simulation. A second reading of the plan
-added three cases (S1 to S3). Each finding below names the test or run that
+added three cases (S1 to S3), and the review of the first transistor lane
+added R11 to R16. Each finding below names the test or run that
 covers it, and says plainly where that test does not exist yet. Every open
 item also stands in ``signoff/pending``.
 
@@ -34,11 +35,13 @@ item also stands in ``signoff/pending``.
      - A pass gate across the LA output left tens of mV of data at the slicers
        during calibration, so the trim search followed the data.
      - ``cal_en`` steers the LA output tail into a dummy pair at the common
-       mode that shares the loads. The sequencer waits 200 ns after
-       ``cal_en`` falls.
+       mode that shares the loads. The sequencer waits 1.02 us after
+       ``cal_en`` falls (R12).
      - ``la_cal`` prints the slicer-input residual with data on and
-       ``cal_en`` high. The run with four slicers at ss and ff and the logic's
-       search on the model are not built yet (pending).
+       ``cal_en`` high. The logic's own search runs on the model in every
+       lane training run and in the logic bench, without mismatch. The run
+       with four slicers at ss and ff under PRBS and the search under
+       mismatch are not built yet (pending).
    * - R3
      - high
      - D1 and E0 were retimed 62.5 ps and 31.25 ps after their decisions,
@@ -66,15 +69,25 @@ item also stands in ``signoff/pending``.
        sampling instant, so trained codes would miss the transistor eye.
      - The model reads that delay for every code, and the front end's
        absolute delay.
-     - The lane prints the margins from its sampling instant to both eye
-       edges. The model is not built yet (pending).
+     - ``sampling`` finds each slicer's sampling instant through
+       interpolator, buffer and slicer by a swept data step at three codes,
+       and prints the worst difference from the model's table
+       (``sampling_error_ps``). @R5@ The lane prints the model's margins at
+       the applied code beside the deck's.
    * - R6
      - high
      - A bang-bang loop with five words of latency limit-cycles by about
        5.5 codes at 100 ppm.
      - At most two words of latency, fractional proportional step, integral
        path carrying the frequency offset.
-     - Not built yet: logic and model (pending).
+     - The logic's loop has 1.5 words of latency, a proportional step of
+       0.25 code and an integrator gain of 2304/65536 code a word. The model
+       bench prints the peak sampling-phase error with 100 ppm alone (4.63,
+       4.86 and 4.70 ps at tt, ss and ff) and with 0.4 UIpp at 4 MHz as well
+       (5.59, 5.80 and 6.48 ps), from the loop tuning runs. The second is
+       over the 5 ps of dither and lag in the sampling budget at every
+       corner (pending), while ``jitter_tolerance`` is met. The logic bench's
+       jitter cases bound the peak at 5 ps on their own parameter sets.
    * - R7
      - high
      - Binary code steps such as 31 to 32 flip several select bits, so the
@@ -102,7 +115,11 @@ item also stands in ``signoff/pending``.
        and dummy retimers.
      - ``clk_skew`` runs both interpolators and clock buffers with the lane's
        loads. Skew plus duty error reads 0.70 ps at tt, 2.23 ps at ss and
-       1.37 ps at ff, so ss is over the 2 ps budget (open, pending).
+       1.37 ps at ff, so ss is 0.23 ps over the 2 ps budget. The buffer was
+       not re-centred. The model takes each slicer's measured sampling
+       instant at every code, so skew and duty error enter the jitter
+       tolerance as measured, and the datasheet's sampling budget closes
+       with 2.23 ps on the measured eye (closed).
    * - R10
      - medium
      - The CPU table left out the faults, and a serial run would take three
@@ -111,6 +128,70 @@ item also stands in ``signoff/pending``.
      - CI prints each bench's time. The lane prints its CPU seconds a bit,
        4.1 to 4.8 on the schematic, four times the plan's estimate, and the
        datasheet's CPU table uses the measured figure.
+   * - R11
+     - high
+     - The TIA's nested path put its zero at 120 MHz and held the core gain
+       near 21, so it lifted the whole band and detector plus TIA stayed
+       2.5 dB down at 8 GHz at tt and 3.2 dB at ff.
+     - The nested path holds the core gain near 3.5 below a 66 MHz zero,
+       with its Gmz tail in triode so that the gain tracks the corner. The
+       transimpedance rises about 1.8 dB against the detector's slow terms,
+       and the TIA's closed-loop poles give the rest of the lift at 8 GHz.
+       The zero did not move into the GHz range: every design with the zero
+       above 1 GHz was worse (see the design failures).
+     - ``tia_ac`` at tt, ss and ff: detector plus TIA +0.74, +0.37 and
+       -0.81 dB at 8 GHz against low frequency, peaking 1.33, 1.28 and
+       0.98 dB. ``tia_noise`` at ss, output at the slicer input: 2.88 uA rms.
+       @R11LANE@
+   * - R12
+     - medium
+     - The sequencer waited 200 ns after ``cal_en`` fell, 1.3 time constants
+       of the offset loop's slowest corner (1.06 MHz at ss).
+     - OFFSET_WAIT defaults to 512 words (1.02 us), more than five time
+       constants.
+     - The logic bench's case ``trims_after_wait`` checks that the trims
+       hold from calibration to the end of a locked run, with 1038 ns from
+       ``cal_en`` falling to the first code move.
+   * - R13
+     - high
+     - The lane took its codes and eye from the jitter-tolerance run, whose
+       code turns through all 64 codes every 1.25 us at 100 ppm.
+     - The lane bench trains the lane in a model run of its own under the
+       deck's conditions (0 ppm, no jitter, aggressor on, the deck's pattern
+       and clock phase, no input noise) and applies the code averaged over
+       its last 64 words.
+     - The lane bench prints the model's margins at the applied code
+       (``model_margin_early_ps``, ``model_margin_late_ps``) beside the
+       deck's, and ``eye_agreement_pct`` on that run's eye. @R13@
+   * - R14
+     - high
+     - The lane deck costs 66 to 75 CPU s per ns, and each lane and model
+       run repeats its block stage.
+     - The compared window starts at 4 ns instead of 6 ns: in a tt lane run
+       the supply was within 2 mV of its steady ripple and the clock
+       buffers within 0.3 ps of their steady phase by then, and the offset
+       loop starts settled. The deck is 22 ns long instead of 24 ns.
+     - CI prints each bench's time, and the CPU table below is taken from
+       the CI run. @R14@
+   * - R15
+     - medium
+     - A bit-order slip shared by the RTL and the model would lock on the
+       model and read no errors on the deck while scrambling every ck2 group
+       in silicon.
+     - The lane bench feeds the deck's 16 outputs at each ck2 rise through
+       the Verilated logic in manual mode at the applied code and trims.
+     - The lane bench prints ``replay_locked``, ``replay_errors`` and
+       ``early_late_agree``. @R15@
+   * - R16
+     - medium
+     - ``tia_noise`` took its output at the TIA, leaving the LA out, so a TIA
+       change could cross the 3 uA limit at the slicer input while the bench
+       still read under it.
+     - The signed-off noise figure is taken at the slicer input.
+     - ``tia_noise`` prints both: 2.60 uA rms at the TIA output and 2.88 at
+       the slicer input at ss after the R11 change, the second watched
+       during that change. The signed-off noise bench is not built yet
+       (pending).
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells
@@ -118,8 +199,10 @@ item also stands in ``signoff/pending``.
        and a synchronous reset of the select registers never takes effect.
      - The select registers take an asynchronous reset to a valid code, and
        the divider is released before the logic's synchronised reset.
-     - Not built yet: the logic and its reset test run with ck2 stopped until
-       the selects are valid (pending).
+     - Every output of the logic is a flop with an asynchronous reset, and the
+       selects reset to data code 0 and edge code 16. ``reset`` (Icarus) holds
+       ck2 at 0 and then at 1 with every input unknown and reset low, then
+       releases it: 0 unknown outputs of 840 output bits checked.
    * - S2
      - high
      - The trims are found with ``cal_en`` high, so the dummy pair's own
