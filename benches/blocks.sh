@@ -260,17 +260,19 @@ NET
   delay_ps_per_mv=$(awk -v h="$delay_high" -v l="$delay_low" -v d="$delta_supply" 'BEGIN { printf "%.5f", (h - l) / (2 * d * 1e3) }')
   clock_zero=$(awk -v h="$delay_high" -v l="$delay_low" 'BEGIN { printf "%.3f", (h + l) / 2 }')
 
-  # all 64 codes in one transient; the data interpolator steps n -> n+1 while the edge
-  # one steps n+16 -> n+17, as in the lane, every 125 ps plus one code step, so each
-  # code's edges keep the same distance from their select change
-  local dwell=126.953125 offset=80 settle=1000 t0 schedule_d="" schedule_e="" n stop
+  # The interpolator is symmetric under a quarter turn: code n + 16 moves every cell one
+  # quadrant on, so its clock is code n's clock 31.25 ps later. Only codes 0 to 19 are
+  # stepped (the edge interpolator 16 on, as in the lane), every 125 ps plus one code step
+  # so each code's edges keep the same distance from their select change. Codes 16 to 19
+  # check the symmetry against codes 0 to 3.
+  local dwell=126.953125 offset=80 settle=1000 steps=20 t0 schedule_d="" schedule_e="" n stop
   t0=$(awk -v c="$clock_zero" -v a="$offset" -v s="$settle" 'BEGIN { t = c - a; while (t < s) t += 125; printf "%.4f", t }')
-  for ((n = 0; n <= 64; n++)); do
-    schedule_d="$schedule_d $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + n * d) * 1e-12 }') $((n % 64))"
-    schedule_e="$schedule_e $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + 31.25 + n * d) * 1e-12 }') $(((n + 16) % 64))"
+  for ((n = 0; n < steps; n++)); do
+    schedule_d="$schedule_d $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + n * d) * 1e-12 }') $n"
+    schedule_e="$schedule_e $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + 31.25 + n * d) * 1e-12 }') $((n + 16))"
   done
-  stop=$(awk -v t="$t0" -v d="$dwell" -v a="$offset" 'BEGIN { printf "%.4e", (t + 64 * d + a + 140) * 1e-12 }')
-  { block_header "both clock paths stepped through every code"
+  stop=$(awk -v t="$t0" -v d="$dwell" -v a="$offset" -v n="$steps" 'BEGIN { printf "%.4e", (t + (n - 1) * d + a + 140) * 1e-12 }')
+  { block_header "both clock paths stepped through the codes of a quarter turn"
     cat <<NET
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_sense 0
@@ -280,7 +282,7 @@ Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
 $(bench_clocks)
 $(select_sources seld "$schedule_d")
 $(select_sources sele "$schedule_e")
-$(clock_path "$la_common" | sed 's/ vdd 0 / vdd_sense 0 /')
+$(clock_path none | sed 's/ vdd 0 / vdd_sense 0 /')
 
 .control
 tran 1p $stop 0 1p
@@ -290,7 +292,7 @@ meas tran path_current avg i(vsense) from=${settle}p to=$stop
 echo "path_current = \$&path_current"
 set wr_singlescale
 set wr_vecnames
-wrdata clock_wave.txt v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xckd.second_p)
+wrdata clock_wave.txt v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xckd.second_p) v(pidp) v(pidn)
 .endc
 .end
 NET
@@ -299,33 +301,59 @@ NET
   local path_current
   path_current=$(block_value clock.log path_current)
 
-  # crossing of every clock in its code's window
+  # crossing of every clock in its step's window
   local crossing_file=crossings.txt clock
   : > "$crossing_file"
   for clock in clk_d clk_db clk_e clk_eb; do
     rising_crossings clock_wave.txt "v($clock)" "$half" | sed "s/^/$clock /" >> "$crossing_file"
   done
-  awk -v t0="$t0" -v d="$dwell" -v a="$offset" '
+  awk -v t0="$t0" -v d="$dwell" -v a="$offset" -v steps="$steps" '
     { t[$1, ++n[$1]] = $2 }
     END {
       shift["clk_d"] = 0; shift["clk_db"] = 62.5; shift["clk_e"] = 31.25; shift["clk_eb"] = 93.75
-      for (code = 0; code <= 64; code++)
+      for (step = 0; step < steps; step++)
         for (c in shift) {
-          want = t0 + code * d + a + shift[c]; found = 0
+          want = t0 + step * d + a + shift[c]; found = 0
           for (i = 1; i <= n[c]; i++) if (t[c, i] > want - 40 && t[c, i] < want + 40) { found++; value = t[c, i] }
           if (found != 1) { printf "%s: %d rises near %.1f ps\n", c, found, want > "/dev/stderr"; exit 1 }
-          print c, code, value
+          print c, step, value
         }
     }' "$crossing_file" > edges.txt || { echo "clock edges missing" >&2; exit 1; }
 
-  # replica of clk_d at code 0 for the slicer decks, from 45 ps before its rise
-  local rise_zero replica_start
+  # quarter-turn check, step n + 16 against step n
+  local quarter_error
+  quarter_error=$(awk '
+    { v[$1, $2] = $3; if ($2 >= 16) check[$1, $2] = 1 }
+    END {
+      worst = 0
+      for (key in check) {
+        split(key, part, SUBSEP)
+        e = v[key] - v[part[1], part[2] - 16] - 31.25
+        e -= 125 * int(e / 125 + (e < 0 ? -0.5 : 0.5))
+        if (e < 0) e = -e
+        if (e > worst) worst = e
+      }
+      printf "%.4f", worst
+    }' edges.txt)
+  awk -v e="$quarter_error" 'BEGIN { exit !(e < 0.5) }' \
+    || { echo "clock of code n + 16 is $quarter_error ps off code n plus a quarter period" >&2; exit 1; }
+
+  # replica of clk_d at code 0 for the trim deck, from 25 ps before its rise
+  local rise_zero replica_start replica_rise
   rise_zero=$(awk '$1 == "clk_d" && $2 == 0 { print $3 }' edges.txt)
-  replica_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 45 }')
+  replica_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 25 }')
   awk -v s="$replica_start" 'NR > 1 { t = $1 * 1e12 - s; if (t >= 0 && t <= 125 && (!n || t > last + 1e-4)) { printf "+ %.5fp %.6f\n", t, $2; last = t; n++ } }' clock_wave.txt > replica.inc
   [ "$(wc -l < replica.inc)" -gt 100 ] || { echo "clock replica too short" >&2; exit 1; }
-  local replica_rise
   replica_rise=$(awk -v r="$rise_zero" -v s="$replica_start" 'BEGIN { printf "%.4f", r - s }')
+
+  # one period of the data interpolator's outputs at code 0, ending 45 ps before the
+  # period of the clk_d rise so that it holds no select change, for the aperture deck
+  local period_start
+  period_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 170 }')
+  awk -v s="$period_start" '
+    NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(pidp)") p = i; if ($i == "v(pidn)") q = i } next }
+    { t = $1 * 1e12 - s; if (t >= 0 && t < 125 && (!n || t > last + 1e-4)) { print t, $p, $q; last = t; n++ } }' clock_wave.txt > period.txt
+  [ "$(wc -l < period.txt)" -gt 100 ] || { echo "interpolator period too short" >&2; exit 1; }
 
   # slope after the second inverter at its operating level, code 0, for the jitter
   local slope
@@ -341,10 +369,10 @@ NET
 
   # slicer threshold at the trim codes that set every bit weight, on the replica clock,
   # driven through the la load resistance, its q into the retiming latch
-  # each trial stops 35 ps after the clock edge on the sign of the latch, which has
-  # resolved by then and gives the same thresholds as the set-reset output
+  # each trial stops 60 ps after the clock edge on the sign of the latch, which has
+  # resolved by then at every corner (clock to q is 46 ps at ss for 2 mV)
   local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 31 -31 21 -11" trim_checks="21 -11" trim_stop
-  trim_stop=$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 35) * 1e-12 }')
+  trim_stop=$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 60) * 1e-12 }')
   { block_header "slicer threshold against trim code, clk_d replica at code 0"
     cat <<NET
 Vdd vdd 0 {vdd}
@@ -388,9 +416,9 @@ foreach signed $trim_codes
   if code < 0
     let center = zero + slope_down*code
   end
-  let width = 1e-3 + 0.15*abs(center - zero)
+  let width = 2e-3 + 0.3*abs(center - zero)
   if code = 0
-    let width = 3e-3
+    let width = 4e-3
   end
   let low = center - width
   let top = center + width
@@ -485,36 +513,69 @@ NET
   local threshold_zero
   threshold_zero=$(awk '$1 == "threshold" && $2 == 0 { print $4 / 1e3 }' trim.log)
 
-  # aperture: a data step against the clk_d replica, bisected on its time
-  { block_header "slicer aperture against the clk_d replica at code 0"
+  # aperture: the data interpolator's outputs at code 0 replayed into a clock buffer that
+  # carries its clkload and the d0 and d1 slicers, so the edge has the slicers' own load.
+  # The slicer under test runs four cycles of alternating decisions before the test, the
+  # last one high, because its instant depends on the state it starts from (a lone slicer
+  # from its operating point samples 1.6 ps later at ss). Loads and drive are those of the
+  # direct sampling deck, q read 85 ps after the clock.
+  local cycles=4 reference stop_aperture
+  reference=$(awk -v c="$cycles" 'BEGIN { printf "%.4f", 45 + 125 * c }')
+  stop_aperture=$(awk -v r="$reference" 'BEGIN { printf "%.4e", (r + 85) * 1e-12 }')
+  pulse() { echo "max(0, min(1, (time - $1)/10e-12 + 0.5))*max(0, min(1, ($1 + 50e-12 - time)/10e-12 + 0.5))"; }
+  local terms_d="" terms_db="" cycle centre
+  for ((cycle = 0; cycle <= cycles; cycle++)); do
+    centre=$(awk -v c="$cycle" -v n="$cycles" 'BEGIN { printf "%.4e", (45 + 125 * c + ((n - 1 - c) % 2 ? 25 : -20)) * 1e-12 }')
+    [ "$cycle" -lt "$cycles" ] && terms_d="$terms_d + $(pulse "$centre")"
+    centre=$(awk -v c="$cycle" 'BEGIN { printf "%.4e", (107.5 + 125 * c + (c % 2 ? 25 : -20)) * 1e-12 }')
+    terms_db="$terms_db + $(pulse "$centre")"
+  done
+  { block_header "slicer aperture on a loaded clock buffer at code 0"
     cat <<NET
 Vdd vdd 0 {vdd}
-Vclock clk 0 PWL(
-$(cat replica.inc)
-+ )
+$(awk -v n="$cycles" '
+  { t[NR] = $1; p[NR] = $2; q[NR] = $3; sp += $2; sq += $3 }
+  END {
+    line_p = sprintf("0 %.6f", sp / NR); line_n = sprintf("0 %.6f", sq / NR)
+    for (c = 0; c <= n; c++)
+      for (i = 1; i <= NR; i++) {
+        if (c == 0 && t[i] < 10) continue
+        line_p = line_p sprintf(" %.5fp %.6f", t[i] + 125 * c, p[i])
+        line_n = line_n sprintf(" %.5fp %.6f", t[i] + 125 * c, q[i])
+      }
+    print "Vpidp pidp 0 PWL(" line_p ")"
+    print "Vpidn pidn 0 PWL(" line_n ")"
+  }' period.txt)
+Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
+Xloadd clk_d clk_db vdd 0 clkload
 Vwhen when 0 0
-Bstep data 0 v = $threshold_zero + $blocks_aperture_step/2 * max(-1, min(1, (time - v(when))/5e-12))
-Bp inp 0 v = $la_common + v(data)/2
-Bn inn 0 v = $la_common - v(data)/2
+Bdata0 data0 0 v = $threshold_zero - $blocks_aperture_step/2 + $blocks_aperture_step*($(pulse "v(when)")$terms_d)
+Bdata1 data1 0 v = $threshold_zero - $blocks_aperture_step/2 + $blocks_aperture_step*(0$terms_db)
+Bp0 data_p0 0 v = $la_common + v(data0)/2
+Bn0 data_n0 0 v = $la_common - v(data0)/2
+Bp1 data_p1 0 v = $la_common + v(data1)/2
+Bn1 data_n1 0 v = $la_common - v(data1)/2
 Vtrim trim 0 0
-X1 inp inn clk trim trim trim trim trim trim q qb vdd 0 slicer
-Vlatch_open latch_open 0 0
-Xlatch q latch_open vdd latched vdd 0 demux_latch
-Cw_q q 0 {0.15f*cap_scale}
-Cw_qb qb 0 {0.15f*cap_scale}
+Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vdd 0 slicer
+Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vdd 0 slicer
+Cq0 q0 0 1f
+Cq1 q1 0 1f
 
 .control
-let high = $vdd
-let early = ${replica_rise}e-12 - 25e-12
-let late = ${replica_rise}e-12 + 25e-12
+let early = ${reference}e-12 - 10e-12
+let late = ${reference}e-12 + 20e-12
 let step = 0
-while step < 11
+while step < 10
   let middle = (early + late)/2
   alter vwhen dc = \$&middle
-  tran 1p $trim_stop 0 1p
+  tran 1p $stop_aperture 0 1p
   let tlast = time[length(time) - 1]
-  echo "reached = \$&tlast $trim_stop"
-  let dlast = v(x1.out)[length(time) - 1] - v(x1.outb)[length(time) - 1]
+  echo "reached = \$&tlast $stop_aperture"
+  meas tran loaded_rise when v(clk_d)=$half rise=1 from=$(awk -v r="$reference" 'BEGIN { print r - 40 }')p
+  meas tran previous_rise when v(clk_d)=$half rise=1 from=$(awk -v r="$reference" 'BEGIN { print r - 165 }')p
+  echo "loaded_rise = \$&loaded_rise"
+  echo "previous_rise = \$&previous_rise"
+  let dlast = v(q0)[length(time) - 1] - v(qb0)[length(time) - 1]
   set dvalue = "\$&dlast"
   destroy all
   let dread = \$dvalue
@@ -531,24 +592,34 @@ echo "instant_ps = \$&instant_ps"
 .end
 NET
   } > aperture.sp
-  block_run aperture.sp 11
-  local instant aperture
+  block_run aperture.sp 10
+  local instant loaded_rise previous_rise aperture clock_offset load_delay
   instant=$(block_value aperture.log instant_ps)
-  aperture=$(awk -v i="$instant" -v r="$replica_rise" 'BEGIN { printf "%.4f", i - r }')
-  awk -v i="$instant" -v r="$replica_rise" 'BEGIN { if (i < r - 24 || i > r + 24) exit 1 }' \
+  loaded_rise=$(awk -v t="$(block_value aperture.log loaded_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
+  previous_rise=$(awk -v t="$(block_value aperture.log previous_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
+  awk -v i="$instant" -v r="$reference" 'BEGIN { exit !(i > r - 9.5 && i < r + 19.5) }' \
     || { echo "sampling instant at the edge of the aperture search" >&2; exit 1; }
+  awk -v a="$loaded_rise" -v b="$previous_rise" 'BEGIN { e = a - b - 125; exit !(e < 0.3 && e > -0.3) }' \
+    || { echo "aperture deck clock not settled ($previous_rise, $loaded_rise ps)" >&2; exit 1; }
+  aperture=$(awk -v i="$instant" -v r="$loaded_rise" 'BEGIN { printf "%.4f", i - r }')
+  clock_offset=$(awk -v i="$instant" -v r="$reference" 'BEGIN { printf "%.4f", i - r }')
+  load_delay=$(awk -v l="$loaded_rise" -v r="$reference" 'BEGIN { printf "%.4f", l - r }')
 
-  # clock table: each clock's rise in its code's window plus the aperture, modulo 125 ps
-  awk -v a="$aperture" '
-    { t = $3 + a; t = t - 125 * int(t / 125); if (t < 0) t += 125; v[$1, $2] = t }
+  # clock table: each clock's rise without the slicers, plus the instant's offset from it
+  # at code 0, modulo 125 ps; codes past the stepped ones come from the quarter turn
+  awk -v a="$clock_offset" '
+    function at(c, code,   step, base, t) {
+      step = code % 16
+      base = (c == "clk_d" || c == "clk_db") ? step : step + 16
+      t = v[c, step] + (code - base) / 16 * 31.25 + a
+      t -= 125 * int(t / 125); if (t < 0) t += 125
+      return t
+    }
+    { v[$1, $2] = $3 }
     END {
       print "code d0_ps d1_ps e0_ps e1_ps"
-      for (code = 0; code < 64; code++) {
-        e = (code + 48) % 64
-        printf "%d %.4f %.4f %.4f %.4f\n", code, v["clk_d", code], v["clk_db", code], v["clk_e", e], v["clk_eb", e]
-      }
-      r = v["clk_d", 64] - v["clk_d", 0]; r -= 125 * int(r / 125 + (r < 0 ? -0.5 : 0.5))
-      printf "clock_repeat_ps = %.4f\n", r > "/dev/stderr"
+      for (code = 0; code < 64; code++)
+        printf "%d %.4f %.4f %.4f %.4f\n", code, at("clk_d", code), at("clk_db", code), at("clk_e", code), at("clk_eb", code)
     }' edges.txt > clock_table.txt || exit 1
 
   # front end step from the operating point at the PRBS7 mean
@@ -674,7 +745,7 @@ Xtia inp inn tiap tian vbn_tia vlane 0 tia
 Xla tiap tian slp sln cal_en vbn_la vlane 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
-* interpolators, buffers and slicers by their mean current
+* interpolators and buffers by their mean current
 Iclock vlane 0 $path_current
 
 .control
@@ -722,6 +793,9 @@ FIGURES
   echo "la_common_v = $la_common"
   echo "clock_path_current_ma = $(awk -v i="$path_current" 'BEGIN { printf "%.3f", i * 1e3 }')"
   echo "clock_zero_ps = $clock_zero"
+  echo "clock_quarter_error_ps = $quarter_error"
+  echo "clock_load_delay_ps = $load_delay"
+  echo "sampling_offset_ps = $clock_offset"
   echo "jitter_node_noise_v = $node_noise"
   echo "jitter_slope_v_per_s = $slope"
   awk 'NR > 1 { if (n == 0 || $2 > hi) hi = $2; if (n == 0 || $2 < lo) lo = $2; n++ } END { printf "supply_ripple_mv = %.3f\n", (hi - lo) * 1e3 }' supply.txt
