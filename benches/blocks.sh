@@ -264,8 +264,9 @@ NET
   # quadrant on, so its clock is code n's clock 31.25 ps later. Only codes 0 to 19 are
   # stepped (the edge interpolator 16 on, as in the lane), every 125 ps plus one code step
   # so each code's edges keep the same distance from their select change. Codes 16 to 19
-  # check the symmetry against codes 0 to 3.
-  local dwell=126.953125 offset=80 settle=1000 steps=20 t0 schedule_d="" schedule_e="" n stop
+  # check the symmetry against codes 0 to 3. The first code waits 1.5 ns, because after
+  # 1 ns code 0 was still 0.45 ps off its later value at ff.
+  local dwell=126.953125 offset=80 settle=1500 steps=20 t0 schedule_d="" schedule_e="" n stop
   t0=$(awk -v c="$clock_zero" -v a="$offset" -v s="$settle" 'BEGIN { t = c - a; while (t < s) t += 125; printf "%.4f", t }')
   for ((n = 0; n < steps; n++)); do
     schedule_d="$schedule_d $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + n * d) * 1e-12 }') $n"
@@ -338,10 +339,10 @@ NET
   awk -v e="$quarter_error" 'BEGIN { exit !(e < 0.5) }' \
     || { echo "clock of code n + 16 is $quarter_error ps off code n plus a quarter period" >&2; exit 1; }
 
-  # replica of clk_d at code 0 for the trim deck, from 25 ps before its rise
+  # replica of clk_d at code 0 for the trim deck, from 15 ps before its rise
   local rise_zero replica_start replica_rise
   rise_zero=$(awk '$1 == "clk_d" && $2 == 0 { print $3 }' edges.txt)
-  replica_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 25 }')
+  replica_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 15 }')
   awk -v s="$replica_start" 'NR > 1 { t = $1 * 1e12 - s; if (t >= 0 && t <= 125 && (!n || t > last + 1e-4)) { printf "+ %.5fp %.6f\n", t, $2; last = t; n++ } }' clock_wave.txt > replica.inc
   [ "$(wc -l < replica.inc)" -gt 100 ] || { echo "clock replica too short" >&2; exit 1; }
   replica_rise=$(awk -v r="$rise_zero" -v s="$replica_start" 'BEGIN { printf "%.4f", r - s }')
@@ -468,44 +469,55 @@ NET
   awk '$1 == "threshold" && $5 == 1 { print "trim code " $2 ": threshold at the edge of its search window" > "/dev/stderr"; bad = 1 } END { exit bad }' trim.log \
     || exit 1
 
-  # The cells are exact binary multiples, but the threshold grows faster than the sum of
-  # the bit weights (by up to 4 mV at code -31), so every code is interpolated instead:
-  # the shift per unit of trim current, linear in log2 of the magnitude between the
-  # measured codes of its sign. Two composite codes, held out of the anchors, check it.
+  # The threshold grows faster than the sum of the bit weights (by up to 4 mV at code
+  # -31), and smoothly in the magnitude only to about 1.5 mV, so each sign is modelled
+  # as shift = x + k x^2 of an additive trim strength x. Every bit's strength comes from
+  # its own code, k from code 31 of that sign, so the table is exact at the single bits
+  # and at +-31. Two composite codes, left out of the fit, check it.
   local trim_check
   awk -v codes="$trim_codes" -v checks="$trim_checks" '
-    function shift(s, m, skip,   n, k, a, j, x0, x1, u0, u1) {
-      n = 0
-      for (k = 1; k <= 31; k++) if (seen[s * k] && s * k != skip) a[++n] = k
-      if (n < 2) { print "too few trim anchors" > "/dev/stderr"; exit 1 }
-      for (k = 1; k <= n; k++) if (a[k] == m) return value[s * m] - value[0]
-      j = 1
-      while (j < n - 1 && a[j + 1] < m) j++
-      x0 = log(a[j]); x1 = log(a[j + 1])
-      u0 = (value[s * a[j]] - value[0]) / a[j]; u1 = (value[s * a[j + 1]] - value[0]) / a[j + 1]
-      return m * (u0 + (u1 - u0) * (log(m) - x0) / (x1 - x0))
+    function strength(y, k) {
+      y = y < 0 ? -y : y
+      return k == 0 ? y : (-1 + sqrt(1 + 4 * k * y)) / (2 * k)
+    }
+    function modelled(s, m, k,   x, w) {
+      x = 0
+      for (w = 1; w <= 16; w *= 2) if (int(m / w) % 2) x += strength(value[s * w] - value[0], k)
+      return value[0] + s * (x + k * x * x)
+    }
+    function fit(s,   low, high, k, i, target, got) {
+      target = value[s * 31] - value[0]; target = target < 0 ? -target : target
+      low = -0.004; high = 0.05
+      for (i = 0; i < 60; i++) {
+        k = (low + high) / 2
+        got = modelled(s, 31, k) - value[0]; got = got < 0 ? -got : got
+        if (got < target) low = k; else high = k
+      }
+      if (high - low > 1e-9 || k < -0.0039 || k > 0.0499) { print "trim fit failed for sign " s > "/dev/stderr"; exit 1 }
+      return k
     }
     $1 == "threshold" && $3 == "=" { value[$2 + 0] = $4; seen[$2 + 0] = 1 }
     END {
       n = split(codes, list, " ")
       for (i = 1; i <= n; i++) if (!seen[list[i] + 0]) { print "no threshold at trim code " list[i] > "/dev/stderr"; exit 1 }
+      curve[1] = fit(1); curve[-1] = fit(-1)
+      printf "trim_curvature_positive = %.6f\ntrim_curvature_negative = %.6f\n", curve[1], curve[-1]
       worst = 0; bits = 0
       n = split(checks, held, " ")
       for (i = 1; i <= n; i++) {
         c = held[i] + 0; m = c < 0 ? -c : c; s = c < 0 ? -1 : 1
-        guess = value[0] + shift(s, m, c)
-        sum = value[0]
-        for (w = 1; w <= 16; w *= 2) if (int(m / w) % 2) sum += value[s * w] - value[0]
+        guess = modelled(s, m, curve[s])
+        sum = modelled(s, m, 0)
         e = value[c] - guess; if (e < 0) e = -e; if (e > worst) worst = e
         e = value[c] - sum; if (e < 0) e = -e; if (e > bits) bits = e
         name = c < 0 ? "minus" (-c) : c
-        printf "trim_code_%s_mv = %.4f\ntrim_code_%s_interpolated_mv = %.4f\ntrim_code_%s_bit_sum_mv = %.4f\n", name, value[c], name, guess, name, sum
+        printf "trim_code_%s_mv = %.4f\ntrim_code_%s_modelled_mv = %.4f\ntrim_code_%s_bit_sum_mv = %.4f\n", name, value[c], name, guess, name, sum
       }
-      printf "trim_interpolation_error_mv = %.4f\ntrim_bit_sum_error_mv = %.4f\n", worst, bits
+      printf "trim_model_error_mv = %.4f\ntrim_bit_sum_error_mv = %.4f\n", worst, bits
       print "code d0_mv d1_mv e0_mv e1_mv" > "trim_table.txt"
       for (code = -31; code <= 31; code++) {
         m = code < 0 ? -code : code; s = code < 0 ? -1 : 1
-        v = code == 0 ? value[0] : value[0] + shift(s, m, 99)
+        v = code == 0 ? value[0] : modelled(s, m, curve[s])
         printf "%d %.4f %.4f %.4f %.4f\n", code, v, v, v, v > "trim_table.txt"
       }
     }' trim.log > trim_check.txt || exit 1
@@ -515,11 +527,11 @@ NET
 
   # aperture: the data interpolator's outputs at code 0 replayed into a clock buffer that
   # carries its clkload and the d0 and d1 slicers, so the edge has the slicers' own load.
-  # The slicer under test runs four cycles of alternating decisions before the test, the
+  # The slicer under test runs three cycles of alternating decisions before the test, the
   # last one high, because its instant depends on the state it starts from (a lone slicer
   # from its operating point samples 1.6 ps later at ss). Loads and drive are those of the
   # direct sampling deck, q read 85 ps after the clock.
-  local cycles=4 reference stop_aperture
+  local cycles=3 reference stop_aperture
   reference=$(awk -v c="$cycles" 'BEGIN { printf "%.4f", 45 + 125 * c }')
   stop_aperture=$(awk -v r="$reference" 'BEGIN { printf "%.4e", (r + 85) * 1e-12 }')
   pulse() { echo "max(0, min(1, (time - $1)/10e-12 + 0.5))*max(0, min(1, ($1 + 50e-12 - time)/10e-12 + 0.5))"; }
@@ -562,10 +574,10 @@ Cq0 q0 0 1f
 Cq1 q1 0 1f
 
 .control
-let early = ${reference}e-12 - 10e-12
-let late = ${reference}e-12 + 20e-12
+let early = ${reference}e-12 - 3e-12
+let late = ${reference}e-12 + 13e-12
 let step = 0
-while step < 10
+while step < 6
   let middle = (early + late)/2
   alter vwhen dc = \$&middle
   tran 1p $stop_aperture 0 1p
@@ -592,12 +604,12 @@ echo "instant_ps = \$&instant_ps"
 .end
 NET
   } > aperture.sp
-  block_run aperture.sp 10
+  block_run aperture.sp 6
   local instant loaded_rise previous_rise aperture clock_offset load_delay
   instant=$(block_value aperture.log instant_ps)
   loaded_rise=$(awk -v t="$(block_value aperture.log loaded_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
   previous_rise=$(awk -v t="$(block_value aperture.log previous_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
-  awk -v i="$instant" -v r="$reference" 'BEGIN { exit !(i > r - 9.5 && i < r + 19.5) }' \
+  awk -v i="$instant" -v r="$reference" 'BEGIN { exit !(i > r - 2.8 && i < r + 12.8) }' \
     || { echo "sampling instant at the edge of the aperture search" >&2; exit 1; }
   awk -v a="$loaded_rise" -v b="$previous_rise" 'BEGIN { e = a - b - 125; exit !(e < 0.3 && e > -0.3) }' \
     || { echo "aperture deck clock not settled ($previous_rise, $loaded_rise ps)" >&2; exit 1; }
