@@ -260,20 +260,17 @@ NET
   delay_ps_per_mv=$(awk -v h="$delay_high" -v l="$delay_low" -v d="$delta_supply" 'BEGIN { printf "%.5f", (h - l) / (2 * d * 1e3) }')
   clock_zero=$(awk -v h="$delay_high" -v l="$delay_low" 'BEGIN { printf "%.3f", (h + l) / 2 }')
 
-  # The interpolator is symmetric under a quarter turn: code n + 16 moves every cell one
-  # quadrant on, so its clock is code n's clock 31.25 ps later. Only codes 0 to 19 are
-  # stepped (the edge interpolator 16 on, as in the lane), every 125 ps plus one code step
-  # so each code's edges keep the same distance from their select change. Codes 16 to 19
-  # check the symmetry against codes 0 to 3. The first code waits 1.5 ns, because after
-  # 1 ns code 0 was still 0.45 ps off its later value at ff.
-  local dwell=126.953125 offset=80 settle=1500 steps=20 t0 schedule_d="" schedule_e="" n stop
+  # all 64 codes in one transient; the data interpolator steps n -> n+1 while the edge
+  # one steps n+16 -> n+17, as in the lane, every 125 ps plus one code step, so each
+  # code's edges keep the same distance from their select change
+  local dwell=126.953125 offset=80 settle=1000 t0 schedule_d="" schedule_e="" n stop
   t0=$(awk -v c="$clock_zero" -v a="$offset" -v s="$settle" 'BEGIN { t = c - a; while (t < s) t += 125; printf "%.4f", t }')
-  for ((n = 0; n < steps; n++)); do
-    schedule_d="$schedule_d $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + n * d) * 1e-12 }') $n"
-    schedule_e="$schedule_e $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + 31.25 + n * d) * 1e-12 }') $((n + 16))"
+  for ((n = 0; n <= 64; n++)); do
+    schedule_d="$schedule_d $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + n * d) * 1e-12 }') $((n % 64))"
+    schedule_e="$schedule_e $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + 31.25 + n * d) * 1e-12 }') $(((n + 16) % 64))"
   done
-  stop=$(awk -v t="$t0" -v d="$dwell" -v a="$offset" -v n="$steps" 'BEGIN { printf "%.4e", (t + (n - 1) * d + a + 140) * 1e-12 }')
-  { block_header "both clock paths stepped through the codes of a quarter turn"
+  stop=$(awk -v t="$t0" -v d="$dwell" -v a="$offset" 'BEGIN { printf "%.4e", (t + 64 * d + a + 140) * 1e-12 }')
+  { block_header "both clock paths stepped through every code"
     cat <<NET
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_sense 0
@@ -302,42 +299,24 @@ NET
   local path_current
   path_current=$(block_value clock.log path_current)
 
-  # crossing of every clock in its step's window
+  # crossing of every clock in its code's window
   local crossing_file=crossings.txt clock
   : > "$crossing_file"
   for clock in clk_d clk_db clk_e clk_eb; do
     rising_crossings clock_wave.txt "v($clock)" "$half" | sed "s/^/$clock /" >> "$crossing_file"
   done
-  awk -v t0="$t0" -v d="$dwell" -v a="$offset" -v steps="$steps" '
+  awk -v t0="$t0" -v d="$dwell" -v a="$offset" '
     { t[$1, ++n[$1]] = $2 }
     END {
       shift["clk_d"] = 0; shift["clk_db"] = 62.5; shift["clk_e"] = 31.25; shift["clk_eb"] = 93.75
-      for (step = 0; step < steps; step++)
+      for (code = 0; code <= 64; code++)
         for (c in shift) {
-          want = t0 + step * d + a + shift[c]; found = 0
+          want = t0 + code * d + a + shift[c]; found = 0
           for (i = 1; i <= n[c]; i++) if (t[c, i] > want - 40 && t[c, i] < want + 40) { found++; value = t[c, i] }
           if (found != 1) { printf "%s: %d rises near %.1f ps\n", c, found, want > "/dev/stderr"; exit 1 }
-          print c, step, value
+          print c, code, value
         }
     }' "$crossing_file" > edges.txt || { echo "clock edges missing" >&2; exit 1; }
-
-  # quarter-turn check, step n + 16 against step n
-  local quarter_error
-  quarter_error=$(awk '
-    { v[$1, $2] = $3; if ($2 >= 16) check[$1, $2] = 1 }
-    END {
-      worst = 0
-      for (key in check) {
-        split(key, part, SUBSEP)
-        e = v[key] - v[part[1], part[2] - 16] - 31.25
-        e -= 125 * int(e / 125 + (e < 0 ? -0.5 : 0.5))
-        if (e < 0) e = -e
-        if (e > worst) worst = e
-      }
-      printf "%.4f", worst
-    }' edges.txt)
-  awk -v e="$quarter_error" 'BEGIN { exit !(e < 0.5) }' \
-    || { echo "clock of code n + 16 is $quarter_error ps off code n plus a quarter period" >&2; exit 1; }
 
   # replica of clk_d at code 0 for the trim deck, from 15 ps before its rise
   local rise_zero replica_start replica_rise
@@ -617,21 +596,18 @@ NET
   clock_offset=$(awk -v i="$instant" -v r="$reference" 'BEGIN { printf "%.4f", i - r }')
   load_delay=$(awk -v l="$loaded_rise" -v r="$reference" 'BEGIN { printf "%.4f", l - r }')
 
-  # clock table: each clock's rise without the slicers, plus the instant's offset from it
-  # at code 0, modulo 125 ps; codes past the stepped ones come from the quarter turn
+  # clock table: each clock's rise without the slicers in its code's window, plus the
+  # instant's offset from it at code 0, modulo 125 ps
   awk -v a="$clock_offset" '
-    function at(c, code,   step, base, t) {
-      step = code % 16
-      base = (c == "clk_d" || c == "clk_db") ? step : step + 16
-      t = v[c, step] + (code - base) / 16 * 31.25 + a
-      t -= 125 * int(t / 125); if (t < 0) t += 125
-      return t
-    }
-    { v[$1, $2] = $3 }
+    { t = $3 + a; t = t - 125 * int(t / 125); if (t < 0) t += 125; v[$1, $2] = t }
     END {
       print "code d0_ps d1_ps e0_ps e1_ps"
-      for (code = 0; code < 64; code++)
-        printf "%d %.4f %.4f %.4f %.4f\n", code, at("clk_d", code), at("clk_db", code), at("clk_e", code), at("clk_eb", code)
+      for (code = 0; code < 64; code++) {
+        e = (code + 48) % 64
+        printf "%d %.4f %.4f %.4f %.4f\n", code, v["clk_d", code], v["clk_db", code], v["clk_e", e], v["clk_eb", e]
+      }
+      r = v["clk_d", 64] - v["clk_d", 0]; r -= 125 * int(r / 125 + (r < 0 ? -0.5 : 0.5))
+      printf "clock_repeat_ps = %.4f\n", r > "/dev/stderr"
     }' edges.txt > clock_table.txt || exit 1
 
   # front end step from the operating point at the PRBS7 mean
@@ -805,7 +781,6 @@ FIGURES
   echo "la_common_v = $la_common"
   echo "clock_path_current_ma = $(awk -v i="$path_current" 'BEGIN { printf "%.3f", i * 1e3 }')"
   echo "clock_zero_ps = $clock_zero"
-  echo "clock_quarter_error_ps = $quarter_error"
   echo "clock_load_delay_ps = $load_delay"
   echo "sampling_offset_ps = $clock_offset"
   echo "jitter_node_noise_v = $node_noise"
