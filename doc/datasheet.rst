@@ -659,29 +659,38 @@ designing with ``signoff sim``.
      - 4.00
      - 4.00
    * - ``tia_ac`` transimpedance (dBOhm)
-     - 55.15
-     - 56.56
-     - 53.30
+     - 53.37
+     - 55.13
+     - 51.62
    * - ``tia_ac`` bandwidth of detector and TIA (GHz)
-     - 10.58
-     - 11.53
-     - 7.41
+     - 18.34
+     - 10.95
+     - 25.03
    * - ``tia_ac`` detector and TIA at 8 GHz against low frequency (dB)
-     - -2.52
-     - -1.62
-     - -3.23
+     - +0.74
+     - +0.37
+     - -0.81
+   * - ``tia_ac`` peaking of detector and TIA (dB)
+     - 1.33
+     - 1.28
+     - 0.98
    * - ``tia_ac`` lift of the zero-nested path at 8 GHz (dB)
-     - 3.11
-     - 5.48
-     - 1.57
+     - 15.41
+     - 16.06
+     - 12.20
    * - ``tia_ac`` power (mW)
-     - 7.80
-     - 5.74
-     - 11.88
-   * - ``tia_noise`` input-referred noise to 12 GHz (uA rms)
-     - 1.91
+     - 8.64
+     - 6.07
+     - 13.50
+   * - ``tia_noise`` input-referred noise to 12 GHz, output at the TIA
+       (uA rms)
+     - 1.93
      - 2.60
-     - 1.62
+     - 1.69
+   * - ``tia_noise`` the same, output at the slicer input (uA rms)
+     - 2.22
+     - 2.88
+     - 2.14
    * - ``la_ac`` gain (dB)
      - 18.48
      - 14.69
@@ -717,11 +726,21 @@ pulse agrees with the inverse FFT of its .ac response within
 
 .. image:: plots/detector_loss.png
 
-The TIA's combined response with the detector is 2.5 dB down at 8 GHz at tt
-rather than flat, and the zero-nested path's own zero sits at 120 MHz, so it
-lifts the response broadly. The LA's high-pass corner is 1.06 MHz at ss,
-below the 2 MHz aimed at. Both are first-cut figures, not rows of the
-specification.
+The TIA figures come from ``signoff sim`` runs of ``tia_ac`` and
+``tia_noise`` on 2026-12-21, after the nested path was strengthened (design
+review R11). Before that change, detector plus TIA read -2.52, -1.62 and
+-3.23 dB at 8 GHz at tt, ss and ff, with 10.58, 11.53 and 7.41 GHz of
+bandwidth, 55.15, 56.56 and 53.30 dBOhm and 7.80 mW at tt. The nested path
+now holds the core's low-frequency gain near 3.5 below a zero at 66 MHz (46
+MHz at ss, 103 MHz at ff), so the transimpedance rises about 1.8 dB against
+the detector's slow terms, and the TIA's closed-loop poles, near 20 GHz at tt
+and 12.6 GHz at ss, give the rest of the lift at 8 GHz. The lift figure
+removes the zero's capacitor, which now leaves the strong nested path holding
+the core gain low at every frequency, so it reads far larger than before. At
+ff the TIA's transimpedance alone peaks about 25 dB near 30 GHz, as it did
+before the change. The detector's roll-off keeps that peak out of the lane's
+response, and no bench bounds it. The LA's high-pass corner is 1.06 MHz at
+ss, below the 2 MHz aimed at.
 
 .. list-table:: Clock path
    :header-rows: 1

@@ -192,3 +192,48 @@ Behavioural closure
    the LA stand-in on the 61 uA mean difference of the detector. The detector
    sinks its photocurrent from the pads, and the stand-ins now carry the sign
    and an offset loop of the real blocks.
+
+Logic and model
+---------------
+
+Loop swinging after lock
+   With an integral gain of 1024 (1/64 code a word), the model estimated an
+   error rate of 2.1e-6 at ss with 100 ppm and 0.4 UIpp at 4 MHz. At some
+   jitter start phases the loop fell out of its dither into a swing of up
+   to 26 ps at the jitter frequency, and was still swinging when the
+   sequencer reported lock. The integrator followed the jitter's slew too
+   slowly, so the slew it left was about one proportional step, and less on
+   the narrowest interpolator steps. An integral gain of 2304 leaves about
+   twice that margin, and the estimate at ss is 1.7e-63 on the model.
+
+Sweep too slow at 100 ppm
+   A sweep dwelling longer at each code saw the lock point drift by more
+   than its own pace at 100 ppm, read the vote profile in reverse order and
+   picked the unstable crossing. The sweep dwells 4 words a code, and the
+   loop finishes the pull-in.
+
+Sampling instants late at ss
+   The model's sampling instants read 3.8 to 4.7 ps early against a swept
+   data step through interpolator, buffer and slicer at ss, and within
+   1.4 ps at tt and ff. The aperture was measured on a lone slicer, fully
+   precharged, on an unloaded copy of the buffer output, and read at the
+   StrongARM's own nodes. At ss the slicers' clock load (+1.6 ps), the
+   slower loaded edge (+0.5 ps), the slicer's state after earlier cycles
+   (+0.7 ps) and the latch holding its previous decision (+1.0 ps) added up
+   to the error. The aperture deck now drives a real buffer with its loads
+   and reads q after three cycles of alternating decisions, and the
+   instants agree within the direct search's 0.5 ps at every corner.
+
+Trim search at ss
+   The trim deck read the latch 35 ps after the clock, which held at tt,
+   and stopped at ss with a threshold at the edge of its search window. The
+   slicer is slower at ss (46 ps clock to q at 2 mV), so the deck reads 60 ps
+   after the clock with wider windows, checked at ss against a read of q
+   85 ps after the clock within 0.05 mV.
+
+Slicer hysteresis (open)
+   At ss the slicer's threshold at trim 0 reads +0.86 mV with its output
+   latch starting from the operating point and -0.86 mV starting with q low,
+   and the sampling instant moves about 1 ps with the previous decision. The
+   model takes one threshold and one instant a slicer, so the trim table at
+   ss is uncertain by about 1 mV.
