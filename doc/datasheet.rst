@@ -572,18 +572,68 @@ counts 0.5.
 The model has no offset-loop dynamics, no noise in the waveform itself (noise
 enters the estimate only), no slicer metastability and no mismatch.
 
-Lane results
-------------
+.. list-table:: Model parameters at each corner (``figures.txt`` of the model bench in the CI run of 2026-12-21, schematic)
+   :header-rows: 1
 
-The lane bench (``benches/lane.sh``, bench ``lane``) runs the whole
-transistor lane at one corner: the bench detector carrying PRBS7 at 16 Gb/s
-through its pads, the supply network with its 1 nF of decoupling and the
-16 mA aggressor at 500 MHz, quadrature 8 GHz clocks with 15 ps edges through
-100 Ohm, and static controls through 1 kOhm. It compares 264 bits at the
-demultiplexer outputs with those sent after a start-up of 6 ns, and measures
-the eye at the slicer input over 256 bits. The figures below come from
-``signoff run signoff/lane.toml`` on 2026-12-20, on the schematic, and a
-fresh-clone run of ``make check`` the same day gave the same figures.
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - input-referred noise to 12 GHz at the slicer input (uA rms)
+     - 2.19
+     - 2.93
+     - 2.12
+   * - transimpedance at 1 MHz (Ohm)
+     - 455
+     - 550
+     - 375
+   * - LA output level per mV of supply (%/mV)
+     - 0.135
+     - 0.198
+     - 0.115
+   * - clock path delay per mV of supply (ps/mV)
+     - -0.039
+     - -0.061
+     - -0.024
+   * - clock path jitter from .noise (ps rms)
+     - 0.68
+     - 1.17
+     - 0.43
+   * - slicer aperture after the loaded clock crossing (ps)
+     - 0.24
+     - 5.56
+     - -0.05
+   * - supply ripple replayed, whole table (mV pp)
+     - 15.1
+     - 13.4
+     - 20.7
+   * - CPU of the block stage (s)
+     - 796
+     - 772
+     - 808
+
+The clock path jitter is read after the clock buffer's second inverter,
+because its later stages sit off their trip points in the operating point,
+so it probably overstates the jitter. The supply deck has bias, TIA and LA on
+transistors and draws the interpolators' and buffers' mean current from an
+ideal sink. The trim table is bisected at 15 codes and modelled between them
+from each bit's strength with a quadratic rise, within 1.2 mV at two codes
+held out. The bench ``sampling`` checks the clock table: at data codes 0, 21
+and 42, a 5 mV data step swept against the clock through both interpolators,
+their buffers and the four slicers finds every sampling instant within the
+search's 0.5 ps resolution of the table at tt, ss and ff (``signoff sim``,
+2026-12-21, schematic). It is a design bench without a row, so CI does not
+run it.
+
+Jitter tolerance
+----------------
+
+The model bench (bench ``model``) runs the block stage, then the model from
+reset at 100 ppm with 0.4 UIpp of sinusoidal jitter at 4 MHz, from four
+jitter start phases (0, 90, 180 and 270 degrees). Each run locks and is then
+recorded for 640 words (1.28 us, one whole turn of the code at 100 ppm). A
+fifth run has 100 ppm alone. Figures are from the model, in the CI run of
+2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -592,54 +642,159 @@ fresh-clone run of ``make check`` the same day gave the same figures.
      - tt
      - ss
      - ff
-   * - Errors in bits compared
-     - 0 in 264
-     - 0 in 264
-     - 0 in 264
-   * - Slicer-input eye height (mV)
-     - 282.3
-     - 250.9
-     - 253.0
-   * - Slicer-input eye width (UI)
-     - 0.92
-     - 0.80
-     - 0.92
-   * - Margin from the data clock to the early and late eye edge (ps)
-     - 31.1, 26.5
-     - 27.2, 22.6
-     - 31.2, 26.2
-   * - Lane power, aggressor excluded (mW)
-     - 10.43
-     - 7.90
-     - 14.90
-   * - Energy a bit (pJ)
-     - 0.65
-     - 0.49
-     - 0.93
-   * - Offset-loop change over the window, at the LA input (mV)
-     - -0.38
-     - -0.25
-     - -0.45
-   * - Data code applied
-     - 12
-     - 13
-     - 13
+   * - Estimated error rate, worst start phase (limit 1e-12)
+     - 1e-204
+     - 3e-67
+     - 1e-404
+   * - Closest sample to an eye edge, in random-jitter sigma
+     - 30.2
+     - 16.7
+     - 42.8
+   * - Random jitter assumed, derived from noise (ps rms)
+     - 0.82
+     - 1.42
+     - 0.56
+   * - Supply ripple replayed (mV pp)
+     - 15.1
+     - 13.4
+     - 20.7
+   * - Peak sampling-phase error, with the jitter (ps)
+     - 5.76
+     - 6.43
+     - 7.08
+   * - Peak sampling-phase error, 100 ppm alone (ps)
+     - 4.54
+     - 5.48
+     - 5.00
+   * - Wrong decisions in the recorded runs
+     - 0
+     - 0
+     - 0
+   * - Lock from reset, longest run (us)
+     - 5.10
+     - 5.08
+     - 5.10
 
-The margins are measured from the data clock's crossing of vdd/2 at the
-slicer, not from the slicer's own sampling instant. The codes are a stand-in
-for the logic's training on the model, which is not built yet. They were
-chosen from runs at code 0 and are listed with their derivation in
-``benches/lane_codes.txt``. All slicer trims are zero.
+The error rate at ff underflows a double and is printed as 0, with its
+logarithm (-404) beside it. The estimate is the mean over 20,480 data samples
+a run of the two Gaussian tails past the waveform's own threshold crossings.
+It rests on a noiseless waveform of finite length and on a Gaussian random
+jitter that the model derives, so it is an estimate, not a measured error
+rate. The peak sampling-phase error is the distance from the middle of the
+open eye. It exceeds the 5 ps that the sampling budget gives dither and
+tracking lag at every corner with the jitter, and at ss with 100 ppm alone.
+Part of it is not loop error: within one word at a fixed code the samples
+already spread over 2.5 to 3 ps at ss, from the d1 slicer sampling 1.7 to
+2.3 ps off half a period after d0, the sawtooth of the code steps under
+100 ppm and the clocks' movement with the supply ripple.
+
+Lane results
+------------
+
+The lane bench (``benches/lane.sh``, bench ``lane``) first runs the block
+stage and a training run of the model under the deck's own conditions: 0 ppm,
+no sinusoidal jitter, the aggressor on, the deck's pattern and clock phase,
+and no input noise, because ngspice's devices are silent in transient. The
+logic trains from reset to locked on the model, and the data code averaged
+over its last 64 words and the four trims are applied to the whole
+transistor lane: the bench detector carrying PRBS7 at 16 Gb/s through its
+pads, the supply network with its 1 nF of decoupling and the 16 mA aggressor
+at 500 MHz, quadrature 8 GHz clocks with 15 ps edges through 100 Ohm, and the
+codes and trims as static levels through 1 kOhm. The deck compares 264 bits
+at the demultiplexer outputs with those sent after a start-up of 4 ns,
+measures the eye at the slicer input over 256 bits, and feeds its 16 outputs
+at each ck2 rise through the Verilated logic in manual mode at the applied
+codes. The figures below come from the CI run of 2026-12-21 (``make check``
+on a fresh clone), schematic for the deck and model for the training run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Data code and trims d0, d1, e0, e1 found on the model
+     - 10; 0, 0, 0, 0
+     - 9; -1, -1, -1, -1
+     - 43; 0, 0, 0, 0
+   * - Errors in bits compared (schematic)
+     - 0 in 264
+     - 0 in 264
+     - 0 in 264
+   * - Slicer-input eye height, schematic and model (mV)
+     - 290.9, 288.2
+     - 254.7, 270.4
+     - 244.5, 245.9
+   * - Eye agreement, model against schematic (%)
+     - 0.93
+     - 6.16
+     - 0.56
+   * - Slicer-input eye width, schematic and model (UI)
+     - 0.91, 0.95
+     - 0.81, 0.95
+     - 0.95, 0.98
+   * - Margin from the sampling instant to the early and late eye edge,
+       schematic (ps)
+     - 27.1, 29.7
+     - 23.1, 27.4
+     - 27.3, 31.9
+   * - The same on the model at the applied code (ps)
+     - 29.5, 30.0
+     - 28.8, 30.2
+     - 29.4, 31.6
+   * - The deck's outputs through the logic: checker locked, bit errors
+     - yes, 0
+     - yes, 0
+     - yes, 0
+   * - Net early-late votes, deck (8 words) and model (64 words)
+     - -101, -422
+     - +62, -440
+     - -49, +153
+   * - Lane power, aggressor excluded (mW)
+     - 11.23
+     - 8.23
+     - 16.48
+   * - Energy a bit (pJ)
+     - 0.70
+     - 0.51
+     - 1.03
+   * - Offset-loop change over the window, at the LA input (mV)
+     - -0.27
+     - -0.18
+     - -0.36
+
+The deck's margins are taken from the data clock's crossing of vdd/2 plus the
+slicer's aperture, the instant that the model's clock table uses. The
+logic's PRBS checker locks on the deck's outputs at every corner and counts
+no error over the 128 bits it checks after locking. The net early-late votes
+agree in sign with the model's at tt only. At ss and ff they disagree, so the
+edge slicers' sampling instants on the deck sit a few ps from where the
+model puts them relative to the data slicers, while the data margins agree
+within 6 ps. This stands open in ``signoff/pending``.
 
 The frontend bench (``benches/frontend.sh``) runs the detector, pads, TIA and
 LA into four slicers on bench clocks, once quiet and once with the aggressor.
-At ss the eye height is 255.3 mV quiet and 253.7 mV with the aggressor, a fall
-of 0.63%.
+At ss the eye height is 264.3 mV quiet and 261.8 mV with the aggressor, a fall
+of 0.96% (CI run of 2026-12-21).
+
+.. image:: plots/training_tt.png
+
+The training trace is the model's unwrapped data code against time from
+reset, in the tt lane bench's training run of the CI run: the code sits at
+its reset value through calibration and the offset-loop wait, walks through
+the sweep, then settles at the lock point and dithers.
+
+.. image:: plots/bathtub_tt.png
+
+The bathtub is the model's estimated error rate against the sampling phase
+around the eye centre at tt, from the training run's eye and its derived
+random jitter of 0.82 ps.
 
 .. image:: plots/eye_tt.png
 
 The plot shows the slicer-input eye of the tt lane run, folded at one UI and
-centred on its opening, with the data clock's crossing marked.
+centred on its opening, with the slicer's sampling instant marked.
 
 Block figures
 -------------
@@ -788,7 +943,9 @@ ss, below the 2 MHz aimed at.
 
 Skew plus the data duty error plus half the edge duty error comes to 0.70 ps
 at tt, 2.23 ps at ss and 1.37 ps at ff, against 2 ps in the plan's sampling
-budget. The ss figure is over it and is open.
+budget. The ss figure is 0.23 ps over. The model takes each slicer's
+measured sampling instant at every code, so the skew and duty error enter its
+jitter tolerance as measured, and the sampling budget below closes with them.
 
 .. list-table:: Retiming
    :header-rows: 1
@@ -877,27 +1034,145 @@ lane.
 * Capture the 16 outputs on the rise of ck2. They change 21 to 48 ps after its
   fall (``demux_r4``, ff to ss).
 
-Simulation cost
----------------
+Budgets
+-------
 
-The transistor lane holds 1,854 BSIM-CMG devices and runs 24 ns of transient
-at a 1 ps step. It took 4.46, 4.10 and 4.67 CPU seconds a bit at tt, ss and ff
-in the run above, against the plan's estimate of 1 CPU second a bit. Each
-lane corner takes 26 to 30 CPU minutes, so ``signoff run`` runs the three
-corners in parallel.
+The design is held to the power, noise, sampling and CPU budgets below. Each
+budgeted figure stands beside the measured one and names its run.
 
-.. list-table:: CPU time of one CI run, 8 cores, benches in parallel
+.. list-table:: Power at tt, 0.70 V (limit 1.8 pJ/bit, 28.8 mW)
+   :header-rows: 1
+
+   * - Block
+     - Budget (mW)
+     - Measured (mW)
+     - Run, schematic
+   * - TIA
+     - 10.0
+     - 8.64
+     - ``tia_ac``, 2026-12-21
+   * - LA and offset cancellation
+     - 3.5
+     - 0.47
+     - ``la_ac``, 2026-12-21
+   * - Four slicers with trim
+     - 1.2
+     - 0.21
+     - ``slicer_tran`` (53 uW each)
+   * - Two interpolators and two clock buffers
+     - 7.2
+     - 2.09
+     - block stage's clock deck (2.98 mA), CI run
+   * - Divider and four demultiplexers
+     - 3.0
+     - not measured alone
+     - ``div_tran`` reads 0.025 mW for the divider
+   * - Bias
+     - 0.3
+     - not measured alone
+     -
+   * - Lane, aggressor excluded
+     - 25.2 (1.58 pJ/bit)
+     - 11.23 (0.70 pJ/bit)
+     - ``lane``, CI run
+
+.. list-table:: Input-referred noise to 12 GHz at ss, 105 C, passives +20% (limit 3 uA rms)
+   :header-rows: 1
+
+   * - Contribution
+     - Budget (uA rms)
+     - Measured
+   * - Input pair, both sides
+     - 2.35
+     - not measured alone
+   * - Feedback resistors
+     - 0.91
+     - not measured alone
+   * - Detector shunts
+     - 0.22
+     - not measured alone
+   * - Later stages and LA
+     - 0.5
+     - about 1.2, from 2.88 at the slicer input against 2.60 at the TIA
+       output (``tia_noise``, 2026-12-21)
+   * - Total at the slicer input
+     - 2.58
+     - 2.88 (``tia_noise``), 2.93 (block stage's noise deck, CI run)
+
+The contributions are not measured alone, because the signed-off noise bench
+that prints them is not built yet.
+
+.. list-table:: Sampling budget a side of the eye at ss (UI 62.5 ps)
    :header-rows: 1
 
    * - Item
+     - Budget (ps)
+     - Measured (ps)
+   * - Half the eye width
+     - 15.6 (the specification's 0.5 UI)
+     - 25.2 (0.81 UI, ``lane`` at ss, CI run)
+   * - Edge code c+16 against data code c, mismatch
+     - -2.0
+     - not measured (no mismatch run yet)
+   * - Bang-bang dither and tracking lag
+     - -5.0
+     - -6.4 (peak phase error with the jitter, ``model`` at ss, CI run)
+   * - Clock buffer delay under aggressor ripple
+     - -1.0
+     - -0.8 (13.4 mV pp at 0.061 ps/mV)
+   * - Skew and duty error of the clock buffers
+     - -2.0
+     - -2.2 (``clk_skew`` at ss)
+   * - Left
+     - 5.6
+     - 13.8
+   * - Left in random-jitter sigma (7.0 needed for 1e-12)
+     - 8 (0.7 ps assumed)
+     - 9.7 (1.42 ps derived by the model at ss)
+
+On the measured eye the budget closes with the measured skew, dither and
+ripple. On the specification's smallest eye (0.5 UI) with the same measured
+items, 4.2 ps would be left, 2.9 sigma of the derived random jitter, so the
+budget would not close there. The model's jitter tolerance is judged on the
+measured waveforms, not on this table.
+
+.. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench from the CI run of 2026-12-21, one core each)
+   :header-rows: 1
+
+   * - Item
+     - Seconds
      - CPU min
-   * - Transistor lane, 24 ns at tt, ss and ff
-     - 85
-   * - Frontend bench at ss, quiet and with the aggressor
-     - 10
-   * - Interpolator bench at tt, ss and ff
-     - 5
-   * - Measurement tests and detector check
-     - 1
-   * - Total, about 35 minutes on 8 cores
-     - 101
+   * - ``lane`` at tt, ss and ff: block stage (782 to 791 s) and 22 ns of deck
+       (2064 to 2391 s)
+     - 3065, 2898, 3239
+     - 153
+   * - ``model`` at tt, ss and ff: block stage and five jitter runs
+     - 865, 808, 843
+     - 42
+   * - ``frontend`` at ss, quiet and with the aggressor
+     - 1088
+     - 18
+   * - ``pi`` at tt, ss and ff
+     - 361, 362, 357
+     - 18
+   * - ``logic`` and ``reset``
+     - 23, 1
+     - 0.4
+   * - Fault ``vote_sign``: the model rebuilt and the logic bench
+     - about 90
+     - 2
+   * - Build, measurement and model tests, logic smoke cases, detector check
+     - about 360
+     - 6
+   * - Total
+     -
+     - about 240
+
+The deck costs 5.9 to 6.8 CPU seconds a bit with the machine loaded by the
+other benches (2064 to 2391 s for 22 ns), against 4.1 to 4.7 on a quieter
+machine, and the block stage adds about 13 minutes to every lane and model
+run. The critical path is the lane at ff, about 54 minutes, so ``make check``
+takes about 65 minutes on 8 cores, over the 30 minutes aimed at and under the
+120-minute limit. The CI run above, which also ran a circuit fault that has
+since been taken out, took 77 minutes.
+

@@ -72,7 +72,7 @@ item also stands in ``signoff/pending``.
      - ``sampling`` finds each slicer's sampling instant through
        interpolator, buffer and slicer by a swept data step at three codes,
        and prints the worst difference from the model's table
-       (``sampling_error_ps``). @R5@ The lane prints the model's margins at
+       (``sampling_error_ps``). At tt, ss and ff every instant lies within the search's 0.5 ps of the model's table (``signoff sim``, 2026-12-21), after the aperture was measured on a loaded buffer with the slicer's earlier decisions (it had read 4.7 ps at ss). The lane prints the model's margins at
        the applied code beside the deck's.
    * - R6
      - high
@@ -82,12 +82,14 @@ item also stands in ``signoff/pending``.
        path carrying the frequency offset.
      - The logic's loop has 1.5 words of latency, a proportional step of
        0.25 code and an integrator gain of 2304/65536 code a word. The model
-       bench prints the peak sampling-phase error with 100 ppm alone (4.63,
-       4.86 and 4.70 ps at tt, ss and ff) and with 0.4 UIpp at 4 MHz as well
-       (5.59, 5.80 and 6.48 ps), from the loop tuning runs. The second is
-       over the 5 ps of dither and lag in the sampling budget at every
-       corner (pending), while ``jitter_tolerance`` is met. The logic bench's
-       jitter cases bound the peak at 5 ps on their own parameter sets.
+       bench prints the peak sampling-phase error with 100 ppm alone (4.54,
+       5.48 and 5.00 ps at tt, ss and ff) and with 0.4 UIpp at 4 MHz as well
+       (5.76, 6.43 and 7.08 ps), in the CI run of 2026-12-21. With the
+       jitter it is over the 5 ps of dither and lag in the sampling budget at
+       every corner, and at ss with 100 ppm alone (pending), while
+       ``jitter_tolerance`` is met at every corner. The logic bench's jitter
+       cases bound the peak at 5 ps on their own parameter sets (4.08 to
+       4.69 ps).
    * - R7
      - high
      - Binary code steps such as 31 to 32 flip several select bits, so the
@@ -142,7 +144,7 @@ item also stands in ``signoff/pending``.
      - ``tia_ac`` at tt, ss and ff: detector plus TIA +0.74, +0.37 and
        -0.81 dB at 8 GHz against low frequency, peaking 1.33, 1.28 and
        0.98 dB. ``tia_noise`` at ss, output at the slicer input: 2.88 uA rms.
-       @R11LANE@
+       The lane at every corner in the CI run of 2026-12-21 has 0 errors in 264 bits with the new TIA.
    * - R12
      - medium
      - The sequencer waited 200 ns after ``cal_en`` fell, 1.3 time constants
@@ -162,7 +164,7 @@ item also stands in ``signoff/pending``.
        its last 64 words.
      - The lane bench prints the model's margins at the applied code
        (``model_margin_early_ps``, ``model_margin_late_ps``) beside the
-       deck's, and ``eye_agreement_pct`` on that run's eye. @R13@
+       deck's, and ``eye_agreement_pct`` on that run's eye. In the CI run of 2026-12-21 the deck read 27.1/29.7, 23.1/27.4 and 27.3/31.9 ps to the early and late edge at tt, ss and ff against the model's 29.5/30.0, 28.8/30.2 and 29.4/31.6, and the eye heights agree within 0.93, 6.16 and 0.56%.
    * - R14
      - high
      - The lane deck costs 66 to 75 CPU s per ns, and each lane and model
@@ -172,7 +174,7 @@ item also stands in ``signoff/pending``.
        buffers within 0.3 ps of their steady phase by then, and the offset
        loop starts settled. The deck is 22 ns long instead of 24 ns.
      - CI prints each bench's time, and the CPU table below is taken from
-       the CI run. @R14@
+       the CI run. The deck now runs 22 ns, and its CPU time and the block stage's are in the datasheet's CPU table.
    * - R15
      - medium
      - A bit-order slip shared by the RTL and the model would lock on the
@@ -181,7 +183,7 @@ item also stands in ``signoff/pending``.
      - The lane bench feeds the deck's 16 outputs at each ck2 rise through
        the Verilated logic in manual mode at the applied code and trims.
      - The lane bench prints ``replay_locked``, ``replay_errors`` and
-       ``early_late_agree``. @R15@
+       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agree in sign at tt, not at ss or ff (pending).
    * - R16
      - medium
      - ``tia_noise`` took its output at the TIA, leaving the LA out, so a TIA

@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command) run on a fresh clone of this repository on 2026-12-20, which ended SIGNOFF OPEN. Every figure comes from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`) run on a fresh clone of this repository on 2026-12-21, which ended SIGNOFF FAIL only because a circuit fault planted for the jitter-tolerance row stopped the block stage at ss instead of moving the row. That fault was then taken out and stands in `signoff/pending`, and the table's rows are unchanged by it. The lane, frontend and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -21,27 +21,27 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command)
 | bits compared in that run: two whole PRBS7 periods at least | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
 | PRBS7 at 16 Gb/s on transistors at the typical corner, aggressor on | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits compared in the typical run | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
-| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 250.85 | mV | ss | 250.85 | 250.85 | met on the schematic |
-| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.79657 | UI | ss | 0.79657 | 0.79657 | met on the schematic |
-| fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 0.633 | % | ss | 0.633 | 0.633 | met on the schematic |
+| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 254.68 | mV | ss | 254.68 | 254.68 | met on the schematic |
+| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.80793 | UI | ss | 0.80793 | 0.80793 | met on the schematic |
+| fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 0.959 | % | ss | 0.959 | 0.959 | met on the schematic |
 | input-referred noise current integrated to 12 GHz, from .noise | at most 3 |  | uA rms |  |  |  | not measured |
 | slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 |  | mV |  |  |  | not measured |
 | slicer offset before trim, worst of the same run, reported | no limit |  | mV |  |  |  | not measured (stretch) |
 | interpolator codes in one period of the 8 GHz clock | at least 64, at most 64 | 64 | codes per clock period | tt | 64 | 64 | met on the schematic |
 | interpolator phase rises at every code step | at least 1 | 1 | 1 when every code step moves the phase forward | tt | 1 | 1 | met on the schematic |
 | interpolator integral nonlinearity | at most 14 | 3.2322 | degrees | ss | 3.2322 | 3.2322 | met on the schematic |
-| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 |  |  |  |  |  | not measured |
-| random jitter that the estimate assumes, reported | no limit |  | ps rms |  |  |  | not measured (stretch) |
-| supply ripple that the estimate replays, reported | no limit |  | mV peak to peak |  |  |  | not measured (stretch) |
-| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.65182 | pJ/bit | tt | 0.65182 | 0.65182 | met on the schematic |
+| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 1.0349e-204 |  | tt | 0 | 2.6398e-67 | met on the schematic |
+| random jitter that the estimate assumes, reported | no limit | 0.81958 | ps rms | tt | 0.5606 | 1.4158 | measured on the schematic (stretch) |
+| supply ripple that the estimate replays, reported | no limit | 15.099 | mV peak to peak | tt | 13.397 | 20.737 | measured on the schematic (stretch) |
+| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.7019 | pJ/bit | tt | 0.7019 | 0.7019 | met on the schematic |
 | PRBS7 at 20 Gb/s on transistors | at most 0 |  | bits |  |  |  | not measured (stretch) |
 | bits compared in the 20 Gb/s run | at least 254 |  | bits |  |  |  | not measured (stretch) |
-| lock from reset on the model | at most 10 |  | us |  |  |  | not measured (stretch) |
-| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 |  | % |  |  |  | not measured |
-| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| cases run, one of them a calibration that cannot succeed | at least 3 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| outputs checked by the reset test | at least 1 |  |  |  |  |  | not measured |
+| lock from reset on the model | at most 10 | 5.0995 | us | ff | 5.0835 | 5.0995 | met on the schematic (stretch) |
+| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 6.158 | % | ss | 0.564 | 6.158 | met on the schematic |
+| failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| cases run, one of them a calibration that cannot succeed | at least 3 | 8 |  | tt | 8 | 8 | met |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs checked by the reset test | at least 1 | 840 |  | tt | 840 | 840 | met |
 | routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -50,7 +50,7 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command)
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source, runs the measurement tests and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 30 CPU minutes a corner, and `make check` about 35 minutes on 8 cores, with the three lane corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 50 CPU minutes a corner with its block stage and training run, and `make check` about 65 minutes on 8 cores, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
