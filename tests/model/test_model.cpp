@@ -446,6 +446,8 @@ void test_command_line(const std::string& binary, const std::string& work)
     check("train_missing_folder", status("train --params " + work + "/absent", out) == 1 && empty(out));
     check("jtol_garbled_folder", status("jtol --params " + work + "/garbled_key", out) == 1 && empty(out));
     check("train_unknown_option", status("train --params " + work + "/synth --speed 2", out) == 1 && empty(out));
+    check("train_eye_window_short", status("train --params " + work + "/synth --eye-bits 100", out) == 1 && empty(out));
+    check("train_eye_before_pattern", status("train --params " + work + "/synth --eye-from 0.5n", out) == 1 && empty(out));
     check("replay_missing_file", status("replay --file " + work + "/absent.txt --vth 0.35 --from 1n --to 9n --data-code 3 --trims 0,0,0,0", out) == 1 && empty(out));
     check("replay_bad_trims", status("replay --file " + work + "/absent.txt --vth 0.35 --from 1n --to 9n --data-code 3 --trims 0,0,0", out) == 1 && empty(out));
     check("synth_garbled_value", status("synth --out " + work + "/bad tia_tau_ps=1x", out) == 1 && empty(out));
