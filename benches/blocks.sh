@@ -15,10 +15,14 @@ block_header() {
 
 # ngspice with its exit status, the stop time of every transient and the CPU tally;
 # each transient of a deck echoes "reached = TLAST STOP"
+# expected transients: a count, or KEY N for N transients per "KEY = n" line of the log
 block_run() {
   local deck=$1 expected=$2 log=${1%.sp}.log used
   /usr/bin/time -o "$log.cpu" -f "%U %S" ngspice -b "$deck" > "$log" 2>&1 \
     || { tail -20 "$log" >&2; echo "ngspice failed on $deck" >&2; exit 1; }
+  if [ $# -eq 3 ]; then
+    expected=$(awk -v k="$2" -v each="$3" '$1 == k && $2 == "=" { n += $3 * each } END { print n + 0 }' "$log")
+  fi
   used=$(awk 'NF == 2 { printf "%.1f", $1 + $2 }' "$log.cpu")
   blocks_cpu=$(awk -v a="$blocks_cpu" -v b="$used" 'BEGIN { printf "%.1f", a + b }')
   echo "$deck: $used s" >&2
@@ -351,6 +355,10 @@ NET
   # driven through the la load resistance, its q into the retiming latch
   # each trial stops 60 ps after the clock edge on the sign of the latch, which has
   # resolved by then at every corner (clock to q is 46 ps at ss for 2 mV)
+  # each window is predicted from the slope so far; the slicer's hysteresis at ss (about
+  # 1.7 mV) can put code 1 below code 0 and throw the next prediction off, so a threshold
+  # at the edge of its window is searched again about that edge in a window four times
+  # wider, up to four searches, and only then reported at the edge
   local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 31 -31 21 -11" trim_checks="21 -11" trim_stop
   trim_stop=$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 60) * 1e-12 }')
   { block_header "slicer threshold against trim code, clk_d replica at code 0"
@@ -400,34 +408,51 @@ foreach signed $trim_codes
   if code = 0
     let width = 4e-3
   end
-  let low = center - width
-  let top = center + width
-  let step = 0
-  while step < 8
-    let middle = (low + top)/2
-    alter vtrial dc = \$&middle
-    tran 1p $trim_stop 0 1p
-    let tlast = time[length(time) - 1]
-    echo "reached = \$&tlast $trim_stop"
-    let dlast = v(x1.out)[length(time) - 1] - v(x1.outb)[length(time) - 1]
-    set dvalue = "\$&dlast"
-    destroy all
-    let dread = \$dvalue
-    if dread > 0
-      let top = middle
-    else
-      let low = middle
-    end
-    let step = step + 1
-  end
-  let threshold = (low + top)/2
   let edge = 0
-  if (threshold - (center - width)) < width/50
-    let edge = 1
+  let searches = 0
+  let searching = 1
+  while searching > 0
+    let low = center - width
+    let top = center + width
+    let step = 0
+    while step < 8
+      let middle = (low + top)/2
+      alter vtrial dc = \$&middle
+      tran 1p $trim_stop 0 1p
+      let tlast = time[length(time) - 1]
+      echo "reached = \$&tlast $trim_stop"
+      let dlast = v(x1.out)[length(time) - 1] - v(x1.outb)[length(time) - 1]
+      set dvalue = "\$&dlast"
+      destroy all
+      let dread = \$dvalue
+      if dread > 0
+        let top = middle
+      else
+        let low = middle
+      end
+      let step = step + 1
+    end
+    let threshold = (low + top)/2
+    let searches = searches + 1
+    let searching = 0
+    let outside = 0
+    if (threshold - (center - width)) < width/50
+      let outside = 1
+    end
+    if ((center + width) - threshold) < width/50
+      let outside = 1
+    end
+    if outside > 0
+      if searches < 4
+        let center = threshold
+        let width = 4*width
+        let searching = 1
+      else
+        let edge = 1
+      end
+    end
   end
-  if ((center + width) - threshold) < width/50
-    let edge = 1
-  end
+  echo "searches = \$&searches"
   if code = 0
     let zero = threshold
   end
@@ -444,7 +469,7 @@ end
 .end
 NET
   } > trim.sp
-  block_run trim.sp $(( $(wc -w <<< "$trim_codes") * 8 ))
+  block_run trim.sp searches 8
   awk '$1 == "threshold" && $5 == 1 { print "trim code " $2 ": threshold at the edge of its search window" > "/dev/stderr"; bad = 1 } END { exit bad }' trim.log \
     || exit 1
 
