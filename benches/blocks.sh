@@ -621,6 +621,145 @@ NET
   clock_offset=$(awk -v i="$instant" -v r="$reference" 'BEGIN { printf "%.4f", i - r }')
   load_delay=$(awk -v l="$loaded_rise" -v r="$reference" 'BEGIN { printf "%.4f", l - r }')
 
+  # edge instant: the same loaded buffer, its slicer driven by the front end itself
+  # (detector, pads, tia and la with four slicers on its outputs) through a full rising
+  # crossing near clock cycle 2 and a falling one near cycle 4, each after a run of the
+  # other bit. The aperture above comes from a data step of 5 mV, while the lane's edge
+  # slicers decide on limited crossings of 9 to 14 mV/ps, where the flip point lies about
+  # 2 ps from the small step's. The crossing's time at the slicer input comes from each
+  # transient, so the front end's delay needs no model. The mean of both crossings
+  # leaves out the slicer's offset; the slicer decided the other bit a cycle before.
+  local edge_rise_cycle=2 edge_fall_cycle=4 edge_stop edge_target_r edge_target_f
+  edge_stop=$(awk -v l="$loaded_rise" -v c="$edge_fall_cycle" -v n="$cycles" 'BEGIN { printf "%.4e", (l + 125 * (c - n) + 85) * 1e-12 }')
+  edge_target_r=$(awk -v l="$loaded_rise" -v a="$aperture" -v c="$edge_rise_cycle" -v n="$cycles" 'BEGIN { printf "%.4f", l + a + 125 * (c - n) }')
+  edge_target_f=$(awk -v l="$loaded_rise" -v a="$aperture" -v c="$edge_fall_cycle" -v n="$cycles" 'BEGIN { printf "%.4f", l + a + 125 * (c - n) }')
+  ramp() { echo "max(0, min(1, (time - $1)/10e-12 + 0.5))"; }
+  { block_header "edge slicer instant on a limited crossing, loaded clock buffer at code 0"
+    cat <<NET
+.include $root/benches/detector.inc
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+$(awk -v n="$edge_fall_cycle" '
+  { t[NR] = $1; p[NR] = $2; q[NR] = $3; sp += $2; sq += $3 }
+  END {
+    line_p = sprintf("0 %.6f", sp / NR); line_n = sprintf("0 %.6f", sq / NR)
+    for (c = 0; c <= n; c++)
+      for (i = 1; i <= NR; i++) {
+        if (c == 0 && t[i] < 10) continue
+        line_p = line_p sprintf(" %.5fp %.6f", t[i] + 125 * c, p[i])
+        line_n = line_n sprintf(" %.5fp %.6f", t[i] + 125 * c, q[i])
+      }
+    print "Vpidp pidp 0 PWL(" line_p ")"
+    print "Vpidn pidn 0 PWL(" line_n ")"
+  }' period.txt)
+Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
+Xloadd clk_d clk_db vdd 0 clkload
+Vrise rise 0 0
+Vfall fall 0 0
+Bpat pat 0 v = $blocks_pattern_mean*(1 - $(ramp 15e-12)) + $(ramp "v(rise)")*(1 - $(ramp "v(fall)"))
+Xdet pat inp inn detector
+Xpad inp inn pads
+Xtia inp inn tiap tian vbn_tia vdd 0 tia
+Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+Bdifference difference 0 v = v(slp) - v(sln)
+Bdecided decided 0 v = v(q0) - v(qb0)
+Vtrim trim 0 0
+Vhold_clock hold_clock 0 0
+Xslice0 slp sln clk_d trim trim trim trim trim trim q0 qb0 vdd 0 slicer
+Xslice1 slp sln clk_db trim trim trim trim trim trim q1 qb1 vdd 0 slicer
+Xslice2 slp sln hold_clock trim trim trim trim trim trim q2 qb2 vdd 0 slicer
+Xslice3 slp sln hold_clock trim trim trim trim trim trim q3 qb3 vdd 0 slicer
+Cq0 q0 0 1f
+Cq1 q1 0 1f
+Cq2 q2 0 1f
+Cq3 q3 0 1f
+
+.control
+* a first transient with the crossings 100 ps early gives the front end's delay;
+* figures cross destroy all as strings, because vectors of a transient's plot go with it
+let rise_at = ${edge_target_r}e-12 - 100e-12
+let fall_at = ${edge_target_f}e-12 - 100e-12
+alter vrise dc = \$&rise_at
+alter vfall dc = \$&fall_at
+tran 1p $edge_stop 0 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $edge_stop"
+meas tran probe_r when v(difference)=0 rise=1 from=\$&rise_at
+meas tran probe_f when v(difference)=0 fall=1 from=\$&fall_at
+meas tran clock_r when v(clk_d)=$half rise=1 from=$(awk -v t="$edge_target_r" 'BEGIN { print t - 40 }')p
+meas tran clock_f when v(clk_d)=$half rise=1 from=$(awk -v t="$edge_target_f" 'BEGIN { print t - 40 }')p
+set text_probe_r = "\$&probe_r"
+set text_probe_f = "\$&probe_f"
+set text_clock_r = "\$&clock_r"
+set text_clock_f = "\$&clock_f"
+destroy all
+let clock_r = \$text_clock_r
+let clock_f = \$text_clock_f
+let delay_r = \$text_probe_r - rise_at
+let delay_f = \$text_probe_f - fall_at
+let early_r = ${edge_target_r}e-12 - delay_r - 5e-12
+let late_r = ${edge_target_r}e-12 - delay_r + 5e-12
+let early_f = ${edge_target_f}e-12 - delay_f - 5e-12
+let late_f = ${edge_target_f}e-12 - delay_f + 5e-12
+let sum_r = 0
+let sum_f = 0
+let step = 0
+while step < 5
+  let rise_at = (early_r + late_r)/2
+  let fall_at = (early_f + late_f)/2
+  alter vrise dc = \$&rise_at
+  alter vfall dc = \$&fall_at
+  tran 1p $edge_stop 0 1p
+  let tlast = time[length(time) - 1]
+  echo "reached = \$&tlast $edge_stop"
+  meas tran cross_r when v(difference)=0 rise=1 from=\$&early_r
+  meas tran cross_f when v(difference)=0 fall=1 from=\$&early_f
+  meas tran decided_r find v(decided) at=$(awk -v t="$edge_target_r" -v a="$aperture" 'BEGIN { print t - a + 85 }')p
+  let decided_f = v(decided)[length(time) - 1]
+  set text_cross_r = "\$&cross_r"
+  set text_cross_f = "\$&cross_f"
+  set text_decided_r = "\$&decided_r"
+  set text_decided_f = "\$&decided_f"
+  destroy all
+  let sum_r = sum_r + \$text_cross_r - rise_at
+  let sum_f = sum_f + \$text_cross_f - fall_at
+  let rread = \$text_decided_r
+  let fread = \$text_decided_f
+  if rread > 0
+    let early_r = rise_at
+  else
+    let late_r = rise_at
+  end
+  if fread > 0
+    let late_f = fall_at
+  else
+    let early_f = fall_at
+  end
+  let step = step + 1
+end
+let edge_rise_ps = ((early_r + late_r)/2 + sum_r/5 - clock_r)*1e12
+let edge_fall_ps = ((early_f + late_f)/2 + sum_f/5 - clock_f)*1e12
+let edge_delay_ps = sum_r/5*1e12
+echo "edge_rise_ps = \$&edge_rise_ps"
+echo "edge_fall_ps = \$&edge_fall_ps"
+echo "edge_delay_ps = \$&edge_delay_ps"
+.endc
+.end
+NET
+  } > edge.sp
+  block_run edge.sp 6
+  local edge_rise edge_fall edge_aperture edge_shift
+  edge_rise=$(block_value edge.log edge_rise_ps)
+  edge_fall=$(block_value edge.log edge_fall_ps)
+  awk -v r="$edge_rise" -v f="$edge_fall" -v a="$aperture" 'BEGIN { exit !(r > a - 4.8 && r < a + 4.8 && f > a - 4.8 && f < a + 4.8) }' \
+    || { echo "edge instant at the edge of its search ($edge_rise, $edge_fall ps against aperture $aperture ps)" >&2; exit 1; }
+  edge_aperture=$(awk -v r="$edge_rise" -v f="$edge_fall" 'BEGIN { printf "%.4f", (r + f) / 2 }')
+  edge_shift=$(awk -v e="$edge_aperture" -v a="$aperture" 'BEGIN { printf "%.4f", e - a }')
+
   # clock table: each clock's rise without the slicers in its code's window, plus the
   # instant's offset from it at code 0, modulo 125 ps
   awk -v a="$clock_offset" '
@@ -800,6 +939,7 @@ la_level_per_mv = $level_per_mv
 clk_delay_ps_per_mv = $delay_ps_per_mv
 clock_jitter_ps = $jitter
 aperture_ps = $aperture
+edge_shift_ps = $edge_shift
 FIGURES
 
   echo "tia_common_v = $tia_common"
@@ -808,6 +948,8 @@ FIGURES
   echo "clock_zero_ps = $clock_zero"
   echo "clock_load_delay_ps = $load_delay"
   echo "sampling_offset_ps = $clock_offset"
+  echo "edge_rise_ps = $edge_rise"
+  echo "edge_fall_ps = $edge_fall"
   echo "jitter_node_noise_v = $node_noise"
   echo "jitter_slope_v_per_s = $slope"
   awk 'NR > 1 { if (n == 0 || $2 > hi) hi = $2; if (n == 0 || $2 < lo) lo = $2; n++ } END { printf "supply_ripple_mv = %.3f\n", (hi - lo) * 1e3 }' supply.txt

@@ -231,6 +231,33 @@ Trim search at ss
    after the clock with wider windows, checked at ss against a read of q
    85 ps after the clock within 0.05 mV.
 
+Trim search thrown off by the slicer's hysteresis
+   With the TIA feedback resistors entered ten times too large, a change
+   that leaves the slicer deck itself untouched, the block stage stopped at
+   ss on trim code 2 at the edge of its window. The LA's common mode moved
+   by 14 uV, and with about 1.7 mV of hysteresis the threshold at code 1
+   read 0.66 mV instead of 2.04 mV, below the one at code 0, so the slope
+   that predicts the next window came out negative. A threshold at the edge
+   of its window is now searched again in a window four times wider about
+   that edge, up to four searches; code 2 then reads 3.40 mV against
+   3.42 mV in the clean run (``signoff sim`` of the model bench at ss,
+   2026-12-21). Only a threshold still at the edge after four searches
+   stops the stage.
+
+Edge slicers vote away from the data slicers' instant
+   The transistor lane's net early-late votes through the logic disagreed
+   in sign with the model's at ss and ff. Read bit by bit against the
+   deck's own slicer input, the edge slicers' decisions matched an ideal
+   slicer at the clock table's instants moved +2, -2 and +2 ps at tt, ss
+   and ff (95, 100 and 94% of transitions; 59, 88 and 45% unmoved). The
+   clock table's instants come from a data step of 5 mV; an edge slicer
+   decides on a limited crossing at 9 to 14 mV/ps, and there the
+   StrongARM's flip point differs from the small step's by about 2 ps,
+   later at tt and ff and earlier at ss. The block stage now drives a slicer on the loaded buffer from the front end
+   itself through a rising and a falling crossing, bisects each, and the
+   model moves the edge slicers' instants by the mean shift. The CDR's lock
+   point on the model moves with it by about one code.
+
 Slicer hysteresis (open)
    At ss the slicer's threshold at trim 0 reads +0.86 mV with its output
    latch starting from the operating point and -0.86 mV starting with q low,

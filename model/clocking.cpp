@@ -82,16 +82,19 @@ void Clocking::follow(int data_code, int edge_code)
     edge = edge_code;
 }
 
-// sampling instants in ps of the four slicers on data clock edge number edge
+// sampling instants in ps of the four slicers on data clock edge number edge; the clock
+// table holds each clock's instant for a data step, and an edge slicer deciding on a
+// limited crossing samples edge_shift_ps from it
 std::array<double, 4> Clocking::instants(long edge_number) const
 {
     long turns = data_unwrapped >= 0 ? data_unwrapped / 64 : -((-data_unwrapped + 63) / 64);
     double first = static_cast<double>(edge_number) * 125.0 + data_instant[data] + 125.0 * static_cast<double>(turns);
     double reference = parameters.instant_ps[d0][data];
+    double shift = parameters.figures.edge_shift_ps;
     return {
         first,
         first + wrap(parameters.instant_ps[d1][data] - reference),
-        first + wrap(parameters.instant_ps[e0][edge] - reference),
-        first + wrap(parameters.instant_ps[e1][edge] - reference),
+        first + wrap(parameters.instant_ps[e0][edge] - reference + shift),
+        first + wrap(parameters.instant_ps[e1][edge] - reference + shift),
     };
 }

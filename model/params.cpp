@@ -87,6 +87,7 @@ Figures read_figures(const std::string& path)
     figures.clk_delay_ps_per_mv = key_number(keys, path, "clk_delay_ps_per_mv");
     figures.clock_jitter_ps = key_number(keys, path, "clock_jitter_ps");
     figures.aperture_ps = key_number(keys, path, "aperture_ps");
+    figures.edge_shift_ps = key_number(keys, path, "edge_shift_ps");
     auto corner = keys.find("corner");
     if (corner == keys.end())
         fail("no key corner in " + path);
@@ -98,6 +99,8 @@ Figures read_figures(const std::string& path)
         fail(path + ": vdd and zt_ohm must be positive");
     if (figures.input_noise_ua < 0.0 || figures.clock_jitter_ps < 0.0)
         fail(path + ": noise and jitter must not be negative");
+    if (!(std::fabs(figures.edge_shift_ps) < 20.0))
+        fail(path + ": edge_shift_ps must lie within 20 ps of the clock table");
     return figures;
 }
 

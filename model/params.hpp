@@ -17,6 +17,7 @@ struct Figures {
     double clk_delay_ps_per_mv;
     double clock_jitter_ps;
     double aperture_ps;
+    double edge_shift_ps;
     std::string corner;
 };
 

@@ -57,7 +57,7 @@ std::map<std::string, double> synth_defaults()
     return {
         {"t_step", 2e-9},         {"step_delta", 0.1},       {"vdd", 0.7},
         {"input_noise_ua", 2.0},  {"zt_ohm", 600.0},         {"la_level_per_mv", 1e-3},
-        {"clk_delay_ps_per_mv", -0.03}, {"clock_jitter_ps", 0.3}, {"aperture_ps", 4.0},
+        {"clk_delay_ps_per_mv", -0.03}, {"clock_jitter_ps", 0.3}, {"aperture_ps", 4.0}, {"edge_shift_ps", 0.0},
         {"swing_ua", 120.0},      {"tia_delay_ps", 15.0},    {"tia_tau_ps", 16.0},
         {"la_swing1_mv", 150.0},  {"la_swing2_mv", 200.0},   {"la_swing3_mv", 160.0},
         {"la_scale1_mv", 40.0},   {"la_scale2_mv", 50.0},    {"la_scale3_mv", 60.0},
@@ -86,7 +86,7 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
         if (!file)
             fail("cannot write " + folder + "/figures.txt");
         for (const char* key : {"t_step", "step_delta", "vdd", "input_noise_ua", "zt_ohm", "la_level_per_mv",
-                                "clk_delay_ps_per_mv", "clock_jitter_ps", "aperture_ps"})
+                                "clk_delay_ps_per_mv", "clock_jitter_ps", "aperture_ps", "edge_shift_ps"})
             file << key << " = " << p[key] << "\n";
         file << "corner = synth\n";
     }

@@ -255,6 +255,20 @@ void test_clocking(const std::string& folder)
     near("d1_half_a_period_after_d0", instants[d1] - instants[d0], 62.5, 1e-9);
     near("e0_quarter_after_d0", instants[e0] - instants[d0], 31.25, 1e-9);
     near("e1_three_quarters_after_d0", instants[e1] - instants[d0], 93.75, 1e-9);
+
+    // the edge slicers' crossing shift moves e0 and e1 only, in its own sign
+    Parameters shifted = parameters;
+    shifted.figures.edge_shift_ps = 2.5;
+    Clocking moved(shifted);
+    moved.follow(0, 16);
+    std::array<double, 4> late = moved.instants(0);
+    near("edge_shift_moves_e0", late[e0] - late[d0], 31.25 + 2.5, 1e-9);
+    near("edge_shift_moves_e1", late[e1] - late[d0], 93.75 + 2.5, 1e-9);
+    near("edge_shift_keeps_d1", late[d1] - late[d0], 62.5, 1e-9);
+    shifted.figures.edge_shift_ps = -2.5;
+    Clocking early(shifted);
+    early.follow(0, 16);
+    near("edge_shift_early_e0", early.instants(0)[e0] - early.instants(0)[d0], 31.25 - 2.5, 1e-9);
 }
 
 void test_front_end(const std::string& folder)
@@ -406,6 +420,8 @@ void test_parameters(const std::string& good, const std::string& work)
     };
     std::vector<Broken> broken = {
         {"missing_key", "figures.txt", [](std::string t) { return replace_first(t, "zt_ohm", "zt_kohm"); }},
+        {"missing_edge_shift", "figures.txt", [](std::string t) { return replace_first(t, "edge_shift_ps", "edge_offset_ps"); }},
+        {"edge_shift_out_of_range", "figures.txt", [](std::string t) { return replace_first(t, "edge_shift_ps = 0", "edge_shift_ps = 40"); }},
         {"garbled_key", "figures.txt", [](std::string t) { return replace_first(t, "vdd = 0.7", "vdd = 0.7x"); }},
         {"key_without_value", "figures.txt", [](std::string t) { return replace_first(t, "vdd = 0.7", "vdd ="); }},
         {"missing_column", "la_step.txt", [](std::string t) { return replace_first(t, "v(la2p)", "v(la2x)"); }},
