@@ -521,6 +521,9 @@ period after the measured 10.5 ns. Slicer s samples at
 
 where T_s is its measured sampling instant for every code (clock buffer
 crossing plus the slicer's aperture) and k_ck the clock path's delay per mV.
+The edge slicers e0 and e1 sample at T_s + d_e instead, with d_e the measured
+shift of a slicer's flip point on a limited crossing from its aperture for a
+5 mV data step, since they decide at the crossings.
 A slicer decides one when v_sl(t_s) exceeds its threshold at its trim code,
 from the measured trim table, and sees zero differential while ``cal_en`` is
 high. The 16 samples of a ck2 cycle reach the logic one ck2 cycle later, as
@@ -567,7 +570,11 @@ counts 0.5.
        interpolated between them
    * - ``figures.txt``
      - input-referred noise, transimpedance, LA level and clock delay per mV,
-       clock-path jitter and the slicer's aperture
+       clock-path jitter, the slicer's aperture, and the edge slicers' shift
+       d_e: detector, pads, TIA and LA with four slicers drive a slicer on
+       the loaded buffer at code 0 through a full rising and a full falling
+       crossing, each bisected in time to 0.3 ps, the mean of both less the
+       aperture
 
 The model has no offset-loop dynamics, no noise in the waveform itself (noise
 enters the estimate only), no slicer metastability and no mismatch.
@@ -603,6 +610,13 @@ enters the estimate only), no slicer metastability and no mismatch.
      - 0.24
      - 5.56
      - -0.05
+   * - edge slicers' shift d_e on a limited crossing (ps), not in that run;
+       edge deck of the block stage run alone on that run's clock period,
+       2026-12-21 (rising, falling crossing: 2.48, 2.71 at tt; 3.47, 3.44
+       at ss; 1.67, 1.74 at ff)
+     - +2.35
+     - -2.10
+     - +1.76
    * - supply ripple replayed, whole table (mV pp)
      - 15.1
      - 13.4
@@ -688,6 +702,15 @@ already spread over 2.5 to 3 ps at ss, from the d1 slicer sampling 1.7 to
 2.3 ps off half a period after d0, the sawtooth of the code steps under
 100 ppm and the clocks' movement with the supply ripple.
 
+That run's model did not have the edge slicers' shift d_e. The same jitter
+runs on that run's parameter folders with the measured d_e added (``lanemodel
+jtol``, 2026-12-21, outside CI, model) read 2e-165, 4e-59 and 0 (27.0, 15.6
+and 41.4 sigma) at tt, ss and ff, with a peak sampling-phase error of 7.99,
+8.05 and 7.45 ps with the jitter and 6.83, 7.18 and 6.78 ps at 100 ppm
+alone. The loop balances the edge slicers where they vote, so the data
+slicers now sit about d_e from the middle of the eye, a static offset that
+the sampling budget below does not carry as an item of its own.
+
 Lane results
 ------------
 
@@ -768,10 +791,16 @@ The deck's margins are taken from the data clock's crossing of vdd/2 plus the
 slicer's aperture, the instant that the model's clock table uses. The
 logic's PRBS checker locks on the deck's outputs at every corner and counts
 no error over the 128 bits it checks after locking. The net early-late votes
-agree in sign with the model's at tt only. At ss and ff they disagree, so the
-edge slicers' sampling instants on the deck sit a few ps from where the
-model puts them relative to the data slicers, while the data margins agree
-within 6 ps. This stands open in ``signoff/pending``.
+agreed in sign with the model's at tt only in that run. Read bit by bit
+against the deck's own slicer input, the edge slicers' decisions matched an
+ideal slicer at the clock table's instants moved +2, -2 and +2 ps at tt, ss
+and ff (95, 100 and 94% of transitions), which the block stage's edge deck
+now measures (d_e above) and the model applies; that run's model did not
+have it. The deck's slicer-input crossings also lie 1.1, 1.7 and 1.2 ps
+(median) after the model's at tt, ss and ff, and the net count moves by
+about 45% of the transitions per ps, so the sign at the trained code stays
+sensitive to about 1 ps of model error. The sign check stands open in
+``signoff/pending``.
 
 The frontend bench (``benches/frontend.sh``) runs the detector, pads, TIA and
 LA into four slicers on bench clocks, once quiet and once with the aggressor.
@@ -1134,7 +1163,10 @@ On the measured eye the budget closes with the measured skew, dither and
 ripple. On the specification's smallest eye (0.5 UI) with the same measured
 items, 4.2 ps would be left, 2.9 sigma of the derived random jitter, so the
 budget would not close there. The model's jitter tolerance is judged on the
-measured waveforms, not on this table.
+measured waveforms, not on this table. The table's dither row comes from a
+model without the edge slicers' shift d_e; with it (-2.1 ps at ss) the peak
+phase error at ss reads 8.05 ps (jitter runs on the CI run's parameters with
+d_e added, model), which takes 1.6 ps more from what is left.
 
 .. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench from the CI run of 2026-12-21, one core each)
    :header-rows: 1
@@ -1174,5 +1206,6 @@ machine, and the block stage adds about 13 minutes to every lane and model
 run. The critical path is the lane at ff, about 54 minutes, so ``make check``
 takes about 65 minutes on 8 cores, over the 30 minutes aimed at and under the
 120-minute limit. The CI run above, which also ran a circuit fault that has
-since been taken out, took 77 minutes.
+since been taken out, took 77 minutes. The edge deck added to the block stage
+after that run costs about 480 CPU s a corner on a loaded machine.
 
