@@ -60,6 +60,24 @@ block_table() {
     || { echo "table $file is malformed" >&2; exit 1; }
 }
 
+# the data interpolator's outputs at code 0 as sources pidp and pidn: its mean, then the
+# period of period.txt repeated for cycles 0 to N, the first from 10 ps
+replay_period() {
+  awk -v n="$1" '
+  { t[NR] = $1; p[NR] = $2; q[NR] = $3; sp += $2; sq += $3 }
+  END {
+    line_p = sprintf("0 %.6f", sp / NR); line_n = sprintf("0 %.6f", sq / NR)
+    for (c = 0; c <= n; c++)
+      for (i = 1; i <= NR; i++) {
+        if (c == 0 && t[i] < 10) continue
+        line_p = line_p sprintf(" %.5fp %.6f", t[i] + 125 * c, p[i])
+        line_n = line_n sprintf(" %.5fp %.6f", t[i] + 125 * c, q[i])
+      }
+    print "Vpidp pidp 0 PWL(" line_p ")"
+    print "Vpidn pidn 0 PWL(" line_n ")"
+  }' period.txt
+}
+
 # four slicers as gate loads, clock held low, trim at zero
 slicer_loads() {
   local input_p=$1 input_n=$2 index
@@ -549,19 +567,7 @@ NET
   { block_header "slicer aperture on a loaded clock buffer at code 0"
     cat <<NET
 Vdd vdd 0 {vdd}
-$(awk -v n="$cycles" '
-  { t[NR] = $1; p[NR] = $2; q[NR] = $3; sp += $2; sq += $3 }
-  END {
-    line_p = sprintf("0 %.6f", sp / NR); line_n = sprintf("0 %.6f", sq / NR)
-    for (c = 0; c <= n; c++)
-      for (i = 1; i <= NR; i++) {
-        if (c == 0 && t[i] < 10) continue
-        line_p = line_p sprintf(" %.5fp %.6f", t[i] + 125 * c, p[i])
-        line_n = line_n sprintf(" %.5fp %.6f", t[i] + 125 * c, q[i])
-      }
-    print "Vpidp pidp 0 PWL(" line_p ")"
-    print "Vpidn pidn 0 PWL(" line_n ")"
-  }' period.txt)
+$(replay_period "$cycles")
 Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
 Xloadd clk_d clk_db vdd 0 clkload
 Vwhen when 0 0
@@ -641,19 +647,7 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
 Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
-$(awk -v n="$edge_fall_cycle" '
-  { t[NR] = $1; p[NR] = $2; q[NR] = $3; sp += $2; sq += $3 }
-  END {
-    line_p = sprintf("0 %.6f", sp / NR); line_n = sprintf("0 %.6f", sq / NR)
-    for (c = 0; c <= n; c++)
-      for (i = 1; i <= NR; i++) {
-        if (c == 0 && t[i] < 10) continue
-        line_p = line_p sprintf(" %.5fp %.6f", t[i] + 125 * c, p[i])
-        line_n = line_n sprintf(" %.5fp %.6f", t[i] + 125 * c, q[i])
-      }
-    print "Vpidp pidp 0 PWL(" line_p ")"
-    print "Vpidn pidn 0 PWL(" line_n ")"
-  }' period.txt)
+$(replay_period "$edge_fall_cycle")
 Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
 Xloadd clk_d clk_db vdd 0 clkload
 Vrise rise 0 0
