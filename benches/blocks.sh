@@ -699,58 +699,107 @@ let early_r = ${edge_target_r}e-12 - delay_r - 5e-12
 let late_r = ${edge_target_r}e-12 - delay_r + 5e-12
 let early_f = ${edge_target_f}e-12 - delay_f - 5e-12
 let late_f = ${edge_target_f}e-12 - delay_f + 5e-12
+* a crossing whose flip lies outside its window (a front end far from the design)
+* is searched again once, 40 ps on the side where it left, in 7 steps
+let low_r = early_r
+let high_r = late_r
+let low_f = early_f
+let high_f = late_f
 let sum_r = 0
 let sum_f = 0
-let step = 0
-while step < 5
-  let rise_at = (early_r + late_r)/2
-  let fall_at = (early_f + late_f)/2
-  alter vrise dc = \$&rise_at
-  alter vfall dc = \$&fall_at
-  tran 1p $edge_stop 0 1p
-  let tlast = time[length(time) - 1]
-  echo "reached = \$&tlast $edge_stop"
-  meas tran cross_r when v(difference)=0 rise=1 from=\$&early_r
-  meas tran cross_f when v(difference)=0 fall=1 from=\$&early_f
-  meas tran decided_r find v(decided) at=$(awk -v t="$edge_target_r" -v a="$aperture" 'BEGIN { print t - a + 85 }')p
-  let decided_f = v(decided)[length(time) - 1]
-  set text_cross_r = "\$&cross_r"
-  set text_cross_f = "\$&cross_f"
-  set text_decided_r = "\$&decided_r"
-  set text_decided_f = "\$&decided_f"
-  destroy all
-  let sum_r = sum_r + \$text_cross_r - rise_at
-  let sum_f = sum_f + \$text_cross_f - fall_at
-  let rread = \$text_decided_r
-  let fread = \$text_decided_f
-  if rread > 0
-    let early_r = rise_at
-  else
-    let late_r = rise_at
+let runs = 1
+let steps = 5
+let passes = 0
+let searching = 1
+while searching > 0
+  let step = 0
+  while step < steps
+    let rise_at = (early_r + late_r)/2
+    let fall_at = (early_f + late_f)/2
+    alter vrise dc = \$&rise_at
+    alter vfall dc = \$&fall_at
+    tran 1p $edge_stop 0 1p
+    let tlast = time[length(time) - 1]
+    echo "reached = \$&tlast $edge_stop"
+    meas tran cross_r when v(difference)=0 rise=1 from=\$&early_r
+    meas tran cross_f when v(difference)=0 fall=1 from=\$&early_f
+    meas tran decided_r find v(decided) at=$(awk -v t="$edge_target_r" -v a="$aperture" 'BEGIN { print t - a + 85 }')p
+    let decided_f = v(decided)[length(time) - 1]
+    set text_cross_r = "\$&cross_r"
+    set text_cross_f = "\$&cross_f"
+    set text_decided_r = "\$&decided_r"
+    set text_decided_f = "\$&decided_f"
+    destroy all
+    let sum_r = sum_r + \$text_cross_r - rise_at
+    let sum_f = sum_f + \$text_cross_f - fall_at
+    let runs = runs + 1
+    let rread = \$text_decided_r
+    let fread = \$text_decided_f
+    if rread > 0
+      let early_r = rise_at
+    else
+      let late_r = rise_at
+    end
+    if fread > 0
+      let late_f = fall_at
+    else
+      let early_f = fall_at
+    end
+    let step = step + 1
   end
-  if fread > 0
-    let late_f = fall_at
-  else
-    let early_f = fall_at
+  let passes = passes + 1
+  let searching = 0
+  let outside = 0
+  if early_r < low_r + 0.01e-12
+    let outside = outside + 1
+    let high_r = low_r
+    let low_r = low_r - 40e-12
   end
-  let step = step + 1
+  if late_r > high_r - 0.01e-12
+    let outside = outside + 1
+    let low_r = high_r
+    let high_r = high_r + 40e-12
+  end
+  if early_f < low_f + 0.01e-12
+    let outside = outside + 1
+    let high_f = low_f
+    let low_f = low_f - 40e-12
+  end
+  if late_f > high_f - 0.01e-12
+    let outside = outside + 1
+    let low_f = high_f
+    let high_f = high_f + 40e-12
+  end
+  if outside > 0
+    if passes < 2
+      let early_r = low_r
+      let late_r = high_r
+      let early_f = low_f
+      let late_f = high_f
+      let steps = 7
+      let searching = 1
+    end
+  end
 end
-let edge_rise_ps = ((early_r + late_r)/2 + sum_r/5 - clock_r)*1e12
-let edge_fall_ps = ((early_f + late_f)/2 + sum_f/5 - clock_f)*1e12
-let edge_delay_ps = sum_r/5*1e12
+let edge_rise_ps = ((early_r + late_r)/2 + sum_r/(runs - 1) - clock_r)*1e12
+let edge_fall_ps = ((early_f + late_f)/2 + sum_f/(runs - 1) - clock_f)*1e12
+let edge_delay_ps = sum_r/(runs - 1)*1e12
 echo "edge_rise_ps = \$&edge_rise_ps"
 echo "edge_fall_ps = \$&edge_fall_ps"
 echo "edge_delay_ps = \$&edge_delay_ps"
+echo "edge_runs = \$&runs"
+echo "edge_outside = \$&outside"
+echo "edge_passes = \$&passes"
 .endc
 .end
 NET
   } > edge.sp
-  block_run edge.sp 6
+  block_run edge.sp edge_runs 1
   local edge_rise edge_fall edge_aperture edge_shift
   edge_rise=$(block_value edge.log edge_rise_ps)
   edge_fall=$(block_value edge.log edge_fall_ps)
-  awk -v r="$edge_rise" -v f="$edge_fall" -v a="$aperture" 'BEGIN { exit !(r > a - 4.8 && r < a + 4.8 && f > a - 4.8 && f < a + 4.8) }' \
-    || { echo "edge instant at the edge of its search ($edge_rise, $edge_fall ps against aperture $aperture ps)" >&2; exit 1; }
+  [ "$(block_value edge.log edge_outside)" = 0 ] \
+    || { echo "edge instant outside its second search ($edge_rise, $edge_fall ps against aperture $aperture ps)" >&2; exit 1; }
   edge_aperture=$(awk -v r="$edge_rise" -v f="$edge_fall" 'BEGIN { printf "%.4f", (r + f) / 2 }')
   edge_shift=$(awk -v e="$edge_aperture" -v a="$aperture" 'BEGIN { printf "%.4f", e - a }')
 

@@ -99,8 +99,8 @@ Figures read_figures(const std::string& path)
         fail(path + ": vdd and zt_ohm must be positive");
     if (figures.input_noise_ua < 0.0 || figures.clock_jitter_ps < 0.0)
         fail(path + ": noise and jitter must not be negative");
-    if (!(std::fabs(figures.edge_shift_ps) < 20.0))
-        fail(path + ": edge_shift_ps must lie within 20 ps of the clock table");
+    if (!(std::fabs(figures.edge_shift_ps) < 62.5))
+        fail(path + ": edge_shift_ps must lie within half a period of the clock table");
     return figures;
 }
 

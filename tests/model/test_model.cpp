@@ -421,7 +421,7 @@ void test_parameters(const std::string& good, const std::string& work)
     std::vector<Broken> broken = {
         {"missing_key", "figures.txt", [](std::string t) { return replace_first(t, "zt_ohm", "zt_kohm"); }},
         {"missing_edge_shift", "figures.txt", [](std::string t) { return replace_first(t, "edge_shift_ps", "edge_offset_ps"); }},
-        {"edge_shift_out_of_range", "figures.txt", [](std::string t) { return replace_first(t, "edge_shift_ps = 0", "edge_shift_ps = 40"); }},
+        {"edge_shift_out_of_range", "figures.txt", [](std::string t) { return replace_first(t, "edge_shift_ps = 0", "edge_shift_ps = 70"); }},
         {"garbled_key", "figures.txt", [](std::string t) { return replace_first(t, "vdd = 0.7", "vdd = 0.7x"); }},
         {"key_without_value", "figures.txt", [](std::string t) { return replace_first(t, "vdd = 0.7", "vdd ="); }},
         {"missing_column", "la_step.txt", [](std::string t) { return replace_first(t, "v(la2p)", "v(la2x)"); }},
