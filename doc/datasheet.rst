@@ -704,9 +704,9 @@ already spread over 2.5 to 3 ps at ss, from the d1 slicer sampling 1.7 to
 
 That run's model did not have the edge slicers' shift d_e. The same jitter
 runs on that run's parameter folders with the measured d_e added (``lanemodel
-jtol``, 2026-12-21, outside CI, model) read 2e-165, 4e-59 and 0 (27.0, 15.6
-and 41.4 sigma) at tt, ss and ff, with a peak sampling-phase error of 7.99,
-8.05 and 7.45 ps with the jitter and 6.83, 7.18 and 6.78 ps at 100 ppm
+jtol``, 2026-12-21, outside CI, model) read 7e-164, 9e-58 and 0 (26.9, 15.4
+and 42.3 sigma) at tt, ss and ff, with a peak sampling-phase error of 8.21,
+8.35 and 6.81 ps with the jitter and 6.49, 7.54 and 6.19 ps at 100 ppm
 alone. The loop balances the edge slicers where they vote, so the data
 slicers now sit about d_e from the middle of the eye, a static offset that
 the sampling budget below does not carry as an item of its own.
@@ -727,8 +727,11 @@ codes and trims as static levels through 1 kOhm. The deck compares 264 bits
 at the demultiplexer outputs with those sent after a start-up of 4 ns,
 measures the eye at the slicer input over 256 bits, and feeds its 16 outputs
 at each ck2 rise through the Verilated logic in manual mode at the applied
-codes. The figures below come from the CI run of 2026-12-21 (``make check``
-on a fresh clone), schematic for the deck and model for the training run.
+codes. The figures below come from ``signoff sim signoff/lane.toml lane``
+at each corner on 2026-12-21, after the edge slicers' shift d_e entered the
+model, schematic for the deck and model for the training run. The CI run of
+the same day, before that change, read the figures given in brackets where
+they differ.
 
 .. list-table::
    :header-rows: 1
@@ -738,42 +741,42 @@ on a fresh clone), schematic for the deck and model for the training run.
      - ss
      - ff
    * - Data code and trims d0, d1, e0, e1 found on the model
-     - 10; 0, 0, 0, 0
-     - 9; -1, -1, -1, -1
-     - 43; 0, 0, 0, 0
+     - 41; 0, 0, 0, 0 (10)
+     - 41; -1, -1, -1, -1 (9)
+     - 42; 0, 0, 0, 0 (43)
    * - Errors in bits compared (schematic)
      - 0 in 264
      - 0 in 264
      - 0 in 264
    * - Slicer-input eye height, schematic and model (mV)
-     - 290.9, 288.2
-     - 254.7, 270.4
-     - 244.5, 245.9
+     - 292.2, 288.2 (290.9)
+     - 253.9, 270.4 (254.7)
+     - 243.1, 245.9 (244.5)
    * - Eye agreement, model against schematic (%)
-     - 0.93
-     - 6.16
-     - 0.56
+     - 1.39 (0.93)
+     - 6.50 (6.16)
+     - 1.12 (0.56)
    * - Slicer-input eye width, schematic and model (UI)
      - 0.91, 0.95
      - 0.81, 0.95
-     - 0.95, 0.98
+     - 0.94, 0.98 (0.95)
    * - Margin from the sampling instant to the early and late eye edge,
        schematic (ps)
-     - 27.1, 29.7
-     - 23.1, 27.4
-     - 27.3, 31.9
+     - 24.6, 32.1 (27.1, 29.7)
+     - 21.0, 29.4 (23.1, 27.4)
+     - 25.1, 33.8 (27.3, 31.9)
    * - The same on the model at the applied code (ps)
-     - 29.5, 30.0
-     - 28.8, 30.2
-     - 29.4, 31.6
+     - 27.9, 31.6 (29.5, 30.0)
+     - 29.3, 29.8 (28.8, 30.2)
+     - 27.4, 33.5 (29.4, 31.6)
    * - The deck's outputs through the logic: checker locked, bit errors
      - yes, 0
      - yes, 0
      - yes, 0
    * - Net early-late votes, deck (8 words) and model (64 words)
-     - -101, -422
-     - +62, -440
-     - -49, +153
+     - -5, -687 (-101, -422)
+     - +62, +547 (+62, -440)
+     - +113, +223 (-49, +153)
    * - Lane power, aggressor excluded (mW)
      - 11.23
      - 8.23
@@ -791,16 +794,22 @@ The deck's margins are taken from the data clock's crossing of vdd/2 plus the
 slicer's aperture, the instant that the model's clock table uses. The
 logic's PRBS checker locks on the deck's outputs at every corner and counts
 no error over the 128 bits it checks after locking. The net early-late votes
-agreed in sign with the model's at tt only in that run. Read bit by bit
-against the deck's own slicer input, the edge slicers' decisions matched an
-ideal slicer at the clock table's instants moved +2, -2 and +2 ps at tt, ss
-and ff (95, 100 and 94% of transitions), which the block stage's edge deck
-now measures (d_e above) and the model applies; that run's model did not
-have it. The deck's slicer-input crossings also lie 1.1, 1.7 and 1.2 ps
-(median) after the model's at tt, ss and ff, and the net count moves by
-about 45% of the transitions per ps, so the sign at the trained code stays
-sensitive to about 1 ps of model error. The sign check stands open in
-``signoff/pending``.
+agree in sign with the model's at every corner. In the CI run before d_e they
+agreed at tt only: read bit by bit against the deck's own slicer input, the
+edge slicers' decisions then matched an ideal slicer at the clock table's
+instants moved +2, -2 and +2 ps at tt, ss and ff (95, 100 and 94% of
+transitions), which the block stage's edge deck now measures (d_e) and the
+model applies. The agreement at tt rests on a count near zero (-5 of about
+136 transitions): the deck's slicer-input crossings lie 1.1, 1.7 and 1.2 ps
+(median) after the model's at tt, ss and ff in that CI run, and the net count
+moves by about 45% of the transitions per ps, so the sign at the trained code
+is sensitive to about 1 ps of model error.
+
+With the edge slicers balanced where they vote, the data slicer d0 samples
+3.8 to 4.4 ps ahead of the deck's eye centre (half the difference of the
+margins above), against 1.3 to 2.3 ps before d_e; the lock point follows the
+edge slicers, and no offset between the edge and data codes corrects for it
+yet.
 
 The frontend bench (``benches/frontend.sh``) runs the detector, pads, TIA and
 LA into four slicers on bench clocks, once quiet and once with the aggressor.
@@ -1165,8 +1174,8 @@ items, 4.2 ps would be left, 2.9 sigma of the derived random jitter, so the
 budget would not close there. The model's jitter tolerance is judged on the
 measured waveforms, not on this table. The table's dither row comes from a
 model without the edge slicers' shift d_e; with it (-2.1 ps at ss) the peak
-phase error at ss reads 8.05 ps (jitter runs on the CI run's parameters with
-d_e added, model), which takes 1.6 ps more from what is left.
+phase error at ss reads 8.35 ps (jitter runs on the CI run's parameters with
+d_e added, model), which takes 1.9 ps more from what is left.
 
 .. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench from the CI run of 2026-12-21, one core each)
    :header-rows: 1

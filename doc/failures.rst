@@ -258,6 +258,16 @@ Edge slicers vote away from the data slicers' instant
    model moves the edge slicers' instants by the mean shift. The CDR's lock
    point on the model moves with it by about one code.
 
+Circuit fault beyond what the block stage can measure
+   With the TIA feedback resistors ten times too large, the new edge deck
+   found the slicer's flip more than 45 ps from the crossing at every corner,
+   outside its second search, so the block stage stopped before the model
+   ran, an error rather than a catch. The front end then has no clean
+   crossing to measure. The planted fault enters the resistors ten times too
+   small instead: the block stage runs through (d_e -2.16 ps at ss), the
+   input-referred noise reads 13.6 uA against 2.93, and the logic on the
+   model fails with PRBS errors, so the jitter tolerance reads 0.5.
+
 Slicer hysteresis (open)
    At ss the slicer's threshold at trim 0 reads +0.86 mV with its output
    latch starting from the operating point and -0.86 mV starting with q low,
