@@ -495,7 +495,9 @@ NET
   # -31), and smoothly in the magnitude only to about 1.5 mV, so each sign is modelled
   # as shift = x + k x^2 of an additive trim strength x. Every bit's strength comes from
   # its own code, k from code 31 of that sign, so the table is exact at the single bits
-  # and at +-31. Two composite codes, left out of the fit, check it.
+  # and at +-31. Two composite codes, left out of the fit, check it. Each sign moves the
+  # threshold the way that its code 31 was measured to, so a trim wired the other way
+  # reaches the model as it is.
   local trim_check
   awk -v codes="$trim_codes" -v checks="$trim_checks" '
     function strength(y, k) {
@@ -505,7 +507,7 @@ NET
     function modelled(s, m, k,   x, w) {
       x = 0
       for (w = 1; w <= 16; w *= 2) if (int(m / w) % 2) x += strength(value[s * w] - value[0], k)
-      return value[0] + s * (x + k * x * x)
+      return value[0] + s * way[s] * (x + k * x * x)
     }
     function fit(s,   low, high, k, i, target, got) {
       target = value[s * 31] - value[0]; target = target < 0 ? -target : target
@@ -522,7 +524,10 @@ NET
     END {
       n = split(codes, list, " ")
       for (i = 1; i <= n; i++) if (!seen[list[i] + 0]) { print "no threshold at trim code " list[i] > "/dev/stderr"; exit 1 }
+      # each sign moves the threshold the way that its code 31 was measured to
+      way[1] = value[31] > value[0] ? 1 : -1; way[-1] = value[-31] < value[0] ? 1 : -1
       curve[1] = fit(1); curve[-1] = fit(-1)
+      printf "trim_way_positive = %d\ntrim_way_negative = %d\n", way[1], way[-1]
       printf "trim_curvature_positive = %.6f\ntrim_curvature_negative = %.6f\n", curve[1], curve[-1]
       worst = 0; bits = 0
       n = split(checks, held, " ")
