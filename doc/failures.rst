@@ -259,14 +259,29 @@ Edge slicers vote away from the data slicers' instant
    point on the model moves with it by about one code.
 
 Circuit fault beyond what the block stage can measure
-   With the TIA feedback resistors ten times too large, the new edge deck
-   found the slicer's flip more than 45 ps from the crossing at every corner,
-   outside its second search, so the block stage stopped before the model
-   ran, an error rather than a catch. The front end then has no clean
-   crossing to measure. The planted fault enters the resistors ten times too
-   small instead: the block stage runs through (d_e -2.16 ps at ss), the
-   input-referred noise reads 13.6 uA against 2.93, and the logic on the
-   model fails with PRBS errors, so the jitter tolerance reads 0.5.
+   A circuit fault for the jitter-tolerance row must leave every block deck
+   measurable at every corner, because a block stage that stops is an error
+   and not a catch. With the TIA feedback resistors ten times too large, the
+   edge deck found no flip within 45 ps of the crossing at any corner. Ten
+   times too small, the stage ran through at ss (input-referred noise
+   13.6 uA against 2.93, PRBS errors on the model, jitter tolerance 0.5),
+   but at tt and ff the slicer-input crossings followed the clocked slicers'
+   kickback rather than the pattern, so the edge deck found no flip. One
+   input device of the slicer at 120 fins moved the threshold by 12.5, 39.7
+   and 0.8 mV at tt, ss and ff and stopped the aperture search at every
+   corner. Clock buffer slips (first stage at 1 fin, coupling capacitors at
+   3 fF, third stage at 60 and 80 fins) raised the clock path's jitter by at
+   most 2.3 times at ss on its delay deck, short of the 2.5 that the row's
+   15 sigma margin at ss needs. The planted fault wires the trim cells to
+   the opposite side of the input pair, which leaves every deck at trim 0
+   untouched and makes the logic's offset search end at its range.
+
+Trim table blind to the trim's direction
+   The trim table's fit took each sign's direction from the sign of the
+   code, not from the measurement, so a trim wired the wrong way would have
+   reached the model as a working one. Each sign now moves the threshold the
+   way its code 31 was measured to; the tables at tt, ss and ff of the CI
+   run come out the same to the last digit.
 
 Slicer hysteresis (open)
    At ss the slicer's threshold at trim 0 reads +0.86 mV with its output

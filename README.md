@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`) run on a fresh clone of this repository on 2026-12-21, which ended SIGNOFF FAIL only because the circuit fault planted for the jitter-tolerance row (`tia_feedback_zero`) stopped the block stage's trim search at ss instead of moving the row. The trim search has since been mended (a threshold at the edge of its window is searched again in a wider one), the block stage has gained the edge slicers' shift on a crossing, which moves the model's lock point by about one code, and the circuit fault now enters the TIA feedback resistors ten times too small (`tia_feedback_low`), because the edge deck cannot measure a crossing through resistors ten times too large; the table's rows are from the run before these changes. The lane, frontend and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`) run on a fresh clone of this repository on 2026-12-21, which ended SIGNOFF FAIL only because the circuit fault planted for the jitter-tolerance row (`tia_feedback_zero`) stopped the block stage's trim search at ss instead of moving the row. The trim search has since been mended (a threshold at the edge of its window is searched again in a wider one), the block stage has gained the edge slicers' shift on a crossing, which moves the model's lock point by about one code, and the circuit fault is now the slicer's trim cells wired to the opposite side (`trim_side`), because the edge deck cannot measure a crossing through TIA feedback resistors ten times too large; the table's rows are from the run before these changes. The lane, frontend and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
