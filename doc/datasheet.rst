@@ -1215,7 +1215,7 @@ machine, and the block stage adds about 13 minutes to every lane and model
 run. The critical path is the lane at ff, about 54 minutes, so ``make check``
 takes about 65 minutes on 8 cores, over the 30 minutes aimed at and under the
 120-minute limit. The CI run above, which also ran the circuit fault
-``tia_feedback_zero`` (the model bench at every corner, 790 s), took 77
+``tia_feedback_zero`` (the faults took 790 s together), took 77
 minutes. The edge deck added to the block stage after that run costs about
 480 CPU s a corner on a loaded machine.
 
