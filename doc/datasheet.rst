@@ -1217,5 +1217,9 @@ takes about 65 minutes on 8 cores, over the 30 minutes aimed at and under the
 120-minute limit. The CI run above, which also ran the circuit fault
 ``tia_feedback_zero`` (the faults took 790 s together), took 77
 minutes. The edge deck added to the block stage after that run costs about
-480 CPU s a corner on a loaded machine.
+480 CPU s a corner on a loaded machine. The CI run at commit 0d50d1b, with
+the edge deck, took 5728 s (95 minutes): 4176 s for the benches of the rows,
+1254 s for the two faults (``trim_side`` reruns the model bench at every
+corner), with block stages of 1179 to 1266 CPU s and lane decks of 2565 to
+2870 CPU s. That is over the 65 minutes above and under the 120-minute limit.
 

@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`) run on a fresh clone of this repository on 2026-12-21, which ended SIGNOFF FAIL only because the circuit fault planted for the jitter-tolerance row (`tia_feedback_zero`) stopped the block stage's trim search at ss instead of moving the row. The trim search has since been mended (a threshold at the edge of its window is searched again in a wider one), the block stage has gained the edge slicers' shift on a crossing, which moves the model's lock point by about one code, and the circuit fault is now the slicer's trim cells wired to the opposite side (`trim_side`), because the edge deck cannot measure a crossing through TIA feedback resistors ten times too large; the table's rows are from the run before these changes. The lane, frontend and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit 0d50d1b on 2026-12-21 with an empty HOME. It ended SIGNOFF OPEN after 5728 s: the lock comparison passed, both planted faults were caught (`vote_sign` in the logic, `trim_side` in the slicer, 1254 s), and the 7 rows that failed are the ones listed in `signoff/pending` (the noise, offset and flow benches are not built yet). The lane, frontend and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -21,8 +21,8 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | bits compared in that run: two whole PRBS7 periods at least | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
 | PRBS7 at 16 Gb/s on transistors at the typical corner, aggressor on | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits compared in the typical run | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
-| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 254.68 | mV | ss | 254.68 | 254.68 | met on the schematic |
-| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.80793 | UI | ss | 0.80793 | 0.80793 | met on the schematic |
+| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 253.85 | mV | ss | 253.85 | 253.85 | met on the schematic |
+| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.80703 | UI | ss | 0.80703 | 0.80703 | met on the schematic |
 | fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 0.959 | % | ss | 0.959 | 0.959 | met on the schematic |
 | input-referred noise current integrated to 12 GHz, from .noise | at most 3 |  | uA rms |  |  |  | not measured |
 | slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 |  | mV |  |  |  | not measured |
@@ -30,14 +30,14 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | interpolator codes in one period of the 8 GHz clock | at least 64, at most 64 | 64 | codes per clock period | tt | 64 | 64 | met on the schematic |
 | interpolator phase rises at every code step | at least 1 | 1 | 1 when every code step moves the phase forward | tt | 1 | 1 | met on the schematic |
 | interpolator integral nonlinearity | at most 14 | 3.2322 | degrees | ss | 3.2322 | 3.2322 | met on the schematic |
-| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 1.0349e-204 |  | tt | 0 | 2.6398e-67 | met on the schematic |
+| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 6.6358e-164 |  | tt | 0 | 8.7953e-58 | met on the schematic |
 | random jitter that the estimate assumes, reported | no limit | 0.81958 | ps rms | tt | 0.5606 | 1.4158 | measured on the schematic (stretch) |
 | supply ripple that the estimate replays, reported | no limit | 15.099 | mV peak to peak | tt | 13.397 | 20.737 | measured on the schematic (stretch) |
-| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.7019 | pJ/bit | tt | 0.7019 | 0.7019 | met on the schematic |
+| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.70172 | pJ/bit | tt | 0.70172 | 0.70172 | met on the schematic |
 | PRBS7 at 20 Gb/s on transistors | at most 0 |  | bits |  |  |  | not measured (stretch) |
 | bits compared in the 20 Gb/s run | at least 254 |  | bits |  |  |  | not measured (stretch) |
-| lock from reset on the model | at most 10 | 5.0995 | us | ff | 5.0835 | 5.0995 | met on the schematic (stretch) |
-| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 6.158 | % | ss | 0.564 | 6.158 | met on the schematic |
+| lock from reset on the model | at most 10 | 5.0975 | us | ff | 5.0755 | 5.0975 | met on the schematic (stretch) |
+| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 6.503 | % | ss | 1.116 | 6.503 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run, one of them a calibration that cannot succeed | at least 3 | 8 |  | tt | 8 | 8 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
