@@ -819,7 +819,8 @@ of 0.96% (CI run of 2026-12-21).
 .. image:: plots/training_tt.png
 
 The training trace is the model's unwrapped data code against time from
-reset, in the tt lane bench's training run of the CI run: the code sits at
+reset, in the tt lane bench's training run of the CI run at commit 0d50d1b
+(model): the code sits at
 its reset value through calibration and the offset-loop wait, walks through
 the sweep, then settles at the lock point and dithers.
 
@@ -827,12 +828,13 @@ the sweep, then settles at the lock point and dithers.
 
 The bathtub is the model's estimated error rate against the sampling phase
 around the eye centre at tt, from the training run's eye and its derived
-random jitter of 0.82 ps.
+random jitter of 0.82 ps (model, CI run at commit 0d50d1b).
 
 .. image:: plots/eye_tt.png
 
-The plot shows the slicer-input eye of the tt lane run, folded at one UI and
-centred on its opening, with the slicer's sampling instant marked.
+The plot shows the slicer-input eye of the tt lane run of the CI run at
+commit 0d50d1b (schematic), folded at one UI and centred on its opening, with
+the slicer's sampling instant marked.
 
 Block figures
 -------------
