@@ -754,24 +754,37 @@ while searching > 0
   end
   let passes = passes + 1
   let searching = 0
-  let outside = 0
+  * which side each search left by, read before either window moves
+  let below_r = 0
+  let above_r = 0
+  let below_f = 0
+  let above_f = 0
   if early_r < low_r + 0.01e-12
-    let outside = outside + 1
+    let below_r = 1
+  end
+  if late_r > high_r - 0.01e-12
+    let above_r = 1
+  end
+  if early_f < low_f + 0.01e-12
+    let below_f = 1
+  end
+  if late_f > high_f - 0.01e-12
+    let above_f = 1
+  end
+  let outside = below_r + above_r + below_f + above_f
+  if below_r > 0
     let high_r = low_r
     let low_r = low_r - 40e-12
   end
-  if late_r > high_r - 0.01e-12
-    let outside = outside + 1
+  if above_r > 0
     let low_r = high_r
     let high_r = high_r + 40e-12
   end
-  if early_f < low_f + 0.01e-12
-    let outside = outside + 1
+  if below_f > 0
     let high_f = low_f
     let low_f = low_f - 40e-12
   end
-  if late_f > high_f - 0.01e-12
-    let outside = outside + 1
+  if above_f > 0
     let low_f = high_f
     let high_f = high_f + 40e-12
   end

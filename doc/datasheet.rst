@@ -612,7 +612,7 @@ enters the estimate only), no slicer metastability and no mismatch.
      - -0.05
    * - edge slicers' shift d_e on a limited crossing (ps), not in that run;
        edge deck of the block stage run alone on that run's clock period,
-       2026-12-21 (rising, falling crossing: 2.48, 2.71 at tt; 3.47, 3.44
+       2026-12-21, schematic (rising, falling crossing: 2.48, 2.71 at tt; 3.47, 3.44
        at ss; 1.67, 1.74 at ff)
      - +2.35
      - -2.10

@@ -183,7 +183,7 @@ item also stands in ``signoff/pending``.
      - The lane bench feeds the deck's 16 outputs at each ck2 rise through
        the Verilated logic in manual mode at the applied code and trims.
      - The lane bench prints ``replay_locked``, ``replay_errors`` and
-       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agreed in sign at tt, not at ss or ff: the edge slicers on the deck voted about 2 ps from the data slicers' instant (later at tt and ff, earlier at ss), read bit by bit against the deck's own slicer input. The block stage now measures that shift on a limited crossing and the model applies it (``doc/failures.rst``, edge slicers). With it, ``signoff sim`` of the lane bench at tt, ss and ff (2026-12-21) reads the checker locked with no errors and the votes in agreement at every corner: deck and model -5 and -687 at tt, +62 and +547 at ss, +113 and +223 at ff. The agreement at tt rests on a count near zero, because the net count moves by about 45% of the transitions per ps of timing and the model's front end puts its crossings 1.1 to 1.7 ps ahead of the deck's.
+       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agreed in sign at tt, not at ss or ff: the edge slicers on the deck voted about 2 ps from the data slicers' instant (later at tt and ff, earlier at ss), read bit by bit against the deck's own slicer input. The block stage now measures that shift on a limited crossing and the model applies it (``doc/failures.rst``, edge slicers). With it, ``signoff sim`` of the lane bench at tt, ss and ff (2026-12-21, schematic deck, model training run) reads the checker locked with no errors and the votes in agreement at every corner: deck and model -5 and -687 at tt, +62 and +547 at ss, +113 and +223 at ff. The agreement at tt rests on a count near zero, because the net count moves by about 45% of the transitions per ps of timing and the model's front end puts its crossings 1.1 to 1.7 ps ahead of the deck's.
    * - R16
      - medium
      - ``tia_noise`` took its output at the TIA, leaving the LA out, so a TIA

@@ -241,40 +241,57 @@ Trim search thrown off by the slicer's hysteresis
    of its window is now searched again in a window four times wider about
    that edge, up to four searches; code 2 then reads 3.40 mV against
    3.42 mV in the clean run (``signoff sim`` of the model bench at ss,
-   2026-12-21). Only a threshold still at the edge after four searches
+   2026-12-21, schematic). Only a threshold still at the edge after four searches
    stops the stage.
 
 Edge slicers vote away from the data slicers' instant
-   The transistor lane's net early-late votes through the logic disagreed
-   in sign with the model's at ss and ff. Read bit by bit against the
+   In the CI run of 2026-12-21 at commit f4f4e49, the transistor lane's net
+   early-late votes through the logic disagreed in sign with the model's at
+   ss and ff (schematic deck, model training run). Read bit by bit against the
    deck's own slicer input, the edge slicers' decisions matched an ideal
    slicer at the clock table's instants moved +2, -2 and +2 ps at tt, ss
    and ff (95, 100 and 94% of transitions; 59, 88 and 45% unmoved). The
    clock table's instants come from a data step of 5 mV; an edge slicer
    decides on a limited crossing at 9 to 14 mV/ps, and there the
    StrongARM's flip point differs from the small step's by about 2 ps,
-   later at tt and ff and earlier at ss. The block stage now drives a slicer on the loaded buffer from the front end
-   itself through a rising and a falling crossing, bisects each, and the
-   model moves the edge slicers' instants by the mean shift. The CDR's lock
+   later at tt and ff and earlier at ss. The block stage now drives a
+   slicer on the loaded buffer from the front end itself through a rising
+   and a falling crossing, bisects each, and the model moves the edge
+   slicers' instants by the mean shift (+2.35, -2.10 and +1.76 ps, edge
+   deck on the schematic, CI run at commit 0d50d1b). The CDR's lock
    point on the model moves with it by about one code.
 
 Circuit fault beyond what the block stage can measure
    A circuit fault for the jitter-tolerance row must leave every block deck
    measurable at every corner, because a block stage that stops is an error
-   and not a catch. With the TIA feedback resistors ten times too large, the
-   edge deck found no flip within 45 ps of the crossing at any corner. Ten
-   times too small, the stage ran through at ss (input-referred noise
-   13.6 uA against 2.93, PRBS errors on the model, jitter tolerance 0.5),
-   but at tt and ff the slicer-input crossings followed the clocked slicers'
-   kickback rather than the pattern, so the edge deck found no flip. One
-   input device of the slicer at 120 fins moved the threshold by 12.5, 39.7
-   and 0.8 mV at tt, ss and ff and stopped the aperture search at every
-   corner. Clock buffer slips (first stage at 1 fin, coupling capacitors at
-   3 fF, third stage at 60 and 80 fins) raised the clock path's jitter by at
-   most 2.3 times at ss on its delay deck, short of the 2.5 that the row's
-   15 sigma margin at ss needs. The planted fault wires the trim cells to
+   and not a catch. Each slip below was run as ``signoff sim`` of the model
+   bench at tt, ss and ff on 2026-12-21 (schematic, model). With the TIA
+   feedback resistors ten times too large, the edge deck found the flip
+   outside its first window at every corner and outside its second search
+   too; that second search then moved a flip found below its window to the
+   wrong side (mended since, see below), so those runs do not show where
+   the flip lay. Ten times too small, the stage ran through at ss
+   (input-referred noise 13.6 uA against 2.93, PRBS errors on the model,
+   jitter tolerance 0.5), but at tt the slicer-input crossings in the edge
+   deck stayed at the same times whatever the pattern's timing (at 516 ps
+   for every falling edge tried), following the clocked slicers' kickback
+   rather than the pattern, and the deck stopped at tt and ff. One input
+   device of the slicer at 120 fins moved the threshold by 12.5, 39.7 and
+   0.8 mV at tt, ss and ff and stopped the aperture search at every corner.
+   Clock buffer slips (first stage at 1 fin, coupling capacitors at 3 fF,
+   third stage at 60 and 80 fins), run on the block stage's delay deck alone
+   at ss with its noise and transient, raised the clock path's jitter by at
+   most 2.3 times, short of the 2.5 that the row's 15 sigma margin at ss
+   needs. The planted fault wires the trim cells to
    the opposite side of the input pair, which leaves every deck at trim 0
    untouched and makes the logic's offset search end at its range.
+
+Edge deck's second search on the wrong side
+   The edge deck's second search moved the window for a flip below the
+   first one, and then read the moved window as one the flip had left at
+   its top, so it searched 40 ps above instead of below. It did not touch a
+   clean run, where no flip leaves its first window. Each side is now read
+   before either window moves.
 
 Trim table blind to the trim's direction
    The trim table's fit took each sign's direction from the sign of the
