@@ -269,8 +269,10 @@ Circuit fault beyond what the block stage can measure
    feedback resistors ten times too large, the edge deck found the flip
    outside its first window at every corner and outside its second search
    too; that second search then moved a flip found below its window to the
-   wrong side (mended since, see below), so those runs do not show where
-   the flip lay. Ten times too small, the stage ran through at ss
+   wrong side (mended since, see below). Rerun alone at tt with the mended
+   deck (2026-12-21, schematic), the falling crossing's flip lay 15.6 ps
+   from the aperture and the rising one beyond the 45 ps of both searches,
+   so the stage still stops. Ten times too small, the stage ran through at ss
    (input-referred noise 13.6 uA against 2.93, PRBS errors on the model,
    jitter tolerance 0.5), but at tt the slicer-input crossings in the edge
    deck stayed at the same times whatever the pattern's timing (at 516 ps
