@@ -343,6 +343,72 @@ fi
 
 must_fail detector_pulse_with_two_currents detector "${detector[@]}" --pulse "$cases/good.txt"
 
+# mismatch copies: spread by fin count, fixed seeds, one copy an instance
+fins_netlist=$work/mismatch_fins.sp
+{
+    echo ".subckt spread a b"
+    for ((k = 0; k < 3000; k++)); do
+        echo "Nsmall$k a b 0 0 nmos_lvt nfin=1"
+        echo "Nlarge$k a b 0 0 nmos_lvt nfin=16"
+    done
+    echo ".ends"
+} > "$fins_netlist"
+
+shift_spread() {
+    awk -v want="$2" -v pattern="$3" '
+        $1 == "*" && $2 ~ pattern {
+            sub(/.*delvtrand=/, "", $0)
+            sum += $0; squares += $0 * $0; n++
+        }
+        END {
+            if (n != 3000) { print "expected 3000 shifts, got " n ". "; exit 1 }
+            rms = sqrt(squares / n)
+            if (rms < want * 0.95 || rms > want * 1.05) { printf "rms %.4g V, expected %.4g. ", rms, want; exit 1 }
+            if (sum / n > 3 * want / sqrt(n) || -sum / n > 3 * want / sqrt(n)) { printf "mean %.3g V. ", sum / n; exit 1 }
+        }' <<<"$1"
+}
+
+if run_case mismatch_spread mismatch --netlist "$fins_netlist" --cell spread --name spread_m --seed 11 --sigma 15m; then
+    spread=$last_output
+    check mismatch_one_fin shift_spread "$spread" 0.015 '^nsmall'
+    check mismatch_sixteen_fins shift_spread "$spread" 0.00375 '^nlarge'
+fi
+
+if run_case mismatch_hierarchy mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage_m --seed 3 --sigma 15m; then
+    first=$last_output
+    problem=""
+    for copy in stage_m stage_m_xfirst stage_m_xsecond; do
+        [ "$(grep -ci "^\.subckt $copy " <<<"$first")" -eq 1 ] || problem+="no single copy $copy. "
+    done
+    grep -qi '^\.subckt pair ' <<<"$first" && problem+="the original cell was printed. "
+    grep -qi '^Xfirst .* stage_m_xfirst$' <<<"$first" || problem+="xfirst not pointed at its copy. "
+    [ "$(grep -c 'delvtrand=' <<<"$first")" -eq 10 ] || problem+="expected 5 devices and 5 summary lines. "
+    left=$(grep -i '^\* x[a-z]*\.nleft ' <<<"$first" | sed 's/.*delvtrand=//' | sort -u | wc -l)
+    [ "$left" -eq 2 ] || problem+="the two copies of one device drew the same shift. "
+    grep -q 'Rload outp outn {1k\*res_scale}' <<<"$first" || problem+="a resistor line changed. "
+    verdict mismatch_hierarchy "$problem"
+
+    second=$("$meas" mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage_m --seed 3 --sigma 15m 2>&1)
+    other=$("$meas" mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage_m --seed 4 --sigma 15m 2>&1)
+    problem=""
+    [ "$first" = "$second" ] || problem+="the same seed drew differently. "
+    [ "$first" != "$other" ] || problem+="another seed drew the same. "
+    verdict mismatch_fixed_seed "$problem"
+fi
+
+if run_case mismatch_only mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage_m --seed 3 --sigma 15m --only '^nright$'; then
+    problem=""
+    [ "$(grep -c '^\* .*delvtrand=' <<<"$last_output")" -eq 2 ] || problem+="expected two shifted devices. "
+    grep -qi '^Nleft .*delvtrand' <<<"$last_output" && problem+="a device outside --only was shifted. "
+    verdict mismatch_only "$problem"
+fi
+
+must_fail mismatch_missing_cell mismatch --netlist "$cases/mismatch_cells.sp" --cell nocell --name x_m --seed 1 --sigma 15m
+must_fail mismatch_missing_file mismatch --netlist "$work/absent.sp" --cell stage --name stage_m --seed 1 --sigma 15m
+must_fail mismatch_same_name mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage --seed 1 --sigma 15m
+must_fail mismatch_no_match mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage_m --seed 1 --sigma 15m --only '^nabsent'
+must_fail mismatch_no_fins mismatch --netlist "$cases/mismatch_nofin.sp" --cell bare --name bare_m --seed 1 --sigma 15m
+
 # broken inputs, each beside the same command on a sound file
 if run_case sound_input energy --file "$cases/good.txt" --v a --i vdd --from 1n --to 9n --rate 16e9; then
     pass sound_input

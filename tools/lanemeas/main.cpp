@@ -70,6 +70,17 @@ means that received bit i is compared with PRBS7 bit (i + s) mod 127.
       peak of the pulse. H is interpolated in magnitude and unwrapped phase
       onto a uniform grid, held at its lowest frequency down to DC and zero
       above its highest.
+
+  mismatch --netlist F --cell NAME --name NEW --seed N --sigma V [--only RE]
+      Prints, instead of figures, a copy of subcircuit NAME of the netlist F
+      under the name NEW, with a copy of every subcircuit below it for each
+      instance, named NEW_x1_x2 down the instance path. Every transistor
+      (name starting with N) whose own name matches RE (default: all) gets
+      delvtrand = V / sqrt(nfin) times a standard normal draw. The draws come
+      from a 64-bit Mersenne Twister seeded with N through the Box-Muller
+      form, in netlist order, each copy before the copies below it. A comment
+      line per transistor closes the output with its path and shift. In the
+      kit's BSIM-CMG a positive delvtrand lowers the threshold.
 )";
 
 }
@@ -89,6 +100,7 @@ int main(int argc, char** argv)
     const std::map<std::string, std::string (*)(Options&)> commands = {
         {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
         {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
+        {"mismatch", run_mismatch},
     };
     auto command = commands.find(words.front());
     if (command == commands.end()) {
