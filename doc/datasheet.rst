@@ -830,6 +830,14 @@ The bathtub is the model's estimated error rate against the sampling phase
 around the eye centre at tt, from the training run's eye and its derived
 random jitter of 0.82 ps (model, CI run at commit 0d50d1b).
 
+.. image:: plots/bathtub_ss.png
+
+At ss the same estimate stays below 1e-12 from -19.5 ps to +19.6 ps around
+the eye centre, 39.1 ps or 0.63 UI, with a derived random jitter of 1.42 ps
+(model, the ss lane bench's training run of the CI run at commit 0d50d1b).
+The sampling instant that the lane locked to lies inside that opening with
+the deck's margins of the lane results above.
+
 .. image:: plots/eye_tt.png
 
 The plot shows the slicer-input eye of the tt lane run of the CI run at

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Remakes the datasheet plots: the detector's loss from detector_ac, and the
+# Remakes the datasheet plots: the detector's loss from detector_ac, the
 # slicer-input eye, the model's training trace and its bathtub of the last
-# typical lane run (make lane first, or LANE_RUN=folder).
+# typical lane run (make lane first, or LANE_RUN=folder), and the bathtub of a
+# slow lane run (LANE_RUN_SS=folder).
 set -euo pipefail
 command -v gnuplot >/dev/null || { echo "gnuplot missing (apt-get install gnuplot-nox)" >&2; exit 1; }
 
@@ -12,7 +13,8 @@ eye=${LANE_RUN:-build/signoff/lane.sim.lane/spec/lane/tt}/eye.txt
 [ -f "$eye" ] || { echo "missing $eye: run make lane first" >&2; exit 1; }
 trace=$(dirname "$eye")/trace.txt
 bathtub=$(dirname "$eye")/bathtub.txt
-for file in "$trace" "$bathtub"; do
+bathtub_ss=${LANE_RUN_SS:-build/signoff/lane.sim.lane/spec/lane/ss}/bathtub.txt
+for file in "$trace" "$bathtub" "$bathtub_ss"; do
   [ -f "$file" ] || { echo "missing $file" >&2; exit 1; }
 done
 center=$(awk '$1 == "sample_phase_ps" { s = $3 } $1 == "margin_early_ps" { e = $3 } $1 == "margin_late_ps" { l = $3 }
@@ -65,5 +67,8 @@ set yrange [1e-30:1]
 set xrange [-40:40]
 set arrow from graph 0, first 1e-12 to graph 1, first 1e-12 nohead dashtype 2
 plot "$bathtub" using 1:2 every ::1 with lines linewidth 2 linecolor rgb "#1f4e79" notitle
+
+set output "doc/plots/bathtub_ss.png"
+plot "$bathtub_ss" using 1:2 every ::1 with lines linewidth 2 linecolor rgb "#1f4e79" notitle
 PLOT
-echo "wrote doc/plots/detector_loss.png doc/plots/eye_tt.png doc/plots/training_tt.png doc/plots/bathtub_tt.png"
+echo "wrote doc/plots/detector_loss.png doc/plots/eye_tt.png doc/plots/training_tt.png doc/plots/bathtub_tt.png doc/plots/bathtub_ss.png"
