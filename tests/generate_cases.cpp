@@ -205,6 +205,78 @@ void write_step(const std::string& name)
           {[&](double t) { return 0.5 + offset.at(t) / 2; }, [&](double t) { return 0.5 - offset.at(t) / 2; }});
 }
 
+
+// noise spectra on a grid of 50 points a decade from 120 kHz to 12 GHz
+const double boltzmann = 1.380649e-23;
+
+std::vector<double> noise_grid()
+{
+    std::vector<double> grid;
+    for (int k = 0; k <= 250; ++k)
+        grid.push_back(1.2e5 * std::pow(10.0, k / 50.0));
+    return grid;
+}
+
+double lowpass(double f)
+{
+    return 1.0 / std::sqrt(1.0 + (f / 5e9) * (f / 5e9));
+}
+
+// 500 Ohm at 300 K from the input node to ground, read through a 5 GHz low-pass
+void write_noise_resistor(const std::string& name)
+{
+    double density = std::sqrt(4.0 * boltzmann * 300.0 * 500.0);
+    write(name, {"frequency", "gain", "onoise_spectrum", "onoise_r.xtest.rknown"}, noise_grid(),
+          {[](double f) { return 500.0 * lowpass(f); }, [&](double f) { return density * lowpass(f); },
+           [&](double f) { return density * lowpass(f); }});
+}
+
+// generators with flat input-referred densities behind a 1 kOhm, 5 GHz readout; the
+// output column leaves out the last generator when told to
+struct Generator {
+    std::string name;
+    double input_density;
+};
+
+void write_noise_groups(const std::string& name, bool output_short)
+{
+    const std::vector<Generator> generators = {
+        {"onoise_n.xtia.nin_a", 3e-12},      {"onoise_n.xtia.nin_b", 4e-12},
+        {"onoise_r.xtia.rfeedback_p", 2e-12}, {"onoise_r.xdet.rlit", 1e-12},
+        {"onoise_n.xla.nin1", 6e-12},         {"onoise_n.xbias.nref", 0.5e-12},
+    };
+    std::vector<std::string> header = {"frequency", "gain", "onoise_spectrum"};
+    std::vector<std::function<double(double)>> columns = {[](double f) { return 1e3 * lowpass(f); }};
+    double power = 0.0;
+    for (std::size_t k = 0; k < generators.size(); ++k)
+        if (!output_short || k + 1 < generators.size())
+            power += generators[k].input_density * generators[k].input_density;
+    columns.push_back([power](double f) { return std::sqrt(power) * 1e3 * lowpass(f); });
+    for (const Generator& generator : generators) {
+        header.push_back(generator.name);
+        double density = generator.input_density;
+        columns.push_back([density](double f) { return density * 1e3 * lowpass(f); });
+    }
+    write(name, header, noise_grid(), columns);
+}
+
+// one broken value in an otherwise sound resistor table
+void write_noise_broken(const std::string& name, int row, int column, double value)
+{
+    std::vector<double> grid = noise_grid();
+    double density = std::sqrt(4.0 * boltzmann * 300.0 * 500.0);
+    auto pick = [&](int c, double f, double sound) {
+        if (c == column && std::abs(f - grid[static_cast<std::size_t>(row)]) < 1e-6 * f)
+            return value;
+        return sound;
+    };
+    if (column == 0)
+        std::swap(grid[static_cast<std::size_t>(row)], grid[static_cast<std::size_t>(row) + 1]);
+    write(name, {"frequency", "gain", "onoise_r.xtest.rknown"}, grid,
+          {[&](double f) { return pick(1, f, 500.0 * lowpass(f)); },
+           [&](double f) { return pick(2, f, density * lowpass(f)); }});
+}
+
 }
 
 int main(int argc, char** argv)
@@ -239,5 +311,12 @@ int main(int argc, char** argv)
     write_lowpass_pulse("lowpass_pulse.txt", 10e9, 1.0);
     write_lowpass_pulse("lowpass_pulse_slow.txt", 5e9, 1.0);
     write_lowpass_pulse("lowpass_pulse_inverted.txt", 10e9, -1.0);
+
+    write_noise_resistor("noise_resistor.txt");
+    write_noise_groups("noise_groups.txt", false);
+    write_noise_groups("noise_output_short.txt", true);
+    write_noise_broken("noise_backwards.txt", 100, 0, 0.0);
+    write_noise_broken("noise_negative.txt", 100, 2, -1e-9);
+    write_noise_broken("noise_zero_gain.txt", 100, 1, 0.0);
     return 0;
 }

@@ -343,6 +343,97 @@ fi
 
 must_fail detector_pulse_with_two_currents detector "${detector[@]}" --pulse "$cases/good.txt"
 
+# noise integration: 500 Ohm at 300 K gives sqrt(4kT/R) at the input over the band
+resistor_ua() {
+    awk -v b="$1" 'BEGIN { printf "%.6f", sqrt(4 * 1.380649e-23 * 300 / 500 * b) * 1e6 }'
+}
+noise=(noise --file "$work/noise_resistor.txt" --gain gain --output onoise_spectrum)
+
+if run_case noise_resistor "${noise[@]}" --to 12g; then
+    output=$(awk 'BEGIN { p = 5e9; printf "%.6f", sqrt(4 * 1.380649e-23 * 300 * 500 * p * (atan2(12e9, p) - atan2(1.2e5, p))) * 1e3 }')
+    problem=$(near "$last_output" input_noise_ua "$(resistor_ua 11999880000)" 0.0005)
+    problem+=$(near "$last_output" rest_ua "$(resistor_ua 11999880000)" 0.0005)
+    problem+=$(near "$last_output" output_noise_mv "$output" 0.0005)
+    problem+=$(near "$last_output" generators 1 0)
+    verdict noise_resistor "$problem"
+fi
+
+if run_case noise_upper_limit "${noise[@]}" --to 6g; then
+    check noise_upper_limit near "$last_output" input_noise_ua "$(resistor_ua 5999880000)" 0.0005
+fi
+
+if run_case noise_limit_between_points "${noise[@]}" --to 7.7g; then
+    check noise_limit_between_points near "$last_output" input_noise_ua "$(resistor_ua 7699880000)" 0.0005
+fi
+
+if run_case noise_lower_limit "${noise[@]}" --from 6g --to 12g; then
+    check noise_lower_limit near "$last_output" input_noise_ua "$(resistor_ua 6e9)" 0.0005
+fi
+
+must_fail noise_limit_past_data "${noise[@]}" --to 13g
+must_fail noise_limit_before_data "${noise[@]}" --from 100k --to 12g
+
+# flat input densities of 3, 4, 2, 1, 6 and 0.5 pA over 12 GHz less 120 kHz
+band_ua() {
+    awk -v d="$1" 'BEGIN { printf "%.6f", d * 1e-12 * sqrt(11999880000) * 1e6 }'
+}
+groups=(noise --file "$work/noise_groups.txt" --gain gain --output onoise_spectrum --to 12g)
+pair='pair=*.xtia.nin_*'
+feedback='feedback=*.xtia.rfeedback_*'
+shunt='shunt=*.xdet.rlit,*.xdet.rdark'
+la='la=*.xla.*'
+
+if run_case noise_groups "${groups[@]}" --group "$pair" --group "$feedback" --group "$shunt" --group "$la"; then
+    problem=$(near "$last_output" pair_ua "$(band_ua 5)" 0.0005)
+    problem+=$(near "$last_output" feedback_ua "$(band_ua 2)" 0.0005)
+    problem+=$(near "$last_output" shunt_ua "$(band_ua 1)" 0.0005)
+    problem+=$(near "$last_output" la_ua "$(band_ua 6)" 0.0005)
+    problem+=$(near "$last_output" rest_ua "$(band_ua 0.5)" 0.0005)
+    problem+=$(near "$last_output" input_noise_ua "$(band_ua "$(awk 'BEGIN { print sqrt(66.25) }')")" 0.0005)
+    sum=$(awk -v o="$last_output" 'BEGIN {
+        n = split(o, line, "\n")
+        for (i = 1; i <= n; i++) { split(line[i], w, " = "); if (w[1] ~ /_ua$/ && w[1] != "input_noise_ua") s += w[2] ^ 2 }
+        printf "%.6f", sqrt(s) }')
+    problem+=$(near "$last_output" input_noise_ua "$sum" 0.00001)
+    verdict noise_groups "$problem"
+fi
+
+if run_case noise_groups_reversed "${groups[@]}" --group "$la" --group "$shunt" --group "$feedback" --group "$pair"; then
+    problem=$(near "$last_output" pair_ua "$(band_ua 5)" 0.0005)
+    problem+=$(near "$last_output" la_ua "$(band_ua 6)" 0.0005)
+    problem+=$(near "$last_output" rest_ua "$(band_ua 0.5)" 0.0005)
+    verdict noise_groups_reversed "$problem"
+fi
+
+# overlapping groups: the first given takes the shared generator nin_a
+if run_case noise_first_group_takes "${groups[@]}" --group 'early=*.nin_a,*.xla.*' --group 'late=*.nin_*'; then
+    problem=$(near "$last_output" early_ua "$(band_ua "$(awk 'BEGIN { print sqrt(45) }')")" 0.0005)
+    problem+=$(near "$last_output" late_ua "$(band_ua 4)" 0.0005)
+    verdict noise_first_group_takes "$problem"
+fi
+
+if run_case noise_first_group_takes_reversed "${groups[@]}" --group 'late=*.nin_*' --group 'early=*.nin_a,*.xla.*'; then
+    problem=$(near "$last_output" early_ua "$(band_ua 6)" 0.0005)
+    problem+=$(near "$last_output" late_ua "$(band_ua 5)" 0.0005)
+    verdict noise_first_group_takes_reversed "$problem"
+fi
+
+if run_case noise_no_group "${groups[@]}"; then
+    check noise_no_group near "$last_output" rest_ua "$(band_ua "$(awk 'BEGIN { print sqrt(66.25) }')")" 0.0005
+fi
+
+must_fail noise_output_short noise --file "$work/noise_output_short.txt" --gain gain --output onoise_spectrum --to 12g
+must_fail noise_group_takes_nothing "${groups[@]}" --group "$pair" --group 'missing=*.xpi.*'
+must_fail noise_group_named_rest "${groups[@]}" --group 'rest=*.xla.*'
+must_fail noise_group_twice "${groups[@]}" --group "$la" --group 'la=*.xdet.*'
+must_fail noise_group_without_pattern "${groups[@]}" --group pair
+must_fail noise_missing_file noise --file "$work/absent.txt" --gain gain --to 12g
+must_fail noise_garbled_line noise --file "$cases/garbled.txt" --gain a --to 5n
+must_fail noise_missing_gain noise --file "$work/noise_resistor.txt" --gain loop_gain --to 12g
+must_fail noise_frequency_backwards noise --file "$work/noise_backwards.txt" --gain gain --to 12g
+must_fail noise_negative_density noise --file "$work/noise_negative.txt" --gain gain --to 12g
+must_fail noise_zero_gain noise --file "$work/noise_zero_gain.txt" --gain gain --to 12g
+
 # broken inputs, each beside the same command on a sound file
 if run_case sound_input energy --file "$cases/good.txt" --v a --i vdd --from 1n --to 9n --rate 16e9; then
     pass sound_input

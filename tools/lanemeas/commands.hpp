@@ -10,3 +10,4 @@ std::string run_eye(Options& options);
 std::string run_energy(Options& options);
 std::string run_drift(Options& options);
 std::string run_detector(Options& options);
+std::string run_noise(Options& options);

@@ -70,6 +70,25 @@ means that received bit i is compared with PRBS7 bit (i + s) mod 127.
       peak of the pulse. H is interpolated in magnitude and unwrapped phase
       onto a uniform grid, held at its lowest frequency down to DC and zero
       above its highest.
+
+  noise --file F --gain NAME --to F [--from F] [--output NAME]
+      [--group NAME=PATTERN[,PATTERN...]]...
+      The file holds frequency, the gain from the input to the output
+      (magnitude, V/A) and the output noise density of each generator in
+      V/sqrt(Hz), as the noise1 plot of a noise analysis with a summary
+      holds them. Every column but the frequency, the gain and --output is
+      a generator. Each generator's density squared over the gain squared
+      is integrated by the trapezoid rule on the given grid from --from
+      (default the first frequency) to --to, which must lie inside the
+      data. Prints generators, output_noise_mv, input_noise_ua and
+      NAME_ua for each group, input-referred and rms, then rest_ua for
+      the generators no group takes. A pattern matches a whole column name,
+      without regard to case, with * for any run of characters and ? for
+      one. A generator belongs to the first group, in the order given,
+      with a pattern that matches it, and a group that takes no generator
+      is an error. With --output, that column is the total output density,
+      and the generators must add up to it in power within 0.1% at every
+      frequency.
 )";
 
 }
@@ -89,6 +108,7 @@ int main(int argc, char** argv)
     const std::map<std::string, std::string (*)(Options&)> commands = {
         {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
         {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
+        {"noise", run_noise},
     };
     auto command = commands.find(words.front());
     if (command == commands.end()) {
