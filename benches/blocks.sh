@@ -89,6 +89,27 @@ slicer_loads() {
   done
 }
 
+# detector at the pattern mean with the test current at the illuminated pad, pads,
+# bias, tia, and la with cal_en low through 1 kOhm, into the four slicers
+front_end_noise_netlist() {
+  cat <<NET
+.include $root/benches/detector.inc
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Vpat pat 0 $blocks_pattern_mean
+Xdet pat inp inn detector
+Xpad inp inn pads
+Itest 0 inp dc 0 ac 1
+Xtia inp inn tiap tian vbn_tia vdd 0 tia
+Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+$(slicer_loads slp sln)
+NET
+}
+
 # select levels of one interpolator through 1 kOhm, from a schedule of "time code" pairs,
 # each change ramped over 20 ps from its time
 select_sources() {
@@ -187,21 +208,8 @@ measure_blocks() {
 
   # operating points, input noise and transimpedance
   { block_header "input noise with the detector, tia, la and slicer loads"
+    front_end_noise_netlist
     cat <<NET
-.include $root/benches/detector.inc
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
-Vpat pat 0 $blocks_pattern_mean
-Xdet pat inp inn detector
-Xpad inp inn pads
-Itest 0 inp dc 0 ac 1
-Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vdd 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-$(slicer_loads slp sln)
 
 .control
 op
