@@ -81,6 +81,25 @@ means that received bit i is compared with PRBS7 bit (i + s) mod 127.
       form, in netlist order, each copy before the copies below it. A comment
       line per transistor closes the output with its path and shift. In the
       kit's BSIM-CMG a positive delvtrand lowers the threshold.
+
+  noise --file F --gain NAME --to F [--from F] [--output NAME]
+      [--group NAME=PATTERN[,PATTERN...]]...
+      The file holds frequency, the gain from the input to the output
+      (magnitude, V/A) and the output noise density of each generator in
+      V/sqrt(Hz), as the noise1 plot of a noise analysis with a summary
+      holds them. Every column but the frequency, the gain and --output is
+      a generator. Each generator's density squared over the gain squared
+      is integrated by the trapezoid rule on the given grid from --from
+      (default the first frequency) to --to, which must lie inside the
+      data. Prints generators, output_noise_mv, input_noise_ua and
+      NAME_ua for each group, input-referred and rms, then rest_ua for
+      the generators no group takes. A pattern matches a whole column name,
+      without regard to case, with * for any run of characters and ? for
+      one. A generator belongs to the first group, in the order given,
+      with a pattern that matches it, and a group that takes no generator
+      is an error. With --output, that column is the total output density,
+      and the generators must add up to it in power within 0.1% at every
+      frequency.
 )";
 
 }
@@ -101,6 +120,8 @@ int main(int argc, char** argv)
         {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
         {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
         {"mismatch", run_mismatch},
+
+        {"noise", run_noise},
     };
     auto command = commands.find(words.front());
     if (command == commands.end()) {
