@@ -1124,31 +1124,84 @@ budgeted figure stands beside the measured one and names its run.
      - 11.23 (0.70 pJ/bit)
      - ``lane``, CI run
 
-.. list-table:: Input-referred noise to 12 GHz at ss, 105 C, passives +20% (limit 3 uA rms)
+.. list-table:: Input-referred noise to 12 GHz (limit 3 uA rms at ss, 105 C, passives +20%)
    :header-rows: 1
 
    * - Contribution
-     - Budget (uA rms)
-     - Measured
-   * - Input pair, both sides
+     - Budget at ss (uA rms)
+     - ss
+     - tt
+     - ff
+   * - TIA input pair, both sides
      - 2.35
-     - not measured alone
-   * - Feedback resistors
+     - 1.53
+     - 1.11
+     - 0.88
+   * - TIA feedback resistors
      - 0.91
-     - not measured alone
+     - 0.70
+     - 0.73
+     - 0.79
+   * - Later TIA stages (node-2 loads, Gmz pair, stages 2 and 3)
+     - 0.5, with the LA
+     - 1.66
+     - 1.10
+     - 0.85
+   * - LA, offset loop included
+     - (above)
+     - 1.22
+     - 1.14
+     - 1.38
    * - Detector shunts
      - 0.22
-     - not measured alone
-   * - Later stages and LA
-     - 0.5
-     - about 1.2, from 2.88 at the slicer input against 2.60 at the TIA
-       output (``tia_noise``, 2026-12-21)
-   * - Total at the slicer input
+     - 0.20
+     - 0.18
+     - 0.17
+   * - Internal resistors of the bench detector
+     - none
+     - 0.98
+     - 0.89
+     - 0.85
+   * - Bias, slicer loads and the rest
+     - none
+     - 0.02
+     - 0.02
+     - 0.03
+   * - TIA devices together
+     - 2.5
+     - 2.37
+     - 1.72
+     - 1.46
+   * - Total at the slicer input (the specification's row at ss)
      - 2.58
-     - 2.88 (``tia_noise``), 2.93 (block stage's noise deck, CI run)
+     - 2.84
+     - 2.25
+     - 2.19
 
-The contributions are not measured alone, because the signed-off noise bench
-that prints them is not built yet.
+The noise bench (``benches/noise.sh``, bench ``noise``) runs .noise on the
+detector, pads, bias, TIA and LA loaded by four slicers, referred to a current
+source at the illuminated pad with both detector shunts and the shielded strip
+in place, from 120 kHz (a decade below the offset loop's lowest high-pass
+corner) to 12 GHz at 100 points a decade. ``lanemeas noise`` integrates each
+generator's density over the gain by the trapezoid rule and groups the
+generators; the sum of the groups is the row's figure. The bench fails if
+ngspice's own integrated total differs by more than 2% (-0.65%, +0.45% and
++0.24% at ss, tt and ff), if a 500 Ohm resistor alone misses 4kT/R over the
+band by more than 1%, or if a KLU solver reaches the decks. Figures are from
+``signoff sim signoff/lane.toml noise`` at each corner on 2026-12-21
+(schematic). With the TIA output as the output the bench reads 2.57, 1.95 and
+1.70 uA rms.
+
+The TIA's own devices stay within the 2.5 uA that the budget gives the TIA,
+and the input pair and feedback resistors within their lines, while the later
+TIA stages and the LA take about 2 uA against the 0.5 uA budgeted for them.
+The bench detector's three 1 kOhm resistors a strip, which shape its response,
+are counted although a photodiode has no such noise, so the total errs high by
+about 0.17 uA (2.67 uA without them at ss). ngspice's integrated total refers
+each interval to the gain at its upper end, so on a coarse grid it reads high
+where the gain falls near 12 GHz: the block stage's noise deck for the model
+(20 points a decade) read 2.93 uA at ss in the CI run at commit 0d50d1b,
+against 2.84 from the integral of each generator.
 
 .. list-table:: Sampling budget a side of the eye at ss (UI 62.5 ps)
    :header-rows: 1
