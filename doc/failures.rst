@@ -30,6 +30,21 @@ Noise integration grid
    1 MHz stopped short of 12 GHz. The sweep now runs ``dec 50 1.2meg 12g``,
    checked against a lone 500 Ohm resistor at 105 C (0.708 uA).
 
+Input noise from ngspice's integrated total
+   ngspice refers each interval of a .noise sweep to the gain at its upper
+   end, so where the gain falls near 12 GHz its integrated total reads high
+   on a coarse grid: 2.94 uA rms at ss at 20 points a decade, 2.88 at 50 and
+   2.85 at 200, against 2.84 from the integral of each generator over the
+   gain. The noise bench integrates each generator by the trapezoid rule
+   (``lanemeas noise``) at 100 points a decade and fails if ngspice's total
+   differs by more than 2%.
+
+Noise spectra written from the integrated plot
+   After a noise analysis the current plot is the integrated one, so wrdata
+   of the spectra stopped with "different lengths", and ngspice still exited
+   with status 0. The noise bench selects the spectra's plot by name and
+   fails on any error line in its log.
+
 TIA zero-nested path too weak
    With the nested path's zero at 120 MHz, detector plus TIA read 2.5 dB down
    at 8 GHz at tt and 3.2 dB at ff. The path cut the core's low-frequency gain
