@@ -106,9 +106,11 @@ item also stands in ``signoff/pending``.
        and referral to a floating source halved it.
      - Noise referred to a current source at the illuminated pad with both
        shunts in place, input gm 55 mS a side.
-     - The signed-off noise bench and its known-answer tests are not built
-       yet (pending). ``tia_noise`` gives 2.60 uA rms at ss as a design
-       figure.
+     - ``noise`` reads 2.84 uA rms at the slicer input at ss, 2.25 at tt
+       and 2.19 at ff, with each contribution, a 500 Ohm known answer and a
+       check against ngspice's own total (``signoff sim`` at each corner,
+       2026-12-21, schematic). The TIA's own devices give 2.37 uA at ss,
+       within the 2.5 uA that the budget gives the TIA (closed).
    * - R9
      - medium
      - Unequal loads on the data and edge clock buffers gave about 4 ps of
