@@ -153,6 +153,21 @@ R7 bench stepping too fast
    one step a word, and read ck2 periods up to 504.6 ps. The bench now steps
    only the named transitions, 2 ns or more apart.
 
+Circuit fault for the interpolator
+   A fault for the interpolator's rows must leave the pi bench running at
+   every corner and miss a row where it is judged. Each slip ran as
+   ``signoff sim`` of the pi bench with the patch on a copy (2026-12-21,
+   schematic). With cell 0's two select bits in the wrong order the phase
+   stepped back by 3.2 and 3.0 degrees at ss, 3.9 and 4.3 at tt and 3.8 and
+   4.0 at ff, at the steps from codes 0 and 32, so every corner read
+   non-monotonic, with 9.9 to 11.1 degrees of INL. With cell 0's I and Q
+   inputs crossed, ss stepped back by 5.2 and 5.4 degrees (INL 10.9), and
+   with its I pair's inputs swapped by 2.9 and 3.7 degrees (INL 10.1). No
+   single-cell slip tried brought the INL past 14 degrees. Cell 1 tied to
+   cell 0's selects read non-monotonic at ss only through steps of -0.03 to
+   -1.2 degrees and was dropped. The planted fault is the swapped select
+   bits, aimed at the monotonic row.
+
 Clock buffer duty error at ss (open)
    Skew plus duty error comes to 2.23 ps at ss against 2 ps in the sampling
    budget. The duty error spreads from -1.3 ps at ss to 0.8 ps at ff. A
