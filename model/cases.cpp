@@ -210,6 +210,7 @@ struct Case {
     bool hold = false;
     std::vector<std::pair<int, int>> writes;
     std::vector<Expectation> expectations;
+    std::vector<std::string> shown;
 };
 
 Case read_case(const std::string& path, const std::string& name)
@@ -242,6 +243,12 @@ Case read_case(const std::string& path, const std::string& name)
             if (std::find(comparisons.begin(), comparisons.end(), words[2]) == comparisons.end())
                 fail(where + ": unknown comparison " + words[2]);
             c.expectations.push_back({words[1], words[2], words[3], number});
+            continue;
+        }
+        if (words[0] == "show") {
+            if (words.size() != 2)
+                fail(where + ": expected 'show NAME'");
+            c.shown.push_back(words[1]);
             continue;
         }
         if (words.size() != 4 || words[2] != "=")
@@ -340,6 +347,17 @@ Results run_case(const Case& c, const std::string& work)
     if (cal_fall >= 0 && first_move >= 0)
         results["offset_wait_ns"] = number_text((first_move - cal_fall) * 4 * clock_period * 1e9);
 
+    // the calibration input is zero, so the threshold at the trim found is the trimmed offset
+    if (cal_fall >= 0) {
+        const char* names[] = {"d0", "d1", "e0", "e1"};
+        for (int s = 0; s < 4; ++s) {
+            int trim = calibrated[static_cast<std::size_t>(s)];
+            results[std::string("trim_") + names[s]] = std::to_string(trim);
+            results[std::string("trimmed_") + names[s] + "_mv"] =
+                number_text(model.parameters.threshold_mv[static_cast<std::size_t>(s)][static_cast<std::size_t>(trim + 31)]);
+        }
+    }
+
     if (lane.locked()) {
         if (c.hold)
             lane.write(reg::control, reg::run | reg::hold);
@@ -436,6 +454,12 @@ std::string run_cases(const std::string& folder, const std::string& work)
                 shown += " " + expectation.name + "=" + value;
                 if (found == results.end() || !meets(expectation, value))
                     verdict += " " + expectation.name + " " + expectation.comparison + " " + expectation.value + " not met;";
+            }
+            for (const std::string& name : c.shown) {
+                auto found = results.find(name);
+                shown += " " + name + "=" + (found == results.end() ? "missing" : found->second);
+                if (found == results.end())
+                    verdict += " " + name + " missing;";
             }
             for (const char* extra : {"lock_us", "peak_phase_error_ps", "state", "fail_reason"})
                 if (results.count(extra) && shown.find(std::string(" ") + extra + "=") == std::string::npos)

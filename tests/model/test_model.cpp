@@ -586,6 +586,31 @@ void test_logic_bench(const std::string& binary, const std::string& work)
     check("logic_bench_missed_case", text.find("case missed = FAIL") != std::string::npos, text);
 }
 
+// trims and trimmed offsets of a search on known offsets, 1.5 mV a step: the search
+// ends one step or less below zero, 3.2 - 3 * 1.5 and -2.1 + 1 * 1.5
+void test_calibration_results(const std::string& binary, const std::string& work)
+{
+    std::string folder = work + "/trim_cases";
+    mkdir(folder.c_str(), 0777);
+    std::ofstream(folder + "/known.txt") << "set offset_d0_mv = 3.2\nset offset_d1_mv = -2.1\n"
+                                            "show trim_d0\nshow trimmed_d0_mv\nshow trim_d1\nshow trimmed_d1_mv\n"
+                                            "expect locked = 1\n";
+    std::ofstream(folder + "/unshown.txt") << "show no_such_result\nexpect locked = 1\n";
+    std::ofstream(folder + "/bare.txt") << "show\nexpect locked = 1\n";
+    std::string text = run_output(binary + " logic --cases " + folder + " --work " + work + "/trim_work");
+    auto shown = [&](const std::string& name) {
+        std::size_t at = text.find(" " + name + "=");
+        return at == std::string::npos ? std::nan("") : std::atof(text.c_str() + at + name.size() + 2);
+    };
+    check("calibration_known_pass", text.find("case known = pass") != std::string::npos, text);
+    near("calibration_trim_d0", shown("trim_d0"), -3, 0);
+    near("calibration_trimmed_d0", shown("trimmed_d0_mv"), -1.3, 1e-6);
+    near("calibration_trim_d1", shown("trim_d1"), 1, 0);
+    near("calibration_trimmed_d1", shown("trimmed_d1_mv"), -0.6, 1e-6);
+    check("calibration_missing_shown", text.find("case unshown = FAIL") != std::string::npos, text);
+    check("calibration_bare_show", text.find("case bare = FAIL") != std::string::npos, text);
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -611,6 +636,7 @@ int main(int argc, char** argv)
     guarded("command_line", [&] { test_command_line(binary, work); });
     guarded("replay", [&] { test_replay(synth, binary, work); });
     guarded("logic_bench", [&] { test_logic_bench(binary, work); });
+    guarded("calibration_results", [&] { test_calibration_results(binary, work); });
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
