@@ -22,7 +22,7 @@ read_delay=60
 undecided_v=0.05
 
 # searches: the flip within a resolution at the slicer input, the first probes from
-# guesses that only set the cost
+# guesses that only set the cost, the hysteresis guess from the last slicer measured
 trimmed_resolution_mv=0.25
 untrimmed_resolution_mv=0.5
 step_guess_mv=1.5
@@ -283,6 +283,7 @@ measure_seed() {
     one_trimmed=$flip
     find_flip "$seed" "$k" "$code" 0 "$(awk -v f="$one_trimmed" -v h="$hysteresis_guess_mv" 'BEGIN { print f - h }')" 0.5 "$trimmed_resolution_mv"
     zero_trimmed=$flip
+    hysteresis_guess_mv=$(awk -v a="$one_trimmed" -v b="$zero_trimmed" 'BEGIN { printf "%.4f", a - b }')
     find_flip "$seed" "$k" 0 1 "$(awk -v v="$vd" -v s="$step_guess_mv" -v c="$code" 'BEGIN { print v - s * c }')" \
       "$(awk -v c="$code" -v s="$step_guess_mv" 'BEGIN { printf "%.4f", 0.2 * s * (c < 0 ? -c : c) + 1 }')" "$untrimmed_resolution_mv"
     one_untrimmed=$flip
