@@ -1060,6 +1060,80 @@ average. Steps near zero are about 0.8 mV and the step from 15 to 16 is about
 2 mV. At ss, +31 and -31 read +43.5 and -43.5 mV. The full ``slicer_trim``
 bench has not run at any corner, and no trim figure exists at ff.
 
+Slicer offset under mismatch
+----------------------------
+
+The offset bench (``benches/offset.sh``, bench ``offset``) gives every
+transistor of the four slicers and of the LA's output stage, neutralizing
+pair and dummy pair a threshold shift drawn with 15 mV sigma over the square
+root of its fin count, from fixed seeds 1 to 4 (16 slicers a corner). The
+trims come from the logic's own successive approximation with ``cal_en``
+high, read through the mismatched dummy pair. Each slicer's offset is then
+measured from true zero at the LA input with ``cal_en`` low and the offset
+loop at its zero-input state, as the LA output difference at the slicer's
+flip less that at zero input, the mean of the flips after a one and after a
+zero. Each slicer is clocked alone in its runs, because a neighbour deciding
+31.25 ps earlier moved a flip by about 0.9 mV. Figures are from ``signoff
+sim signoff/lane.toml offset`` at each corner on 2026-12-21 (schematic).
+
+.. list-table:: Slicer offset at the slicer input, 16 slicers a corner (limit 10 mV after trim)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst offset before trim (mV)
+     - 17.9
+     - 17.9
+     - 18.2
+   * - Worst offset after trim (mV)
+     - 4.96
+     - 4.85
+     - 5.03
+   * - Mean and sigma after trim (mV)
+     - -2.50, 1.27
+     - -2.52, 1.05
+     - -2.34, 1.29
+   * - Limit's distance from the mean after trim (sigma)
+     - 5.9
+     - 7.1
+     - 6.0
+   * - Dummy pair's offset at the slicers, greatest (mV)
+     - 2.14
+     - 1.93
+     - 2.18
+   * - Slicer hysteresis after trim (mV)
+     - 0.89 to 1.10
+     - 1.45 to 1.70
+     - 0.58 to 0.83
+   * - Searches ending at the end of the trim range
+     - 0
+     - 0
+     - 0
+   * - CPU (s)
+     - 592
+     - 568
+     - 623
+
+After trim the offsets sit about 2.4 mV below zero on average. The search
+keeps a bit only when the slicer decides more ones than zeros, so it leaves
+each threshold up to one step below the dummy pair's level, mismatch widens
+single trim steps to about 3.5 mV, and the centre of the hysteresis lies half
+its width below the edge that the search acts on. Four seeds fit about 600
+CPU s a corner (110 to 150 s a seed). On a normal fit the limit lies 5.9 to
+7.1 sigma from the mean. Without a fit, a new slicer lies beyond the run's
+worst with a chance of about 1 in 17 at each corner, and a 3-sigma dummy pair
+with the largest search residual seen and half the hysteresis comes to 9.4 to
+9.8 mV, inside the limit with little to spare.
+
+The worst seed's offsets before trim (up to 18.2 mV) were given to the model,
+and the logic's own search calibrated and locked at every corner, leaving
+-0.01 to -1.34 mV on the model's uniform 1.5 mV trim step. The same offsets
+scaled until the largest reads 60 mV made the search end at its range, with
+fail reason ``calibration_range`` and that slicer's range flag, at every
+corner.
+
 Integration rules
 -----------------
 

@@ -213,10 +213,14 @@ item also stands in ``signoff/pending``.
        offset is trimmed into every slicer and returns when ``cal_en`` falls.
      - The dummy pair is degenerated (32 fins, 1 kOhm a leg) so that a
        2-sigma dummy leaves well under 10 mV at the slicers.
-     - ``la_oc`` reads 1.6 mV sigma at the slicers from a threshold
-       sensitivity times the kit's sigma (no mismatch run). The offset bench
-       that finds trims through the mismatched dummy pair is not built yet
-       (pending).
+     - ``offset`` finds the trims through the mismatched dummy pair with the
+       logic's search and measures each slicer's offset from true zero at
+       the LA input (seeds 1 to 4, 16 slicers a corner): 4.96, 4.85 and
+       5.03 mV worst after trim at tt, ss and ff, against the
+       specification's 10 mV, with the dummy pair at up to 2.18 mV at the
+       slicers (``signoff sim``, 2026-12-21, schematic). Each slicer is
+       measured alone, and a neighbour's kick of about 0.9 mV is not
+       bounded by a bench (pending).
    * - S3
      - high
      - Clock-path mismatch is budgeted at 4 ps but no run applies it, so

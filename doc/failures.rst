@@ -332,6 +332,18 @@ Trim table blind to the trim's direction
    way its code 31 was measured to; the tables at tt, ss and ff of the CI
    run come out the same to the last digit.
 
+Offset bench gain read from an operating point
+   The offset bench held the offset loop at its zero-input state with
+   ``.ic``, but an ``op`` ignores ``.ic``, so the loop cancelled the probe and
+   the LA's gain read 0.40. Every level is now read at a transient's
+   operating point.
+
+Slicer flips moved by a neighbouring slicer (open)
+   With several slicers probed in one run, 31.25 ps apart, the trimmed flip
+   of d1 at tt, seed 1, read -0.91 mV and -1.80 mV under two probe
+   schedules. Each run of the offset bench now clocks one slicer, and no
+   bench bounds the neighbour's effect.
+
 Slicer hysteresis (open)
    At ss the slicer's threshold at trim 0 reads +0.86 mV with its output
    latch starting from the operating point and -0.86 mV starting with q low,
