@@ -24,6 +24,7 @@ build/tests/generate_cases: tests/generate_cases.cpp
 test: build/bin/lanemeas build/tests/generate_cases rtl-lint test-model
 	tests/circuits_check.sh
 	tests/run_tests.sh
+	tests/crossed_check.sh
 	tests/rtl/smoke.sh
 
 # the pattern include is committed, so it is remade only on request
@@ -53,5 +54,18 @@ check: test detector-check model
 
 plots: meas
 	tools/plots.sh
+
+# crossed corners, outside CI
+# The temperature crossings keep their process corner's passive scale (1.2 at
+# ss_cold, 0.8 at ff_hot), as benches/crossed.toml sets out. The table is
+# written whether or not the runs pass, and the target fails if any does.
+.PHONY: crossed crossed-test
+
+crossed: crossed-test
+	python3 tools/crossed.py run benches/crossed.toml build/crossed -j 2
+	python3 tools/crossed.py table benches/crossed.toml build/crossed doc/crossed_corners.txt
+
+crossed-test:
+	tests/crossed_check.sh
 
 include model/model.mk

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+# figure and the specification's row that bounds it
+ROWS = {
+    "tia_noise": [("input_noise_ua", "input_noise"), ("input_noise_la_ua", "input_noise")],
+    "pi": [("codes", "pi_codes"), ("monotonic", "pi_monotonic"), ("inl_deg", "pi_inl")],
+}
+
+# figure, least, greatest and the reason for a working bound
+WORKING = {
+    "detector_ac": [
+        ("loss_8g_db", 0, None, "response measured"),
+        ("difference_ua", 0, None, "response measured"),
+    ],
+    "biasop": [
+        # the deck prints amperes under this name
+        ("tail10_ua", 70e-6, 130e-6, "10-fin tail within 30% of 10 uA a fin"),
+    ],
+    "tia_ac": [
+        ("bw_ghz", 8, None, "bandwidth at least half the bit rate"),
+        ("peak_db", None, 3, "peaking of detector and TIA at most 3 dB"),
+    ],
+    "tia_tran": [
+        ("stop_ns", 26, None, "ran to its stop time"),
+        ("eye_height_mv", 0, None, "TIA output eye open"),
+        ("eye_width_ui", 0.5, None, "TIA output eye at least 0.5 UI wide"),
+    ],
+    "la_ac": [
+        ("bw_ghz", 8, None, "bandwidth at least half the bit rate"),
+        ("hp_corner_mhz", 0.78, None, "five offset-loop time constants within the logic's 1.02 us wait"),
+    ],
+    "la_cal": [
+        ("tlast_ns", 7e-9, None, "ran to its stop time (printed in seconds)"),
+        ("cal_residual_mv", None, 0.8, "residual with cal_en below the smallest trim step"),
+    ],
+    "slicer_tran": [
+        ("stop_ps", 2.6e-9, None, "ran to its stop time (printed in seconds)"),
+        ("decision_errors", None, 0, "2 mV and 150 mV resolved within 100 ps"),
+    ],
+    "pi": [],
+    "tia_noise": [],
+    "clk_delay": [
+        ("clk_duty_pct", 40, 60, "clk toggles, duty cycle 40 to 60%"),
+        ("clkb_duty_pct", 40, 60, "clkb toggles, duty cycle 40 to 60%"),
+    ],
+    "clk_skew": [
+        ("skew_ps", -31.25, 31.25, "clk_e between clk_d and clk_db"),
+        ("duty_d_ps", -12.5, 12.5, "clk_d duty cycle 40 to 60%"),
+        ("duty_e_ps", -12.5, 12.5, "clk_e duty cycle 40 to 60%"),
+    ],
+    "div_tran": [
+        ("stop_ps", 6000, None, "ran to its stop time"),
+        ("ck4_period_ps", 249, 251, "ck4 divides the 125 ps clock by 2"),
+        ("ck2_period_ps", 499, 501, "ck2 divides the 125 ps clock by 4"),
+    ],
+    "demux_r4": [
+        ("stop_ps", 10000, None, "ran to its stop time"),
+        ("output_changes", 1, None, "outputs move"),
+        ("split_slack_min_ps", 0, None, "split-flop setup and hold slack"),
+        ("ck2_rise_capture_margin_ps", 0, None, "outputs settled at the logic's ck2 rise"),
+    ],
+}
+
+
+def load_config(path):
+    with open(path, "rb") as file:
+        config = tomllib.load(file)
+    rows = {}
+    include = config.get("include")
+    if include:
+        with open(include, "rb") as file:
+            rows = {row["name"]: row for row in tomllib.load(file).get("spec", [])}
+    return config, rows
+
+
+def run_folder(runs, corner, bench):
+    return os.path.join(runs, corner, bench)
+
+
+def run_one(config_path, runs, corner, bench):
+    folder = run_folder(runs, corner, bench)
+    os.makedirs(os.path.dirname(folder), exist_ok=True)
+    status_path = folder + ".json"
+    if os.path.exists(status_path):
+        os.remove(status_path)
+
+    command = ["signoff", "sim", config_path, bench, "--corner", corner, "--out", folder]
+    with open(folder + ".log", "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+
+    with open(status_path, "w") as file:
+        json.dump({"exit": process.returncode, "cpu_s": round(usage.ru_utime + usage.ru_stime, 1)}, file)
+    print(f"{bench} {corner}: exit {process.returncode}", flush=True)
+
+
+def run(args):
+    config, _ = load_config(args.config)
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    benches = [bench["name"] for bench in config.get("bench", [])]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = [pool.submit(run_one, args.config, args.runs, corner, bench)
+                for bench in benches for corner in corners]
+        for job in jobs:
+            job.result()
+
+
+def parse_figures(text):
+    """Every 'name = value' line of an ngspice log, values kept in order by name."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s+=\s*(\S*)(\s+.*)?", line)
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+def numbers(values):
+    """The figure's values as finite numbers, or None if any is not one."""
+    try:
+        ends = [float(value) for value in values]
+    except ValueError:
+        return None
+    return ends if all(math.isfinite(end) for end in ends) else None
+
+
+def shown(values):
+    ends = numbers(values)
+    if ends is None or len(set(ends)) == 1:
+        return values[0] if len(set(values)) == 1 else "..".join(values)
+    return f"{min(ends):g}..{max(ends):g}"
+
+
+def checks(bench, rows):
+    """Each check of a bench as figure, least, greatest and basis."""
+    found = []
+    for figure, name in ROWS.get(bench, []):
+        if name not in rows:
+            raise KeyError(f"no row {name} in the included limits")
+        found.append((figure, rows[name].get("min"), rows[name].get("max"), f"specification's row {name}"))
+    return found + WORKING.get(bench, [])
+
+
+def bound_text(least, greatest):
+    if least is not None and greatest is not None:
+        return f"{least:g} to {greatest:g}"
+    if least is not None:
+        return f"at least {least:g}"
+    if greatest is not None:
+        return f"at most {greatest:g}"
+    return "reported"
+
+
+def judge(bench, corner, runs, rows):
+    """Verdict of one run, its judged lines and its failures."""
+    folder = run_folder(runs, corner, bench)
+    log = os.path.join(folder, "spec", bench, corner, "run.log")
+    try:
+        with open(folder + ".json") as file:
+            status = json.load(file)
+        with open(folder + ".log") as file:
+            said = [line for line in file.read().splitlines() if line.startswith(f"{bench} {corner}: ")]
+        with open(log) as file:
+            figures = parse_figures(file.read())
+    except (OSError, ValueError) as error:
+        return "fail", None, [], [f"no record of the run ({error})"], None
+
+    failures = []
+    if status.get("exit") != 0:
+        failures.append(f"signoff sim exited with {status.get('exit')}: " + " ".join(said))
+    if not figures:
+        failures.append("no figures printed")
+    if bench not in WORKING:
+        failures.append("no checks defined for this bench")
+
+    lines = []
+    for name, least, greatest, basis in checks(bench, rows):
+        limit = bound_text(least, greatest)
+        if name not in figures:
+            failures.append(f"{name} not printed")
+            lines.append((name, "missing", limit, basis, "not met"))
+            continue
+        ends = numbers(figures[name])
+        value = shown(figures[name])
+        if ends is None:
+            failures.append(f"{name} = {value}, not a number")
+            lines.append((name, value, limit, basis, "not met"))
+            continue
+        met = all((least is None or end >= least) and (greatest is None or end <= greatest) for end in ends)
+        if not met:
+            failures.append(f"{name} = {value}, {limit} ({basis})")
+        verdict = "reported" if least is None and greatest is None else "met" if met else "not met"
+        lines.append((name, value, limit, basis, verdict))
+
+    figure_text = ", ".join(f"{name}={shown(values)}" for name, values in figures.items())
+    return "fail" if failures else "pass", status.get("cpu_s"), lines, failures, figure_text
+
+
+def commit_text(output):
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise RuntimeError("git rev-parse failed: " + head.stderr.strip())
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.split("\n")
+    changed = [line for line in dirty if line.strip() and not line.endswith(" " + output)]
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
+def table(args):
+    config, rows = load_config(args.config)
+    corners = config.get("corner", [])
+    benches = [bench["name"] for bench in config.get("bench", [])]
+    commit = args.commit or commit_text(args.output)
+    date = args.date or datetime.date.today().isoformat()
+
+    out = [f"Generated by make crossed at commit {commit} on {date}; edit {args.config} or tools/crossed.py, not this file.",
+           "",
+           f"Each bench of {args.config} ran once at each crossed corner with signoff sim on the schematic",
+           "(wire loads included). Figures with a specification's row are judged by that row's limits, the",
+           "others by the working bound named beside them. A run that stops, prints no figure or misses",
+           "one fails.",
+           "",
+           "Corners",
+           "",
+           f"{'corner':<12}{'process':<9}{'vdd (V)':<9}{'temp (C)':<10}{'res_scale':<11}cap_scale"]
+    for corner in corners:
+        params = corner.get("params", {})
+        out.append(f"{corner['name']:<12}{corner['process']:<9}{corner['vdd']:<9g}{corner['temp']:<10g}"
+                   f"{params.get('res_scale', 1):<11g}{params.get('cap_scale', 1):g}")
+
+    summary = []
+    checks = []
+    printed = []
+    failures = []
+    failed_runs = 0
+    for bench in benches:
+        for corner in corners:
+            name = corner["name"]
+            verdict, cpu, lines, missed, figure_text = judge(bench, name, args.runs, rows)
+            failed_runs += verdict == "fail"
+            cpu_text = "" if cpu is None else f"{cpu:g}"
+            summary.append(f"{bench:<13}{name:<12}{verdict:<9}{cpu_text}")
+            for line in lines:
+                checks.append(f"{bench:<13}{name:<12}{line[0]:<28}{line[1]:<12}{line[2]:<16}{line[4]:<10}{line[3]}")
+            if figure_text is not None:
+                printed.append(f"{bench} {name}: {figure_text}")
+            for reason in missed:
+                failures.append(f"{bench} {name}: {reason} (log {run_folder(args.runs, name, bench)}.log)")
+
+    out += ["", "Runs", "", f"{'bench':<13}{'corner':<12}{'verdict':<9}CPU (s)"] + summary
+    out += ["", "Checks", "",
+            f"{'bench':<13}{'corner':<12}{'figure':<28}{'value':<12}{'bound':<16}{'verdict':<10}basis"] + checks
+    out += ["", "Failures", ""] + (failures or ["none"])
+    out += ["", "Figures printed by each run's deck", ""] + printed
+
+    with open(args.output, "w") as file:
+        file.write("\n".join(out) + "\n")
+    print(f"{len(summary)} runs, {failed_runs} failed; table in {args.output}")
+    return 1 if failures else 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    steps = parser.add_subparsers(dest="step", required=True)
+    run_parser = steps.add_parser("run")
+    run_parser.add_argument("config")
+    run_parser.add_argument("runs")
+    run_parser.add_argument("-j", "--jobs", type=int, default=2)
+    table_parser = steps.add_parser("table")
+    table_parser.add_argument("config")
+    table_parser.add_argument("runs")
+    table_parser.add_argument("output")
+    table_parser.add_argument("--commit")
+    table_parser.add_argument("--date")
+    args = parser.parse_args()
+    if args.step == "run":
+        run(args)
+        return 0
+    return table(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
