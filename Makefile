@@ -62,7 +62,7 @@ plots: meas
 .PHONY: crossed crossed-test
 
 crossed: crossed-test
-	python3 tools/crossed.py run benches/crossed.toml build/crossed -j 2
+	python3 tools/crossed.py run benches/crossed.toml build/crossed doc/crossed_corners.txt -j 2
 	python3 tools/crossed.py table benches/crossed.toml build/crossed doc/crossed_corners.txt
 
 crossed-test:
