@@ -2,7 +2,7 @@
 # Installs what the build, the benches and the tests use on a fresh machine.
 set -euo pipefail
 
-packages="g++ make gawk time coreutils gnuplot-nox"
+packages="g++ make gawk time coreutils gnuplot-nox python3"
 missing=""
 for package in $packages; do
   dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -18,3 +18,4 @@ for tool in ngspice verilator iverilog signoff; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || { echo "missing the ASAP7 OSDI models under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+python3 -c 'import tomllib' 2>/dev/null || { echo "python3 with tomllib (3.11 or later) is needed by the crossed-corner script" >&2; exit 1; }
