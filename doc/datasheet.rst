@@ -1156,6 +1156,92 @@ lane.
 * Capture the 16 outputs on the rise of ck2. They change 21 to 48 ps after its
   fall (``demux_r4``, ff to ss).
 
+Crossed corners
+---------------
+
+The specification's ranges (0.7 V +-5%, -20 to 105 C, passives +-20%) allow
+corners beyond the three signed off. ``make crossed`` runs each block's
+shortest bench once at four of them with ``signoff sim`` on the schematic,
+from ``benches/crossed.toml``, which CI does not run, and writes
+``doc/crossed_corners.txt``. ss_cold is ss at 0.665 V and -20 C and ff_hot
+is ff at 0.665 V and 105 C, each with its corner's passive scale (1.2 and
+0.8), so each differs from its signed-off corner only in supply and
+temperature. ss_rc_low is ss with passives at 0.8, and ff_rc_high is ff with
+passives at 1.2. The figures come from the run at commit 91f5a07 on
+2026-12-21 (schematic). Of 52 runs, 45 passed and 7 failed.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold
+     - ff_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - ``tia_ac`` bandwidth (GHz), peaking (dB)
+     - 15.98, 2.70
+     - 14.34, 1.07
+     - 7.90, 1.41
+     - 24.65, 7.83
+   * - ``tia_noise`` at the TIA output and at the slicer input (uA rms)
+     - 1.96, 2.11
+     - 2.32, 2.98
+     - 3.10, 4.44
+     - 1.61, 1.77
+   * - ``la_ac`` gain (dB), high-pass corner (MHz)
+     - no operating point
+     - 11.09, 1.49
+     - 4.94, 0.70
+     - 28.66, 8.09
+   * - ``la_cal`` slicer-input residual with ``cal_en`` high
+     - no operating point
+     - passed
+     - passed
+     - passed
+   * - ``slicer_tran`` clock to q at 2 mV (ps)
+     - 40.9
+     - 31.9
+     - 44.0
+     - 26.3
+   * - ``pi`` INL (degrees), with 64 codes and monotonic at all four
+     - 2.81
+     - 3.84
+     - 4.39
+     - 2.02
+   * - ``clk_skew`` data to edge skew (ps)
+     - no operating point
+     - 0.27
+     - 0.23
+     - 0.21
+   * - ``demux_r4`` ck2 fall to q (ps)
+     - 39.2 to 44.6
+     - 26.2 to 30.9
+     - 39.4 to 44.3
+     - 23.1 to 27.4
+
+``detector_ac``, ``biasop``, ``tia_tran``, ``slicer_tran``, ``pi``,
+``clk_delay``, ``div_tran`` and ``demux_r4`` passed at all four. What failed:
+
+* At ss_cold the operating point of ``la_ac``, ``la_cal`` and ``clk_skew``
+  does not converge. With a 1 mV start-up imbalance ``la_ac`` and ``la_cal``
+  converge and work (21.6 dB, 3.11 MHz, residual 0.021 mV), and
+  ``clk_skew`` converges without the divider or without the slicers (skew
+  1.31 ps). The decks carry no such hint yet.
+* At ss_rc_low the TIA and LA gains fall with the load resistors at a fixed
+  bias current: input noise 3.10 uA at the TIA output and 4.44 uA at the
+  slicer input against the specification's 3 uA, TIA bandwidth 7.90 GHz,
+  LA gain 4.9 dB with its high-pass corner at 0.70 MHz. The frontend bench,
+  run once there as an extra, read a slicer-input eye of 51.6 mV with the
+  aggressor (54.1 mV quiet, 0.72 UI), under the specification's 60 mV.
+* At ff_rc_high detector and TIA peak 7.83 dB at 21.9 GHz, the TIA's own
+  resonance at ff moved into the band.
+
+A bias current that follows the on-chip resistors (constant gm) would hold
+gain, noise, bandwidth and peaking over the resistor spread. It is not
+built, and these cases stand in ``signoff/pending``. demux_r3, la_oc,
+pi_r7, slicer_trim and the lane, model and sampling benches were not run at
+the crossed corners.
+
 Budgets
 -------
 

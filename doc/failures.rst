@@ -125,6 +125,17 @@ Trim threshold noise in the bench
    Measured thresholds wandered by about 0.4 mV with the default tolerance and
    a 0.5 ps step. ``slicer_trim`` runs with reltol 1e-4 and a 0.2 ps step.
 
+Crossed corners (open)
+   At ss, 0.665 V and -20 C the operating point of la_ac, la_cal and
+   clk_skew did not converge. A 1 mV start-up imbalance, or leaving out the
+   divider or the slicers, lets it converge, and the blocks then work, so
+   the cause is numerical. At ss with passives at 0.8 the TIA and LA gains
+   fall with their load resistors at a fixed bias current, which raises the
+   noise to 4.44 uA at the slicer input and shrinks the frontend eye to
+   51.6 mV; at ff with passives at 1.2 detector and TIA peak 7.8 dB at
+   21.9 GHz. The fix is a bias current that follows the on-chip resistors,
+   not built yet (``make crossed`` at commit 91f5a07).
+
 Clock path
 ----------
 
