@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <complex>
 #include <cstdlib>
@@ -198,6 +200,52 @@ void write_supply(const std::string& name, double sign)
           {[](double) { return 0.7; }, [sign](double t) { return sign * (5e-3 + 1e-3 * t / 1e-9); }});
 }
 
+// four slicer clocks of one transient to 665 ps at one of three codes, each code with
+// its own phase, the last pulse left high when it would not fall in time; every pulse
+// moves by its change in ps, and an unsettled one moves its earlier pulses 0.3 ps less
+// than its last
+void write_clocks(const std::string& name, int code, const std::array<double, 4>& change, bool unsettled = false,
+                  bool missing_pulse = false)
+{
+    const double ps = 1e-12;
+    const std::array<double, 4> base = {20.0, 82.5, 51.25, 113.75};
+    const std::array<double, 3> phase = {0.0, 50.0, 10.0};
+    std::array<Levels, 4> clocks;
+    for (int clock = 0; clock < 4; ++clock) {
+        Levels& wave = clocks[clock];
+        wave.boundary = {0.0};
+        wave.level = {0.0};
+        wave.rise = 10 * ps;
+        std::vector<double> rises;
+        for (double r = base[clock] + phase[code] - 125.0; r + 10.0 <= 665.0; r += 125.0)
+            if (r >= 10.0)
+                rises.push_back(r);
+        for (std::size_t k = 0; k < rises.size(); ++k) {
+            double shift = change[clock] - (unsettled && k + 1 < rises.size() ? 0.3 : 0.0);
+            if (missing_pulse && clock == 1 && k + 1 == rises.size())
+                continue;
+            wave.boundary.push_back((rises[k] + shift) * ps);
+            wave.level.push_back(0.7);
+            if (rises[k] + 72.5 > 665.0)
+                continue;
+            wave.boundary.push_back((rises[k] + shift + 62.5) * ps);
+            wave.level.push_back(0.0);
+        }
+    }
+    std::vector<double> grid = uneven_grid(665 * ps, 0.4 * ps, 0.6 * ps);
+    write(name, {"time", "v(clk_d)", "v(clk_db)", "v(clk_e)", "v(clk_eb)"}, grid,
+          {[&](double t) { return clocks[0].at(t); }, [&](double t) { return clocks[1].at(t); },
+           [&](double t) { return clocks[2].at(t); }, [&](double t) { return clocks[3].at(t); }});
+}
+
+// one run at the three codes, its files named NAME_0.txt to NAME_2.txt
+void write_clock_run(const std::string& name, const std::array<std::array<double, 4>, 3>& change, int unsettled = -1,
+                     int missing_pulse = -1)
+{
+    for (int code = 0; code < 3; ++code)
+        write_clocks(name + "_" + std::to_string(code) + ".txt", code, change[code], code == unsettled, code == missing_pulse);
+}
+
 void write_step(const std::string& name)
 {
     Levels offset{{0.0, 3e-9}, {5e-3, 7e-3}, 10e-12};
@@ -234,6 +282,18 @@ int main(int argc, char** argv)
     write_supply("supply.txt", 1.0);
     write_supply("supply_reversed.txt", -1.0);
     write_step("offset_step.txt");
+
+    // spacing 1.3 ps, 0.6 ps, and a common shift of 3 ps with no spacing
+    const std::array<std::array<double, 4>, 3> matched{};
+    const std::array<std::array<double, 4>, 3> wide = {{{0.8, -0.2, -0.4, 0.3}, {0.9, -0.3, -0.4, 0.2}, {0.7, -0.1, -0.5, 0.4}}};
+    const std::array<std::array<double, 4>, 3> narrow = {{{0.1, 0.1, 0.1, 0.1}, {0.2, 0.2, -0.4, 0.2}, {0.1, 0.1, 0.1, 0.1}}};
+    const std::array<std::array<double, 4>, 3> common = {{{3.0, 3.0, 3.0, 3.0}, {3.0, 3.0, 3.0, 3.0}, {3.0, 3.0, 3.0, 3.0}}};
+    write_clock_run("clocks_matched", matched);
+    write_clock_run("clocks_wide", wide);
+    write_clock_run("clocks_narrow", narrow);
+    write_clock_run("clocks_common", common);
+    write_clock_run("clocks_unsettled", wide, 1);
+    write_clock_run("clocks_missing_pulse", wide, -1, 2);
 
     write_lowpass_ac("lowpass_ac.txt", 10e9);
     write_lowpass_pulse("lowpass_pulse.txt", 10e9, 1.0);

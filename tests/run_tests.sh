@@ -409,6 +409,60 @@ must_fail mismatch_same_name mismatch --netlist "$cases/mismatch_cells.sp" --cel
 must_fail mismatch_no_match mismatch --netlist "$cases/mismatch_cells.sp" --cell stage --name stage_m --seed 1 --sigma 15m --only '^nabsent'
 must_fail mismatch_no_fins mismatch --netlist "$cases/mismatch_nofin.sp" --cell bare --name bare_m --seed 1 --sigma 15m
 
+# clock-path mismatch: worst seed by spacing, in either order, and its changes
+run_files() { echo "$work/$1_0.txt,$work/$1_1.txt,$work/$1_2.txt"; }
+codes=(--code 0 --code 21 --code 42 --end 625p --vth 0.35 --settle-limit 0.1p)
+clock_table=$work/clock_table.txt
+
+table_row() {
+    awk -v code="$1" -v want="$2" '
+        NR == 1 { if ($0 != "code d0_ps d1_ps e0_ps e1_ps") { print "header " $0 ". "; bad = 1 } next }
+        $1 == code { split(want, w, " "); found = 1
+            for (k = 1; k <= 4; k++) if ($(k + 1) - w[k] > 1e-3 || w[k] - $(k + 1) > 1e-3) { print "code " code ": " $0 ". "; bad = 1 } }
+        END { if (!found) print "no row " code ". "; exit bad || !found }' "$clock_table"
+}
+
+clockpath_case() {
+    local name=$1 worst=$2 problem
+    shift 2
+    rm -f "$clock_table"
+    if run_case "$name" clockpath --matched "$(run_files clocks_matched)" "$@" "${codes[@]}" --table "$clock_table"; then
+        problem=$(near "$last_output" clock_mismatch_worst_seed "$worst" 0)
+        problem+=$(near "$last_output" clock_mismatch_spacing_ps 1.3 0.002)
+        problem+=$(near "$last_output" clock_mismatch_skew_ps 1.3 0.002)
+        problem+=$(near "$last_output" clock_mismatch_duty_ps 1.2 0.002)
+        problem+=$(near "$last_output" clock_mismatch_edge_duty_ps 0.9 0.002)
+        problem+=$(near "$last_output" clock_mismatch_inl_ps 0.1 0.002)
+        problem+=$(near "$last_output" clock_mismatch_largest_inl_ps 0.3333 0.002)
+        problem+=$(near "$last_output" clock_mismatch_spacing_mean_ps 0.6333 0.002)
+        problem+=$(table_row 21 "0.9 -0.3 -0.4 0.2")
+        problem+=$(table_row 42 "0.7 -0.1 -0.5 0.4")
+        verdict "$name" "$problem"
+    fi
+}
+clockpath_case clockpath_worst_first 1 --seed "$(run_files clocks_wide)" --seed "$(run_files clocks_narrow)" --seed "$(run_files clocks_common)"
+clockpath_case clockpath_worst_last 3 --seed "$(run_files clocks_common)" --seed "$(run_files clocks_narrow)" --seed "$(run_files clocks_wide)"
+
+if run_case clockpath_common_shift clockpath --matched "$(run_files clocks_matched)" --seed "$(run_files clocks_common)" "${codes[@]}" --table "$clock_table"; then
+    problem=$(near "$last_output" clock_mismatch_spacing_ps 0 0.002)$(table_row 0 "3 3 3 3")
+    verdict clockpath_common_shift "$problem"
+fi
+
+sed '1s/v(clk_eb)/v(clk_ex)/' "$work/clocks_wide_1.txt" > "$work/clocks_no_column_1.txt"
+sed '900s/^ \([0-9.e+-]*\) .*/ \1 0.7O 0 0 0/' "$work/clocks_wide_1.txt" > "$work/clocks_garbled_1.txt"
+clockpath_fails() {
+    must_fail "$1" clockpath --matched "$(run_files clocks_matched)" --seed "$2" "${codes[@]}" --table "$clock_table"
+}
+clockpath_fails clockpath_unsettled "$(run_files clocks_unsettled)"
+clockpath_fails clockpath_missing_pulse "$(run_files clocks_missing_pulse)"
+clockpath_fails clockpath_missing_file "$work/clocks_wide_0.txt,$work/absent.txt,$work/clocks_wide_2.txt"
+clockpath_fails clockpath_file_short "$work/clocks_wide_0.txt,$work/clocks_wide_1.txt"
+clockpath_fails clockpath_no_column "$work/clocks_wide_0.txt,$work/clocks_no_column_1.txt,$work/clocks_wide_2.txt"
+clockpath_fails clockpath_garbled "$work/clocks_wide_0.txt,$work/clocks_garbled_1.txt,$work/clocks_wide_2.txt"
+must_fail clockpath_no_seed clockpath --matched "$(run_files clocks_matched)" "${codes[@]}" --table "$clock_table"
+must_fail clockpath_codes_falling clockpath --matched "$(run_files clocks_matched)" --seed "$(run_files clocks_wide)" \
+    --code 21 --code 0 --code 42 --end 625p --vth 0.35 --settle-limit 0.1p --table "$clock_table"
+
 # broken inputs, each beside the same command on a sound file
 if run_case sound_input energy --file "$cases/good.txt" --v a --i vdd --from 1n --to 9n --rate 16e9; then
     pass sound_input

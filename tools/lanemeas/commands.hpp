@@ -11,3 +11,4 @@ std::string run_energy(Options& options);
 std::string run_drift(Options& options);
 std::string run_detector(Options& options);
 std::string run_mismatch(Options& options);
+std::string run_clockpath(Options& options);

@@ -81,6 +81,27 @@ means that received bit i is compared with PRBS7 bit (i + s) mod 127.
       form, in netlist order, each copy before the copies below it. A comment
       line per transistor closes the output with its path and shift. In the
       kit's BSIM-CMG a positive delvtrand lowers the threshold.
+
+  clockpath --matched F0,F1,... --seed F0,F1,... [--seed ...] --code C0
+      [--code C1 ...] --end T --vth V --settle-limit T --table OUT
+      Compares the slicer clocks of mismatched runs of the clock path with a
+      matched run of the same deck. Each file holds v(clk_d), v(clk_db),
+      v(clk_e) and v(clk_eb) of one transient at one data code, the files of
+      a run in the order of the codes. In the matched run the last two rises
+      through vth before --end are taken, and in each seed's run the rises
+      nearest to them, within a third of the 125 ps period. A clock's change
+      is its last rise less the matched one, positive when later, and the
+      earlier rise's change must lie within --settle-limit of it. At each
+      code, spacing is the largest less the smallest change of the four
+      clocks, skew the larger of |e0 - d0| and |e1 - d1|, duty |d1 - d0| and
+      edge duty |e1 - e0| (d0 to e1 being clk_d, clk_db, clk_e, clk_eb), and
+      INL a clock's change less its mean over the codes. A seed's figures
+      are the largest over the codes, and the worst seed, numbered from 1 in
+      the order given, has the largest spacing (the first on a tie). Prints
+      the worst seed's figures, the largest of each over the seeds, the mean
+      and standard deviation of the spacing, each seed's spacing and the
+      settling, and writes the worst seed's changes in ps to OUT as
+      code d0_ps d1_ps e0_ps e1_ps.
 )";
 
 }
@@ -100,7 +121,7 @@ int main(int argc, char** argv)
     const std::map<std::string, std::string (*)(Options&)> commands = {
         {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
         {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
-        {"mismatch", run_mismatch},
+        {"mismatch", run_mismatch}, {"clockpath", run_clockpath},
     };
     auto command = commands.find(words.front());
     if (command == commands.end()) {

@@ -66,6 +66,11 @@ std::vector<double> Options::numbers(const std::string& name)
     return result;
 }
 
+std::vector<std::string> Options::texts(const std::string& name)
+{
+    return take(name);
+}
+
 void Options::finish() const
 {
     if (!values.empty())

@@ -14,6 +14,7 @@ public:
     double number(const std::string& name);
     std::optional<double> optional_number(const std::string& name);
     std::vector<double> numbers(const std::string& name);
+    std::vector<std::string> texts(const std::string& name);
     void finish() const;
 
 private:
