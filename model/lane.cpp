@@ -3,9 +3,14 @@
 
 #include <algorithm>
 #include <cmath>
+#include <utility>
 
 Model::Model(const std::string& folder)
     : parameters(load_parameters(folder)), front_end(build_front_end(parameters))
+{
+}
+
+Model::Model(Parameters measured) : parameters(std::move(measured)), front_end(build_front_end(parameters))
 {
 }
 

@@ -12,6 +12,7 @@
 
 struct Model {
     explicit Model(const std::string& folder);
+    explicit Model(Parameters measured);
     Parameters parameters;
     FrontEnd front_end;
 };

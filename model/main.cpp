@@ -1,5 +1,6 @@
 #include "bench.hpp"
 #include "cases.hpp"
+#include "mismatch.hpp"
 #include "registers.hpp"
 #include "synth.hpp"
 #include "../tools/lanemeas/measure.hpp"
@@ -20,7 +21,7 @@ const char* usage = R"(usage: lanemodel SUBCOMMAND OPTIONS
 
   train --params DIR [--eye-from T] [--eye-bits N] [--eye-file F] [--trace-file F]
         [--bathtub-file F]
-  jtol --params DIR
+  jtol --params DIR      (with DIR/clock_mismatch.txt and clock_mismatch_figures.txt)
   replay --file lane.txt --vth V --from T0 --to T1 --data-code C --trims a,b,c,d
   logic --cases DIR [--work DIR]
   synth --out DIR [key=value ...]
@@ -190,11 +191,15 @@ Tracking track(const Model& model, const Source& source)
             lock.lock_us, rj_ps, lane.ripple_mv(), static_cast<double>(analysis.wrong), static_cast<double>(analysis.samples)};
 }
 
+// the clock table carries the worst seed of the clock-path mismatch run
 std::string run_jtol(Options& options)
 {
     std::string folder = options.text("params");
     options.finish();
-    Model model(folder);
+    Parameters parameters = load_parameters(folder);
+    ClockMismatch mismatch = read_clock_mismatch(folder);
+    apply_clock_mismatch(parameters, mismatch);
+    Model model(std::move(parameters));
 
     // four jitter start phases, then 100 ppm alone
     const double pi = std::acos(-1.0);
@@ -242,6 +247,9 @@ std::string run_jtol(Options& options)
     text += line("mean_phase_error_no_jitter_ps", quiet.mean);
     text += line("decision_errors", worst.wrong, true);
     text += line("unlocked_runs", unlocked, true);
+    text += line("jtol_mismatch_seed", static_cast<double>(mismatch.seed), true);
+    text += line("jtol_mismatch_sigma_mv", mismatch.sigma_mv);
+    text += line("jtol_mismatch_largest_ps", largest_change_ps(mismatch));
     text += per_phase;
     text += assumptions_line();
     return text;

@@ -192,6 +192,17 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
         }
     }
 
+    // matched clock path: no change at any code
+    {
+        Writer mismatch(folder + "/clock_mismatch.txt", "code d0_ps d1_ps e0_ps e1_ps");
+        for (int code = 0; code < 64; code += 16)
+            mismatch.row({static_cast<double>(code), 0.0, 0.0, 0.0, 0.0});
+        std::ofstream file(folder + "/clock_mismatch_figures.txt");
+        file << "seed = 0\nseeds = 0\nsigma_mv = 0\n";
+        if (!file)
+            fail("cannot write " + folder + "/clock_mismatch_figures.txt");
+    }
+
     {
         Writer trim(folder + "/trim.txt", "code d0_mv d1_mv e0_mv e1_mv");
         for (int code = -31; code <= 31; ++code) {

@@ -1,6 +1,7 @@
 #include "../../model/clocking.hpp"
 #include "../../model/frontend.hpp"
 #include "../../model/metrics.hpp"
+#include "../../model/mismatch.hpp"
 #include "../../model/params.hpp"
 #include "../../model/synth.hpp"
 #include "../../model/waveform.hpp"
@@ -380,7 +381,8 @@ void test_waveform(const std::string& folder)
 void copy_folder(const std::string& from, const std::string& to)
 {
     mkdir(to.c_str(), 0777);
-    for (const char* name : {"figures.txt", "frontend_step.txt", "la_ramp.txt", "la_step.txt", "supply.txt", "clock.txt", "trim.txt"}) {
+    for (const char* name : {"figures.txt", "frontend_step.txt", "la_ramp.txt", "la_step.txt", "supply.txt", "clock.txt", "trim.txt",
+                             "clock_mismatch.txt", "clock_mismatch_figures.txt"}) {
         std::ifstream in(from + "/" + name);
         std::ofstream out(to + "/" + name);
         out << in.rdbuf();
@@ -447,6 +449,131 @@ void test_parameters(const std::string& good, const std::string& work)
     must_fail("unknown_synthetic_key", [&] { write_synthetic(work + "/unused", {{"no_such_key", 1.0}}); });
 }
 
+void write_mismatch(const std::string& folder, const std::string& rows, const std::string& keys = "seed = 3\nseeds = 8\nsigma_mv = 15\n")
+{
+    std::ofstream(folder + "/clock_mismatch.txt") << "code d0_ps d1_ps e0_ps e1_ps\n" << rows;
+    std::ofstream(folder + "/clock_mismatch_figures.txt") << keys;
+}
+
+// changes of the clock table against the matched one
+std::array<std::array<double, 64>, 4> moved(const std::string& folder)
+{
+    Parameters matched = load_parameters(folder);
+    Parameters parameters = load_parameters(folder);
+    apply_clock_mismatch(parameters, read_clock_mismatch(folder));
+    std::array<std::array<double, 64>, 4> change{};
+    for (int s = 0; s < 4; ++s)
+        for (int n = 0; n < 64; ++n) {
+            double d = parameters.instant_ps[s][n] - matched.instant_ps[s][n];
+            change[s][n] = d - 125.0 * std::round(d / 125.0);
+        }
+    return change;
+}
+
+void test_clock_mismatch(const std::string& good, const std::string& work)
+{
+    guarded("mismatch_synthetic_zero", [&] {
+        std::array<std::array<double, 64>, 4> change = moved(good);
+        double largest = 0.0;
+        for (const auto& column : change)
+            for (double d : column)
+                largest = std::max(largest, std::fabs(d));
+        near("mismatch_synthetic_zero", largest, 0.0, 0.0);
+    });
+
+    // each slicer and code its own value, and the same values with d0 and d1, e0 and e1 swapped
+    std::string folder = work + "/mismatch";
+    copy_folder(good, folder);
+    const std::string rows = "0 1.0 -2.0 0.5 -1.5\n16 3.0 -4.0 2.5 -3.5\n32 -1.0 2.0 -0.5 1.5\n48 -3.0 4.0 -2.5 3.5\n";
+    const std::string swapped = "0 -2.0 1.0 -1.5 0.5\n16 -4.0 3.0 -3.5 2.5\n32 2.0 -1.0 1.5 -0.5\n48 4.0 -3.0 3.5 -2.5\n";
+    for (int order = 0; order < 2; ++order) {
+        guarded("mismatch_order_" + std::to_string(order), [&] {
+            write_mismatch(folder, order == 0 ? rows : swapped);
+            std::array<std::array<double, 64>, 4> change = moved(folder);
+            int first = order == 0 ? d0 : d1, second = order == 0 ? d1 : d0;
+            int edge_first = order == 0 ? e0 : e1, edge_second = order == 0 ? e1 : e0;
+            std::string tag = order == 0 ? "" : "_swapped";
+            near("mismatch_d_code_16" + tag, change[first][16], 3.0, 1e-9);
+            near("mismatch_d_other_code_16" + tag, change[second][16], -4.0, 1e-9);
+            near("mismatch_d_code_48" + tag, change[first][48], -3.0, 1e-9);
+            // edge columns belong to the edge code, 16 past the data code of their row
+            near("mismatch_e_edge_code_32" + tag, change[edge_first][32], 2.5, 1e-9);
+            near("mismatch_e_other_edge_code_32" + tag, change[edge_second][32], -3.5, 1e-9);
+            near("mismatch_e_edge_code_0" + tag, change[edge_first][0], -2.5, 1e-9);
+            near("mismatch_between_codes" + tag, change[first][4], 0.75 * 1.0 + 0.25 * 3.0, 1e-9);
+            near("mismatch_mid_codes" + tag, change[second][40], 0.5 * 2.0 + 0.5 * 4.0, 1e-9);
+            near("mismatch_across_63_to_0" + tag, change[first][60], 0.25 * -3.0 + 0.75 * 1.0, 1e-9);
+            near("mismatch_edge_across_63_to_0" + tag, change[edge_first][8], 0.5 * -2.5 + 0.5 * 0.5, 1e-9);
+        });
+    }
+
+    // a later instant moves the sampling clocks later, seen through the clocking
+    guarded("mismatch_clocking", [&] {
+        write_mismatch(folder, rows);
+        Parameters matched = load_parameters(folder);
+        Parameters parameters = load_parameters(folder);
+        apply_clock_mismatch(parameters, read_clock_mismatch(folder));
+        Clocking before(matched), after(parameters);
+        before.follow(16, 32);
+        after.follow(16, 32);
+        std::array<double, 4> a = before.instants(0), b = after.instants(0);
+        near("mismatch_clocking_d0_later", b[d0] - a[d0], 3.0, 1e-9);
+        near("mismatch_clocking_d1_spacing", (b[d1] - b[d0]) - (a[d1] - a[d0]), -4.0 - 3.0, 1e-9);
+        near("mismatch_clocking_e0_spacing", (b[e0] - b[d0]) - (a[e0] - a[d0]), 2.5 - 3.0, 1e-9);
+        near("mismatch_clocking_e1_spacing", (b[e1] - b[d0]) - (a[e1] - a[d0]), -3.5 - 3.0, 1e-9);
+    });
+
+    // uneven codes, and an instant carried across the end of the period
+    guarded("mismatch_uneven_codes", [&] {
+        write_mismatch(folder, "5 1.9 0 0 0\n20 0 0 0 0\n50 -1.9 0 0 0\n");
+        std::array<std::array<double, 64>, 4> change = moved(folder);
+        near("mismatch_uneven_wrap", change[d0][0], -1.9 + 3.8 * 14.0 / 19.0, 1e-9);
+        near("mismatch_uneven_between", change[d0][35], -1.9 * 0.5, 1e-9);
+        Parameters parameters = load_parameters(folder);
+        apply_clock_mismatch(parameters, read_clock_mismatch(folder));
+        bool inside = true;
+        for (const auto& column : parameters.instant_ps)
+            for (double t : column)
+                inside = inside && t >= 0.0 && t < 125.0;
+        check("mismatch_instants_within_period", inside);
+    });
+
+    struct Broken {
+        std::string name;
+        std::string rows;
+        std::string keys;
+    };
+    const std::string keys = "seed = 3\nseeds = 8\nsigma_mv = 15\n";
+    std::vector<Broken> broken = {
+        {"mismatch_garbled_number", "0 1.0 -2.0 0.5 -1.5\n16 3.O -4.0 2.5 -3.5\n", keys},
+        {"mismatch_short_row", "0 1.0 -2.0 0.5 -1.5\n16 3.0 -4.0 2.5\n", keys},
+        {"mismatch_code_outside", "0 1.0 -2.0 0.5 -1.5\n64 3.0 -4.0 2.5 -3.5\n", keys},
+        {"mismatch_code_fraction", "0 1.0 -2.0 0.5 -1.5\n8.5 3.0 -4.0 2.5 -3.5\n", keys},
+        {"mismatch_code_repeated", "16 1.0 -2.0 0.5 -1.5\n16 3.0 -4.0 2.5 -3.5\n", keys},
+        {"mismatch_change_too_large", "0 1.0 -2.0 0.5 -1.5\n16 3.0 -40.0 2.5 -3.5\n", keys},
+        {"mismatch_one_row", "0 1.0 -2.0 0.5 -1.5\n", keys},
+        {"mismatch_no_seed", "0 1.0 -2.0 0.5 -1.5\n16 3.0 -4.0 2.5 -3.5\n", "seeds = 8\nsigma_mv = 15\n"},
+        {"mismatch_seed_beyond_seeds", "0 1.0 -2.0 0.5 -1.5\n16 3.0 -4.0 2.5 -3.5\n", "seed = 9\nseeds = 8\nsigma_mv = 15\n"},
+        {"mismatch_garbled_sigma", "0 1.0 -2.0 0.5 -1.5\n16 3.0 -4.0 2.5 -3.5\n", "seed = 3\nseeds = 8\nsigma_mv = 15x\n"},
+    };
+    for (const Broken& b : broken) {
+        guarded(b.name, [&] {
+            write_mismatch(folder, b.rows, b.keys);
+            must_fail(b.name, [&] { read_clock_mismatch(folder); });
+        });
+    }
+    guarded("mismatch_renamed_column", [&] {
+        write_mismatch(folder, rows);
+        edit_file(folder + "/clock_mismatch.txt", [](std::string t) { return replace_first(t, "e1_ps", "e2_ps"); });
+        must_fail("mismatch_renamed_column", [&] { read_clock_mismatch(folder); });
+    });
+    for (const char* name : {"clock_mismatch.txt", "clock_mismatch_figures.txt"}) {
+        write_mismatch(folder, rows);
+        std::remove((folder + "/" + name).c_str());
+        must_fail(std::string("mismatch_missing_") + name, [&] { read_clock_mismatch(folder); });
+    }
+}
+
 void test_command_line(const std::string& binary, const std::string& work)
 {
     auto status = [&](const std::string& arguments, const std::string& output) {
@@ -461,6 +588,14 @@ void test_command_line(const std::string& binary, const std::string& work)
     std::string out = work + "/command.txt";
     check("train_missing_folder", status("train --params " + work + "/absent", out) == 1 && empty(out));
     check("jtol_garbled_folder", status("jtol --params " + work + "/garbled_key", out) == 1 && empty(out));
+    std::string bare = work + "/no_mismatch";
+    copy_folder(work + "/synth", bare);
+    std::remove((bare + "/clock_mismatch.txt").c_str());
+    check("jtol_without_mismatch_table", status("jtol --params " + bare, out) == 1 && empty(out));
+    std::string garbled = work + "/garbled_mismatch";
+    copy_folder(work + "/synth", garbled);
+    std::ofstream(garbled + "/clock_mismatch.txt") << "code d0_ps d1_ps e0_ps e1_ps\n0 0 0 0 0\n16 0 x 0 0\n";
+    check("jtol_garbled_mismatch_table", status("jtol --params " + garbled, out) == 1 && empty(out));
     check("train_unknown_option", status("train --params " + work + "/synth --speed 2", out) == 1 && empty(out));
     check("train_eye_window_short", status("train --params " + work + "/synth --eye-bits 100", out) == 1 && empty(out));
     check("train_eye_before_pattern", status("train --params " + work + "/synth --eye-from 0.5n", out) == 1 && empty(out));
@@ -608,6 +743,7 @@ int main(int argc, char** argv)
     guarded("front_end", [&] { test_front_end(synth); });
     guarded("waveform", [&] { test_waveform(synth); });
     guarded("parameters", [&] { test_parameters(synth, work); });
+    guarded("clock_mismatch", [&] { test_clock_mismatch(synth, work); });
     guarded("command_line", [&] { test_command_line(binary, work); });
     guarded("replay", [&] { test_replay(synth, binary, work); });
     guarded("logic_bench", [&] { test_logic_bench(binary, work); });
