@@ -135,18 +135,19 @@ bus() {
 }
 
 # both interpolators and buffers, a clkload copy on each buffer for the divider and
-# retimer clock pins, and optionally the four slicers on static inputs
+# retimer clock pins, and optionally the four slicers on static inputs; the data and
+# edge interpolators and buffers are the cells pi and clkbuf unless others are named
 clock_path() {
-  local common=$1 index clock
+  local common=$1 pi_data=${2:-pi} pi_edge=${3:-pi} buffer_data=${4:-clkbuf} buffer_edge=${5:-clkbuf} index clock
   cat <<NET
 Xpid ip in qp qn
 $(bus seld)
-+ pidp pidn vbn_pi vdd 0 pi
++ pidp pidn vbn_pi vdd 0 $pi_data
 Xpie ip in qp qn
 $(bus sele)
-+ piep pien vbn_pi vdd 0 pi
-Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
-Xcke piep pien clk_e clk_eb vdd 0 clkbuf
++ piep pien vbn_pi vdd 0 $pi_edge
+Xckd pidp pidn clk_d clk_db vdd 0 $buffer_data
+Xcke piep pien clk_e clk_eb vdd 0 $buffer_edge
 Xloadd clk_d clk_db vdd 0 clkload
 Xloade clk_e clk_eb vdd 0 clkload
 NET

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# Block parameters and the lane model at one corner. As bench model it estimates
-# the jitter tolerance; as bench lane it trains the lane on the model under the
-# deck's conditions, runs the whole transistor deck on the codes and trims that
-# the logic found, and feeds the deck's outputs back through the logic.
+# Block parameters and the lane model at one corner. As bench model it measures the
+# clock path's mismatch and estimates the jitter tolerance with it; as bench lane it
+# trains the lane on the model with matched clocks under the deck's conditions, runs
+# the whole transistor deck on the codes and trims that the logic found, and feeds
+# the deck's outputs back through the logic.
 set -euo pipefail
 
 bench=${1:-}
@@ -11,6 +12,7 @@ case $bench in lane|model) ;; *) echo "usage: lane.sh lane|model" >&2; exit 1 ;;
 rate=16e9
 source benches/common.sh
 source benches/blocks.sh
+source benches/clock_mismatch.sh
 model=$root/build/bin/lanemodel
 [ -x "$model" ] || { echo "lanemodel missing (make model)" >&2; exit 1; }
 
@@ -31,6 +33,7 @@ enter_run_folder
 measure_blocks params
 
 if [ "$bench" = model ]; then
+  measure_clock_mismatch params
   "$model" jtol --params params
   exit 0
 fi
