@@ -12,3 +12,4 @@ std::string run_drift(Options& options);
 std::string run_detector(Options& options);
 std::string run_mismatch(Options& options);
 std::string run_noise(Options& options);
+std::string run_clockpath(Options& options);
