@@ -1,0 +1,97 @@
+limiting amplifier offset loop settling after a calibration
+
+.param common=0.5
+.param rsource=100
+.param offset=45m
+
+Vdd vdd 0 {vdd}
+Vrest rest 0 {vdd}
+
+* bias
+Iref 0 iref 20u
+Rref iref 0 {1meg*res_scale}
+Xbias iref vbn_tia vbn_la vbn_pi vbn_ck rest 0 bias
+
+* offset from the tia through 100 ohm a side
+* 45 mV is the offset the loop covers at the tia output.
+Vinp drivep 0 dc {common+offset/2} ac 0.5
+Vinn driven 0 dc {common-offset/2} ac 0.5 180
+Rinp drivep inp {rsource*res_scale}
+Rinn driven inn {rsource*res_scale}
+
+* cal_en high from 100 ns for the calibration's 432 words of 2 ns, falling at 964 ns
+* Its edges take 50 ps, because after steps of 200 ps a 15 ps edge collapses the time step at tt.
+Vcal calsource 0 pulse(0 {vdd} 100n 50p 50p 864n 10u)
+Rcal calsource cal_en {1k*res_scale}
+
+Xla inp inn outp outn cal_en vbn_la vdd 0 la
+
+* four slicers in evaluation
+* The clock is held high, because with it low the slicer tail floats and the operating point fails.
+Vclock clock 0 {vdd}
+Rtrim trim 0 {1k*res_scale}
+Xslicer1 outp outn clock trim trim trim trim trim trim q1 qb1 rest 0 slicer
+Xslicer2 outp outn clock trim trim trim trim trim trim q2 qb2 rest 0 slicer
+Xslicer3 outp outn clock trim trim trim trim trim trim q3 qb3 rest 0 slicer
+Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 rest 0 slicer
+
+* Gear integration, because with the trapezoidal rule the time step collapses at the bias
+* reference node once steps reach tens of ps.
+.option method=gear
+
+.control
+* midband gain, to refer the output to the input
+ac lin 1 1g 1g
+let midband = abs(v(outp) - v(outn))
+set gain = $&midband
+echo "settle_gain = $gain"
+
+* the loop's closed-loop corner, for the time constant it predicts
+ac dec 40 10k 1g
+let response = db(v(outp) - v(outn))
+meas ac top find response at=1e9
+let drop = top - 3
+meas ac corner when response=drop rise=1
+let tau_ac_ns = 1e9 / (2 * 3.14159265 * corner)
+let corner_mhz = corner / 1e6
+echo "settle_corner_mhz = $&corner_mhz"
+echo "settle_tau_ac_ns = $&tau_ac_ns"
+
+tran 10p 2200n 0 200p
+let tlast = time[length(time) - 1]
+echo "tlast_ns = $&tlast"
+let output = v(outp) - v(outn)
+let lowpass = v(xla.lpp) - v(xla.lpn)
+let falling = 964.075n
+
+* settled state, before cal_en
+meas tran out_settled find output at=90n
+meas tran lowpass_settled find lowpass at=90n
+meas tran lowpass_at_fall find lowpass at=$&falling
+let lowpass_lost_pct = 100 * (1 - lowpass_at_fall / lowpass_settled)
+echo "settle_lowpass_lost_pct = $&lowpass_lost_pct"
+
+* output error against the settled state after cal_en falls, at the slicers
+let deviation = abs(output - out_settled)
+let after_switch = falling + 5n
+let after_wait = falling + 1024n
+meas tran error_start find deviation at=$&after_switch
+meas tran error_end find deviation at=$&after_wait
+let start_mv = error_start * 1e3
+let end_mv = error_end * 1e3
+let end_input_uv = error_end / $gain * 1e6
+echo "settle_error_start_mv = $&start_mv"
+echo "settle_error_wait_mv = $&end_mv"
+echo "settle_error_wait_input_uv = $&end_input_uv"
+
+* time constant from the decay to 1/e, and the wait in those time constants
+let level = error_start / 2.718281828
+meas tran at_level when deviation=$&level fall=1 from=$&after_switch
+let tau_ns = (at_level - after_switch) * 1e9
+let wait_taus = 1024 / tau_ns
+let log_taus = ln(error_start / error_end)
+echo "settle_tau_ns = $&tau_ns"
+echo "settle_wait_taus = $&wait_taus"
+echo "settle_log_taus = $&log_taus"
+.endc
+.end
