@@ -57,6 +57,8 @@ tools/setup.sh && make lane
 tools/setup.sh && make check
 ```
 
+`make crossed` runs each block's shortest bench at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
+
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make check` prints. It also needs ngspice 45 with OSDI, the ASAP7 models and BSIM-CMG OSDI library under `$PDK_ROOT/asap7`, Verilator 5 and Icarus Verilog, which the machine provides. `make plots` remakes the plots in `doc/` and needs gnuplot.
 
 ## Layout
@@ -66,11 +68,12 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `circuits/` | leaf blocks (bias, tia, la, slicer, pi, clkbuf, divider, demux, clkload) and the lane top `lane.sp` |
 | `rtl/` | the logic, one module a file, in compile order in `rtl/files.f` |
 | `model/` | the lane model around the Verilated logic (`make model`) |
-| `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the sampling-instant check, the logic and reset benches |
+| `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
-| `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check |
+| `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
+| `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
 | `tests/` | tests of the measurement code and the model, the logic's smoke cases, the logic bench's cases in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration `lane.toml` and the open list `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
 
-The noise, offset and lane20 benches and the logic's OpenROAD flow are not built yet. The list of what is open is `signoff/pending`.
+The lane20 bench and the logic's OpenROAD flow are not built yet. The list of what is open is `signoff/pending`.
