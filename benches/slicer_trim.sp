@@ -48,7 +48,9 @@ Nloadqb loadqb qb 0 0 nmos_lvt nfin=2
 Nploadqb loadqb qb bench bench pmos_lvt nfin=2
 Cqb qb 0 1f
 
-.option reltol=1e-4
+* reltol 2e-4 and more operating-point iterations, because at 1e-4 the operating point
+* fails at ff on 89 of 195 trials, and at 2e-4 alone on 2
+.option reltol=2e-4 itl1=1000 itl6=1000
 
 .control
 * the second decision is read just before the third clock edge
