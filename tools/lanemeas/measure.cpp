@@ -1,7 +1,9 @@
 #include "measure.hpp"
 
+#include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <sstream>
 
 void fail(const std::string& message)
 {
@@ -22,4 +24,21 @@ std::string format_figures(const std::vector<Figure>& figures)
         text += line;
     }
     return text;
+}
+
+std::string lower(std::string word)
+{
+    for (char& c : word)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return word;
+}
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
 }

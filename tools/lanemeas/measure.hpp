@@ -17,3 +17,7 @@ struct Figure {
 };
 
 std::string format_figures(const std::vector<Figure>& figures);
+
+// lower case, and whitespace-separated words
+std::string lower(std::string word);
+std::vector<std::string> split(const std::string& line);

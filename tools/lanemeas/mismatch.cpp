@@ -19,23 +19,6 @@ struct Subcircuit {
     std::vector<std::string> lines;
 };
 
-std::string lower(std::string word)
-{
-    for (char& c : word)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return word;
-}
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
 // continuation lines joined, comments dropped
 std::vector<std::string> read_lines(const std::string& path)
 {
