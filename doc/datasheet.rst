@@ -562,9 +562,15 @@ counts 0.5.
      - die supply with the aggressor on, bias, TIA and LA on transistors,
        the clock path's mean current as a sink
    * - ``clock.txt``
-     - both interpolators and buffers with their loads and the four slicers,
-       stepped through all 64 codes, each slicer's sampling instant after
-       the I clock's time zero
+     - both interpolators and buffers with their clock loads, stepped
+       through all 64 codes, each slicer's sampling instant after the I
+       clock's time zero
+   * - ``clock_mismatch.txt``, ``clock_mismatch_figures.txt``
+     - model bench only: both interpolators and buffers with every
+       transistor's threshold drawn from fixed seeds (15 mV for one fin over
+       the square root of nfin, four seeds), at data codes 0 and 40, each
+       code a transient of its own against the matched deck; the worst
+       seed's change of each slicer clock, with its seed and sigma
    * - ``trim.txt``
      - slicer threshold at every trim code, bisected at 15 codes and
        interpolated between them
@@ -577,7 +583,10 @@ counts 0.5.
        aperture
 
 The model has no offset-loop dynamics, no noise in the waveform itself (noise
-enters the estimate only), no slicer metastability and no mismatch.
+enters the estimate only), no slicer metastability and no mismatch except the
+clock path's, whose worst seed the jitter estimate takes. The training run
+keeps the matched clock table, because the transistor lane it trains is
+matched.
 
 .. list-table:: Model parameters at each corner (``figures.txt`` of the model bench in the CI run of 2026-12-21, schematic)
    :header-rows: 1
@@ -642,12 +651,17 @@ run it.
 Jitter tolerance
 ----------------
 
-The model bench (bench ``model``) runs the block stage, then the model from
-reset at 100 ppm with 0.4 UIpp of sinusoidal jitter at 4 MHz, from four
-jitter start phases (0, 90, 180 and 270 degrees). Each run locks and is then
-recorded for 640 words (1.28 us, one whole turn of the code at 100 ppm). A
-fifth run has 100 ppm alone. Figures are from the model, in the CI run of
-2026-12-21.
+The model bench (bench ``model``) runs the block stage and the clock-path
+mismatch run, then the model from reset at 100 ppm with 0.4 UIpp of
+sinusoidal jitter at 4 MHz, from four jitter start phases (0, 90, 180 and 270
+degrees). Each run locks and is then recorded for 640 words (1.28 us, one
+whole turn of the code at 100 ppm). A fifth run has 100 ppm alone. The
+estimate moves each slicer's clock-table instant by the worst mismatch
+seed's changes, interpolated between the measured codes. Figures are from
+``signoff sim signoff/lane.toml model`` at each corner on 2026-12-21 (model,
+with parameters measured on the schematic); the figures without mismatch
+come from ``lanemodel jtol`` on the same parameter folders with a zero
+mismatch table.
 
 .. list-table::
    :header-rows: 1
@@ -657,13 +671,17 @@ fifth run has 100 ppm alone. Figures are from the model, in the CI run of
      - ss
      - ff
    * - Estimated error rate, worst start phase (limit 1e-12)
-     - 1e-204
-     - 3e-67
-     - 1e-404
+     - 5e-156
+     - 5e-47
+     - 0 (1e-368)
+   * - The same with matched clocks
+     - 7e-164
+     - 9e-58
+     - 0 (1e-396)
    * - Closest sample to an eye edge, in random-jitter sigma
-     - 30.2
-     - 16.7
-     - 42.8
+     - 26.2
+     - 13.7
+     - 40.8
    * - Random jitter assumed, derived from noise (ps rms)
      - 0.82
      - 1.42
@@ -673,43 +691,85 @@ fifth run has 100 ppm alone. Figures are from the model, in the CI run of
      - 13.4
      - 20.7
    * - Peak sampling-phase error, with the jitter (ps)
-     - 5.76
-     - 6.43
-     - 7.08
+     - 8.64
+     - 10.59
+     - 7.97
    * - Peak sampling-phase error, 100 ppm alone (ps)
-     - 4.54
-     - 5.48
-     - 5.00
+     - 7.24
+     - 9.76
+     - 6.76
    * - Wrong decisions in the recorded runs
      - 0
      - 0
      - 0
    * - Lock from reset, longest run (us)
-     - 5.10
      - 5.08
      - 5.10
+     - 5.10
+
+.. list-table:: Clock-path mismatch, worst of four seeds (model bench, 2026-12-21, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Spread of the four slicer clocks' changes at one code (ps)
+     - 1.83
+     - 3.76
+     - 1.28
+   * - Spread over the four seeds, mean and sigma (ps)
+     - 1.45, 0.26
+     - 2.75, 0.75
+     - 1.07, 0.15
+   * - Data-to-edge skew change (ps)
+     - 1.42
+     - 3.13
+     - 1.00
+   * - Duty change, data and edge (ps)
+     - 1.83, 0.31
+     - 3.76, 0.91
+     - 1.28, 0.23
+   * - INL change over the codes (ps)
+     - 0.13
+     - 0.17
+     - 0.18
+   * - CPU of the mismatch run (s)
+     - 345
+     - 344
+     - 372
+
+The mismatch run draws every transistor of both interpolators and both clock
+buffers, each instance its own copy, with 15 mV for one fin over the square
+root of its fin count, from fixed seeds (seed k draws from tool seeds 4k to
+4k + 3), at data codes 0 and 40 with the edge interpolator 16 codes ahead.
+Each code is a transient of its own of 875 ps from the operating point,
+because the buffers' duty settles over about seven periods at ss, and the
+last two rises must agree within 0.1 ps. A shift common to all four clocks is
+tracked by the loop, so the worst seed is the one with the largest spread of
+the four clocks' changes at one code, seed 2 at every corner. At ss it cost
+1.7 sigma of margin, about 0.6 ps of margin a ps of spread, so a seed twice as
+bad would still leave about 12 sigma against the 7 that 1e-12 needs. The
+spread at ss (2.75 +- 0.75 ps over four seeds) does not rule out a seed over
+the 4 ps that the plan budgeted for clock-path mismatch. The slicers are
+left out of the mismatch decks as of the clock table's deck: clocked as
+loads they moved one seed's changes by at most 0.05 ps at tt and doubled the
+cost.
 
 The error rate at ff underflows a double and is printed as 0, with its
-logarithm (-404) beside it. The estimate is the mean over 20,480 data samples
-a run of the two Gaussian tails past the waveform's own threshold crossings.
-It rests on a noiseless waveform of finite length and on a Gaussian random
+logarithm beside it. The estimate is the mean over 20,480 data samples a run
+of the two Gaussian tails past the waveform's own threshold crossings. It
+rests on a noiseless waveform of finite length and on a Gaussian random
 jitter that the model derives, so it is an estimate, not a measured error
 rate. The peak sampling-phase error is the distance from the middle of the
 open eye. It exceeds the 5 ps that the sampling budget gives dither and
-tracking lag at every corner with the jitter, and at ss with 100 ppm alone.
-Part of it is not loop error: within one word at a fixed code the samples
-already spread over 2.5 to 3 ps at ss, from the d1 slicer sampling 1.7 to
-2.3 ps off half a period after d0, the sawtooth of the code steps under
-100 ppm and the clocks' movement with the supply ripple.
-
-That run's model did not have the edge slicers' shift d_e. The same jitter
-runs on that run's parameter folders with the measured d_e added (``lanemodel
-jtol``, 2026-12-21, outside CI, model) read 7e-164, 9e-58 and 0 (26.9, 15.4
-and 42.3 sigma) at tt, ss and ff, with a peak sampling-phase error of 8.21,
-8.35 and 6.81 ps with the jitter and 6.49, 7.54 and 6.19 ps at 100 ppm
-alone. The loop balances the edge slicers where they vote, so the data
-slicers now sit about d_e from the middle of the eye, a static offset that
-the sampling budget below does not carry as an item of its own.
+tracking lag at every corner. Part of it is not loop error: the loop
+balances the edge slicers where they vote, about d_e from the data instant,
+so the data slicers sit 2 to 4 ps from the middle of the eye, and within one
+word at a fixed code the samples already spread over 2.5 to 3 ps at ss, from
+the d1 slicer sampling off half a period after d0, the sawtooth of the code
+steps under 100 ppm and the clocks' movement with the supply ripple. The
+clock-path mismatch adds its duty change to that spread.
 
 Lane results
 ------------
@@ -1374,10 +1434,12 @@ against 2.84 from the integral of each generator.
      - 25.2 (0.81 UI, ``lane`` at ss, CI run)
    * - Edge code c+16 against data code c, mismatch
      - -2.0
-     - not measured (no mismatch run yet)
+     - -3.1 (skew change of the worst of four mismatch seeds, whose duty
+       change is 3.8 ps, ``model`` at ss, 2026-12-21)
    * - Bang-bang dither and tracking lag
      - -5.0
-     - -6.4 (peak phase error with the jitter, ``model`` at ss, CI run)
+     - -10.6 (peak phase error with the jitter and the clock-path mismatch,
+       ``model`` at ss, 2026-12-21)
    * - Clock buffer delay under aggressor ripple
      - -1.0
      - -0.8 (13.4 mV pp at 0.061 ps/mV)
@@ -1386,19 +1448,21 @@ against 2.84 from the integral of each generator.
      - -2.2 (``clk_skew`` at ss)
    * - Left
      - 5.6
-     - 13.8
+     - 8.5
    * - Left in random-jitter sigma (7.0 needed for 1e-12)
      - 8 (0.7 ps assumed)
-     - 9.7 (1.42 ps derived by the model at ss)
+     - 6.0 (1.42 ps derived by the model at ss)
 
-On the measured eye the budget closes with the measured skew, dither and
-ripple. On the specification's smallest eye (0.5 UI) with the same measured
-items, 4.2 ps would be left, 2.9 sigma of the derived random jitter, so the
-budget would not close there. The model's jitter tolerance is judged on the
-measured waveforms, not on this table. The table's dither row comes from a
-model without the edge slicers' shift d_e; with it (-2.1 ps at ss) the peak
-phase error at ss reads 8.35 ps (jitter runs on the CI run's parameters with
-d_e added, model), which takes 1.9 ps more from what is left.
+Added up, the measured items leave 6.0 sigma at ss, short of the 7.0 that
+1e-12 needs, and on the specification's smallest eye (0.5 UI) they would
+leave nothing, so the budget does not close as a sum. The items are not
+independent: the peak phase error is measured on the model with the
+clock-path mismatch and the clock buffers' skew and duty error in place, so
+it already holds part of the two mismatch rows. The model's jitter tolerance
+is judged on the measured waveforms with all of them at once, and reads 13.7
+sigma at ss. The dither row is the largest item and over its budget by 5.6
+ps; the lock point follows the edge slicers, and no offset between the edge
+and data codes corrects for the edge slicers' shift d_e yet.
 
 .. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench from the CI run of 2026-12-21, one core each)
    :header-rows: 1

@@ -122,8 +122,12 @@ item also stands in ``signoff/pending``.
        1.37 ps at ff, so ss is 0.23 ps over the 2 ps budget. The buffer was
        not re-centred. The model takes each slicer's measured sampling
        instant at every code, so skew and duty error enter the jitter
-       tolerance as measured, and the datasheet's sampling budget closes
-       with 2.23 ps on the measured eye (closed).
+       tolerance as measured. With threshold mismatch the worst of four
+       seeds adds 1.42 and 1.83 ps of skew and duty change at tt, 3.13 and
+       3.76 ps at ss and 1.00 and 1.28 ps at ff, and the jitter tolerance is
+       judged with them (S3). The sampling budget no longer closes as a sum
+       at ss (6.0 sigma left), while the model's estimate with every item at
+       once leaves 13.7 sigma (closed).
    * - R10
      - medium
      - The CPU table left out the faults, and a serial run would take three
@@ -227,4 +231,9 @@ item also stands in ``signoff/pending``.
        jitter tolerance would be judged on matched clocks.
      - A fixed-seed mismatch run on both interpolators and clock buffers at a
        few codes, with the worst seed's delays given to the model.
-     - Not built yet (pending).
+     - The model bench's mismatch run (four fixed seeds, every transistor of
+       both interpolators and buffers, data codes 0 and 40) gives the model
+       the worst seed's clock changes: a spread of 1.83, 3.76 and 1.28 ps at
+       tt, ss and ff against the 4 ps budget (2.75 +- 0.75 ps over the seeds
+       at ss). ``jitter_tolerance`` is met with them at every corner, 5e-47
+       at ss (``signoff sim`` of bench model, 2026-12-21, model) (closed).

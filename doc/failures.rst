@@ -179,6 +179,16 @@ Circuit fault for the interpolator
    -1.2 degrees and was dropped. The planted fault is the swapped select
    bits, aimed at the monotonic row.
 
+Clock-path mismatch run not settling
+   With the codes held in one transient (eight codes of three periods, then
+   three of five), periods came out 1.2 ps off and a clock's change at ss
+   moved 0.2 ps between two rises. Transients of their own to 625 and 750 ps
+   still read 0.19 and 0.11 ps at ss, because the buffers' duty settles over
+   about seven periods after a start or a code jump. Each code now runs to
+   875 ps from its operating point, two codes a seed, and the last two rises
+   must agree within 0.1 ps. A 2 ps time step, 1.6 times cheaper, moved the
+   changes by up to 0.12 ps and was dropped.
+
 Clock buffer duty error at ss (open)
    Skew plus duty error comes to 2.23 ps at ss against 2 ps in the sampling
    budget. The duty error spreads from -1.3 ps at ss to 0.8 ps at ff. A
