@@ -1016,7 +1016,8 @@ the core gain low at every frequency, so it reads far larger than before. At
 ff the TIA's transimpedance alone peaks about 25 dB near 30 GHz, as it did
 before the change. The detector's roll-off keeps that peak out of the lane's
 response, and no bench bounds it. The LA's high-pass corner is 1.06 MHz at
-ss, below the 2 MHz aimed at.
+ss, below the 2 MHz aimed at, and the logic's wait after calibration covers
+it (see the slicer section).
 
 .. list-table:: Clock path
    :header-rows: 1
@@ -1130,8 +1131,27 @@ The trim raises the threshold with the signed code (bit 5 low is positive).
 A cut-down copy of ``slicer_trim`` with fewer codes, run at tt, read -0.41 mV
 at code 0, +46.0 mV at +31 and -46.8 mV at -31, about 1.5 mV a step on
 average. Steps near zero are about 0.8 mV and the step from 15 to 16 is about
-2 mV. At ss, +31 and -31 read +43.5 and -43.5 mV. The full ``slicer_trim``
-bench has not run at any corner, and no trim figure exists at ff.
+2 mV. At ss, +31 and -31 read +43.5 and -43.5 mV. The full ``slicer_trim`` bench
+(15 codes, signoff sim at tt, ss and ff on 2026-12-21, schematic, with a
+looser reltol at ff where its operating points failed) agrees with the
+model's trim table of the CI run at commit cf077bd within 0.9, 0.9 and 1.8 mV
+over codes -15 to +15 at tt, ss and ff (``make trim-compare``). At +-16 it
+differs by up to 2.1, 1.6 and 3.6 mV and at +-31 by up to 4.7, 3.6 and 6.8 mV,
+its range being about 10% smaller than that of the block stage's trim deck,
+which drives the slicer through the LA's load and clocks it from the replica
+clock. The offset bench's trims lie within -14 to +1.
+
+With ``cal_en`` high and PRBS7 at the LA input, the LA into four clocked
+slicers (``la_cal_prbs``) holds the slicer-input differential to a mean of
+0.008, 0.013 and 0.006 mV at tt, ss and ff, with peaks of 1.68, 1.17 and
+2.53 mV and up to 0.74, 0.93 and 0.94 mV at the sampling instants
+(``signoff sim``, 2026-12-21, schematic), less than a trim step. After
+``cal_en`` falls, the offset loop settles with a time constant of 96, 201 and
+78 ns at tt, ss and ff (``la_settle``), so the logic's 1.02 us wait covers
+10.7, 5.1 and 13.2 time constants and leaves 0.41 mV at the slicers at ss
+from a 68 mV start. The high-pass corner at ss (1.06 MHz on ``la_ac``, 0.77
+MHz on ``la_settle``'s own fit) lies below the 2 MHz first aimed at; a lower
+corner takes less baseline wander from PRBS7 runs, and the wait covers it.
 
 Slicer offset under mismatch
 ----------------------------

@@ -37,11 +37,13 @@ item also stands in ``signoff/pending``.
      - ``cal_en`` steers the LA output tail into a dummy pair at the common
        mode that shares the loads. The sequencer waits 1.02 us after
        ``cal_en`` falls (R12).
-     - ``la_cal`` prints the slicer-input residual with data on and
-       ``cal_en`` high. The logic's own search runs on the model in every
-       lane training run and in the logic bench, without mismatch. The run
-       with four slicers at ss and ff under PRBS and the search under
-       mismatch are not built yet (pending).
+     - ``la_cal_prbs`` runs the LA into four clocked slicers with PRBS7 and
+       ``cal_en`` high: the slicer-input differential peaks at 1.68, 1.17
+       and 2.53 mV at tt, ss and ff and reads up to 0.74, 0.93 and 0.94 mV
+       at the sampling instants, over the 0.5 mV aimed at, with a mean of
+       0.013 mV at most (``signoff sim``, 2026-12-21, schematic). The logic's
+       own search under mismatch calibrates on the model and in the offset
+       bench (S2). The residual's peaks stay open (pending).
    * - R3
      - high
      - D1 and E0 were retimed 62.5 ps and 31.25 ps after their decisions,
