@@ -55,3 +55,39 @@ plots: meas
 	tools/plots.sh
 
 include model/model.mk
+
+# slicer_trim's thresholds against the model's trim table of the same corner
+CORNER ?= tt
+TRIM_LOG ?= build/signoff/lane.sim.slicer_trim/spec/slicer_trim/$(CORNER)/run.log
+TRIM_TABLE ?= build/signoff/lane/spec/model/$(CORNER)/params/trim.txt
+
+.PHONY: trim-compare
+
+trim-compare:
+	@awk 'FNR == 1 { file++ } \
+	  file == 1 && FNR == 1 { if ($$0 != "code d0_mv d1_mv e0_mv e1_mv") { print "trim table header garbled: " $$0 > "/dev/stderr"; bad = 1; exit } next } \
+	  file == 1 { if (NF != 5) { print "trim table row garbled: " $$0 > "/dev/stderr"; bad = 1; exit } \
+	    for (k = 2; k <= 5; k++) model[$$1 + 0, k] = $$k; listed[$$1 + 0] = 1; next } \
+	  $$1 == "code" { if (NF != 4 || $$3 != "threshold" || $$2 !~ /^-?[0-9]+$$/ || $$4 !~ /^[-+0-9.eE]+$$/) { print "bench line garbled: " $$0 > "/dev/stderr"; bad = 1; exit } \
+	    found++; if (found <= 13) { code[found] = $$2 + 0; bench[found] = $$4 * 1e3 } } \
+	  $$1 == "trim_failed_runs" { failed = $$3; read_failed = 1 } \
+	  END { \
+	    if (bad) exit 1; \
+	    if (file != 2) { print "trim table or bench log missing" > "/dev/stderr"; exit 1 } \
+	    if (found != 15) { print "bench log holds " found " thresholds, not 15" > "/dev/stderr"; exit 1 } \
+	    if (!read_failed || failed != 0) { print "bench log reports failed runs: " (read_failed ? failed : "none read") > "/dev/stderr"; exit 1 } \
+	    if (code[1] != 0) { print "bench log does not start at code 0" > "/dev/stderr"; exit 1 } \
+	    for (i = 1; i <= 13; i++) if (!listed[code[i]]) { print "trim table has no code " code[i] > "/dev/stderr"; exit 1 } \
+	    worst = -1; shape = -1; \
+	    print "code bench_mv model_mv difference_mv difference_from_code_0_mv"; \
+	    for (i = 1; i <= 13; i++) { \
+	      for (k = 2; k <= 5; k++) { \
+	        d = bench[i] - model[code[i], k]; s = (bench[i] - bench[1]) - (model[code[i], k] - model[0, k]); \
+	        if ((d < 0 ? -d : d) > worst) { worst = d < 0 ? -d : d; worst_signed = d; worst_code = code[i] } \
+	        if ((s < 0 ? -s : s) > shape) { shape = s < 0 ? -s : s; shape_signed = s; shape_code = code[i] } \
+	      } \
+	      printf "%d %.4f %.4f %.4f %.4f\n", code[i], bench[i], model[code[i], 2], bench[i] - model[code[i], 2], (bench[i] - bench[1]) - (model[code[i], 2] - model[0, 2]) \
+	    } \
+	    printf "trim_codes_compared = 13\ntrim_worst_difference_mv = %.4f\ntrim_worst_difference_code = %d\n", worst_signed, worst_code; \
+	    printf "trim_worst_difference_from_code_0_mv = %.4f\ntrim_worst_difference_from_code_0_code = %d\n", shape_signed, shape_code }' \
+	  $(TRIM_TABLE) $(TRIM_LOG)

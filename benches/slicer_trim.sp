@@ -48,7 +48,9 @@ Nloadqb loadqb qb 0 0 nmos_lvt nfin=2
 Nploadqb loadqb qb bench bench pmos_lvt nfin=2
 Cqb qb 0 1f
 
-.option reltol=1e-4
+* reltol 3e-4, because the operating point fails at ff on 89 of 195 trials at 1e-4 and on
+* 2 at 2e-4
+.option reltol=3e-4
 
 .control
 * the second decision is read just before the third clock edge

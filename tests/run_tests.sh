@@ -371,5 +371,44 @@ must_fail eye_missing_file eye --file "$work/absent.txt" "${eye_window[@]}"
 must_fail drift_garbled_line drift --file "$cases/garbled.txt" --p a --n b --at 3n --at 9n --ratio 1
 must_fail detector_missing_file detector --ac "$work/absent.txt" --ui 62.5p --rise 10p --at 8e9 --pulse "$work/lowpass_pulse.txt"
 
+# slicer_trim against the model's trim table (make trim-compare)
+trims=$cases/trim
+
+trim_compare() {
+    make -s -C "$root" trim-compare TRIM_LOG="$1" TRIM_TABLE="$2" 2>/dev/null
+}
+
+trim_case() {
+    local name=$1 log=$2 worst=$3 code=$4 output problem=""
+    if ! output=$(trim_compare "$trims/$log" "$trims/table.txt"); then
+        miss "$name" "trim-compare failed"
+        return
+    fi
+    problem+=$(near "$output" trim_codes_compared 13 0)
+    problem+=$(near "$output" trim_worst_difference_mv "$worst" 1e-4)
+    problem+=$(near "$output" trim_worst_difference_code "$code" 0)
+    problem+=$(near "$output" trim_worst_difference_from_code_0_mv "$worst" 1e-4)
+    verdict "$name" "$problem"
+}
+trim_case trim_worst_early early.log 2.0 1
+trim_case trim_worst_late late.log -3.0 -31
+
+trim_must_fail() {
+    local output
+    if output=$(trim_compare "$trims/$2" "$trims/$3"); then
+        miss "$1" "trim-compare succeeded"
+    elif [ -n "$output" ]; then
+        miss "$1" "failed but printed: $output"
+    else
+        pass "$1"
+    fi
+}
+trim_must_fail trim_log_stopped_early short.log table.txt
+trim_must_fail trim_log_failed_runs failed_runs.log table.txt
+trim_must_fail trim_log_garbled garbled.log table.txt
+trim_must_fail trim_table_missing_code late.log table_missing.txt
+trim_must_fail trim_log_missing absent.log table.txt
+trim_must_fail trim_table_missing late.log absent.txt
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
