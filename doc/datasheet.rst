@@ -1145,7 +1145,10 @@ With ``cal_en`` high and PRBS7 at the LA input, the LA into four clocked
 slicers (``la_cal_prbs``) holds the slicer-input differential to a mean of
 0.008, 0.013 and 0.006 mV at tt, ss and ff, with peaks of 1.68, 1.17 and
 2.53 mV and up to 0.74, 0.93 and 0.94 mV at the sampling instants
-(``signoff sim``, 2026-12-21, schematic), less than a trim step. After
+(``signoff sim``, 2026-12-21, schematic), about one trim step near zero.
+The peaks are the slicers' own kickback, which with no input alternates and
+averages out; feedthrough of the data through the idle LA stage is under
+0.06 mV. After
 ``cal_en`` falls, the offset loop settles with a time constant of 96, 201 and
 78 ns at tt, ss and ff (``la_settle``), so the logic's 1.02 us wait covers
 10.7, 5.1 and 13.2 time constants and leaves 0.41 mV at the slicers at ss
@@ -1241,9 +1244,10 @@ lane.
 * A code step moves exactly one cell to the next phase. Step the code by at
   most one a word, so one select bit flips at a time.
 * The edge code is the data code plus 16.
-* Find slicer trims with ``cal_en`` high, then wait at least 750 ns after
+* Find slicer trims with ``cal_en`` high, then wait at least 1.0 us after
   ``cal_en`` falls before using the slicers, five time constants of the
-  offset loop at its slowest corner. The logic waits 1.02 us. The trims
+  offset loop at its slowest corner with the 45 mV that it covers (201 ns
+  at ss, ``la_settle``). The logic waits 1.02 us. The trims
   carry the LA dummy pair's offset, 1.6 mV sigma at the slicers (``la_oc`` at
   tt), into normal operation.
 * Capture the 16 outputs on the rise of ck2. They change 21 to 48 ps after its

@@ -43,7 +43,10 @@ item also stands in ``signoff/pending``.
        at the sampling instants, over the 0.5 mV aimed at, with a mean of
        0.013 mV at most (``signoff sim``, 2026-12-21, schematic). The logic's
        own search under mismatch calibrates on the model and in the offset
-       bench (S2). The residual's peaks stay open (pending).
+       bench (S2). The peaks are the slicers' own kickback (1.86, 1.13 and
+       2.50 mV with the pattern held at its mean, under 0.06 mV with the
+       clocks held high), about one trim step near zero, and stay open
+       (pending).
    * - R3
      - high
      - D1 and E0 were retimed 62.5 ps and 31.25 ps after their decisions,
