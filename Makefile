@@ -105,7 +105,6 @@ trim-compare:
 	    printf "trim_codes_compared = 13\ntrim_worst_difference_mv = %.4f\ntrim_worst_difference_code = %d\n", worst_signed, worst_code; \
 	    printf "trim_worst_difference_from_code_0_mv = %.4f\ntrim_worst_difference_from_code_0_code = %d\n", shape_signed, shape_code }' \
 	  $(TRIM_TABLE) $(TRIM_LOG)
-<<<<<<< HEAD
 
 # the datasheet's corner table from the values of the last whole sign-off run
 CORNER_RUN ?= the last make check
@@ -113,5 +112,3 @@ CORNER_RUN ?= the last make check
 
 corner-table:
 	python3 tools/corner_table.py signoff/lane.limits.toml build/signoff/lane/spec/values.csv doc/corner_table.rst --run "$(CORNER_RUN)"
-=======
->>>>>>> d411ca4

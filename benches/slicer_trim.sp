@@ -48,15 +48,9 @@ Nloadqb loadqb qb 0 0 nmos_lvt nfin=2
 Nploadqb loadqb qb bench bench pmos_lvt nfin=2
 Cqb qb 0 1f
 
-<<<<<<< HEAD
-* reltol 2e-4 and more operating-point iterations, because at 1e-4 the operating point
-* fails at ff on 89 of 195 trials, and at 2e-4 alone on 2
-.option reltol=2e-4 itl1=1000 itl6=1000
-=======
 * reltol 3e-4, because the operating point fails at ff on 89 of 195 trials at 1e-4 and on
 * 2 at 2e-4
 .option reltol=3e-4
->>>>>>> d411ca4
 
 .control
 * the second decision is read just before the third clock edge

@@ -123,7 +123,8 @@ Trim step at the MSB
 
 Trim threshold noise in the bench
    Measured thresholds wandered by about 0.4 mV with the default tolerance and
-   a 0.5 ps step. ``slicer_trim`` runs with reltol 1e-4 and a 0.2 ps step.
+   a 0.5 ps step. ``slicer_trim`` runs with a 0.2 ps step and reltol 3e-4, because at
+   1e-4 its operating point failed at ff on 89 of 195 trials and at 2e-4 on 2.
 
 Crossed corners (open)
    At ss, 0.665 V and -20 C the operating point of la_ac, la_cal and
