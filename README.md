@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit 0d50d1b on 2026-12-21 with an empty HOME. It ended SIGNOFF OPEN after 5728 s: the lock comparison passed, both planted faults were caught (`vote_sign` in the logic, `trim_side` in the slicer, 1254 s), and the 7 rows that failed are the ones listed in `signoff/pending` (the noise, offset and flow benches are not built yet). The lane, frontend and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit cf077bd on 2026-12-21 with an empty HOME. Its rows took 4479 s: every row passed except the five of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`. The lane, frontend, noise, offset and interpolator figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,13 +24,13 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 253.85 | mV | ss | 253.85 | 253.85 | met on the schematic |
 | eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.80703 | UI | ss | 0.80703 | 0.80703 | met on the schematic |
 | fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 0.959 | % | ss | 0.959 | 0.959 | met on the schematic |
-| input-referred noise current integrated to 12 GHz, from .noise | at most 3 |  | uA rms |  |  |  | not measured |
-| slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 |  | mV |  |  |  | not measured |
-| slicer offset before trim, worst of the same run, reported | no limit |  | mV |  |  |  | not measured (stretch) |
+| input-referred noise current integrated to 12 GHz, from .noise | at most 3 | 2.8442 | uA rms | ss | 2.8442 | 2.8442 | met on the schematic |
+| slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 | 5.033 | mV | ff | 4.846 | 5.033 | met on the schematic |
+| slicer offset before trim, worst of the same run, reported | no limit | 17.855 | mV | tt | 17.855 | 18.156 | measured on the schematic (stretch) |
 | interpolator codes in one period of the 8 GHz clock | at least 64, at most 64 | 64 | codes per clock period | tt | 64 | 64 | met on the schematic |
 | interpolator phase rises at every code step | at least 1 | 1 | 1 when every code step moves the phase forward | tt | 1 | 1 | met on the schematic |
 | interpolator integral nonlinearity | at most 14 | 3.2322 | degrees | ss | 3.2322 | 3.2322 | met on the schematic |
-| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 6.6358e-164 |  | tt | 0 | 8.7953e-58 | met on the schematic |
+| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 5.2239e-156 |  | tt | 0 | 5.1676e-47 | met on the schematic |
 | random jitter that the estimate assumes, reported | no limit | 0.81958 | ps rms | tt | 0.5606 | 1.4158 | measured on the schematic (stretch) |
 | supply ripple that the estimate replays, reported | no limit | 15.099 | mV peak to peak | tt | 13.397 | 20.737 | measured on the schematic (stretch) |
 | supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.70172 | pJ/bit | tt | 0.70172 | 0.70172 | met on the schematic |
@@ -50,7 +50,7 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 50 CPU minutes a corner with its block stage and training run, and `make check` about 65 minutes on 8 cores, with the corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 50 CPU minutes a corner with its block stage and training run, and `make check` about 100 minutes on 8 cores, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
