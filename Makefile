@@ -25,6 +25,7 @@ test: build/bin/lanemeas build/tests/generate_cases rtl-lint test-model
 	tests/circuits_check.sh
 	tests/run_tests.sh
 	tests/crossed_check.sh
+	tests/wireloads_check.sh
 	tests/rtl/smoke.sh
 
 # the pattern include is committed, so it is remade only on request
@@ -67,6 +68,24 @@ crossed: crossed-test
 
 crossed-test:
 	tests/crossed_check.sh
+
+# wire loads doubled, outside CI
+# Every bench with a row runs at tt, ss and ff in two copies of the tracked
+# files, one as it is and one with each Cw_ load of circuits/ at 0.3f, about
+# 13 CPU hours in all. WIRELOADS_OPTIONS narrows the run (--bench pi --corner
+# tt) or takes the 1x column from a whole sign-off run's values (--base-values
+# FILE --base-run NAME --base-commit HASH --base-date DATE). The report is
+# written whether or not the runs pass, and the target fails if any does.
+WIRELOADS_JOBS ?= 2
+WIRELOADS_OPTIONS ?=
+WIRELOADS_REPORT ?= doc/wireloads.rst
+.PHONY: wireloads wireloads-test
+
+wireloads: wireloads-test
+	python3 tools/wireloads.py all build/wireloads $(WIRELOADS_REPORT) -j $(WIRELOADS_JOBS) $(WIRELOADS_OPTIONS)
+
+wireloads-test:
+	tests/wireloads_check.sh
 
 include model/model.mk
 

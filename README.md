@@ -59,6 +59,8 @@ tools/setup.sh && make check
 
 `make crossed` runs each block's shortest bench at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
+`make wireloads` runs every bench that carries a row at tt, ss and ff in two copies of the project, one as it is and one with every wire load in `circuits/` doubled to 0.3 fF, and writes `doc/wireloads.rst` with the figures and their margins side by side. CI does not run it, and it takes about 13 CPU hours.
+
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make check` prints. It also needs ngspice 45 with OSDI, the ASAP7 models and BSIM-CMG OSDI library under `$PDK_ROOT/asap7`, Verilator 5 and Icarus Verilog, which the machine provides. `make plots` remakes the plots in `doc/` and needs gnuplot.
 
 ## Layout
@@ -72,6 +74,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
 | `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
 | `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
+| `tools/wireloads.py` | runs and tables the margins with doubled wire loads (`make wireloads`) |
 | `tests/` | tests of the measurement code and the model, the logic's smoke cases, the logic bench's cases in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration `lane.toml` and the open list `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
