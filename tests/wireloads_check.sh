@@ -22,7 +22,7 @@ miss() {
 column() {
     local folder=$1/$2/build/wireloads load=$3
     mkdir -p "$folder"
-    printf '{"column": "%s", "wire_load": "%s", "loads": 180, "files": {"circuits/pi.sp": 180}, "commit": "testcase", "date": "2026-01-01T00:00:00+00:00"}\n' \
+    printf '{"column": "%s", "wire_load": "%s", "loads": 180, "files": {"circuits/pi.sp": 180}, "bench_loads": {"benches/blocks.sh": 4}, "commit": "testcase", "date": "2026-01-01T00:00:00+00:00"}\n' \
         "$([ "$2" = x1 ] && echo 1x || echo 2x)" "$load" > "$folder/copy.json"
     cat > "$folder/runs.json" <<EOF
 {"benches": ["pi", "lane", "model"], "corners": ["tt", "ss"],
@@ -119,6 +119,7 @@ expect known 0 \
     '^``tia_phase_margin`` \| +\| no row yet \| not measured \| not measured' \
     '^logic \| the logic bench closes its loops around the model$' \
     '^   signoff sim x2/signoff/lane\.toml BENCH --corner CORNER$' \
+    '^Both columns were run by the same tool at the same commit' '\(4 in ``benches/blocks\.sh``\)' \
     '^Failed runs' '^None\.$'
 ! grep -q '``logic_failures``' "$work/known.rst" && pass "known: logic left out of the figures" \
     || miss "known" "logic_failures in the figures"
@@ -262,6 +263,8 @@ if copy_step copies x2 "$source" && copy_step copies x1 "$source"; then
         miss doubled "an untracked file was copied"
     elif ! grep -q '"loads": 3' "$doubled/build/wireloads/copy.json" || ! grep -q '"wire_load": "0.3f"' "$doubled/build/wireloads/copy.json"; then
         miss doubled "copy.json lacks the count or the value"
+    elif ! tr -d ' \n' < "$doubled/build/wireloads/copy.json" | grep -q '"bench_loads":{"benches/deck.sp":1}'; then
+        miss doubled "copy.json lacks the bench's own load"
     else
         pass doubled
     fi
