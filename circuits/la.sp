@@ -1,4 +1,4 @@
-.subckt la inp inn outp outn cal_en vbn vdd vss
+.subckt la inp inn outp outn cal_en vbn vbs vdd vss
 
 * stage 1
 * 1.3k: 0.17 V drop with the subtractor, stage 2 keeps its tail at ss
@@ -15,7 +15,7 @@ Ntail1 tail1 vbn vss vss nmos_lvt nfin=20
 Nsubp stage1p errorp tailsub vss nmos_slvt nfin=12
 Nsubn stage1n errorn tailsub vss nmos_slvt nfin=12
 * 12 fins: 100 uA, 52 to 70 mV of correction at the input
-Ntailsub tailsub vbn vss vss nmos_lvt nfin=12
+Ntailsub tailsub vbs vss vss nmos_lvt nfin=12
 
 * stage 2
 * 1.8k: 0.15 V drop, 2.9 of gain
@@ -60,9 +60,9 @@ Ccommon common vss {100f*cap_scale}
 * The tail gates are switched rather than the tail current, so no switch sits in the output stack.
 Ninvert cal_enb cal_en vss vss nmos_lvt nfin=1
 Npinvert cal_enb cal_en vdd vdd pmos_lvt nfin=2
-Npass3 gate3 cal_enb vbn vss nmos_slvt nfin=2
+Npass3 gate3 cal_enb vbs vss nmos_slvt nfin=2
 Nground3 gate3 cal_en vss vss nmos_lvt nfin=1
-Npassdummy gatedummy cal_en vbn vss nmos_slvt nfin=2
+Npassdummy gatedummy cal_en vbs vss nmos_slvt nfin=2
 Ngrounddummy gatedummy cal_enb vss vss nmos_lvt nfin=1
 
 * output lowpass
