@@ -97,13 +97,13 @@ front_end_noise_netlist() {
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 Vpat pat 0 $blocks_pattern_mean
 Xdet pat inp inn detector
 Xpad inp inn pads
 Itest 0 inp dc 0 ac 1
 Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 $(slicer_loads slp sln)
@@ -163,10 +163,10 @@ clock_path() {
   cat <<NET
 Xpid ip in qp qn
 $(bus seld)
-+ pidp pidn vbn_pi vdd 0 $pi_data
++ pidp pidn vbs_pi vdd 0 $pi_data
 Xpie ip in qp qn
 $(bus sele)
-+ piep pien vbn_pi vdd 0 $pi_edge
++ piep pien vbs_pi vdd 0 $pi_edge
 Xckd pidp pidn clk_d clk_db vdd 0 $buffer_data
 Xcke piep pien clk_e clk_eb vdd 0 $buffer_edge
 Xloadd clk_d clk_db vdd 0 clkload
@@ -243,12 +243,12 @@ NET
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 $(bench_clocks)
 Vzero zero 0 0
 Xpi ip in qp qn
 $(bus zero | sed 's/zero[0-9]*/zero/g')
-+ outp outn vbn_pi vdd 0 pi
++ outp outn vbs_pi vdd 0 pi
 Xck outp outn clk clkb vdd 0 clkbuf
 Cload_clk clk 0 6f
 Cload_clkb clkb 0 7f
@@ -307,7 +307,7 @@ Vdd vdd 0 {vdd}
 Vsense vdd vdd_sense 0
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 $(bench_clocks)
 $(select_sources seld "$schedule_d")
 $(select_sources sele "$schedule_e")
@@ -660,7 +660,7 @@ NET
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 $(replay_period "$edge_fall_cycle")
 Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
 Xloadd clk_d clk_db vdd 0 clkload
@@ -670,7 +670,7 @@ Bpat pat 0 v = $blocks_pattern_mean*(1 - $(ramp 15e-12)) + $(ramp "v(rise)")*(1 
 Xdet pat inp inn detector
 Xpad inp inn pads
 Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 Bdifference difference 0 v = v(slp) - v(sln)
@@ -852,12 +852,12 @@ NET
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 Vpat pat 0 PWL(0 $blocks_pattern_mean $blocks_t_step $blocks_pattern_mean {$blocks_t_step + 10p} {$blocks_pattern_mean + $blocks_step_delta})
 Xdet pat inp inn detector
 Xpad inp inn pads
 Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 $(slicer_loads slp sln)
@@ -884,13 +884,13 @@ NET
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 Vdifference difference 0 PWL($wave)
 Bp drive_p 0 v = $tia_common + v(difference)/2
 Bn drive_n 0 v = $tia_common - v(difference)/2
 Rp drive_p lainp 100
 Rn drive_n lainn 100
-Xla lainp lainn slp sln cal_en vbn_la vdd 0 la
+Xla lainp lainn slp sln cal_en vbn_la vbs_la vdd 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 $(slicer_loads slp sln)
@@ -918,13 +918,13 @@ NET
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 Vdifference difference 0 PWL(0 0 50p 0.25 300p 0.25 350p -0.25 600p -0.25)
 Bp drive_p 0 v = $tia_common + v(difference)/2
 Bn drive_n 0 v = $tia_common - v(difference)/2
 Rp drive_p lainp 100
 Rn drive_n lainn 100
-Xla lainp lainn slp sln cal_en vbn_la vdd 0 la
+Xla lainp lainn slp sln cal_en vbn_la vbs_la vdd 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 
@@ -962,9 +962,9 @@ NET
     cat <<NET
 $(supply_network 1)
 $(front_end_sources)
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vlane 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vlane 0 bias
 Xtia inp inn tiap tian vbn_tia vlane 0 tia
-Xla tiap tian slp sln cal_en vbn_la vlane 0 la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vlane 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 * interpolators and buffers by their mean current

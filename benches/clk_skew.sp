@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 
 * quadrature clocks, 8 GHz
 * the clocks start from mid-rail, so the interpolator's ac coupling starts settled
@@ -160,11 +160,11 @@ Vslicer_n sln 0 {vdd - 0.1 - 0.05}
 Xpid ip in qp qn
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22 seld21 seld20 seld19 seld18 seld17 seld16
 + seld15 seld14 seld13 seld12 seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
-+ pidp pidn vbn_pi vdd 0 pi
++ pidp pidn vbs_pi vdd 0 pi
 Xpie ip in qp qn
 + sele31 sele30 sele29 sele28 sele27 sele26 sele25 sele24 sele23 sele22 sele21 sele20 sele19 sele18 sele17 sele16
 + sele15 sele14 sele13 sele12 sele11 sele10 sele9 sele8 sele7 sele6 sele5 sele4 sele3 sele2 sele1 sele0
-+ piep pien vbn_pi vdd 0 pi
++ piep pien vbs_pi vdd 0 pi
 Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
 Xcke piep pien clk_e clk_eb vdd 0 clkbuf
 

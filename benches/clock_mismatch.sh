@@ -48,7 +48,7 @@ measure_clock_mismatch() {
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 $(bench_clocks)
 $(for bit in $(seq 0 31); do
   echo "Vseld$bit cseld$bit 0 0"

@@ -22,9 +22,10 @@ for aggressor in 0 1; do
 $(supply_network $aggressor)
 $(front_end_sources)
 
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vlane 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vlane 0 bias
 Xtia inp inn tiap tian vbn_tia vlane 0 tia
-Xla tiap tian slp sln cal_en vbn_la vlane 0 la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vlane 0 la
+.include $root/benches/bias_lines.inc
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 
@@ -39,6 +40,22 @@ $(for phase in 0 1 2 3; do
 done)
 
 .control
+op
+* bias lines at the operating point
+* A line under 4 uA a fin, 40% of its 10 uA, is a bias that did not start, so the deck stops before any figure.
+let line_vbn_tia_ua = -i(Vsense_tia)/10e-6
+let line_vbn_la_ua = -i(Vsense_la)/10e-6
+let line_vbs_la_ua = -i(Vsense_sla)/10e-6
+let line_vbs_pi_ua = -i(Vsense_spi)/10e-6
+echo "line_vbn_tia_ua = \$&line_vbn_tia_ua"
+echo "line_vbn_la_ua = \$&line_vbn_la_ua"
+echo "line_vbs_la_ua = \$&line_vbs_la_ua"
+echo "line_vbs_pi_ua = \$&line_vbs_pi_ua"
+let lines_low = (line_vbn_tia_ua lt 4) + (line_vbn_la_ua lt 4) + (line_vbs_la_ua lt 4) + (line_vbs_pi_ua lt 4)
+if lines_low > 0
+  echo "bias line under 4 uA a fin"
+  quit 1
+end
 tran 1p $tstop 0 1p
 let tlast = time[length(time) - 1]
 echo "tlast = \$&tlast"
@@ -51,6 +68,7 @@ DECK
 done
 
 run_ngspice frontend0.sp frontend0.log "$tstop"
+grep "^line_v" frontend0.log
 cpu_quiet=$cpu
 run_ngspice frontend1.sp frontend1.log "$tstop"
 

@@ -8,7 +8,8 @@ Vdd vdd 0 {vdd}
 * bias
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
+.include $ROOT/benches/bias_lines.inc
 
 * detector, pads and tia
 * The detector holds the pattern's mean until 1 ns, so the offset loop starts settled.
@@ -20,7 +21,7 @@ Xtia inp inn tiap tian vbn_tia vdd 0 tia
 Vcal calsource 0 pulse(0 {vdd} 3n 15p 15p 1 2)
 Rcal calsource cal_en {1k*res_scale}
 
-Xla tiap tian slp sln cal_en vbn_la vdd 0 la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
 
 * slicers on bench clocks at the four half-rate phases
 Vtrim trimsource 0 0
@@ -56,6 +57,22 @@ Cw_slp slp 0 {0.15f*cap_scale}
 Cw_sln sln 0 {0.15f*cap_scale}
 
 .control
+op
+* bias lines at the operating point
+* A line under 4 uA a fin, 40% of its 10 uA, is a bias that did not start, so the deck stops before any figure.
+let line_vbn_tia_ua = -i(Vsense_tia)/10e-6
+let line_vbn_la_ua = -i(Vsense_la)/10e-6
+let line_vbs_la_ua = -i(Vsense_sla)/10e-6
+let line_vbs_pi_ua = -i(Vsense_spi)/10e-6
+echo "line_vbn_tia_ua = $&line_vbn_tia_ua"
+echo "line_vbn_la_ua = $&line_vbn_la_ua"
+echo "line_vbs_la_ua = $&line_vbs_la_ua"
+echo "line_vbs_pi_ua = $&line_vbs_pi_ua"
+let lines_low = (line_vbn_tia_ua lt 4) + (line_vbn_la_ua lt 4) + (line_vbs_la_ua lt 4) + (line_vbs_pi_ua lt 4)
+if lines_low > 0
+  echo "bias line under 4 uA a fin"
+  quit 1
+end
 tran 1p 12n 0 1p
 let tlast = time[length(time) - 1]
 echo "tlast_ns = $&tlast"

@@ -10,7 +10,8 @@ Vrest rest 0 {vdd}
 * bias
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck rest 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi rest 0 bias
+.include $ROOT/benches/bias_lines.inc
 
 * offset from the tia through 100 ohm a side
 * 45 mV is the offset the loop covers at the tia output.
@@ -24,7 +25,7 @@ Rinn driven inn {rsource*res_scale}
 Vcal calsource 0 pulse(0 {vdd} 100n 50p 50p 864n 10u)
 Rcal calsource cal_en {1k*res_scale}
 
-Xla inp inn outp outn cal_en vbn_la vdd 0 la
+Xla inp inn outp outn cal_en vbn_la vbs_la vdd 0 la
 
 * four slicers in evaluation
 * The clock is held high, because with it low the slicer tail floats and the operating point fails.
@@ -40,6 +41,22 @@ Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 rest 0 slicer
 .option method=gear
 
 .control
+op
+* bias lines at the operating point
+* A line under 4 uA a fin, 40% of its 10 uA, is a bias that did not start, so the deck stops before any figure.
+let line_vbn_tia_ua = -i(Vsense_tia)/10e-6
+let line_vbn_la_ua = -i(Vsense_la)/10e-6
+let line_vbs_la_ua = -i(Vsense_sla)/10e-6
+let line_vbs_pi_ua = -i(Vsense_spi)/10e-6
+echo "line_vbn_tia_ua = $&line_vbn_tia_ua"
+echo "line_vbn_la_ua = $&line_vbn_la_ua"
+echo "line_vbs_la_ua = $&line_vbs_la_ua"
+echo "line_vbs_pi_ua = $&line_vbs_pi_ua"
+let lines_low = (line_vbn_tia_ua lt 4) + (line_vbn_la_ua lt 4) + (line_vbs_la_ua lt 4) + (line_vbs_pi_ua lt 4)
+if lines_low > 0
+  echo "bias line under 4 uA a fin"
+  quit 1
+end
 * midband gain, to refer the output to the input
 ac lin 1 1g 1g
 let midband = abs(v(outp) - v(outn))

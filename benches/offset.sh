@@ -56,7 +56,7 @@ base_deck() {
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 
 * the tia's output common mode through 100 Ohm a side
 Vcommon middle 0 $common
@@ -64,7 +64,7 @@ Ep drive_p middle level 0 0.5
 En drive_n middle level 0 -0.5
 Rp drive_p lainp {100*res_scale}
 Rn drive_n lainn {100*res_scale}
-Xla lainp lainn slp sln cal_en vbn_la vdd 0 mismatch_la
+Xla lainp lainn slp sln cal_en vbn_la vbs_la vdd 0 mismatch_la
 Rcal ccal cal_en {1k*res_scale}
 NET
   echo

@@ -4,7 +4,7 @@
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 Rhalf_top vdd half 100k
 Rhalf_bottom half 0 100k
 
@@ -112,7 +112,7 @@ Rsel0 drive0 sel0 1k
 Xpi ip in qp qn
 + sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ outp outn vbn_pi vdd 0 pi
++ outp outn vbs_pi vdd 0 pi
 Xck outp outn clk clkb vdd 0 clkbuf
 
 * clock loads

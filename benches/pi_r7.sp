@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 
 * quadrature clocks, 8 GHz
 * the clocks start from mid-rail, so the interpolator's ac coupling starts settled
@@ -94,7 +94,7 @@ Rreset reset_source rstb 1k
 Xpi ip in qp qn
 + sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16
 + sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ outp outn vbn_pi vdd 0 pi
++ outp outn vbs_pi vdd 0 pi
 Xck outp outn clk_d clk_db vdd 0 clkbuf
 Xdiv clk_d clk_db rstb ck4 ck4b ck2 ck2b vdd 0 divider
 

@@ -98,7 +98,7 @@ for round in 1; do
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 $(bench_clocks)
 $(select_sources seld "$schedule_d")
 $(select_sources sele "$schedule_e")

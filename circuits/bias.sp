@@ -32,7 +32,7 @@ Cswing_ref swing_ref vss {2p*cap_scale}  $ keeps supply ripple off the swing lin
 * The diode's source sits on swing_ref and the matched wide device's source on rswing, so rswing carries the reference voltage.
 Nsw_diode sw_n sw_n swing_ref vss nmos_lvt nfin=128  $ same size and current as sw_wide, so their vgs cancel
 Nsw_wide sw_p sw_n sw_source vss nmos_lvt nfin=128
-Rswing sw_source vss {2.05k*res_scale}  $ 83 uA at tt, same kind as the cml loads, so current times load holds
+Rswing sw_source vss {1.95k*res_scale}  $ 85 uA at tt, same kind as the cml loads, so current times load holds
 Npsw_diode sw_top sw_p vdd vdd pmos_slvt nfin=16  $ 5 uA a fin
 Npsw_cascode sw_p sw_p sw_top vdd pmos_slvt nfin=32
 Npsw_mirror sw_mirror sw_p vdd vdd pmos_slvt nfin=16

@@ -11,21 +11,21 @@
 + vdd vss
 
 * bias
-Xbias iref vbn_tia vbn_la vbn_pi vbn_ck vdd vss bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd vss bias
 
 * front end
 Xtia inp inn tiap tian vbn_tia vdd vss tia
-Xla tiap tian slp sln cal_en vbn_la vdd vss la
+Xla tiap tian slp sln cal_en vbn_la vbs_la vdd vss la
 
 * interpolators and clock buffers
 Xpid ip in qp qn
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22 seld21 seld20 seld19 seld18 seld17 seld16
 + seld15 seld14 seld13 seld12 seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
-+ pidp pidn vbn_pi vdd vss pi
++ pidp pidn vbs_pi vdd vss pi
 Xpie ip in qp qn
 + sele31 sele30 sele29 sele28 sele27 sele26 sele25 sele24 sele23 sele22 sele21 sele20 sele19 sele18 sele17 sele16
 + sele15 sele14 sele13 sele12 sele11 sele10 sele9 sele8 sele7 sele6 sele5 sele4 sele3 sele2 sele1 sele0
-+ piep pien vbn_pi vdd vss pi
++ piep pien vbs_pi vdd vss pi
 Xckd pidp pidn clk_d clk_db vdd vss clkbuf
 Xcke piep pien clk_e clk_eb vdd vss clkbuf
 
@@ -49,8 +49,8 @@ Xckx clk_e clk_eb vdd vss clkload
 * wire loads
 Cw_vbn_tia vbn_tia vss {0.15f*cap_scale}
 Cw_vbn_la vbn_la vss {0.15f*cap_scale}
-Cw_vbn_pi vbn_pi vss {0.15f*cap_scale}
-Cw_vbn_ck vbn_ck vss {0.15f*cap_scale}
+Cw_vbs_la vbs_la vss {0.15f*cap_scale}
+Cw_vbs_pi vbs_pi vss {0.15f*cap_scale}
 Cw_tiap tiap vss {0.15f*cap_scale}
 Cw_tian tian vss {0.15f*cap_scale}
 Cw_slp slp vss {0.15f*cap_scale}

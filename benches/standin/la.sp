@@ -1,5 +1,5 @@
 * behavioural stand-in of the limiting amplifier, for debugging the lane bench only
-.subckt la inp inn outp outn cal_en vbn vdd vss
+.subckt la inp inn outp outn cal_en vbn vbs vdd vss
 Bi i vss V = v(inp) - v(inn)
 Rl i lp 100k
 Cl lp vss {1 / (6.2832 * 100k * 3e6)}
