@@ -16,15 +16,27 @@ ROWS = {
     "pi": [("codes", "pi_codes"), ("monotonic", "pi_monotonic"), ("inl_deg", "pi_inl")],
 }
 
+# Each bias line in uA a fin of a 10-fin tail at 0.35 V, 10 at tt. The constant-gm lines follow
+# temperature over res_scale, the constant-swing lines vdd over res_scale, each with 20% to spare.
+LINES = ["vbn_tia", "vbn_la", "vbs_la", "vbs_pi"]
+BIAS_LINES = [
+    ("line_vbn_tia_ua", 5, 20, "constant-gm line, 5 to 20 uA a fin"),
+    ("line_vbn_la_ua", 5, 20, "constant-gm line, 5 to 20 uA a fin"),
+    ("line_vbs_la_ua", 6, 16, "constant-swing line, 6 to 16 uA a fin"),
+    ("line_vbs_pi_ua", 6, 16, "constant-swing line, 6 to 16 uA a fin"),
+]
+
 # figure, least, greatest and the reason for a working bound
 WORKING = {
     "detector_ac": [
         ("loss_8g_db", 0, None, "response measured"),
         ("difference_ua", 0, None, "response measured"),
     ],
-    "biasop": [
-        # the deck prints amperes under this name
-        ("tail10_ua", 70e-6, 130e-6, "10-fin tail within 30% of 10 uA a fin"),
+    "biasop": BIAS_LINES,
+    "bias_startup": [
+        ("tlast_us", 3e-6, None, "ran to its stop time (printed in seconds)"),
+    ] + BIAS_LINES + [
+        (f"settle_{line}_us", None, 2, "within 1% by 1 us after the supply ramp ends") for line in LINES
     ],
     "tia_ac": [
         ("bw_ghz", 8, None, "bandwidth at least half the bit rate"),
