@@ -88,5 +88,47 @@ expect exit_status 1 "^pi hot: signoff sim exited with 1: pi hot: first="
 expect exit_status 1 "^pi +hot +inl_deg +3\.03266 +at most 14 +not judged"
 expect exit_status 1 "^pi +hot +fail +2$"
 
+# start-up bench at a cold corner of its own: each line's current and settling time
+startup=$cases/startup
+record_startup() {
+    local name=$1 edit=$2 folder=$work/$1/cold
+    mkdir -p "$folder/bias_startup/spec/bias_startup/cold"
+    sed "$edit" "$startup/run.log" > "$folder/bias_startup/spec/bias_startup/cold/run.log"
+    cp "$startup/bias_startup.log" "$folder/bias_startup.log"
+    cp "$startup/bias_startup.json" "$folder/bias_startup.json"
+}
+
+expect_startup() {
+    local name=$1 status=$2 text=$3 actual
+    python3 tools/crossed.py table "$startup/config.toml" "$work/$name" "$work/$name.txt" \
+        --commit testcase --date testcase > "$work/$name.out" 2>&1
+    actual=$?
+    if [ "$actual" -ne "$status" ]; then
+        echo "FAIL  $name: exit $actual, expected $status"
+        failed=$((failed + 1))
+    elif ! grep -qE -- "$text" "$work/$name.txt"; then
+        echo "FAIL  $name: table lacks '$text'"
+        failed=$((failed + 1))
+    else
+        echo "pass  $name"
+        passed=$((passed + 1))
+    fi
+}
+
+record_startup startup_sound ''
+expect_startup startup_sound 0 "^bias_startup +cold +line_vbs_pi_ua +7\.72811 +6 to 16 +met"
+expect_startup startup_sound 0 "^bias_startup +cold +settle_vbn_la_us +0\.982507 +at most 2 +met"
+expect_startup startup_sound 0 "^bias_startup +cold +pass +2\.1$"
+
+# a line that never started, a line at the constant-gm bound, and a late settling
+record_startup startup_line_off 's/^line_vbs_pi_ua = .*/line_vbs_pi_ua = 0.00031/'
+expect_startup startup_line_off 1 "^bias_startup cold: line_vbs_pi_ua = 0\.00031, 6 to 16"
+record_startup startup_gm_low 's/^line_vbn_tia_ua = .*/line_vbn_tia_ua = 4.9/'
+expect_startup startup_gm_low 1 "^bias_startup cold: line_vbn_tia_ua = 4\.9, 5 to 20"
+record_startup startup_late 's/^settle_vbn_la_us = .*/settle_vbn_la_us = 2.4/'
+expect_startup startup_late 1 "^bias_startup cold: settle_vbn_la_us = 2\.4, at most 2"
+record_startup startup_missing '/^settle_vbs_la_us = /d'
+expect_startup startup_missing 1 "^bias_startup cold: settle_vbs_la_us not printed"
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
