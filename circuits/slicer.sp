@@ -44,6 +44,7 @@ Npnandpos0 enbpos0 trim0 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignpos0 enbpos0 signb vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandpos0 enbpos0 trim0 stackpos0 vss nmos_lvt nfin=1 $ static logic
 Nsignpos0 stackpos0 signb vss vss nmos_lvt nfin=1 $ static logic
+Npstackpos0 stackpos0 signb vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenpos0 enpos0 enbpos0 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenpos0 enpos0 enbpos0 vss vss nmos_lvt nfin=1 $ static logic
 Nppasspos0 gatepos0 enbpos0 vtrim vdd pmos_lvt nfin=1 $ matched to the cell gate
@@ -53,6 +54,7 @@ Npnandneg0 enbneg0 trim0 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignneg0 enbneg0 trim5 vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandneg0 enbneg0 trim0 stackneg0 vss nmos_lvt nfin=1 $ static logic
 Nsignneg0 stackneg0 trim5 vss vss nmos_lvt nfin=1 $ static logic
+Npstackneg0 stackneg0 trim5 vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenneg0 enneg0 enbneg0 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenneg0 enneg0 enbneg0 vss vss nmos_lvt nfin=1 $ static logic
 Nppassneg0 gateneg0 enbneg0 vtrim vdd pmos_lvt nfin=1 $ matched to the cell gate
@@ -63,6 +65,7 @@ Npnandpos1 enbpos1 trim1 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignpos1 enbpos1 signb vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandpos1 enbpos1 trim1 stackpos1 vss nmos_lvt nfin=1 $ static logic
 Nsignpos1 stackpos1 signb vss vss nmos_lvt nfin=1 $ static logic
+Npstackpos1 stackpos1 signb vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenpos1 enpos1 enbpos1 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenpos1 enpos1 enbpos1 vss vss nmos_lvt nfin=1 $ static logic
 Nppasspos1 gatepos1 enbpos1 vtrim vdd pmos_lvt nfin=2 $ matched to the cell gate
@@ -72,6 +75,7 @@ Npnandneg1 enbneg1 trim1 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignneg1 enbneg1 trim5 vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandneg1 enbneg1 trim1 stackneg1 vss nmos_lvt nfin=1 $ static logic
 Nsignneg1 stackneg1 trim5 vss vss nmos_lvt nfin=1 $ static logic
+Npstackneg1 stackneg1 trim5 vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenneg1 enneg1 enbneg1 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenneg1 enneg1 enbneg1 vss vss nmos_lvt nfin=1 $ static logic
 Nppassneg1 gateneg1 enbneg1 vtrim vdd pmos_lvt nfin=2 $ matched to the cell gate
@@ -82,6 +86,7 @@ Npnandpos2 enbpos2 trim2 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignpos2 enbpos2 signb vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandpos2 enbpos2 trim2 stackpos2 vss nmos_lvt nfin=1 $ static logic
 Nsignpos2 stackpos2 signb vss vss nmos_lvt nfin=1 $ static logic
+Npstackpos2 stackpos2 signb vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenpos2 enpos2 enbpos2 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenpos2 enpos2 enbpos2 vss vss nmos_lvt nfin=1 $ static logic
 Nppasspos2 gatepos2 enbpos2 vtrim vdd pmos_lvt nfin=4 $ matched to the cell gate
@@ -91,6 +96,7 @@ Npnandneg2 enbneg2 trim2 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignneg2 enbneg2 trim5 vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandneg2 enbneg2 trim2 stackneg2 vss nmos_lvt nfin=1 $ static logic
 Nsignneg2 stackneg2 trim5 vss vss nmos_lvt nfin=1 $ static logic
+Npstackneg2 stackneg2 trim5 vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenneg2 enneg2 enbneg2 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenneg2 enneg2 enbneg2 vss vss nmos_lvt nfin=1 $ static logic
 Nppassneg2 gateneg2 enbneg2 vtrim vdd pmos_lvt nfin=4 $ matched to the cell gate
@@ -101,6 +107,7 @@ Npnandpos3 enbpos3 trim3 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignpos3 enbpos3 signb vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandpos3 enbpos3 trim3 stackpos3 vss nmos_lvt nfin=1 $ static logic
 Nsignpos3 stackpos3 signb vss vss nmos_lvt nfin=1 $ static logic
+Npstackpos3 stackpos3 signb vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenpos3 enpos3 enbpos3 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenpos3 enpos3 enbpos3 vss vss nmos_lvt nfin=1 $ static logic
 Nppasspos3 gatepos3 enbpos3 vtrim vdd pmos_lvt nfin=8 $ matched to the cell gate
@@ -110,6 +117,7 @@ Npnandneg3 enbneg3 trim3 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignneg3 enbneg3 trim5 vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandneg3 enbneg3 trim3 stackneg3 vss nmos_lvt nfin=1 $ static logic
 Nsignneg3 stackneg3 trim5 vss vss nmos_lvt nfin=1 $ static logic
+Npstackneg3 stackneg3 trim5 vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenneg3 enneg3 enbneg3 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenneg3 enneg3 enbneg3 vss vss nmos_lvt nfin=1 $ static logic
 Nppassneg3 gateneg3 enbneg3 vtrim vdd pmos_lvt nfin=8 $ matched to the cell gate
@@ -120,6 +128,7 @@ Npnandpos4 enbpos4 trim4 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignpos4 enbpos4 signb vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandpos4 enbpos4 trim4 stackpos4 vss nmos_lvt nfin=1 $ static logic
 Nsignpos4 stackpos4 signb vss vss nmos_lvt nfin=1 $ static logic
+Npstackpos4 stackpos4 signb vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenpos4 enpos4 enbpos4 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenpos4 enpos4 enbpos4 vss vss nmos_lvt nfin=1 $ static logic
 Nppasspos4 gatepos4 enbpos4 vtrim vdd pmos_lvt nfin=16 $ matched to the cell gate
@@ -129,6 +138,7 @@ Npnandneg4 enbneg4 trim4 vdd vdd pmos_lvt nfin=1 $ static logic
 Npsignneg4 enbneg4 trim5 vdd vdd pmos_lvt nfin=1 $ static logic
 Nnandneg4 enbneg4 trim4 stackneg4 vss nmos_lvt nfin=1 $ static logic
 Nsignneg4 stackneg4 trim5 vss vss nmos_lvt nfin=1 $ static logic
+Npstackneg4 stackneg4 trim5 vdd vdd pmos_lvt nfin=1 $ holds the stack node while the sign device is off
 Npenneg4 enneg4 enbneg4 vdd vdd pmos_lvt nfin=1 $ static logic
 Nenneg4 enneg4 enbneg4 vss vss nmos_lvt nfin=1 $ static logic
 Nppassneg4 gateneg4 enbneg4 vtrim vdd pmos_lvt nfin=16 $ matched to the cell gate

@@ -126,16 +126,25 @@ Trim threshold noise in the bench
    a 0.5 ps step. ``slicer_trim`` runs with a 0.2 ps step and reltol 3e-4, because at
    1e-4 its operating point failed at ff on 89 of 195 trials and at 2e-4 on 2.
 
+Slicer operating point at ss_cold
+   At ss, 0.665 V and -20 C the operating point of la_ac, la_cal, clk_skew
+   and the whole lane did not converge, while one slicer alone did. The
+   middle node of each trim NAND's two-high NMOS stack sits between two off
+   devices whenever the cell's sign input and its trim bit are both low, as
+   they are at code 0. Its only DC path is leakage, 2.4 pA at ss_cold
+   against 44 pA at tt, which is at the simulator's current tolerance, and
+   four slicers carry twenty such nodes. Each stack node now has a 1-fin
+   PMOS to vdd, gated by the cell's sign input, which conducts only while the
+   NAND output is high anyway. The trim cell currents are unchanged at every
+   code, and ``slicer_tran`` reads the same at tt, ss and ff.
+
 Crossed corners (open)
-   At ss, 0.665 V and -20 C the operating point of la_ac, la_cal and
-   clk_skew did not converge. A 1 mV start-up imbalance, or leaving out the
-   divider or the slicers, lets it converge, and the blocks then work, so
-   the cause is numerical. At ss with passives at 0.8 the TIA and LA gains
-   fall with their load resistors at a fixed bias current, which raises the
-   noise to 4.44 uA at the slicer input and shrinks the frontend eye to
-   51.6 mV; at ff with passives at 1.2 detector and TIA peak 7.8 dB at
-   21.9 GHz. The fix is a bias current that follows the on-chip resistors,
-   not built yet (``make crossed`` at commit 91f5a07).
+   At ss with passives at 0.8 the TIA and LA gains fall with their load
+   resistors at a fixed bias current, which raises the noise to 4.44 uA at
+   the slicer input and shrinks the frontend eye to 51.6 mV; at ff with
+   passives at 1.2 detector and TIA peak 7.8 dB at 21.9 GHz. The fix is a
+   bias current that follows the on-chip resistors, not built yet (``make
+   crossed`` at commit 91f5a07).
 
 Clock path
 ----------
