@@ -20,7 +20,7 @@ record() {
 # table on a runs folder: expected exit status and a pattern the table must hold
 expect() {
     local name=$1 status=$2 text=$3 actual
-    python3 tools/crossed.py table "$cases/config.toml" "$work/$name" "$work/$name.txt" \
+    python3 tools/crossed.py table "${config:-$cases/config.toml}" "$work/$name" "$work/$name.txt" \
         --commit testcase --date testcase > "$work/$name.out" 2>&1
     actual=$?
     if [ "$actual" -ne "$status" ]; then
@@ -87,6 +87,38 @@ echo '{"exit": 1, "cpu_s": 2.0}' > "$work/exit_status/hot/pi.json"
 expect exit_status 1 "^pi hot: signoff sim exited with 1: pi hot: first="
 expect exit_status 1 "^pi +hot +inl_deg +3\.03266 +at most 14 +not judged"
 expect exit_status 1 "^pi +hot +fail +2$"
+
+# the whole lane's operating point, judged on its own configuration
+config=$cases/lane_op.toml
+lane_record() {
+    local name=$1 edit=$2 folder=$work/$1/ss_cold
+    mkdir -p "$folder/lane_op/spec/lane_op/ss_cold"
+    sed "$edit" "$cases/lane_op.run.log" > "$folder/lane_op/spec/lane_op/ss_cold/run.log"
+    cp "$cases/lane_op.log" "$folder/lane_op.log"
+    cp "$cases/lane_op.json" "$folder/lane_op.json"
+}
+
+lane_record lane_sound ''
+expect lane_sound 0 "^lane_op +ss_cold +op_converged +1 +at least 1 +met +operating point of the whole lane converged$"
+expect lane_sound 0 "^lane_op +ss_cold +supply_ma +9\.98276 +reported +reported"
+expect lane_sound 0 "^lane_op +ss_cold +vbn_la +0\.405666 +at least 0\.2 +met"
+expect lane_sound 0 "^lane_op +ss_cold +pass +35\.3$"
+
+# the deck's own words when the op fails, and no figure
+lane_record lane_no_op '/^[a-z_]* = /d;s/^Note: Simulation executed from .control section/the operating point did not converge/'
+expect lane_no_op 1 "^lane_op ss_cold: no figures printed"
+expect lane_no_op 1 "^lane_op ss_cold: op_converged not printed"
+expect lane_no_op 1 "^lane_op +ss_cold +vbn_ck +missing +at least 0\.2 +not met"
+lane_record lane_no_op_voided '/^[a-z_]* = /d'
+echo '{"exit": 1, "cpu_s": 1800.0}' > "$work/lane_no_op_voided/ss_cold/lane_op.json"
+expect lane_no_op_voided 1 "^lane_op ss_cold: no figures printed"
+expect lane_no_op_voided 1 "^lane_op +ss_cold +fail +1800$"
+
+# a tail line left off, and a line renamed away
+lane_record lane_tail_off 's/^vbn_tia = 0.405667/vbn_tia = 0.0494895/'
+expect lane_tail_off 1 "^lane_op ss_cold: vbn_tia = 0\.0494895, at least 0\.2 \(tail line biased on\)"
+lane_record lane_line_gone 's/^vbn_pi = 0.405667/vbn_pi = /'
+expect lane_line_gone 1 "^lane_op ss_cold: vbn_pi = empty, not a number"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

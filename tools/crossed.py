@@ -69,6 +69,15 @@ WORKING = {
         ("split_slack_min_ps", 0, None, "split-flop setup and hold slack"),
         ("ck2_rise_capture_margin_ps", 0, None, "outputs settled at the logic's ck2 rise"),
     ],
+    "lane_op": [
+        # the deck prints no figure at all when the operating point fails
+        ("op_converged", 1, None, "operating point of the whole lane converged"),
+        ("supply_ma", None, None, "static current into the lane's supply pin"),
+        ("vbn_tia", 0.2, None, "tail line biased on"),
+        ("vbn_la", 0.2, None, "tail line biased on"),
+        ("vbn_pi", 0.2, None, "tail line biased on"),
+        ("vbn_ck", 0.2, None, "tail line biased on"),
+    ],
 }
 
 

@@ -57,7 +57,7 @@ tools/setup.sh && make lane
 tools/setup.sh && make check
 ```
 
-`make crossed` runs each block's shortest bench at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
+`make crossed` runs each block's shortest bench and the operating point of the whole transistor lane at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make check` prints. It also needs ngspice 45 with OSDI, the ASAP7 models and BSIM-CMG OSDI library under `$PDK_ROOT/asap7`, Verilator 5 and Icarus Verilog, which the machine provides. `make plots` remakes the plots in `doc/` and needs gnuplot.
 
