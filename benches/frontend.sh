@@ -39,6 +39,7 @@ $(for phase in 0 1 2 3; do
   echo "Cq$phase q$phase 0 1f"
 done)
 
+.options klu
 .control
 op
 * bias lines at the operating point

@@ -56,6 +56,7 @@ Cw_q3 q3 0 {0.15f*cap_scale}
 Cw_slp slp 0 {0.15f*cap_scale}
 Cw_sln sln 0 {0.15f*cap_scale}
 
+.options klu
 .control
 op
 * bias lines at the operating point

@@ -28,6 +28,7 @@ Xla inp inn outp outn cal_en vbn_la vbs_la vdd 0 la
 
 * The slicer gates draw no dc current, so this dc bench leaves them out.
 
+.options klu
 .control
 op
 * bias lines at the operating point

@@ -17,6 +17,7 @@ Rcal cal_en_drive cal_en 1k
 Vcal cal_en_drive 0 0
 Xla outp outn la_outp la_outn cal_en vbn_la vbs_la vdd 0 la
 
+.options klu
 .control
 op
 * bias lines at the operating point
