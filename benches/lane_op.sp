@@ -235,14 +235,14 @@ if const.converged > 0
   let supply_ma = i(vmeas) * 1e3
   let vbn_tia = v(xlane.vbn_tia)
   let vbn_la = v(xlane.vbn_la)
-  let vbn_pi = v(xlane.vbn_pi)
-  let vbn_ck = v(xlane.vbn_ck)
+  let vbs_pi = v(xlane.vbs_pi)
+  let vbs_la = v(xlane.vbs_la)
   echo "op_converged = 1"
   echo "supply_ma = $&supply_ma"
   echo "vbn_tia = $&vbn_tia"
   echo "vbn_la = $&vbn_la"
-  echo "vbn_pi = $&vbn_pi"
-  echo "vbn_ck = $&vbn_ck"
+  echo "vbs_pi = $&vbs_pi"
+  echo "vbs_la = $&vbs_la"
 else
   echo "the operating point did not converge"
 end

@@ -150,7 +150,7 @@ expect lane_sound 0 "^lane_op +ss_cold +pass +35\.3$"
 lane_record lane_no_op '/^[a-z_]* = /d;s/^Note: Simulation executed from .control section/the operating point did not converge/'
 expect lane_no_op 1 "^lane_op ss_cold: no figures printed"
 expect lane_no_op 1 "^lane_op ss_cold: op_converged not printed"
-expect lane_no_op 1 "^lane_op +ss_cold +vbn_ck +missing +at least 0\.2 +not met"
+expect lane_no_op 1 "^lane_op +ss_cold +vbs_la +missing +at least 0\.2 +not met"
 lane_record lane_no_op_voided '/^[a-z_]* = /d'
 echo '{"exit": 1, "cpu_s": 1800.0}' > "$work/lane_no_op_voided/ss_cold/lane_op.json"
 expect lane_no_op_voided 1 "^lane_op ss_cold: no figures printed"
@@ -159,8 +159,8 @@ expect lane_no_op_voided 1 "^lane_op +ss_cold +fail +1800$"
 # a tail line left off, and a line renamed away
 lane_record lane_tail_off 's/^vbn_tia = 0.405667/vbn_tia = 0.0494895/'
 expect lane_tail_off 1 "^lane_op ss_cold: vbn_tia = 0\.0494895, at least 0\.2 \(tail line biased on\)"
-lane_record lane_line_gone 's/^vbn_pi = 0.405667/vbn_pi = /'
-expect lane_line_gone 1 "^lane_op ss_cold: vbn_pi = empty, not a number"
+lane_record lane_line_gone 's/^vbs_pi = 0.405667/vbs_pi = /'
+expect lane_line_gone 1 "^lane_op ss_cold: vbs_pi = empty, not a number"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -85,8 +85,8 @@ WORKING = {
         ("supply_ma", None, None, "static current into the lane's supply pin"),
         ("vbn_tia", 0.2, None, "tail line biased on"),
         ("vbn_la", 0.2, None, "tail line biased on"),
-        ("vbn_pi", 0.2, None, "tail line biased on"),
-        ("vbn_ck", 0.2, None, "tail line biased on"),
+        ("vbs_pi", 0.2, None, "tail line biased on"),
+        ("vbs_la", 0.2, None, "tail line biased on"),
     ],
 }
 
