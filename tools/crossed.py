@@ -40,6 +40,13 @@ WORKING = {
         ("bw_ghz", 8, None, "bandwidth at least half the bit rate"),
         ("peak_db", None, 3, "peaking of detector and TIA at most 3 dB"),
     ],
+    "tia_loop": [
+        ("phase_margin_deg", 45, None, "the configuration's TIA phase margin row, at least 45 degrees"),
+    ],
+    "tia_step": [
+        ("stop_ns", 2.2, None, "ran to its stop time"),
+        ("zt_peak_db", None, 10, "the TIA alone peaks at most 10 dB over its low-frequency level"),
+    ],
     "tia_tran": [
         ("stop_ns", 26, None, "ran to its stop time"),
         ("eye_height_mv", 0, None, "TIA output eye open"),

@@ -1,0 +1,179 @@
+#!/usr/bin/env bash
+# Loop gain of each TIA loop by Tian's double injection, on the TIA with the
+# detector, pads and the LA as its load, every other loop closed.
+set -euo pipefail
+
+source benches/common.sh
+
+# loop, injection, LAs on the output, broken devices with the field of each
+# that moves to the break (the n side follows from the p side)
+loops="
+shunt differential 1 Rfeedback_p:2
+shunt_double_load differential 2 Rfeedback_p:2
+shunt_common common 1 Rfeedback_p:2
+active differential 1 Nactive_nmos_p:3,Nactive_pmos_p:3
+zero differential 1 Nfeedback2_p:3
+"
+# loops judged by their margin; the nested paths are judged by their gain
+margined="shunt shunt_double_load shunt_common active"
+# tia ports as the lane bench wires them
+ports="inp:inp inn:inn outp:outp outn:outn vbn:vbn_tia vdd:vdd vss:0"
+
+enter_run_folder
+
+# the tia with one loop broken: the moved fields go to brk_p and brk_n, and
+# the injection sources sit between each and the node it left
+break_cells() {
+  local devices=$1 phase=$2 out=$3
+  awk -v devices="$devices" -v phase="$phase" '
+    BEGIN {
+      n = split(devices, list, ",")
+      for (i = 1; i <= n; i++) {
+        split(list[i], part, ":"); name = tolower(part[1])
+        field[name] = part[2]; sub(/_p$/, "_n", name); field[name] = part[2]
+      }
+    }
+    tolower($1) == ".subckt" && $2 == "tia" { inside = 1 }
+    inside && (tolower($1) in field) {
+      side = tolower($1) ~ /_n$/ ? "n" : "p"
+      k = field[tolower($1)]
+      if ((side in origin) && origin[side] != $k) { print "break nodes differ on side " side > "/dev/stderr"; bad = 1 }
+      origin[side] = $k; $k = "brk_" side; hits++
+    }
+    inside && tolower($1) == ".ends" {
+      print "Vinj_p brk_p " origin["p"] " dc 0 ac 0"
+      print "Vinj_n brk_n " origin["n"] " dc 0 ac 0 " phase
+      print "Iinj_p 0 brk_p dc 0 ac 0"
+      print "Iinj_n 0 brk_n dc 0 ac 0 " phase
+      print "* origin " origin["p"]
+      inside = 0
+    }
+    { print }
+    END { if (bad || hits != 2 * n) { print "break of " devices " moved " hits " fields" > "/dev/stderr"; exit 1 } }' \
+    cells.inc > "$out"
+}
+
+# the driver-side node of the break as the deck names it
+driver_node() {
+  local node
+  node=$(awk '$1 == "*" && $2 == "origin" { print $3 }' "$1")
+  for pair in $ports; do
+    [ "${pair%%:*}" = "$node" ] && { echo "${pair#*:}"; return; }
+  done
+  echo "xtia.$node"
+}
+
+loop_deck() {
+  local loop=$1 loads=$2 driver=$3 margin=$4 k
+  cat <<DECK
+* tia loop $loop at $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include cells_$loop.inc
+.include $root/benches/detector.inc
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Rref iref 0 1meg
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
+
+* pattern held at the prbs7 mean
+Vpat pat 0 dc 0.503937
+Xdetector pat inp inn detector
+Xpads inp inn pads
+Xtia inp inn outp outn vbn_tia vdd 0 tia
+
+Rcal cal_en_drive cal_en 1k
+Vcal cal_en_drive 0 0
+$(for k in $(seq 1 "$loads"); do echo "Xla$k outp outn la${k}_outp la${k}_outn cal_en vbn_la vbs_la vdd 0 la"; done)
+.options klu
+
+.control
+op
+$(for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_nmos_p nactive_pmos_p ntail_feedback2 ntail_zero; do
+  echo "let ${device}_ua = abs(@n.xtia.$device[ids])*1e6"
+  echo "echo \"${device}_ua = \$&${device}_ua\""
+done)
+
+* voltage injection
+alter v.xtia.vinj_p acmag=1
+alter v.xtia.vinj_n acmag=1
+ac dec 50 1meg 200g
+let tv = -v($driver)/v(xtia.brk_p)
+
+* current injection
+alter v.xtia.vinj_p acmag=0
+alter v.xtia.vinj_n acmag=0
+alter i.xtia.iinj_p acmag=1
+alter i.xtia.iinj_n acmag=1
+ac dec 50 1meg 200g
+let ir = i(v.xtia.vinj_p)
+let ti = ir/(1 - ir)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = cph(loop)*180/pi
+meas ac lf_db find loop_db at=10meg
+meas ac at_1g_db find loop_db at=1g
+meas ac at_8g_db find loop_db at=8g
+meas ac peak_db max loop_db
+DECK
+  if [ "$margin" = yes ]; then
+    cat <<DECK
+if peak_db > 0
+  meas ac crossing when loop_db=0 fall=last
+  meas ac phase_at_crossing find loop_deg at=crossing
+  let pm = 180 + phase_at_crossing
+  let fc_ghz = crossing/1e9
+  echo "pm_deg = \$&pm"
+  echo "crossing_ghz = \$&fc_ghz"
+else
+  echo "pm_deg = 180"
+  echo "crossing_ghz = 0"
+end
+DECK
+  fi
+  cat <<DECK
+.endc
+.end
+DECK
+}
+
+value_of() {
+  awk -v n="$2" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { if (v == "") exit 1; print v }' "$1" \
+    || { echo "no $2 in $1" >&2; exit 1; }
+}
+
+cpu_total=0
+worst=""
+while read -r loop injection loads devices; do
+  [ -n "$loop" ] || continue
+  phase=180
+  [ "$injection" = common ] && phase=0
+  break_cells "$devices" "$phase" "cells_$loop.inc"
+  margin=no
+  case " $margined " in *" $loop "*) margin=yes ;; esac
+  loop_deck "$loop" "$loads" "$(driver_node "cells_$loop.inc")" "$margin" > "$loop.sp"
+  /usr/bin/time -o "$loop.cpu" -f "%U %S" ngspice -b "$loop.sp" > "$loop.log" 2>&1 \
+    || { tail -20 "$loop.log" >&2; echo "ngspice failed on $loop.sp" >&2; exit 1; }
+  cpu_total=$(awk -v a="$cpu_total" 'NF == 2 { printf "%.1f", a + $1 + $2 }' "$loop.cpu")
+  for figure in lf_db at_1g_db at_8g_db peak_db; do
+    echo "${loop}_${figure} = $(value_of "$loop.log" "$figure")"
+  done
+  if [ "$margin" = yes ]; then
+    pm=$(value_of "$loop.log" pm_deg)
+    echo "${loop}_pm_deg = $pm"
+    echo "${loop}_crossing_ghz = $(value_of "$loop.log" crossing_ghz)"
+    worst=$(awk -v a="$worst" -v b="$pm" 'BEGIN { print (a == "" || b < a) ? b : a }')
+  fi
+done <<< "$loops"
+
+# bias currents of the tia, from the shunt deck's operating point; the active
+# feedback's pmos conducts only at the fast corners, so it is printed alone
+for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_nmos_p nactive_pmos_p ntail_feedback2 ntail_zero; do
+  current=$(value_of shunt.log "${device}_ua")
+  echo "${device}_ua = $current"
+  [ "$device" = nactive_pmos_p ] && continue
+  awk -v i="$current" 'BEGIN { exit !(i > 20) }' || { echo "$device carries $current uA: the tia is not biased" >&2; exit 1; }
+done
+
+echo "phase_margin_deg = $worst"
+echo "cpu_s = $cpu_total"
