@@ -58,7 +58,10 @@ CONTROL
 }
 
 # the frequency, the gain, the total output density and each generator's own density,
-# leaving out the parts (thermal, flicker, ...) that ngspice lists beside a generator
+# leaving out the parts that ngspice lists beside a generator (a transistor's drain,
+# flicker, gate and terminal noise, a resistor's thermal noise)
+# A part is told by its name, so a device whose name extends another's (rswing and
+# rswing_top) stays a generator of its own.
 generator_table() {
   awk '
     NR == 1 {
@@ -67,9 +70,7 @@ generator_table() {
       for (i = 2; i <= NF; i++) {
         if ($i == "gain" || $i == "onoise_spectrum") { keep[i] = 1; continue }
         if ($i !~ /^onoise_/) continue
-        part = 0
-        for (j = length($i) - 1; j > 7; j--)
-          if (substr($i, j, 1) == "_" && substr($i, 1, j - 1) in known) part = 1
+        part = match($i, /_(1overf|corl|id|igb|igbd|igbs|igd|igs|rd|rg|rs|thermal)$/) && substr($i, 1, RSTART - 1) in known
         if (!part) keep[i] = 1
       }
       $1 = "frequency"
