@@ -56,7 +56,61 @@ TIA zero-nested path too weak
    sits in triode so that its current follows the inverter core's corner. The
    pole node then sits at 0.39 V at ss, below the 0.5 V of the resonance fix
    above, and ``tia_ac`` reads 1.28 dB of peaking at ss, so that resonance did
-   not return.
+   not return. The pole has since moved to 145 MHz (below).
+
+TIA loop margin hidden by the detector
+   The first TIA read within 1 dB through the detector at every corner, yet
+   its shunt loop, measured by Tian's double injection as ``tia_loop`` does
+   it, had 14 degrees of phase margin at ff, 25 at tt, 50 at ss and 11 at ff
+   with passives at 1.2 (design runs on the constant-gm bias). The
+   detector's 15 GHz double pole hid the resonance: the TIA alone, driven at
+   its pad, peaked 15.8 dB at 23.8 GHz at ff, and a 15 ps current step rang
+   72% over its plateau. The three self-biased inverter stages carried 2.3
+   times the current at ff that they carried at ss, so the loop's crossover
+   moved from 7 GHz at ss to 21 GHz at ff, into the output and node 2
+   poles. The 6-fin active feedback to node 1 had a loop gain of -50 dB and
+   did nothing.
+
+TIA stages on saturated tails
+   NMOS tails under stages 2 and 3, fed from the constant-gm line, brought
+   the ff margin to 45 degrees only by starving ss: there detector plus TIA
+   lost 3 to 5 dB at 8 GHz and the input noise at the slicer input rose to
+   3.1 to 3.4 uA rms (design runs at the seven corners). At 0.665 V and
+   105 C the inverters have no headroom for a saturated tail.
+
+TIA stages on a replica-regulated ground
+   A shared regulated ground under stages 2 and 3, set so that a one-eighth
+   replica of the output stage carried a fixed multiple of the constant-gm
+   line, did not separate ss from ff either. The line gives 0.87 times the
+   ff current at ss, while equal stage gain needs about three times as much
+   current at 105 C as at -20 C, because gm/Id falls with temperature.
+   Regulating the replica's voltage gain instead failed in another way: as
+   the ground rose, the replica's output resistance rose with its falling
+   current, its gain did not fall, and the loop ran to its limit.
+
+TIA compensation kept
+   An inverter pair from the output into node 1 now closes a local loop
+   around stages 2 and 3 (the active feedback, about 2 mS at tt), which
+   splits the node 1 and output poles and, because it is a device of the
+   same kind as the core, makes the corners' loop gains close. The node 1
+   common-mode inverters went from 40 to 12 fins, since their noise does not
+   cancel while their signal does; the stage 2 and 3 tails stay, in triode,
+   as a common-mode degeneration; the zero-nested path was retuned to a
+   145 MHz pole. ``tia_loop`` reads 55.5, 67.4 and 47.3 degrees at tt, ss and
+   ff (the least of the differential loop, the same with the LA load doubled
+   and the common-mode loop), and 56.6 to 73.8 at the crossed corners; the
+   noise bench reads 2.62 uA rms at ss against 2.84 before. The TIA alone
+   still peaks 6.7 dB at 22 GHz at ff and a step rings 47% over its plateau
+   there (``tia_step``), so the detector's roll-off is still needed to keep
+   that peak out of the lane's response.
+
+Noise bench generators lost by their names
+   The constant-gm bias has devices named rswing and rswing_top. The noise
+   bench took every column whose name extended another's as a part of that
+   generator (a transistor's drain or flicker noise), so rswing_top and four
+   others were dropped and the generators fell 0.1% short of ngspice's total
+   at 1.5 MHz, which stops the bench. Parts are now told by their names
+   (1overf, corl, id, igb, igbd, igbs, igd, igs, rd, rg, rs and thermal).
 
 Eye width always 1 UI
    The TIA eye bench classed bits by the threshold, which makes every phase
