@@ -40,6 +40,13 @@ WORKING = {
         ("bw_ghz", 8, None, "bandwidth at least half the bit rate"),
         ("peak_db", None, 3, "peaking of detector and TIA at most 3 dB"),
     ],
+    "frontend": [
+        ("eye_height_mv", 60, None, "the specification's slicer-input eye height, here with the aggressor on"),
+        ("eye_width_ui", 0.5, None, "the specification's slicer-input eye width"),
+    ],
+    "noise": [
+        ("input_noise_ua", None, 3, "the specification's 3 uA rms at the slicer input, judged at every crossing"),
+    ],
     "tia_loop": [
         ("phase_margin_deg", 45, None, "the configuration's TIA phase margin row, at least 45 degrees"),
     ],
