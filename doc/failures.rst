@@ -134,9 +134,10 @@ Slicer operating point at ss_cold
    they are at code 0. Its only DC path is leakage, 2.4 pA at ss_cold
    against 44 pA at tt, which is at the simulator's current tolerance, and
    four slicers carry twenty such nodes. Each stack node now has a 1-fin
-   PMOS to vdd, gated by the cell's sign input, which conducts only while the
-   NAND output is high anyway. The trim cell currents are unchanged at every
-   code, and ``slicer_tran`` reads the same at tt, ss and ff.
+   PMOS to vdd, gated by the cell's sign input, which conducts only while
+   the NAND output is high anyway. The trim cell currents are unchanged at
+   every code, and ``slicer_tran``, ``la_ac``, ``la_cal`` and ``clk_skew``
+   read the same at tt, ss and ff.
 
 Crossed corners (open)
    At ss with passives at 0.8 the TIA and LA gains fall with their load
