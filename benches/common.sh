@@ -2,6 +2,8 @@
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 root=$(pwd)
+# decks copied from the static benches include files by $ROOT, as signoff sets it for them
+export ROOT=$root
 meas=$root/build/bin/lanemeas
 make -s -C "$root" meas >&2
 [ -x "$meas" ] || { echo "lanemeas missing" >&2; exit 1; }

@@ -11,7 +11,7 @@ loops="
 shunt differential 1 Rfeedback_p:2
 shunt_double_load differential 2 Rfeedback_p:2
 shunt_common common 1 Rfeedback_p:2
-active differential 1 Nactive_nmos_p:3,Nactive_pmos_p:3
+active differential 1 Nactive_p:3
 zero differential 1 Nfeedback2_p:3
 "
 # loops judged by their margin; the nested paths are judged by their gain
@@ -89,7 +89,7 @@ $(for k in $(seq 1 "$loads"); do echo "Xla$k outp outn la${k}_outp la${k}_outn c
 
 .control
 op
-$(for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_nmos_p nactive_pmos_p ntail_feedback2 ntail_zero; do
+$(for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_p ntail_feedback2 ntail_zero; do
   echo "let ${device}_ua = abs(@n.xtia.$device[ids])*1e6"
   echo "echo \"${device}_ua = \$&${device}_ua\""
 done)
@@ -166,12 +166,10 @@ while read -r loop injection loads devices; do
   fi
 done <<< "$loops"
 
-# bias currents of the tia, from the shunt deck's operating point; the active
-# feedback's pmos conducts only at the fast corners, so it is printed alone
-for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_nmos_p nactive_pmos_p ntail_feedback2 ntail_zero; do
+# bias currents of the tia, from the shunt deck's operating point
+for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_p ntail_feedback2 ntail_zero; do
   current=$(value_of shunt.log "${device}_ua")
   echo "${device}_ua = $current"
-  [ "$device" = nactive_pmos_p ] && continue
   awk -v i="$current" 'BEGIN { exit !(i > 20) }' || { echo "$device carries $current uA: the tia is not biased" >&2; exit 1; }
 done
 

@@ -67,13 +67,11 @@ Rfeedback_p outp inp {600*res_scale}
 Rfeedback_n outn inn {600*res_scale}
 
 * active feedback to node 1
-* An inverter pair from the output into node 1 closes a local loop around stages 2 and 3 that splits the node 1
-* and output poles. It sits above its trip point, so the nmos carries about 0.4 mA and 2 mS and the pmos
-* conducts only at the fast corners, where it adds the feedback that the higher core gain needs.
-Nactive_nmos_p stage1_p outp vss vss nmos_lvt nfin=20
-Nactive_pmos_p stage1_p outp vdd vdd pmos_lvt nfin=28
-Nactive_nmos_n stage1_n outn vss vss nmos_lvt nfin=20
-Nactive_pmos_n stage1_n outn vdd vdd pmos_lvt nfin=28
+* A pair of 24-fin nmos from the output into node 1, biased by the output common mode at about 0.5 mA and
+* 2.3 mS each at tt, closes a local loop around stages 2 and 3 that splits the node 1 and output poles.
+* Its gm follows the corner as the core's does, so the loop gains of the corners come closer.
+Nactive_p stage1_p outp vss vss nmos_lvt nfin=24
+Nactive_n stage1_n outn vss vss nmos_lvt nfin=24
 
 * zero-nested feedback to node 2
 * 36 fins, gmf2 of 1.5 mS
