@@ -104,6 +104,16 @@ TIA compensation kept
    there (``tia_step``), so the detector's roll-off is still needed to keep
    that peak out of the lane's response.
 
+KLU transient stall with a nearly-off feedback device
+   With the active feedback as an inverter pair, whose pmos carried only 3
+   to 5 uA, the block stage's supply deck at ss stopped at 9.37 ns of its
+   10.5 ns under ``.options klu`` (time step too small at the TIA output),
+   while the same deck without KLU, and with the earlier TIA under KLU, ran
+   to its end. Pivot and tolerance options did not move the stop. The pmos
+   half added 2 degrees at ff and nothing elsewhere, so it was removed and
+   the nmos half went from 20 to 24 fins; the deck then runs to its end
+   under KLU.
+
 Noise bench generators lost by their names
    The constant-gm bias has devices named rswing and rswing_top. The noise
    bench took every column whose name extended another's as a part of that
