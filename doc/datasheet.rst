@@ -31,11 +31,15 @@ Blocks
      - Four mirrored branches, each a 2-fin diode at 20 uA with 1 pF.
    * - tia
      - Differential shunt-feedback TIA. The forward path is a three-stage
-       Cherry-Hooper with zero-nested active feedback (Gmf1 from the output
-       to node 1). A second feedback path, Gmf2 through the pole Rz Cz and
-       Gmz into node 2, puts a closed-loop zero into the response.
+       Cherry-Hooper: the active feedback Gmf1 from the output into node 1
+       closes a local loop around stages 2 and 3 that splits the node 1 and
+       output poles. A second feedback path, Gmf2 through the pole Rz Cz and
+       Gmz into node 2, lowers the core gain below the pole, so the
+       transimpedance rises over the detector's slow terms.
      - CMOS inverter stages, input 460 nmos_rvt and 1000 pmos_slvt fins a
-       side (55 mS at ss), 600 Ohm feedback, Rz 3.3 kOhm and Cz 400 fF.
+       side (55 mS at ss), 600 Ohm feedback, Gmf1 a 24-fin nmos pair, stages
+       2 and 3 on tails from the constant-gm line, Rz 3.8 kOhm and Cz
+       290 fF.
    * - la
      - Three CML gain stages with low-pass offset cancellation into a
        subtractor at stage 1. ``cal_en`` moves the output stage's tail to a
