@@ -36,9 +36,11 @@ enter_run_folder
 cpu_total=0
 level_of() { [ "$1" -eq 1 ] && echo "$SIGNOFF_VDD" || echo 0; }
 
-# mismatched copies of the LA and the four slicers; slicer k of seed s draws from seed 10 s + 1 + k
+# mismatched copies of the bias, the LA and the four slicers; slicer k of seed s draws from
+# seed 10 s + 1 + k, the bias, every device of it, from seed 10 s + 5
 mismatch_cells() {
   local seed=$1 k
+  "$meas" mismatch --netlist cells.inc --cell bias --name mismatch_bias --seed $((10 * seed + 5)) --sigma "$sigma"
   "$meas" mismatch --netlist cells.inc --cell la --name mismatch_la --seed $((10 * seed)) --sigma "$sigma" --only "$only"
   for k in 0 1 2 3; do
     "$meas" mismatch --netlist cells.inc --cell slicer --name "mismatch_${slicers[$k]}" --seed $((10 * seed + 1 + k)) --sigma "$sigma"
@@ -56,7 +58,7 @@ base_deck() {
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 mismatch_bias
 
 * the tia's output common mode through 100 Ohm a side
 Vcommon middle 0 $common
