@@ -38,7 +38,8 @@ Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 rest 0 slicer
 
 * Gear integration, because with the trapezoidal rule the time step collapses at the bias
 * reference node once steps reach tens of ps.
-.option method=gear
+* reltol is 1e-4, because at 1e-3 Newton stalls on the constant-gm core's gate at the cal_en fall at ss.
+.option method=gear reltol=1e-4
 
 .control
 op
