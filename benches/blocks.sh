@@ -313,6 +313,7 @@ $(select_sources seld "$schedule_d")
 $(select_sources sele "$schedule_e")
 $(clock_path none | sed 's/ vdd 0 / vdd_sense 0 /')
 
+.options klu
 .control
 tran 1p $stop 0 1p
 let tlast = time[length(time) - 1]
@@ -408,6 +409,7 @@ Xlatch q latch_open vdd latched vdd 0 demux_latch
 Cw_q q 0 {0.15f*cap_scale}
 Cw_qb qb 0 {0.15f*cap_scale}
 
+.options klu
 .control
 let zero = 0
 let slope_up = 1.3e-3
@@ -597,6 +599,7 @@ Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vdd 0 slicer
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 
+.options klu
 .control
 let early = ${reference}e-12 - 3e-12
 let late = ${reference}e-12 + 13e-12
@@ -686,6 +689,7 @@ Cq1 q1 0 1f
 Cq2 q2 0 1f
 Cq3 q3 0 1f
 
+.options klu
 .control
 * a first transient with the crossings 100 ps early gives the front end's delay;
 * figures cross destroy all as strings, because vectors of a transient's plot go with it
@@ -862,6 +866,7 @@ Vcal ccal 0 0
 Rcal ccal cal_en 1k
 $(slicer_loads slp sln)
 
+.options klu
 .control
 tran 1p $fe_stop 0 1p
 let tlast = time[length(time) - 1]
@@ -895,6 +900,7 @@ Vcal ccal 0 0
 Rcal ccal cal_en 1k
 $(slicer_loads slp sln)
 
+.options klu
 .control
 tran 1p $stop $start 1p
 let tlast = time[length(time) - 1]
@@ -928,6 +934,7 @@ Xla lainp lainn slp sln cal_en vbn_la vdd 0 la
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 
+.options klu
 .control
 $(for index in 0 1; do
   change=$delta_supply; [ $index -eq 0 ] || change=-$delta_supply
@@ -970,6 +977,7 @@ Rcal ccal cal_en 1k
 * interpolators and buffers by their mean current
 Iclock vlane 0 $path_current
 
+.options klu
 .control
 tran 1p $supply_stop 0 1p
 let tlast = time[length(time) - 1]

@@ -92,6 +92,7 @@ Xck outp outn clk clkb vdd_buffer 0 clkbuf
 Cload_clk clk 0 6f
 Cload_clkb clkb 0 7f
 
+.options klu
 .control
 let period = 125p
 let start = 1.5n

@@ -185,6 +185,7 @@ Clogic ck2 0 4f
 * edge clock dummy, as in the lane
 Xckx clk_e clk_eb vdd 0 clkload
 
+.options klu
 .control
 tran 1p 3.2n 0 1p
 

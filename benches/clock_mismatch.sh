@@ -58,6 +58,7 @@ $(for bit in $(seq 0 31); do
 done)
 $(clock_path none "$@")
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

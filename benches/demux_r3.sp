@@ -134,6 +134,7 @@ Xcharacter_low character_d_low character_clkb character_clk character_low vdd 0 
 Xcharacter_high_load character_high character_clkb character_clk character_high_next vdd 0 demux_latch
 Xcharacter_low_load character_low character_clk character_clkb character_low_next vdd 0 demux_latch
 
+.options klu
 .control
 tran 1p 18.5n
 linearize v(clk_d) v(clk_db) v(ck2) v(sd0) v(sd1) v(se0) v(se1) v(xd0.retimed) v(xd1.retimed) v(xe0.retimed) v(xe1.retimed) v(d0q3) v(d0q2) v(d0q1) v(d0q0) v(d1q3) v(d1q2) v(d1q1) v(d1q0) v(e0q3) v(e0q2) v(e0q1) v(e0q0) v(e1q3) v(e1q2) v(e1q1) v(e1q0) v(character_clk) v(character_d_high) v(character_d_low) v(character_high) v(character_low)

@@ -104,6 +104,7 @@ Xcharacter_low character_d_low character_clkb character_clk character_low vdd 0 
 Xcharacter_high_load character_high character_clkb character_clk character_high_next vdd 0 demux_latch
 Xcharacter_low_load character_low character_clk character_clkb character_low_next vdd 0 demux_latch
 
+.options klu
 .control
 tran 1p 10n
 meas tran divider_current avg i(Vdivider) from=3n to=10n

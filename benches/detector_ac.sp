@@ -7,6 +7,7 @@ Xdetector pat strip_p strip_n detector
 Vshort_p strip_p 0 0
 Vshort_n strip_n 0 0
 
+.options klu
 .control
 let response_8g = 0
 

@@ -33,6 +33,7 @@ Xe1 0 clkb clkb ck4 ck2 e1q3 e1q2 e1q1 e1q0 vdd 0 demux
 * logic clock root and route, estimate
 Clogic ck2 0 4f
 
+.options klu
 .control
 tran 1p 6n
 let stop_ps = time[length(time)-1]*1e12

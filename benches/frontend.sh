@@ -38,6 +38,7 @@ $(for phase in 0 1 2 3; do
   echo "Cq$phase q$phase 0 1f"
 done)
 
+.options klu
 .control
 tran 1p $tstop 0 1p
 let tlast = time[length(time) - 1]

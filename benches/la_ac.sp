@@ -32,6 +32,7 @@ Xslicer2 outp outn clock trim trim trim trim trim trim q2 qb2 rest 0 slicer
 Xslicer3 outp outn clock trim trim trim trim trim trim q3 qb3 rest 0 slicer
 Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 rest 0 slicer
 
+.options klu
 .control
 op
 let output_cm = (v(outp) + v(outn)) / 2

@@ -36,6 +36,7 @@ Xslicer2 outp outn clock trim trim trim trim trim trim q2 qb2 rest 0 slicer
 Xslicer3 outp outn clock trim trim trim trim trim trim q3 qb3 rest 0 slicer
 Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 rest 0 slicer
 
+.options klu
 .control
 tran 0.5p 7n
 let tlast = time[length(time) - 1]

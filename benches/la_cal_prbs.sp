@@ -55,6 +55,7 @@ Cw_q3 q3 0 {0.15f*cap_scale}
 Cw_slp slp 0 {0.15f*cap_scale}
 Cw_sln sln 0 {0.15f*cap_scale}
 
+.options klu
 .control
 tran 1p 12n 0 1p
 let tlast = time[length(time) - 1]

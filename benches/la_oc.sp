@@ -27,6 +27,7 @@ Xla inp inn outp outn cal_en vbn_la vdd 0 la
 
 * The slicer gates draw no dc current, so this dc bench leaves them out.
 
+.options klu
 .control
 * midband gain for referring the output to the input
 ac lin 1 1g 1g

@@ -38,6 +38,7 @@ Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 rest 0 slicer
 * Gear integration, because with the trapezoidal rule the time step collapses at the bias
 * reference node once steps reach tens of ps.
 .option method=gear
+.option klu
 
 .control
 * midband gain, to refer the output to the input

@@ -133,6 +133,7 @@ Xlane inp inn ip in qp qn iref cal_en rstb
 .param logic_load=1f
 $(for q in $outputs ck2 ck2b; do echo "Cl_$q $q 0 {logic_load}"; done)
 
+.options klu
 .control
 tran 1p $tstop 0 1p
 let tlast = time[length(time) - 1]

@@ -120,6 +120,7 @@ Xck outp outn clk clkb vdd 0 clkbuf
 Cload_clk clk 0 6f
 Cload_clkb clkb 0 7f
 
+.options klu
 .control
 tran 1p 25.5n 0 1p
 

@@ -134,6 +134,7 @@ Rgate_qn gate_qn gate_bias {3k*res_scale}
 Rgate_top vdd gate_bias 100k
 Rgate_bottom gate_bias 0 100k
 
+.options klu
 .control
 tran 1p 8.3n 0 1p
 

@@ -114,6 +114,7 @@ Cq1 q1 0 1f
 Cq2 q2 0 1f
 Cq3 q3 0 1f
 
+.options klu
 .control
 tran 1p $stop 0 1p
 let tlast = time[length(time) - 1]

@@ -45,6 +45,7 @@ Nloadqb loadqb qb 0 0 nmos_lvt nfin=2
 Nploadqb loadqb qb bench bench pmos_lvt nfin=2
 Cqb qb 0 1f
 
+.options klu
 .control
 tran 0.5p 2600p
 let half = v(vdd)[0]/2

@@ -51,6 +51,7 @@ Cqb qb 0 1f
 * reltol 3e-4, because the operating point fails at ff on 89 of 195 trials at 1e-4 and on
 * 2 at 2e-4
 .option reltol=3e-4
+.option klu
 
 .control
 * the second decision is read just before the third clock edge

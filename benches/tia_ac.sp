@@ -22,6 +22,7 @@ Rcal cal_en_drive cal_en 1k
 Vcal cal_en_drive 0 0
 Xla outp outn la_outp la_outn cal_en vbn_la vdd 0 la
 
+.options klu
 .control
 op
 let output_cm = (v(outp) + v(outn))/2

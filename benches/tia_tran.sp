@@ -16,6 +16,7 @@ Rcal cal_en_drive cal_en 1k
 Vcal cal_en_drive 0 0
 Xla outp outn la_outp la_outn cal_en vbn_la vdd 0 la
 
+.options klu
 .control
 tran 0.5p 26n 0 1p
 let stop_ns = time[length(time)-1]*1e9
