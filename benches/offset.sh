@@ -156,7 +156,6 @@ run_deck() {
     done
     [ "$cal" = 0 ] && [ -n "${lowpass_p:-}" ] && echo ".ic v(xla.lpp)=$lowpass_p v(xla.lpn)=$lowpass_n"
     [ -f ref_cal.nodes ] && nodesets "$([ "$cal" = 1 ] && echo cal || echo 00)" "${codes[*]}"
-    [ "$kind" = op ] || echo ".options klu"
     echo ".control"
     if [ "$kind" = op ]; then
       echo "op"
