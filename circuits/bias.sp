@@ -14,13 +14,13 @@ Rgm gm_source vss {600*res_scale}  $ 80 uA a branch at tt
 Npgm_diode gm_top gm_p vdd vdd pmos_slvt nfin=16  $ 5 uA a fin, slvt for headroom at 0.665 V
 Npgm_cascode gm_p gm_p gm_top vdd pmos_slvt nfin=32  $ twice the fins, so gm_top keeps about 0.1 V under vdd
 Npgm_mirror gm_mirror gm_p vdd vdd pmos_slvt nfin=16  $ equal branch currents
-Npgm_mirror_cascode gm_n gm_p gm_mirror vdd pmos_slvt nfin=32
+Npgm_mirror_cascode gm_n gm_p gm_mirror vdd pmos_slvt nfin=32  $ as its twin cascode
 
 * constant-gm start-up
 * Only while gm_n sits near ground does gm_start rise and the kick device pull current from gm_p into gm_n, so zero current is no dc solution.
 Rgm_pull vdd gm_start {200k*res_scale}  $ 3.5 uA while the loop runs
 Ngm_sense gm_start gm_n vss vss nmos_lvt nfin=16  $ sinks the pull-up many times over at the running gm_n
-Ngm_kick gm_p gm_start gm_n vss nmos_lvt nfin=2
+Ngm_kick gm_p gm_start gm_n vss nmos_lvt nfin=2  $ 50 to 110 uA with the loop off, little leakage with it on
 
 * swing reference
 * The swing is a fixed fraction of the supply, because the cml loads hang from vdd and their headroom scales with it, and no reference on this process holds better than the 5% supply range.
@@ -31,25 +31,25 @@ Cswing_ref swing_ref vss {2p*cap_scale}  $ keeps supply ripple off the swing lin
 * constant-swing core
 * The diode's source sits on swing_ref and the matched wide device's source on rswing, so rswing carries the reference voltage.
 Nsw_diode sw_n sw_n swing_ref vss nmos_lvt nfin=128  $ same size and current as sw_wide, so their vgs cancel
-Nsw_wide sw_p sw_n sw_source vss nmos_lvt nfin=128
+Nsw_wide sw_p sw_n sw_source vss nmos_lvt nfin=128  $ 0.66 uA a fin, a 2 mV vgs sigma on the 0.17 V swing
 Rswing sw_source vss {1.95k*res_scale}  $ 85 uA at tt, same kind as the cml loads, so current times load holds
-Npsw_diode sw_top sw_p vdd vdd pmos_slvt nfin=16  $ 5 uA a fin
-Npsw_cascode sw_p sw_p sw_top vdd pmos_slvt nfin=32
-Npsw_mirror sw_mirror sw_p vdd vdd pmos_slvt nfin=16
-Npsw_mirror_cascode sw_n sw_p sw_mirror vdd pmos_slvt nfin=32
+Npsw_diode sw_top sw_p vdd vdd pmos_slvt nfin=16  $ 5 uA a fin, as the gm core
+Npsw_cascode sw_p sw_p sw_top vdd pmos_slvt nfin=32  $ twice the fins, as the gm core
+Npsw_mirror sw_mirror sw_p vdd vdd pmos_slvt nfin=16  $ equal branch currents, so the diode matches sw_wide
+Npsw_mirror_cascode sw_n sw_p sw_mirror vdd pmos_slvt nfin=32  $ as its twin cascode
 * The diode current flows into swing_ref and lifts it. Its thevenin resistance is kept under half of rswing, so the loop gain stays near 0.6.
 
 * constant-swing start-up
 * the sense device's source is on swing_ref, so it is off exactly while sw_n rests there
-Rsw_pull vdd sw_start {200k*res_scale}
-Nsw_sense sw_start sw_n swing_ref vss nmos_lvt nfin=16
-Nsw_kick sw_p sw_start sw_n vss nmos_lvt nfin=2
+Rsw_pull vdd sw_start {200k*res_scale}  $ 3 uA while the loop runs
+Nsw_sense sw_start sw_n swing_ref vss nmos_lvt nfin=16  $ as the gm sense device
+Nsw_kick sw_p sw_start sw_n vss nmos_lvt nfin=2  $ 28 to 58 uA with the loop off
 
 * output mirrors
 * each line is a diode at 10 uA a fin at tt, so the consumers' tail fins keep their meaning
 Npm_tia top_tia gm_p vdd vdd pmos_slvt nfin=32  $ 160 uA
-Npc_tia vbn_tia gm_p top_tia vdd pmos_slvt nfin=64
-Nd_tia vbn_tia vbn_tia vss vss nmos_lvt nfin=16
+Npc_tia vbn_tia gm_p top_tia vdd pmos_slvt nfin=64  $ twice the source device, as in the core
+Nd_tia vbn_tia vbn_tia vss vss nmos_lvt nfin=16  $ 10 uA a fin, 16 fins for matching
 Npm_la top_la gm_p vdd vdd pmos_slvt nfin=32
 Npc_la vbn_la gm_p top_la vdd pmos_slvt nfin=64
 Nd_la vbn_la vbn_la vss vss nmos_lvt nfin=16
