@@ -4,8 +4,9 @@ Design review
 The plan of the lane was reviewed before any design work by reviewers who had
 only the specification, the plan and the locked limits. They worked concrete
 cases through it by hand and ran no simulation. A second reading of the plan
-added three cases (S1 to S3), and the review of the first transistor lane
-added R11 to R16. Each finding below names the test or run that
+added three cases (S1 to S3), the review of the first transistor lane
+added R11 to R16, and the review of the trained lane and its corners added
+R17 to R30. Each finding below names the test or run that
 covers it, and says plainly where that test does not exist yet. Every open
 item also stands in ``signoff/pending``.
 
@@ -205,6 +206,168 @@ item also stands in ``signoff/pending``.
        the slicer input at ss after the R11 change, the second watched
        during that change. The signed-off noise bench is not built yet
        (pending).
+   * - R17
+     - critical
+     - The TIA's shunt loop had 9.7 degrees of phase margin at ff (20 at
+       tt, 44 at ss) and 2.4 at ff with passives at 1.2, hidden in
+       ``tia_ac`` by the detector's 15 GHz double pole. A 20 uA step with a
+       15 ps edge into the pads at ff rang at 23.6 GHz, and the active
+       feedback to node 1 had a loop gain of -50 dB.
+     - The active feedback to node 1 is a 24-fin nmos pair biased by the
+       output common mode, whose local loop around stages 2 and 3 splits
+       the node 1 and output poles. The node 1 common-mode inverters are
+       12 fins instead of 40, the zero-nested path's pole sits at 145 MHz,
+       and stages 2 and 3 sit on tails from the constant-gm line.
+     - ``tia_loop`` (Tian's double injection on the TIA with detector, pads
+       and the LA's load, every other loop closed) prints each loop's gain
+       and margin. Its least margin, over the differential loop, the same
+       with a second LA on the outputs and the common-mode loop, is the
+       project's row ``tia_phase_margin`` (at least 45 degrees): 60.3,
+       70.5 and 52.8 degrees at tt, ss and ff (``signoff sim``,
+       2026-12-21, schematic). ``make crossed`` runs it at the four
+       crossings and ``make wireloads`` with the wire loads doubled.
+       ``tia_step`` prints the overshoot of a 20 uA step with a 15 ps edge
+       at the pads and the TIA's own peak, 6.7 dB at 22 GHz at ff against
+       15.8 dB before.
+   * - R18
+     - high
+     - The supply that the model replays comes from a deck in which the
+       interpolators and clock buffers are one DC sink and the slicers,
+       divider and demultiplexers are absent.
+     - The replayed supply from block currents measured on transistors, or
+       from a deck with every block on transistors, checked against the
+       lane deck's die supply.
+     - Not built yet (pending ``review-r18``).
+   * - R19
+     - high
+     - Only the eye height is compared with the transistors, while the
+       jitter-tolerance estimate rests on time margins: at ss the model's
+       eye is 0.95 UI against 0.81 UI on transistors.
+     - Eye width and the margin to each eye edge compared with the deck,
+       and no time margin credited that the transistors do not show.
+     - Not built yet (pending ``review-r19``).
+   * - R20
+     - high
+     - The logic cannot close timing at the slow corner with the 5% derate
+       (the early-late vote is a 32-step chain, the loop update sits in one
+       word cycle, the word clock merges with a slot flop).
+     - A population-count vote, the registered integral in the proportional
+       path, a kept divider flop for the word clock and a two-cycle
+       constraint on the crossing.
+     - Not built yet (pending ``flow`` and the five flow rows).
+   * - R21
+     - high
+     - The sign-off takes about two hours on 8 cores, 85 to 90% of the lane
+       deck's CPU is device evaluation, and KLU was not used.
+     - KLU in every transient and ac deck (not in .noise), a device budget
+       for each block with the lane at 1,500 devices or fewer, and block
+       decks with fewer transients.
+     - KLU is in every transient and ac deck except those that run .noise
+       and the offset bench's nodeset decks, which ngspice 45 aborts under
+       KLU. On the typical lane bench run before and after side by side
+       (2026-12-21, the earlier circuits, schematic) every figure of the lane
+       deck is the same to its last digit (0 errors in 264 bits, 292.249 mV,
+       0.907011 UI, 0.701723 pJ/bit), the deck took 78.1 against 88.7 CPU s
+       per ns (0.88) and its operating point 190 against 631 iterations; the
+       block stage's trim thresholds at negative codes moved by up to
+       0.57 mV (pending ``trim-search-start-state``). The device budget and the lighter block stage are not
+       built yet (pending ``review-r21``).
+   * - R22
+     - high
+     - The bias was a plain mirror of the bench's 20 uA through 2-fin
+       devices, so the CML gains followed the resistors (at ss with passives
+       at 0.8 the LA gain fell to 4.9 dB, the eye to 51.6 mV and the noise
+       at the slicer input rose to 4.44 uA), and the whole lane found no
+       operating point at ss, 0.665 V and -20 C.
+     - A constant-gm core and a constant-swing replica with start-ups that
+       act at DC (see R27). The cold operating point failed on the slicers'
+       trim NAND stacks, whose middle nodes sat between two off devices at
+       code 0; each now has a pmos to vdd gated by the cell's sign input.
+     - ``biasop`` and every front-end bench print each line's current a fin
+       and stop under 4 uA; ``bias_startup`` ramps the supply over 1 us;
+       ``lane_op`` finds the whole lane's operating point, and ``make
+       crossed`` runs both at the four crossings. At ss with passives at 0.8
+       the input noise at the slicer input is still 3.32 to 3.42 uA against
+       3 uA (pending ``crossed-rc-low``), and the LA gain spreads 15.9 dB
+       over the seven corners (pending ``la-gain-spread``).
+   * - R23
+     - medium
+     - The model's tests pass with the crossing slope doubled and the
+       clock delay's supply sign flipped.
+     - Known-answer tests for the slope, the clock shift and the stream
+       map, with the lane sources in the test build.
+     - Not built yet (pending ``review-r23``).
+   * - R24
+     - medium
+     - The documents give one figure from several runs under a date alone,
+       and the datasheet is 1,549 lines, a quarter of it run history.
+     - Each figure from one named run, the datasheet as a reference manual.
+     - Not built yet (pending ``review-r24``).
+   * - R25
+     - medium
+     - The slicer has no kickback isolation (2.0 mV differential and 25 mV
+       common-mode kick at ff), and the trim reference is one fin with its
+       gate at vdd.
+     - Kickback isolation or neutralisation, the trim reference from the
+       bias.
+     - Not built yet (pending ``review-r2`` and ``review-r25``).
+   * - R26
+     - critical
+     - A capacitor across the feedback resistors cannot give 45 degrees at
+       ff and keep ss flat, because the self-biased inverter stages' gain
+       follows process, temperature and the resistors, and Rf times Cf is
+       largest at ss.
+     - No capacitor across the feedback resistors. Saturated tails and a
+       replica-regulated ground under stages 2 and 3 were tried and failed
+       (the design failures); the kept compensation is the active feedback
+       of R17, whose gm follows the corner as the core's does.
+     - ``tia_loop`` at tt, ss and ff in CI, and at the crossings in ``make
+       crossed`` (R17). ``tia_ac`` reads detector plus TIA within 1 dB at
+       8 GHz and peaking at most 1.5 dB at tt, ss and ff.
+   * - R27
+     - high
+     - A constant-gm current near weak inversion grows with temperature and
+       would shrink the LA's limited swing by a third at -20 C; zero current
+       is a valid solution of a constant-gm loop; with the tails at zero the
+       TIA still runs, so ``tia_ac`` would report the wrong circuit.
+     - The TIA's tails and the LA's gain stages and error amplifier take
+       constant-gm lines; the LA's output stage, dummy and subtractor and
+       both interpolators take constant-swing lines, whose current is a
+       fixed fraction of the supply over an on-chip resistor. Core devices
+       have 64 fins or more and mirrors 16 or more, and each loop has a
+       start-up device that conducts only while the loop is off.
+     - ``bias_startup`` at the seven corners: every line within 1% of its
+       final current by 1 us of a 1 us supply ramp (``signoff sim``,
+       2026-12-21). With each loop held off in a DC deck the start-up
+       devices drive 52 to 106 uA into the constant-gm loop and 28 to 58 uA
+       into the constant-swing loop, so zero current is no DC solution. The
+       offset bench draws every bias device's threshold (5.08 mV after trim
+       at tt). ``la_cal`` reads at least 256 mVpp of LA swing at every
+       corner. The TIA's and LA's tails print their currents in every
+       front-end bench.
+   * - R28
+     - high
+     - The first device budget miscounted the demultiplexers, and an
+       all-transistor supply deck in every block stage would add about 80
+       CPU minutes.
+     - A budget for each block, and the replayed supply from block currents
+       or an all-transistor deck, whichever costs less.
+     - Not built yet (pending ``review-r21`` and ``review-r18``).
+   * - R29
+     - high
+     - The two-cycle crossing is easy to declare wrongly, and placement may
+       remove the buffer that carries the generated clock.
+     - The generated clock on a kept flop or a dont_touch buffer, setup and
+       hold multipliers only on the slot-3 registers, zero unconstrained
+       endpoints.
+     - Not built yet (pending ``flow``).
+   * - R30
+     - high
+     - The margin comparison folds one eye over both data slicers at one
+       instant, so D1's own clock and the ripple never enter.
+     - Each data slicer folded on its own clock crossings over the whole
+       window, margins compared in ps within 2 ps.
+     - Not built yet (pending ``review-r19``).
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells
