@@ -27,8 +27,17 @@ Blocks
      - Function
      - First-cut design
    * - bias
-     - Mirrors the 20 uA reference into the tail bias of every CML block.
-     - Four mirrored branches, each a 2-fin diode at 20 uA with 1 pF.
+     - A constant-gm loop sets the tails of the gain stages (the TIA's
+       tails, the LA's stages 1 and 2 and its error amplifier), so gm times
+       a load resistor follows the resistors. A constant-swing replica sets
+       the tails of the limiting stages (the LA's output stage, dummy and
+       subtractor, both interpolators) at a fixed fraction of the supply
+       over an on-chip resistor. Each loop has a start-up device that
+       conducts only while the loop is off.
+     - Beta multiplier of 64 and 256 fins on 600 Ohm, swing replica of two
+       128-fin devices on 1.95 kOhm at 0.11 vdd, cascoded pmos_slvt
+       mirrors, four lines of 16-fin diodes at 10 uA a fin at tt with
+       1 pF each. The bench's 20 uA ends in a 2-fin diode and sets nothing.
    * - tia
      - Differential shunt-feedback TIA. The forward path is a three-stage
        Cherry-Hooper: the active feedback Gmf1 from the output into node 1

@@ -1,6 +1,6 @@
 # tulip-lock
 
-tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reach optical module, on the ASAP7 0.7 V FinFET models. Photocurrent from a spatially modulated detector goes in, four half-rate StrongARM slicers (two data, two edge) sample it on clocks from two phase interpolators, and a transistor 1:4 demultiplexer brings the four 8 Gb/s streams down to 16 bits at 2 GHz for the logic. The logic (SystemVerilog in `rtl/`) finishes the 1:4 into a 32-bit word at 500 MHz, steers the interpolators with a bang-bang clock and data recovery loop, and trains the lane: slicer offset calibration, a coarse phase sweep, loop acquisition and a PRBS7 check. A bit-by-bit C++ model (`model/`) around the Verilated logic takes its parameters from block simulations at the same corner, trains the lane and estimates its jitter tolerance, and the transistor lane runs on the codes and trims that the logic found on the model. The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The TIA is a differential shunt-feedback amplifier whose forward path is a three-stage Cherry-Hooper with zero-nested active feedback, and a second feedback path through an RC pole into the node between its second and third stages shapes the response against the detector's loss.
+tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reach optical module, on the ASAP7 0.7 V FinFET models. Photocurrent from a spatially modulated detector goes in, four half-rate StrongARM slicers (two data, two edge) sample it on clocks from two phase interpolators, and a transistor 1:4 demultiplexer brings the four 8 Gb/s streams down to 16 bits at 2 GHz for the logic. The logic (SystemVerilog in `rtl/`) finishes the 1:4 into a 32-bit word at 500 MHz, steers the interpolators with a bang-bang clock and data recovery loop, and trains the lane: slicer offset calibration, a coarse phase sweep, loop acquisition and a PRBS7 check. A bit-by-bit C++ model (`model/`) around the Verilated logic takes its parameters from block simulations at the same corner, trains the lane and estimates its jitter tolerance, and the transistor lane runs on the codes and trims that the logic found on the model. The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The TIA is a differential shunt-feedback amplifier whose forward path is a three-stage Cherry-Hooper: active feedback from its output into the first stage's output splits the poles of the core, and a second feedback path through an RC pole into the node between its second and third stages shapes the response against the detector's loss. Every loop of the TIA has a loop-gain bench (Tian's double injection), and its least phase margin is a row of the project's configuration. A constant-gm loop biases the gain stages and a constant-swing replica the limiting stages and interpolators.
 
 ```
  detector (bench)      +-----+   +---------+   +-> slicer D0 (clk_d)  -+
@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `circuits/` | leaf blocks (bias, tia, la, slicer, pi, clkbuf, divider, demux, clkload) and the lane top `lane.sp` |
 | `rtl/` | the logic, one module a file, in compile order in `rtl/files.f` |
 | `model/` | the lane model around the Verilated logic (`make model`) |
-| `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
+| `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the TIA's loop-gain and step benches, the bias start-up deck, the whole lane's operating point, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
 | `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
 | `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
