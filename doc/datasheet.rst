@@ -948,62 +948,97 @@ designing with ``signoff sim``.
      - 4.00
      - 4.00
    * - ``tia_ac`` transimpedance (dBOhm)
-     - 53.37
-     - 55.13
-     - 51.62
+     - 52.33
+     - 54.68
+     - 50.42
    * - ``tia_ac`` bandwidth of detector and TIA (GHz)
-     - 18.34
-     - 10.95
-     - 25.03
+     - 14.17
+     - 10.33
+     - 13.73
    * - ``tia_ac`` detector and TIA at 8 GHz against low frequency (dB)
-     - +0.74
-     - +0.37
-     - -0.81
+     - +0.29
+     - -0.79
+     - -0.66
    * - ``tia_ac`` peaking of detector and TIA (dB)
-     - 1.33
-     - 1.28
-     - 0.98
-   * - ``tia_ac`` lift of the zero-nested path at 8 GHz (dB)
-     - 15.41
-     - 16.06
-     - 12.20
+     - 1.07
+     - 1.05
+     - 0.66
    * - ``tia_ac`` power (mW)
-     - 8.64
-     - 6.07
-     - 13.50
-   * - ``tia_noise`` input-referred noise to 12 GHz, output at the TIA
-       (uA rms)
-     - 1.93
-     - 2.60
-     - 1.69
+     - 7.83
+     - 5.55
+     - 12.11
+   * - ``tia_loop`` least phase margin, the row ``tia_phase_margin`` (degrees)
+     - 60.3
+     - 70.5
+     - 52.8
+   * - ``tia_loop`` shunt loop: margin, with the LA load doubled, common mode (degrees)
+     - 61.2, 60.3, 82.0
+     - 70.9, 70.5, 83.1
+     - 54.0, 52.8, 79.0
+   * - ``tia_loop`` shunt loop: crossing (GHz), gain at 10 MHz and 1 GHz (dB)
+     - 11.5, 10.4, 15.5
+     - 6.3, 11.2, 13.8
+     - 17.6, 10.1, 14.6
+   * - ``tia_loop`` active feedback: gain at 1 GHz, peak (dB), margin (degrees)
+     - -26.2, +6.5, 88
+     - -23.6, -0.2, none
+     - -29.4, +9.3, 79
+   * - ``tia_loop`` zero-nested path: gain at 10 MHz and 1 GHz (dB)
+     - -11.9, -18.5
+     - -13.8, -21.3
+     - -11.3, -16.2
+   * - ``tia_step`` ringing of a 15 ps step over its plateau (%)
+     - 38.8
+     - 22.9
+     - 42.7
+   * - ``tia_step`` TIA alone from the pad: peak over low frequency (dB at GHz)
+     - 5.1 at 14.1
+     - 3.5 at 6.7
+     - 6.0 at 22.4
+   * - ``tia_noise`` input-referred noise to 12 GHz, output at the TIA (uA rms)
+     - 1.88
+     - 2.38
+     - 1.68
    * - ``tia_noise`` the same, output at the slicer input (uA rms)
-     - 2.22
-     - 2.88
-     - 2.14
+     - 2.26
+     - 2.67
+     - 2.32
    * - ``la_ac`` gain (dB)
-     - 18.48
-     - 14.69
-     - 19.05
+     - 20.33
+     - 16.68
+     - 22.10
    * - ``la_ac`` bandwidth with four slicers (GHz)
-     - 18.96
-     - 17.41
-     - 21.36
+     - 18.91
+     - 17.52
+     - 21.10
    * - ``la_ac`` offset-loop high-pass corner (MHz)
-     - 2.82
-     - 1.06
-     - 4.97
+     - 3.64
+     - 1.07
+     - 8.08
    * - ``la_cal`` slicer-input residual with data and ``cal_en`` high (mV)
-     - 0.010
-     - 0.043
-     - 0.010
+     - 0.012
+     - 0.042
+     - 0.006
+   * - ``la_cal`` LA output swing with data (mVpp differential)
+     - 370
+     - 330
+     - 395
    * - ``la_oc`` offset-loop range at the LA input (mV)
-     - 60.2
-     - 70.4
-     - 52.4
+     - 64.8
+     - 62.2
+     - 67.6
    * - ``la_oc`` dummy-pair sigma at the slicers (mV)
-     - 1.60
-     - 1.50
-     - 1.62
+     - 1.63
+     - 1.51
+     - 1.70
+   * - ``biasop`` bias power (mW)
+     - 0.73
+     - 0.61
+     - 0.94
+   * - ``biasop`` constant-gm and constant-swing lines (uA a fin)
+     - 9.87, 10.13
+     - 9.52, 7.86
+     - 11.05, 13.44
 
 The detector's response is three first-order terms (drift 100 uA at 25 GHz,
 substrate diffusion 60 uA at 0.3 GHz with 85% on the shielded strip, well
@@ -1015,22 +1050,30 @@ pulse agrees with the inverse FFT of its .ac response within
 
 .. image:: plots/detector_loss.png
 
-The TIA figures come from ``signoff sim`` runs of ``tia_ac`` and
-``tia_noise`` on 2026-12-21, after the nested path was strengthened (design
-review R11). Before that change, detector plus TIA read -2.52, -1.62 and
--3.23 dB at 8 GHz at tt, ss and ff, with 10.58, 11.53 and 7.41 GHz of
-bandwidth, 55.15, 56.56 and 53.30 dBOhm and 7.80 mW at tt. The nested path
-now holds the core's low-frequency gain near 3.5 below a zero at 66 MHz (46
-MHz at ss, 103 MHz at ff), so the transimpedance rises about 1.8 dB against
-the detector's slow terms, and the TIA's closed-loop poles, near 20 GHz at tt
-and 12.6 GHz at ss, give the rest of the lift at 8 GHz. The lift figure
-removes the zero's capacitor, which now leaves the strong nested path holding
-the core gain low at every frequency, so it reads far larger than before. At
-ff the TIA's transimpedance alone peaks about 25 dB near 30 GHz, as it did
-before the change. The detector's roll-off keeps that peak out of the lane's
-response, and no bench bounds it. The LA's high-pass corner is 1.06 MHz at
-ss, below the 2 MHz aimed at, and the logic's wait after calibration covers
-it (see the slicer section).
+The front-end figures come from ``signoff sim`` runs of each bench on
+2026-12-21 with the TIA, bias and LA of this datasheet. ``tia_loop`` breaks
+each loop of the TIA in turn and measures its return ratio by Tian's double
+injection (a voltage and a current injected at the break, two .ac runs),
+on the TIA with the detector held at the pattern's mean, the pads and the LA
+as its load, every other loop closed. The shunt loop is broken between the
+output and the feedback resistors, differentially, with a second LA on the
+outputs, and in common mode; the least of those three margins is the row
+``tia_phase_margin``, at least 45 degrees at every corner. The active
+feedback is broken at its gates: its loop gain is small in the signal band
+and rises to a peak near the shunt loop's crossing, where it splits the node
+1 and output poles. The zero-nested path is broken at its gates too: its
+loop gain of about -12 dB below its 145 MHz pole lowers the core gain there,
+so the transimpedance rises over the detector's slow terms. ``tia_step``
+drives a 20 uA step with a 15 ps edge straight into the illuminated pad: the
+core gain's rise gives a plateau above the final value, and the ringing over
+that plateau and the TIA's own peak from the pad show what the detector's
+double pole hides. The earlier TIA, with the same bench and bias, rang 72%
+over its plateau and peaked 15.8 dB at 23.8 GHz at ff, with 14 degrees of
+margin. The LA's high-pass corner is 1.07 MHz at ss, below the 2 MHz aimed
+at, and the logic's wait after calibration covers it (see the slicer
+section). The LA's gain spreads from 10.3 dB (ss with passives at 0.8) to
+26.2 dB (ff with passives at 1.2) over the crossed corners, because its
+tails hold gm times R only roughly in moderate inversion (open).
 
 .. list-table:: Clock path
    :header-rows: 1
