@@ -1410,11 +1410,11 @@ budgeted figure stands beside the measured one and names its run.
      - Run, schematic
    * - TIA
      - 10.0
-     - 8.64
+     - 7.83
      - ``tia_ac``, 2026-12-21
    * - LA and offset cancellation
      - 3.5
-     - 0.47
+     - 0.53
      - ``la_ac``, 2026-12-21
    * - Four slicers with trim
      - 1.2
@@ -1430,8 +1430,8 @@ budgeted figure stands beside the measured one and names its run.
      - ``div_tran`` reads 0.025 mW for the divider
    * - Bias
      - 0.3
-     - not measured alone
-     -
+     - 0.73
+     - ``biasop``, 2026-12-21
    * - Lane, aggressor excluded
      - 25.2 (1.58 pJ/bit)
      - 11.23 (0.70 pJ/bit)
@@ -1447,49 +1447,49 @@ budgeted figure stands beside the measured one and names its run.
      - ff
    * - TIA input pair, both sides
      - 2.35
-     - 1.53
-     - 1.11
-     - 0.88
+     - 1.38
+     - 1.01
+     - 0.81
    * - TIA feedback resistors
      - 0.91
+     - 0.67
      - 0.70
-     - 0.73
-     - 0.79
-   * - Later TIA stages (node-2 loads, Gmz pair, stages 2 and 3)
+     - 0.76
+   * - Later TIA stages (node 1 and 2 loads, active feedback, Gmz pair, stages 2 and 3)
      - 0.5, with the LA
-     - 1.66
-     - 1.10
-     - 0.85
+     - 1.52
+     - 1.12
+     - 0.94
    * - LA, offset loop included
      - (above)
-     - 1.22
-     - 1.14
-     - 1.38
+     - 1.20
+     - 1.31
+     - 1.71
    * - Detector shunts
      - 0.22
-     - 0.20
+     - 0.19
      - 0.18
      - 0.17
    * - Internal resistors of the bench detector
      - none
-     - 0.98
-     - 0.89
-     - 0.85
+     - 0.94
+     - 0.86
+     - 0.83
    * - Bias, slicer loads and the rest
      - none
-     - 0.02
-     - 0.02
-     - 0.03
+     - 0.11
+     - 0.07
+     - 0.07
    * - TIA devices together
      - 2.5
-     - 2.37
-     - 1.72
+     - 2.16
+     - 1.66
      - 1.46
    * - Total at the slicer input (the specification's row at ss)
      - 2.58
-     - 2.84
-     - 2.25
-     - 2.19
+     - 2.65
+     - 2.29
+     - 2.40
 
 The noise bench (``benches/noise.sh``, bench ``noise``) runs .noise on the
 detector, pads, bias, TIA and LA loaded by four slicers, referred to a current
@@ -1502,12 +1502,18 @@ ngspice's own integrated total differs by more than 2% (-0.65%, +0.45% and
 +0.24% at ss, tt and ff), if a 500 Ohm resistor alone misses 4kT/R over the
 band by more than 1%, or if a KLU solver reaches the decks. Figures are from
 ``signoff sim signoff/lane.toml noise`` at each corner on 2026-12-21
-(schematic). With the TIA output as the output the bench reads 2.57, 1.95 and
-1.70 uA rms.
+(schematic), with ngspice's total within -0.46%, +0.11% and +0.18% at ss, tt
+and ff. With the TIA output as the output the bench reads 2.37, 1.89 and
+1.69 uA rms. A generator is told from the parts that ngspice lists beside it
+(a transistor's drain, flicker, gate and terminal noise, a resistor's thermal
+noise) by the part's name.
 
 The TIA's own devices stay within the 2.5 uA that the budget gives the TIA,
 and the input pair and feedback resistors within their lines, while the later
-TIA stages and the LA take about 2 uA against the 0.5 uA budgeted for them.
+TIA stages and the LA take about 1.9 uA against the 0.5 uA budgeted for them.
+The node 1 common-mode inverters went from 40 to 12 fins, which took the
+later stages from 1.66 to 1.52 uA and the input pair from 1.53 to 1.38 uA at
+ss.
 The bench detector's three 1 kOhm resistors a strip, which shape its response,
 are counted although a photodiode has no such noise, so the total errs high by
 about 0.17 uA (2.67 uA without them at ss). ngspice's integrated total refers
