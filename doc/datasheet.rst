@@ -813,11 +813,9 @@ codes and trims as static levels through 1 kOhm. The deck compares 264 bits
 at the demultiplexer outputs with those sent after a start-up of 4 ns,
 measures the eye at the slicer input over 256 bits, and feeds its 16 outputs
 at each ck2 rise through the Verilated logic in manual mode at the applied
-codes. The figures below come from ``signoff sim signoff/lane.toml lane``
-at each corner on 2026-12-21, after the edge slicers' shift d_e entered the
-model, schematic for the deck and model for the training run. The CI run of
-the same day, before that change, read the figures given in brackets where
-they differ.
+codes. The figures below come from the CI run at commit df4b274 on
+2026-12-21 (``make check`` in a fresh clone), schematic for the deck and model
+for the training run.
 
 .. list-table::
    :header-rows: 1
@@ -827,80 +825,74 @@ they differ.
      - ss
      - ff
    * - Data code and trims d0, d1, e0, e1 found on the model
-     - 41; 0, 0, 0, 0 (10)
-     - 41; -1, -1, -1, -1 (9)
-     - 42; 0, 0, 0, 0 (43)
+     - 41; 0, 0, 0, 0
+     - 9; -1, -1, -1, -1
+     - 43; 0, 0, 0, 0
    * - Errors in bits compared (schematic)
      - 0 in 264
      - 0 in 264
      - 0 in 264
    * - Slicer-input eye height, schematic and model (mV)
-     - 292.2, 288.2 (290.9)
-     - 253.9, 270.4 (254.7)
-     - 243.1, 245.9 (244.5)
+     - 335.5, 328.5
+     - 281.9, 283.8
+     - 352.3, 344.5
    * - Eye agreement, model against schematic (%)
-     - 1.39 (0.93)
-     - 6.50 (6.16)
-     - 1.12 (0.56)
+     - 2.08
+     - 0.67
+     - 2.22
    * - Slicer-input eye width, schematic and model (UI)
-     - 0.91, 0.95
-     - 0.81, 0.95
-     - 0.94, 0.98 (0.95)
-   * - Margin from the sampling instant to the early and late eye edge,
-       schematic (ps)
-     - 24.6, 32.1 (27.1, 29.7)
-     - 21.0, 29.4 (23.1, 27.4)
-     - 25.1, 33.8 (27.3, 31.9)
+     - 0.94, 0.97
+     - 0.85, 0.94
+     - 0.95, 0.98
+   * - Margin from the sampling instant to the early and late eye edge, schematic (ps)
+     - 24.0, 34.9
+     - 27.2, 25.9
+     - 26.0, 33.5
    * - The same on the model at the applied code (ps)
-     - 27.9, 31.6 (29.5, 30.0)
-     - 29.3, 29.8 (28.8, 30.2)
-     - 27.4, 33.5 (29.4, 31.6)
+     - 26.9, 33.8
+     - 30.7, 28.3
+     - 28.2, 32.9
    * - The deck's outputs through the logic: checker locked, bit errors
      - yes, 0
      - yes, 0
      - yes, 0
    * - Net early-late votes, deck (8 words) and model (64 words)
-     - -5, -687 (-101, -422)
-     - +62, +547 (+62, -440)
-     - +113, +223 (-49, +153)
+     - +121, +209
+     - +20, -404
+     - +87, -33
    * - Lane power, aggressor excluded (mW)
-     - 11.23
-     - 8.23
-     - 16.48
+     - 11.42
+     - 8.33
+     - 16.94
    * - Energy a bit (pJ)
-     - 0.70
-     - 0.51
-     - 1.03
+     - 0.71
+     - 0.52
+     - 1.06
    * - Offset-loop change over the window, at the LA input (mV)
-     - -0.27
-     - -0.18
-     - -0.36
+     - -0.22
+     - -0.17
+     - -0.22
+   * - Largest difference of the model's front-end step from the block stage's, of its peak (%)
+     - 24.3
+     - 15.3
+     - 36.1
 
 The deck's margins are taken from the data clock's crossing of vdd/2 plus the
 slicer's aperture, the instant that the model's clock table uses. The
 logic's PRBS checker locks on the deck's outputs at every corner and counts
 no error over the 128 bits it checks after locking. The net early-late votes
-agree in sign with the model's at every corner. In the CI run before d_e they
-agreed at tt only: read bit by bit against the deck's own slicer input, the
-edge slicers' decisions then matched an ideal slicer at the clock table's
-instants moved +2, -2 and +2 ps at tt, ss and ff (95, 100 and 94% of
-transitions), which the block stage's edge deck now measures (d_e) and the
-model applies. The agreement at tt rests on a count near zero (-5 of about
-136 transitions): the deck's slicer-input crossings lie 1.1, 1.7 and 1.2 ps
-(median) after the model's at tt, ss and ff in that CI run, and the net count
-moves by about 45% of the transitions per ps, so the sign at the trained code
-is sensitive to about 1 ps of model error.
+agree in sign with the model's at tt only. At ss and ff the deck's counts lie
+near zero (+20 and +87 against about 136 transitions), and the count moves by
+about 45% of the transitions per ps of timing, so the sign at the trained code
+follows about 1 ps of model error; the model's front end now differs from the
+transistors' step by up to 36% of its peak at ff, and the edge slicers' shift
+d_e is not well conditioned (both open).
 
-With the edge slicers balanced where they vote, the data slicer d0 samples
-3.8 to 4.4 ps ahead of the deck's eye centre (half the difference of the
-margins above), against 1.3 to 2.3 ps before d_e; the lock point follows the
-edge slicers, and no offset between the edge and data codes corrects for it
-yet.
 
 The frontend bench (``benches/frontend.sh``) runs the detector, pads, TIA and
 LA into four slicers on bench clocks, once quiet and once with the aggressor.
-At ss the eye height is 264.3 mV quiet and 261.8 mV with the aggressor, a fall
-of 0.96% (CI run of 2026-12-21).
+At ss the eye height is 293.0 mV quiet and 287.8 mV with the aggressor, a fall
+of 1.76%, and the eye is 0.86 UI wide (CI run at commit df4b274).
 
 .. image:: plots/training_tt.png
 
