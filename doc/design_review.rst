@@ -223,12 +223,11 @@ item also stands in ``signoff/pending``.
        and margin. Its least margin, over the differential loop, the same
        with a second LA on the outputs and the common-mode loop, is the
        project's row ``tia_phase_margin`` (at least 45 degrees): 60.3,
-       70.5 and 52.8 degrees at tt, ss and ff (``signoff sim``,
-       2026-12-21, schematic). ``make crossed`` runs it at the four
-       crossings and ``make wireloads`` with the wire loads doubled.
-       ``tia_step`` prints the overshoot of a 20 uA step with a 15 ps edge
-       at the pads and the TIA's own peak, 6.7 dB at 22 GHz at ff against
-       15.8 dB before.
+       70.5 and 52.8 degrees at tt, ss and ff (CI run at commit df4b274,
+       schematic). ``make crossed`` runs it at the four crossings and
+       ``make wireloads`` with the wire loads doubled. ``tia_step`` prints
+       the overshoot of a 20 uA step with a 15 ps edge at the pads and the
+       TIA's own peak, 6.0 dB at 22 GHz at ff against 15.8 dB before.
    * - R18
      - high
      - The supply that the model replays comes from a deck in which the

@@ -89,20 +89,21 @@ TIA stages on a replica-regulated ground
    current, its gain did not fall, and the loop ran to its limit.
 
 TIA compensation kept
-   An inverter pair from the output into node 1 now closes a local loop
-   around stages 2 and 3 (the active feedback, about 2 mS at tt), which
-   splits the node 1 and output poles and, because it is a device of the
-   same kind as the core, makes the corners' loop gains close. The node 1
-   common-mode inverters went from 40 to 12 fins, since their noise does not
-   cancel while their signal does; the stage 2 and 3 tails stay, in triode,
-   as a common-mode degeneration; the zero-nested path was retuned to a
-   145 MHz pole. ``tia_loop`` reads 55.5, 67.4 and 47.3 degrees at tt, ss and
-   ff (the least of the differential loop, the same with the LA load doubled
-   and the common-mode loop), and 56.6 to 73.8 at the crossed corners; the
-   noise bench reads 2.62 uA rms at ss against 2.84 before. The TIA alone
-   still peaks 6.7 dB at 22 GHz at ff and a step rings 47% over its plateau
-   there (``tia_step``), so the detector's roll-off is still needed to keep
-   that peak out of the lane's response.
+   A pair of nmos from the output into node 1 now closes a local loop around
+   stages 2 and 3 (the active feedback, about 2.3 mS a side at tt, biased by
+   the output common mode), which splits the node 1 and output poles and,
+   because its gm follows the corner as the core's does, brings the corners'
+   loop gains closer. The node 1 common-mode inverters went from 40 to 12
+   fins, since their noise does not cancel while their signal does; the
+   stage 2 and 3 tails stay, in triode, as a common-mode degeneration; the
+   zero-nested path was retuned to a 145 MHz pole. In the CI run at commit
+   df4b274 ``tia_loop`` reads 60.3, 70.5 and 52.8 degrees at tt, ss and ff
+   (the least of the differential loop, the same with the LA load doubled
+   and the common-mode loop), and the noise bench 2.65 uA rms at ss against
+   2.84 before. The TIA alone, driven at its pad, still peaks 6.0 dB at
+   22 GHz at ff, and a step rings 43% over its plateau there (``tia_step``),
+   so the detector's roll-off is still needed to keep that peak out of the
+   lane's response.
 
 KLU transient stall with a nearly-off feedback device
    With the active feedback as an inverter pair, whose pmos carried only 3
