@@ -31,14 +31,17 @@ column() {
 EOF
 }
 
-# one run: exit status, wire load of its netlists, values.csv lines and run.log lines
+# one run: exit status, wire load of its netlists, values.csv lines and its log's lines,
+# run.log for a deck and command.log for a command bench, as signoff names them
 run() {
     local folder=$1/$2/build/wireloads/$3/$4 corner=$3 bench=$4 status=$5 load=$6 values=$7 figures=$8
     mkdir -p "$folder/spec/$bench/$corner"
     printf '{"exit": %s, "cpu_s": 1.0, "netlist_loads": {"value": "%s", "count": 3}}\n' "$status" "$load" > "$folder.json"
     echo "$bench $corner: $(tr '\n' ' ' <<< "$figures")" > "$folder.log"
     { echo "row,where,value,unit,netlist"; [ -z "$values" ] || echo "$values"; } > "$folder/spec/values.csv"
-    echo "$figures" > "$folder/spec/$bench/$corner/run.log"
+    local log=run.log
+    case $bench in lane|model) log=command.log ;; esac
+    echo "$figures" > "$folder/spec/$bench/$corner/$log"
 }
 
 # the sound runs of a column, with the figures that differ between 1x and 2x

@@ -380,11 +380,20 @@ def read_run(folder, bench, corner, bench_rows, wire_load, result):
         if match and match.group(1) in bench_rows:
             result.unmeasured[match.group(1), corner] = match.group(2)
 
-    try:
-        with open(os.path.join(folder, "spec", bench, corner, "run.log")) as file:
-            result.figures[bench, corner] = parse_figures(file.read())
-    except OSError as error:
-        return f"no run log ({error})"
+    log = bench_log(os.path.join(folder, "spec", bench, corner))
+    if log is None:
+        return f"no run log (neither run.log nor command.log in {os.path.join(folder, 'spec', bench, corner)})"
+    with open(log) as file:
+        result.figures[bench, corner] = parse_figures(file.read())
+    return None
+
+
+def bench_log(folder):
+    """A deck bench's log is run.log, a command bench's command.log."""
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            return path
     return None
 
 
@@ -408,8 +417,8 @@ def values_column(path, run_name, commit, date, config_corners, rows, benches):
     folder = os.path.dirname(path)
     for bench in benches:
         for corner in config_corners:
-            log = os.path.join(folder, bench, corner, "run.log")
-            if os.path.exists(log):
+            log = bench_log(os.path.join(folder, bench, corner))
+            if log is not None:
                 with open(log) as file:
                     result.figures[bench, corner] = parse_figures(file.read())
                 result.ran.add((bench, corner))
