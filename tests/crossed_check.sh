@@ -38,6 +38,14 @@ expect() {
 rm -rf "$work"
 mkdir -p "$work"
 
+# a command bench leaves command.log where a deck leaves run.log
+record command_log ''
+mv "$work/command_log/hot/pi/spec/pi/hot/run.log" "$work/command_log/hot/pi/spec/pi/hot/command.log"
+expect command_log 0 "^pi +hot +inl_deg +3\.03266 +at most 14 +"
+record no_log ''
+rm "$work/no_log/hot/pi/spec/pi/hot/run.log"
+expect no_log 1 "^pi hot: no record of the run"
+
 # sound run, bounds read from the specification's rows
 record sound ''
 expect sound 0 "^pi +hot +inl_deg +3\.03266 +at most 14 +met +specification's row pi_inl$"

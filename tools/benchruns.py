@@ -26,6 +26,15 @@ def run_folder(runs, corner, bench):
     return os.path.join(runs, corner, bench)
 
 
+def bench_log(folder):
+    """A deck bench's log is run.log, a command bench's command.log; None when neither is there."""
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            return path
+    return None
+
+
 def run_one(config_path, runs, corner, bench, cwd=None, env=None):
     """signoff sim of one bench at one corner, its output in runs/CORNER/BENCH.log and its exit
     status and CPU time in runs/CORNER/BENCH.json."""

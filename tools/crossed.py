@@ -6,7 +6,7 @@ import json
 import os
 import sys
 
-from benchruns import commit_text, load_config, numbers, parse_figures, run_folder, run_one, shown
+from benchruns import bench_log, commit_text, load_config, numbers, parse_figures, run_folder, run_one, shown
 
 # figure and the specification's row that bounds it
 ROWS = {
@@ -142,7 +142,8 @@ def bound_text(least, greatest):
 def judge(bench, corner, runs, rows):
     """Verdict of one run, its judged lines and its failures."""
     folder = run_folder(runs, corner, bench)
-    log = os.path.join(folder, "spec", bench, corner, "run.log")
+    bench_folder = os.path.join(folder, "spec", bench, corner)
+    log = bench_log(bench_folder) or os.path.join(bench_folder, "run.log")
     try:
         with open(folder + ".json") as file:
             status = json.load(file)

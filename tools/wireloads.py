@@ -15,7 +15,7 @@ import sys
 import textwrap
 import tomllib
 
-from benchruns import commit_text, load_config, parse_figures, run_folder, run_one
+from benchruns import bench_log, commit_text, load_config, parse_figures, run_folder, run_one
 
 CONFIG = "signoff/lane.toml"
 WIRE_LOAD = "0.15f"
@@ -385,15 +385,6 @@ def read_run(folder, bench, corner, bench_rows, wire_load, result):
         return f"no run log (neither run.log nor command.log in {os.path.join(folder, 'spec', bench, corner)})"
     with open(log) as file:
         result.figures[bench, corner] = parse_figures(file.read())
-    return None
-
-
-def bench_log(folder):
-    """A deck bench's log is run.log, a command bench's command.log."""
-    for name in ("run.log", "command.log"):
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            return path
     return None
 
 
