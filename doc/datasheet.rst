@@ -1306,14 +1306,16 @@ Crossed corners
 
 The specification's ranges (0.7 V +-5%, -20 to 105 C, passives +-20%) allow
 corners beyond the three signed off. ``make crossed`` runs each block's
-shortest bench once at four of them with ``signoff sim`` on the schematic,
-from ``benches/crossed.toml``, which CI does not run, and writes
+shortest bench, the TIA's loop-gain and step benches, the bias start-up
+deck, the whole lane's operating point and the frontend eye and noise
+benches once at four of them with ``signoff sim`` on the schematic, from
+``benches/crossed.toml``, which CI does not run, and writes
 ``doc/crossed_corners.txt``. ss_cold is ss at 0.665 V and -20 C and ff_hot
 is ff at 0.665 V and 105 C, each with its corner's passive scale (1.2 and
 0.8), so each differs from its signed-off corner only in supply and
 temperature. ss_rc_low is ss with passives at 0.8, and ff_rc_high is ff with
-passives at 1.2. The figures come from the run at commit 91f5a07 on
-2026-12-21 (schematic). Of 52 runs, 45 passed and 7 failed.
+passives at 1.2. The figures come from the run at commit ac7ddcc on
+2026-12-21 (schematic). Of 76 runs, 74 passed and 2 failed.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -1323,69 +1325,98 @@ passives at 1.2. The figures come from the run at commit 91f5a07 on
      - ff_hot
      - ss_rc_low
      - ff_rc_high
+   * - ``lane_op`` whole lane's operating point, supply current (mA)
+     - converged, 10.3
+     - converged, 20.7
+     - converged, 14.1
+     - converged, 21.0
+   * - ``tia_loop`` least phase margin (degrees)
+     - 68.5
+     - 60.3
+     - 74.5
+     - 62.8
    * - ``tia_ac`` bandwidth (GHz), peaking (dB)
-     - 15.98, 2.70
-     - 14.34, 1.07
-     - 7.90, 1.41
-     - 24.65, 7.83
-   * - ``tia_noise`` at the TIA output and at the slicer input (uA rms)
-     - 1.96, 2.11
-     - 2.32, 2.98
-     - 3.10, 4.44
-     - 1.61, 1.77
-   * - ``la_ac`` gain (dB), high-pass corner (MHz)
-     - no operating point
-     - 11.09, 1.49
-     - 4.94, 0.70
-     - 28.66, 8.09
-   * - ``la_cal`` slicer-input residual with ``cal_en`` high
-     - no operating point
-     - passed
-     - passed
-     - passed
+     - 11.78, 1.44
+     - 12.86, 0.23
+     - 10.11, 1.00
+     - 14.24, 1.46
+   * - ``tia_step`` TIA alone from the pad, peak over low frequency (dB)
+     - 3.70
+     - 4.40
+     - 3.46
+     - 5.12
+   * - ``noise`` input noise at the slicer input (uA rms)
+     - 2.18
+     - 2.78
+     - 3.45
+     - 1.92
+   * - ``frontend`` slicer-input eye with the aggressor (mV, UI)
+     - 328.7, 0.93
+     - 229.7, 0.91
+     - 113.5, 0.84
+     - 417.4, 0.96
+   * - ``bias_startup`` constant-gm and constant-swing lines (uA a fin)
+     - 6.84, 7.73
+     - 14.78, 12.13
+     - 12.47, 10.19
+     - 7.19, 9.40
+   * - ``la_ac`` high-pass corner (MHz)
+     - 2.79
+     - 2.03
+     - 1.23
+     - 6.50
+   * - ``la_cal`` slicer-input residual with ``cal_en`` high (mV)
+     - 0.021
+     - 0.058
+     - 0.024
+     - 0.011
    * - ``slicer_tran`` clock to q at 2 mV (ps)
      - 40.9
      - 31.9
      - 44.0
      - 26.3
    * - ``pi`` INL (degrees), with 64 codes and monotonic at all four
-     - 2.81
-     - 3.84
-     - 4.39
-     - 2.02
+     - 2.82
+     - 4.08
+     - 4.00
+     - 1.99
    * - ``clk_skew`` data to edge skew (ps)
-     - no operating point
-     - 0.27
+     - 0.19
+     - 0.67
      - 0.23
      - 0.21
-   * - ``demux_r4`` ck2 fall to q (ps)
-     - 39.2 to 44.6
-     - 26.2 to 30.9
-     - 39.4 to 44.3
-     - 23.1 to 27.4
+   * - ``demux_r4`` least split-flop slack (ps)
+     - 26.4
+     - 17.3
+     - 24.7
+     - 16.1
 
-``detector_ac``, ``biasop``, ``tia_tran``, ``slicer_tran``, ``pi``,
-``clk_delay``, ``div_tran`` and ``demux_r4`` passed at all four. What failed:
+The whole lane finds its operating point at ss_cold, where it did not before:
+the middle node of each slicer trim NAND's stack sat between two off devices
+at code 0, held by leakage at the simulator's current tolerance (see the
+design failures). At ss_rc_low the input noise at the slicer input is
+3.45 uA rms against the specification's 3 uA, of which the LA gives 2.29 uA,
+because its gain there is 10.3 dB against 20.3 dB at tt; the frontend eye
+there is 113.5 mV, over the 60 mV row (open). The la_settle bench, which has
+no row, stops at ff and at ff_hot, ss_rc_low and ff_rc_high (open).
+demux_r3, la_oc, pi_r7, slicer_trim and the lane, model and sampling benches
+were not run at the crossed corners.
 
-* At ss_cold the operating point of ``la_ac``, ``la_cal`` and ``clk_skew``
-  does not converge. With a 1 mV start-up imbalance ``la_ac`` and ``la_cal``
-  converge and work (21.6 dB, 3.11 MHz, residual 0.021 mV), and
-  ``clk_skew`` converges without the divider or without the slicers (skew
-  1.31 ps). The decks carry no such hint yet.
-* At ss_rc_low the TIA and LA gains fall with the load resistors at a fixed
-  bias current: input noise 3.10 uA at the TIA output and 4.44 uA at the
-  slicer input against the specification's 3 uA, TIA bandwidth 7.90 GHz,
-  LA gain 4.9 dB with its high-pass corner at 0.70 MHz. The frontend bench,
-  run once there as an extra, read a slicer-input eye of 51.6 mV with the
-  aggressor (54.1 mV quiet, 0.72 UI), under the specification's 60 mV.
-* At ff_rc_high detector and TIA peak 7.83 dB at 21.9 GHz, the TIA's own
-  resonance at ff moved into the band.
+Wire loads
+----------
 
-A bias current that follows the on-chip resistors (constant gm) would hold
-gain, noise, bandwidth and peaking over the resistor spread. It is not
-built, and these cases stand in ``signoff/pending``. demux_r3, la_oc,
-pi_r7, slicer_trim and the lane, model and sampling benches were not run at
-the crossed corners.
+``make wireloads`` reruns every bench that carries a row at tt, ss and ff in
+a copy of the project whose 194 wire loads in ``circuits/`` are doubled to
+0.3 fF, and tables each figure beside the CI run's (``doc/wireloads.rst``,
+2x at commit a28af83, whose circuits are those of the CI run at df4b274).
+Every row holds at 2x. The TIA's phase margin falls by 0.1 degree (52.7 at
+ff), the trimmed slicer offset moves by -1.1 to +2.0 mV (6.5 mV at ff), the
+interpolator's INL at ss rises from 3.22 to 3.91 degrees, the energy at tt
+from 0.714 to 0.717 pJ/bit, and the lane's margins move by about 1.3 ps at
+tt. At ss the lane and model benches stopped in the block stage's aperture
+deck, whose replayed clock did not settle within its 0.3 ps check (124.67 ps
+between rises), so the 2x column has no lane, model or jitter-tolerance
+figure at ss (open).
 
 Budgets
 -------
