@@ -897,7 +897,7 @@ of 1.76%, and the eye is 0.86 UI wide (CI run at commit df4b274).
 .. image:: plots/training_tt.png
 
 The training trace is the model's unwrapped data code against time from
-reset, in the tt lane bench's training run of the CI run at commit 0d50d1b
+reset, in the tt lane bench's training run of the CI run at commit df4b274
 (model): the code sits at
 its reset value through calibration and the offset-loop wait, walks through
 the sweep, then settles at the lock point and dithers.
@@ -906,20 +906,20 @@ the sweep, then settles at the lock point and dithers.
 
 The bathtub is the model's estimated error rate against the sampling phase
 around the eye centre at tt, from the training run's eye and its derived
-random jitter of 0.82 ps (model, CI run at commit 0d50d1b).
+random jitter of 0.84 ps (model, CI run at commit df4b274).
 
 .. image:: plots/bathtub_ss.png
 
-At ss the same estimate stays below 1e-12 from -19.5 ps to +19.6 ps around
-the eye centre, 39.1 ps or 0.63 UI, with a derived random jitter of 1.42 ps
-(model, the ss lane bench's training run of the CI run at commit 0d50d1b).
+At ss the same estimate stays below 1e-12 from -19.6 ps to +19.6 ps around
+the eye centre, 39.2 ps or 0.63 UI, with a derived random jitter of 1.40 ps
+(model, the ss lane bench's training run of the CI run at commit df4b274).
 The sampling instant that the lane locked to lies inside that opening with
 the deck's margins of the lane results above.
 
 .. image:: plots/eye_tt.png
 
 The plot shows the slicer-input eye of the tt lane run of the CI run at
-commit 0d50d1b (schematic), folded at one UI and centred on its opening, with
+commit df4b274 (schematic), folded at one UI and centred on its opening, with
 the slicer's sampling instant marked.
 
 Block figures
