@@ -789,7 +789,7 @@ Rows by corner
 
 The table gives every row of the specification at each corner where the
 sign-off judges it, with the margin to its limit at the worst judged corner,
-from the CI run at commit cf077bd on 2026-12-21 (``make corner-table``). The
+from the CI run at commit df4b274 on 2026-12-21 (``make corner-table``). The
 sign-off marks the rows of the lane model by the netlist its parameters were
 measured on (schematic), and the logic and reset rows as configured. Rows
 with no bench stand in ``signoff/pending``. Figures at the corners a row does
