@@ -1586,49 +1586,52 @@ sigma at ss. The dither row is the largest item and over its budget by 5.6
 ps; the lock point follows the edge slicers, and no offset between the edge
 and data codes corrects for the edge slicers' shift d_e yet.
 
-.. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench from the CI run of 2026-12-21, one core each)
+.. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench, one core each, from the CI run at commit df4b274 on 2026-12-21, with make crossed and make wireloads sharing the machine)
    :header-rows: 1
 
    * - Item
      - Seconds
      - CPU min
-   * - ``lane`` at tt, ss and ff: block stage (782 to 791 s) and 22 ns of deck
-       (2064 to 2391 s)
-     - 3065, 2898, 3239
-     - 153
-   * - ``model`` at tt, ss and ff: block stage and five jitter runs
-     - 865, 808, 843
-     - 42
+   * - ``lane`` at tt, ss and ff: block stage (506 to 739 CPU s) and 22 ns of deck (836 to 983 CPU s)
+     - 2004, 1896, 2267
+     - about 80
+   * - ``model`` at tt, ss and ff: block stage, clock-path mismatch and jitter runs
+     - 932, 909, 1185
+     - about 50
+   * - ``offset`` at tt, ss and ff
+     - 402, 386, 395
+     - 20
    * - ``frontend`` at ss, quiet and with the aggressor
-     - 1088
-     - 18
+     - 756
+     - 13
    * - ``pi`` at tt, ss and ff
-     - 361, 362, 357
-     - 18
+     - 252, 209, 226
+     - 11
+   * - ``noise`` at ss and ``tia_loop`` at tt, ss and ff
+     - 13; 1, 1, 3
+     - 0.3
    * - ``logic`` and ``reset``
-     - 23, 1
-     - 0.4
-   * - Fault ``vote_sign``: the model rebuilt and the logic bench
-     - about 90
-     - 2
-   * - Build, measurement and model tests, logic smoke cases, detector check
-     - about 360
-     - 6
-   * - Total
-     -
-     - about 240
+     - 16, 1
+     - 0.3
+   * - Faults: ``trim_side`` reruns the model bench at three corners, ``pi_select_order`` the interpolator at three, ``vote_sign`` the logic
+     - 1386 in all
+     - about 60
+   * - Build, measurement, model, crossed-corner and wire-load tests, logic smoke cases, detector check
+     - about 300
+     - 5
 
-The deck costs 5.9 to 6.8 CPU seconds a bit with the machine loaded by the
-other benches (2064 to 2391 s for 22 ns), against 4.1 to 4.7 on a quieter
-machine, and the block stage adds about 13 minutes to every lane and model
-run. The critical path is the lane at ff, about 54 minutes, so ``make check``
-takes about 65 minutes on 8 cores, over the 30 minutes aimed at and under the
-120-minute limit. The CI run above, which also ran the circuit fault
-``tia_feedback_zero`` (the faults took 790 s together), took 77
-minutes. The edge deck added to the block stage after that run costs about
-480 CPU s a corner on a loaded machine. The CI run at commit 0d50d1b, with
-the edge deck, took 5728 s (95 minutes): 4176 s for the benches of the rows,
-1254 s for the two faults (``trim_side`` reruns the model bench at every
-corner), with block stages of 1179 to 1266 CPU s and lane decks of 2565 to
-2870 CPU s. That is over the 65 minutes above and under the 120-minute limit.
+Every transient and ac deck runs with ``.options klu``, except those that run
+.noise (KLU breaks it) and the offset bench's decks, which set .nodeset and
+which ngspice 45 aborts under KLU. On the typical lane bench run before and
+after side by side (2026-12-21, the earlier circuits) the lane deck's
+figures were the same to their last digit, the deck took 78.1 against 88.7
+CPU s per ns (0.88) on a loaded machine, and its operating point 190 against
+631 Newton iterations; the block stage took 0.93 to 0.95 of its time, and
+the trim deck's negative-code thresholds moved by up to 0.57 mV, which
+follows the retiming latch's start state rather than the solver. In the CI
+run above the deck cost 38 to 45 CPU s per ns (2.4 to 2.8 CPU s a bit,
+printed as ``cpu_s_per_bit``), against 66 to 75 before KLU and the TIA's
+change. The rows took 2266 s and the faults 1386 s, 63 minutes in all with
+the build and tests, over the 30 minutes aimed at and within the 120-minute
+limit. The lane at ff, 2267 s, is the critical path.
 
