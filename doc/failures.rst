@@ -127,6 +127,19 @@ Eye width always 1 UI
    The TIA eye bench classed bits by the threshold, which makes every phase
    look open. Bits are now classed by the pattern at their centre.
 
+Input noise at ss with passives at 0.8 (open)
+   With the constant-gm and constant-swing bias and the TIA's lighter node 1
+   loads, the input noise at the slicer input at ss with passives at 0.8 fell
+   from 4.44 to 3.45 uA rms (``make crossed`` at ac7ddcc), still over the
+   specification's 3 uA; the LA gives 2.29 uA of it, because the transimpedance
+   falls with the feedback resistor and the LA's gain there is 10.3 dB. A third
+   attempt, the LA's first stage on a 30-fin tail with 1.1 kOhm loads instead
+   of 20 fins and 1.3 kOhm, gave 3.31 uA there and 2.59 at ss (``signoff sim``
+   of the noise bench on an edited copy, 2026-12-21), but took the offset
+   loop's high-pass corner at ss to 0.91 MHz, near the 0.78 MHz that the
+   logic's wait allows, and was not kept. The LA alone would have to fall to
+   about 1.5 uA, twice the first stage's gm, for the total to reach 3 uA.
+
 LA operating point with a stopped slicer clock
    With the slicer clock held low the slicer tail node floats and the
    operating point fails. LA benches hold the slicer clock high.
