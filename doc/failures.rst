@@ -217,13 +217,14 @@ Slicer operating point at ss_cold
    every code, and ``slicer_tran``, ``la_ac``, ``la_cal`` and ``clk_skew``
    read the same at tt, ss and ff.
 
-Crossed corners (open)
-   At ss with passives at 0.8 the TIA and LA gains fall with their load
-   resistors at a fixed bias current, which raises the noise to 4.44 uA at
-   the slicer input and shrinks the frontend eye to 51.6 mV; at ff with
-   passives at 1.2 detector and TIA peak 7.8 dB at 21.9 GHz. The fix is a
-   bias current that follows the on-chip resistors, not built yet (``make
-   crossed`` at commit 91f5a07).
+Crossed corners on a fixed bias
+   At ss with passives at 0.8 the TIA and LA gains fell with their load
+   resistors at a fixed bias current, which raised the noise to 4.44 uA at
+   the slicer input and shrank the frontend eye to 51.6 mV; at ff with
+   passives at 1.2 detector and TIA peaked 7.8 dB at 21.9 GHz (``make
+   crossed`` at commit 91f5a07). With the constant-gm and constant-swing
+   bias and the TIA's compensation the eye there is 113.5 mV and the peak
+   1.46 dB (``make crossed`` at ac7ddcc); the noise stays open (above).
 
 Clock path
 ----------
