@@ -81,3 +81,26 @@ offset_loop_ratio() {
   awk '$1 == "oc_ratio" && $3 ~ /^[-+0-9.eE]+$/ { print $3; found = 1 } END { exit !found }' la_oc.log \
     || { echo "no oc_ratio in la_oc.log" >&2; exit 1; }
 }
+
+# control lines that print each bias line's current a fin, read through the
+# sense devices of benches/bias_lines.inc, and stop the deck on a line that
+# did not start
+bias_line_checks() {
+  cat <<'CONTROL'
+* bias lines at the operating point
+* A line under 4 uA a fin, 40% of its 10 uA, is a bias that did not start, so the deck stops before any figure.
+let line_vbn_tia_ua = -i(Vsense_tia)/10e-6
+let line_vbn_la_ua = -i(Vsense_la)/10e-6
+let line_vbs_la_ua = -i(Vsense_sla)/10e-6
+let line_vbs_pi_ua = -i(Vsense_spi)/10e-6
+echo "line_vbn_tia_ua = $&line_vbn_tia_ua"
+echo "line_vbn_la_ua = $&line_vbn_la_ua"
+echo "line_vbs_la_ua = $&line_vbs_la_ua"
+echo "line_vbs_pi_ua = $&line_vbs_pi_ua"
+let lines_low = (line_vbn_tia_ua lt 4) + (line_vbn_la_ua lt 4) + (line_vbs_la_ua lt 4) + (line_vbs_pi_ua lt 4)
+if lines_low > 0
+  echo "bias line under 4 uA a fin"
+  quit 1
+end
+CONTROL
+}

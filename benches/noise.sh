@@ -119,21 +119,7 @@ run_noise_deck known.sp
 
 .control
 op
-* bias lines at the operating point
-* A line under 4 uA a fin, 40% of its 10 uA, is a bias that did not start, so the deck stops before any figure.
-let line_vbn_tia_ua = -i(Vsense_tia)/10e-6
-let line_vbn_la_ua = -i(Vsense_la)/10e-6
-let line_vbs_la_ua = -i(Vsense_sla)/10e-6
-let line_vbs_pi_ua = -i(Vsense_spi)/10e-6
-echo "line_vbn_tia_ua = \$&line_vbn_tia_ua"
-echo "line_vbn_la_ua = \$&line_vbn_la_ua"
-echo "line_vbs_la_ua = \$&line_vbs_la_ua"
-echo "line_vbs_pi_ua = \$&line_vbs_pi_ua"
-let lines_low = (line_vbn_tia_ua lt 4) + (line_vbn_la_ua lt 4) + (line_vbs_la_ua lt 4) + (line_vbs_pi_ua lt 4)
-if lines_low > 0
-  echo "bias line under 4 uA a fin"
-  quit 1
-end
+$(bias_line_checks)
 ac dec $points $low $high
 $(noise_analysis slp sln slicer 1 1)
 $(noise_analysis tiap tian tia 3 0)
