@@ -106,21 +106,9 @@ record_startup() {
     cp "$startup/bias_startup.json" "$folder/bias_startup.json"
 }
 
+# the start-up cases are tabled on their own configuration
 expect_startup() {
-    local name=$1 status=$2 text=$3 actual
-    python3 tools/crossed.py table "$startup/config.toml" "$work/$name" "$work/$name.txt" \
-        --commit testcase --date testcase > "$work/$name.out" 2>&1
-    actual=$?
-    if [ "$actual" -ne "$status" ]; then
-        echo "FAIL  $name: exit $actual, expected $status"
-        failed=$((failed + 1))
-    elif ! grep -qE -- "$text" "$work/$name.txt"; then
-        echo "FAIL  $name: table lacks '$text'"
-        failed=$((failed + 1))
-    else
-        echo "pass  $name"
-        passed=$((passed + 1))
-    fi
+    config=$startup/config.toml expect "$@"
 }
 
 record_startup startup_sound ''
