@@ -11,7 +11,7 @@ Nin_pmos_n stage1_n inn vdd vdd pmos_slvt nfin=1000
 * 600 ohm a side sets the gain of the input stage
 Rload1 stage1_p stage1_n {1200*res_scale}
 * The self-biased and cross-coupled inverters cancel for the differential signal and load only the common mode.
-* Their noise does not cancel, so they are kept at 12 fins, a third of the input pair's noise current at most.
+* Their noise does not cancel, so they are kept small.
 Nself1_nmos_p stage1_p stage1_p vss vss nmos_lvt nfin=12
 Nself1_pmos_p stage1_p stage1_p vdd vdd pmos_lvt nfin=17
 Nself1_nmos_n stage1_n stage1_n vss vss nmos_lvt nfin=12
@@ -49,8 +49,8 @@ Nstage3_nmos_n outn stage2_n tail3 tail3 nmos_lvt nfin=184
 Nstage3_pmos_n outn stage2_n vdd vdd pmos_lvt nfin=256
 
 * stage 2 and 3 tails
-* The tails sit in triode at every corner (45 to 65 mV), a differential ground and a common-mode degeneration
-* of about 40 ohm whose resistance follows the bias line, which trims the fast corners' current.
+* The tails sit at 20 to 85 mV over the corners, in or near triode, a differential ground and a common-mode
+* degeneration of 33 to 56 ohm whose resistance follows the bias line, which trims the fast corners' current.
 Ntail2 tail2 vbn vss vss nmos_lvt nfin=160
 Ntail3 tail3 vbn vss vss nmos_lvt nfin=280
 
@@ -67,8 +67,8 @@ Rfeedback_p outp inp {600*res_scale}
 Rfeedback_n outn inn {600*res_scale}
 
 * active feedback to node 1
-* A pair of 24-fin nmos from the output into node 1, biased by the output common mode at about 0.5 mA and
-* 2.3 mS each at tt, closes a local loop around stages 2 and 3 that splits the node 1 and output poles.
+* A pair of 24-fin nmos from the output into node 1, biased by the output common mode at about 0.5 mA each
+* at tt, closes a local loop around stages 2 and 3 that splits the node 1 and output poles.
 * Its gm follows the corner as the core's does, so the loop gains of the corners come closer.
 Nactive_p stage1_p outp vss vss nmos_lvt nfin=24
 Nactive_n stage1_n outn vss vss nmos_lvt nfin=24
