@@ -95,7 +95,7 @@ TIA compensation kept
    because its gm follows the corner as the core's does, brings the corners'
    loop gains closer. The node 1 common-mode inverters went from 40 to 12
    fins, since their noise does not cancel while their signal does; the
-   stage 2 and 3 tails stay, in triode, as a common-mode degeneration; the
+   stage 2 and 3 tails stay, in or near triode, as a common-mode degeneration; the
    zero-nested path was retuned to a 145 MHz pole. In the CI run at commit
    df4b274 ``tia_loop`` reads 60.3, 70.5 and 52.8 degrees at tt, ss and ff
    (the least of the differential loop, the same with the LA load doubled
