@@ -136,7 +136,8 @@ Ports
      - 8 GHz quadrature clocks, Q 90 degrees after I
    * - ``iref``
      - in
-     - 20 uA bias reference
+     - 20 uA from the bench, ending in a 2-fin diode; the bias block sets its
+       own currents, so this input sets none
    * - ``cal_en``
      - in
      - high during slicer offset calibration
