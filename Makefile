@@ -26,6 +26,7 @@ test: build/bin/lanemeas build/tests/generate_cases rtl-lint test-model
 	tests/run_tests.sh
 	tests/crossed_check.sh
 	tests/wireloads_check.sh
+	tests/devices_check.sh
 	tests/rtl/smoke.sh
 
 # the pattern include is committed, so it is remade only on request
@@ -42,7 +43,7 @@ clean:
 include rtl/rtl.mk
 
 # lane and sign-off
-.PHONY: lane check detector-check plots
+.PHONY: lane check detector-check plots devices
 
 lane: meas model
 	signoff sim signoff/lane.toml lane --corner tt
@@ -55,6 +56,10 @@ check: test detector-check model
 
 plots: meas
 	tools/plots.sh
+
+# transistors of the lane, a row a block type
+devices:
+	python3 tools/devices.py lane circuits/*.sp --table
 
 # crossed corners, outside CI
 # The temperature crossings keep their process corner's passive scale (1.2 at

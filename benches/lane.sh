@@ -195,3 +195,4 @@ awk -v d="$deck_votes" -v m="$model_votes" 'BEGIN { s = d > 0 ? 1 : d < 0 ? -1 :
 echo "data_code = $data_code"
 echo "cpu_s = $cpu"
 awk -v c="$cpu" -v t="$tstop" -v r="$rate" 'BEGIN { printf "cpu_s_per_bit = %.3f\n", c / (t * r) }'
+python3 "$root/tools/devices.py" lane "$root"/circuits/*.sp

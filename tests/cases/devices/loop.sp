@@ -1,0 +1,4 @@
+* a subcircuit that instantiates itself
+.subckt again a vss
+Xagain a vss again
+.ends
