@@ -16,14 +16,19 @@ for config in signoff/*.toml; do
   esac
   [ "$rc" -eq 0 ] || status=1
 
-  # wall time of each bench run, from its first input to its last log line
+  # wall time of each bench run, from its first input to its last log line, and
+  # the ngspice CPU seconds that a command bench prints (a deck bench is one
+  # single-threaded ngspice run, so its wall time stands for its CPU)
   echo "Bench times ($name):"
   for run in build/signoff/"$name"/spec/*/*/; do
     [ -d "$run" ] || continue
     first=$(stat -c %Y "$run"/*.cmd 2>/dev/null | sort -n | head -n 1)
     last=$(stat -c %Y "$run"/*.log 2>/dev/null | sort -n | tail -n 1)
     [ -n "$first" ] && [ -n "$last" ] || continue
-    echo "  $(basename "$(dirname "$run")") $(basename "$run"): $((last - first)) s"
+    cpu=""
+    [ -f "$run/command.log" ] && cpu=$(awk '$1 ~ /(^|_)cpu_s$/ && $2 == "=" { sum += $3; found = 1 }
+      END { if (found) printf ", ngspice %.0f CPU s", sum }' "$run/command.log")
+    echo "  $(basename "$(dirname "$run")") $(basename "$run"): $((last - first)) s$cpu"
   done
 done
 
