@@ -1,7 +1,8 @@
 module cdr_loop (
   input  logic               clock,
   input  logic               reset_n,
-  input  logic signed [6:0]  vote,
+  input  logic               up,
+  input  logic               down,
   input  logic               hold,
   input  logic               load,
   input  logic [5:0]         load_code,
@@ -16,55 +17,61 @@ module cdr_loop (
   localparam logic signed [18:0] FREQUENCY_MAX = 19'sd65535;
   localparam logic signed [10:0] STEP_MAX = 11'sd256;
 
-  logic signed [17:0] frequency;
-  logic signed [18:0] frequency_sum;
-  logic signed [17:0] frequency_next;
-  logic signed [10:0] step;
-  logic [13:0] phase_next;
-  logic [5:0]  code_next;
-  logic [31:0] data_map, edge_map;
+  logic signed [17:0] frequency, frequency_up, frequency_down;
+  logic signed [10:0] integral, step_up, step_down;
+  logic [13:0] phase_up, phase_down, phase_level;
+  logic [5:0]  code_fixed;
+  logic [31:0] data_up, data_down, data_level, data_fixed;
+  logic [31:0] edge_up, edge_down, edge_level, edge_fixed;
 
-  // integral and proportional paths
+  function automatic logic signed [17:0] saturate(input logic signed [18:0] sum);
+    if (sum > FREQUENCY_MAX)
+      return 18'(FREQUENCY_MAX);
+    else if (sum < -FREQUENCY_MAX)
+      return 18'(-FREQUENCY_MAX);
+    else
+      return sum[17:0];
+  endfunction
+
+  // Every register of the loop is computed for each sign of the vote from
+  // registers alone, and the sign, which arrives late from the crossing,
+  // only selects. The step takes the integral as registered, a word late.
   always_comb begin
-    frequency_sum = {frequency[17], frequency};
-    step = '0;
-    if (vote > 0) begin
-      frequency_sum = frequency_sum + $signed({3'b0, ki});
-      step = $signed({2'b0, kp});
-    end else if (vote < 0) begin
-      frequency_sum = frequency_sum - $signed({3'b0, ki});
-      step = -$signed({2'b0, kp});
-    end
+    frequency_up   = saturate({frequency[17], frequency} + $signed({3'b0, ki}));
+    frequency_down = saturate({frequency[17], frequency} - $signed({3'b0, ki}));
+    integral       = 11'(frequency >>> 8);
 
-    if (frequency_sum > FREQUENCY_MAX)
-      frequency_next = 18'(FREQUENCY_MAX);
-    else if (frequency_sum < -FREQUENCY_MAX)
-      frequency_next = 18'(-FREQUENCY_MAX);
-    else
-      frequency_next = frequency_sum[17:0];
+    // the integral lies within the step's limits, so each sum can pass only
+    // the limit on its own side
+    step_up   = integral + $signed({2'b0, kp});
+    step_down = integral - $signed({2'b0, kp});
+    if (step_up > STEP_MAX)
+      step_up = STEP_MAX;
+    if (step_down < -STEP_MAX)
+      step_down = -STEP_MAX;
 
-    step = step + 11'(frequency_next >>> 8);
-    if (step > STEP_MAX)
-      step = STEP_MAX;
-    else if (step < -STEP_MAX)
-      step = -STEP_MAX;
-
-    phase_next = phase + 14'(step);
+    code_fixed = load ? load_code : phase[13:8];
   end
-
-  always_comb
-    if (load)
-      code_next = load_code;
-    else if (hold)
-      code_next = phase[13:8];
-    else
-      code_next = phase_next[13:8];
 
   assign frequency_readback = frequency[17:2];
   assign frequency_limit = frequency == 18'(FREQUENCY_MAX) || frequency == 18'(-FREQUENCY_MAX);
 
-  select_map data_map_cell (.code(code_next), .select(data_map));
-  select_map edge_map_cell (.code(code_next + 6'd16), .select(edge_map));
+  phase_step up_step (
+    .phase, .step(step_up), .phase_next(phase_up), .data_select(data_up), .edge_select(edge_up)
+  );
+
+  phase_step down_step (
+    .phase, .step(step_down), .phase_next(phase_down), .data_select(data_down),
+    .edge_select(edge_down)
+  );
+
+  phase_step level_step (
+    .phase, .step(integral), .phase_next(phase_level), .data_select(data_level),
+    .edge_select(edge_level)
+  );
+
+  select_map data_fixed_map (.code(code_fixed), .select(data_fixed));
+  select_map edge_fixed_map (.code(code_fixed + 6'd16), .select(edge_fixed));
 
   // code 0 puts every data cell on I and, at code 16, every edge cell on Q
   always_ff @(posedge clock or negedge reset_n)
@@ -73,15 +80,25 @@ module cdr_loop (
       frequency   <= '0;
       data_select <= 32'h0000_0000;
       edge_select <= 32'h5555_5555;
+    end else if (load) begin
+      phase       <= {load_code, 8'h80};
+      frequency   <= '0;
+      data_select <= data_fixed;
+      edge_select <= edge_fixed;
+    end else if (hold || (!up && !down)) begin
+      if (!hold)
+        phase <= phase_level;
+      data_select <= hold ? data_fixed : data_level;
+      edge_select <= hold ? edge_fixed : edge_level;
+    end else if (up) begin
+      phase       <= phase_up;
+      frequency   <= frequency_up;
+      data_select <= data_up;
+      edge_select <= edge_up;
     end else begin
-      data_select <= data_map;
-      edge_select <= edge_map;
-      if (load) begin
-        phase     <= {load_code, 8'h80};
-        frequency <= '0;
-      end else if (!hold) begin
-        phase     <= phase_next;
-        frequency <= frequency_next;
-      end
+      phase       <= phase_down;
+      frequency   <= frequency_down;
+      data_select <= data_down;
+      edge_select <= edge_down;
     end
 endmodule

@@ -1,7 +1,9 @@
 rtl/reset_sync.sv
+rtl/clock_buffer.sv
 rtl/word_capture.sv
 rtl/phase_detector.sv
 rtl/select_map.sv
+rtl/phase_step.sv
 rtl/cdr_loop.sv
 rtl/offset_cal.sv
 rtl/phase_sweep.sv

@@ -23,6 +23,8 @@ module lane_logic (
 );
   logic ck2_reset_n, word_reset_n;
   logic [31:0] data_ck2, edge_ck2, edge_word, prbs_word, checked_word;
+  logic [5:0] offset_ck2;
+  logic vote_up, vote_down;
   logic signed [6:0] vote;
 
   logic run, hold, manual, prbs_self_test, skip_calibration, inject;
@@ -59,12 +61,14 @@ module lane_logic (
   // last 1:4 and word clock
   word_capture capture (
     .ck2, .reset_n(ck2_reset_n), .d0q, .d1q, .e0q, .e1q,
-    .word_clk, .data_word(data_ck2), .edge_word(edge_ck2)
+    .word_clk, .data_word(data_ck2), .edge_word(edge_ck2),
+    .offset_count(offset_ck2)
   );
 
   phase_detector detector (
     .clock(word_clk), .reset_n(word_reset_n), .data_in(data_ck2), .edge_in(edge_ck2),
-    .data_word(word), .edge_word, .vote
+    .offset_in(offset_ck2),
+    .data_word(word), .edge_word, .up(vote_up), .down(vote_down), .vote
   );
 
   // clock recovery
@@ -75,7 +79,8 @@ module lane_logic (
   end
 
   cdr_loop loop (
-    .clock(word_clk), .reset_n(word_reset_n), .vote, .hold(loop_hold), .load(loop_load),
+    .clock(word_clk), .reset_n(word_reset_n), .up(vote_up), .down(vote_down),
+    .hold(loop_hold), .load(loop_load),
     .load_code, .kp, .ki, .phase, .frequency_readback(frequency), .frequency_limit,
     .data_select(seld), .edge_select(sele)
   );

@@ -15,7 +15,7 @@ module offset_cal (
 );
   localparam logic [15:0] SETTLE = 16'd8;
 
-  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, FINISHED} step_t;
+  typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, DECIDING, FINISHED} step_t;
 
   step_t step;
   logic [2:0]  bit_index;
@@ -26,6 +26,7 @@ module offset_cal (
   logic [4:0]  ones [4];
   logic signed [21:0] balance [4];
   logic signed [21:0] balance_next [4];
+  logic [3:0]  high;
   logic [15:0] samples [4];
   logic last_word;
 
@@ -39,14 +40,6 @@ module offset_cal (
       return {1'b1, 5'(6'd32 - offset_code)};
   endfunction
 
-  function automatic logic [4:0] count_ones(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++)
-      total = total + 5'(bits[i]);
-    return total;
-  endfunction
-
   // each slicer's own sixteen samples of a word
   always_comb
     for (int i = 0; i < 16; i++) begin
@@ -58,13 +51,17 @@ module offset_cal (
 
   always_comb
     for (int s = 0; s < 4; s++) begin
-      ones[s] = count_ones(samples[s]);
+      ones[s] = 5'($countones(samples[s]));
       balance_next[s] = balance[s] + 22'(2 * ones[s]) - 22'sd16;
       trial[s] = busy ? result[s] | 6'(1 << bit_index) : result[s];
-      decided[s] = balance_next[s] > 0 ? trial[s] : result[s];
+      decided[s] = high[s] ? trial[s] : result[s];
     end
 
-  assign busy = step == SETTLING || step == COUNTING;
+  always_comb
+    for (int s = 0; s < 4; s++)
+      high[s] = balance[s] > 0;
+
+  assign busy = step == SETTLING || step == COUNTING || step == DECIDING;
   assign done = step == FINISHED;
   assign last_word = count >= dwell - 16'd1 || dwell == 16'd0;
 
@@ -111,18 +108,24 @@ module offset_cal (
           for (int s = 0; s < 4; s++)
             balance[s] <= balance_next[s];
           if (last_word) begin
-            // more ones than zeros means the threshold is still low
-            for (int s = 0; s < 4; s++)
-              result[s] <= decided[s];
+            step  <= DECIDING;
             count <= '0;
-            if (bit_index == 3'd0) begin
-              step <= FINISHED;
-              for (int s = 0; s < 4; s++)
-                range_flags[s] <= decided[s] <= 6'd1 || decided[s] == 6'd63;
-            end else begin
-              step      <= SETTLING;
-              bit_index <= bit_index - 3'd1;
-            end
+          end
+        end
+
+        // one word to decide from the registered balance, with the trial
+        // trims still applied, to keep the count out of the decision's path
+        DECIDING: begin
+          // more ones than zeros means the threshold is still low
+          for (int s = 0; s < 4; s++)
+            result[s] <= decided[s];
+          if (bit_index == 3'd0) begin
+            step <= FINISHED;
+            for (int s = 0; s < 4; s++)
+              range_flags[s] <= decided[s] <= 6'd1 || decided[s] == 6'd63;
+          end else begin
+            step      <= SETTLING;
+            bit_index <= bit_index - 3'd1;
           end
         end
 

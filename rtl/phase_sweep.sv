@@ -12,7 +12,7 @@ module phase_sweep (
   output logic              found,
   output logic [5:0]        lock_code
 );
-  localparam int LATENCY = 5;
+  localparam int LATENCY = 6;
   localparam logic [6:0] LAST_POSITION = 7'd70;
   localparam logic signed [16:0] SUM_MAX = 17'sd32767;
 
@@ -22,14 +22,14 @@ module phase_sweep (
   logic [6:0]  position;
   logic [15:0] count;
   logic [7:0]  pipe [LATENCY];
-  logic        bin_valid, evaluate;
+  logic        bin_valid, evaluate, compare;
   logic [6:0]  bin_position, pushed_position;
   logic signed [15:0] sum;
   logic signed [16:0] sum_next;
   logic signed [15:0] history [8];
-  logic signed [18:0] score, best_score;
-  logic [5:0]  first_code, distance;
-  logic        boundary, candidate;
+  logic signed [18:0] score, pushed_score, best_score;
+  logic [5:0]  first_code, distance, pushed_code;
+  logic        boundary, shaped, candidate;
 
   always_comb begin
     sum_next = {sum[15], sum} + 17'(vote);
@@ -41,14 +41,13 @@ module phase_sweep (
 
   // history[0] holds the newest code, and the candidate is the code three
   // steps back: four codes voting up before it, four voting down from it
-  always_comb begin
-    score = '0;
-    for (int i = 0; i < 4; i++)
-      score = score + 19'(history[i + 4]) - 19'(history[i]);
-  end
+  always_comb
+    score = (19'(history[4]) + 19'(history[5])) + (19'(history[6]) + 19'(history[7]))
+            - ((19'(history[0]) + 19'(history[1])) + (19'(history[2]) + 19'(history[3])));
 
-  assign candidate = evaluate && pushed_position >= 7'd7 && history[4] > 0 && history[3] <= 0
-                     && (!found || score > best_score);
+  // the score and shape of a pushed code are registered, and the best score
+  // is compared a word later to keep the score's adders out of lock_code
+  assign candidate = compare && shaped && (!found || pushed_score > best_score);
   assign distance  = lock_code - code;
 
   // a vote belongs to the code set LATENCY words earlier
@@ -68,6 +67,10 @@ module phase_sweep (
       bin_position    <= '0;
       pushed_position <= '0;
       evaluate        <= 1'b0;
+      compare         <= 1'b0;
+      shaped          <= 1'b0;
+      pushed_score    <= '0;
+      pushed_code     <= '0;
       sum             <= '0;
       found           <= 1'b0;
       lock_code       <= '0;
@@ -81,6 +84,7 @@ module phase_sweep (
       step      <= IDLE;
       bin_valid <= 1'b0;
       evaluate  <= 1'b0;
+      compare   <= 1'b0;
       for (int i = 0; i < LATENCY; i++)
         pipe[i] <= '0;
     end else begin
@@ -104,10 +108,15 @@ module phase_sweep (
       end else if (bin_valid)
         sum <= sum_next[15:0];
 
+      compare      <= evaluate;
+      shaped       <= pushed_position >= 7'd7 && history[4] > 0 && history[3] <= 0;
+      pushed_score <= score;
+      pushed_code  <= first_code + 6'(pushed_position) - 6'd3;
+
       if (candidate) begin
         found      <= 1'b1;
-        best_score <= score;
-        lock_code  <= first_code + 6'(pushed_position) - 6'd3;
+        best_score <= pushed_score;
+        lock_code  <= pushed_code;
       end
 
       case (step)
@@ -134,7 +143,7 @@ module phase_sweep (
             count <= count + 16'd1;
 
         DRAINING:
-          if (!pipe[LATENCY-1][7] && !bin_valid && !evaluate)
+          if (!pipe[LATENCY-1][7] && !bin_valid && !evaluate && !compare)
             if (found)
               step <= WALKING;
             else

@@ -22,9 +22,7 @@ module prbs_checker (
       reference_bits[i + 7] = locked ? reference_bits[i + 1] ^ reference_bits[i]
                                      : received_bits[i + 1] ^ received_bits[i];
     mismatch = word ^ reference_bits[38:7];
-    mismatch_count = '0;
-    for (int i = 0; i < 32; i++)
-      mismatch_count = mismatch_count + 6'(mismatch[i]);
+    mismatch_count = 6'($countones(mismatch));
   end
 
   always_ff @(posedge clock or negedge reset_n)
@@ -38,7 +36,7 @@ module prbs_checker (
       received_tail <= word[31:25];
       if (!locked) begin
         errors <= '0;
-        if (mismatch_count != 6'd0 || word == 32'd0)
+        if (mismatch != 32'd0 || word == 32'd0)
           run <= '0;
         else if (run + 16'd1 >= lock_run) begin
           locked    <= 1'b1;
@@ -47,10 +45,12 @@ module prbs_checker (
         end else
           run <= run + 16'd1;
       end else begin
-        // a word with many errors means the pattern was lost, so search again
+        // a word with many errors means the pattern was lost, so search
+        // again, a word later from the registered count to keep the count
+        // out of the lock flop's path
         errors    <= mismatch_count;
         reference <= reference_bits[38:32];
-        if (mismatch_count > LOSS_ERRORS)
+        if (errors > LOSS_ERRORS)
           locked <= 1'b0;
       end
     end

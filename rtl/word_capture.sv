@@ -7,11 +7,21 @@ module word_capture (
   input  logic [3:0]  e1q,
   output logic        word_clk,
   output logic [31:0] data_word,
-  output logic [31:0] edge_word
+  output logic [31:0] edge_word,
+  output logic [5:0]  offset_count
 );
   logic [1:0]  slot;
   logic [7:0]  data_cycle, edge_cycle;
   logic [23:0] data_shift, edge_shift;
+  logic [7:0]  previous, between, transition, early_mask, late_mask;
+  logic [1:0][2:0] early_half, level_half;
+  logic [3:0]  early_group, level_group;
+  logic [4:0]  group, first;
+  logic [5:0]  pair, total;
+
+  // synthesis would merge this flop with slot[1], which has the same next
+  // state, and the clock root would then drive logic
+  (* keep *) logic word_divider;
 
   // interleave one ck2 cycle, earliest bit first
   always_comb
@@ -22,24 +32,72 @@ module word_capture (
       edge_cycle[2*j+1] = e1q[j];
     end
 
-  // the word is loaded two ck2 cycles before word_clk rises and held for four,
-  // so the word_clk domain sees it with two ck2 cycles of setup and of hold
+  // transitions of the incoming ck2 group, its first bit paired with the
+  // last bit of the group before
+  always_comb begin
+    previous   = {data_cycle[6:0], data_shift[23]};
+    between    = {edge_cycle[6:0], edge_shift[23]};
+    transition = previous ^ data_cycle;
+  end
+
+  // the word is loaded two ck2 cycles before word_clk rises and held for
+  // four, so the word_clk domain sees it with two ck2 cycles of setup and of
+  // hold
   always_ff @(posedge ck2 or negedge reset_n)
     if (!reset_n) begin
-      slot       <= 2'd0;
-      word_clk   <= 1'b0;
-      data_shift <= '0;
-      edge_shift <= '0;
-      data_word  <= '0;
-      edge_word  <= '0;
+      slot         <= 2'd0;
+      word_divider <= 1'b0;
+      data_shift   <= '0;
+      edge_shift   <= '0;
+      data_word    <= '0;
+      edge_word    <= '0;
     end else begin
-      slot       <= slot + 2'd1;
-      word_clk   <= slot == 2'd1 || slot == 2'd2;
-      data_shift <= {data_cycle, data_shift[23:8]};
-      edge_shift <= {edge_cycle, edge_shift[23:8]};
+      slot         <= slot + 2'd1;
+      word_divider <= slot == 2'd1 || slot == 2'd2;
+      data_shift   <= {data_cycle, data_shift[23:8]};
+      edge_shift   <= {edge_cycle, edge_shift[23:8]};
       if (slot == 2'd3) begin
         data_word <= {data_cycle, data_shift};
         edge_word <= {edge_cycle, edge_shift};
       end
     end
+
+  // early minus late transitions of each ck2 group, plus 8
+  // Each group is counted as its early transitions and the bits that are
+  // not late ones, so the counts only add. The first three groups of a word
+  // are summed by the next slot 3 and cross with the word after it, and the
+  // last group is counted from the word. The sums run every cycle and are
+  // only right at slots 1 and 2, which keeps a load enable out of the adders'
+  // paths.
+  always_ff @(posedge ck2 or negedge reset_n)
+    if (!reset_n) begin
+      early_mask   <= '0;
+      late_mask    <= '0;
+      early_half   <= '0;
+      level_half   <= {3'd4, 3'd4};
+      early_group  <= '0;
+      level_group  <= 4'd8;
+      group        <= 5'd8;
+      first        <= 5'd8;
+      pair         <= 6'd16;
+      total        <= 6'd24;
+      offset_count <= 6'd24;
+    end else begin
+      early_mask  <= transition & ~(between ^ previous);
+      late_mask   <= transition & (between ^ previous);
+      early_half  <= {3'($countones(early_mask[7:4])), 3'($countones(early_mask[3:0]))};
+      level_half  <= {3'($countones(~late_mask[7:4])), 3'($countones(~late_mask[3:0]))};
+      early_group <= 4'(early_half[0]) + 4'(early_half[1]);
+      level_group <= 4'(level_half[0]) + 4'(level_half[1]);
+      group       <= 5'(early_group) + 5'(level_group);
+
+      if (slot == 2'd0)
+        first <= group;
+      pair  <= 6'(first) + 6'(group);
+      total <= pair + 6'(group);
+      if (slot == 2'd3)
+        offset_count <= total;
+    end
+
+  clock_buffer word_buffer (.in(word_divider), .out(word_clk));
 endmodule
