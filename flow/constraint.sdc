@@ -1,0 +1,37 @@
+# lane_logic, ASAP7 units of ps and fF
+
+create_clock -name ck2 -period 500 [get_ports ck2]
+
+# The word clock is declared on the output of its buffer cell rather than on
+# the divider flop, because OpenROAD's CTS fails on a generated clock at a
+# flop's own output. The buffer must be kept with set_dont_touch in the flow.
+create_generated_clock -name word_clk -source [get_ports ck2] -divide_by 4 \
+  [get_pins {capture.word_buffer.buffer/Y}]
+
+# crossing from ck2 into the word clock
+# The word and the transition count of the first three ck2 groups of the
+# word before are loaded at slot 3, two ck2 cycles before word_clk rises,
+# and held for four. Only these registers get two ck2 cycles of setup, and
+# their hold is checked at the launch edge.
+set crossing [get_cells {capture.data_word* capture.edge_word* capture.offset_count*}]
+if { [llength $crossing] != 70 } {
+  error "expected 70 slot 3 registers in capture, found [llength $crossing]"
+}
+set_multicycle_path -setup -start 2 -from $crossing -to [get_clocks word_clk]
+set_multicycle_path -hold -start 1 -from $crossing -to [get_clocks word_clk]
+
+# demultiplexer outputs, launched on the fall of ck2
+# The figures are the demultiplexer bench's ck2 fall to output delay, the
+# greatest at ss and the least at ff.
+set demux_outputs [get_ports {d0q[*] d1q[*] e0q[*] e1q[*]}]
+set_input_delay -clock ck2 -clock_fall -max 48.1 $demux_outputs
+set_input_delay -clock ck2 -clock_fall -min 21.1 $demux_outputs
+
+# the reset is synchronised on each clock
+set_false_path -from [get_ports rst_n]
+
+# register bus and outputs, a fifth of the word period
+set_input_delay -clock word_clk 400 [get_ports {reg_write reg_address[*] reg_write_data[*]}]
+set outputs [get_ports {reg_read_data[*] seld[*] sele[*] trim_d0[*] trim_d1[*] trim_e0[*] trim_e1[*] cal_en word[*] locked failed}]
+set_output_delay -clock word_clk 400 $outputs
+set_load 2 $outputs
