@@ -19,6 +19,7 @@ module cdr_loop (
 
   logic signed [17:0] frequency, frequency_up, frequency_down;
   logic signed [10:0] integral, step_up, step_down;
+  logic signed [10:0] integral_next, step_up_next, step_down_next;
   logic [13:0] phase_up, phase_down, phase_level;
   logic [5:0]  code_fixed;
   logic [31:0] data_up, data_down, data_level, data_fixed;
@@ -35,22 +36,25 @@ module cdr_loop (
 
   // Every register of the loop is computed for each sign of the vote from
   // registers alone, and the sign, which arrives late from the crossing,
-  // only selects. The step takes the integral as registered, a word late.
+  // only selects. The steps are registered from the registered integral, so
+  // the integral's share of a vote moves the phase two words after its
+  // proportional share.
   always_comb begin
     frequency_up   = saturate({frequency[17], frequency} + $signed({3'b0, ki}));
     frequency_down = saturate({frequency[17], frequency} - $signed({3'b0, ki}));
-    integral       = 11'(frequency >>> 8);
+    code_fixed     = load ? load_code : phase[13:8];
+  end
 
-    // the integral lies within the step's limits, so each sum can pass only
-    // the limit on its own side
-    step_up   = integral + $signed({2'b0, kp});
-    step_down = integral - $signed({2'b0, kp});
-    if (step_up > STEP_MAX)
-      step_up = STEP_MAX;
-    if (step_down < -STEP_MAX)
-      step_down = -STEP_MAX;
-
-    code_fixed = load ? load_code : phase[13:8];
+  // the integral lies within the step's limits, so each sum can pass only
+  // the limit on its own side
+  always_comb begin
+    integral_next  = 11'(frequency >>> 8);
+    step_up_next   = integral_next + $signed({2'b0, kp});
+    step_down_next = integral_next - $signed({2'b0, kp});
+    if (step_up_next > STEP_MAX)
+      step_up_next = STEP_MAX;
+    if (step_down_next < -STEP_MAX)
+      step_down_next = -STEP_MAX;
   end
 
   assign frequency_readback = frequency[17:2];
@@ -78,27 +82,35 @@ module cdr_loop (
     if (!reset_n) begin
       phase       <= 14'h0080;
       frequency   <= '0;
+      integral    <= '0;
+      step_up     <= '0;
+      step_down   <= '0;
       data_select <= 32'h0000_0000;
       edge_select <= 32'h5555_5555;
-    end else if (load) begin
-      phase       <= {load_code, 8'h80};
-      frequency   <= '0;
-      data_select <= data_fixed;
-      edge_select <= edge_fixed;
-    end else if (hold || (!up && !down)) begin
-      if (!hold)
-        phase <= phase_level;
-      data_select <= hold ? data_fixed : data_level;
-      edge_select <= hold ? edge_fixed : edge_level;
-    end else if (up) begin
-      phase       <= phase_up;
-      frequency   <= frequency_up;
-      data_select <= data_up;
-      edge_select <= edge_up;
     end else begin
-      phase       <= phase_down;
-      frequency   <= frequency_down;
-      data_select <= data_down;
-      edge_select <= edge_down;
+      integral  <= integral_next;
+      step_up   <= step_up_next;
+      step_down <= step_down_next;
+      if (load) begin
+        phase       <= {load_code, 8'h80};
+        frequency   <= '0;
+        data_select <= data_fixed;
+        edge_select <= edge_fixed;
+      end else if (hold || (!up && !down)) begin
+        if (!hold)
+          phase <= phase_level;
+        data_select <= hold ? data_fixed : data_level;
+        edge_select <= hold ? edge_fixed : edge_level;
+      end else if (up) begin
+        phase       <= phase_up;
+        frequency   <= frequency_up;
+        data_select <= data_up;
+        edge_select <= edge_up;
+      end else begin
+        phase       <= phase_down;
+        frequency   <= frequency_down;
+        data_select <= data_down;
+        edge_select <= edge_down;
+      end
     end
 endmodule
