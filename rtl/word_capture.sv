@@ -19,8 +19,9 @@ module word_capture (
   logic [4:0]  group, first;
   logic [5:0]  pair, total;
 
-  // synthesis would merge this flop with slot[1], which has the same next
-  // state, and the clock root would then drive logic
+  // The word clock toggles on its own flop, because synthesis merges a flop
+  // of the same next state as slot[1] into it, and the divider would then
+  // drive the slot logic.
   (* keep *) logic word_divider;
 
   // interleave one ck2 cycle, earliest bit first
@@ -53,7 +54,7 @@ module word_capture (
       edge_word    <= '0;
     end else begin
       slot         <= slot + 2'd1;
-      word_divider <= slot == 2'd1 || slot == 2'd2;
+      word_divider <= word_divider ^ slot[0];
       data_shift   <= {data_cycle, data_shift[23:8]};
       edge_shift   <= {edge_cycle, edge_shift[23:8]};
       if (slot == 2'd3) begin
