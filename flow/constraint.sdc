@@ -35,3 +35,6 @@ set_input_delay -clock word_clk 400 [get_ports {reg_write reg_address[*] reg_wri
 set outputs [get_ports {reg_read_data[*] seld[*] sele[*] trim_d0[*] trim_d1[*] trim_e0[*] trim_e1[*] cal_en word[*] locked failed}]
 set_output_delay -clock word_clk 400 $outputs
 set_load 2 $outputs
+
+# the word clock leaves within a ck2 cycle of the ck2 edge that toggles it
+set_output_delay -clock ck2 0 [get_ports word_clk]
