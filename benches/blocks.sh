@@ -1,17 +1,6 @@
-# Block decks at the current corner, written as the lane model's parameter folder.
+# Block decks of benches/blocks at the current corner, run one at a time in the run
+# folder's blocks/ subfolder and collected into the lane model's parameter folder.
 # Sourced after benches/common.sh and enter_run_folder.
-
-blocks_step_delta=0.1
-blocks_t_step=100e-12
-blocks_aperture_step=5e-3
-blocks_pattern_mean=0.503937
-
-# deck title, corner header and cells
-block_header() {
-  echo "* $1 at $SIGNOFF_CORNER"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $blocks_run/cells.inc"
-}
 
 # ngspice with its exit status, the stop time of every transient and the CPU tally;
 # each transient of a deck echoes "reached = TLAST STOP"
@@ -32,12 +21,29 @@ block_run() {
     || { echo "$deck: a transient stopped early or is missing (want $expected)" >&2; exit 1; }
 }
 
+# a deck of benches/blocks, copied into the folder and run there
+block_deck() {
+  cp "$root/benches/blocks/$1" .
+  block_run "$@"
+}
+
+# corner values for the later decks
+block_param() {
+  echo ".param $1=$2" >> values.inc
+}
+
 # one "name = number" line of a log, or stop
 block_value() {
   local log=$1 name=$2 value
   value=$(awk -v n="$name" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { v = $3 } END { print v }' "$log")
   [ -n "$value" ] || { echo "no $name in $log" >&2; exit 1; }
   echo "$value"
+}
+
+# one .param of benches/blocks/levels.inc as written there
+block_level() {
+  awk -v n="$1" '$1 == ".param" { split($2, pair, "="); if (pair[1] == n) { print pair[2]; found = 1 } }
+    END { exit !found }' "$root/benches/blocks/levels.inc" || { echo "no $1 in levels.inc" >&2; exit 1; }
 }
 
 # rename the probe columns of a wrdata table to the names of the parameter set
@@ -78,6 +84,51 @@ replay_period() {
   }' period.txt
 }
 
+# select levels of one interpolator through 1 kOhm, from a schedule of "time code" pairs,
+# each change ramped over 20 ps from its time
+select_sources() {
+  local name=$1 schedule=$2
+  awk -v name="$name" -v schedule="$schedule" 'BEGIN {
+    count = split(schedule, word, " ")
+    for (bit = 0; bit < 32; bit++) {
+      k = int(bit / 2)
+      line = ""
+      for (i = 1; i < count; i += 2) {
+        code = word[i + 1]
+        phase = int((code + 15 - k) / 16) % 4
+        gray = (phase == 0) ? 0 : (phase == 1) ? 1 : (phase == 2) ? 3 : 2
+        level = (bit % 2 == 1) ? int(gray / 2) % 2 : gray % 2
+        if (i == 1) line = "0 " (level ? "{vdd}" : "0")
+        else if (level != last) line = line sprintf(" %.4fp %s %.4fp %s", word[i] * 1e12, last ? "{vdd}" : "0", word[i] * 1e12 + 20, level ? "{vdd}" : "0")
+        last = level
+      }
+      printf "V%s%d c%s%d 0 PWL(%s)\n", name, bit, name, bit, line
+      printf "R%s%d c%s%d %s%d 1k\n", name, bit, name, bit, name, bit
+    }
+  }'
+}
+
+# rising crossings of a column through a level, "time" per line in ps
+rising_crossings() {
+  local file=$1 column=$2 level=$3
+  awk -v c="$column" -v v="$level" '
+    NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; if (!k) exit 2; next }
+    { if (started && last < v && $k >= v) printf "%.4f\n", (t + (v - last) * ($1 - t) / ($k - last)) * 1e12
+      started = 1; last = $k; t = $1 }' "$file" || { echo "no column $column in $file" >&2; exit 1; }
+}
+
+# Netlist helpers of the sampling, clock mismatch and noise benches, which write their
+# decks in the shell. The block decks use the fragments of benches/blocks instead.
+blocks_aperture_step=$(block_level aperture_step)
+blocks_pattern_mean=$(block_level pattern_mean)
+
+# deck title, corner header and cells
+block_header() {
+  echo "* $1 at $SIGNOFF_CORNER"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $blocks_run/cells.inc"
+}
+
 # four slicers as gate loads, clock held low, trim at zero
 slicer_loads() {
   local input_p=$1 input_n=$2 index
@@ -110,43 +161,8 @@ $(slicer_loads slp sln)
 NET
 }
 
-# select levels of one interpolator through 1 kOhm, from a schedule of "time code" pairs,
-# each change ramped over 20 ps from its time
-select_sources() {
-  local name=$1 schedule=$2
-  awk -v name="$name" -v schedule="$schedule" 'BEGIN {
-    count = split(schedule, word, " ")
-    for (bit = 0; bit < 32; bit++) {
-      k = int(bit / 2)
-      line = ""
-      for (i = 1; i < count; i += 2) {
-        code = word[i + 1]
-        phase = int((code + 15 - k) / 16) % 4
-        gray = (phase == 0) ? 0 : (phase == 1) ? 1 : (phase == 2) ? 3 : 2
-        level = (bit % 2 == 1) ? int(gray / 2) % 2 : gray % 2
-        if (i == 1) line = "0 " (level ? "{vdd}" : "0")
-        else if (level != last) line = line sprintf(" %.4fp %s %.4fp %s", word[i] * 1e12, last ? "{vdd}" : "0", word[i] * 1e12 + 20, level ? "{vdd}" : "0")
-        last = level
-      }
-      printf "V%s%d c%s%d 0 PWL(%s)\n", name, bit, name, bit, line
-      printf "R%s%d c%s%d %s%d 1k\n", name, bit, name, bit, name, bit
-    }
-  }'
-}
-
-# the bench clocks of the lane deck, begun at mid-rail so the ac coupling starts settled;
-# from 46 ps on they equal the lane's PULSE sources exactly
 bench_clocks() {
-  cat <<NET
-Vip cip 0 ac 1 PWL(0 {vdd/2} 15p {vdd} 62.5p {vdd} 77.5p 0 125p 0 140p {vdd}) r=15p
-Vin cin 0 PWL(0 {vdd/2} 15p 0 62.5p 0 77.5p {vdd} 125p {vdd} 140p 0) r=15p
-Vqp cqp 0 PWL(0 {vdd/2} 15p 0 31.25p 0 46.25p {vdd} 93.75p {vdd} 108.75p 0 156.25p 0 171.25p {vdd}) r=46.25p
-Vqn cqn 0 PWL(0 {vdd/2} 15p {vdd} 31.25p {vdd} 46.25p 0 93.75p 0 108.75p {vdd} 156.25p {vdd} 171.25p 0) r=46.25p
-Rip cip ip 100
-Rin cin in 100
-Rqp cqp qp 100
-Rqn cqn qn 100
-NET
+  cat "$root/benches/blocks/bench_clocks.inc"
 }
 
 bus() {
@@ -185,17 +201,8 @@ NET
   fi
 }
 
-# rising crossings of a column through a level, "time" per line in ps
-rising_crossings() {
-  local file=$1 column=$2 level=$3
-  awk -v c="$column" -v v="$level" '
-    NR == 1 { for (i = 1; i <= NF; i++) if ($i == c) k = i; if (!k) exit 2; next }
-    { if (started && last < v && $k >= v) printf "%.4f\n", (t + (v - last) * ($1 - t) / ($k - last)) * 1e12
-      started = 1; last = $k; t = $1 }' "$file" || { echo "no column $column in $file" >&2; exit 1; }
-}
-
 measure_blocks() {
-  local out=$1 start_cpu
+  local out=$1
   mkdir -p "$out"
   out=$(cd "$out" && pwd)
   blocks_run=$(pwd)
@@ -203,84 +210,27 @@ measure_blocks() {
   mkdir -p blocks
   cp .spiceinit blocks/
   cd blocks
+  echo "* corner values of the block decks at $SIGNOFF_CORNER, written by benches/blocks.sh" > values.inc
 
   local vdd=$SIGNOFF_VDD half
   half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
   # operating points, input noise and transimpedance
-  { block_header "input noise with the detector, tia, la and slicer loads"
-    front_end_noise_netlist
-    cat <<NET
-
-.control
-op
-let tia_common = (v(tiap) + v(tian))/2
-let la_common = (v(slp) + v(sln))/2
-echo "tia_common = \$&tia_common"
-echo "la_common = \$&la_common"
-ac lin 1 1meg 1meg
-let zt = abs(v(tiap) - v(tian))
-echo "zt_ohm = \$&zt"
-noise v(slp,sln) Itest dec 20 1.2meg 12g
-setplot noise2
-let input_noise_ua = inoise_total*1e6
-echo "input_noise_ua = \$&input_noise_ua"
-.endc
-.end
-NET
-  } > noise.sp
-  block_run noise.sp 0
+  block_deck noise.sp 0
   local tia_common la_common zt input_noise
   tia_common=$(block_value noise.log tia_common)
   la_common=$(block_value noise.log la_common)
   zt=$(block_value noise.log zt_ohm)
   input_noise=$(block_value noise.log input_noise_ua)
+  block_param tia_common "$tia_common"
+  block_param la_common "$la_common"
 
   # clock path at code 0: noise at the crossing, and delay at two supplies
-  local delta_supply=10e-3
-  { block_header "interpolator and buffer delay per mV and noise at the crossing"
-    cat <<NET
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-$(bench_clocks)
-Vzero zero 0 0
-Xpi ip in qp qn
-$(bus zero | sed 's/zero[0-9]*/zero/g')
-+ outp outn vbs_pi vdd 0 pi
-Xck outp outn clk clkb vdd 0 clkbuf
-Cload_clk clk 0 6f
-Cload_clkb clkb 0 7f
-
-.control
-* The buffer's later stages sit off their trip points in the operating point, because
-* the ac coupling leaves them open loop, so the noise is read after the second inverter.
-op
-let crossing_level = v(xck.second_p)
-echo "crossing_level = \$&crossing_level"
-noise v(xck.second_p) Vip dec 20 10meg 100g
-setplot noise2
-let node_noise = onoise_total
-echo "node_noise = \$&node_noise"
-$(for index in 0 1; do
-  change=$delta_supply; [ $index -eq 0 ] || change=-$delta_supply
-  echo "alter vdd dc = $(awk -v v="$vdd" -v s="$change" 'BEGIN { print v + s }')"
-  echo "tran 1p 1.5n 0 1p"
-  echo "let tlast = time[length(time) - 1]"
-  echo "echo \"reached = \$&tlast 1.5e-9\""
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "wrdata delay$index.txt v(clk)"
-done)
-.endc
-.end
-NET
-  } > delay.sp
-  block_run delay.sp 2
-  local crossing_level node_noise delay_high delay_low delay_ps_per_mv clock_zero
+  block_deck delay.sp 2
+  local crossing_level node_noise delta_supply delay_high delay_low delay_ps_per_mv clock_zero
   crossing_level=$(block_value delay.log crossing_level)
   node_noise=$(block_value delay.log node_noise)
+  delta_supply=$(block_value delay.log supply_step)
   # delay as clk_delay takes it: mean of the first and fourth rise after 1 ns, modulo the period
   read -r delay_high delay_low < <(for index in 0 1; do
       rising_crossings delay$index.txt "v(clk)" "$half" | awk '$1 > 1000 { n++; if (n == 1) a = $1; if (n == 4) b = $1 }
@@ -291,9 +241,9 @@ NET
   delay_ps_per_mv=$(awk -v h="$delay_high" -v l="$delay_low" -v d="$delta_supply" 'BEGIN { printf "%.5f", (h - l) / (2 * d * 1e3) }')
   clock_zero=$(awk -v h="$delay_high" -v l="$delay_low" 'BEGIN { printf "%.3f", (h + l) / 2 }')
 
-  # all 64 codes in one transient; the data interpolator steps n -> n+1 while the edge
-  # one steps n+16 -> n+17, as in the lane, every 125 ps plus one code step, so each
-  # code's edges keep the same distance from their select change
+  # All 64 codes run in one transient. The data interpolator steps n -> n+1 while the
+  # edge one steps n+16 -> n+17, as in the lane, every 125 ps plus one code step, so each
+  # code's edges keep the same distance from their select change.
   local dwell=126.953125 offset=80 settle=1000 t0 schedule_d="" schedule_e="" n stop
   t0=$(awk -v c="$clock_zero" -v a="$offset" -v s="$settle" 'BEGIN { t = c - a; while (t < s) t += 125; printf "%.4f", t }')
   for ((n = 0; n <= 64; n++)); do
@@ -301,35 +251,16 @@ NET
     schedule_e="$schedule_e $(awk -v t="$t0" -v n="$n" -v d="$dwell" 'BEGIN { printf "%.6e", (t + 31.25 + n * d) * 1e-12 }') $(((n + 16) % 64))"
   done
   stop=$(awk -v t="$t0" -v d="$dwell" -v a="$offset" 'BEGIN { printf "%.4e", (t + 64 * d + a + 140) * 1e-12 }')
-  { block_header "both clock paths stepped through every code"
-    cat <<NET
-Vdd vdd 0 {vdd}
-Vsense vdd vdd_sense 0
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-$(bench_clocks)
-$(select_sources seld "$schedule_d")
-$(select_sources sele "$schedule_e")
-$(clock_path none | sed 's/ vdd 0 / vdd_sense 0 /')
-
-.options klu
-.control
-tran 1p $stop 0 1p
-let tlast = time[length(time) - 1]
-echo "reached = \$&tlast $stop"
-meas tran path_current avg i(vsense) from=${settle}p to=$stop
-echo "path_current = \$&path_current"
-set wr_singlescale
-set wr_vecnames
-wrdata clock_wave.txt v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xckd.second_p) v(pidp) v(pidn)
-.endc
-.end
-NET
-  } > clock.sp
-  block_run clock.sp 1
+  { echo "* select schedule of the clock deck at $SIGNOFF_CORNER, written by benches/blocks.sh"
+    select_sources seld "$schedule_d"
+    select_sources sele "$schedule_e"
+  } > selects.inc
+  block_param clock_settle "${settle}e-12"
+  block_param clock_stop "$stop"
+  block_deck clock.sp 1
   local path_current
   path_current=$(block_value clock.log path_current)
+  block_param path_current "$path_current"
 
   # crossing of every clock in its code's window
   local crossing_file=crossings.txt clock
@@ -354,12 +285,17 @@ NET
   local rise_zero replica_start replica_rise
   rise_zero=$(awk '$1 == "clk_d" && $2 == 0 { print $3 }' edges.txt)
   replica_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 15 }')
-  awk -v s="$replica_start" 'NR > 1 { t = $1 * 1e12 - s; if (t >= 0 && t <= 125 && (!n || t > last + 1e-4)) { printf "+ %.5fp %.6f\n", t, $2; last = t; n++ } }' clock_wave.txt > replica.inc
-  [ "$(wc -l < replica.inc)" -gt 100 ] || { echo "clock replica too short" >&2; exit 1; }
+  { echo "* clk_d at code 0 from the clock deck at $SIGNOFF_CORNER, written by benches/blocks.sh"
+    echo "Vclock clk 0 PWL("
+    awk -v s="$replica_start" 'NR > 1 { t = $1 * 1e12 - s; if (t >= 0 && t <= 125 && (!n || t > last + 1e-4)) { printf "+ %.5fp %.6f\n", t, $2; last = t; n++ } }' clock_wave.txt
+    echo "+ )"
+  } > replica.inc
+  [ "$(wc -l < replica.inc)" -gt 103 ] || { echo "clock replica too short" >&2; exit 1; }
   replica_rise=$(awk -v r="$rise_zero" -v s="$replica_start" 'BEGIN { printf "%.4f", r - s }')
 
-  # one period of the data interpolator's outputs at code 0, ending 45 ps before the
-  # period of the clk_d rise so that it holds no select change, for the aperture deck
+  # One period of the data interpolator's outputs at code 0, ending 45 ps before the
+  # period of the clk_d rise so that it holds no select change, for the aperture and
+  # edge decks.
   local period_start
   period_start=$(awk -v r="$rise_zero" 'BEGIN { printf "%.4f", r - 170 }')
   awk -v s="$period_start" '
@@ -379,129 +315,12 @@ NET
   local jitter
   jitter=$(awk -v n="$node_noise" -v s="$slope" 'BEGIN { printf "%.4f", n / s * 1e12 }')
 
-  # slicer threshold at the trim codes that set every bit weight, on the replica clock,
-  # driven through the la load resistance, its q into the retiming latch
-  # each trial stops 60 ps after the clock edge on the sign of the latch, which has
-  # resolved by then at every corner (clock to q is 46 ps at ss for 2 mV)
-  # each window is predicted from the slope so far; the slicer's hysteresis at ss (about
-  # 1.7 mV) can put code 1 below code 0 and throw the next prediction off, so a threshold
-  # at the edge of its window is searched again about that edge in a window four times
-  # wider, up to four searches, and only then reported at the edge
-  local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 31 -31 21 -11" trim_checks="21 -11" trim_stop
-  trim_stop=$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 60) * 1e-12 }')
-  { block_header "slicer threshold against trim code, clk_d replica at code 0"
-    cat <<NET
-Vdd vdd 0 {vdd}
-Vclock clk 0 PWL(
-$(cat replica.inc)
-+ )
-Vtrial trial 0 0
-Bp drive_p 0 v = $la_common + v(trial)/2
-Bn drive_n 0 v = $la_common - v(trial)/2
-Rp drive_p inp {680*res_scale}
-Rn drive_n inn {680*res_scale}
-Cw_inp inp 0 {0.15f*cap_scale}
-Cw_inn inn 0 {0.15f*cap_scale}
-$(for bit in 5 4 3 2 1 0; do echo "Vt$bit drive$bit 0 0"; echo "Rt$bit drive$bit trim$bit 1k"; done)
-X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
-Vlatch_open latch_open 0 0
-Xlatch q latch_open vdd latched vdd 0 demux_latch
-Cw_q q 0 {0.15f*cap_scale}
-Cw_qb qb 0 {0.15f*cap_scale}
-
-.options klu
-.control
-let zero = 0
-let slope_up = 1.3e-3
-let slope_down = 1.3e-3
-foreach signed $trim_codes
-  let code = \$signed
-  let sign_level = 0
-  if code < 0
-    let sign_level = $vdd
-  end
-  alter vt5 dc = \$&sign_level
-  let magnitude = abs(code)
-  let k = 0
-  while k < 5
-    let bit = floor(magnitude/(2^k)) - 2*floor(magnitude/(2^(k+1)))
-    let level = bit*$vdd
-    alter vt\$&k dc = \$&level
-    let k = k + 1
-  end
-  let center = zero + slope_up*code
-  if code < 0
-    let center = zero + slope_down*code
-  end
-  let width = 2e-3 + 0.3*abs(center - zero)
-  if code = 0
-    let width = 4e-3
-  end
-  let edge = 0
-  let searches = 0
-  let searching = 1
-  while searching > 0
-    let low = center - width
-    let top = center + width
-    let step = 0
-    while step < 8
-      let middle = (low + top)/2
-      alter vtrial dc = \$&middle
-      tran 1p $trim_stop 0 1p
-      let tlast = time[length(time) - 1]
-      echo "reached = \$&tlast $trim_stop"
-      let dlast = v(x1.out)[length(time) - 1] - v(x1.outb)[length(time) - 1]
-      set dvalue = "\$&dlast"
-      destroy all
-      let dread = \$dvalue
-      if dread > 0
-        let top = middle
-      else
-        let low = middle
-      end
-      let step = step + 1
-    end
-    let threshold = (low + top)/2
-    let searches = searches + 1
-    let searching = 0
-    let outside = 0
-    if (threshold - (center - width)) < width/50
-      let outside = 1
-    end
-    if ((center + width) - threshold) < width/50
-      let outside = 1
-    end
-    if outside > 0
-      if searches < 4
-        let center = threshold
-        let width = 4*width
-        let searching = 1
-      else
-        let edge = 1
-      end
-    end
-  end
-  echo "searches = \$&searches"
-  if code = 0
-    let zero = threshold
-  end
-  if code > 0
-    let slope_up = (threshold - zero)/code
-  end
-  if code < 0
-    let slope_down = (threshold - zero)/code
-  end
-  let threshold_mv = threshold*1e3
-  echo "threshold \$&code = \$&threshold_mv \$&edge"
-end
-.endc
-.end
-NET
-  } > trim.sp
-  block_run trim.sp searches 8
+  # slicer threshold at the trim codes that set every bit weight, on the replica clock
+  local trim_codes="0 1 -1 2 -2 4 -4 8 -8 16 -16 31 -31 21 -11" trim_checks="21 -11"
+  block_param trim_stop "$(awk -v r="$replica_rise" 'BEGIN { printf "%.4e", (r + 60) * 1e-12 }')"
+  block_deck trim.sp searches 8
   awk '$1 == "threshold" && $5 == 1 { print "trim code " $2 ": threshold at the edge of its search window" > "/dev/stderr"; bad = 1 } END { exit bad }' trim.log \
     || exit 1
-
   # The threshold grows faster than the sum of the bit weights (by up to 4 mV at code
   # -31), and smoothly in the magnitude only to about 1.5 mV, so each sign is modelled
   # as shift = x + k x^2 of an additive trim strength x. Every bit's strength comes from
@@ -563,76 +382,16 @@ NET
   local threshold_zero
   threshold_zero=$(awk '$1 == "threshold" && $2 == 0 { print $4 / 1e3 }' trim.log)
 
-  # aperture: the data interpolator's outputs at code 0 replayed into a clock buffer that
-  # carries its clkload and the d0 and d1 slicers, so the edge has the slicers' own load.
-  # The slicer under test runs three cycles of alternating decisions before the test, the
-  # last one high, because its instant depends on the state it starts from (a lone slicer
-  # from its operating point samples 1.6 ps later at ss). Loads and drive are those of the
-  # direct sampling deck, q read 85 ps after the clock.
-  local cycles=3 reference stop_aperture
-  reference=$(awk -v c="$cycles" 'BEGIN { printf "%.4f", 45 + 125 * c }')
-  stop_aperture=$(awk -v r="$reference" 'BEGIN { printf "%.4e", (r + 85) * 1e-12 }')
-  pulse() { echo "max(0, min(1, (time - $1)/10e-12 + 0.5))*max(0, min(1, ($1 + 50e-12 - time)/10e-12 + 0.5))"; }
-  local terms_d="" terms_db="" cycle centre
-  for ((cycle = 0; cycle <= cycles; cycle++)); do
-    centre=$(awk -v c="$cycle" -v n="$cycles" 'BEGIN { printf "%.4e", (45 + 125 * c + ((n - 1 - c) % 2 ? 25 : -20)) * 1e-12 }')
-    [ "$cycle" -lt "$cycles" ] && terms_d="$terms_d + $(pulse "$centre")"
-    centre=$(awk -v c="$cycle" 'BEGIN { printf "%.4e", (107.5 + 125 * c + (c % 2 ? 25 : -20)) * 1e-12 }')
-    terms_db="$terms_db + $(pulse "$centre")"
-  done
-  { block_header "slicer aperture on a loaded clock buffer at code 0"
-    cat <<NET
-Vdd vdd 0 {vdd}
-$(replay_period "$cycles")
-Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
-Xloadd clk_d clk_db vdd 0 clkload
-Vwhen when 0 0
-Bdata0 data0 0 v = $threshold_zero - $blocks_aperture_step/2 + $blocks_aperture_step*($(pulse "v(when)")$terms_d)
-Bdata1 data1 0 v = $threshold_zero - $blocks_aperture_step/2 + $blocks_aperture_step*(0$terms_db)
-Bp0 data_p0 0 v = $la_common + v(data0)/2
-Bn0 data_n0 0 v = $la_common - v(data0)/2
-Bp1 data_p1 0 v = $la_common + v(data1)/2
-Bn1 data_n1 0 v = $la_common - v(data1)/2
-Vtrim trim 0 0
-Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vdd 0 slicer
-Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vdd 0 slicer
-Cq0 q0 0 1f
-Cq1 q1 0 1f
+  block_param threshold_zero "$threshold_zero"
 
-.options klu
-.control
-let early = ${reference}e-12 - 3e-12
-let late = ${reference}e-12 + 13e-12
-let step = 0
-while step < 6
-  let middle = (early + late)/2
-  alter vwhen dc = \$&middle
-  tran 1p $stop_aperture 0 1p
-  let tlast = time[length(time) - 1]
-  echo "reached = \$&tlast $stop_aperture"
-  meas tran loaded_rise when v(clk_d)=$half rise=1 from=$(awk -v r="$reference" 'BEGIN { print r - 40 }')p
-  meas tran previous_rise when v(clk_d)=$half rise=1 from=$(awk -v r="$reference" 'BEGIN { print r - 165 }')p
-  echo "loaded_rise = \$&loaded_rise"
-  echo "previous_rise = \$&previous_rise"
-  let dlast = v(q0)[length(time) - 1] - v(qb0)[length(time) - 1]
-  set dvalue = "\$&dlast"
-  destroy all
-  let dread = \$dvalue
-  if dread > 0
-    let early = middle
-  else
-    let late = middle
-  end
-  let step = step + 1
-end
-let instant_ps = (early + late)/2*1e12
-echo "instant_ps = \$&instant_ps"
-.endc
-.end
-NET
-  } > aperture.sp
-  block_run aperture.sp 6
+  # aperture on the loaded buffer, its replay three cycles long
+  local cycles=3 reference
+  { echo "* data interpolator at code 0 from the clock deck at $SIGNOFF_CORNER, written by benches/blocks.sh"
+    replay_period "$cycles"
+  } > replay_aperture.inc
+  block_deck aperture.sp 6
   local instant loaded_rise previous_rise aperture clock_offset load_delay
+  reference=$(block_value aperture.log reference_ps)
   instant=$(block_value aperture.log instant_ps)
   loaded_rise=$(awk -v t="$(block_value aperture.log loaded_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
   previous_rise=$(awk -v t="$(block_value aperture.log previous_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
@@ -644,188 +403,20 @@ NET
   clock_offset=$(awk -v i="$instant" -v r="$reference" 'BEGIN { printf "%.4f", i - r }')
   load_delay=$(awk -v l="$loaded_rise" -v r="$reference" 'BEGIN { printf "%.4f", l - r }')
 
-  # edge instant: the same loaded buffer, its slicer driven by the front end itself
-  # (detector, pads, tia and la with four slicers on its outputs) through a full rising
-  # crossing near clock cycle 2 and a falling one near cycle 4, each after a run of the
-  # other bit. The aperture above comes from a data step of 5 mV, while the lane's edge
-  # slicers decide on limited crossings of 9 to 14 mV/ps, where the flip point lies about
-  # 2 ps from the small step's. The crossing's time at the slicer input comes from each
-  # transient, so the front end's delay needs no model. The mean of both crossings
-  # leaves out the slicer's offset; the slicer decided the other bit a cycle before.
-  local edge_rise_cycle=2 edge_fall_cycle=4 edge_stop edge_target_r edge_target_f
-  edge_stop=$(awk -v l="$loaded_rise" -v c="$edge_fall_cycle" -v n="$cycles" 'BEGIN { printf "%.4e", (l + 125 * (c - n) + 85) * 1e-12 }')
+  # edge instant on the front end's own crossings near cycles 2 and 4 of the replay
+  local edge_rise_cycle=2 edge_fall_cycle=4 edge_target_r edge_target_f
   edge_target_r=$(awk -v l="$loaded_rise" -v a="$aperture" -v c="$edge_rise_cycle" -v n="$cycles" 'BEGIN { printf "%.4f", l + a + 125 * (c - n) }')
   edge_target_f=$(awk -v l="$loaded_rise" -v a="$aperture" -v c="$edge_fall_cycle" -v n="$cycles" 'BEGIN { printf "%.4f", l + a + 125 * (c - n) }')
-  ramp() { echo "max(0, min(1, (time - $1)/10e-12 + 0.5))"; }
-  { block_header "edge slicer instant on a limited crossing, loaded clock buffer at code 0"
-    cat <<NET
-.include $root/benches/detector.inc
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-$(replay_period "$edge_fall_cycle")
-Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
-Xloadd clk_d clk_db vdd 0 clkload
-Vrise rise 0 0
-Vfall fall 0 0
-Bpat pat 0 v = $blocks_pattern_mean*(1 - $(ramp 15e-12)) + $(ramp "v(rise)")*(1 - $(ramp "v(fall)"))
-Xdet pat inp inn detector
-Xpad inp inn pads
-Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-Bdifference difference 0 v = v(slp) - v(sln)
-Bdecided decided 0 v = v(q0) - v(qb0)
-Vtrim trim 0 0
-Vhold_clock hold_clock 0 0
-Xslice0 slp sln clk_d trim trim trim trim trim trim q0 qb0 vdd 0 slicer
-Xslice1 slp sln clk_db trim trim trim trim trim trim q1 qb1 vdd 0 slicer
-Xslice2 slp sln hold_clock trim trim trim trim trim trim q2 qb2 vdd 0 slicer
-Xslice3 slp sln hold_clock trim trim trim trim trim trim q3 qb3 vdd 0 slicer
-Cq0 q0 0 1f
-Cq1 q1 0 1f
-Cq2 q2 0 1f
-Cq3 q3 0 1f
-
-.options klu
-.control
-* a first transient with the crossings 100 ps early gives the front end's delay;
-* figures cross destroy all as strings, because vectors of a transient's plot go with it
-let rise_at = ${edge_target_r}e-12 - 100e-12
-let fall_at = ${edge_target_f}e-12 - 100e-12
-alter vrise dc = \$&rise_at
-alter vfall dc = \$&fall_at
-tran 1p $edge_stop 0 1p
-let tlast = time[length(time) - 1]
-echo "reached = \$&tlast $edge_stop"
-meas tran probe_r when v(difference)=0 rise=1 from=\$&rise_at
-meas tran probe_f when v(difference)=0 fall=1 from=\$&fall_at
-meas tran clock_r when v(clk_d)=$half rise=1 from=$(awk -v t="$edge_target_r" 'BEGIN { print t - 40 }')p
-meas tran clock_f when v(clk_d)=$half rise=1 from=$(awk -v t="$edge_target_f" 'BEGIN { print t - 40 }')p
-set text_probe_r = "\$&probe_r"
-set text_probe_f = "\$&probe_f"
-set text_clock_r = "\$&clock_r"
-set text_clock_f = "\$&clock_f"
-destroy all
-let clock_r = \$text_clock_r
-let clock_f = \$text_clock_f
-let delay_r = \$text_probe_r - rise_at
-let delay_f = \$text_probe_f - fall_at
-let early_r = ${edge_target_r}e-12 - delay_r - 5e-12
-let late_r = ${edge_target_r}e-12 - delay_r + 5e-12
-let early_f = ${edge_target_f}e-12 - delay_f - 5e-12
-let late_f = ${edge_target_f}e-12 - delay_f + 5e-12
-* a crossing whose flip lies outside its window (a front end far from the design)
-* is searched again once, 40 ps on the side where it left, in 7 steps
-let low_r = early_r
-let high_r = late_r
-let low_f = early_f
-let high_f = late_f
-let sum_r = 0
-let sum_f = 0
-let runs = 1
-let steps = 5
-let passes = 0
-let searching = 1
-while searching > 0
-  let step = 0
-  while step < steps
-    let rise_at = (early_r + late_r)/2
-    let fall_at = (early_f + late_f)/2
-    alter vrise dc = \$&rise_at
-    alter vfall dc = \$&fall_at
-    tran 1p $edge_stop 0 1p
-    let tlast = time[length(time) - 1]
-    echo "reached = \$&tlast $edge_stop"
-    meas tran cross_r when v(difference)=0 rise=1 from=\$&early_r
-    meas tran cross_f when v(difference)=0 fall=1 from=\$&early_f
-    meas tran decided_r find v(decided) at=$(awk -v t="$edge_target_r" -v a="$aperture" 'BEGIN { print t - a + 85 }')p
-    let decided_f = v(decided)[length(time) - 1]
-    set text_cross_r = "\$&cross_r"
-    set text_cross_f = "\$&cross_f"
-    set text_decided_r = "\$&decided_r"
-    set text_decided_f = "\$&decided_f"
-    destroy all
-    let sum_r = sum_r + \$text_cross_r - rise_at
-    let sum_f = sum_f + \$text_cross_f - fall_at
-    let runs = runs + 1
-    let rread = \$text_decided_r
-    let fread = \$text_decided_f
-    if rread > 0
-      let early_r = rise_at
-    else
-      let late_r = rise_at
-    end
-    if fread > 0
-      let late_f = fall_at
-    else
-      let early_f = fall_at
-    end
-    let step = step + 1
-  end
-  let passes = passes + 1
-  let searching = 0
-  * which side each search left by, read before either window moves
-  let below_r = 0
-  let above_r = 0
-  let below_f = 0
-  let above_f = 0
-  if early_r < low_r + 0.01e-12
-    let below_r = 1
-  end
-  if late_r > high_r - 0.01e-12
-    let above_r = 1
-  end
-  if early_f < low_f + 0.01e-12
-    let below_f = 1
-  end
-  if late_f > high_f - 0.01e-12
-    let above_f = 1
-  end
-  let outside = below_r + above_r + below_f + above_f
-  if below_r > 0
-    let high_r = low_r
-    let low_r = low_r - 40e-12
-  end
-  if above_r > 0
-    let low_r = high_r
-    let high_r = high_r + 40e-12
-  end
-  if below_f > 0
-    let high_f = low_f
-    let low_f = low_f - 40e-12
-  end
-  if above_f > 0
-    let low_f = high_f
-    let high_f = high_f + 40e-12
-  end
-  if outside > 0
-    if passes < 2
-      let early_r = low_r
-      let late_r = high_r
-      let early_f = low_f
-      let late_f = high_f
-      let steps = 7
-      let searching = 1
-    end
-  end
-end
-let edge_rise_ps = ((early_r + late_r)/2 + sum_r/(runs - 1) - clock_r)*1e12
-let edge_fall_ps = ((early_f + late_f)/2 + sum_f/(runs - 1) - clock_f)*1e12
-let edge_delay_ps = sum_r/(runs - 1)*1e12
-echo "edge_rise_ps = \$&edge_rise_ps"
-echo "edge_fall_ps = \$&edge_fall_ps"
-echo "edge_delay_ps = \$&edge_delay_ps"
-echo "edge_runs = \$&runs"
-echo "edge_outside = \$&outside"
-echo "edge_passes = \$&passes"
-.endc
-.end
-NET
-  } > edge.sp
-  block_run edge.sp edge_runs 1
+  block_param edge_stop "$(awk -v l="$loaded_rise" -v c="$edge_fall_cycle" -v n="$cycles" 'BEGIN { printf "%.4e", (l + 125 * (c - n) + 85) * 1e-12 }')"
+  block_param edge_target_r "${edge_target_r}e-12"
+  block_param edge_target_f "${edge_target_f}e-12"
+  block_param edge_clock_from_r "$(awk -v t="$edge_target_r" 'BEGIN { print t - 40 }')e-12"
+  block_param edge_clock_from_f "$(awk -v t="$edge_target_f" 'BEGIN { print t - 40 }')e-12"
+  block_param edge_decided_at "$(awk -v t="$edge_target_r" -v a="$aperture" 'BEGIN { print t - a + 85 }')e-12"
+  { echo "* data interpolator at code 0 from the clock deck at $SIGNOFF_CORNER, written by benches/blocks.sh"
+    replay_period "$edge_fall_cycle"
+  } > replay_edge.inc
+  block_deck edge.sp edge_runs 1
   local edge_rise edge_fall edge_aperture edge_shift
   edge_rise=$(block_value edge.log edge_rise_ps)
   edge_fall=$(block_value edge.log edge_fall_ps)
@@ -848,109 +439,11 @@ NET
       printf "clock_repeat_ps = %.4f\n", r > "/dev/stderr"
     }' edges.txt > clock_table.txt || exit 1
 
-  # front end step from the operating point at the PRBS7 mean
-  local fe_stop=2.6e-9
-  { block_header "front end step response"
-    cat <<NET
-.include $root/benches/detector.inc
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-Vpat pat 0 PWL(0 $blocks_pattern_mean $blocks_t_step $blocks_pattern_mean {$blocks_t_step + 10p} {$blocks_pattern_mean + $blocks_step_delta})
-Xdet pat inp inn detector
-Xpad inp inn pads
-Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-$(slicer_loads slp sln)
-
-.options klu
-.control
-tran 1p $fe_stop 0 1p
-let tlast = time[length(time) - 1]
-echo "reached = \$&tlast $fe_stop"
-set wr_singlescale
-set wr_vecnames
-wrdata frontend_step.txt v(tiap) v(tian) v(xla.stage1p) v(xla.stage1n) v(xla.stage2p) v(xla.stage2n) v(slp) v(sln)
-.endc
-.end
-NET
-  } > frontend_step.sp
-  block_run frontend_step.sp 1
-
-  # la alone from the tia's output common mode through 100 Ohm a side, as in the offset loop deck
-  local ramp_stop=2.4e-9 step_stop=1.0e-9
-  la_deck() {
-    local name=$1 wave=$2 stop=$3 start=$4
-    { block_header "limiting amplifier, $name"
-      cat <<NET
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-Vdifference difference 0 PWL($wave)
-Bp drive_p 0 v = $tia_common + v(difference)/2
-Bn drive_n 0 v = $tia_common - v(difference)/2
-Rp drive_p lainp 100
-Rn drive_n lainn 100
-Xla lainp lainn slp sln cal_en vbn_la vbs_la vdd 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-$(slicer_loads slp sln)
-
-.options klu
-.control
-tran 1p $stop $start 1p
-let tlast = time[length(time) - 1]
-echo "reached = \$&tlast $stop"
-set wr_singlescale
-set wr_vecnames
-wrdata $name.txt v(lainp) v(lainn) v(xla.stage1p) v(xla.stage1n) v(xla.stage2p) v(xla.stage2n) v(slp) v(sln)
-.endc
-.end
-NET
-    } > $name.sp
-    block_run $name.sp 1
-  }
-  # the input is parked at -250 mV before the ramp, fast against the offset loop
-  la_deck la_ramp "0 0 100p 0 150p -0.25 300p -0.25 2300p 0.25 2400p 0.25" $ramp_stop 300p
-  la_deck la_step "0 0 $blocks_t_step 0 {$blocks_t_step + 10p} 5m" $step_stop 0
-
-  # la limited swing at two supplies, slicers left out as they draw no dc current
-  { block_header "limiting amplifier swing against supply"
-    cat <<NET
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-Vdifference difference 0 PWL(0 0 50p 0.25 300p 0.25 350p -0.25 600p -0.25)
-Bp drive_p 0 v = $tia_common + v(difference)/2
-Bn drive_n 0 v = $tia_common - v(difference)/2
-Rp drive_p lainp 100
-Rn drive_n lainn 100
-Xla lainp lainn slp sln cal_en vbn_la vbs_la vdd 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-
-.options klu
-.control
-$(for index in 0 1; do
-  change=$delta_supply; [ $index -eq 0 ] || change=-$delta_supply
-  echo "alter vdd dc = $(awk -v v="$vdd" -v s="$change" 'BEGIN { print v + s }')"
-  echo "tran 1p 600p 0 1p"
-  echo "let tlast = time[length(time) - 1]"
-  echo "echo \"reached = \$&tlast 600e-12\""
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "wrdata level$index.txt v(slp) v(sln)"
-done)
-.endc
-.end
-NET
-  } > la_level.sp
-  block_run la_level.sp 2
+  # front end step, la ramp and step, la swing at two supplies
+  block_deck frontend_step.sp 1
+  block_deck la_ramp.sp 1
+  block_deck la_step.sp 1
+  block_deck la_level.sp 2
   local swing_high swing_low level_per_mv
   read -r swing_high swing_low < <(for index in 0 1; do
       awk 'NR > 1 { t = $1 * 1e12; d = $2 - $3
@@ -959,37 +452,12 @@ NET
         || { echo "la swing missing in level$index.txt" >&2; exit 1; }
     done; echo)
   [ -n "$swing_low" ] || { echo "la swing missing" >&2; exit 1; }
+  delta_supply=$(block_value la_level.log supply_step)
   level_per_mv=$(awk -v h="$swing_high" -v l="$swing_low" -v d="$delta_supply" 'BEGIN { printf "%.6f", (h - l) / ((h + l) / 2) / (2 * d * 1e3) }')
 
-  # supply: bias, tia and la on the supply network with the aggressor, the pattern of
-  # the lane deck at the detector, and the clock deck's mean current for both clock paths
-  local supply_stop=10.5e-9
+  # die supply under the lane deck's pattern, the clock paths by their mean current
   "$meas" prbs --rate 16e9 --bits 180 --start 1e-9 --rise 10e-12 --node pat > pattern.inc
-  { block_header "die supply with the aggressor"
-    cat <<NET
-$(supply_network 1)
-$(front_end_sources)
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vlane 0 bias
-Xtia inp inn tiap tian vbn_tia vlane 0 tia
-Xla tiap tian slp sln cal_en vbn_la vbs_la vlane 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-* interpolators and buffers by their mean current
-Iclock vlane 0 $path_current
-
-.options klu
-.control
-tran 1p $supply_stop 0 1p
-let tlast = time[length(time) - 1]
-echo "reached = \$&tlast $supply_stop"
-set wr_singlescale
-set wr_vecnames
-wrdata supply.txt v(vdie)
-.endc
-.end
-NET
-  } > supply.sp
-  block_run supply.sp 1
+  block_deck supply.sp 1
 
   # parameter folder
   block_rename frontend_step.txt "v(xla.stage1p)=v(la1p)" "v(xla.stage1n)=v(la1n)" "v(xla.stage2p)=v(la2p)" "v(xla.stage2n)=v(la2n)"
@@ -1009,8 +477,8 @@ NET
   cat > "$out/figures.txt" <<FIGURES
 corner = $SIGNOFF_CORNER
 vdd = $vdd
-t_step = $blocks_t_step
-step_delta = $blocks_step_delta
+t_step = $(block_level t_step)
+step_delta = $(block_level step_delta)
 input_noise_ua = $input_noise
 zt_ohm = $zt
 la_level_per_mv = $level_per_mv

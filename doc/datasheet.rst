@@ -506,10 +506,15 @@ Lane model
 The lane model (``model/``, built as ``build/bin/lanemodel`` by ``make
 model``) steps the lane one bit at a time on a grid of UI/64 and calls the
 Verilated ``lane_logic`` once a ck2 cycle, through its ports and register bus
-only. Its parameters come from block decks that the lane and model benches
-run at the same corner before the model (``benches/blocks.sh``), so the model
-never uses a figure from another corner or an earlier run. A missing file,
-column or key, or a garbled number, stops it with a message and exit status 1.
+only. Its parameters come from the block decks of ``benches/blocks/``, which
+``benches/blocks.sh`` runs for the lane and model benches at the same corner
+before the model, so the model never uses a figure from another corner or an
+earlier run. Each deck runs in the ``blocks/`` folder of the bench's run
+folder, next to its log, the ``values.inc`` of corner values taken from the
+decks before it and the stimulus files written from their waveforms, and can
+be rerun there with ``ngspice -b DECK`` while ``ROOT`` names the project root.
+A missing file, column or key, or a garbled number, stops it with a message
+and exit status 1.
 
 Bit k of the PRBS7 source has its edge at
 
@@ -558,7 +563,7 @@ wrong decision counts whole. It is an estimate from a run of finite length
 on a noiseless waveform, not a count of errors. A lane that never locks
 counts 0.5.
 
-.. list-table:: Parameters, measured at each corner by ``benches/blocks.sh``
+.. list-table:: Parameters, measured at each corner by the decks of ``benches/blocks/``
    :header-rows: 1
    :widths: 22 78
 

@@ -1,0 +1,69 @@
+* slicer aperture on a loaded clock buffer at code 0
+.include ../header.spice
+.include ../cells.inc
+.include values.inc
+.include $ROOT/benches/blocks/levels.inc
+.include $ROOT/benches/blocks/slicer.inc
+.csparam half={vdd/2}
+
+* The data interpolator's outputs at code 0 are replayed into a clock buffer that carries
+* its clkload and the d0 and d1 slicers, so the edge has the slicers' own load. The slicer
+* under test runs three cycles of alternating decisions before the test, the last one high,
+* because its instant depends on the state it starts from (a lone slicer from its operating
+* point samples 1.6 ps later at ss). Loads and drive are those of the direct sampling deck,
+* with q read 85 ps after the clock.
+.func window(centre) 'max(0, min(1, (time - centre)/10e-12 + 0.5))*max(0, min(1, (centre + 50e-12 - time)/10e-12 + 0.5))'
+
+Vdd vdd 0 {vdd}
+.include replay_aperture.inc
+.include $ROOT/benches/blocks/loaded_clock.inc
+Vwhen when 0 0
+Bdata0 data0 0 v = {threshold_zero} - {aperture_step}/2 + {aperture_step}*(window(v(when)) + window(2.5000e-11) + window(1.9500e-10) + window(2.7500e-10))
+Bdata1 data1 0 v = {threshold_zero} - {aperture_step}/2 + {aperture_step}*(0 + window(8.7500e-11) + window(2.5750e-10) + window(3.3750e-10) + window(5.0750e-10))
+Bp0 data_p0 0 v = {la_common} + v(data0)/2
+Bn0 data_n0 0 v = {la_common} - v(data0)/2
+Bp1 data_p1 0 v = {la_common} + v(data1)/2
+Bn1 data_n1 0 v = {la_common} - v(data1)/2
+Vtrim trim 0 0
+Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vdd 0 sampler
+Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vdd 0 sampler
+Cq0 q0 0 1f
+Cq1 q1 0 1f
+
+.options klu
+.control
+* test edge of the fourth cycle
+let reference = 420e-12
+let stop = reference + 85e-12
+let loaded_from = reference - 40e-12
+let previous_from = reference - 165e-12
+let reference_ps = reference*1e12
+echo "reference_ps = $&reference_ps"
+let early = reference - 3e-12
+let late = reference + 13e-12
+let step = 0
+while step < 6
+  let middle = (early + late)/2
+  alter vwhen dc = $&middle
+  tran 1p $&stop 0 1p
+  let tlast = time[length(time) - 1]
+  echo "reached = $&tlast $&stop"
+  meas tran loaded_rise when v(clk_d)=$&half rise=1 from=$&loaded_from
+  meas tran previous_rise when v(clk_d)=$&half rise=1 from=$&previous_from
+  echo "loaded_rise = $&loaded_rise"
+  echo "previous_rise = $&previous_rise"
+  let dlast = v(q0)[length(time) - 1] - v(qb0)[length(time) - 1]
+  set dvalue = "$&dlast"
+  destroy all
+  let dread = $dvalue
+  if dread > 0
+    let early = middle
+  else
+    let late = middle
+  end
+  let step = step + 1
+end
+let instant_ps = (early + late)/2*1e12
+echo "instant_ps = $&instant_ps"
+.endc
+.end

@@ -1,0 +1,9 @@
+* la alone, driven by the source difference about the tia's output common mode through
+* 100 Ohm a side, as in the offset loop deck
+Bp drive_p 0 v = {tia_common} + v(difference)/2
+Bn drive_n 0 v = {tia_common} - v(difference)/2
+Rp drive_p lainp 100
+Rn drive_n lainn 100
+Xla lainp lainn slp sln cal_en vbn_la vbs_la vdd 0 la
+Vcal ccal 0 0
+Rcal ccal cal_en 1k

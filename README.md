@@ -72,6 +72,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `rtl/` | the logic, one module a file, in compile order in `rtl/files.f` |
 | `model/` | the lane model around the Verilated logic (`make model`) |
 | `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the TIA's loop-gain and step benches, the bias start-up deck, the whole lane's operating point, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
+| `benches/blocks/` | the block decks that measure the lane model's parameters at a corner and their shared netlist fragments, run by `benches/blocks.sh` |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
 | `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
 | `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
