@@ -306,9 +306,10 @@ state has a time-out register and a fail reason of its own.
 
 The offset search runs on all four slicers at once, by successive
 approximation on the offset-binary code u = trim + 32 from bit 5 down. Each
-step applies the trial trims, discards 8 words, and counts the slicer's 16
-samples a word over CALIBRATION_DWELL words with ``cal_en`` high. A strict
-majority of ones keeps the bit, because the threshold is still below the
+step applies the trial trims, discards 8 words, counts the slicer's 16
+samples a word over CALIBRATION_DWELL words with ``cal_en`` high, and decides
+in one more word from the registered count. A strict majority of ones keeps
+the bit, because the threshold is still below the
 input. A search that ends at u = 0, 1 or 63 (at or beyond -31 or +31) sets
 that slicer's range flag and fails calibration with reason 2. The residual
 offset lies between zero and one trim step below zero. After ``cal_en``
@@ -317,7 +318,7 @@ more than five time constants of the offset loop's slowest corner (``la_ac``:
 1.06 MHz at ss, 150 ns).
 
 The sweep steps the data code by one a SWEEP_DWELL words over 71 codes and
-sums the net vote at each code, credited to the code set 5 words earlier to
+sums the net vote at each code, credited to the code set 6 words earlier to
 cover the pipeline. Every code c with an up sum at c - 1 and a down or zero
 sum at c is a candidate, scored by the sum of the four codes before it less
 the sum of the four from it. The best candidate is the lock point, the first
@@ -327,7 +328,8 @@ loop.
 Clock recovery loop
 ~~~~~~~~~~~~~~~~~~~
 
-With s the sign of a word's net vote, the loop updates once a word:
+With s the sign of a word's net vote and F' the integrator of the word
+before, the loop updates once a word:
 
 .. list-table::
    :header-rows: 1
@@ -337,14 +339,16 @@ With s the sign of a word's net vote, the loop updates once a word:
    * - integrator F (1/65536 code a word)
      - F + s ki, saturated at +-65535
    * - step (1/256 code)
-     - floor(F / 256) + s kp, clamped to +-256
+     - floor(F' / 256) + s kp, clamped to +-256
    * - accumulator P (14 bits, 8 fractional)
      - (P + step) mod 2^14
    * - data code, edge code
      - P[13:8], (P[13:8] + 16) mod 64
 
 The clamp moves the code by at most one step a word, so one select bit flips
-at a time. The selects leave 1.5 words after the last sample of a word.
+at a time. The integral's share of a vote reaches the phase one word after
+its proportional share, because the step is formed from the registered
+integrator. The selects leave 1.5 words after the last sample of a word.
 ``hold`` freezes P and F and keeps both codes. Cell k of an interpolator at
 code n takes phase p = ((n + 15 - k) / 16) mod 4, sent Gray coded
 (I 00, Q 01, Ib 11, Qb 10). The default gains are given in the register
@@ -354,7 +358,7 @@ at 4 MHz has a peak slew of about 0.32 code a word.
 The PRBS7 checker (b[n] = b[n-6] xor b[n-7], bit 0 first) predicts each bit
 from the seven before it until PRBS_LOCK_RUN error-free words, then runs its
 own copy of the sequence so that one bit error counts once, and searches
-again after a word with more than 8 errors. The generator feeds the checker
+again one word after a word with more than 8 errors. The generator feeds the checker
 in self-test mode.
 
 Registers
