@@ -66,10 +66,12 @@ let clock_r = $text_clock_r
 let clock_f = $text_clock_f
 let delay_r = $text_probe_r - rise_at
 let delay_f = $text_probe_f - fall_at
-let early_r = target_r - delay_r - 5e-12
-let late_r = target_r - delay_r + 5e-12
-let early_f = target_f - delay_f - 5e-12
-let late_f = target_f - delay_f + 5e-12
+* The flip on a limited crossing lies 1.8 to 3.6 ps after the loaded clock's rise at ff,
+* tt and ss, so the first window spans 0 to 5 ps after that rise, in 4 steps.
+let early_r = clock_r - delay_r
+let late_r = clock_r - delay_r + 5e-12
+let early_f = clock_f - delay_f
+let late_f = clock_f - delay_f + 5e-12
 
 * A crossing whose flip lies outside its window (a front end far from the design) is
 * searched again once, 40 ps on the side where it left, in 7 steps.
@@ -80,7 +82,7 @@ let high_f = late_f
 let sum_r = 0
 let sum_f = 0
 let runs = 1
-let steps = 5
+let steps = 4
 let passes = 0
 let searching = 1
 while searching > 0
