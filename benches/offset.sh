@@ -73,7 +73,7 @@ NET
   echo "* slicers, clocks through 100 Ohm, trims through 1 kOhm"
   for k in 0 1 2 3; do
     name=${slicers[$k]}
-    echo "Xs$name slp sln clk_$name tr${name}_5 tr${name}_4 tr${name}_3 tr${name}_2 tr${name}_1 tr${name}_0 s$name s${name}b vdd 0 mismatch_$name"
+    echo "Xs$name slp sln clk_$name tr${name}_5 tr${name}_4 tr${name}_3 tr${name}_2 tr${name}_1 tr${name}_0 s$name s${name}b vbn_la vdd 0 mismatch_$name"
     echo "Cs$name s$name 0 {1f*cap_scale}"
     echo "Rclk_$name cclk_$name clk_$name {100*res_scale}"
     for b in 0 1 2 3 4 5; do
@@ -104,11 +104,11 @@ nodesets() {
     END {
       for (i = 1; i <= count; i++) {
         node = order[i]; from = mode
-        if (match(node, /^xs(d0|e0|d1|e1)\.(enb|en|stack|gate)(pos|neg)[0-4]$/) || match(node, /^c?tr(d0|e0|d1|e1)_[0-4]$/)) {
+        if (match(node, /^xs(d0|e0|d1|e1)\.(bitb|gate)[0-4]$/) || match(node, /^c?tr(d0|e0|d1|e1)_[0-4]$/)) {
           slicer = node; sub(/^(xs|ctr|tr)/, "", slicer); slicer = substr(slicer, 1, 2)
           bit = substr(node, length(node), 1)
           from = int(magnitude[slicer] / 2 ^ bit) % 2 "" sign[slicer]
-        } else if (match(node, /^xs(d0|e0|d1|e1)\.signb$/) || match(node, /^c?tr(d0|e0|d1|e1)_5$/)) {
+        } else if (match(node, /^xs(d0|e0|d1|e1)\.signb?$/) || match(node, /^c?tr(d0|e0|d1|e1)_5$/)) {
           slicer = node; sub(/^(xs|ctr|tr)/, "", slicer); slicer = substr(slicer, 1, 2)
           from = "0" sign[slicer]
         } else if (node ~ /^s(d0|e0|d1|e1)b?$/ || node ~ /^xla\.lp[pn]$/)

@@ -35,7 +35,12 @@ Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
-X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
+* bias for the trim reference
+Iref 0 iref 20u
+Rref iref 0 {1meg*res_scale}
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
+
+X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbn_la vdd 0 slicer
 
 * flip-flop input on each output
 Nloadq loadq q 0 0 nmos_lvt nfin=2

@@ -39,7 +39,12 @@ Rt2 drive2 trim2 1k
 Rt1 drive1 trim1 1k
 Rt0 drive0 trim0 1k
 
-X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
+* bias for the trim reference
+Iref 0 iref 20u
+Rref iref 0 {1meg*res_scale}
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
+
+X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbn_la vdd 0 slicer
 
 Nloadq loadq q 0 0 nmos_lvt nfin=2
 Nploadq loadq q bench bench pmos_lvt nfin=2
