@@ -104,11 +104,11 @@ nodesets() {
     END {
       for (i = 1; i <= count; i++) {
         node = order[i]; from = mode
-        if (match(node, /^xs(d0|e0|d1|e1)\.(bitb|gate)[0-4]$/) || match(node, /^c?tr(d0|e0|d1|e1)_[0-4]$/)) {
+        if (match(node, /^xs(d0|e0|d1|e1)\.(bitb|gatepos|gateneg)[0-4]$/) || match(node, /^c?tr(d0|e0|d1|e1)_[0-4]$/)) {
           slicer = node; sub(/^(xs|ctr|tr)/, "", slicer); slicer = substr(slicer, 1, 2)
           bit = substr(node, length(node), 1)
           from = int(magnitude[slicer] / 2 ^ bit) % 2 "" sign[slicer]
-        } else if (match(node, /^xs(d0|e0|d1|e1)\.signb?$/) || match(node, /^c?tr(d0|e0|d1|e1)_5$/)) {
+        } else if (match(node, /^xs(d0|e0|d1|e1)\.v(pos|neg)$/) || match(node, /^c?tr(d0|e0|d1|e1)_5$/)) {
           slicer = node; sub(/^(xs|ctr|tr)/, "", slicer); slicer = substr(slicer, 1, 2)
           from = "0" sign[slicer]
         } else if (node ~ /^s(d0|e0|d1|e1)b?$/ || node ~ /^xla\.lp[pn]$/)

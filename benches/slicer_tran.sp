@@ -35,10 +35,10 @@ Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
-* bias for the trim reference
+* bias for the trim reference, on the bench supply so that power_uw is the slicer's own
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
+Xbias iref vbn_tia vbn_la vbs_la vbs_pi bench 0 bias
 
 X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbn_la vdd 0 slicer
 

@@ -36,57 +36,68 @@ Nholdqb qb q resetstack vss nmos_lvt nfin=6 $ stack of two
 Nreset resetstack out vss vss nmos_lvt nfin=6 $ stack of two
 
 * trim reference
-Nreference vtrim vbn vss vss nmos_lvt nfin=1 $ 10 uA from the constant-gm line
-Npbias vtrim vtrim vdd vdd pmos_lvt nfin=30 $ sets the step near 1.5 mV
+Nreference vtrim vbn vss vss nmos_lvt nfin=2 $ 20 uA from the constant-gm line
+Npbias vtrim vtrim vdd vdd pmos_lvt nfin=23 $ sets the step near 1.5 mV
 Ctrim vtrim vss {50f*cap_scale} $ holds vtrim against gate kicks
 
-* trim sign rails
-* The cells' sources sit on the sign rails, so no switch is in series with a cell and
-* every node has a dc path. A cell set on the idle side sinks from its node while the
-* node is high, which moves the threshold the same way as the active side.
-Npsign signb trim5 vdd vdd pmos_lvt nfin=16 $ keeps the rail drop at full code small
-Nsign signb trim5 vss vss nmos_lvt nfin=4 $ carries the idle side's sink
-Npsource sign signb vdd vdd pmos_lvt nfin=16 $ keeps the rail drop at full code small
-Nsource sign signb vss vss nmos_lvt nfin=4 $ carries the idle side's sink
-Csignb signb vss {100f*cap_scale} $ holds the rail while the cells switch on
-Csign sign vss {100f*cap_scale} $ holds the rail while the cells switch on
+* trim sign lines
+* Each side's cell gates take vtrim from their own line, which sits at vdd while the
+* other sign is set. Both lines are driven from trim5 alone, so the sign needs no
+* inverter. Rpos draws about 0.1 uA from vtrim at a positive code, under 1% of the
+* reference.
+Nppass_pos vpos trim5 vtrim vdd pmos_lvt nfin=4 $ passes vtrim at a positive code
+Rpos vdd vpos {2meg*res_scale} $ holds vpos at vdd at a negative code against the pass's leakage
+Npass_neg vneg trim5 vtrim vss nmos_lvt nfin=4 $ passes vtrim at a negative code, vtrim sits near vdd/2
+Nppull_neg vneg trim5 vdd vdd pmos_lvt nfin=2 $ holds vneg at vdd at a positive code
+Cpos vpos vss {200f*cap_scale} $ holds the line against gate kicks
+Cneg vneg vss {200f*cap_scale} $ holds the line against gate kicks
 
 * trim current cells
 * a positive code sources current into midb and raises the threshold
 Npinv0 bitb0 trim0 vdd vdd pmos_lvt nfin=1 $ static logic
 Ninv0 bitb0 trim0 vss vss nmos_lvt nfin=1 $ static logic
-Nppass0 gate0 bitb0 vtrim vdd pmos_lvt nfin=1 $ matched to one cell
-Nppull0 gate0 trim0 vdd vdd pmos_lvt nfin=1 $ holds both cells off
-Npcellpos0 midb gate0 signb vdd pmos_lvt nfin=1 $ binary weight
-Npcellneg0 mid gate0 sign vdd pmos_lvt nfin=1 $ binary weight
+Nppasspos0 gatepos0 bitb0 vpos vdd pmos_lvt nfin=1 $ matched to the cell gate
+Nppullpos0 gatepos0 trim0 vdd vdd pmos_lvt nfin=1 $ holds the cell off
+Npcellpos0 midb gatepos0 vdd vdd pmos_lvt nfin=1 $ binary weight
+Nppassneg0 gateneg0 bitb0 vneg vdd pmos_lvt nfin=1 $ matched to the cell gate
+Nppullneg0 gateneg0 trim0 vdd vdd pmos_lvt nfin=1 $ holds the cell off
+Npcellneg0 mid gateneg0 vdd vdd pmos_lvt nfin=1 $ binary weight
 
 Npinv1 bitb1 trim1 vdd vdd pmos_lvt nfin=1 $ static logic
 Ninv1 bitb1 trim1 vss vss nmos_lvt nfin=1 $ static logic
-Nppass1 gate1 bitb1 vtrim vdd pmos_lvt nfin=2 $ matched to one cell
-Nppull1 gate1 trim1 vdd vdd pmos_lvt nfin=1 $ holds both cells off
-Npcellpos1 midb gate1 signb vdd pmos_lvt nfin=2 $ binary weight
-Npcellneg1 mid gate1 sign vdd pmos_lvt nfin=2 $ binary weight
+Nppasspos1 gatepos1 bitb1 vpos vdd pmos_lvt nfin=2 $ matched to the cell gate
+Nppullpos1 gatepos1 trim1 vdd vdd pmos_lvt nfin=1 $ holds the cell off
+Npcellpos1 midb gatepos1 vdd vdd pmos_lvt nfin=2 $ binary weight
+Nppassneg1 gateneg1 bitb1 vneg vdd pmos_lvt nfin=2 $ matched to the cell gate
+Nppullneg1 gateneg1 trim1 vdd vdd pmos_lvt nfin=1 $ holds the cell off
+Npcellneg1 mid gateneg1 vdd vdd pmos_lvt nfin=2 $ binary weight
 
 Npinv2 bitb2 trim2 vdd vdd pmos_lvt nfin=1 $ static logic
 Ninv2 bitb2 trim2 vss vss nmos_lvt nfin=1 $ static logic
-Nppass2 gate2 bitb2 vtrim vdd pmos_lvt nfin=4 $ matched to one cell
-Nppull2 gate2 trim2 vdd vdd pmos_lvt nfin=2 $ holds both cells off
-Npcellpos2 midb gate2 signb vdd pmos_lvt nfin=4 $ binary weight
-Npcellneg2 mid gate2 sign vdd pmos_lvt nfin=4 $ binary weight
+Nppasspos2 gatepos2 bitb2 vpos vdd pmos_lvt nfin=4 $ matched to the cell gate
+Nppullpos2 gatepos2 trim2 vdd vdd pmos_lvt nfin=2 $ holds the cell off
+Npcellpos2 midb gatepos2 vdd vdd pmos_lvt nfin=4 $ binary weight
+Nppassneg2 gateneg2 bitb2 vneg vdd pmos_lvt nfin=4 $ matched to the cell gate
+Nppullneg2 gateneg2 trim2 vdd vdd pmos_lvt nfin=2 $ holds the cell off
+Npcellneg2 mid gateneg2 vdd vdd pmos_lvt nfin=4 $ binary weight
 
 Npinv3 bitb3 trim3 vdd vdd pmos_lvt nfin=1 $ static logic
 Ninv3 bitb3 trim3 vss vss nmos_lvt nfin=1 $ static logic
-Nppass3 gate3 bitb3 vtrim vdd pmos_lvt nfin=8 $ matched to one cell
-Nppull3 gate3 trim3 vdd vdd pmos_lvt nfin=4 $ holds both cells off
-Npcellpos3 midb gate3 signb vdd pmos_lvt nfin=8 $ binary weight
-Npcellneg3 mid gate3 sign vdd pmos_lvt nfin=8 $ binary weight
+Nppasspos3 gatepos3 bitb3 vpos vdd pmos_lvt nfin=8 $ matched to the cell gate
+Nppullpos3 gatepos3 trim3 vdd vdd pmos_lvt nfin=4 $ holds the cell off
+Npcellpos3 midb gatepos3 vdd vdd pmos_lvt nfin=8 $ binary weight
+Nppassneg3 gateneg3 bitb3 vneg vdd pmos_lvt nfin=8 $ matched to the cell gate
+Nppullneg3 gateneg3 trim3 vdd vdd pmos_lvt nfin=4 $ holds the cell off
+Npcellneg3 mid gateneg3 vdd vdd pmos_lvt nfin=8 $ binary weight
 
 Npinv4 bitb4 trim4 vdd vdd pmos_lvt nfin=1 $ static logic
 Ninv4 bitb4 trim4 vss vss nmos_lvt nfin=1 $ static logic
-Nppass4 gate4 bitb4 vtrim vdd pmos_lvt nfin=16 $ matched to one cell
-Nppull4 gate4 trim4 vdd vdd pmos_lvt nfin=8 $ holds both cells off
-Npcellpos4 midb gate4 signb vdd pmos_lvt nfin=16 $ binary weight
-Npcellneg4 mid gate4 sign vdd pmos_lvt nfin=16 $ binary weight
+Nppasspos4 gatepos4 bitb4 vpos vdd pmos_lvt nfin=16 $ matched to the cell gate
+Nppullpos4 gatepos4 trim4 vdd vdd pmos_lvt nfin=8 $ holds the cell off
+Npcellpos4 midb gatepos4 vdd vdd pmos_lvt nfin=16 $ binary weight
+Nppassneg4 gateneg4 bitb4 vneg vdd pmos_lvt nfin=16 $ matched to the cell gate
+Nppullneg4 gateneg4 trim4 vdd vdd pmos_lvt nfin=8 $ holds the cell off
+Npcellneg4 mid gateneg4 vdd vdd pmos_lvt nfin=16 $ binary weight
 
 * wire loads
 Cw_tail tail vss {0.15f*cap_scale}
@@ -97,17 +108,22 @@ Cw_outb outb vss {0.15f*cap_scale}
 Cw_setstack setstack vss {0.15f*cap_scale}
 Cw_resetstack resetstack vss {0.15f*cap_scale}
 Cw_vtrim vtrim vss {0.15f*cap_scale}
-Cw_signb signb vss {0.15f*cap_scale}
-Cw_sign sign vss {0.15f*cap_scale}
+Cw_vpos vpos vss {0.15f*cap_scale}
+Cw_vneg vneg vss {0.15f*cap_scale}
 Cw_bitb0 bitb0 vss {0.15f*cap_scale}
 Cw_bitb1 bitb1 vss {0.15f*cap_scale}
 Cw_bitb2 bitb2 vss {0.15f*cap_scale}
 Cw_bitb3 bitb3 vss {0.15f*cap_scale}
 Cw_bitb4 bitb4 vss {0.15f*cap_scale}
-Cw_gate0 gate0 vss {0.15f*cap_scale}
-Cw_gate1 gate1 vss {0.15f*cap_scale}
-Cw_gate2 gate2 vss {0.15f*cap_scale}
-Cw_gate3 gate3 vss {0.15f*cap_scale}
-Cw_gate4 gate4 vss {0.15f*cap_scale}
+Cw_gatepos0 gatepos0 vss {0.15f*cap_scale}
+Cw_gateneg0 gateneg0 vss {0.15f*cap_scale}
+Cw_gatepos1 gatepos1 vss {0.15f*cap_scale}
+Cw_gateneg1 gateneg1 vss {0.15f*cap_scale}
+Cw_gatepos2 gatepos2 vss {0.15f*cap_scale}
+Cw_gateneg2 gateneg2 vss {0.15f*cap_scale}
+Cw_gatepos3 gatepos3 vss {0.15f*cap_scale}
+Cw_gateneg3 gateneg3 vss {0.15f*cap_scale}
+Cw_gatepos4 gatepos4 vss {0.15f*cap_scale}
+Cw_gateneg4 gateneg4 vss {0.15f*cap_scale}
 
 .ends
