@@ -37,17 +37,17 @@ Nreset resetstack out vss vss nmos_lvt nfin=6 $ stack of two
 
 * trim reference
 Nreference vtrim vbn vss vss nmos_lvt nfin=2 $ 20 uA from the constant-gm line
-Npbias vtrim vtrim vdd vdd pmos_lvt nfin=23 $ sets the step near 1.5 mV
+Npbias vtrim vtrim vdd vdd pmos_lvt nfin=23 $ 0.87 uA a fin, a mean step of 1.1 to 1.6 mV over the corners
 Ctrim vtrim vss {50f*cap_scale} $ holds vtrim against gate kicks
 
 * trim sign lines
 * Each side's cell gates take vtrim from their own line, which sits at vdd while the
 * other sign is set. Both lines are driven from trim5 alone, so the sign needs no
-* inverter. Rpos draws about 0.1 uA from vtrim at a positive code, under 1% of the
+* inverter. Rpos draws 0.1 to 0.2 uA from vtrim at a positive code, under 1% of the
 * reference.
 Nppass_pos vpos trim5 vtrim vdd pmos_lvt nfin=4 $ passes vtrim at a positive code
 Rpos vdd vpos {2meg*res_scale} $ holds vpos at vdd at a negative code against the pass's leakage
-Npass_neg vneg trim5 vtrim vss nmos_lvt nfin=4 $ passes vtrim at a negative code, vtrim sits near vdd/2
+Npass_neg vneg trim5 vtrim vss nmos_lvt nfin=4 $ passes vtrim at a negative code, held within 0.7 mV of it at ss as the line draws no dc current
 Nppull_neg vneg trim5 vdd vdd pmos_lvt nfin=2 $ holds vneg at vdd at a positive code
 Cpos vpos vss {200f*cap_scale} $ holds the line against gate kicks
 Cneg vneg vss {200f*cap_scale} $ holds the line against gate kicks

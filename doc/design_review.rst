@@ -39,15 +39,12 @@ item also stands in ``signoff/pending``.
        mode that shares the loads. The sequencer waits 1.02 us after
        ``cal_en`` falls (R12).
      - ``la_cal_prbs`` runs the LA into four clocked slicers with PRBS7 and
-       ``cal_en`` high: the slicer-input differential peaks at 1.68, 1.17
-       and 2.53 mV at tt, ss and ff and reads up to 0.74, 0.93 and 0.94 mV
-       at the sampling instants, over the 0.5 mV aimed at, with a mean of
-       0.013 mV at most (``signoff sim``, 2026-12-21, schematic). The logic's
-       own search under mismatch calibrates on the model and in the offset
-       bench (S2). The peaks are the slicers' own kickback (1.86, 1.13 and
-       2.50 mV with the pattern held at its mean, under 0.06 mV with the
-       clocks held high), about one trim step near zero, and stay open
-       (pending).
+       ``cal_en`` high. With the slicer's kickback neutralised (R25) the
+       slicer-input differential peaks at 0.051, 0.085 and 0.060 mV at tt,
+       ss and ff and reads up to 0.049, 0.080 and 0.030 mV at the sampling
+       instants, under the 0.5 mV aimed at, with a mean of 0.017 mV at most
+       (``signoff sim`` at commit d074bac, schematic). The logic's own search
+       under mismatch calibrates on the model and in the offset bench (S2).
    * - R3
      - high
      - D1 and E0 were retimed 62.5 ps and 31.25 ps after their decisions,
@@ -309,7 +306,15 @@ item also stands in ``signoff/pending``.
        gate at vdd.
      - Kickback isolation or neutralisation, the trim reference from the
        bias.
-     - Not built yet (pending ``review-r2`` and ``review-r25``).
+     - Two devices with their gates on the inputs and their drain and
+       source on the opposite integrating node cancel the differential kick:
+       ``slicer_tran`` reads 0.55, 0.52 and 0.62 mV differential at tt, ss
+       and ff, and 24.1, 15.7 and 35.1 mV common mode, which the added
+       capacitance raises. The trim reference takes its gate from the
+       constant-gm line vbn_la through a new slicer port, and the block
+       stage's trim deck reads a range of -39.1 to +37.9, -48.8 to +48.6 and
+       -33.5 to +33.5 mV at tt, ss and ff (``signoff sim`` at commit
+       d074bac, schematic).
    * - R26
      - critical
      - A capacitor across the feedback resistors cannot give 45 degrees at

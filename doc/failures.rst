@@ -217,6 +217,35 @@ Slicer operating point at ss_cold
    every code, and ``slicer_tran``, ``la_ac``, ``la_cal`` and ``clk_skew``
    read the same at tt, ss and ff.
 
+Slicer kickback
+   With ``cal_en`` high, ``la_cal_prbs`` read peaks of 1.68, 1.17 and 2.53 mV
+   of differential at the slicer input at tt, ss and ff, against the 0.5 mV
+   aimed at. Nearly all of it was the slicers' own kick through the input
+   pair's gate-drain capacitance. Two devices with their gates on the inputs
+   and their drain and source on the opposite integrating node now cancel it.
+   At 3 fins they left 1.08 mV at ff; at 6 fins ``la_cal_prbs`` reads 0.051,
+   0.085 and 0.060 mV. The common-mode kick in ``slicer_tran`` rose from 16.9,
+   11.5 and 25.3 mV to 24.1, 15.7 and 35.1 mV, because the added capacitance
+   also couples the integrating nodes' common fall.
+
+Trim cells on shared gates
+   To meet the device budget, one gate a bit drove a cell on each side and the
+   sign chose the cells' source rail. A set cell on the idle side then sank
+   current from its node while the node was high, and that part of the trim
+   grew much slower than its bit sum. At tt the threshold at code 31 fell
+   about 15% short of the sum of the bit steps, outside the block stage's trim
+   fit, at every reference current tried. Each side's cells are switched at
+   their gates again, from two sign lines driven by trim5, with one inverter a
+   bit shared by both sides.
+
+Negative trim line through a resistor
+   A 2 Mohm resistor from vtrim first set the negative sign line. At ss
+   (105 C) negative codes hardly moved the threshold: code -31 read -7.8 mV
+   against +49.4 mV at code +31. The line was held only through the
+   resistor, so the leakage into it at 105 C lifted it and the cells' gates
+   with it. An NMOS pass device from vtrim, on at a negative code, replaced
+   the resistor, and code -31 reads -48.8 mV there.
+
 Crossed corners on a fixed bias
    At ss with passives at 0.8 the TIA and LA gains fell with their load
    resistors at a fixed bias current, which raised the noise to 4.44 uA at
