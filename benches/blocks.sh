@@ -84,7 +84,7 @@ slicer_loads() {
   echo "Vhold_clock hold_clock 0 0"
   echo "Vhold_trim hold_trim 0 0"
   for index in 0 1 2 3; do
-    echo "Xload$index $input_p $input_n hold_clock hold_trim hold_trim hold_trim hold_trim hold_trim hold_trim load_q$index load_qb$index vbn_la vdd 0 slicer"
+    echo "Xload$index $input_p $input_n hold_clock hold_trim hold_trim hold_trim hold_trim hold_trim hold_trim load_q$index load_qb$index vbs_la vdd 0 slicer"
     echo "Cload_q$index load_q$index 0 1f"
   done
 }
@@ -178,7 +178,7 @@ NET
     echo "Vstatic_trim static_trim 0 0"
     index=0
     for clock in clk_d clk_db clk_e clk_eb; do
-      echo "Xslice$index static_p static_n $clock static_trim static_trim static_trim static_trim static_trim static_trim slice_q$index slice_qb$index vbn_la vdd 0 slicer"
+      echo "Xslice$index static_p static_n $clock static_trim static_trim static_trim static_trim static_trim static_trim slice_q$index slice_qb$index vbs_la vdd 0 slicer"
       echo "Cslice_q$index slice_q$index 0 1f"
       index=$((index + 1))
     done
@@ -406,7 +406,7 @@ $(for bit in 5 4 3 2 1 0; do echo "Vt$bit drive$bit 0 0"; echo "Rt$bit drive$bit
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
 Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbn_la vdd 0 slicer
+X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbs_la vdd 0 slicer
 Vlatch_open latch_open 0 0
 Xlatch q latch_open vdd latched vdd 0 demux_latch
 Cw_q q 0 {0.15f*cap_scale}
@@ -600,8 +600,8 @@ Vtrim trim 0 0
 Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
 Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vbn_la vdd 0 slicer
-Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vbn_la vdd 0 slicer
+Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vbs_la vdd 0 slicer
+Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vbs_la vdd 0 slicer
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 
@@ -686,10 +686,10 @@ Bdifference difference 0 v = v(slp) - v(sln)
 Bdecided decided 0 v = v(q0) - v(qb0)
 Vtrim trim 0 0
 Vhold_clock hold_clock 0 0
-Xslice0 slp sln clk_d trim trim trim trim trim trim q0 qb0 vbn_la vdd 0 slicer
-Xslice1 slp sln clk_db trim trim trim trim trim trim q1 qb1 vbn_la vdd 0 slicer
-Xslice2 slp sln hold_clock trim trim trim trim trim trim q2 qb2 vbn_la vdd 0 slicer
-Xslice3 slp sln hold_clock trim trim trim trim trim trim q3 qb3 vbn_la vdd 0 slicer
+Xslice0 slp sln clk_d trim trim trim trim trim trim q0 qb0 vbs_la vdd 0 slicer
+Xslice1 slp sln clk_db trim trim trim trim trim trim q1 qb1 vbs_la vdd 0 slicer
+Xslice2 slp sln hold_clock trim trim trim trim trim trim q2 qb2 vbs_la vdd 0 slicer
+Xslice3 slp sln hold_clock trim trim trim trim trim trim q3 qb3 vbs_la vdd 0 slicer
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 Cq2 q2 0 1f

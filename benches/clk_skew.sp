@@ -169,10 +169,10 @@ Xckd pidp pidn clk_d clk_db vdd 0 clkbuf
 Xcke piep pien clk_e clk_eb vdd 0 clkbuf
 
 * slicers
-Xsd0 slp sln clk_d trim trim trim trim trim trim sd0 sd0b vbn_la vdd 0 slicer
-Xsd1 slp sln clk_db trim trim trim trim trim trim sd1 sd1b vbn_la vdd 0 slicer
-Xse0 slp sln clk_e trim trim trim trim trim trim se0 se0b vbn_la vdd 0 slicer
-Xse1 slp sln clk_eb trim trim trim trim trim trim se1 se1b vbn_la vdd 0 slicer
+Xsd0 slp sln clk_d trim trim trim trim trim trim sd0 sd0b vbs_la vdd 0 slicer
+Xsd1 slp sln clk_db trim trim trim trim trim trim sd1 sd1b vbs_la vdd 0 slicer
+Xse0 slp sln clk_e trim trim trim trim trim trim se0 se0b vbs_la vdd 0 slicer
+Xse1 slp sln clk_eb trim trim trim trim trim trim se1 se1b vbs_la vdd 0 slicer
 
 * divider and demultiplexers, wired as in the lane
 Xdiv clk_d clk_db rstb ck4 ck4b ck2 ck2b vdd 0 divider

@@ -87,10 +87,10 @@ Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
 Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 
-Xsd0 inp_d0 inn_d0 clk_d trim5 trim4 trim3 trim2 trim1 trim0 sd0 sd0b vbn_la vdd 0 slicer
-Xsd1 inp_d1 inn_d1 clk_db trim5 trim4 trim3 trim2 trim1 trim0 sd1 sd1b vbn_la vdd 0 slicer
-Xse0 inp_e0 inn_e0 clk_e trim5 trim4 trim3 trim2 trim1 trim0 se0 se0b vbn_la vdd 0 slicer
-Xse1 inp_e1 inn_e1 clk_eb trim5 trim4 trim3 trim2 trim1 trim0 se1 se1b vbn_la vdd 0 slicer
+Xsd0 inp_d0 inn_d0 clk_d trim5 trim4 trim3 trim2 trim1 trim0 sd0 sd0b vbs_la vdd 0 slicer
+Xsd1 inp_d1 inn_d1 clk_db trim5 trim4 trim3 trim2 trim1 trim0 sd1 sd1b vbs_la vdd 0 slicer
+Xse0 inp_e0 inn_e0 clk_e trim5 trim4 trim3 trim2 trim1 trim0 se0 se0b vbs_la vdd 0 slicer
+Xse1 inp_e1 inn_e1 clk_eb trim5 trim4 trim3 trim2 trim1 trim0 se1 se1b vbs_la vdd 0 slicer
 
 * divider and demultiplexers as in the lane
 Xdivider clk_d clk_db rstb ck4 ck4b ck2 ck2b vdd_divider 0 divider

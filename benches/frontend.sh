@@ -35,7 +35,7 @@ Rtrim ctrim trim 1k
 $(for phase in 0 1 2 3; do
   echo "Vck$phase cck$phase 0 PULSE(0 {vdd} $(awk -v p=$phase 'BEGIN { print 31.25 * p }')p 15p 15p 47.5p 125p)"
   echo "Rck$phase cck$phase ck$phase 100"
-  echo "Xs$phase slp sln ck$phase trim trim trim trim trim trim q$phase qb$phase vbn_la vlane 0 slicer"
+  echo "Xs$phase slp sln ck$phase trim trim trim trim trim trim q$phase qb$phase vbs_la vlane 0 slicer"
   echo "Cq$phase q$phase 0 1f"
 done)
 

@@ -28,10 +28,10 @@ Xla inp inn outp outn cal_en vbn_la vbs_la vdd 0 la
 * The clock is held high, because with it low the slicer tail floats and the operating point fails.
 Vclock clock 0 {vdd}
 Rtrim trim 0 1k
-Xslicer1 outp outn clock trim trim trim trim trim trim q1 qb1 vbn_la rest 0 slicer
-Xslicer2 outp outn clock trim trim trim trim trim trim q2 qb2 vbn_la rest 0 slicer
-Xslicer3 outp outn clock trim trim trim trim trim trim q3 qb3 vbn_la rest 0 slicer
-Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 vbn_la rest 0 slicer
+Xslicer1 outp outn clock trim trim trim trim trim trim q1 qb1 vbs_la rest 0 slicer
+Xslicer2 outp outn clock trim trim trim trim trim trim q2 qb2 vbs_la rest 0 slicer
+Xslicer3 outp outn clock trim trim trim trim trim trim q3 qb3 vbs_la rest 0 slicer
+Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 vbs_la rest 0 slicer
 
 .options klu
 .control

@@ -34,10 +34,10 @@ Rck0 cck0 ck0 {100*res_scale}
 Rck1 cck1 ck1 {100*res_scale}
 Rck2 cck2 ck2 {100*res_scale}
 Rck3 cck3 ck3 {100*res_scale}
-Xs0 slp sln ck0 trim trim trim trim trim trim q0 qb0 vbn_la vdd 0 slicer
-Xs1 slp sln ck1 trim trim trim trim trim trim q1 qb1 vbn_la vdd 0 slicer
-Xs2 slp sln ck2 trim trim trim trim trim trim q2 qb2 vbn_la vdd 0 slicer
-Xs3 slp sln ck3 trim trim trim trim trim trim q3 qb3 vbn_la vdd 0 slicer
+Xs0 slp sln ck0 trim trim trim trim trim trim q0 qb0 vbs_la vdd 0 slicer
+Xs1 slp sln ck1 trim trim trim trim trim trim q1 qb1 vbs_la vdd 0 slicer
+Xs2 slp sln ck2 trim trim trim trim trim trim q2 qb2 vbs_la vdd 0 slicer
+Xs3 slp sln ck3 trim trim trim trim trim trim q3 qb3 vbs_la vdd 0 slicer
 
 * retiming latch input on each q
 * The latch is a cell of the demultiplexer, which a deck cannot place alone, so an inverter of its size stands in.

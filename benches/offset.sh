@@ -73,7 +73,7 @@ NET
   echo "* slicers, clocks through 100 Ohm, trims through 1 kOhm"
   for k in 0 1 2 3; do
     name=${slicers[$k]}
-    echo "Xs$name slp sln clk_$name tr${name}_5 tr${name}_4 tr${name}_3 tr${name}_2 tr${name}_1 tr${name}_0 s$name s${name}b vbn_la vdd 0 mismatch_$name"
+    echo "Xs$name slp sln clk_$name tr${name}_5 tr${name}_4 tr${name}_3 tr${name}_2 tr${name}_1 tr${name}_0 s$name s${name}b vbs_la vdd 0 mismatch_$name"
     echo "Cs$name s$name 0 {1f*cap_scale}"
     echo "Rclk_$name cclk_$name clk_$name {100*res_scale}"
     for b in 0 1 2 3 4 5; do

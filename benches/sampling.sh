@@ -105,10 +105,10 @@ $(select_sources sele "$schedule_e")
 $(clock_path none)
 $sources
 Vtrim trim 0 0
-Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vbn_la vdd 0 slicer
-Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vbn_la vdd 0 slicer
-Xslice2 data_p2 data_n2 clk_e trim trim trim trim trim trim q2 qb2 vbn_la vdd 0 slicer
-Xslice3 data_p3 data_n3 clk_eb trim trim trim trim trim trim q3 qb3 vbn_la vdd 0 slicer
+Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vbs_la vdd 0 slicer
+Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vbs_la vdd 0 slicer
+Xslice2 data_p2 data_n2 clk_e trim trim trim trim trim trim q2 qb2 vbs_la vdd 0 slicer
+Xslice3 data_p3 data_n3 clk_eb trim trim trim trim trim trim q3 qb3 vbs_la vdd 0 slicer
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 Cq2 q2 0 1f

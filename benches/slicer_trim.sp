@@ -44,7 +44,7 @@ Iref 0 iref 20u
 Rref iref 0 {1meg*res_scale}
 Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
 
-X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbn_la vdd 0 slicer
+X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbs_la vdd 0 slicer
 
 Nloadq loadq q 0 0 nmos_lvt nfin=2
 Nploadq loadq q bench bench pmos_lvt nfin=2

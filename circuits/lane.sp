@@ -30,10 +30,10 @@ Xckd pidp pidn clk_d clk_db vdd vss clkbuf
 Xcke piep pien clk_e clk_eb vdd vss clkbuf
 
 * slicers
-Xsd0 slp sln clk_d trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 sd0 sd0b vbn_la vdd vss slicer
-Xsd1 slp sln clk_db trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0 sd1 sd1b vbn_la vdd vss slicer
-Xse0 slp sln clk_e tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 se0 se0b vbn_la vdd vss slicer
-Xse1 slp sln clk_eb tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0 se1 se1b vbn_la vdd vss slicer
+Xsd0 slp sln clk_d trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 sd0 sd0b vbs_la vdd vss slicer
+Xsd1 slp sln clk_db trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0 sd1 sd1b vbs_la vdd vss slicer
+Xse0 slp sln clk_e tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 se0 se0b vbs_la vdd vss slicer
+Xse1 slp sln clk_eb tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0 se1 se1b vbs_la vdd vss slicer
 
 * divider and demultiplexers
 Xdiv clk_d clk_db rstb ck4 ck4b ck2 ck2b vdd vss divider

@@ -1,4 +1,4 @@
-.subckt slicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbn vdd vss
+.subckt slicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbs vdd vss
 
 * clocked tail
 Ntail tail clk vss vss nmos_lvt nfin=16 $ pulls the tail down within the clock edge
@@ -36,7 +36,7 @@ Nholdqb qb q resetstack vss nmos_lvt nfin=6 $ stack of two
 Nreset resetstack out vss vss nmos_lvt nfin=6 $ stack of two
 
 * trim reference
-Nreference vtrim vbn vss vss nmos_lvt nfin=2 $ 20 uA from the constant-gm line
+Nreference vtrim vbs vss vss nmos_lvt nfin=2 $ 20 uA from the constant-swing line, whose current follows the slicer's own step over the corners
 Npbias vtrim vtrim vdd vdd pmos_lvt nfin=23 $ 0.87 uA a fin, a mean step of 1.1 to 1.6 mV over the corners
 Ctrim vtrim vss {50f*cap_scale} $ holds vtrim against gate kicks
 
