@@ -36,8 +36,8 @@ Nholdqb qb q resetstack vss nmos_lvt nfin=6 $ stack of two
 Nreset resetstack out vss vss nmos_lvt nfin=6 $ stack of two
 
 * trim reference
-Nreference vtrim vbs vss vss nmos_lvt nfin=2 $ 20 uA from the constant-swing line, whose current follows the slicer's own step over the corners
-Npbias vtrim vtrim vdd vdd pmos_lvt nfin=23 $ 0.87 uA a fin, a mean step of 1.1 to 1.6 mV over the corners
+Nreference vtrim vbs vss vss nmos_lvt nfin=2 $ 20 uA from the constant-swing line, which holds the trim range within 2% over the corners
+Npbias vtrim vtrim vdd vdd pmos_lvt nfin=23 $ 0.87 uA a fin at tt, a mean step of 1.3 mV
 Ctrim vtrim vss {50f*cap_scale} $ holds vtrim against gate kicks
 
 * trim sign lines

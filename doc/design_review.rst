@@ -43,7 +43,7 @@ item also stands in ``signoff/pending``.
        slicer-input differential peaks at 0.051, 0.085 and 0.060 mV at tt,
        ss and ff and reads up to 0.049, 0.080 and 0.030 mV at the sampling
        instants, under the 0.5 mV aimed at, with a mean of 0.017 mV at most
-       (``signoff sim`` at commit d074bac, schematic). The logic's own search
+       (``signoff sim`` at commit 4932435, schematic). The logic's own search
        under mismatch calibrates on the model and in the offset bench (S2).
    * - R3
      - high
@@ -310,11 +310,12 @@ item also stands in ``signoff/pending``.
        source on the opposite integrating node cancel the differential kick:
        ``slicer_tran`` reads 0.55, 0.52 and 0.62 mV differential at tt, ss
        and ff, and 24.1, 15.7 and 35.1 mV common mode, which the added
-       capacitance raises. The trim reference takes its gate from the
-       constant-gm line vbn_la through a new slicer port, and the block
-       stage's trim deck reads a range of -39.1 to +37.9, -48.8 to +48.6 and
-       -33.5 to +33.5 mV at tt, ss and ff (``signoff sim`` at commit
-       d074bac, schematic).
+       capacitance raises (``signoff sim`` at commit 4932435, schematic).
+       The trim reference takes its gate from the constant-swing line vbs_la
+       through a new slicer port, and the block stage's trim deck reads
+       -40.1 to +38.8, -40.6 to +41.4 and -40.3 to +40.1 mV from code -31
+       to +31 at tt, ss and ff (``signoff sim`` of the model bench at commit
+       4932435, schematic).
    * - R26
      - critical
      - A capacitor across the feedback resistors cannot give 45 degrees at

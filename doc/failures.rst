@@ -244,7 +244,19 @@ Negative trim line through a resistor
    against +49.4 mV at code +31. The line was held only through the
    resistor, so the leakage into it at 105 C lifted it and the cells' gates
    with it. An NMOS pass device from vtrim, on at a negative code, replaced
-   the resistor, and code -31 reads -48.8 mV there.
+   the resistor, after which codes -31 and +31 read -48.8 and +48.6 mV there.
+
+Trim range on the constant-gm line
+   With the trim reference on the constant-gm line vbn_la, the block stage's
+   trim deck read 77.0, 97.4 and 67.0 mV from code -31 to +31 at tt, ss and
+   ff, a wider spread than the 99.2, 92.5 and 110.1 mV of the earlier
+   reference gated from vdd (the same decks run with the earlier slicer in
+   ngspice). The line's current hardly moves over the corners
+   (9.5 to 11.1 uA a fin), while the threshold that a unit of trim current
+   buys falls by about a third from ss to ff. The reference now takes its
+   gate from the constant-swing line vbs_la, whose current rises from ss to
+   ff at about that rate (7.9 to 13.4 uA a fin), and the range reads 78.9,
+   82.0 and 80.5 mV.
 
 Crossed corners on a fixed bias
    At ss with passives at 0.8 the TIA and LA gains fell with their load
