@@ -135,7 +135,7 @@ slicer_loads() {
   echo "Vhold_clock hold_clock 0 0"
   echo "Vhold_trim hold_trim 0 0"
   for index in 0 1 2 3; do
-    echo "Xload$index $input_p $input_n hold_clock hold_trim hold_trim hold_trim hold_trim hold_trim hold_trim load_q$index load_qb$index vdd 0 slicer"
+    echo "Xload$index $input_p $input_n hold_clock hold_trim hold_trim hold_trim hold_trim hold_trim hold_trim load_q$index load_qb$index vbs_la vdd 0 slicer"
     echo "Cload_q$index load_q$index 0 1f"
   done
 }
@@ -194,7 +194,7 @@ NET
     echo "Vstatic_trim static_trim 0 0"
     index=0
     for clock in clk_d clk_db clk_e clk_eb; do
-      echo "Xslice$index static_p static_n $clock static_trim static_trim static_trim static_trim static_trim static_trim slice_q$index slice_qb$index vdd 0 slicer"
+      echo "Xslice$index static_p static_n $clock static_trim static_trim static_trim static_trim static_trim static_trim slice_q$index slice_qb$index vbs_la vdd 0 slicer"
       echo "Cslice_q$index slice_q$index 0 1f"
       index=$((index + 1))
     done

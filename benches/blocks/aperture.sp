@@ -15,6 +15,8 @@
 .func window(centre) 'max(0, min(1, (time - centre)/10e-12 + 0.5))*max(0, min(1, (centre + 50e-12 - time)/10e-12 + 0.5))'
 
 Vdd vdd 0 {vdd}
+* the trim reference's line
+.include $ROOT/benches/blocks/bias.inc
 .include replay_aperture.inc
 .include $ROOT/benches/blocks/loaded_clock.inc
 Vwhen when 0 0
@@ -25,8 +27,8 @@ Bn0 data_n0 0 v = {la_common} - v(data0)/2
 Bp1 data_p1 0 v = {la_common} + v(data1)/2
 Bn1 data_n1 0 v = {la_common} - v(data1)/2
 Vtrim trim 0 0
-Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vdd 0 sampler
-Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vdd 0 sampler
+Xslice0 data_p0 data_n0 clk_d trim trim trim trim trim trim q0 qb0 vbs_la vdd 0 sampler
+Xslice1 data_p1 data_n1 clk_db trim trim trim trim trim trim q1 qb1 vbs_la vdd 0 sampler
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 

@@ -33,10 +33,10 @@ Bdifference difference 0 v = v(slp) - v(sln)
 Bdecided decided 0 v = v(q0) - v(qb0)
 Vtrim trim 0 0
 Vhold_clock hold_clock 0 0
-Xslice0 slp sln clk_d trim trim trim trim trim trim q0 qb0 vdd 0 sampler
-Xslice1 slp sln clk_db trim trim trim trim trim trim q1 qb1 vdd 0 sampler
-Xslice2 slp sln hold_clock trim trim trim trim trim trim q2 qb2 vdd 0 sampler
-Xslice3 slp sln hold_clock trim trim trim trim trim trim q3 qb3 vdd 0 sampler
+Xslice0 slp sln clk_d trim trim trim trim trim trim q0 qb0 vbs_la vdd 0 sampler
+Xslice1 slp sln clk_db trim trim trim trim trim trim q1 qb1 vbs_la vdd 0 sampler
+Xslice2 slp sln hold_clock trim trim trim trim trim trim q2 qb2 vbs_la vdd 0 sampler
+Xslice3 slp sln hold_clock trim trim trim trim trim trim q3 qb3 vbs_la vdd 0 sampler
 Cq0 q0 0 1f
 Cq1 q1 0 1f
 Cq2 q2 0 1f

@@ -7,6 +7,8 @@
 .csparam trim_stop={trim_stop}
 
 Vdd vdd 0 {vdd}
+* the trim reference's line
+.include $ROOT/benches/blocks/bias.inc
 .include replica.inc
 
 * trial difference through the la load resistance
@@ -33,7 +35,7 @@ Vt0 drive0 0 0
 Rt0 drive0 trim0 1k
 
 * q into the retiming latch
-X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 sampler
+X1 inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vbs_la vdd 0 sampler
 Vlatch_open latch_open 0 0
 Xlatch q latch_open vdd latched vdd 0 demux_latch
 Cw_q q 0 {0.15f*cap_scale}
