@@ -56,6 +56,16 @@ check: test detector-check model
 plots: meas
 	tools/plots.sh
 
+# the logic through the stock OpenROAD flow, and its routed layout for the datasheet
+FLOW_RUN ?= build/flow
+.PHONY: flow layout-plot
+
+flow:
+	SIGNOFF_DIR=$(FLOW_RUN) bash flow/run.sh
+
+layout-plot:
+	$${PYTHON_EXE:-python3} tools/layout_plot.py $(FLOW_RUN)/flow doc/plots/lane_logic_layout.png
+
 # crossed corners, outside CI
 # The temperature crossings keep their process corner's passive scale (1.2 at
 # ss_cold, 0.8 at ff_hot), as benches/crossed.toml sets out. The table is

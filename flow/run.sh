@@ -1,0 +1,134 @@
+#!/usr/bin/env bash
+# The lane logic through the stock ORFS flow on ASAP7, routed and timed at the slow and fast corners.
+set -euo pipefail
+
+root=$(pwd)
+run_dir=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
+cores=${NUM_CORES:-2}
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+command -v openroad > /dev/null || { echo "openroad missing" >&2; exit 1; }
+command -v yosys > /dev/null || { echo "yosys missing" >&2; exit 1; }
+command -v klayout > /dev/null || { echo "klayout missing" >&2; exit 1; }
+
+# run folder
+rm -rf "$run_dir/flow"
+mkdir -p "$run_dir/flow/rtl"
+flow=$run_dir/flow
+cp flow/config.mk flow/constraint.sdc "$flow/"
+cp rtl/files.f "$flow/rtl/"
+while read -r source; do
+  [ -n "$source" ] && cp "$source" "$flow/rtl/"
+done < rtl/files.f
+
+# The placer's buffer removal would take the cell that carries a generated
+# clock, and the clock with it, so that cell is kept.
+cat > "$flow/keep_clocks.tcl" <<'TCL'
+foreach clock [all_clocks] {
+  if { [get_property $clock is_generated] } {
+    foreach pin [get_property $clock sources] {
+      set_dont_touch [get_cells -of_objects $pin]
+      puts "kept [get_full_name [get_cells -of_objects $pin]] for [get_name $clock]"
+    }
+  }
+}
+TCL
+
+# The flow drops SDC_FILE before the tree is built, so the SDC comes back
+# under a name of its own for the repair after the tree, with the derates
+# that the figures below are timed with.
+cat > "$flow/post_cts.tcl" <<'TCL'
+set ::clock_tree_built 1
+source $::env(LANE_FLOW_SDC)
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
+TCL
+export LANE_FLOW_SDC=$flow/constraint.sdc
+
+/usr/bin/time -o "$run_dir/flow_time.txt" -f "%e %U %S" \
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" NUM_CORES="$cores" finish drc \
+  > "$run_dir/flow.log" 2>&1 || { tail -30 "$run_dir/flow.log" >&2; echo "the flow stopped" >&2; exit 1; }
+read -r wall user system < "$run_dir/flow_time.txt"
+results=$flow/results/asap7/lane_logic/base
+reports=$flow/reports/asap7/lane_logic/base
+for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt" "$reports/6_drc_count.rpt"; do
+  [ -f "$file" ] || { echo "the flow left no $file" >&2; exit 1; }
+done
+
+# violations left by the router and found by the KLayout deck
+route_violations=$(grep -c "^violation type" "$reports/5_route_drc.rpt" || true)
+drc_violations=$(tr -d '[:space:]' < "$reports/6_drc_count.rpt")
+[[ $route_violations =~ ^[0-9]+$ && $drc_violations =~ ^[0-9]+$ ]] \
+  || { echo "unparsed violation reports" >&2; exit 1; }
+
+# one corner loaded at a time, on the extracted layout, with the derates
+cat > "$run_dir/timing.tcl" <<'TCL'
+source $::env(PLATFORM_TCL)
+foreach library $::env(TIMING_LIBS) { read_liberty $library }
+read_db $::env(TIMING_RESULTS)/6_final.odb
+set ::clock_tree_built 1
+read_sdc $::env(LANE_FLOW_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(TIMING_RESULTS)/6_final.spef
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set unconstrained 0
+foreach finding [sta::check_timing_cmd 0 0 0 1 1 1 1] {
+  puts "finding: [lindex $finding 0]"
+  if { [string match "*unconstrained endpoint*" [lindex $finding 0]] } {
+    set unconstrained [expr { [llength $finding] - 1 }]
+  }
+}
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} > $::env(TIMING_CORNER)_setup.rpt
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} > $::env(TIMING_CORNER)_hold.rpt
+puts "result setup_ps [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "result hold_ps [sta::format_time [sta::worst_slack_cmd min] 4]"
+puts "result unconstrained $unconstrained"
+TCL
+
+libraries() {
+  make -s -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" "print-$1" \
+    | sed -n "s/^$1: //p"
+}
+export TIMING_RESULTS=$results
+export PLATFORM_TCL=$FLOW_HOME/platforms/asap7/liberty_suppressions.tcl
+number='^-?[0-9]+([.][0-9]+)?$'
+declare -A slack
+unconstrained=0
+cd "$run_dir"
+for corner in slow fast; do
+  upper=${corner^^}
+  TIMING_LIBS=$(libraries "${upper}_LIB_FILES")
+  [ -n "$TIMING_LIBS" ] || { echo "no $corner libraries" >&2; exit 1; }
+  TIMING_CORNER=$corner TIMING_LIBS=$TIMING_LIBS \
+    openroad -no_init -no_splash -threads "$cores" -exit timing.tcl > "timing_$corner.log" 2>&1 \
+    || { tail -20 "timing_$corner.log" >&2; echo "timing at $corner failed" >&2; exit 1; }
+  grep "^finding: " "timing_$corner.log" >&2 || true
+  setup=$(awk '$1 == "result" && $2 == "setup_ps" { print $3 }' "timing_$corner.log")
+  hold=$(awk '$1 == "result" && $2 == "hold_ps" { print $3 }' "timing_$corner.log")
+  open=$(awk '$1 == "result" && $2 == "unconstrained" { print $3 }' "timing_$corner.log")
+  [[ $setup =~ $number && $hold =~ $number && $open =~ ^[0-9]+$ ]] \
+    || { echo "unparsed timing at $corner: setup '$setup', hold '$hold', unconstrained '$open'" >&2; exit 1; }
+  slack[setup_$corner]=$setup
+  slack[hold_$corner]=$hold
+  unconstrained=$((unconstrained > open ? unconstrained : open))
+done
+
+echo "route_violations = $route_violations"
+echo "drc_violations = $drc_violations"
+echo "violations = $((route_violations + drc_violations))"
+for corner in slow fast; do
+  for check in setup hold; do
+    awk -v name="${check}_slack_${corner}_ns" -v ps="${slack[${check}_$corner]}" \
+      'BEGIN { printf "%s = %.4f\n", name, ps / 1000 }'
+  done
+done
+echo "unconstrained_endpoints = $unconstrained"
+echo "flow_wall_s = $wall"
+awk -v user="$user" -v system="$system" 'BEGIN { printf "flow_cpu_s = %.1f\n", user + system }'
+[ "$unconstrained" -eq 0 ] || { echo "$unconstrained endpoints are unconstrained" >&2; exit 1; }
