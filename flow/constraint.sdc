@@ -13,7 +13,9 @@ create_generated_clock -name word_clk -source [get_ports ck2] -divide_by 4 \
 # word before are loaded at slot 3, two ck2 cycles before word_clk rises,
 # and held for four. Only these registers get two ck2 cycles of setup, and
 # their hold is checked at the launch edge.
-set crossing [get_cells {capture.data_word* capture.edge_word* capture.offset_count*}]
+# The flow names each register's tie cell after it, so the registers are
+# found by their clock pins.
+set crossing [get_cells -of_objects [get_pins {capture.data_word*/CLK capture.edge_word*/CLK capture.offset_count*/CLK}]]
 if { [llength $crossing] != 70 } {
   error "expected 70 slot 3 registers in capture, found [llength $crossing]"
 }
