@@ -10,6 +10,11 @@ export PRE_FLOORPLAN_TCL = $(flow_dir)/keep_clocks.tcl
 export ABC_CLOCK_PERIOD_IN_PS = 500
 export SYNTH_HDL_FRONTEND = slang
 
+# Hold repair stops with ODB-1200 on the half adders that the platform's
+# adder map puts into the vote's population count, so adders are mapped as
+# plain gates.
+export ADDER_MAP_FILE =
+
 # synthesis maps on the slow library, the flow repairs both
 export CORNER = WC
 export CORNERS = slow fast
