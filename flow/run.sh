@@ -49,17 +49,17 @@ check_placement -verbose
 TCL
 export LANE_FLOW_SDC=$flow/constraint.sdc
 
-# The KLayout deck's front-end rules, well to LIG, check the kit's own cells,
-# which the flow places but does not draw, and on this layout they had not
-# finished after twelve minutes. The run-time copy keeps the rules from V0 up and the
-# thread count of the flow.
+# The KLayout deck's rules below M2 check the kit's own cells, which the flow
+# places but does not draw, and on this layout they had not finished after
+# twelve minutes. The run-time copy keeps the rules of the routing layers,
+# M2 and V1 up, and the flow's thread count.
 deck=$FLOW_HOME/platforms/asap7/drc/asap7.lydrc
 awk -v cores="$cores" '
   /^###   WELL/ { skip = 1 }
-  /^###   V0/ { skip = 0 }
+  /^###   M2/ { skip = 0 }
   /^threads\(/ { print "threads(" cores ")"; next }
   !skip { print }' "$deck" > "$flow/routing.lydrc"
-grep -q "^threads($cores)" "$flow/routing.lydrc" && grep -q "^###   V0" "$flow/routing.lydrc" \
+grep -q "^threads($cores)" "$flow/routing.lydrc" && grep -q "^###   V1" "$flow/routing.lydrc" \
   || { echo "the KLayout deck is not laid out as expected" >&2; exit 1; }
 
 /usr/bin/time -o "$run_dir/flow_time.txt" -f "%e %U %S" \

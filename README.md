@@ -58,6 +58,8 @@ tools/setup.sh && make lane
 tools/setup.sh && make check
 ```
 
+`make flow` runs the logic through the kit's stock OpenROAD flow on ASAP7 in `build/flow`, as the sign-off's bench `flow` does in its own folder, and prints the routing and DRC violations, the worst setup and hold slack at the slow and fast corners with a 5% derate, and the unconstrained endpoints. `make layout-plot` then draws `doc/plots/lane_logic_layout.png` from that run's GDS.
+
 `make crossed` runs each block's shortest bench and the operating point of the whole transistor lane at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
 `make wireloads` runs every bench that carries a row at tt, ss and ff in two copies of the project, one as it is and one with every wire load in `circuits/` doubled to 0.3 fF, and writes `doc/wireloads.rst` with the figures and their margins side by side. CI does not run it, and it takes about 13 CPU hours.
