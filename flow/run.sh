@@ -76,8 +76,10 @@ done
 # violations left by the router and found by the KLayout deck
 route_violations=$(grep -c "^violation type" "$reports/5_route_drc.rpt" || true)
 drc_violations=$(tr -d '[:space:]' < "$reports/6_drc_count.rpt")
-[[ $route_violations =~ ^[0-9]+$ && $drc_violations =~ ^[0-9]+$ ]] \
-  || { echo "unparsed violation reports" >&2; exit 1; }
+logged=$(awk '/Number of violations = / { count = $NF } END { sub(/[.]$/, "", count); print count }' \
+  "$flow/logs/asap7/lane_logic/base/5_2_route.log")
+[[ $route_violations =~ ^[0-9]+$ && $drc_violations =~ ^[0-9]+$ && $logged == "$route_violations" ]] \
+  || { echo "unparsed violation reports (router's log $logged, report $route_violations, deck $drc_violations)" >&2; exit 1; }
 
 # one corner loaded at a time, on the extracted layout, with the derates
 cat > "$run_dir/timing.tcl" <<'TCL'
