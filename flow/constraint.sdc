@@ -41,3 +41,6 @@ set_output_delay -clock word_clk 400 $outputs
 # that it is not an unconstrained endpoint.
 set_output_delay -clock word_clk 400 [get_ports word_clk]
 set_load 2 $outputs
+
+# the word clock leaves within a ck2 cycle of the ck2 edge that toggles it
+set_output_delay -clock ck2 0 [get_ports word_clk]
