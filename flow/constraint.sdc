@@ -36,10 +36,6 @@ set_false_path -from [get_ports rst_n]
 set_input_delay -clock word_clk 400 [get_ports {reg_write reg_address[*] reg_write_data[*]}]
 set outputs [get_ports {reg_read_data[*] seld[*] sele[*] trim_d0[*] trim_d1[*] trim_e0[*] trim_e1[*] cal_en word[*] locked failed}]
 set_output_delay -clock word_clk 400 $outputs
-
-# The word clock leaves as a clock. Its port gets the outputs' delay only so
-# that it is not an unconstrained endpoint.
-set_output_delay -clock word_clk 400 [get_ports word_clk]
 set_load 2 $outputs
 
 # the word clock leaves within a ck2 cycle of the ck2 edge that toggles it
