@@ -146,5 +146,5 @@ for corner in slow fast; do
 done
 echo "unconstrained_endpoints = $unconstrained"
 echo "flow_wall_s = $wall"
-awk -v user="$user" -v system="$system" 'BEGIN { printf "flow_cpu_s = %.1f\n", user + system }'
+awk -v user="$user" -v kernel="$system" 'BEGIN { printf "flow_cpu_s = %.1f\n", user + kernel }'
 [ "$unconstrained" -eq 0 ] || { echo "$unconstrained endpoints are unconstrained" >&2; exit 1; }
