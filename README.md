@@ -58,6 +58,8 @@ tools/setup.sh && make lane
 tools/setup.sh && make check
 ```
 
+`make flow` runs the logic through the kit's stock OpenROAD flow on ASAP7 in `build/flow`, as the sign-off's bench `flow` does in its own folder, and prints the routing and DRC violations, the worst setup and hold slack at the slow and fast corners with a 5% derate, and the unconstrained endpoints. `make layout-plot` then draws `doc/plots/lane_logic_layout.png` from that run's GDS.
+
 `make crossed` runs each block's shortest bench and the operating point of the whole transistor lane at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
 `make wireloads` runs every bench that carries a row at tt, ss and ff in two copies of the project, one as it is and one with every wire load in `circuits/` doubled to 0.3 fF, and writes `doc/wireloads.rst` with the figures and their margins side by side. CI does not run it, and it takes about 13 CPU hours.
@@ -73,6 +75,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `model/` | the lane model around the Verilated logic (`make model`) |
 | `benches/` | ngspice decks and command benches: the lane and model script, the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the TIA's loop-gain and step benches, the bias start-up deck, the whole lane's operating point, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
 | `benches/blocks/` | the block decks that measure the lane model's parameters at a corner and their shared netlist fragments, run by `benches/blocks.sh` |
+| `flow/` | the logic's OpenROAD flow on ASAP7: its ORFS configuration, SDC and the script that runs it and prints the bench's figures (`make flow`) |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
 | `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
 | `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
@@ -81,4 +84,4 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `signoff/` | the locked limits, the configuration `lane.toml` and the open list `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
 
-The lane20 bench and the logic's OpenROAD flow are not built yet. The list of what is open is `signoff/pending`.
+The lane20 bench is not built yet. The list of what is open is `signoff/pending`.
