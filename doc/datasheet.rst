@@ -57,8 +57,13 @@ Blocks
        1.15 pF, dummy pair 32 fins with 1 kOhm a leg.
    * - slicer
      - StrongARM with NAND SR latch and a signed 6-bit trim by current into
-       the integrating nodes.
-     - 12-fin input pair, 16-fin clocked tail, one trim cell a bit and sign.
+       the integrating nodes. Two neutralising devices, each with its gate on
+       one input and its channel on the other side's integrating node,
+       cancel the input pair's differential kickback. The trim current's
+       reference takes its gate from the constant-swing line ``vbs``.
+     - 12-fin input pair, 6-fin neutralisers, 16-fin clocked tail, binary
+       trim cells switched at their gates from two sign lines driven by
+       trim5, one inverter a bit for both sides, 66 devices.
    * - pi
      - Current-mode interpolator of 16 unit cells, each steered to I, Q, Ib
        or Qb by a 2-bit Gray select. Code n puts n mod 16 cells on the next
@@ -1451,8 +1456,8 @@ budgeted figure stands beside the measured one and names its run.
      - ``la_ac``, 2026-12-21
    * - Four slicers with trim
      - 1.2
-     - 0.21
-     - ``slicer_tran`` (53 uW each)
+     - 0.17
+     - ``slicer_tran`` (41.8 uW each), commit 4932435
    * - Two interpolators and two clock buffers
      - 7.2
      - 2.09
@@ -1469,6 +1474,77 @@ budgeted figure stands beside the measured one and names its run.
      - 25.2 (1.58 pJ/bit)
      - 11.23 (0.70 pJ/bit)
      - ``lane``, CI run
+
+Device evaluation is 85 to 90% of the lane deck's CPU, and the slicers,
+interpolators and demultiplexers also carry most of the clock power, so each
+block has a transistor budget and the lane is held to 1,500 devices.
+``make devices`` counts the schematic (``tools/devices.py``), and the lane
+bench prints the count as ``lane_devices``.
+
+.. list-table:: Device budget (transistors)
+   :header-rows: 1
+   :widths: 12 8 10 10 60
+
+   * - Block
+     - Copies
+     - Budget a copy
+     - Schematic a copy
+     - Reason
+   * - bias
+     - 1
+     - 29
+     - 29
+     - two loops with start-ups, cascoded mirrors and four lines
+   * - tia
+     - 1
+     - 38
+     - 38
+     - three stages a side, active feedback, zero path and tails
+   * - la
+     - 1
+     - 28
+     - 28
+     - three CML stages, offset loop, dummy pair
+   * - pi
+     - 2
+     - 304
+     - 304
+     - 16 unit cells of 19, the least that the 64-code Gray map allows
+   * - clkbuf
+     - 2
+     - 20
+     - 20
+     - converter and driver chain
+   * - slicer
+     - 4
+     - 66
+     - 66
+     - comparator, SR latch, neutralisers and a 6-bit trim with one inverter a bit
+   * - divider
+     - 1
+     - 60
+     - 60
+     - two toggles with reset gates
+   * - demux
+     - 4
+     - 96
+     - 152
+     - 18 latches; the static latch has 8 devices, the dynamic one 4
+   * - clkload
+     - 1
+     - 4
+     - 4
+     - gate-load copy
+   * - lane
+     - 1
+     - 1,500
+     - 1,679
+     - the budgets add up to 1,455
+
+The demultiplexer is over its budget. A version of 90 devices with dynamic
+latches kept every retiming slack at tt, ss and ff_hot but left ngspice with
+no operating point at ff and at ss, 0.665 V and -20 C (design failures), so
+the lane stays at 1,679 devices (pending ``review-r21``).
 
 .. list-table:: Input-referred noise to 12 GHz (limit 3 uA rms at ss, 105 C, passives +20%)
    :header-rows: 1

@@ -502,3 +502,32 @@ Slicer hysteresis (open)
    and the sampling instant moves about 1 ps with the previous decision. The
    model takes one threshold and one instant a slicer, so the trim table at
    ss is uncertain by about 1 mV.
+
+Logic flow
+----------
+
+Population count on the platform's half adders
+   The flow's hold repair stopped with ODB-1200 on a half adder that the
+   platform's adder map put into the vote's population count. The adder
+   map is left empty, so adders are mapped as plain gates.
+
+Crossing registers found by name
+   The SDC found the 70 slot 3 registers by their names, and after the tree
+   was built the pattern matched 140 cells, because the flow names each
+   register's tie cell after it. The SDC now takes the cells of the
+   registers' clock pins, and stops if it finds other than 70.
+
+Design-rule deck on the kit's own cells
+   The KLayout deck had not finished after 12 minutes on its rules below
+   M2, which check the cells that the kit draws. The flow script runs a
+   copy of the deck with the rules from M2 and V1 up and the flow's thread
+   count.
+
+Word clock late at its registers (open)
+   With the word clock taken from ``slot[1]``, which synthesis had merged
+   with the divider, through an INVx1 into its buffer, the word clock
+   reached its registers about 520 ps after ck2 reached the slot 3
+   registers at the slow corner, and 158 crossing endpoints missed hold
+   (-0.345 ns slow, -0.179 ns fast, ``make flow`` on the logic at commit
+   503199d). The flow's hold repair stopped with RSZ-0064. The word clock
+   now toggles on a flop of its own.
