@@ -250,7 +250,17 @@ item also stands in ``signoff/pending``.
      - A population-count vote, the registered integral in the proportional
        path, a kept divider flop for the word clock and a two-cycle
        constraint on the crossing.
-     - Not built yet (pending ``flow`` and the five flow rows).
+     - The vote is a population count of each ck2 group's up and down
+       masks, the first three groups counted in the capture and carried
+       across with the word, the last one from the captured word; the loop
+       forms every register for both signs of the vote from registers alone,
+       with the step on the registered integral; the sweep score, the
+       checker's count and the calibration balance are registered; the word
+       clock toggles on its own flop into a kept BUFx4. ``make flow`` at
+       commit 5353a54 (routed layout, one corner loaded at a time, 5%
+       derate) reads setup slack +0.059 ns slow and +0.170 ns fast and no
+       unconstrained endpoint; hold and the KLayout markers are still open
+       (see R29 and the flow rows in pending).
    * - R21
      - high
      - The sign-off takes about two hours on 8 cores, 85 to 90% of the lane
@@ -266,8 +276,18 @@ item also stands in ``signoff/pending``.
        0.907011 UI, 0.701723 pJ/bit), the deck took 78.1 against 88.7 CPU s
        per ns (0.88) and its operating point 190 against 631 iterations; the
        block stage's trim thresholds at negative codes moved by up to
-       0.57 mV (pending ``trim-search-start-state``). The device budget and the lighter block stage are not
-       built yet (pending ``review-r21``).
+       0.57 mV (pending ``trim-search-start-state``). The slicer went from
+       123 to 66 devices and the lane from 1,907 to 1,679 (``make devices``);
+       the lane bench at commit 9ec3003 (``signoff sim`` at tt, ss and ff,
+       schematic) holds every row with 0 errors in 264 bits and takes 2.04,
+       1.91 and 2.02 CPU s a bit, with the block stage at 349, 326 and
+       559 CPU s. A demultiplexer of 90 devices on dynamic latches lost the
+       operating point at ff and at ss, 0.665 V and -20 C, so the lane stays
+       over its 1,500 devices. The block decks are plain ngspice files
+       under ``benches/blocks``; the edge deck's search runs one transient
+       fewer, and the trim, clock, aperture and delay decks are already at
+       the fewest transients that their settling and resolution allow
+       (pending ``review-r21``).
    * - R22
      - high
      - The bias was a plain mirror of the bench's 20 uA through 2-fin
@@ -365,7 +385,16 @@ item also stands in ``signoff/pending``.
      - The generated clock on a kept flop or a dont_touch buffer, setup and
        hold multipliers only on the slot-3 registers, zero unconstrained
        endpoints.
-     - Not built yet (pending ``flow``).
+     - The SDC declares the word clock on the kept buffer's output, finds
+       the 70 slot 3 registers by their clock pins and stops if it finds
+       another count, and puts -setup -start 2 and -hold -start 1 on them
+       alone. The flow bench prints the unconstrained endpoints and fails
+       on any (0 at commit 5353a54). The zero-cycle hold check then fails
+       by the skew of the word clock's tree, which reaches its registers
+       475 ps after its source edge against 77 ps for ck2 at the slow
+       corner (-0.258 ns slow, -0.135 ns fast), and is open in pending. The
+       fault ``crossing_exception`` drops the crossing's exception and the
+       setup row at the slow corner must fail.
    * - R30
      - high
      - The margin comparison folds one eye over both data slicers at one

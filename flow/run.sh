@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(pwd)
 run_dir=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-4}
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
 command -v openroad > /dev/null || { echo "openroad missing" >&2; exit 1; }
 command -v yosys > /dev/null || { echo "yosys missing" >&2; exit 1; }
