@@ -1293,6 +1293,68 @@ scaled until the largest reads 60 mV made the search end at its range, with
 fail reason ``calibration_range`` and that slicer's range flag, at every
 corner.
 
+Logic layout
+------------
+
+The logic goes through the kit's stock OpenROAD flow on the ASAP7 cells
+(``flow/``: ``config.mk``, ``constraint.sdc`` and ``run.sh``; ``make flow``
+and the sign-off's bench ``flow``). Synthesis maps on the slow library, the
+flow repairs at the slow and fast corners, and the bench times the routed
+layout with its extracted parasitics one corner at a time with a 5% derate.
+The SDC is in ps and fF.
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - Item
+     - Constraint
+   * - ``ck2``
+     - 500 ps on its port
+   * - word clock
+     - generated, divide by 4, on the output of the kept buffer
+       ``capture.word_buffer.buffer``
+   * - crossing from ck2 into the word clock
+     - ``-setup -start 2`` and ``-hold -start 1`` on the 70 registers
+       loaded at slot 3 alone
+   * - demultiplexer outputs
+     - input delay from the fall of ck2, 48.1 ps max and 21.1 ps min
+       (``demux_r4`` at ss and ff)
+   * - register bus and outputs
+     - 400 ps against the word clock, 2 fF a load
+   * - ``rst_n``
+     - false path, synchronised on each clock
+
+.. list-table:: Routed logic (``make flow`` at commit 5353a54, extracted layout)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after synthesis
+     - 9,541, 1,320 um2
+   * - die
+     - 58.2 um square, 50% utilisation
+   * - routing violations left by the detailed router
+     - 0
+   * - KLayout markers from M2 up
+     - 182 (pending ``lane:spec:flow_violations``)
+   * - setup slack, slow and fast corner
+     - +0.059 ns, +0.170 ns
+   * - hold slack, slow and fast corner
+     - -0.258 ns, -0.135 ns (pending)
+   * - unconstrained endpoints
+     - 0
+   * - wall time, CPU
+     - 1,922 s on 4 threads, 3,223 CPU s
+
+The hold misses are on the crossing and the word clock's reset
+synchroniser. The word clock's tree reaches its registers 475 ps after the
+source edge against 77 ps for ck2 at the slow corner, and the zero-cycle
+hold check of the crossing fails by that skew. The KLayout deck's rules
+below M2 check the kit's own cells and are left out of the run-time copy.
+
+.. image:: plots/lane_logic_layout.png
+   :width: 60%
+
 Integration rules
 -----------------
 
