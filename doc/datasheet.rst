@@ -1603,10 +1603,11 @@ bench prints the count as ``lane_devices``.
      - 1,679
      - the budgets add up to 1,455
 
-The demultiplexer is over its budget. A version of 90 devices with dynamic
-latches kept every retiming slack at tt, ss and ff_hot but left ngspice with
-no operating point at ff and at ss, 0.665 V and -20 C (design failures), so
-the lane stays at 1,679 devices (pending ``review-r21``).
+The demultiplexer is over its budget. Versions of 90 devices with dynamic
+latches either left ngspice with no operating point at ff and at ss,
+0.665 V and -20 C, or, with keepers, missed the split's slack at tt and ss
+(design failures), so the lane stays at 1,679 devices (pending
+``review-r21``).
 
 .. list-table:: Input-referred noise to 12 GHz (limit 3 uA rms at ss, 105 C, passives +20%)
    :header-rows: 1

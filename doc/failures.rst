@@ -338,6 +338,40 @@ Hold side of the latch sweep
    the run never reached the failing window. The bench tracks the earliest and
    latest failing offsets, with a phased data source for each latch.
 
+Dynamic demultiplexer within its device budget (open)
+   To bring the lane under 1,500 devices, the demultiplexer's static latches
+   (8 devices) were replaced by dynamic ones, a pass gate into an inverter,
+   90 devices a demultiplexer against 152. Three versions were run.
+
+   The first kept the static latch order and read a one on q0 of all four
+   demultiplexers in the first checked word of ``demux_r3`` at tt. The even
+   slots went through a flop on the fall of ck4, whose master is shut while
+   the divider holds ck4 low in reset, and each shut dynamic latch follows
+   its input through leakage from the operating point. The even slots were
+   then delayed a slot on ``ck_align`` and sampled on the rise of ck4, so
+   every latch that feeds the first word is open during reset. Every
+   retiming slack held at tt, ss and ff_hot (split at least 15.6 ps, first
+   rank at least 10.8 ps).
+
+   That version found no operating point at ff or at ss, 0.665 V and
+   -20 C in ``demux_r3``, ``demux_r4`` and ``div_tran``. At -20 C the gate
+   current of a shut latch's output inverter is comparable to the leakage
+   of its off pass gate, so the storage node drifts from its level with a
+   DC conductance in the picoamp range, and Newton steps on these nodes
+   overshoot until the device currents turn to NaN. ``demux_r4`` added two
+   causes of its own, dynamic characterisation latches and both divider
+   clocks starting high.
+
+   The third version put a 1-fin sram NMOS keeper on the eleven latches
+   that can be shut during reset, in place of the pass gate's NMOS half,
+   and found every operating point, but the PMOS pass brings a low only to
+   its threshold and the keeper finishes it. Latch setup rose to 11 to
+   15 ps at tt and 44 ps at ss, the split's slack in ``demux_r4`` fell to
+   5.8 ps at tt and -0.7 ps at ss, and ``demux_r3`` at ss read -50.4 ps and
+   8 walking errors. The lane keeps the static demultiplexer. A
+   transmission gate with the keeper on the same eleven latches (101
+   devices) was not run.
+
 Lane bench
 ----------
 
