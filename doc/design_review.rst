@@ -392,9 +392,13 @@ item also stands in ``signoff/pending``.
        on any (0 at commit 5353a54). The zero-cycle hold check then fails
        by the skew of the word clock's tree, which reaches its registers
        475 ps after its source edge against 77 ps for ck2 at the slow
-       corner (-0.258 ns slow, -0.135 ns fast), and is open in pending. The
-       fault ``crossing_exception`` drops the crossing's exception and the
-       setup row at the slow corner must fail.
+       corner (-0.258 ns slow, -0.135 ns fast), and is open in pending. With
+       the crossing's exception dropped from the SDC (a planted copy, 2
+       threads) the slow corner's setup slack read -0.003 ns, because the
+       flow's repair nearly closed the crossing in one ck2 cycle, so the
+       layout fault is ``output_budget`` instead, an output delay of four
+       fifths of the word period, which the word clock's tree alone
+       cannot meet.
    * - R30
      - high
      - The margin comparison folds one eye over both data slicers at one
