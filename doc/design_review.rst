@@ -395,10 +395,14 @@ item also stands in ``signoff/pending``.
        corner (-0.258 ns slow, -0.135 ns fast), and is open in pending. With
        the crossing's exception dropped from the SDC (a planted copy, 2
        threads) the slow corner's setup slack read -0.003 ns, because the
-       flow's repair nearly closed the crossing in one ck2 cycle, so the
-       layout fault is ``output_budget`` instead, an output delay of four
-       fifths of the word period, which the word clock's tree alone
-       cannot meet.
+       flow's repair nearly closed the crossing in one ck2 cycle, and with an
+       output delay of four fifths of the word period the flow's own report
+       read +0.004 ns, because the capture clock of an output port carries
+       the word clock's source latency. The layout fault is
+       ``input_delay_typo``, the demultiplexer's 48.1 ps typed as 481 ps: on
+       the routed layout of commit 5353a54 the slow corner's setup slack
+       reads -0.315 ns under the faulted SDC (OpenSTA alone, without a rerun
+       of the flow).
    * - R30
      - high
      - The margin comparison folds one eye over both data slicers at one
