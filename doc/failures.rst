@@ -565,3 +565,14 @@ Word clock late at its registers (open)
    (-0.345 ns slow, -0.179 ns fast, ``make flow`` on the logic at commit
    503199d). The flow's hold repair stopped with RSZ-0064. The word clock
    now toggles on a flop of its own.
+
+Layout faults that the flow absorbed
+   Three planted slips in the SDC were run before one was kept. Dropping
+   the crossing's hold multiplier was caught only by a hold row that fails
+   without it too. Dropping the crossing's exception left the slow
+   corner's setup slack at -0.003 ns, because the flow's repair nearly
+   closed the crossing in one ck2 cycle. An output delay of four fifths of
+   the word period read +0.004 ns in the flow's report, because an output
+   port's capture clock carries the word clock's source latency. The kept
+   fault types the demultiplexer's 48.1 ps as 481 ps, which leaves the
+   inputs 0.3 ns past their capture edge.
