@@ -1735,39 +1735,42 @@ sigma at ss. The dither row is the largest item and over its budget by 5.6
 ps; the lock point follows the edge slicers, and no offset between the edge
 and data codes corrects for the edge slicers' shift d_e yet.
 
-.. list-table:: CPU of one CI run on 8 cores, benches in parallel (wall seconds a bench, one core each, from the CI run at commit df4b274 on 2026-12-21, with make crossed and make wireloads sharing the machine)
+.. list-table:: CPU of one CI run on a quiet 8-core machine, benches in parallel (wall seconds a bench, one core each except the flow, from the CI run at commit 6cc89a4 on 2026-12-22)
    :header-rows: 1
 
    * - Item
      - Seconds
      - CPU min
-   * - ``lane`` at tt, ss and ff: block stage (506 to 739 CPU s) and 22 ns of deck (836 to 983 CPU s)
-     - 2004, 1896, 2267
-     - about 80
+   * - ``lane`` at tt, ss and ff: block stage (334 to 561 CPU s) and 22 ns of deck (704 to 748 CPU s, 2.00 to 2.13 CPU s a bit)
+     - 1134, 1064, 1327
+     - 57
    * - ``model`` at tt, ss and ff: block stage, clock-path mismatch and jitter runs
-     - 932, 909, 1185
-     - about 50
+     - 500, 473, 708
+     - about 28
+   * - ``flow``: synthesis, placement, tree, routing, KLayout deck and timing on 4 threads
+     - 1831
+     - 55
    * - ``offset`` at tt, ss and ff
-     - 402, 386, 395
-     - 20
+     - 151, 149, 146
+     - 6
    * - ``frontend`` at ss, quiet and with the aggressor
-     - 756
-     - 13
+     - 256
+     - 4
    * - ``pi`` at tt, ss and ff
-     - 252, 209, 226
-     - 11
+     - 133, 125, 127
+     - 6
    * - ``noise`` at ss and ``tia_loop`` at tt, ss and ff
-     - 13; 1, 1, 3
-     - 0.3
+     - 3; 1, 2, 2
+     - 0.1
    * - ``logic`` and ``reset``
-     - 16, 1
-     - 0.3
-   * - Faults: ``trim_side`` reruns the model bench at three corners, ``pi_select_order`` the interpolator at three, ``vote_sign`` the logic
-     - 1386 in all
-     - about 60
-   * - Build, measurement, model, crossed-corner and wire-load tests, logic smoke cases, detector check
-     - about 300
-     - 5
+     - 11, 0
+     - 0.2
+   * - Faults: ``input_delay_typo`` reruns the flow, ``trim_side`` the offset bench at three corners, ``pi_select_order`` the interpolator at three, ``vote_sign`` the logic
+     - 1724 in all
+     - about 65
+   * - Build, measurement, model, crossed-corner, wire-load and device-count tests, logic smoke cases, detector check
+     - about 120
+     - 3
 
 Every transient and ac deck runs with ``.options klu``, except those that run
 .noise (KLU breaks it) and the offset bench's decks, which set .nodeset and
@@ -1778,9 +1781,11 @@ CPU s per ns (0.88) on a loaded machine, and its operating point 190 against
 631 Newton iterations; the block stage took 0.93 to 0.95 of its time, and
 the trim deck's negative-code thresholds moved by up to 0.57 mV, which
 follows the retiming latch's start state rather than the solver. In the CI
-run above the deck cost 38 to 45 CPU s per ns (2.4 to 2.8 CPU s a bit,
-printed as ``cpu_s_per_bit``), against 66 to 75 before KLU and the TIA's
-change. The rows took 2266 s and the faults 1386 s, 63 minutes in all with
-the build and tests, over the 30 minutes aimed at and within the 120-minute
-limit. The lane at ff, 2267 s, is the critical path.
+run above the lane deck of 1,679 devices cost 32 to 34 CPU s per ns (2.00
+to 2.13 CPU s a bit, printed as ``cpu_s_per_bit``), against 38 to 45 with
+the slicer of 123 devices. The rows took 2103 s and the faults 1724 s,
+66 minutes in all with the build and tests, over the hour aimed at. The
+flow is the critical path of both stages, and its KLayout deck took 15.5 of
+its 30.5 minutes on one core (101% CPU, although the deck asks for four
+threads).
 

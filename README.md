@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit df4b274 on 2026-12-21 with an empty HOME. The run took 63 minutes on 8 cores, with `make crossed` and `make wireloads` sharing the machine: 2266 s for the rows and 1386 s for the three faults, each caught. Every row passed except the five of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`. The lane, frontend, noise, offset, interpolator and TIA loop figures come from ngspice on the schematic (no block is drawn), with wire loads of 0.15 fF a net. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The TIA's phase margin is a row of the project's configuration, not of the locked limits. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit 6cc89a4 on 2026-12-22 with an empty HOME. The run took 66 minutes on a quiet 8-core machine, over the 60 aimed at: 2103 s for the rows and 1724 s for the four faults, each caught. The logic's flow is the critical path of both stages (1831 s as a bench on 4 threads, and again for the layout fault). Every row passed except three of the flow, its KLayout markers and its hold slack at the slow and fast corners, which stand in `signoff/pending` with their figures. The lane, frontend, noise, offset, interpolator and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, its random jitter and ripple, the lock time and the eye agreement come from the lane model, whose parameters were measured on the schematic in the same run, and `signoff` marks them by that netlist. The TIA's phase margin is a row of the project's configuration, not of the locked limits. The logic and reset rows come from the Verilated logic and Icarus. A row marked not measured has no bench yet and stands in `signoff/pending`, as does every other part not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -21,37 +21,37 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | bits compared in that run: two whole PRBS7 periods at least | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
 | PRBS7 at 16 Gb/s on transistors at the typical corner, aggressor on | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits compared in the typical run | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
-| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 281.91 | mV | ss | 281.91 | 281.91 | met on the schematic |
-| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.84993 | UI | ss | 0.84993 | 0.84993 | met on the schematic |
-| fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 1.759 | % | ss | 1.759 | 1.759 | met on the schematic |
+| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 273.87 | mV | ss | 273.87 | 273.87 | met on the schematic |
+| eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.85349 | UI | ss | 0.85349 | 0.85349 | met on the schematic |
+| fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 1.735 | % | ss | 1.735 | 1.735 | met on the schematic |
 | input-referred noise current integrated to 12 GHz, from .noise | at most 3 | 2.6512 | uA rms | ss | 2.6512 | 2.6512 | met on the schematic |
-| slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 | 4.711 | mV | tt | 4.252 | 4.711 | met on the schematic |
-| slicer offset before trim, worst of the same run, reported | no limit | 16.78 | mV | tt | 15.958 | 17.627 | measured on the schematic (stretch) |
+| slicer offset after trim, worst of the fixed-seed mismatch run | at most 10 | 3.948 | mV | ff | 3.298 | 3.948 | met on the schematic |
+| slicer offset before trim, worst of the same run, reported | no limit | 13.238 | mV | tt | 13.039 | 13.812 | measured on the schematic (stretch) |
 | interpolator codes in one period of the 8 GHz clock | at least 64, at most 64 | 64 | codes per clock period | tt | 64 | 64 | met on the schematic |
 | interpolator phase rises at every code step | at least 1 | 1 | 1 when every code step moves the phase forward | tt | 1 | 1 | met on the schematic |
 | interpolator integral nonlinearity | at most 14 | 3.2218 | degrees | ss | 3.2218 | 3.2218 | met on the schematic |
-| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 5.8989e-172 |  | tt | 1.9819e-312 | 2.2262e-48 | met on the schematic |
-| random jitter that the estimate assumes, reported | no limit | 0.83782 | ps rms | tt | 0.64281 | 1.4023 | measured on the schematic (stretch) |
+| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 3.2215e-157 |  | tt | 4.2006e-318 | 1.5575e-51 | met on the schematic |
+| random jitter that the estimate assumes, reported | no limit | 0.83786 | ps rms | tt | 0.64284 | 1.4023 | measured on the schematic (stretch) |
 | supply ripple that the estimate replays, reported | no limit | 15.132 | mV peak to peak | tt | 13.414 | 20.864 | measured on the schematic (stretch) |
-| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.71385 | pJ/bit | tt | 0.71385 | 0.71385 | met on the schematic |
+| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.71116 | pJ/bit | tt | 0.71116 | 0.71116 | met on the schematic |
 | PRBS7 at 20 Gb/s on transistors | at most 0 |  | bits |  |  |  | not measured (stretch) |
 | bits compared in the 20 Gb/s run | at least 254 |  | bits |  |  |  | not measured (stretch) |
-| lock from reset on the model | at most 10 | 5.0975 | us | ff | 5.0855 | 5.0975 | met on the schematic (stretch) |
-| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 2.216 | % | ff | 0.668 | 2.216 | met on the schematic |
+| lock from reset on the model | at most 10 | 5.1135 | us | ff | 5.1095 | 5.1135 | met on the schematic (stretch) |
+| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 3.569 | % | ss | 1.377 | 3.569 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run, one of them a calibration that cannot succeed | at least 3 | 8 |  | tt | 8 | 8 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs checked by the reset test | at least 1 | 840 |  | tt | 840 | 840 | met |
-| routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 | 182 |  | tt | 182 | 182 | missed |
+| worst setup slack at the slow corner with a 5% derate | at least 0 | 0.059 | ns | tt | 0.059 | 0.059 | met |
+| worst hold slack at the slow corner with a 5% derate | at least 0 | -0.2576 | ns | tt | -0.2576 | -0.2576 | missed |
+| worst setup slack at the fast corner with a 5% derate | at least 0 | 0.1697 | ns | tt | 0.1697 | 0.1697 | met |
+| worst hold slack at the fast corner with a 5% derate | at least 0 | -0.1349 | ns | tt | -0.1349 | -0.1349 | missed |
 | phase margin of the TIA's shunt loop with every other loop closed, the least of the differential loop, the same with the LA load doubled and the common-mode loop, from Tian's double injection | at least 45 | 52.803 | degrees | ff | 52.803 | 70.454 | met on the schematic |
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 25 CPU minutes a corner with its block stage and training run, and `make check` took 63 minutes on 8 cores in the CI run above, with the corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 17 to 22 CPU minutes a corner with its block stage and training run, and `make check` took 66 minutes on 8 cores in the CI run above, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
