@@ -1543,7 +1543,7 @@ block has a transistor budget and the lane is held to 1,500 devices.
 ``make devices`` counts the schematic (``tools/devices.py``), and the lane
 bench prints the count as ``lane_devices``.
 
-.. list-table:: Device budget (transistors)
+.. list-table:: Device budget (transistors, ``make devices`` on the schematic at commit 6cc89a4, the CI run's)
    :header-rows: 1
    :widths: 12 8 10 10 60
 

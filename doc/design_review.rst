@@ -257,7 +257,7 @@ item also stands in ``signoff/pending``.
        with the step on the registered integral; the sweep score, the
        checker's count and the calibration balance are registered; the word
        clock toggles on its own flop into a kept BUFx4. ``make flow`` at
-       commit 5353a54 (routed layout, one corner loaded at a time, 5%
+       commit 5353a54 (extracted routed layout, one corner loaded at a time, 5%
        derate) reads setup slack +0.059 ns slow and +0.170 ns fast and no
        unconstrained endpoint; hold and the KLayout markers are still open
        (see R29 and the flow rows in pending).
@@ -397,12 +397,13 @@ item also stands in ``signoff/pending``.
        threads) the slow corner's setup slack read -0.003 ns, because the
        flow's repair nearly closed the crossing in one ck2 cycle, and with an
        output delay of four fifths of the word period the flow's own report
-       read +0.004 ns, because the capture clock of an output port carries
-       the word clock's source latency. The layout fault is
+       read +0.004 ns, the likely cause, not traced, being the word clock's
+       source latency on an output port's capture clock. The layout fault is
        ``input_delay_typo``, the demultiplexer's 48.1 ps typed as 481 ps: on
        the routed layout of commit 5353a54 the slow corner's setup slack
        reads -0.315 ns under the faulted SDC (OpenSTA alone, without a rerun
-       of the flow).
+       of the flow), and the fault's own flow run in the CI run at commit
+       6cc89a4 read -0.284 ns.
    * - R30
      - high
      - The margin comparison folds one eye over both data slicers at one

@@ -343,6 +343,8 @@ Dynamic demultiplexer within its device budget (open)
    (8 devices) were replaced by dynamic ones, a pass gate into an inverter,
    90 devices a demultiplexer against 152. Three versions were run.
 
+   Every figure below is from ``signoff sim`` of the named bench on the
+   schematic, on the unmerged branches of the three versions (2026-12-22).
    The first kept the static latch order and read a one on q0 of all four
    demultiplexers in the first checked word of ``demux_r3`` at tt. The even
    slots went through a flop on the fall of ck4, whose master is shut while
@@ -564,15 +566,23 @@ Word clock late at its registers (open)
    registers at the slow corner, and 158 crossing endpoints missed hold
    (-0.345 ns slow, -0.179 ns fast, ``make flow`` on the logic at commit
    503199d). The flow's hold repair stopped with RSZ-0064. The word clock
-   now toggles on a flop of its own.
+   now toggles on a flop of its own, and the misses read -0.258 ns slow and
+   -0.135 ns fast in the CI run at commit 6cc89a4 (extracted routed
+   layout): its tree has 1,100 sinks against 181 on ck2 and still reaches
+   its registers 475 ps after its source edge against 77 ps for ck2.
 
 Layout faults that the flow absorbed
-   Three planted slips in the SDC were run before one was kept. Dropping
+   Three planted slips in the SDC were run through the whole flow on
+   planted copies before one was kept, the first at commit 503199d and the
+   others at 5353a54, timed on the extracted routed layout except the
+   third, whose figure is the flow's own report before its last timing
+   step, where that run was stopped. Dropping
    the crossing's hold multiplier was caught only by a hold row that fails
    without it too. Dropping the crossing's exception left the slow
    corner's setup slack at -0.003 ns, because the flow's repair nearly
    closed the crossing in one ck2 cycle. An output delay of four fifths of
-   the word period read +0.004 ns in the flow's report, because an output
-   port's capture clock carries the word clock's source latency. The kept
-   fault types the demultiplexer's 48.1 ps as 481 ps, which leaves the
-   inputs 0.3 ns past their capture edge.
+   the word period read +0.004 ns in the flow's report; the likely cause,
+   not traced, is that an output port's capture clock carries the word
+   clock's source latency. The kept fault types the demultiplexer's
+   48.1 ps as 481 ps, which left the slow corner's setup slack at
+   -0.284 ns in the CI run at commit 6cc89a4.
