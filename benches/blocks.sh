@@ -120,7 +120,6 @@ rising_crossings() {
 # Netlist helpers of the sampling, clock mismatch and noise benches, which write their
 # decks in the shell. The block decks use the fragments of benches/blocks instead.
 blocks_aperture_step=$(block_level aperture_step)
-blocks_pattern_mean=$(block_level pattern_mean)
 
 # deck title, corner header and cells
 block_header() {
@@ -129,35 +128,18 @@ block_header() {
   echo ".include $blocks_run/cells.inc"
 }
 
-# four slicers as gate loads, clock held low, trim at zero
-slicer_loads() {
-  local input_p=$1 input_n=$2 index
-  echo "Vhold_clock hold_clock 0 0"
-  echo "Vhold_trim hold_trim 0 0"
-  for index in 0 1 2 3; do
-    echo "Xload$index $input_p $input_n hold_clock hold_trim hold_trim hold_trim hold_trim hold_trim hold_trim load_q$index load_qb$index vbs_la vdd 0 slicer"
-    echo "Cload_q$index load_q$index 0 1f"
-  done
-}
-
 # detector at the pattern mean with the test current at the illuminated pad, pads,
-# bias, tia, and la with cal_en low through 1 kOhm, into the four slicers
+# bias, tia, and la with cal_en low through 1 kOhm, into the four slicers, from the
+# block stage's own fragments
 front_end_noise_netlist() {
   cat <<NET
-.include $root/benches/detector.inc
 Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Rref iref 0 1meg
-Xbias iref vbn_tia vbn_la vbs_la vbs_pi vdd 0 bias
-Vpat pat 0 $blocks_pattern_mean
-Xdet pat inp inn detector
-Xpad inp inn pads
+.include $root/benches/blocks/levels.inc
+.include $root/benches/blocks/bias.inc
+Vpat pat 0 {pattern_mean}
+.include $root/benches/blocks/front_end.inc
 Itest 0 inp dc 0 ac 1
-Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-$(slicer_loads slp sln)
+.include $root/benches/blocks/slicer_loads.inc
 NET
 }
 
