@@ -80,8 +80,24 @@ grep -q "^###   V1" "$flow/rest.lydrc" && ! grep -q "^###   WELL" "$flow/rest.ly
   && [ "$(grep -c "m1.enclosing(v1, [25].nm" "$flow/rest.lydrc")" -eq 0 ] \
   || { echo "the KLayout deck is not laid out as expected" >&2; exit 1; }
 
+# The kit's technology LEF keeps the corners of M4 and M5 wires on adjacent
+# tracks out of a zone 24.25 nm beside each line end, which the deck's rules
+# M4.S.5, M5.S.5 and M4.S.3 (adjacent-track wires side by side for 0 or at
+# least 44 nm, tips 40 nm apart) rely on. On a 1 nm grid the router reads it
+# as 24 nm, so the zone ends on the neighbouring track's edge and lets a wire
+# end there with any overlap. The run-time copy gives the zone 25 nm.
+tech_lef=$flow/tech.lef
+awk '
+  /^LAYER / { layer = $2 }
+  /^END / { layer = "" }
+  (layer == "M4" || layer == "M5") && /EOLKEEPOUT 0[.]025 EXTENSION 0[.]048 0[.]02425 0[.]048/ {
+    sub(/0[.]02425/, "0.025"); changed++ }
+  { print }
+  END { if (changed != 2) exit 1 }' "$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef" > "$tech_lef" \
+  || { echo "the technology LEF is not laid out as expected" >&2; exit 1; }
+
 /usr/bin/time -o "$run_dir/flow_time.txt" -f "%e %U %S" \
-  make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" NUM_CORES="$cores" finish \
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" NUM_CORES="$cores" TECH_LEF="$tech_lef" finish \
   > "$run_dir/flow.log" 2>&1 || { tail -30 "$run_dir/flow.log" >&2; echo "the flow stopped" >&2; exit 1; }
 results=$flow/results/asap7/lane_logic/base
 reports=$flow/reports/asap7/lane_logic/base
