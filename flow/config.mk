@@ -33,3 +33,8 @@ export SETUP_SLACK_MARGIN = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export SKIP_LAST_GASP = 1
+
+# power grid up to M5 (written by run.sh), and signals routed on M2 to M5,
+# so that no V5 is drawn: the kit's deck checks V5 against an upright M6
+export PDN_TCL = $(flow_dir)/pdn.tcl
+export MAX_ROUTING_LAYER = M5

@@ -22,7 +22,12 @@ done < rtl/files.f
 
 # The placer's buffer removal would take the cell that carries a generated
 # clock, and the clock with it, so that cell is kept.
+# global_connect skips a cell marked dont_touch, so the kept cell's supply
+# pins are connected here, before it is marked.
 cat > "$flow/keep_clocks.tcl" <<'TCL'
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VSS$} -ground
+global_connect
 foreach clock [all_clocks] {
   if { [get_property $clock is_generated] } {
     foreach pin [get_property $clock sources] {
@@ -31,6 +36,31 @@ foreach clock [all_clocks] {
     }
   }
 }
+TCL
+
+# The power grid: M1 and M2 rails under every row, M5 stripes, and the
+# block's supply pins on M5. The kit's KLayout deck asks that a cut be as
+# wide as the metal above it across that metal's run (V2.M3.AUX.2,
+# V4.M5.AUX.2), and it checks V5 against M6 as if M6 ran upright
+# (V5.M6.AUX.2), while the kit's M6 runs across. The stock grid's via arrays
+# under its stripes of 0.12 um on M5 and 0.288 um on M6 broke all three, and
+# its M4 pads, off the M4 tracks, drew signal wire ends within 40 nm of
+# their tips (M4.S.3). Here the M5 stripes are 0.216 um wide, so that the
+# kit's rule M5_M4widePWR0p864 puts one V4 bar across the stripe; each
+# rail-to-stripe stack has one V2 and one V3 cut, in the kit's own single-cut
+# vias; and nothing is drawn on M6, so no V5 is drawn (config.mk routes the
+# signals on M2 to M5).
+cat > "$flow/pdn.tcl" <<'TCL'
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {top} -voltage_domains {CORE} -pins {M5}
+add_pdn_stripe -grid {top} -layer {M1} -width {0.018} -pitch {0.54} -offset {0} -followpins
+add_pdn_stripe -grid {top} -layer {M2} -width {0.018} -pitch {0.54} -offset {0} -followpins
+add_pdn_stripe -grid {top} -layer {M5} -width {0.216} -spacing {0.072} -pitch {5.4} -offset {0.300}
+add_pdn_connect -grid {top} -layers {M1 M2}
+add_pdn_connect -grid {top} -layers {M2 M5} -max_columns 1
 TCL
 
 # The flow drops SDC_FILE before the tree is built, so the SDC comes back
@@ -80,20 +110,33 @@ grep -q "^###   V1" "$flow/rest.lydrc" && ! grep -q "^###   WELL" "$flow/rest.ly
   && [ "$(grep -c "m1.enclosing(v1, [25].nm" "$flow/rest.lydrc")" -eq 0 ] \
   || { echo "the KLayout deck is not laid out as expected" >&2; exit 1; }
 
-# The kit's technology LEF keeps the corners of M4 and M5 wires on adjacent
-# tracks out of a zone 24.25 nm beside each line end, which the deck's rules
-# M4.S.5, M5.S.5 and M4.S.3 (adjacent-track wires side by side for 0 or at
-# least 44 nm, tips 40 nm apart) rely on. On a 1 nm grid the router reads it
-# as 24 nm, so the zone ends on the neighbouring track's edge and lets a wire
-# end there with any overlap. The run-time copy gives the zone 25 nm.
+# Two rules of the kit's KLayout deck that the router's technology LEF does
+# not carry, in a run-time copy of the LEF:
+# - The kit's LEF keeps the corners of M4 and M5 wires out of a zone 24.25 nm
+#   beside each line end, which the deck's rules M4.S.5 and M5.S.5 (wires on
+#   adjacent tracks side by side for 0 or at least 44 nm) rely on. On the
+#   1 nm grid the router reads it as 24 nm, so the zone ends on the
+#   neighbouring track's edge and lets a wire end there with any overlap.
+#   The copy gives the zone 25 nm on M5 and 48 nm on M4, where M4.S.3 and
+#   M4.S.4 ask 40 nm between the tips of any two M4 shapes less than 48 nm
+#   apart across, the grid's M4 pads off the tracks among them.
+# - V1.S.4 asks 27 nm corner to corner between a V1 at an M2 wire's end and
+#   one inside a wire, which the LEF's 18 nm V1 spacing lets two diagonal
+#   neighbours on adjacent M1 columns and M2 tracks break (25.5 nm). The
+#   copy asks 27 nm between any two V1, which the deck asks only of that
+#   pair and of two V1 at wire ends (30 nm); it forbids those diagonal
+#   neighbours also where both V1 lie inside wires (23 nm in the deck).
 tech_lef=$flow/tech.lef
 awk '
   /^LAYER / { layer = $2 }
   /^END / { layer = "" }
-  (layer == "M4" || layer == "M5") && /EOLKEEPOUT 0[.]025 EXTENSION 0[.]048 0[.]02425 0[.]048/ {
+  layer == "M4" && /EOLKEEPOUT 0[.]025 EXTENSION 0[.]048 0[.]02425 0[.]048/ {
+    sub(/0[.]02425/, "0.048"); changed++ }
+  layer == "M5" && /EOLKEEPOUT 0[.]025 EXTENSION 0[.]048 0[.]02425 0[.]048/ {
     sub(/0[.]02425/, "0.025"); changed++ }
+  layer == "V1" && /^ SPACING 0[.]018 ;/ { sub(/0[.]018/, "0.027"); changed++ }
   { print }
-  END { if (changed != 2) exit 1 }' "$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef" > "$tech_lef" \
+  END { if (changed != 3) exit 1 }' "$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef" > "$tech_lef" \
   || { echo "the technology LEF is not laid out as expected" >&2; exit 1; }
 
 /usr/bin/time -o "$run_dir/flow_time.txt" -f "%e %U %S" \
