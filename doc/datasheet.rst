@@ -340,37 +340,46 @@ one corner at a time with a 5% derate. The SDC is in ps and fF.
                                                  release
    ============================================  ============================================================
 
-.. table:: Routed logic (``make flow`` at commit ed9f638, extracted layout)
+.. table:: Routed logic (``make flow`` on the flow files of commit 0dc84d2, extracted layout)
 
    ==============================================  ============================================
    Figure                                          Value
    ==============================================  ============================================
-   cells after synthesis                           9,523, 1,326 um2
+   cells after synthesis                           9,524, 1,326 um2
    die                                             58.3 um square, 51% utilisation
    routing violations after routing                0
-   KLayout markers from M2 up                      149 (pending ``lane:spec:flow_violations``)
-   setup slack, slow and fast corner               +0.024 ns, +0.132 ns
-   hold slack, slow and fast corner                +0.053 ns, +0.021 ns
-   crossing alone: hold slow and fast, setup slow  +0.200 ns, +0.212 ns, +0.136 ns
+   KLayout markers from M2 up                      2 (pending ``lane:spec:flow_violations``)
+   setup slack, slow and fast corner               +0.022 ns, +0.131 ns
+   hold slack, slow and fast corner                +0.051 ns, +0.021 ns
    unconstrained endpoints                         0
-   wall time, CPU                                  1,056 s on 4 threads, 3,072 CPU s
+   worst static drop, VDD and VSS (flow's report)  5.2 mV, 5.0 mV
+   wall time, CPU                                  1,040 s on 4 threads, 2,915 CPU s
    ==============================================  ============================================
 
 The word clock's tree has 1,100 sinks against 199 on ck2 and reaches its
 registers about 400 ps later than ck2 reaches its own at the slow corner. The
 crossing registers therefore load on the fall of ck2, which puts the
 zero-cycle hold check of ``-hold -start 1`` half a ck2 cycle after the word
-clock's edge. The worst hold slack lies in the ck2 shift registers and the
-word reset's synchroniser, and the worst setup slack at the slow corner is
-the reset's recovery at the crossing registers.
+clock's edge. With the crossing alone, ``make flow`` at commit ed9f638 read
+hold slack +0.200 ns slow and +0.212 ns fast, and setup slack +0.136 ns
+slow. The worst hold slack lies in the ck2 shift registers and the word
+reset's synchroniser, and the worst setup slack at the slow corner is the
+reset's recovery at the crossing registers.
 
-Most of the KLayout markers are pairs of M4 via landings and wire ends on
-adjacent tracks that run side by side for less than 44 nm, where the deck
-asks for no overlap or at least 44 nm, a rule that the router's technology
-LEF does not carry. The deck's
-rules below M2 check the kit's own cells and are left out of the run-time
-copy, and its two checks of V1's enclosure by M1 run in decks of their own
-beside the rest.
+The power grid is the project's own (written by ``flow/run.sh``). It has
+M1 and M2 rails under every row and VDD and VSS stripes of 0.216 um on M5
+at a 5.4 um pitch, and the block's supply pins are on M5. Each rail-to-stripe
+stack has one V2 and one V3 cut and one V4 bar across the stripe. Nothing is
+drawn on M6 or above, and the signals are routed on M2 to M5. An integrating
+grid reaches the block's pins on M5. The flow reads a run-time copy of the
+kit's technology LEF with three rules of the kit's KLayout deck that the
+router did not see: M4 line ends keep other M4 corners 48 nm away across,
+M5 line ends 25 nm, and any two V1 are 27 nm apart. The two markers left are
+V1.S.4 between two V1 that the kit draws inside its DFFASRHQNx1 cell, which
+every register of the logic uses. The design failures give the four
+attempts and the counts by rule. The deck's rules below M2 check the kit's
+own cells and are left out of the run-time copy, and its two checks of V1's
+enclosure by M1 run in decks of their own beside the rest.
 
 .. image:: plots/lane_logic_layout.png
    :width: 60%
@@ -1011,7 +1020,7 @@ Open items
 
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
 at commit 79aa770 every row passed except the flow's KLayout markers (149,
-extracted layout, no mend tried yet) and three margin rows of the model
+extracted layout, before the four attempts of the design failures) and three margin rows of the model
 against the transistor lane (model and schematic, two attempts recorded).
 The block benches, crossed corners and wire-load copies are design
 checks that CI does not run.

@@ -263,9 +263,13 @@ item also stands in ``signoff/pending``.
        that cross into it load on the fall of ck2. ``make flow`` at commit
        ed9f638 (extracted routed layout, one corner loaded at a time, 5%
        derate) reads setup slack +0.024 ns slow and +0.132 ns fast, hold
-       slack +0.053 ns and +0.021 ns, and no unconstrained endpoint; the
-       KLayout markers are still open (``lane:spec:flow_violations`` in
-       pending).
+       slack +0.053 ns and +0.021 ns, and no unconstrained endpoint. The
+       KLayout markers went from 149 to 2 on the flow files of commit
+       0dc84d2. That run had a run-time LEF with the deck's M4, M5 and V1
+       rules, a power grid up to M5 without M6, and signals on M2 to M5, and
+       read setup slack +0.022 and +0.131 ns and hold slack +0.051 and
+       +0.021 ns. The two markers left lie inside the kit's DFFASRHQNx1 cell
+       (``lane:spec:flow_violations`` in pending).
    * - R21
      - high
      - The sign-off takes about two hours on 8 cores, 85 to 90% of the lane

@@ -618,3 +618,61 @@ Layout faults that the flow absorbed
    clock's source latency. The kept fault types the demultiplexer's
    48.1 ps as 481 ps, which left the slow corner's setup slack at
    -0.284 ns in the CI run at commit 6cc89a4.
+
+Design-rule markers of the routed logic
+   ``make flow`` at commit 8f5aee1 left 0 router violations and 149 KLayout
+   markers: M4.S.5 112, V1.S.4 27, M4.S.3 2, M5.S.5 2, V5.M6.AUX.2 3,
+   V4.M5.AUX.2 2 and V2.M3.AUX.2 1. Each run below is ``make flow`` on the
+   extracted routed layout, with the counts by rule from the deck's report.
+   Every one kept setup and hold slack at both corners and no unconstrained
+   endpoint.
+
+   - The M4.S.5 and M5.S.5 markers were wire ends of two nets on adjacent
+     tracks that overlapped by 1 to 22 nm. The kit's LEF keeps corners out
+     of a zone 24.25 nm beside each M4 and M5 line end, which OpenROAD reads
+     as 24 nm on the 1 nm grid, so the zone ended on the neighbouring
+     track's edge. A run-time copy of the LEF gives it 25 nm (commit
+     9c7809e): 34 markers, V1.S.4 26, M4.S.3 2 and the six AUX markers. A
+     second run of the same files gave the same 34.
+   - The V1.S.4 markers were a V1 at an M2 wire's end diagonal to one
+     inside a wire on the next M1 column and M2 track, 25.5 nm corner to
+     corner against 27. With every V1 spaced 27 nm in the run-time LEF, on
+     the stock grid, 16 markers remained: V1.S.4 2, M4.S.3 6, M4.S.4 2 and
+     the six AUX markers. The two V1.S.4 markers lie inside the kit's
+     DFFASRHQNx1 cell, between two V1 that the kit draws. They were in
+     every earlier count too.
+   - The AUX markers lay in the power grid's via masters and in the kit's
+     VIA56. The deck wants a cut as wide as the metal above it across that
+     metal's run. The stock grid puts two or more 24 nm cuts under 120 nm M5
+     and 288 nm M6 stripes, and the deck checks V5 against M6 as if M6 ran
+     upright, though the kit's M6 runs across, so no V5 inside an M6 wire
+     can pass. The M4.S.3 and M4.S.4 markers were signal wire ends 15 to
+     19 nm from the tips of the grid's M4 pads, which sit off the M4
+     tracks, 42 nm across from the wire. A grid of the project's own (M5
+     stripes of 0.216 um, where the kit's rule M5_M4widePWR0p864 puts one V4
+     bar across the stripe; one V2 and one V3 a stack; no M6; pins on M5),
+     with signals routed on M2 to M5, left 32 markers, all V1.S.4. With the
+     27 nm V1 spacing as well, it left 8: V1.S.4 2 in the kit's cell, and
+     M4.S.3 5 and M4.S.4 1 at the new grid's 216 nm M4 pads, still off the
+     tracks.
+   - M4.S.3 and M4.S.4 ask 40 nm between the tips of any two M4 shapes
+     less than 48 nm apart across. The run-time LEF's M4 line-end zone is
+     now 48 nm wide instead of 25, which reaches the off-track pads. The
+     flow files of commit 0dc84d2 left 2 markers, the two V1.S.4 in the
+     kit's DFFASRHQNx1. Setup slack was +0.022 ns slow and +0.131 ns fast,
+     and hold slack +0.051 ns and +0.021 ns.
+
+   Every one of the logic's 1,299 registers is a DFFASRHQNx1, because its
+   resets are asynchronous and the kit has no other flop with a reset.
+   Those two markers would go only with a synchronous reset and another
+   flop, which is not tried.
+
+Word-clock buffer without supply pins
+   The flow marks the buffer that carries the word clock dont_touch before
+   the floorplan, and OpenROAD's global_connect skips such a cell
+   (ODB-0383). In the routed database of the run at commit 8f5aee1 its VDD
+   and VSS pins had no net. The earlier runs used the same script and were
+   not checked. Its rails abut the row's rails in
+   the drawn layout, but a netlist comparison would fail and the
+   power analysis left it out. The flow now connects the supply pins before
+   it marks the cell.
