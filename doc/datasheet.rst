@@ -493,10 +493,9 @@ netlist.
 Specification's rows
 ~~~~~~~~~~~~~~~~~~~~
 
-``make corner-table`` generates this table from the run's values. The flow
-rows come from the routed logic of commit 6cc89a4 with its extracted
-parasitics (marked configured), and their hold misses were mended at commit
-ed9f638 (see Logic layout). The project's own row, the TIA's phase margin,
+``make corner-table`` generates this table from the values of the CI run at
+commit f5ef6f2. The flow rows come from that run's routed logic with its
+extracted parasitics (marked configured). The project's own row, the TIA's phase margin,
 reads 60.3, 70.5 and 52.8 degrees at tt, ss and ff against at least 45
 (``tia_loop``, same run, schematic).
 
@@ -990,37 +989,41 @@ The dither row is 4.7 ps over its budget and the skew and duty row 0.3 ps
 (pending ``review-r6``). The model's jitter tolerance, judged with every item
 at once on the measured waveforms, leaves 14.4 sigma at ss.
 
-.. table:: CPU (CI run at commit 6cc89a4, quiet 8-core machine, benches in parallel on one core each except the flow)
+.. table:: CPU (CI run at commit f5ef6f2, quiet 8-core machine, benches in parallel on one core each except the flow)
 
-   ======================================================================  ================  ========
-   Item                                                                    Wall seconds      CPU min
-   ======================================================================  ================  ========
-   ``lane`` at tt, ss, ff (block stage 334 to 561 CPU s, deck 704 to 748)  1134, 1064, 1327  57
-   ``model`` at tt, ss, ff (block stage, mismatch and jitter runs)         500, 473, 708     about 28
-   ``flow`` on 4 threads                                                   1831              55
-   ``offset``, ``pi`` at tt, ss, ff                                        151, 149, 146;    12
-                                                                           133, 125, 127
-   ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         256; 3; 1, 2, 2   4
-   ``logic`` and ``reset``                                                 11, 0             0.2
-   four faults (flow, offset, pi and logic reruns)                         1724 in all       about 65
-   build, tests, smoke cases, detector check                               about 120         3
-   ======================================================================  ================  ========
+   ======================================================================  ================  ===========
+   Item                                                                    Wall seconds      ngspice CPU
+                                                                                             seconds
+   ======================================================================  ================  ===========
+   ``lane`` at tt, ss, ff (block stage 431 CPU s at tt)                    1550, 1498, 1864  4544
+   ``lane20`` at tt                                                        1457              1347
+   ``model`` at tt, ss, ff (block stage, mismatch and jitter runs)         722, 675, 1046    2114
+   ``flow`` on 4 threads (flow and KLayout decks, CPU s of all tools)      1443              3476
+   ``offset`` at tt, ss, ff; ``pi`` at tt, ss, ff                          203, 202, 187;    515 (offset)
+                                                                           193, 150, 150
+   ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         320; 5; 2, 2, 3   327
+   ``logic``, ``reset``, ``model_tests``                                   12, 1, 13         none
+   nine faults (flow, offset, pi, logic and model reruns)                  1110 in all
+   set-up, build, tests, smoke cases, detector check                       about 199
+   ======================================================================  ================  ===========
 
-The lane deck of 1,679 devices costs 2.00 to 2.13 CPU s a bit
-(``cpu_s_per_bit``). The rows took 2103 s and the faults 1724 s, 66 minutes
-in all with the build and tests, over the hour aimed at (pending
-``ci-time``). The flow is the critical path of both stages, and its single
-KLayout deck took 15.5 of its 30.5 minutes on one core in that run. Every
-transient and ac deck runs with ``.options klu``, except those that run
-.noise and the offset bench's .nodeset decks, which ngspice 45 aborts under
-KLU.
+The lane deck of 1,679 devices cost 2.86, 2.68 and 2.77 CPU s a bit at tt,
+ss and ff in that run (``cpu_s_per_bit``), against 2.00 to 2.13 in the CI
+run at commit 6cc89a4; no other job ran on the machine during the run, and
+the cause of the difference is not traced. The rows
+took 1864 s and the faults 1110 s, 53 minutes in all with the set-up,
+build and tests. The ``lane`` bench at ff is the critical path of the rows.
+Every transient and ac deck runs with ``.options klu``, except those that
+run .noise and the offset bench's .nodeset decks, which ngspice 45 aborts
+under KLU.
 
 Open items
 ----------
 
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
-at commit 79aa770 every row passed except the flow's KLayout markers (149,
-extracted layout, before the four attempts of the design failures) and three margin rows of the model
-against the transistor lane (model and schematic, two attempts recorded).
+at commit f5ef6f2 every row passed except the flow's KLayout markers (2,
+extracted layout, both inside the kit's DFFASRHQNx1 cell, after four
+recorded attempts) and three margin rows of the model against the
+transistor lane (model and schematic, two attempts recorded).
 The block benches, crossed corners and wire-load copies are design
 checks that CI does not run.

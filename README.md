@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit 79aa770 on 2026-12-22 with an empty HOME. The run took 47 minutes on a quiet 8-core machine: 1563 s for the rows and 1136 s for the nine faults, each caught. Every row passed except the flow's KLayout markers and three margin rows of the model against the transistor lane, which stand in `signoff/pending` with their figures. The lane, frontend, noise, offset, interpolator and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, eye agreement and margin differences come from the lane model, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit f5ef6f2 on 2026-12-22 with an empty HOME. The run took 53 minutes on a quiet 8-core machine: 1864 s for the rows and 1110 s for the nine faults, each caught. Every row passed except the flow's KLayout markers (2, both inside the kit's own DFFASRHQNx1 cell) and three margin rows of the model against the transistor lane, which stand in `signoff/pending` with their figures. The lane, frontend, noise, offset, interpolator and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, eye agreement and margin differences come from the lane model, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,11 +42,11 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | cases run, one of them a calibration that cannot succeed | at least 3 | 8 |  | tt | 8 | 8 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs checked by the reset test | at least 1 | 840 |  | tt | 840 | 840 | met |
-| routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 | 149 |  | tt | 149 | 149 | missed |
-| worst setup slack at the slow corner with a 5% derate | at least 0 | 0.0237 | ns | tt | 0.0237 | 0.0237 | met |
-| worst hold slack at the slow corner with a 5% derate | at least 0 | 0.0526 | ns | tt | 0.0526 | 0.0526 | met |
-| worst setup slack at the fast corner with a 5% derate | at least 0 | 0.1317 | ns | tt | 0.1317 | 0.1317 | met |
-| worst hold slack at the fast corner with a 5% derate | at least 0 | 0.0208 | ns | tt | 0.0208 | 0.0208 | met |
+| routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 | 2 |  | tt | 2 | 2 | missed |
+| worst setup slack at the slow corner with a 5% derate | at least 0 | 0.0223 | ns | tt | 0.0223 | 0.0223 | met |
+| worst hold slack at the slow corner with a 5% derate | at least 0 | 0.0508 | ns | tt | 0.0508 | 0.0508 | met |
+| worst setup slack at the fast corner with a 5% derate | at least 0 | 0.1306 | ns | tt | 0.1306 | 0.1306 | met |
+| worst hold slack at the fast corner with a 5% derate | at least 0 | 0.0214 | ns | tt | 0.0214 | 0.0214 | met |
 | phase margin of the TIA's shunt loop with every other loop closed, the least of the differential loop, the same with the LA load doubled and the common-mode loop, from Tian's double injection | at least 45 | 52.803 | degrees | ff | 52.803 | 70.454 | met on the schematic |
 | failed known-answer tests of the lane model, the lane's stream map, clock shift and analysis among them | at most 0 | 0 |  | tt | 0 | 0 | met |
 | tests run by that bench | at least 210 | 224 |  | tt | 224 | 224 | met |
@@ -59,7 +59,7 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane takes about 17 to 22 CPU minutes a corner with its block stage and training run, and `make check` took 47 minutes on 8 cores in the CI run above, with the corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 23 to 29 CPU minutes of ngspice a corner with its block stage and training run in the CI run above, and `make check` took 53 minutes on 8 cores in the CI run above, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
