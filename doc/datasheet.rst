@@ -1003,7 +1003,7 @@ at once on the measured waveforms, leaves 14.4 sigma at ss.
                                                                            193, 150, 150
    ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         320; 5; 2, 2, 3   327
    ``logic``, ``reset``, ``model_tests``                                   12, 1, 13         none
-   nine faults (flow, offset, pi, logic and model reruns)                  1110 in all
+   nine faults (flow, offset, pi, logic and model-test reruns)             1110 in all
    set-up, build, tests, smoke cases, detector check                       about 199
    ======================================================================  ================  ===========
 
