@@ -5,6 +5,10 @@
 # clock period in ps of the line rate, 8 GHz at 16 Gb/s
 blocks_period=$(awk -v r="${rate:-16e9}" 'BEGIN { printf "%.10g", 2e12 / r }')
 
+# the lane's start runs a word past the pattern's first 1.5 ns, and its slicer input
+# from there on sets the model's edge delays
+lane_start_stop=4.5e-9
+
 # ngspice with its exit status, the stop time of every transient and the CPU tally;
 # each transient of a deck echoes "reached = TLAST STOP"
 # expected transients: a count, or KEY N for N transients per "KEY = n" line of the log
@@ -168,12 +172,6 @@ bench_clocks_at() {
   }'
 }
 
-bus() {
-  local name=$1 bit line=""
-  for ((bit = 31; bit >= 0; bit--)); do line="$line $name$bit"; done
-  echo "+$line"
-}
-
 # both interpolators and buffers, a clkload copy on each buffer for the divider and
 # retimer clock pins, and optionally the four slicers on static inputs; the data and
 # edge interpolators and buffers are the cells pi and clkbuf unless others are named
@@ -266,7 +264,6 @@ measure_blocks() {
   block_deck clock.sp 1
   local path_current
   path_current=$(block_value clock.log path_current)
-  block_param path_current "$path_current"
 
   # crossing of every clock in its code's window
   local crossing_file=crossings.txt clock
@@ -476,11 +473,48 @@ measure_blocks() {
   delta_supply=$(block_value la_level.log supply_step)
   level_per_mv=$(awk -v h="$swing_high" -v l="$swing_low" -v d="$delta_supply" 'BEGIN { printf "%.6f", (h - l) / ((h + l) / 2) / (2 * d * 1e3) }')
 
-  # die supply under the lane deck's pattern, the clock paths by their mean current
+  # The lane on transistors at code 0 under the lane deck's network, pattern and clocks
+  # gives the die supply and the slicer input of its first words. The network alone
+  # then carries the ring's decay on, driven by the lane's current with its last word
+  # repeated.
   "$meas" prbs --rate "${rate:-16e9}" --bits "$(awk -v p="$period" 'BEGIN { print int(180 * 125 / p + 0.5) }')" \
     --start 1e-9 --rise 10e-12 --node pat > pattern.inc
+  lane_controls 0 0 0 0 0 > controls.inc
+  { lane_netlist "lane start at $SIGNOFF_CORNER for the die supply and the slicer input" "$blocks_run/cells.inc"
+    cat <<CONTROL
+
+.options klu
+.control
+tran 1p $lane_start_stop 0 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $lane_start_stop"
+set wr_singlescale
+set wr_vecnames
+wrdata lane_start.txt v(vdie) i(vmeas) v(xlane.slp) v(xlane.sln)
+.endc
+.end
+CONTROL
+  } > lane_start.sp
+  block_run lane_start.sp 1
+  awk -v word="$(awk -v r="${rate:-16e9}" 'BEGIN { printf "%.6e", 32 / r }')" -v stop="$lane_start_stop" '
+    NR > 1 { t[++n] = $1; i[n] = $3 }
+    END {
+      from = stop - word
+      if (n < 100 || t[n] < stop * 0.9999 || t[1] > 0) exit 1
+      print "* the lane current of lane_start.sp, its last word repeated, written by benches/blocks.sh"
+      print "* as a voltage, because ngspice repeats the PWL of voltage sources only"
+      print "Glane vdie 0 lane_current 0 1"
+      printf "Vlane_current lane_current 0 PWL(0 %.6e", i[1]
+      for (k = 2; k <= n; k++) {
+        if (t[k - 1] < from && t[k] > from)
+          printf "\n+ %.9e %.6e", from, i[k - 1] + (i[k] - i[k - 1]) * (from - t[k - 1]) / (t[k] - t[k - 1])
+        if (t[k] > t[k - 1]) printf "\n+ %.9e %.6e", t[k], i[k]
+      }
+      printf ") r=%.9e\n", from
+    }' lane_start.txt > lane_current.inc || { echo "lane current missing in lane_start.txt" >&2; exit 1; }
   aggressor_source vdie 16m > aggressor.inc
   block_deck supply.sp 1
+  awk 'NR == 1 { print "time v(slp) v(sln)"; next } { print $1, $4, $5 }' lane_start.txt > slicer_input.txt
 
   # parameter folder
   block_rename frontend_step.txt "v(xla.stage1p)=v(la1p)" "v(xla.stage1n)=v(la1n)" "v(xla.stage2p)=v(la2p)" "v(xla.stage2n)=v(la2n)"
@@ -491,9 +525,10 @@ measure_blocks() {
   block_table la_ramp.txt "${columns/v(tiap) v(tian)/v(lainp) v(lainn)}" 2000
   block_table la_step.txt "${columns/v(tiap) v(tian)/v(lainp) v(lainn)}" 900
   block_table supply.txt "time v(vdie)" 10000
+  block_table slicer_input.txt "time v(slp) v(sln)" 4000
   block_table clock_table.txt "code d0_ps d1_ps e0_ps e1_ps" 64
   block_table trim_table.txt "code d0_mv d1_mv e0_mv e1_mv" 63
-  cp frontend_step.txt la_ramp.txt la_step.txt supply.txt "$out/"
+  cp frontend_step.txt la_ramp.txt la_step.txt supply.txt slicer_input.txt "$out/"
   cp clock_table.txt "$out/clock.txt"
   # schematic: the four slicers are one circuit, so d0 on the clk_d replica stands for all four
   cp trim_table.txt "$out/trim.txt"

@@ -112,3 +112,96 @@ if lines_low > 0
 end
 CONTROL
 }
+
+# one select bus of the lane's ports on a continuation line
+bus() {
+  local name=$1 bit line=""
+  for ((bit = 31; bit >= 0; bit--)); do line="$line $name$bit"; done
+  echo "+$line"
+}
+
+# the lane's static controls through 1 kOhm
+control_level() { [ "$1" -eq 1 ] && echo "{vdd}" || echo 0; }
+
+select_lines() {
+  local name=$1 code=$2 k phase gray
+  for ((k = 0; k < 16; k++)); do
+    phase=$(( ((code + 15 - k) / 16) % 4 ))
+    gray=$(( phase ^ (phase >> 1) ))
+    echo "V${name}$((2*k+1)) c${name}$((2*k+1)) 0 $(control_level $(( (gray >> 1) & 1 )))"
+    echo "R${name}$((2*k+1)) c${name}$((2*k+1)) ${name}$((2*k+1)) 1k"
+    echo "V${name}$((2*k)) c${name}$((2*k)) 0 $(control_level $(( gray & 1 )))"
+    echo "R${name}$((2*k)) c${name}$((2*k)) ${name}$((2*k)) 1k"
+  done
+}
+
+trim_lines() {
+  local name=$1 value=$2 magnitude bit sign=0
+  magnitude=${value#-}
+  [ "$value" -lt 0 ] && sign=1
+  echo "V${name}5 c${name}5 0 $(control_level $sign)"
+  echo "R${name}5 c${name}5 ${name}5 1k"
+  for ((bit = 0; bit < 5; bit++)); do
+    echo "V${name}${bit} c${name}${bit} 0 $(control_level $(( (magnitude >> bit) & 1 )))"
+    echo "R${name}${bit} c${name}${bit} ${name}${bit} 1k"
+  done
+}
+
+# data code (the edge code is 16 on) and the four slicer trims
+lane_controls() {
+  select_lines seld "$1"
+  select_lines sele "$(( ($1 + 16) % 64 ))"
+  trim_lines trd0_ "$2"
+  trim_lines trd1_ "$3"
+  trim_lines tre0_ "$4"
+  trim_lines tre1_ "$5"
+}
+
+lane_outputs="d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0 e0q3 e0q2 e0q1 e0q0 e1q3 e1q2 e1q1 e1q0"
+
+# the lane deck up to its control block: the lane on the controls of controls.inc,
+# the supply network with the aggressor, detector and pads on pattern.inc, the
+# quadrature clocks of the line rate, reset and calibration enable
+lane_netlist() {
+  local title=$1 cells=$2 period quarter high q
+  read -r period quarter high < <(awk -v r="${rate:-16e9}" 'BEGIN { p = 2e12 / r; printf "%g %g %g\n", p, p / 4, p / 2 - 15 }')
+  cat <<DECK
+* $title
+.include $SIGNOFF_HEADER
+.include $cells
+.include $root/circuits/lane.sp
+.include controls.inc
+
+* supply network, aggressor, detector and pads
+$(supply_network 1)
+$(front_end_sources)
+
+* quadrature clocks through 100 Ohm
+Vip cip 0 PULSE(0 {vdd} 0 15p 15p ${high}p ${period}p)
+Vin cin 0 PULSE({vdd} 0 0 15p 15p ${high}p ${period}p)
+Vqp cqp 0 PULSE(0 {vdd} ${quarter}p 15p 15p ${high}p ${period}p)
+Vqn cqn 0 PULSE({vdd} 0 ${quarter}p 15p 15p ${high}p ${period}p)
+Rip cip ip 100
+Rin cin in 100
+Rqp cqp qp 100
+Rqn cqn qn 100
+
+* reset and calibration enable
+Vrst crst 0 PWL(0 0 0.5n 0 0.52n {vdd})
+Rrst crst rstb 1k
+Vcal ccal 0 0
+Rcal ccal cal_en 1k
+
+Xlane inp inn ip in qp qn iref cal_en rstb
+$(bus seld)
+$(bus sele)
++ trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0
++ tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0
++ $lane_outputs ck2 ck2b
++ vlane 0 lane
+
+* logic inputs
+.param logic_load=1f
+$(for q in $lane_outputs ck2 ck2b; do echo "Cl_$q $q 0 {logic_load}"; done)
+DECK
+}

@@ -31,8 +31,6 @@ read -r window_stop tstop bits_from bits_to pattern_bits < <(awk -v u="$ui" -v w
   t = stop + l + 0.5e-9
   printf "%.6e %.6e %.6e %.6e %d\n", stop, t, w + l, t, int((t - p) / u) + 8 }')
 
-read -r clock_period clock_quarter clock_high < <(awk -v r="$rate" 'BEGIN { p = 2e12 / r; printf "%g %g %g\n", p, p / 4, p / 2 - 15 }')
-
 enter_run_folder
 measure_blocks params
 
@@ -55,87 +53,15 @@ trim_d0=$(trained trim_d0)
 trim_d1=$(trained trim_d1)
 trim_e0=$(trained trim_e0)
 trim_e1=$(trained trim_e1)
-edge_code=$(( (data_code + 16) % 64 ))
 
 "$meas" prbs --rate "$rate" --bits "$pattern_bits" --start "$pattern_start" --rise 10e-12 --node pat > pattern.inc
 
-# static controls through 1 kOhm
-level() { [ "$1" -eq 1 ] && echo "{vdd}" || echo 0; }
-selects() {
-  local name=$1 code=$2 k phase gray
-  for ((k = 0; k < 16; k++)); do
-    phase=$(( ((code + 15 - k) / 16) % 4 ))
-    gray=$(( phase ^ (phase >> 1) ))
-    echo "V${name}$((2*k+1)) c${name}$((2*k+1)) 0 $(level $(( (gray >> 1) & 1 )))"
-    echo "R${name}$((2*k+1)) c${name}$((2*k+1)) ${name}$((2*k+1)) 1k"
-    echo "V${name}$((2*k)) c${name}$((2*k)) 0 $(level $(( gray & 1 )))"
-    echo "R${name}$((2*k)) c${name}$((2*k)) ${name}$((2*k)) 1k"
-  done
-}
-trims() {
-  local name=$1 value=$2 magnitude bit sign=0
-  magnitude=${value#-}
-  [ "$value" -lt 0 ] && sign=1
-  echo "V${name}5 c${name}5 0 $(level $sign)"
-  echo "R${name}5 c${name}5 ${name}5 1k"
-  for ((bit = 0; bit < 5; bit++)); do
-    echo "V${name}${bit} c${name}${bit} 0 $(level $(( (magnitude >> bit) & 1 )))"
-    echo "R${name}${bit} c${name}${bit} ${name}${bit} 1k"
-  done
-}
-{
-  selects seld "$data_code"
-  selects sele "$edge_code"
-  trims trd0_ "$trim_d0"
-  trims trd1_ "$trim_d1"
-  trims tre0_ "$trim_e0"
-  trims tre1_ "$trim_e1"
-} > controls.inc
-
-outputs="d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0 e0q3 e0q2 e0q1 e0q0 e1q3 e1q2 e1q1 e1q0"
+lane_controls "$data_code" "$trim_d0" "$trim_d1" "$trim_e0" "$trim_e1" > controls.inc
 probes="v(ck2)"
-for q in $outputs; do probes="$probes v($q)"; done
+for q in $lane_outputs; do probes="$probes v($q)"; done
 
 cat > lane.sp <<DECK
-* tulip-lock lane at $SIGNOFF_CORNER, PRBS7 at $rate b/s, aggressor on
-.include $SIGNOFF_HEADER
-.include cells.inc
-.include $root/circuits/lane.sp
-.include controls.inc
-
-* supply network, aggressor, detector and pads
-$(supply_network 1)
-$(front_end_sources)
-
-* quadrature clocks through 100 Ohm
-Vip cip 0 PULSE(0 {vdd} 0 15p 15p ${clock_high}p ${clock_period}p)
-Vin cin 0 PULSE({vdd} 0 0 15p 15p ${clock_high}p ${clock_period}p)
-Vqp cqp 0 PULSE(0 {vdd} ${clock_quarter}p 15p 15p ${clock_high}p ${clock_period}p)
-Vqn cqn 0 PULSE({vdd} 0 ${clock_quarter}p 15p 15p ${clock_high}p ${clock_period}p)
-Rip cip ip 100
-Rin cin in 100
-Rqp cqp qp 100
-Rqn cqn qn 100
-
-* reset and calibration enable
-Vrst crst 0 PWL(0 0 0.5n 0 0.52n {vdd})
-Rrst crst rstb 1k
-Vcal ccal 0 0
-Rcal ccal cal_en 1k
-
-Xlane inp inn ip in qp qn iref cal_en rstb
-+ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22 seld21 seld20 seld19 seld18 seld17 seld16
-+ seld15 seld14 seld13 seld12 seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
-+ sele31 sele30 sele29 sele28 sele27 sele26 sele25 sele24 sele23 sele22 sele21 sele20 sele19 sele18 sele17 sele16
-+ sele15 sele14 sele13 sele12 sele11 sele10 sele9 sele8 sele7 sele6 sele5 sele4 sele3 sele2 sele1 sele0
-+ trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0
-+ tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0
-+ $outputs ck2 ck2b
-+ vlane 0 lane
-
-* logic inputs
-.param logic_load=1f
-$(for q in $outputs ck2 ck2b; do echo "Cl_$q $q 0 {logic_load}"; done)
+$(lane_netlist "tulip-lock lane at $SIGNOFF_CORNER, PRBS7 at $rate b/s, aggressor on" cells.inc)
 
 .options klu
 .control
@@ -186,6 +112,10 @@ echo "model_eye_folded_mv = $model_height"
 awk -v d="$deck_height" -v m="$model_height" 'BEGIN {
   if (d <= 0) { print "deck eye closed" > "/dev/stderr"; exit 1 }
   printf "eye_agreement_pct = %.3f\n", 100 * (m > d ? m - d : d - m) / d }'
+
+# the model's replayed die supply against the deck's
+"$meas" supply --file lane.txt --v "v(vlane)" --model model_eye.txt --model-v "v(vdie)" \
+  --from "$window_start" --to "$window_stop"
 
 # each data slicer on its own clock's crossings plus the aperture, against the model's own instants
 deck_slicers=$("$meas" slicers --file lane.txt --p "v(xlane.slp)" --n "v(xlane.sln)" \

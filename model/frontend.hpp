@@ -26,6 +26,8 @@ struct FrontEnd {
     double tia_final;
     std::array<Stage, 3> stages;
     double la_offset = 0.0;
+    double rise_delay = 0.0;
+    double fall_delay = 0.0;
     double level_per_mv;
     double vdd;
     double zt_ohm;

@@ -8,10 +8,12 @@
 Model::Model(const std::string& folder)
     : parameters(load_parameters(folder)), front_end(build_front_end(parameters))
 {
+    calibrate_edges(front_end, parameters);
 }
 
 Model::Model(Parameters measured) : parameters(std::move(measured)), front_end(build_front_end(parameters))
 {
+    calibrate_edges(front_end, parameters);
 }
 
 Lane::Lane(const Model& model, const Conditions& conditions)

@@ -67,19 +67,19 @@ int average_code(Lane& lane, long words)
     return static_cast<int>(((mean % 64) + 64) % 64);
 }
 
-void write_eye_file(const std::string& path, Waveform& waveform, double t0, double t1)
+void write_eye_file(const std::string& path, Waveform& waveform, const Supply& supply, double t0, double t1)
 {
     std::ofstream file(path);
     if (!file)
         fail("cannot write " + path);
-    file << "time v(slp) v(sln)\n";
+    file << "time v(slp) v(sln) v(vdie)\n";
     // two extra points each side, so that the window survives rounding
     long steps = std::lround((t1 - t0) / 1e-12);
-    char text[96];
+    char text[128];
     for (long n = -2; n <= steps + 2; ++n) {
         double t = t0 + static_cast<double>(n) * 1e-12;
         double v = waveform.at(t);
-        std::snprintf(text, sizeof text, "%.9e %.9e %.9e\n", t, 0.5 * v, -0.5 * v);
+        std::snprintf(text, sizeof text, "%.9e %.9e %.9e %.9e\n", t, 0.5 * v, -0.5 * v, supply.at(t));
         file << text;
     }
     if (!file)
@@ -189,7 +189,7 @@ std::string run_train(Options& options)
     // the deck measures from the data clock's crossing, the aperture ahead of the instant
     Margins clock_margins = eye_margins(eye, instant - model.parameters.figures.aperture_ps * 1e-12, unit_interval);
     if (eye_path)
-        write_eye_file(*eye_path, applied.waveform(), window_start, window_stop);
+        write_eye_file(*eye_path, applied.waveform(), applied.applied_lane().supply, window_start, window_stop);
     std::vector<SlicerEye> slicers = data_slicer_eyes(model, applied, window_start, window_stop);
 
     // bathtub at the derived random jitter, open where the error rate is under 1e-12
@@ -242,6 +242,8 @@ std::string run_train(Options& options)
     text += line("rj_ps", rj_ps);
     text += line("ripple_mv", applied.applied_lane().ripple_mv());
     text += line("model_step_error_pct", step_error_pct(model.front_end, model.parameters));
+    text += line("model_rise_delay_ps", model.front_end.rise_delay * 1e12);
+    text += line("model_fall_delay_ps", model.front_end.fall_delay * 1e12);
     text += state;
     return text;
 }

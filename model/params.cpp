@@ -104,7 +104,7 @@ Figures read_figures(const std::string& path)
     return figures;
 }
 
-Parameters load_parameters(const std::string& folder)
+Parameters load_parameters(const std::string& folder, bool with_slicer_input)
 {
     Parameters parameters;
     parameters.folder = folder;
@@ -125,6 +125,15 @@ Parameters load_parameters(const std::string& folder)
             fail(table->path + " does not hold t_step");
     if (parameters.supply.columns.front().front() > 0.0 || parameters.supply.columns.front().back() < 10e-9)
         fail(parameters.supply.path + " must run from 0 to at least 10 ns");
+
+    // the lane's first words on transistors, for the edge delays
+    if (with_slicer_input) {
+        parameters.slicer_input = read_table(folder + "/slicer_input.txt");
+        require_columns(parameters.slicer_input, {"v(slp)", "v(sln)"});
+        const std::vector<double>& time = parameters.slicer_input.columns.front();
+        if (time.front() > 0.0 || time.back() < 3.5e-9)
+            fail(parameters.slicer_input.path + " must run from 0 to at least 3.5 ns");
+    }
 
     // clock instants, one row a code
     Table clock = read_table(folder + "/clock.txt");

@@ -34,6 +34,7 @@ struct Parameters {
     Table la_ramp;
     Table la_step;
     Table supply;
+    Table slicer_input;
     std::array<std::array<double, 64>, 4> instant_ps;
     std::array<std::array<double, 63>, 4> threshold_mv;
 };
@@ -48,5 +49,5 @@ struct MarginGaps {
 
 std::map<std::string, std::string> read_keys(const std::string& path);
 Figures read_figures(const std::string& path);
-Parameters load_parameters(const std::string& folder);
+Parameters load_parameters(const std::string& folder, bool with_slicer_input = true);
 MarginGaps read_margin_gaps(const std::string& path, const std::string& corner);

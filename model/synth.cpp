@@ -1,4 +1,7 @@
 #include "synth.hpp"
+#include "frontend.hpp"
+#include "params.hpp"
+#include "waveform.hpp"
 #include "../tools/lanemeas/measure.hpp"
 
 #include <algorithm>
@@ -65,6 +68,7 @@ std::map<std::string, double> synth_defaults()
         {"ripple_mv", 10.0},      {"clock_offset_ps", 50.0}, {"edge_skew_ps", 0.0},
         {"trim_step_mv", 1.5},    {"offset_d0_mv", 0.0},     {"offset_d1_mv", 0.0},
         {"offset_e0_mv", 0.0},    {"offset_e1_mv", 0.0},
+        {"rise_delay_ps", 0.0},   {"fall_delay_ps", 0.0},
     };
 }
 
@@ -209,6 +213,21 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
             double step = p["trim_step_mv"] * code;
             trim.row({static_cast<double>(code), p["offset_d0_mv"] + step, p["offset_d1_mv"] + step,
                       p["offset_e0_mv"] + step, p["offset_e1_mv"] + step});
+        }
+    }
+
+    // slicer input of the lane's first words: the model's own, its edges delayed as given
+    {
+        Parameters parameters = load_parameters(folder, false);
+        FrontEnd front_end = build_front_end(parameters);
+        front_end.rise_delay = p["rise_delay_ps"] * ps;
+        front_end.fall_delay = p["fall_delay_ps"] * ps;
+        Supply supply(parameters, true);
+        Waveform waveform(front_end, supply, Source{});
+        Writer input(folder + "/slicer_input.txt", "time v(slp) v(sln)");
+        for (long n = 0; n <= 4500; ++n) {
+            double v = waveform.at(static_cast<double>(n) * ps);
+            input.row({static_cast<double>(n) * ps, common + v / 2, common - v / 2});
         }
     }
 }

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <utility>
 
 Pattern::Pattern(const Source& source) : source(source) {}
 
@@ -93,10 +94,14 @@ void Waveform::extend(double t)
         double now = static_cast<double>(output.size()) * grid_step;
 
         // TIA: settled transitions fold into one level
-        while (pattern.time(next_bit) < now - front_end.step_start) {
+        while (true) {
             double change = pattern.level(next_bit) - pattern.level(next_bit - 1);
+            double delay = change > 0.0 ? front_end.rise_delay : change < 0.0 ? front_end.fall_delay : 0.0;
+            double edge = pattern.time(next_bit) + delay;
+            if (!(edge < now - front_end.step_start))
+                break;
             if (change != 0.0)
-                transitions.push_back({pattern.time(next_bit), change});
+                transitions.push_back({edge, change});
             ++next_bit;
         }
         while (first_active < transitions.size() && now - transitions[first_active].time >= tail) {
@@ -154,4 +159,70 @@ double Waveform::tia_slope_ua_per_ps() const
     if (slope_count == 0)
         fail("the TIA output never crossed zero");
     return slope_sum / static_cast<double>(slope_count) / front_end.zt_ohm * 1e6;
+}
+
+namespace {
+
+Trace sampled(Waveform& waveform, double from, double to)
+{
+    Trace trace;
+    trace.name = "model slicer input";
+    long count = std::lround((to - from) / grid_step) + 4;
+    for (long n = 0; n <= count; ++n) {
+        double t = from + static_cast<double>(n - 2) * grid_step;
+        trace.time.push_back(t);
+        trace.value.push_back(waveform.at(t));
+    }
+    return trace;
+}
+
+Trace negated(Trace trace)
+{
+    for (double& v : trace.value)
+        v = -v;
+    return trace;
+}
+
+// mean of the deck's crossing less the model's, each model crossing paired with the
+// deck's nearest within a quarter bit
+std::pair<double, std::size_t> crossing_lag(const std::vector<double>& model, const std::vector<double>& deck)
+{
+    double sum = 0.0;
+    std::size_t count = 0;
+    for (double t : model) {
+        auto nearest = std::min_element(deck.begin(), deck.end(), [t](double a, double b) { return std::fabs(a - t) < std::fabs(b - t); });
+        if (nearest != deck.end() && std::fabs(*nearest - t) < 0.25 * unit_interval) {
+            sum += *nearest - t;
+            ++count;
+        }
+    }
+    return {count ? sum / static_cast<double>(count) : 0.0, count};
+}
+
+}
+
+// The step decks hold the slicers with their clock low, and the lane's clocked slicers
+// load the LA's output more. Rising and falling input transitions are therefore delayed
+// until the model's slicer-input crossings meet those of the lane's first words on
+// transistors, at code 0 under the same supply.
+void calibrate_edges(FrontEnd& front_end, const Parameters& parameters)
+{
+    Trace deck = difference(parameters.slicer_input.trace("v(slp)"), parameters.slicer_input.trace("v(sln)"));
+    double from = pattern_start + 0.5e-9;
+    double to = deck.time.back() - 0.1e-9;
+    std::vector<double> deck_rise = deck.rising_crossings(0.0, from, to);
+    std::vector<double> deck_fall = negated(deck).rising_crossings(0.0, from, to);
+    Supply supply(parameters, true);
+    for (int pass = 0; pass < 3; ++pass) {
+        Waveform waveform(front_end, supply, Source{});
+        Trace model = sampled(waveform, from, to);
+        auto rise = crossing_lag(model.rising_crossings(0.0, from, to), deck_rise);
+        auto fall = crossing_lag(negated(model).rising_crossings(0.0, from, to), deck_fall);
+        if (rise.second < 8 || fall.second < 8)
+            fail(parameters.slicer_input.path + ": fewer than 8 rising or falling slicer-input crossings pair with the model's");
+        front_end.rise_delay += rise.first;
+        front_end.fall_delay += fall.first;
+    }
+    if (!(std::fabs(front_end.rise_delay) < 0.25 * unit_interval && std::fabs(front_end.fall_delay) < 0.25 * unit_interval))
+        fail(parameters.slicer_input.path + ": the model's edges lie more than a quarter bit from the lane's");
 }

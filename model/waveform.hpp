@@ -69,3 +69,5 @@ private:
     double slope_sum = 0.0;
     long slope_count = 0;
 };
+
+void calibrate_edges(FrontEnd& front_end, const Parameters& parameters);

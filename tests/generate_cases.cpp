@@ -221,6 +221,19 @@ void write_supply(const std::string& name, double sign)
           {[](double) { return 0.7; }, [sign](double t) { return sign * (5e-3 + 1e-3 * t / 1e-9); }});
 }
 
+// die supply of a deck, and a replay 1 mV above it with a flat 3 mV bump of 100 ps at 5 ns
+void write_die_supply(const std::string& name, bool replay)
+{
+    write(name, {"time", "v(vdie)"}, uneven_grid(10e-9, 2e-12, 9e-12),
+          {[replay](double t) {
+              double ripple = 0.7 - 5e-3 * std::sin(2.0 * pi * 500e6 * t);
+              if (!replay)
+                  return ripple;
+              double bump = 3e-3 * std::clamp((60e-12 - std::fabs(t - 5e-9)) / 10e-12, 0.0, 1.0);
+              return ripple + 1e-3 + bump;
+          }});
+}
+
 // four slicer clocks of one transient to 665 ps at one of three codes, each code with
 // its own phase, the last pulse left high when it would not fall in time; every pulse
 // moves by its change in ps, and an unsettled one moves its earlier pulses 0.3 ps less
@@ -375,6 +388,8 @@ int main(int argc, char** argv)
 
     write_supply("supply.txt", 1.0);
     write_supply("supply_reversed.txt", -1.0);
+    write_die_supply("die_deck.txt", false);
+    write_die_supply("die_replay.txt", true);
     write_step("offset_step.txt");
 
     // spacing 1.3 ps, 0.6 ps, and a common shift of 3 ps with no spacing

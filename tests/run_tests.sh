@@ -345,6 +345,20 @@ fi
 
 must_fail energy_negative_power energy --file "$work/supply_reversed.txt" --v vdd_die --i vdd --from 2.3n --to 7.7n --rate 16e9
 
+# replayed die supply against the deck's
+if run_case supply_same supply --file "$work/die_deck.txt" --v "v(vdie)" --model "$work/die_deck.txt" --model-v "v(vdie)" --from 1n --to 9n; then
+    problem=$(near "$last_output" supply_deck_pp_mv 10 0.01)$(near "$last_output" supply_pp_diff_mv 0 1e-9)$(near "$last_output" supply_max_diff_mv 0 1e-9)
+    verdict supply_same "$problem"
+fi
+if run_case supply_offset_bump supply --file "$work/die_deck.txt" --v "v(vdie)" --model "$work/die_replay.txt" --model-v "v(vdie)" --from 1n --to 9n; then
+    problem=$(near "$last_output" supply_max_diff_mv 4 0.05)$(near "$last_output" supply_pp_diff_mv 0 0.05)
+    verdict supply_offset_bump "$problem"
+fi
+if run_case supply_offset_only supply --file "$work/die_deck.txt" --v "v(vdie)" --model "$work/die_replay.txt" --model-v "v(vdie)" --from 6n --to 9n; then
+    check supply_offset_only near "$last_output" supply_max_diff_mv 1 0.001
+fi
+must_fail supply_outside_data supply --file "$work/die_deck.txt" --v "v(vdie)" --model "$work/die_replay.txt" --model-v "v(vdie)" --from 1n --to 12n
+
 # offset drift
 drift_case() {
     local name=$1 first=$2 second=$3 start=$4 end=$5 change=$6 problem

@@ -274,6 +274,47 @@ void test_clocking(const std::string& folder)
     near("edge_shift_early_e0", early.instants(0)[e0] - early.instants(0)[d0], 31.25 - 2.5, 1e-9);
 }
 
+// edge delays found from the lane's slicer input, planted in a synthetic set of their own
+void test_edge_delays(const std::string& folder, const std::string& work)
+{
+    Model plain(folder);
+    near("edge_delays_none_rise", plain.front_end.rise_delay, 0.0, 0.02e-12);
+    near("edge_delays_none_fall", plain.front_end.fall_delay, 0.0, 0.02e-12);
+
+    std::string planted = work + "/synth_edges";
+    write_synthetic(planted, {{"rise_delay_ps", 1.5}, {"fall_delay_ps", -0.8}});
+    Model delayed(planted);
+    near("edge_delay_rise_found", delayed.front_end.rise_delay, 1.5e-12, 0.05e-12);
+    near("edge_delay_fall_found", delayed.front_end.fall_delay, -0.8e-12, 0.05e-12);
+
+    // a rising transition moves by the rise delay alone
+    Supply supply(delayed.parameters, true);
+    FrontEnd moved = plain.front_end;
+    moved.rise_delay = 2e-12;
+    Waveform base(plain.front_end, supply, Source{});
+    Waveform late(moved, supply, Source{});
+    double from = pattern_start + 0.5e-9, to = pattern_start + 3e-9;
+    std::vector<double> before, after;
+    for (double t = from; t <= to; t += 0.05e-12) {
+        double a0 = base.at(t), a1 = base.at(t + 0.05e-12), b0 = late.at(t), b1 = late.at(t + 0.05e-12);
+        if (a0 < 0.0 && a1 >= 0.0)
+            before.push_back(t);
+        if (b0 < 0.0 && b1 >= 0.0)
+            after.push_back(t);
+    }
+    check("edge_delay_rise_count", !before.empty() && before.size() == after.size(), show(before.size()) + " " + show(after.size()));
+    double worst = 0.0;
+    for (std::size_t k = 0; k < std::min(before.size(), after.size()); ++k)
+        worst = std::max(worst, std::fabs(after[k] - before[k] - 2e-12));
+    check("edge_delay_moves_rising_crossings", worst < 0.15e-12, show(worst));
+
+    // a slicer input that does not cross in its window stops the model
+    Parameters flat = load_parameters(folder);
+    for (double& v : flat.slicer_input.columns[flat.slicer_input.column("v(slp)")])
+        v = 0.6;
+    must_fail("edge_delays_without_crossings", [&] { Model stuck(flat); });
+}
+
 void test_front_end(const std::string& folder)
 {
     // known tanh and first-order stages from the synthetic set
@@ -395,7 +436,7 @@ void test_waveform(const std::string& folder)
 void copy_folder(const std::string& from, const std::string& to)
 {
     mkdir(to.c_str(), 0777);
-    for (const char* name : {"figures.txt", "frontend_step.txt", "la_ramp.txt", "la_step.txt", "supply.txt", "clock.txt", "trim.txt",
+    for (const char* name : {"figures.txt", "frontend_step.txt", "la_ramp.txt", "la_step.txt", "supply.txt", "slicer_input.txt", "clock.txt", "trim.txt",
                              "clock_mismatch.txt", "clock_mismatch_figures.txt"}) {
         std::ifstream in(from + "/" + name);
         std::ofstream out(to + "/" + name);
@@ -443,6 +484,8 @@ void test_parameters(const std::string& good, const std::string& work)
         {"missing_column", "la_step.txt", [](std::string t) { return replace_first(t, "v(la2p)", "v(la2x)"); }},
         {"garbled_number", "frontend_step.txt", [](std::string t) { return replace_first(t, "3.500000000e-01", "3.5O0000000e-01"); }},
         {"short_row", "supply.txt", [](std::string t) { return replace_first(t, "\n1.000000000e-12 ", "\n "); }},
+        {"slicer_input_column", "slicer_input.txt", [](std::string t) { return replace_first(t, "v(sln)", "v(slx)"); }},
+        {"slicer_input_short", "slicer_input.txt", [](std::string t) { return t.substr(0, t.find("\n3.000000000e-09")) + "\n"; }},
         {"missing_clock_code", "clock.txt", [](std::string t) { return replace_first(t, "\n6.300000000e+01", "\n#6.3e+01"); }},
         {"clock_out_of_range", "clock.txt", [](std::string t) { return replace_first(t, "5.400000000e+01", "1.300000000e+02"); }},
         {"trim_code_skipped", "trim.txt", [](std::string t) { return replace_first(t, "\n0.000000000e+00", "\n1.000000000e+00"); }},
@@ -995,6 +1038,7 @@ int main(int argc, char** argv)
     guarded("sample_margin", test_sample_margin);
     guarded("clocking", [&] { test_clocking(synth); });
     guarded("front_end", [&] { test_front_end(synth); });
+    guarded("edge_delays", [&] { test_edge_delays(synth, work); });
     guarded("waveform", [&] { test_waveform(synth); });
     guarded("parameters", [&] { test_parameters(synth, work); });
     guarded("clock_mismatch", [&] { test_clock_mismatch(synth, work); });

@@ -74,6 +74,13 @@ means that received bit i is compared with PRBS7 bit (i + s) mod 127.
       energy_pj per bit. The current is taken with its sign as written, and
       a negative mean power is an error.
 
+  supply --file F --v NAME --model M --model-v NAME --from T0 --to T1
+      The die supply v of F against the model's replayed supply in M over
+      [T0, T1]: supply_deck_pp_mv and supply_model_pp_mv (peak to peak),
+      supply_pp_diff_mv (the model's less the deck's) and
+      supply_max_diff_mv, the largest difference at the samples of either
+      file, the other interpolated.
+
   drift --file F --p NAME --n NAME --at T0 --at T1 --ratio K
       Mean of v(p) - v(n) over the 1 ns ending at each instant, printed as
       offset_loop_start_mv and offset_loop_end_mv, and their signed change
@@ -162,7 +169,7 @@ int main(int argc, char** argv)
         {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
         {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
         {"mismatch", run_mismatch}, {"noise", run_noise}, {"clockpath", run_clockpath},
-        {"slicers", run_slicers},
+        {"slicers", run_slicers}, {"supply", run_supply},
     };
     auto command = commands.find(words.front());
     if (command == commands.end()) {
