@@ -118,7 +118,7 @@ module lane_registers (
       kp                  <= 9'd64;
       ki                  <= 16'd2304;
       calibration_dwell   <= 16'd64;
-      offset_wait         <= 16'd640;
+      offset_wait         <= 16'd512;
       sweep_dwell         <= 16'd4;
       cdr_settle          <= 16'd256;
       prbs_lock_run       <= 16'd16;
