@@ -195,7 +195,7 @@ item also stands in ``signoff/pending``.
      - The lane bench feeds the deck's 16 outputs at each ck2 rise through
        the Verilated logic in manual mode at the applied code and trims.
      - The lane bench prints ``replay_locked``, ``replay_errors`` and
-       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agreed in sign at tt, not at ss or ff: the edge slicers on the deck voted about 2 ps from the data slicers' instant (later at tt and ff, earlier at ss), read bit by bit against the deck's own slicer input. The block stage now measures that shift on a limited crossing and the model applies it (``doc/failures.rst``, edge slicers). With it, ``signoff sim`` of the lane bench at tt, ss and ff (2026-12-21, schematic deck, model training run) reads the checker locked with no errors and the votes in agreement at every corner: deck and model -5 and -687 at tt, +62 and +547 at ss, +113 and +223 at ff. The agreement at tt rests on a count near zero, because the net count moves by about 45% of the transitions per ps of timing and the model's front end puts its crossings 1.1 to 1.7 ps ahead of the deck's.
+       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agreed in sign at tt, not at ss or ff: the edge slicers on the deck voted about 2 ps from the data slicers' instant (later at tt and ff, earlier at ss), read bit by bit against the deck's own slicer input. The block stage now measures that shift on a limited crossing and the model applies it (design failures, "Edge slicers vote away from the data slicers' instant"). With it, ``signoff sim`` of the lane bench at tt, ss and ff (2026-12-21, schematic deck, model training run) reads the checker locked with no errors and the votes in agreement at every corner: deck and model -5 and -687 at tt, +62 and +547 at ss, +113 and +223 at ff. The agreement at tt rests on a count near zero, because the net count moves by about 45% of the transitions per ps of timing and the model's front end puts its crossings 1.1 to 1.7 ps ahead of the deck's.
    * - R16
      - medium
      - ``tia_noise`` took its output at the TIA, leaving the LA out, so a TIA
@@ -332,11 +332,11 @@ item also stands in ``signoff/pending``.
      - The documents give one figure from several runs under a date alone,
        and the datasheet is 1,549 lines, a quarter of it run history.
      - Each figure from one named run, the datasheet as a reference manual.
-     - The datasheet's results are tables from the CI run at commit
-       6cc89a4, each naming its run and whether it comes from the model,
-       the schematic or the extracted layout; the history went to the
-       design failures and the budgets' arguments to the section below
-       (closed).
+     - The datasheet's results are tables, each naming the one run that
+       made its figures, with a column for whether a figure comes from the
+       model, the schematic or the extracted layout. The history went to the
+       design failures and the budgets' arguments and breakdowns to the
+       section below (closed).
    * - R25
      - medium
      - The slicer has no kickback isolation (2.0 mV differential and 25 mV
@@ -475,8 +475,8 @@ item also stands in ``signoff/pending``.
 Budgets
 -------
 
-The datasheet gives each budget beside its measured figure. The arguments
-below rest on those figures and name their runs.
+The datasheet states each budget with its latest figure. The breakdowns and
+arguments below name the runs of their figures.
 
 Power
    The lane at tt draws 11.38 mW, 0.71 pJ/bit (``lane``, CI run at commit
@@ -485,11 +485,45 @@ Power
    line except the bias, 0.73 mW against 0.3 mW (``biasop`` at commit 93144b7), which the
    lane's total absorbs.
 
+   .. table:: Power at tt and 0.70 V on the schematic (limit 1.8 pJ/bit, 28.8 mW)
+
+      ===============================  ===========  =============  ========================================
+      Block                            Budget (mW)  Measured (mW)  Run
+      ===============================  ===========  =============  ========================================
+      TIA                              10.0         7.83           ``tia_ac``, commit 93144b7
+      LA and offset cancellation       3.5          0.53           ``la_ac``, commit 93144b7
+      four slicers with trim           1.2          0.17           ``slicer_tran`` at 8 GHz, commit 93144b7
+      interpolators and clock buffers  7.2          2.37           block stage's clock deck (3.39 mA), CI
+                                                                   run at commit 6cc89a4
+      divider and demultiplexers       3.0          none           not measured alone
+      bias                             0.3          0.73           ``biasop``, commit 93144b7
+      lane, aggressor excluded         25.2         11.38          ``lane``, CI run at commit 6cc89a4 (0.71
+                                                                   pJ/bit)
+      ===============================  ===========  =============  ========================================
+
 Devices
    Device evaluation is 85 to 90% of the lane deck's CPU, and the slicers,
    interpolators and demultiplexers also carry most of the clock power, so
    each block has a transistor budget and the lane is held to 1,500 devices
-   (R21, R28).
+   (R21, R28). The demultiplexer, and with it the lane, is over its budget
+   (pending ``review-r21``).
+
+   .. table:: Device budget (transistors, ``make devices`` at commit 6cc89a4)
+
+      =======  ======  ======  =========  ========================================================
+      Block    Copies  Budget  Schematic  Reason
+      =======  ======  ======  =========  ========================================================
+      bias     1       29      29         two loops with start-ups, cascoded mirrors, four lines
+      tia      1       38      38         three stages a side, active feedback, zero path, tails
+      la       1       28      28         three CML stages, offset loop, dummy pair
+      pi       2       304     304        16 unit cells of 19, the least for the 64-code Gray map
+      clkbuf   2       20      20         converter and driver chain
+      slicer   4       66      66         comparator, SR latch, neutralisers, 6-bit trim
+      divider  1       60      60         two toggles with reset gates
+      demux    4       96      152        18 latches, static (8 devices) against dynamic (4)
+      clkload  1       4       4          gate-load copy
+      lane     1       1,500   1,679      the budgets add up to 1,455
+      =======  ======  ======  =========  ========================================================
 
 Noise
    At ss the TIA's own devices give 2.16 uA rms, within the 2.5 uA that the
@@ -500,7 +534,24 @@ Noise
    detector's three 1 kOhm resistors a strip, which shape its response, give
    0.94 uA although a photodiode has no such noise, so the total of 2.65 uA
    errs high (2.48 uA without them). All figures are from the noise bench at
-   ss in the CI run at commit 6cc89a4 (schematic).
+   ss in the CI run at commit 6cc89a4 (schematic). The total is the groups'
+   sum in quadrature.
+
+   .. table:: Input-referred noise to 12 GHz at ss, uA rms (noise bench, CI run at commit 6cc89a4, schematic)
+
+      ================================================================  ===========  ========
+      Contribution                                                      Budget       Measured
+      ================================================================  ===========  ========
+      TIA input pair, both sides                                        2.35         1.38
+      TIA feedback resistors                                            0.91         0.67
+      later TIA stages (node 1 and 2 loads, Gmf1, Gmz, stages 2 and 3)  0.5 with LA  1.52
+      LA, offset loop included                                          (above)      1.20
+      detector shunts                                                   0.22         0.19
+      internal resistors of the bench detector                          none         0.94
+      bias, slicer loads and the rest                                   none         0.11
+      TIA devices together                                              2.5          2.16
+      total at the slicer input (at most 3)                             2.58         2.65
+      ================================================================  ===========  ========
 
 Sampling
    Added up, the measured items at ss leave 10.7 ps, 7.7 sigma of the
@@ -515,7 +566,26 @@ Sampling
    data codes corrects for their shift d_e yet. The model's estimate with
    every item at once leaves 14.4 sigma at ss. The figures are from the lane
    and model benches at ss in the CI run at commit 6cc89a4 and from
-   ``clk_skew`` at ss at commit 93144b7.
+   ``clk_skew`` at ss at commit 93144b7. The skew and duty row is 0.3 ps over
+   its budget (pending ``review-r6``). In the CI run at commit 79aa770 the
+   model bench reads a peak phase error of 11.07 ps at ss and leaves
+   12.5 sigma at the closest sample with every item at once (model), and the
+   budget has not been summed again on that run's figures.
+
+   .. table:: Sampling budget a side of the eye at ss, UI 62.5 ps (lane and model benches, CI run at commit 6cc89a4)
+
+      =====================================  =============  ============================================
+      Item                                   Budget (ps)    Measured (ps)
+      =====================================  =============  ============================================
+      half the eye width                     15.6 (0.5 UI)  26.7 (0.853 UI, schematic)
+      edge code against data code, mismatch  -2.0           -3.1 (worst seed's skew change, schematic)
+      bang-bang dither and tracking lag      -5.0           -9.7 (peak phase error, model)
+      clock delay under aggressor ripple     -1.0           -0.8 (13.4 mV pp at 0.060 ps/mV, schematic)
+      clock buffers' skew and duty error     -2.0           -2.3 (``clk_skew``, commit 93144b7,
+                                                            schematic)
+      left                                   5.6            10.7
+      left in sigma (7.0 for 1e-12)          8 (rj 0.7 ps)  7.7 (rj 1.40 ps, model)
+      =====================================  =============  ============================================
 
 Clock-path mismatch
    A shift common to all four slicer clocks is tracked by the loop, so the

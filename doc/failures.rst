@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the lane, with its cause and the
-fix that was kept. Figures come from schematic simulations.
+fix that was kept, or marked open. Figures come from schematic simulations
+unless an entry names the model or the extracted layout.
 
 Front end
 ---------
@@ -340,6 +341,13 @@ Hold side of the latch sweep
    the run never reached the failing window. The bench tracks the earliest and
    latest failing offsets, with a phased data source for each latch.
 
+Walking-one count of demux_r3 at tt lost (open)
+   The walking-one count of the tt run of ``demux_r3`` at commit 93144b7
+   (``signoff sim``, schematic) was cut from the command's printed figures,
+   and its log was overwritten by the next corner's run, so the datasheet
+   gives no count at tt. The ss and ff runs read 0 errors of 32. No rerun at
+   tt is recorded.
+
 Dynamic demultiplexer within its device budget (open)
    To bring the lane under 1,500 devices, the demultiplexer's static latches
    (8 devices) were replaced by dynamic ones, a pass gate into an inverter,
@@ -412,6 +420,29 @@ Behavioural closure
    the LA stand-in on the 61 uA mean difference of the detector. The detector
    sinks its photocurrent from the pads, and the stand-ins now carry the sign
    and an offset loop of the real blocks.
+
+Model time margins against the deck (open)
+   In the lane bench of the CI run at commit 79aa770 (schematic deck, model
+   training run) the model's early margins exceed the deck's by more than
+   the rows' 2 ps for D1 at every corner and for D0 at tt and ss, and D1's
+   late margin differs by -2.28 ps at tt. The model's slicer-input crossings
+   lead the deck's, and its D1 instant lies about 1 ps after the deck's
+   ``clk_db`` crossing. The model's LA input now carries the offset that the
+   offset loop leaves at the PRBS7 mean, and the jitter run takes each
+   positive gap off the margins of that slicer's samples
+   (``model/margin_gaps.txt``). The three rows stay open, and the open list
+   gives both recorded attempts.
+
+Lane deck's CPU time a bit differs between runs (open)
+   The lane deck of 1,679 devices took 2.00 to 2.13 CPU s a bit in the CI
+   run at commit 6cc89a4, 2.26, 2.08 and 2.33 at tt, ss and ff in the CI run
+   at commit 79aa770 (1.94 for ``lane20`` at tt), and 2.86, 2.68 and 2.77 in
+   the CI run at commit f5ef6f2, although no other job ran on the machine
+   during that run. ``make flow`` on the flow files of commit 0dc84d2 took
+   1,040 s on 4 threads and 2,915 CPU s, against 1443 s and 3476 CPU s for
+   the bench ``flow`` in the CI run at commit f5ef6f2. The datasheet gives
+   the figures of the CI run at commit f5ef6f2. The cause of the differences
+   is not traced.
 
 Logic and model
 ---------------
@@ -594,7 +625,11 @@ Word clock late at its registers
    the path from ck2's reset into the word reset's synchroniser is declared
    false, since the word clock is still until after that reset's release.
    ``make flow`` at commit ed9f638 reads hold slack +0.053 ns slow and
-   +0.021 ns fast.
+   +0.021 ns fast, and for the crossing alone hold slack +0.200 ns slow and
+   +0.212 ns fast and setup slack +0.136 ns slow. The worst hold slack lies
+   in the ck2 shift registers and the word reset's synchroniser, and the
+   worst setup slack at the slow corner is the reset's recovery at the
+   crossing registers.
 
 Crossing load enables in half a cycle
    The first flow run with the crossing registers on the fall of ck2 kept
