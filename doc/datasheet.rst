@@ -275,7 +275,9 @@ Integration rules
   1.27 us (640 words in OFFSET_WAIT). The logic's default of 512 words
   (1.02 us) covers 4.0 time constants and leaves 1.5 mV at the slicers from
   a 70.5 mV start (``la_settle`` at commit 93144b7, pending
-  ``la-settle-wait``).
+  ``la-settle-wait``). With 640 words the logic's own acquisition under
+  0.4 UIpp of jitter at 4 MHz failed in the logic bench, so an integrator
+  that sets OFFSET_WAIT to 640 must run that bench's jitter cases again.
 * The trims carry the LA dummy pair's offset, 1.63 mV sigma at the slicers
   (``la_oc`` at tt), into normal operation.
 * Capture the 16 demultiplexer outputs on the rise of ck2. They change 21 to
@@ -334,7 +336,17 @@ and holds the PRBS7 mean before the first edge. The TIA output superposes the
 measured small step response s of detector, pads and TIA, with its absolute
 delay:
 
-   v_tia(t) = sum_k (b_k - b_(k-1)) s(t - t_k)
+   v_tia(t) = sum_k (b_k - b_(k-1)) s(t - t_k - d_k)
+
+where d_k is d_r for a rising and d_f for a falling transition. The step decks
+hold the four slicers with their clock low, and clocked slicers load the LA's
+output more, so the model sets d_r and d_f itself. It pairs each of its
+slicer-input zero crossings from 1.5 ns to the end of ``slicer_input.txt``
+with the lane's nearest one of the same direction within a quarter UI, adds
+the mean difference of each direction to d_r or d_f, and repeats this three
+times. The lane's crossings come from the block stage's lane start deck at
+code 0, and fewer than eight pairs of either direction, or a delay beyond a
+quarter UI, stop the model.
 
 Each LA stage j is a static limiter followed by its own normalised linear
 response h_j, from the stage's measured ramp and small step:
@@ -344,8 +356,8 @@ response h_j, from the stage's measured ramp and small step:
 The LA input also carries the offset that the offset loop leaves at the PRBS7
 mean, read from the front-end step deck. The slicer input is
 y_3 (1 + k_la (v_die(t) - vdd)), with k_la the LA level per mV of supply and
-v_die(t) the die supply with the aggressor on, whose last 2 ns word period
-repeats after the measured 10.5 ns. Slicer s samples at
+v_die(t) the die supply of ``supply.txt``, whose last word period repeats
+after its 26 ns. Slicer s samples at
 
    t_s = m 125 ps + T_s(code) + k_ck (v_die(t_s) - vdd)
 
@@ -379,8 +391,7 @@ edge, written by ``make margin-gaps`` from the lane bench's run folders) off
 that slicer's margins. The training run keeps the matched clock table, because
 the transistor lane it trains is matched. The model has no offset-loop
 dynamics, no noise in the waveform, no slicer metastability and no mismatch
-except the clock path's, and its supply deck draws the clock path's mean
-current from an ideal sink (pending ``review-r18``).
+except the clock path's.
 
 .. table:: Parameter files, measured at each corner by the decks of ``benches/blocks/``
 
@@ -392,8 +403,10 @@ current from an ideal sink (pending ``review-r18``).
    ``la_ramp.txt``                                         LA alone from the TIA's output common mode, ramped from -250 mV to +250 mV over 2 ns, each stage's
                                                            output
    ``la_step.txt``                                         the same with a 5 mV step, each stage's linear response
-   ``supply.txt``                                          die supply with the aggressor on, bias, TIA and LA on transistors, the clock path's mean current as a
-                                                           sink
+   ``supply.txt``                                          die supply with the aggressor on to 26 ns, the supply network alone driven by the lane's current from the
+                                                           lane start deck, whose last word repeats after its 4.5 ns
+   ``slicer_input.txt``                                    lane start deck: the whole lane on transistors at code 0 and trims 0 under the lane deck's pattern,
+                                                           clocks, supply network and aggressor for 4.5 ns, its slicer input
    ``clock.txt``                                           both interpolators and buffers with their clock loads, stepped through all 64 codes, each slicer's
                                                            sampling instant after the I clock's time zero
    ``clock_mismatch.txt``, ``clock_mismatch_figures.txt``  model bench only: both interpolators and buffers with every transistor's threshold drawn from fixed
@@ -444,7 +457,9 @@ replays its outputs through the Verilated logic in manual mode. Margins run
 from the data clock's crossing of vdd/2 plus the slicer's aperture, and the D0
 and D1 rows fold each data slicer's eye on its own clock. The project's rows
 bound each margin difference, model less deck, to 2 ps and each eye width
-difference to 4 ps. Bench ``lane20`` runs the same at 20 Gb/s at tt, on 10 GHz
+difference to 4 ps. Two more rows hold the die supply that the model replays
+to the deck's over the compared window, within 1 mV at its largest difference
+and in peak-to-peak. Bench ``lane20`` runs the same at 20 Gb/s at tt, on 10 GHz
 clocks with the aggressor at the 625 MHz word clock. Its replay is cycle-based
 and the flow times ck2 at 2 GHz only, so the logic's timing at a 2.5 GHz ck2
 is not covered.

@@ -165,7 +165,9 @@ item also stands in ``signoff/pending``.
        hold from calibration to the end of a locked run, with 1038 ns from
        ``cal_en`` falling to the first code move. ``la_settle`` at commit
        93144b7 reads 255 ns at ss, so the default wait covers 4.0 time
-       constants, not five (pending ``la-settle-wait``).
+       constants, not five. A default of 640 words failed two of the logic
+       bench's jitter cases (design failures, "Offset wait of 640 words"),
+       so it stays at 512 (pending ``la-settle-wait``).
    * - R13
      - high
      - The lane took its codes and eye from the jitter-tolerance run, whose
@@ -195,7 +197,7 @@ item also stands in ``signoff/pending``.
      - The lane bench feeds the deck's 16 outputs at each ck2 rise through
        the Verilated logic in manual mode at the applied code and trims.
      - The lane bench prints ``replay_locked``, ``replay_errors`` and
-       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agreed in sign at tt, not at ss or ff: the edge slicers on the deck voted about 2 ps from the data slicers' instant (later at tt and ff, earlier at ss), read bit by bit against the deck's own slicer input. The block stage now measures that shift on a limited crossing and the model applies it (design failures, "Edge slicers vote away from the data slicers' instant"). With it, ``signoff sim`` of the lane bench at tt, ss and ff (2026-12-21, schematic deck, model training run) reads the checker locked with no errors and the votes in agreement at every corner: deck and model -5 and -687 at tt, +62 and +547 at ss, +113 and +223 at ff. The agreement at tt rests on a count near zero, because the net count moves by about 45% of the transitions per ps of timing and the model's front end puts its crossings 1.1 to 1.7 ps ahead of the deck's.
+       ``early_late_agree``. In the CI run of 2026-12-21 the checker locked with no errors at every corner. The early-late votes agreed in sign at tt, not at ss or ff: the edge slicers on the deck voted about 2 ps from the data slicers' instant (later at tt and ff, earlier at ss), read bit by bit against the deck's own slicer input. The block stage now measures that shift on a limited crossing and the model applies it (design failures, "Edge slicers vote away from the data slicers' instant"). With it, ``signoff sim`` of the lane bench at tt, ss and ff (2026-12-21, schematic deck, model training run) reads the checker locked with no errors and the votes in agreement at every corner: deck and model -5 and -687 at tt, +62 and +547 at ss, +113 and +223 at ff. The agreement at tt rested on a count near zero, because the net count moves by about 45% of the transitions per ps of timing and the model's front end put its crossings 1.1 to 1.7 ps ahead of the deck's. The model now delays its rising and falling transitions to the lane's own crossings, and ``signoff sim`` of the lane bench at tt, ss and ff at commit 83d632b (2026-12-23, schematic deck, model training run) reads the votes in agreement at every corner: deck and model -21 and -186 at tt, +14 and +176 at ss, +87 and +730 at ff.
    * - R16
      - medium
      - ``tia_noise`` took its output at the TIA, leaving the LA out, so a TIA
@@ -236,7 +238,17 @@ item also stands in ``signoff/pending``.
      - The replayed supply from block currents measured on transistors, or
        from a deck with every block on transistors, checked against the
        lane deck's die supply.
-     - Not built yet (pending ``review-r18``).
+     - The block stage's lane start deck runs the whole lane on
+       transistors at code 0 and trims 0 for 4.5 ns under the lane deck's
+       pattern, clocks, supply network and aggressor (about 170 CPU s at
+       tt). Its die supply and lane current feed ``supply.sp``, which drives
+       the network alone with that current, its last word repeated, to
+       26 ns, so the ring's decay carries on in the replay. The lane bench
+       prints ``supply_max_diff_mv`` and ``supply_pp_diff_mv`` over the
+       compared window, rows of the project's configuration within 1 mV:
+       0.28, 0.12 and 0.59 mV and +0.21, +0.00 and +0.43 mV at tt, ss and
+       ff (``signoff sim`` of the lane bench at commit 83d632b, schematic
+       deck against the model), against up to 1.02 mV at tt before.
    * - R19
      - high
      - Only the eye height is compared with the transistors, while the
@@ -244,7 +256,17 @@ item also stands in ``signoff/pending``.
        eye is 0.95 UI against 0.81 UI on transistors.
      - Eye width and the margin to each eye edge compared with the deck,
        and no time margin credited that the transistors do not show.
-     - Not built yet (pending ``review-r19``).
+     - The lane bench folds each data slicer on its own clock (R30) and
+       prints its margins on the deck and on the model. The model's edges
+       led the deck's because the step decks hold the slicers still, and
+       clocked slicers load the LA more; the model now delays rising and
+       falling transitions until its slicer-input crossings meet the lane
+       start deck's (design failures, "Model's slicer-input edges ahead of
+       the lane's"). ``signoff sim`` of the lane bench at commit 83d632b
+       reads every margin difference within 1.46 ps and every width
+       difference within 1.15 ps at tt, ss and ff. The jitter run takes each
+       positive gap off that slicer's margins (``model/margin_gaps.txt``,
+       from the same runs).
    * - R20
      - high
      - The logic cannot close timing at the slow corner with the 5% derate
@@ -395,7 +417,10 @@ item also stands in ``signoff/pending``.
        CPU minutes.
      - A budget for each block, and the replayed supply from block currents
        or an all-transistor deck, whichever costs less.
-     - Not built yet (pending ``review-r21`` and ``review-r18``).
+     - The device budget stays open (pending ``review-r21``). The replayed
+       supply comes from a 4.5 ns lane deck in the block stage, about
+       170 CPU s a corner against the 80 CPU minutes of a lane-length deck
+       in every block stage (R18).
    * - R29
      - high
      - The two-cycle crossing is easy to declare wrongly, and placement may
@@ -433,7 +458,11 @@ item also stands in ``signoff/pending``.
        instant, so D1's own clock and the ripple never enter.
      - Each data slicer folded on its own clock crossings over the whole
        window, margins compared in ps within 2 ps.
-     - Not built yet (pending ``review-r19``).
+     - ``lanemeas slicers`` folds each data slicer's eye on every crossing
+       of its own clock (``clk_d``, ``clk_db``) plus the aperture over the
+       256 bits of the compared window, on the deck and on the model's
+       applied run, and the six differences are rows of the project's
+       configuration at tt, ss and ff, all met at commit 83d632b (R19).
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells

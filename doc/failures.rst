@@ -421,17 +421,36 @@ Behavioural closure
    sinks its photocurrent from the pads, and the stand-ins now carry the sign
    and an offset loop of the real blocks.
 
-Model time margins against the deck (open)
-   In the lane bench of the CI run at commit 79aa770 (schematic deck, model
-   training run) the model's early margins exceed the deck's by more than
-   the rows' 2 ps for D1 at every corner and for D0 at tt and ss, and D1's
-   late margin differs by -2.28 ps at tt. The model's slicer-input crossings
-   lead the deck's, and its D1 instant lies about 1 ps after the deck's
-   ``clk_db`` crossing. The model's LA input now carries the offset that the
-   offset loop leaves at the PRBS7 mean, and the jitter run takes each
-   positive gap off the margins of that slicer's samples
-   (``model/margin_gaps.txt``). The three rows stay open, and the open list
-   gives both recorded attempts.
+Model's slicer-input edges ahead of the lane's
+   In the lane bench of the CI run at commit f5ef6f2 (schematic deck, model
+   training run) the model's early margins exceeded the deck's by more than
+   the rows' 2 ps for D1 at every corner and for D0 at tt and ss (+2.27,
+   +2.60 and +1.89 ps for D0, +2.99, +3.68 and +2.80 ps for D1 at tt, ss and
+   ff), and D1's late margin differed by -2.28 ps at tt. The model's
+   slicer-input zero crossings led the deck's by 1.19 ps rising and 1.86 ps
+   falling at tt, 0.37 and 3.14 ps at ss, and 1.29 and 1.73 ps at ff. Two
+   attempts did not close it: the offset that the offset loop leaves at the
+   PRBS7 mean on the LA input (kept, it took ss from +3.73 and +4.97 ps to
+   +2.59 and +3.77 ps) and each LA stage's input scale from its in-chain
+   step (not kept, the margins moved by 0.2 ps at most while the model's eye
+   height fell by up to 40 mV). On that run's files, the bias, TIA and LA
+   driven by the deck's pattern under the same supply led the lane's slicer
+   input by 1.14, 1.14 and 1.20 ps at tt, ss and ff with the four slicer
+   loads held with their clock low, as the step decks hold them, and agreed
+   within 0.18 ps with the loads clocked at their four phases. The clocked
+   slicers load the LA's output more. The model now delays rising and
+   falling input transitions by its own d_r and d_f, found against the
+   slicer input of the lane start deck (the whole lane at code 0 for
+   4.5 ns), whose crossings agree with the lane deck's within 0.06 ps at tt.
+   ``signoff sim`` of the lane bench at tt, ss and ff at commit 83d632b
+   (2026-12-23, schematic deck, model training run) finds d_r and d_f of
+   1.41 and 1.70 ps at tt, 0.07 and 2.84 ps at ss, and 1.68 and 1.76 ps at
+   ff, and reads the margin differences, model less deck, +0.48, +0.51 and
+   +0.32 ps early and -0.14, -0.30 and +0.80 ps late for D0, and +1.27,
+   +1.46 and +1.04 ps early and -0.83, -1.25 and +0.10 ps late for D1. Every
+   row is met. The rest of D1's early gap is the model's D1 instant, which
+   lay about 1 ps after the deck's ``clk_db`` crossing plus the aperture on
+   the decks of commit 313095f.
 
 Lane deck's CPU time a bit differs between runs (open)
    The lane deck of 1,679 devices took 2.00 to 2.13 CPU s a bit in the CI
@@ -446,6 +465,33 @@ Lane deck's CPU time a bit differs between runs (open)
 
 Logic and model
 ---------------
+
+Die supply frozen after 10.5 ns
+   The model replayed a die supply from a deck in which bias, TIA and LA ran
+   on transistors and both interpolators and clock buffers were one DC sink
+   at their mean current, without slicers, divider or demultiplexers, and it
+   repeated that deck's last 2 ns after 10.5 ns. The supply network's ring
+   decays with a time constant of about 5 ns, so the repeated word carried a
+   frozen part of the decay, and over the compared window of the lane bench
+   at tt in the CI run at commit f5ef6f2 the replay differed from the
+   transistor lane's die supply by up to 1.02 mV. The block stage now runs
+   the whole lane on transistors at code 0 for 4.5 ns under the lane deck's
+   pattern, clocks, supply network and aggressor, and then drives the
+   network alone with the lane's current, its last word repeated, to 26 ns.
+   ``signoff sim`` of the lane bench at tt, ss and ff at commit 83d632b
+   (schematic deck) reads the replay at most 0.28, 0.12 and 0.59 mV from
+   the lane's die supply over the compared window.
+
+Offset wait of 640 words
+   The offset loop's time constant of 255 ns at ss asks for a wait of 640
+   words after ``cal_en`` falls, five time constants, against the logic's
+   default of 512. With OFFSET_WAIT reset to 640 the logic bench
+   (``signoff sim`` at commit 9aca072, model) failed two cases: under
+   100 ppm and 0.4 UIpp of jitter at 4 MHz the lane failed its PRBS check,
+   and from the jitter's peak the peak phase error read 5.11 ps against
+   5 ps. Both pass at 512 words, so the later start of the sweep meets the
+   jitter at a phase that the acquisition does not survive. The default
+   stays at 512 words and the item stays open.
 
 Loop swinging after lock
    With an integral gain of 1024 (1/64 code a word), the model estimated an

@@ -68,7 +68,7 @@ tools/setup.sh && make check
 
 `make flow` runs the logic through the kit's stock OpenROAD flow on ASAP7 in `build/flow`, as the sign-off's bench `flow` does in its own folder, and prints the routing and DRC violations, the worst setup and hold slack at the slow and fast corners with a 5% derate, and the unconstrained endpoints. `make layout-plot` then draws `doc/plots/lane_logic_layout.png` from that run's GDS.
 
-The jitter-tolerance run (bench `model`) sees no transistor deck, so it reads `model/margin_gaps.txt`, the model's time margin less the transistor lane's for each data slicer and eye edge at each corner. Each positive gap is taken off the margin of every data sample of that slicer, so the estimate is never credited with margin that the transistors do not show. `make margin-gaps` writes the table from the `margins.txt` that the lane bench leaves in each corner's run folder (`LANE_RUNS`, by default those of `make check`), and it is remade and committed whenever the model, its parameters or the lane change.
+The jitter-tolerance run (bench `model`) runs no transistor lane beyond the block stage's first 4.5 ns, so it reads `model/margin_gaps.txt`, the model's time margin less the transistor lane's for each data slicer and eye edge at each corner. Each positive gap is taken off the margin of every data sample of that slicer, so the estimate is never credited with margin that the transistors do not show. `make margin-gaps` writes the table from the `margins.txt` that the lane bench leaves in each corner's run folder (`LANE_RUNS`, by default those of `make check`), and it is remade and committed whenever the model, its parameters or the lane change.
 
 `make crossed` runs each block's shortest bench and the operating point of the whole transistor lane at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
@@ -87,7 +87,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `benches/blocks/` | the block decks that measure the lane model's parameters at a corner and their shared netlist fragments, run by `benches/blocks.sh` |
 | `flow/` | the logic's OpenROAD flow on ASAP7: its ORFS configuration, SDC and the script that runs it and prints the bench's figures (`make flow`) |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
-| `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, each data slicer's eye on its own clock, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
+| `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, each data slicer's eye on its own clock, the model's replayed die supply against the deck's, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
 | `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
 | `tools/wireloads.py` | runs and tables the margins with doubled wire loads (`make wireloads`) |
 | `tests/` | tests of the measurement code and the model, the logic's smoke cases, the logic bench's cases in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
