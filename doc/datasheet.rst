@@ -434,7 +434,7 @@ Results
 Specification's rows
 ~~~~~~~~~~~~~~~~~~~~
 
-``make corner-table`` writes this table from the CI run at commit f5ef6f2. Its
+``make corner-table`` writes this table from the CI run at commit d88af07. Its
 flow rows, marked configured, come from the routed logic with its extracted
 parasitics. The project's own row, the TIA's phase margin, reads 60.3, 70.5
 and 52.8 degrees at tt, ss and ff against at least 45 (``tia_loop``, same run,
@@ -470,52 +470,56 @@ and once with 100 ppm alone, each for 640 words after lock (1.28 us, one turn
 of the code at 100 ppm). The peak phase error is taken from the middle of the
 open eye.
 
-.. table:: Lane bench, bench ``lane20`` and model bench (CI run at commit 79aa770)
+.. table:: Lane bench, bench ``lane20`` and model bench (CI run at commit d88af07)
 
-   ==================================================  =========  ===================  ===================  ===================  ===========
-   Bench and figure                                    Source     tt                   ss                   ff                   tt, 20 Gb/s
-   ==================================================  =========  ===================  ===================  ===================  ===========
-   data code; trims d0, d1, e0, e1                     model      41; 0 0 0 0          9; -1 -1 -1 -1       11; 0 0 0 0          42; 0 0 0 0
-   errors in bits compared                             schematic  0 in 264             0 in 264             0 in 264             0 in 272
-   eye height at the slicer input (mV)                 schematic  333.1                278.4                355.9                318.6
-   the same (mV)                                       model      328.4                283.1                344.4                326.6
-   eye agreement (%)                                   both       1.41                 1.68                 3.22                 2.48
-   eye width (UI)                                      schematic  0.946                0.854                0.954                0.926
-   the same (UI)                                       model      0.960                0.899                0.977
-   margin to early, late edge (ps)                     schematic  24.6, 34.5           27.5, 25.8           26.6, 33.1           19.9, 26.4
-   the same (ps)                                       model      27.3, 32.7           29.6, 26.6           28.6, 32.4
-   replay: checker locked, errors                      schematic  yes, 0               yes, 0               yes, 0               yes, 0
-   net votes, deck and model                           both       +119, +42            +14, -220            +89, -164            +105, -56
-   power without aggressor (mW)                        schematic  11.38                8.30                 16.88
-   energy a bit (pJ)                                   schematic  0.711                0.519                1.055                0.573
-   offset-loop drift at LA input (mV)                  schematic  -0.22                -0.17                -0.22
-   model step error, of peak (%)                       both       21.2                 8.6                  34.4
-   lock in training (us)                               model      5.12                 5.07                 5.08                 4.10
-   D0 early, late margin (ps)                          schematic  25.00, 34.22         27.04, 26.36         26.84, 33.01
-   the same (ps)                                       model      27.27, 32.60         29.64, 26.52         28.72, 32.34
-   D0 difference, early, late, width (ps)              both       +2.27, -1.62, +0.65  +2.60, +0.17, +2.77  +1.89, -0.68, +1.21
-   D1 early, late margin (ps)                          schematic  26.08, 33.09         28.36, 24.96         27.74, 32.09
-   the same (ps)                                       model      29.07, 30.81         32.04, 24.07         30.53, 30.57
-   D1 difference, early, late, width (ps)              both       +2.99, -2.28, +0.72  +3.68, -0.89, +2.79  +2.80, -1.53, +1.27
-   ``model`` error rate, worst phase (at most 1e-12)   model      2.7e-136             1.4e-40              4.0e-262
-   ``model`` closest sample to an eye edge (sigma)     model      24.4                 12.5                 34.3
-   ``model`` random jitter, derived (ps rms)           model      0.838                1.402                0.643
-   ``model`` supply ripple replayed (mV pp)            model      15.1                 13.4                 20.9
-   ``model`` peak phase error, with jitter (ps)        model      7.54                 11.07                7.01
-   ``model`` peak phase error, 100 ppm alone (ps)      model      6.66                 8.43                 5.86
-   ``model`` wrong decisions, unlocked runs            model      0, 0                 0, 0                 0, 0
-   ``model`` lock from reset, longest (us)             model      5.11                 5.10                 5.11
-   ==================================================  =========  ===================  ===================  ===================  ===========
+   =================================================  =========  ===================  ===================  ===================  ===========
+   Bench and figure                                   Source     tt                   ss                   ff                   tt, 20 Gb/s
+   =================================================  =========  ===================  ===================  ===================  ===========
+   data code; trims d0, d1, e0, e1                    model      42; 0 0 0 0          41; -1 -1 -1 -1      43; 0 0 0 0          11; 0 0 0 0
+   edge delays d_r, d_f (ps)                          model      1.41, 1.70           0.07, 2.84           1.68, 1.76           1.35, 1.69
+   errors in bits compared                            schematic  0 in 264             0 in 264             0 in 264             0 in 272
+   eye height at the slicer input (mV)                schematic  329.6                278.5                354.9                322.2
+   the same (mV)                                      model      328.7                282.2                344.5                326.8
+   eye agreement (%)                                  both       0.29                 1.34                 2.92                 1.44
+   eye width (UI)                                     schematic  0.947                0.853                0.954                0.927
+   the same (UI)                                      model      0.955                0.858                0.976                0.937
+   margin to early, late edge (ps)                    schematic  26.6, 32.6           25.6, 27.7           26.4, 33.2           21.8, 24.6
+   the same (ps)                                      model      27.5, 32.2           27.4, 26.3           27.1, 33.9           21.6, 25.2
+   D0 early, late margin (ps)                         schematic  27.02, 32.24         26.90, 26.42         26.85, 33.06
+   the same (ps)                                      model      27.50, 32.10         27.40, 26.12         27.17, 33.86
+   D0 difference, early, late, width (ps)             both       +0.48, -0.14, +0.34  +0.51, -0.30, +0.20  +0.32, +0.80, +1.11
+   D1 early, late margin (ps)                         schematic  28.04, 31.15         28.41, 24.98         27.76, 32.07
+   the same (ps)                                      model      29.31, 30.32         29.86, 23.73         28.80, 32.17
+   D1 difference, early, late, width (ps)             both       +1.27, -0.83, +0.44  +1.46, -1.25, +0.20  +1.04, +0.10, +1.14
+   die supply peak to peak, window (mV)               schematic  12.08                9.68                 15.84
+   the same, replayed (mV)                            model      12.29                9.68                 16.27
+   replayed supply, largest difference (mV)           both       0.28                 0.12                 0.59                 0.19
+   replay: checker locked, errors                     schematic  yes, 0               yes, 0               yes, 0               yes, 0
+   net votes, deck and model                          both       -21, -186            +14, +176            +87, +730            -20, -58
+   power without aggressor (mW)                       schematic  11.38                8.30                 16.87                11.45
+   energy a bit (pJ)                                  schematic  0.711                0.519                1.055                0.573
+   offset-loop drift at LA input (mV)                 schematic  -0.22                -0.17                -0.22                -0.16
+   model step error, of peak (%)                      both       21.2                 8.6                  34.4                 21.2
+   lock in training (us)                              model      5.12                 5.12                 5.12                 4.06
+   ``model`` error rate, worst phase (at most 1e-12)  model      2.9e-153             1.7e-35              1.2e-290
+   ``model`` closest sample to an eye edge (sigma)    model      26.0                 11.6                 36.1
+   ``model`` random jitter, derived (ps rms)          model      0.838                1.403                0.643
+   ``model`` supply ripple replayed (mV pp)           model      15.0                 13.3                 20.5
+   ``model`` peak phase error, with jitter (ps)       model      8.21                 11.00                7.65
+   ``model`` peak phase error, 100 ppm alone (ps)     model      6.75                 8.57                 6.56
+   ``model`` wrong decisions, unlocked runs           model      0, 0                 0, 0                 0, 0
+   ``model`` lock from reset, longest (us)            model      5.11                 5.11                 5.11
+   =================================================  =========  ===================  ===================  ===================  ===========
 
 The replayed checker counts no error over the 128 bits it checks after
-locking. At 16 Gb/s the net votes of the deck (8 words) and of the model
-(64 words) agree in sign at tt, not at ss or ff. The count moves by about 45%
-of the transitions per ps of timing, so its sign follows about 1 ps of model
-error (pending ``review-r15-sign``). The margin differences beyond 2 ps are
-open (``lane:spec:d0_margin_early_diff``, ``d1_margin_early_diff`` and
-``d1_margin_late_diff``). The peak phase error exceeds the 5 ps that the
-sampling budget gives dither and tracking lag at every corner, partly because
-the loop balances the edge slicers where they vote (pending ``review-r6``).
+locking. The net votes of the deck (8 words) and of the model (64 words)
+agree in sign at every corner and at 20 Gb/s. Every margin difference lies
+within 1.46 ps and every replayed supply within 0.59 mV of the deck's. The
+jitter run takes the positive gaps of ``model/margin_gaps.txt`` (from the
+lane bench at commit 83d632b, whose figures are the same as these) off each
+slicer's margins. The peak phase error exceeds the 5 ps that the sampling
+budget gives dither and tracking lag at every corner, partly because the
+loop balances the edge slicers where they vote (pending ``review-r6``).
 
 .. image:: plots/eye_tt.png
 
@@ -526,11 +530,9 @@ the loop balances the edge slicers where they vote (pending ``review-r6``).
 .. image:: plots/bathtub_ss.png
 
 ``make plots`` drew these from the tt and ss lane runs of the CI run at commit
-6cc89a4, before the model's LA input carried the offset loop's residual: the
-tt deck's eye at the slicer input (schematic), the model's data code from
-reset, and the model's error rate against the sampling phase at tt and ss. The
-bathtubs' opening below 1e-12 reads 0.77 and 0.58 UI in the CI run at commit
-79aa770 (model).
+d88af07: the tt deck's eye at the slicer input (schematic), the model's data
+code from reset, and the model's error rate against the sampling phase at tt
+and ss. The bathtubs' opening below 1e-12 reads 0.77 and 0.54 UI (model).
 
 Model parameters, offset and front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -712,17 +714,17 @@ Budgets.
    ==============================================  ====================================  ====================================  =========  ================================================
    Item                                            Budget                                Latest figure                         Source     Run
    ==============================================  ====================================  ====================================  =========  ================================================
-   lane power at tt, aggressor excluded            25.2 mW (the specification's          11.38 mW, 0.711 pJ/bit                schematic  lane bench, CI run at commit 79aa770
+   lane power at tt, aggressor excluded            25.2 mW (the specification's          11.38 mW, 0.711 pJ/bit                schematic  lane bench, CI run at commit d88af07
                                                    1.8 pJ/bit, 28.8 mW)
    lane devices                                    1,500                                 1,679                                 schematic  ``make devices`` at commit 6cc89a4
    input noise of the TIA's own devices at ss      2.5 uA rms                            2.16 uA rms                           schematic  noise bench, CI run at commit 6cc89a4
    input noise at the slicer input at ss           2.58 uA rms (the specification's 3)   2.65 uA rms                           schematic  noise bench, CI run at commit 6cc89a4
-   half the eye width                              15.6 ps (0.5 UI)                      eye width 0.854 UI                    schematic  lane bench, CI run at commit 79aa770
+   half the eye width                              15.6 ps (0.5 UI)                      eye width 0.853 UI                    schematic  lane bench, CI run at commit d88af07
    edge code against data code, mismatch           -2.0 ps                               -3.1 ps (worst seed's skew change)    schematic  model bench, CI run at commit 6cc89a4
-   bang-bang dither and tracking lag               -5.0 ps                               peak phase error 11.07 ps             model      model bench, CI run at commit 79aa770
+   bang-bang dither and tracking lag               -5.0 ps                               peak phase error 11.00 ps             model      model bench, CI run at commit d88af07
    clock delay under aggressor ripple              -1.0 ps                               -0.8 ps (13.4 mV pp at 0.060 ps/mV)   schematic  lane and model benches, CI run at commit 6cc89a4
    clock buffers' skew and duty error              -2.0 ps                               -2.3 ps                               schematic  ``clk_skew``, commit 93144b7
-   left a side of the eye (7.0 sigma for 1e-12)    5.6 ps, 8 sigma (rj 0.7 ps)           rj 1.402 ps                           model      model bench, CI run at commit 79aa770
+   left a side of the eye (7.0 sigma for 1e-12)    5.6 ps, 8 sigma (rj 0.7 ps)           rj 1.403 ps                           model      model bench, CI run at commit d88af07
    ==============================================  ====================================  ====================================  =========  ================================================
 
 The lane's device count is over its budget (pending ``review-r21``), and so
@@ -730,37 +732,39 @@ are the mismatch, dither and skew rows of the sampling budget (the last two
 pending ``review-r6``). The sampling budget has not been summed again on the
 figures above. The lane bench prints the device count as ``lane_devices``.
 
-.. table:: CPU (CI run at commit f5ef6f2, quiet 8-core machine, benches in parallel on one core each except the flow)
+.. table:: CPU (CI run at commit d88af07, quiet 8-core machine, benches in parallel on one core each except the flow)
 
    ======================================================================  ================  ===========
    Item                                                                    Wall seconds      ngspice CPU
                                                                                              seconds
    ======================================================================  ================  ===========
-   ``lane`` at tt, ss, ff (block stage 431 CPU s at tt)                    1550, 1498, 1864  4544
-   ``lane20`` at tt                                                        1457              1347
-   ``model`` at tt, ss, ff (block stage, mismatch and jitter runs)         722, 675, 1046    2114
-   ``flow`` on 4 threads (flow and KLayout decks, CPU s of all tools)      1443              3476
-   ``offset`` at tt, ss, ff; ``pi`` at tt, ss, ff                          203, 202, 187;    515 (offset)
-                                                                           193, 150, 150
-   ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         320; 5; 2, 2, 3   327
-   ``logic``, ``reset``, ``model_tests``                                   12, 1, 13         none
-   nine faults (flow, offset, pi, logic and model-test reruns)             1110 in all
-   set-up, build, tests, smoke cases, detector check                       about 199
+   ``lane`` at tt, ss, ff (block stage 537 CPU s at tt)                    1580, 1510, 1846  4506
+   ``lane20`` at tt                                                        1483              1334
+   ``model`` at tt, ss, ff (block stage, mismatch and jitter runs)         799, 749, 1120    2261
+   ``flow`` on 4 threads (flow and KLayout decks, CPU s of all tools)      1339              3217
+   ``offset`` at tt, ss, ff; ``pi`` at tt, ss, ff                          157, 160, 157;    408 (offset)
+                                                                           133, 132, 133
+   ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         274; 4; 3, 3, 4   282
+   ``logic``, ``reset``, ``model_tests``                                   12, 0, 15         none
+   nine faults (flow, offset, pi, logic and model-test reruns)             997 in all
+   set-up, build, tests, smoke cases, detector check                       about 167
    ======================================================================  ================  ===========
 
-The lane deck of 1,679 devices cost 2.86, 2.68 and 2.77 CPU s a bit at tt, ss
-and ff in that run (``cpu_s_per_bit``). The rows took 1864 s and the faults
-1110 s, 53 minutes in all with the set-up, build and tests, and the ``lane``
-bench at ff is the critical path of the rows. Every transient and ac deck runs
-with ``.options klu``, except those that run .noise and the offset bench's
-.nodeset decks, which ngspice 45 aborts under KLU.
+The lane deck of 1,679 devices cost 2.56, 2.45 and 2.59 CPU s a bit at tt, ss
+and ff in that run (``cpu_s_per_bit``). The block stage's lane start deck,
+which gives the replayed supply and the model's edge delays, took about
+170 CPU s a corner of the block stage (``signoff sim`` of the lane bench at
+commit 83d632b). The rows took 1847 s and the faults 997 s, 50 minutes in all
+with the set-up, build and tests, and the ``lane`` bench at ff is the
+critical path of the rows. Every transient and ac deck runs with ``.options
+klu``, except those that run .noise and the offset bench's .nodeset decks,
+which ngspice 45 aborts under KLU.
 
 Open items
 ----------
 
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
-at commit f5ef6f2 every row passed except the flow's KLayout markers (2,
+at commit d88af07 every row passed except the flow's KLayout markers (2,
 extracted layout, both inside the kit's DFFASRHQNx1 cell, after four recorded
-attempts) and three margin rows of the model against the transistor lane
-(model and schematic, two attempts recorded). The block benches, crossed
-corners and wire-load copies are design checks that CI does not run.
+attempts). The block benches, crossed corners and wire-load copies are design
+checks that CI does not run.

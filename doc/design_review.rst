@@ -85,14 +85,14 @@ item also stands in ``signoff/pending``.
        path carrying the frequency offset.
      - The logic's loop has 1.5 words of latency, a proportional step of
        0.25 code and an integrator gain of 2304/65536 code a word. The model
-       bench prints the peak sampling-phase error with 100 ppm alone (6.86,
-       8.78 and 6.14 ps at tt, ss and ff) and with 0.4 UIpp at 4 MHz as well
-       (8.33, 9.73 and 6.72 ps), with the worst clock-path mismatch seed, in
-       the CI run at commit 6cc89a4 (model). Both are over the 5 ps of dither
+       bench prints the peak sampling-phase error with 100 ppm alone (6.75,
+       8.57 and 6.56 ps at tt, ss and ff) and with 0.4 UIpp at 4 MHz as well
+       (8.21, 11.00 and 7.65 ps), with the worst clock-path mismatch seed, in
+       the CI run at commit d88af07 (model). Both are over the 5 ps of dither
        and lag in the sampling budget at every corner (pending), while
        ``jitter_tolerance`` is met at every corner. The logic bench's jitter
-       cases bound the peak at 5 ps on their own parameter sets (4.08 to
-       4.69 ps).
+       cases bound the peak at 5 ps on their own parameter sets (3.94 to
+       4.91 ps in the same CI run).
    * - R7
      - high
      - Binary code steps such as 31 to 32 flip several select bits, so the
@@ -596,9 +596,9 @@ Sampling
    every item at once leaves 14.4 sigma at ss. The figures are from the lane
    and model benches at ss in the CI run at commit 6cc89a4 and from
    ``clk_skew`` at ss at commit 93144b7. The skew and duty row is 0.3 ps over
-   its budget (pending ``review-r6``). In the CI run at commit 79aa770 the
-   model bench reads a peak phase error of 11.07 ps at ss and leaves
-   12.5 sigma at the closest sample with every item at once (model), and the
+   its budget (pending ``review-r6``). In the CI run at commit d88af07 the
+   model bench reads a peak phase error of 11.00 ps at ss and leaves
+   11.6 sigma at the closest sample with every item at once (model), and the
    budget has not been summed again on that run's figures.
 
    .. table:: Sampling budget a side of the eye at ss, UI 62.5 ps (lane and model benches, CI run at commit 6cc89a4)
