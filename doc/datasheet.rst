@@ -720,7 +720,7 @@ Budgets.
    input noise of the TIA's own devices at ss      2.5 uA rms                            2.16 uA rms                           schematic  noise bench, CI run at commit 6cc89a4
    input noise at the slicer input at ss           2.58 uA rms (the specification's 3)   2.65 uA rms                           schematic  noise bench, CI run at commit 6cc89a4
    half the eye width                              15.6 ps (0.5 UI)                      eye width 0.853 UI                    schematic  lane bench, CI run at commit d88af07
-   edge code against data code, mismatch           -2.0 ps                               -3.1 ps (worst seed's skew change)    schematic  model bench, CI run at commit 6cc89a4
+   edge code against data code, mismatch           -2.0 ps                               -3.1 ps (worst seed's skew change)    schematic  model bench, CI run at commit d88af07
    bang-bang dither and tracking lag               -5.0 ps                               peak phase error 11.00 ps             model      model bench, CI run at commit d88af07
    clock delay under aggressor ripple              -1.0 ps                               -0.8 ps (13.4 mV pp at 0.060 ps/mV)   schematic  lane and model benches, CI run at commit 6cc89a4
    clock buffers' skew and duty error              -2.0 ps                               -2.3 ps                               schematic  ``clk_skew``, commit 93144b7
@@ -728,8 +728,8 @@ Budgets.
    ==============================================  ====================================  ====================================  =========  ================================================
 
 The lane's device count is over its budget (pending ``review-r21``), and so
-are the mismatch, dither and skew rows of the sampling budget (the last two
-pending ``review-r6``). The sampling budget has not been summed again on the
+are the mismatch, dither and skew rows of the sampling budget (pending
+``sampling-mismatch-budget`` and, for the last two, ``review-r6``). The sampling budget has not been summed again on the
 figures above. The lane bench prints the device count as ``lane_devices``.
 
 .. table:: CPU (CI run at commit d88af07, quiet 8-core machine, benches in parallel on one core each except the flow)
