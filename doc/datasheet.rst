@@ -307,9 +307,10 @@ with a 5% derate. The SDC is in ps and fF.
    ck2's synchronised reset into the word clock  false path, because the word clock is still until after its release
    ============================================  ======================================================================================================
 
-The word clock's tree has 1,100 sinks against 199 on ck2 and reaches its
-registers about 400 ps later than ck2 reaches its own at the slow corner, so
-the crossing registers load on the fall of ck2. The power grid is the
+The word clock's tree had 1,100 sinks against 181 on ck2 and reached its
+registers 475 ps after its source edge against 77 ps for ck2 (CI run at
+commit 6cc89a4, extracted routed layout), so the crossing registers load on
+the fall of ck2. The power grid is the
 project's own (``flow/run.sh``), with VDD and VSS stripes of 0.216 um on M5 at
 a 5.4 um pitch over M1 and M2 rails and nothing on M6 or above. The block's
 supply pins are on M5, where an integrating grid reaches them, and signals are

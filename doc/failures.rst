@@ -324,8 +324,8 @@ Clock-path mismatch run not settling
    changes by up to 0.12 ps and was dropped.
 
 Clock buffer duty error at ss (open)
-   Skew plus duty error comes to 2.23 ps at ss against 2 ps in the sampling
-   budget. The duty error spreads from -1.3 ps at ss to 0.8 ps at ff. A
+   Skew plus duty error comes to 2.27 ps at ss against 2 ps in the sampling
+   budget (``clk_skew`` at commit 93144b7, schematic). The duty error spreads from -1.3 ps at ss to 0.8 ps at ff. A
    smaller change of the third stage's ratio that centres the spread is the
    next step, not applied yet.
 
