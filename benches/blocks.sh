@@ -172,8 +172,8 @@ bench_clocks_at() {
   }'
 }
 
-# both interpolators and buffers, a clkload copy on each buffer for the divider and
-# retimer clock pins, and optionally the four slicers on static inputs; the data and
+# both interpolators and buffers through the lane top's routes, a clkload copy on each
+# buffer for the divider and retimer clock pins, and optionally the four slicers on static inputs; the data and
 # edge interpolators and buffers are the cells pi and clkbuf unless others are named
 clock_path() {
   local common=$1 pi_data=${2:-pi} pi_edge=${3:-pi} buffer_data=${4:-clkbuf} buffer_edge=${5:-clkbuf} index clock
@@ -184,8 +184,12 @@ $(bus seld)
 Xpie ip in qp qn
 $(bus sele)
 + piep pien vbs_pi vdd 0 $pi_edge
-Xckd pidp pidn clk_d clk_db vdd 0 $buffer_data
-Xcke piep pien clk_e clk_eb vdd 0 $buffer_edge
+Xckd pidp pidn ckd ckdb vdd 0 $buffer_data
+Xcke piep pien cke ckeb vdd 0 $buffer_edge
+Xr_clk_d ckd clk_d 0 route_clock
+Xr_clk_db ckdb clk_db 0 route_clock
+Xr_clk_e cke clk_e 0 route_clock
+Xr_clk_eb ckeb clk_eb 0 route_clock
 Xloadd clk_d clk_db vdd 0 clkload
 Xloade clk_e clk_eb vdd 0 clkload
 NET

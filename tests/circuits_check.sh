@@ -23,7 +23,8 @@ for file in circuits/*.sp; do
     { inports = 0 }
     tolower($1) == ".ends" { flush(); name = ""; next }
     /^[Nn]/ { for (i = 2; i <= 5; i++) nets[$i] = 1; next }
-    /^[Xx]/ { for (i = 2; i < NF; i++) if ($i !~ /=/) nets[$i] = 1; next }
+    /^[Xx]/ { last = NF; while (last > 2 && $last ~ /=/) last--
+              for (i = 2; i < last; i++) nets[$i] = 1; next }
     /^[Rr]/ { nets[$2] = 1; nets[$3] = 1
               if ($0 !~ /res_scale/) problems = problems sprintf(" %s: %s not scaled by res_scale;", name, $1); next }
     /^[Cc]/ { if ($1 ~ /^[Cc]w_/) { wired[$2] = 1 } else { nets[$2] = 1; nets[$3] = 1 }

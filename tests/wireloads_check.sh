@@ -243,10 +243,15 @@ cat > "$source/circuits/buf.sp" <<'EOF'
   cw_mid mid vss {0.15f*cap_scale}
 .ends
 EOF
+cat > "$source/circuits/route.sp" <<'EOF'
+.subckt route near far vss length=1 ohm=1 ff=1 routes=1
+Rwire near far {routes*length*ohm*res_scale}
+.ends
+EOF
 echo 'Cw_stim stim 0 {0.15f*cap_scale}' > "$source/benches/deck.sp"
 echo 'untracked' > "$source/circuits/scratch.sp.orig"
 git -C "$source" init -q
-git -C "$source" add circuits/amp.sp circuits/buf.sp benches/deck.sp
+git -C "$source" add circuits/amp.sp circuits/buf.sp circuits/route.sp benches/deck.sp
 git -C "$source" -c user.name=test -c user.email=test@localhost commit -q -m fixture
 
 copy_step() {
@@ -268,6 +273,8 @@ if copy_step copies x2 "$source" && copy_step copies x1 "$source"; then
         miss doubled "copy.json lacks the count or the value"
     elif ! tr -d ' \n' < "$doubled/build/wireloads/copy.json" | grep -q '"bench_loads":{"benches/deck.sp":1}'; then
         miss doubled "copy.json lacks the bench's own load"
+    elif ! grep -q '^\.subckt route near far vss length=1 ohm=1 ff=1 routes=2$' "$doubled/circuits/route.sp"; then
+        miss doubled "the routes are not doubled"
     else
         pass doubled
     fi
@@ -294,6 +301,12 @@ bad_source() {
     refused "$name" "$text" python3 tools/wireloads.py copy "$work/$name" x2 --source "$work/$name.source"
 }
 bad_source no_loads "no wire loads" "" ""
+bad_source two_routes "2 route definitions" circuits/route.sp '.subckt route far near vss routes=1'
+rm -rf "$work/routes_set.source"
+cp -r "$source" "$work/routes_set.source"
+sed -i 's/routes=1$/routes=3/' "$work/routes_set.source/circuits/route.sp"
+git -C "$work/routes_set.source" -c user.name=test -c user.email=test@localhost commit -qam routes_set
+refused routes_set "routes=3 in the tracked files" python3 tools/wireloads.py copy "$work/routes_set" x2 --source "$work/routes_set.source"
 bad_source other_value "circuits/amp\.sp:9: \{0\.2f\*cap_scale\}" circuits/amp.sp 'Cw_extra extra vss {0.2f*cap_scale}'
 bad_source plain_value "unexpected form" circuits/amp.sp 'Cw_extra extra vss 0.15f'
 bad_source continued "unexpected form" circuits/amp.sp $'Cw_extra extra vss {0.15f*cap_scale}\n+ m=2'

@@ -20,6 +20,7 @@ from benchruns import bench_log, commit_text, load_config, parse_figures, run_fo
 CONFIG = "signoff/lane.toml"
 WIRE_LOAD = "0.15f"
 COLUMNS = {"x1": ("1x", WIRE_LOAD), "x2": ("2x", "0.3f")}
+ROUTES = {"x1": 1, "x2": 2}
 
 # figures the report names that no row carries, as bench, figure, unit and meaning
 FIGURES = [
@@ -34,6 +35,7 @@ AWAITED = [("tia_phase_margin", "phase margin of the TIA's loop")]
 MODEL_BENCHES = {"model"}
 MODEL_FIGURES = {"lane.eye_agreement_pct", "lane.model_eye_folded_mv"}
 
+ROUTE_LINE = re.compile(r"(\.subckt\s+route\s+.*\broutes=)(\d+)\s*", re.IGNORECASE)
 LOAD_LINE = re.compile(r"(\s*Cw_\S+\s+\S+\s+\S+\s+)\{(\S+)\*cap_scale\}\s*", re.IGNORECASE)
 
 
@@ -89,6 +91,24 @@ def set_wire_loads(tree, value):
     return counts
 
 
+def set_routes(tree, factor):
+    """Sets the route multiplier of tree/circuits/route.sp, the lane top's inter-block routes."""
+    path = os.path.join(tree, "circuits", "route.sp")
+    if not os.path.isfile(path):
+        raise Refused(f"no route cell in {path}")
+    with open(path) as file:
+        lines = file.read().split("\n")
+    found = [index for index, line in enumerate(lines) if ROUTE_LINE.fullmatch(line)]
+    if len(found) != 1:
+        raise Refused(f"{path}: {len(found)} route definitions with a routes= multiplier, want 1")
+    match = ROUTE_LINE.fullmatch(lines[found[0]])
+    if match.group(2) != "1":
+        raise Refused(f"{path}: routes={match.group(2)} in the tracked files, want 1")
+    lines[found[0]] = f"{match.group(1)}{factor}"
+    with open(path, "w") as file:
+        file.write("\n".join(lines))
+
+
 def record_folder(work, column):
     return os.path.join(work, column, "build", "wireloads")
 
@@ -116,6 +136,7 @@ def copy(args):
         shutil.copy2(origin, target, follow_symlinks=False)
 
     counts = set_wire_loads(tree, value)
+    set_routes(tree, ROUTES[args.column])
 
     # the benches' loads on their own nets stay as they are, and the report names them
     kept = {}
@@ -132,6 +153,7 @@ def copy(args):
         "wire_load": value,
         "loads": sum(counts.values()),
         "files": counts,
+        "routes": ROUTES[args.column],
         "bench_loads": kept,
         "commit": commit_text(args.output, cwd=source),
         "date": datetime.datetime.now().astimezone().isoformat(timespec="seconds"),
@@ -604,7 +626,9 @@ def table(args):
            f"Every internal net of the circuits carries an estimated wire load of 0.15 fF, multiplied by the "
            f"corner's cap_scale. The table holds each figure of the specification's rows with those loads (1x) "
            f"and with every one of them doubled to 0.3 fF (2x). The 2x netlists come from a copy of the project in "
-           f"which the script changed all {loads} wire loads of ``circuits/*.sp``, so the circuits "
+           f"which the script changed all {loads} wire loads of ``circuits/*.sp`` and set the multiplier of "
+           f"the lane top's inter-block routes (``circuits/route.sp``) to 2, so each route's resistance and "
+           f"capacitance double with them, and the circuits "
            f"carry no switch for it. {kept_text}".rstrip(),
            "",
            "A margin is the distance from the figure to the row's limit, negative when the row is missed, and "

@@ -1,8 +1,13 @@
-* detector on the source pat, pads, tia, and la with cal_en low through 1 kOhm
+* detector on the source pat, pads, tia, and la with cal_en low through 1 kOhm, with the
+* lane top's routes from the tia to the la and from the la to the slicers on slp and sln
 .include $ROOT/benches/detector.inc
 Xdet pat inp inn detector
 Xpad inp inn pads
 Xtia inp inn tiap tian vbn_tia vdd 0 tia
-Xla tiap tian slp sln cal_en vbn_la vbs_la vdd 0 la
+Xr_tiap tiap lainp 0 route_front
+Xr_tian tian lainn 0 route_front
+Xla lainp lainn lap lan cal_en vbn_la vbs_la vdd 0 la
+Xr_slp lap slp 0 route_slicers
+Xr_sln lan sln 0 route_slicers
 Vcal ccal 0 0
 Rcal ccal cal_en 1k

@@ -1,7 +1,7 @@
 include = "signoff/lane.limits.toml"
 
 [library]
-cells = ["bias", "tia", "la", "slicer", "pi", "clkbuf", "divider", "demux", "clkload"]
+cells = ["bias", "tia", "la", "slicer", "pi", "clkbuf", "divider", "demux", "clkload", "route"]
 schematic = "circuits/{cell}.sp"
 
 [[corner]]
