@@ -186,10 +186,10 @@ $(bus sele)
 + piep pien vbs_pi vdd 0 $pi_edge
 Xckd pidp pidn ckd ckdb vdd 0 $buffer_data
 Xcke piep pien cke ckeb vdd 0 $buffer_edge
-Xr_clk_d ckd clk_d 0 route_clock
-Xr_clk_db ckdb clk_db 0 route_clock
-Xr_clk_e cke clk_e 0 route_clock
-Xr_clk_eb ckeb clk_eb 0 route_clock
+Xr_clk_d ckd clk_d 0 route path=3
+Xr_clk_db ckdb clk_db 0 route path=3
+Xr_clk_e cke clk_e 0 route path=3
+Xr_clk_eb ckeb clk_eb 0 route path=3
 Xloadd clk_d clk_db vdd 0 clkload
 Xloade clk_e clk_eb vdd 0 clkload
 NET

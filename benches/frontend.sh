@@ -24,11 +24,11 @@ $(front_end_sources)
 
 Xbias iref vbn_tia vbn_la vbs_la vbs_pi vlane 0 bias
 Xtia inp inn tiap tian vbn_tia vlane 0 tia
-Xr_tiap tiap lainp 0 route_front
-Xr_tian tian lainn 0 route_front
+Xr_tiap tiap lainp 0 route path=1
+Xr_tian tian lainn 0 route path=1
 Xla lainp lainn lap lan cal_en vbn_la vbs_la vlane 0 la
-Xr_slp lap slp 0 route_slicers
-Xr_sln lan sln 0 route_slicers
+Xr_slp lap slp 0 route path=2
+Xr_sln lan sln 0 route path=2
 .include $root/benches/bias_lines.inc
 Vcal ccal 0 0
 Rcal ccal cal_en 1k

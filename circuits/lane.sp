@@ -46,33 +46,33 @@ Xde1 se1 clk_db clk_db ck4 div_ck2 de1_q3 de1_q2 de1_q1 de1_q0 vdd vss demux
 * the edge buffer carries a copy of the divider and retimer gate load, so both buffers see the same load
 Xckx clk_e clk_eb vdd vss clkload
 
-* routes between blocks, as set out in the floorplan
-Xr_tiap tiap lainp vss route_front
-Xr_tian tian lainn vss route_front
-Xr_slp lap slp vss route_slicers
-Xr_sln lan sln vss route_slicers
-Xr_clk_d ckd clk_d vss route_clock
-Xr_clk_db ckdb clk_db vss route_clock
-Xr_clk_e cke clk_e vss route_clock
-Xr_clk_eb ckeb clk_eb vss route_clock
-Xr_ck2 div_ck2 ck2 vss route_logic
-Xr_ck2b div_ck2b ck2b vss route_logic
-Xr_d0q3 dd0_q3 d0q3 vss route_logic
-Xr_d0q2 dd0_q2 d0q2 vss route_logic
-Xr_d0q1 dd0_q1 d0q1 vss route_logic
-Xr_d0q0 dd0_q0 d0q0 vss route_logic
-Xr_d1q3 dd1_q3 d1q3 vss route_logic
-Xr_d1q2 dd1_q2 d1q2 vss route_logic
-Xr_d1q1 dd1_q1 d1q1 vss route_logic
-Xr_d1q0 dd1_q0 d1q0 vss route_logic
-Xr_e0q3 de0_q3 e0q3 vss route_logic
-Xr_e0q2 de0_q2 e0q2 vss route_logic
-Xr_e0q1 de0_q1 e0q1 vss route_logic
-Xr_e0q0 de0_q0 e0q0 vss route_logic
-Xr_e1q3 de1_q3 e1q3 vss route_logic
-Xr_e1q2 de1_q2 e1q2 vss route_logic
-Xr_e1q1 de1_q1 e1q1 vss route_logic
-Xr_e1q0 de1_q0 e1q0 vss route_logic
+* routes between blocks, as set out in the floorplan (paths of the route cell)
+Xr_tiap tiap lainp vss route path=1
+Xr_tian tian lainn vss route path=1
+Xr_slp lap slp vss route path=2
+Xr_sln lan sln vss route path=2
+Xr_clk_d ckd clk_d vss route path=3
+Xr_clk_db ckdb clk_db vss route path=3
+Xr_clk_e cke clk_e vss route path=3
+Xr_clk_eb ckeb clk_eb vss route path=3
+Xr_ck2 div_ck2 ck2 vss route path=4
+Xr_ck2b div_ck2b ck2b vss route path=4
+Xr_d0q3 dd0_q3 d0q3 vss route path=4
+Xr_d0q2 dd0_q2 d0q2 vss route path=4
+Xr_d0q1 dd0_q1 d0q1 vss route path=4
+Xr_d0q0 dd0_q0 d0q0 vss route path=4
+Xr_d1q3 dd1_q3 d1q3 vss route path=4
+Xr_d1q2 dd1_q2 d1q2 vss route path=4
+Xr_d1q1 dd1_q1 d1q1 vss route path=4
+Xr_d1q0 dd1_q0 d1q0 vss route path=4
+Xr_e0q3 de0_q3 e0q3 vss route path=4
+Xr_e0q2 de0_q2 e0q2 vss route path=4
+Xr_e0q1 de0_q1 e0q1 vss route path=4
+Xr_e0q0 de0_q0 e0q0 vss route path=4
+Xr_e1q3 de1_q3 e1q3 vss route path=4
+Xr_e1q2 de1_q2 e1q2 vss route path=4
+Xr_e1q1 de1_q1 e1q1 vss route path=4
+Xr_e1q0 de1_q0 e1q0 vss route path=4
 
 * wire loads
 Cw_vbn_tia vbn_tia vss {0.15f*cap_scale}

@@ -71,6 +71,63 @@ The lane top (``circuits/lane.sp``) connects one bias block, the TIA, the LA,
 two interpolators with their clock buffers, four slicers, the divider, four
 demultiplexers and the edge side's ``clkload``.
 
+Floorplan
+~~~~~~~~~
+
+The lane is placed as one row with the signal running left to right: the
+detector pads, the TIA, the LA, the column of four slicers, the column of
+four demultiplexers with the divider beside it, and the logic. The two
+interpolators and their clock buffers sit under the slicer column, and the
+bias block sits under the TIA, away from the signal row, with its
+decoupling. Each analog core is estimated at two gate pitches by one fin
+pitch a fin (0.108 by 0.027 um) times five for dummies, taps, guard rings
+and local wiring. Capacitors are placed beside their core at about
+2 fF/um2 of stacked metal fingers, so they lengthen no route. Analog blocks
+are 2 um apart, and the logic is 8 um from the demultiplexer column.
+
+.. table:: Block sizes
+
+   ==========================  ================  ==============================================
+   Block                       Core (um)         Beside the core
+   ==========================  ================  ==============================================
+   tia                         10 x 9            Cz pair (580 fF) above the core
+   la                          6 x 6             offset loop capacitors (2.5 pF) above the core
+   slicer, four in a column    4 x 3 each        none
+   demux, four in a column     5 x 3 each        divider (4 x 4) at the column's foot
+   pi                          8 x 8 each        input shaping (0.6 pF) beside each
+   clkbuf                      3 x 3 each        coupling capacitors (60 fF)
+   bias                        8 x 6             decoupling (6 pF) under the row
+   logic                       58.3 x 58.3       routed die of the logic layout
+   ==========================  ================  ==============================================
+
+Every net between blocks carries its route as a pi section
+(``circuits/route.sp``): half the wire capacitance at each end and the wire
+resistance between, scaled by ``res_scale`` and ``cap_scale``. The figures a
+micron are the flow platform's layer resistance and capacitance for ASAP7 at
+each layer's minimum width, and no route is widened, because every one is
+short against its driver's own output resistance. The table gives the values
+at scale 1. ``make wireloads`` doubles every route with the local wire loads.
+
+.. table:: Routes between blocks
+
+   ===============================  ========================  ===========  ==========  =========================================================
+   Nets                             Metal                     Length (um)  R, C        Reason
+   ===============================  ========================  ===========  ==========  =========================================================
+   TIA outputs to LA inputs         M6                        10           119 Ohm,    the blocks abut, and M6 is the horizontal layer with the
+                                                                           1.76 fF     least resistance
+   LA outputs to the four slicers   M6, then M5 down the      10 + 8       273 Ohm,    the far end is the farthest slicer gate, so every slicer
+                                    column                                 3.13 fF     sees at most this route
+   ``clk_d``, ``clk_db``,           M7                        20           251 Ohm,    from the buffer under the slicer column past its slicers to
+   ``clk_e``, ``clk_eb``                                                   2.94 fF     the divider and demultiplexers; M7 has the least
+                                                                                       capacitance a micron, so the buffer's edge is loaded least
+   ``ck2``, ``ck2b`` and the 16     M4                        30           609 Ohm,    the logic's pins are on M4 along its left edge, and 30 um
+   demultiplexer outputs                                                   5.68 fF     reaches the farthest of them
+   ===============================  ========================  ===========  ==========  =========================================================
+
+The block stage's decks and the front-end, noise and loop-gain benches place
+the same routes between the same blocks, so the model's parameters are
+measured with them.
+
 Retiming
 --------
 

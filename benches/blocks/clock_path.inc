@@ -8,9 +8,9 @@ Xpie ip in qp qn
 + piep pien vbs_pi vdd_path 0 pi
 Xckd pidp pidn ckd ckdb vdd_path 0 clkbuf
 Xcke piep pien cke ckeb vdd_path 0 clkbuf
-Xr_clk_d ckd clk_d 0 route_clock
-Xr_clk_db ckdb clk_db 0 route_clock
-Xr_clk_e cke clk_e 0 route_clock
-Xr_clk_eb ckeb clk_eb 0 route_clock
+Xr_clk_d ckd clk_d 0 route path=3
+Xr_clk_db ckdb clk_db 0 route path=3
+Xr_clk_e cke clk_e 0 route path=3
+Xr_clk_eb ckeb clk_eb 0 route path=3
 Xloadd clk_d clk_db vdd_path 0 clkload
 Xloade clk_e clk_eb vdd_path 0 clkload
