@@ -110,7 +110,6 @@ let ir = i(v.xtia.vinj_p)
 let ti = ir/(1 - ir)
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
 meas ac lf_db find loop_db at=10meg
 meas ac at_1g_db find loop_db at=1g
 meas ac at_8g_db find loop_db at=8g
@@ -118,17 +117,9 @@ meas ac peak_db max loop_db
 DECK
   if [ "$margin" = yes ]; then
     cat <<DECK
-if peak_db > 0
-  meas ac crossing when loop_db=0 fall=last
-  meas ac phase_at_crossing find loop_deg at=crossing
-  let pm = 180 + phase_at_crossing
-  let fc_ghz = crossing/1e9
-  echo "pm_deg = \$&pm"
-  echo "crossing_ghz = \$&fc_ghz"
-else
-  echo "pm_deg = 180"
-  echo "crossing_ghz = 0"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata ${loop}_gain.txt loop
 DECK
   fi
   cat <<DECK
@@ -152,6 +143,7 @@ while read -r loop injection loads devices; do
   margin=no
   case " $margined " in *" $loop "*) margin=yes ;; esac
   loop_deck "$loop" "$loads" "$(driver_node "cells_$loop.inc")" "$margin" > "$loop.sp"
+  rm -f "${loop}_gain.txt"
   /usr/bin/time -o "$loop.cpu" -f "%U %S" ngspice -b "$loop.sp" > "$loop.log" 2>&1 \
     || { tail -20 "$loop.log" >&2; echo "ngspice failed on $loop.sp" >&2; exit 1; }
   cpu_total=$(awk -v a="$cpu_total" 'NF == 2 { printf "%.1f", a + $1 + $2 }' "$loop.cpu")
@@ -159,9 +151,12 @@ while read -r loop injection loads devices; do
     echo "${loop}_${figure} = $(value_of "$loop.log" "$figure")"
   done
   if [ "$margin" = yes ]; then
-    pm=$(value_of "$loop.log" pm_deg)
-    echo "${loop}_pm_deg = $pm"
-    echo "${loop}_crossing_ghz = $(value_of "$loop.log" crossing_ghz)"
+    "$meas" loop --file "${loop}_gain.txt" > "$loop.margin" \
+      || { echo "no margin from ${loop}_gain.txt" >&2; exit 1; }
+    pm=$(value_of "$loop.margin" pm_deg)
+    for figure in pm_deg crossing_ghz crossings lf_phase_deg; do
+      echo "${loop}_${figure} = $(value_of "$loop.margin" "$figure")"
+    done
     worst=$(awk -v a="$worst" -v b="$pm" 'BEGIN { print (a == "" || b < a) ? b : a }')
   fi
 done <<< "$loops"

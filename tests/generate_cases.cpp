@@ -359,6 +359,48 @@ void write_noise_broken(const std::string& name, int row, int column, double val
            [&](double f) { return pick(2, f, density * lowpass(f)); }});
 }
 
+
+// loop gains on the tia_loop bench's grid, 50 points a decade from 1 MHz to 200 GHz;
+// a pair is 1 - x^2 + j x / q with x = f / frequency
+struct Pair {
+    double frequency;
+    double q;
+};
+
+struct LoopShape {
+    double gain;
+    std::vector<double> poles;
+    std::vector<Pair> pole_pairs = {};
+    std::vector<Pair> zero_pairs = {};
+    double sign = 1.0;
+};
+
+std::complex<double> pair_value(const Pair& pair, double f)
+{
+    double x = f / pair.frequency;
+    return {1.0 - x * x, x / pair.q};
+}
+
+std::complex<double> loop_gain(const LoopShape& shape, double f)
+{
+    std::complex<double> value = shape.sign * shape.gain;
+    for (double pole : shape.poles)
+        value /= std::complex<double>(1.0, f / pole);
+    for (const Pair& pair : shape.pole_pairs)
+        value /= pair_value(pair, f);
+    for (const Pair& pair : shape.zero_pairs)
+        value *= pair_value(pair, f);
+    return value;
+}
+
+void write_loop(const std::string& name, const LoopShape& shape)
+{
+    std::vector<double> grid;
+    for (int k = 0; k <= 265; ++k)
+        grid.push_back(1e6 * std::pow(10.0, k / 50.0));
+    write(name, {"frequency", "loop", "loop"}, grid,
+          {[&](double f) { return loop_gain(shape, f).real(); }, [&](double f) { return loop_gain(shape, f).imag(); }});
+}
 }
 
 int main(int argc, char** argv)
@@ -408,6 +450,27 @@ int main(int argc, char** argv)
     write_lowpass_pulse("lowpass_pulse.txt", 10e9, 1.0);
     write_lowpass_pulse("lowpass_pulse_slow.txt", 5e9, 1.0);
     write_lowpass_pulse("lowpass_pulse_inverted.txt", 10e9, -1.0);
+
+    // two sharp pole pairs share one step of the grid, so the sampled phase falls by
+    // nearly 360 degrees there, and the zero pairs restore the gain above them
+    const LoopShape three_pole{100.0, {10e6, 1.5e9, 20e9}};
+    const LoopShape unstable{1000.0, {10e6, 100e6, 1e9}};
+    LoopShape three_pole_inverted = three_pole;
+    three_pole_inverted.sign = -1.0;
+    LoopShape unstable_inverted = unstable;
+    unstable_inverted.sign = -1.0;
+    LoopShape phase_step = three_pole;
+    phase_step.pole_pairs = {{70.0e6, 1000.0}, {70.5e6, 1000.0}};
+    phase_step.zero_pairs = {{50.0e6, 0.7}, {98.7e6, 0.7}};
+    write_loop("loop_three_pole.txt", three_pole);
+    write_loop("loop_three_pole_inverted.txt", three_pole_inverted);
+    write_loop("loop_unstable.txt", unstable);
+    write_loop("loop_unstable_inverted.txt", unstable_inverted);
+    write_loop("loop_phase_step.txt", phase_step);
+    write_loop("loop_resonance.txt", LoopShape{100.0, {10e6}, {{4e9, 6.0}}});
+    write_loop("loop_lead.txt", LoopShape{0.02, {5e9, 30e9}, {{15e9, 2.0}}, {{1e9, 0.5}}});
+    write_loop("loop_below_0db.txt", LoopShape{0.5, {10e6}});
+    write_loop("loop_above_0db_at_end.txt", LoopShape{1e5, {10e6}});
 
     write_noise_resistor("noise_resistor.txt");
     write_noise_groups("noise_groups.txt", false);

@@ -554,6 +554,146 @@ must_fail noise_frequency_backwards noise --file "$work/noise_backwards.txt" --g
 must_fail noise_negative_density noise --file "$work/noise_negative.txt" --gain gain --to 12g
 must_fail noise_zero_gain noise --file "$work/noise_zero_gain.txt" --gain gain --to 12g
 
+# loop margins against the analytic loop: gain, real poles, then pole and zero pairs
+# (1 - x^2 + j x / q, x = f / frequency) as frequency and q, the least margin over the
+# crossings from 1 MHz to 200 GHz as margin and crossing in GHz, a rising crossing
+# counting by its angle from -1
+loop_expected() {
+    awk -v gain="$1" -v poles="$2" -v pole_pairs="${3:-}" -v zero_pairs="${4:-}" '
+        function evaluate(f,   k, x, re, im) {
+            db = 20 * log(gain) / log(10)
+            phase = 0
+            for (k = 1; k <= np; k++) {
+                x = f / pole[k]
+                db -= 10 * log(1 + x * x) / log(10)
+                phase -= atan2(x, 1)
+            }
+            for (k = 1; k < npp; k += 2) {
+                x = f / pp[k]; re = 1 - x * x; im = x / pp[k + 1]
+                db -= 10 * log(re * re + im * im) / log(10)
+                phase -= atan2(im, re)
+            }
+            for (k = 1; k < nzp; k += 2) {
+                x = f / zp[k]; re = 1 - x * x; im = x / zp[k + 1]
+                db += 10 * log(re * re + im * im) / log(10)
+                phase += atan2(im, re)
+            }
+            phase *= 180 / pi
+        }
+        BEGIN {
+            pi = atan2(0, -1)
+            np = split(poles, pole, " "); npp = split(pole_pairs, pp, " "); nzp = split(zero_pairs, zp, " ")
+            least = 180; at = 0
+            for (i = 0; i <= 5300; i++) {
+                f = 1e6 * 10 ^ (i / 1000)
+                evaluate(f)
+                if (i > 0 && (db > 0) != (previous > 0)) {
+                    low = log(f) - log(10) / 1000; high = log(f)
+                    for (j = 0; j < 60; j++) {
+                        middle = (low + high) / 2
+                        evaluate(exp(middle))
+                        if ((db > 0) == (previous > 0)) low = middle; else high = middle
+                    }
+                    evaluate(exp(low))
+                    margin = 180 + phase
+                    while (margin > 180) margin -= 360
+                    while (margin <= -180) margin += 360
+                    if (!(previous > 0) && margin < 0) margin = -margin
+                    if (margin < least || at == 0) { least = margin; at = exp(low) }
+                    evaluate(f)
+                }
+                previous = db
+            }
+            printf "%.4f %.6f\n", least, at / 1e9
+        }'
+}
+
+# the former in-deck reading: 180 plus the continuous phase (cph) at the last falling
+# 0 dB crossing, both interpolated in frequency as meas does
+former_margin() {
+    awk 'BEGIN { pi = atan2(0, -1) }
+        function floor(x) { return x == int(x) || x > 0 ? int(x) : int(x) - 1 }
+        NR > 1 {
+            n++; f[n] = $1; db[n] = 10 * log($2 * $2 + $3 * $3) / log(10)
+            p = atan2($3, $2)
+            if (n > 1) p -= 2 * pi * floor((p - ph[n - 1]) / (2 * pi) + 0.5)
+            ph[n] = p
+        }
+        END {
+            for (k = 1; k < n; k++) if (db[k] > 0 && db[k + 1] <= 0) last = k
+            if (!last) { print 180; exit }
+            t = db[last] / (db[last] - db[last + 1])
+            printf "%.4f\n", 180 + (ph[last] + t * (ph[last + 1] - ph[last])) * 180 / pi
+        }' "$1"
+}
+
+# a loop read within 1 degree and 1% of its analytic margin and crossing; with "off", the
+# former reading of the same table must miss the analytic margin by more than a degree
+loop_case() {
+    local name=$1 file=$2 count=$3 former=$4 margin crossing reading problem
+    read -r margin crossing <<<"$5"
+    if run_case "$name" loop --file "$work/$file"; then
+        problem=$(near "$last_output" pm_deg "$margin" 1)
+        problem+=$(near "$last_output" crossing_ghz "$crossing" "$(awk -v c="$crossing" 'BEGIN { print c / 100 }')")
+        problem+=$(near "$last_output" crossings "$count" 0)
+        if [ "$former" = off ]; then
+            reading=$(former_margin "$work/$file")
+            awk -v r="$reading" -v m="$margin" 'BEGIN { exit !(r - m > 1 || m - r > 1) }' \
+                || problem+="the former reading $reading is within a degree of $margin. "
+        fi
+        verdict "$name" "$problem"
+    fi
+}
+
+# three poles at 10 MHz, 1.5 GHz and 20 GHz with 40 dB: 58.2 degrees at 0.865 GHz
+three_pole=$(loop_expected 100 "10e6 1.5e9 20e9")
+loop_case loop_three_pole loop_three_pole.txt 1 - "$three_pole"
+# the same loop with its sign turned starts at 180 degrees, and cph reads 238 degrees
+loop_case loop_three_pole_inverted loop_three_pole_inverted.txt 1 off "$three_pole"
+if run_case loop_inverted_phase loop --file "$work/loop_three_pole_inverted.txt"; then
+    check loop_inverted_phase near "$last_output" lf_phase_deg 174.25 0.01
+fi
+
+# poles at 10 MHz, 100 MHz and 1 GHz with 60 dB: -33.5 degrees at 0.866 GHz, which
+# the former reading takes for +146.5 degrees once the sign is turned
+unstable=$(loop_expected 1000 "10e6 100e6 1e9")
+loop_case loop_unstable loop_unstable.txt 1 - "$unstable"
+loop_case loop_unstable_inverted loop_unstable_inverted.txt 1 off "$unstable"
+
+# the three-pole loop with two pole pairs of q 1000 at 70 and 70.5 MHz inside one step of
+# the grid and zero pairs of q 0.7 at 50 and 98.7 MHz: the sampled phase falls by about 352
+# degrees in that step, which cph takes as a rise, so the former reading is 360 degrees high
+loop_case loop_phase_step loop_phase_step.txt 1 off \
+    "$(loop_expected 100 "10e6 1.5e9 20e9" "70e6 1000 70.5e6 1000" "50e6 0.7 98.7e6 0.7")"
+
+# one pole at 10 MHz with 40 dB and a pole pair of q 10 at 5 GHz: the loop falls through
+# 0 dB near 1 GHz, rises again before 5 GHz and falls after it with -8 degrees, the least
+loop_case loop_three_crossings loop_resonance.txt 3 - "$(loop_expected 100 10e6 "4e9 6")"
+
+# a double zero at 1 GHz, poles at 5 and 30 GHz and a pole pair of q 2 at 15 GHz with
+# -34 dB: the gain rises through 0 dB at 8.6 GHz with a lead of 67.5 degrees, 112.5 from
+# -1, and falls at 24.5 GHz with 83.6 degrees of margin
+loop_case loop_rising_lead loop_lead.txt 2 - "$(loop_expected 0.02 "5e9 30e9" "15e9 2" "1e9 0.5")"
+
+if run_case loop_below_0db loop --file "$work/loop_below_0db.txt"; then
+    problem=$(near "$last_output" pm_deg 180 0)$(near "$last_output" crossing_ghz 0 0)$(near "$last_output" crossings 0 0)
+    verdict loop_below_0db "$problem"
+fi
+
+sed '40s/^ \([0-9.e+-]*\) .*/ \1 0.7O 0/' "$work/loop_three_pole.txt" > "$work/loop_garbled.txt"
+head -2 "$work/loop_three_pole.txt" > "$work/loop_one_row.txt"
+awk 'NR == 1 || NR > 264' "$work/loop_three_pole.txt" > "$work/loop_three_rows.txt"
+awk 'NR == 41 { $1 = previous } { previous = $1; print }' "$work/loop_three_pole.txt" > "$work/loop_frequency_repeated.txt"
+sed '2s/^ \([0-9.e+-]*\) .*/ \1 0 50/' "$work/loop_three_pole.txt" > "$work/loop_quarter_turn.txt"
+must_fail loop_above_0db_at_end loop --file "$work/loop_above_0db_at_end.txt"
+must_fail loop_garbled_line loop --file "$work/loop_garbled.txt"
+must_fail loop_one_row loop --file "$work/loop_one_row.txt"
+must_fail loop_three_rows loop --file "$work/loop_three_rows.txt"
+must_fail loop_frequency_repeated loop --file "$work/loop_frequency_repeated.txt"
+must_fail loop_lf_phase_off_axis loop --file "$work/loop_quarter_turn.txt"
+must_fail loop_four_columns loop --file "$cases/good.txt"
+must_fail loop_missing_file loop --file "$work/absent.txt"
+
 # clock-path mismatch: worst seed by spacing, in either order, and its changes
 run_files() { echo "$work/$1_0.txt,$work/$1_1.txt,$work/$1_2.txt"; }
 codes=(--code 0 --code 21 --code 42 --end 625p --vth 0.35 --settle-limit 0.1p)

@@ -15,3 +15,4 @@ std::string run_noise(Options& options);
 std::string run_clockpath(Options& options);
 std::string run_slicers(Options& options);
 std::string run_supply(Options& options);
+std::string run_loop(Options& options);

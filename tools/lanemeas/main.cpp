@@ -149,6 +149,24 @@ means that received bit i is compared with PRBS7 bit (i + s) mod 127.
       and standard deviation of the spacing, each seed's spacing and the
       settling, and writes the worst seed's changes in ps to OUT as
       code d0_ps d1_ps e0_ps e1_ps.
+
+  loop --file F
+      F holds frequency, real and imaginary part of a loop gain, as
+      wrdata writes one complex vector, in at least four rows. Every 0
+      dB crossing is found on a cubic in log frequency through the four
+      nearest samples of dB, and its phase on the same kind of cubic
+      through the phase, unwrapped the shorter way from sample to
+      sample. The loop's sign comes from its phase at the lowest
+      frequency, lf_phase_deg, which must lie within 20 degrees of 0 or
+      180. A crossing's margin is 180 degrees plus its phase less that
+      multiple of 180, wrapped into (-180, 180]. A rising crossing (the
+      gain going above 0 dB) takes the magnitude of that, its angle from
+      -1, because a lead there is not a lag past -1 and the falling
+      crossing after it judges the rest. The least margin over the
+      crossings is printed as pm_deg with its frequency as crossing_ghz.
+      Also prints crossings (the count) and lf_phase_deg. A loop below 0
+      dB everywhere reads pm_deg = 180 and crossing_ghz = 0, and a loop
+      not below 0 dB at the highest frequency is an error.
 )";
 
 }
@@ -169,7 +187,7 @@ int main(int argc, char** argv)
         {"prbs", run_prbs},     {"bits", run_bits},   {"eye", run_eye},
         {"energy", run_energy}, {"drift", run_drift}, {"detector", run_detector},
         {"mismatch", run_mismatch}, {"noise", run_noise}, {"clockpath", run_clockpath},
-        {"slicers", run_slicers}, {"supply", run_supply},
+        {"slicers", run_slicers}, {"supply", run_supply}, {"loop", run_loop},
     };
     auto command = commands.find(words.front());
     if (command == commands.end()) {
