@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Loop gain of each TIA loop by Tian's double injection, on the TIA with the
-# detector, pads and the LA as its load, every other loop closed.
+# detector, pads and the LA through the lane top's route as its load, every other loop
+# closed.
 set -euo pipefail
 
 source benches/common.sh
@@ -84,7 +85,9 @@ Xtia inp inn outp outn vbn_tia vdd 0 tia
 
 Rcal cal_en_drive cal_en 1k
 Vcal cal_en_drive 0 0
-$(for k in $(seq 1 "$loads"); do echo "Xla$k outp outn la${k}_outp la${k}_outn cal_en vbn_la vbs_la vdd 0 la"; done)
+Xr_outp outp lainp 0 route path=1
+Xr_outn outn lainn 0 route path=1
+$(for k in $(seq 1 "$loads"); do echo "Xla$k lainp lainn la${k}_outp la${k}_outn cal_en vbn_la vbs_la vdd 0 la"; done)
 .options klu
 
 .control
