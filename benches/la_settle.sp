@@ -21,8 +21,14 @@ Rinp drivep inp {rsource*res_scale}
 Rinn driven inn {rsource*res_scale}
 
 * cal_en high from 100 ns for the calibration's 432 words of 2 ns, falling at 964 ns
-* Its edges take 50 ps, because after steps of 200 ps a 15 ps edge collapses the time step at tt.
-Vcal calsource 0 pulse(0 {vdd} 100n 50p 50p 864n 10u)
+* Each 50 ps edge is written in 5 ps pieces, because the solver's steps of 20 ps or more
+* across an edge collapse the time step while the output stage's tail gate is switched.
+Vcal calsource 0 pwl(0 0 100n 0
++ 100.005n {0.1*vdd} 100.01n {0.2*vdd} 100.015n {0.3*vdd} 100.02n {0.4*vdd} 100.025n {0.5*vdd}
++ 100.03n {0.6*vdd} 100.035n {0.7*vdd} 100.04n {0.8*vdd} 100.045n {0.9*vdd} 100.05n {vdd}
++ 964.05n {vdd}
++ 964.055n {0.9*vdd} 964.06n {0.8*vdd} 964.065n {0.7*vdd} 964.07n {0.6*vdd} 964.075n {0.5*vdd}
++ 964.08n {0.4*vdd} 964.085n {0.3*vdd} 964.09n {0.2*vdd} 964.095n {0.1*vdd} 964.1n 0)
 Rcal calsource cal_en {1k*res_scale}
 
 Xla inp inn outp outn cal_en vbn_la vbs_la vdd 0 la
@@ -36,10 +42,18 @@ Xslicer2 outp outn clock trim trim trim trim trim trim q2 qb2 vbs_la rest 0 slic
 Xslicer3 outp outn clock trim trim trim trim trim trim q3 qb3 vbs_la rest 0 slicer
 Xslicer4 outp outn clock trim trim trim trim trim trim q4 qb4 vbs_la rest 0 slicer
 
-* Gear integration, because with the trapezoidal rule the time step collapses at the bias
-* reference node once steps reach tens of ps.
-* reltol is 1e-4, because at 1e-3 Newton stalls on the constant-gm core's gate at the cal_en fall at ss.
-.option method=gear reltol=1e-4
+* slicers decided
+* With the clock held high the operating point leaves each regenerative latch and its nand latch
+* on their balanced point, which is unstable. Trapezoidal steps of 200 ps then ring and grow, and
+* short gear steps collapse as the latches regenerate, so each slicer starts decided.
+.ic v(xslicer1.out)={vdd} v(xslicer1.outb)=0 v(q1)={vdd} v(qb1)=0
+.ic v(xslicer2.out)={vdd} v(xslicer2.outb)=0 v(q2)={vdd} v(qb2)=0
+.ic v(xslicer3.out)={vdd} v(xslicer3.outb)=0 v(q3)={vdd} v(qb3)=0
+.ic v(xslicer4.out)={vdd} v(xslicer4.outb)=0 v(q4)={vdd} v(qb4)=0
+
+* Trapezoidal integration, because second-order gear collapses the time step at cal_en's edges
+* at ff and tt even with every bias line held by an ideal source.
+.option reltol=1e-4
 .option klu
 
 .control
@@ -93,24 +107,19 @@ echo "settle_lowpass_lost_pct = $&lowpass_lost_pct"
 * output error against the settled state after cal_en falls, at the slicers
 let deviation = abs(output - out_settled)
 let after_switch = falling + 5n
-let after_wait = falling + 1024n
 meas tran error_start find deviation at=$&after_switch
-meas tran error_end find deviation at=$&after_wait
 let start_mv = error_start * 1e3
-let end_mv = error_end * 1e3
-let end_input_uv = error_end / $gain * 1e6
 echo "settle_error_start_mv = $&start_mv"
-echo "settle_error_wait_mv = $&end_mv"
-echo "settle_error_wait_input_uv = $&end_input_uv"
 
-* time constant from the decay to 1/e, and the wait in those time constants
+* time constant from the decay to 1/e
 let level = error_start / 2.718281828
 meas tran at_level when deviation=$&level fall=1 from=$&after_switch
 let tau_ns = (at_level - after_switch) * 1e9
-let wait_taus = 1024 / tau_ns
-let log_taus = ln(error_start / error_end)
 echo "settle_tau_ns = $&tau_ns"
-echo "settle_wait_taus = $&wait_taus"
-echo "settle_log_taus = $&log_taus"
+
+* decay for the wait check, which takes the logic's wait from its register reset
+let since_fall_ns = (time - falling) * 1e9
+let deviation_mv = deviation * 1e3
+wrdata settle_decay.txt since_fall_ns deviation_mv
 .endc
 .end
