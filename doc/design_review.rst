@@ -5,8 +5,9 @@ The plan of the lane was reviewed before any design work by reviewers who had
 only the specification, the plan and the locked limits. They worked concrete
 cases through it by hand and ran no simulation. A second reading of the plan
 added three cases (S1 to S3), the review of the first transistor lane
-added R11 to R16, and the review of the trained lane and its corners added
-R17 to R30. Each finding below names the test or run that
+added R11 to R16, the review of the trained lane and its corners added
+R17 to R30, and the review of the stable front end, the flow and the model's
+margins added R31 to R34. Each finding below names the test or run that
 covers it, and says plainly where that test does not exist yet. Every open
 item also stands in ``signoff/pending``.
 
@@ -463,6 +464,64 @@ item also stands in ``signoff/pending``.
        256 bits of the compared window, on the deck and on the model's
        applied run, and the six differences are rows of the project's
        configuration at tt, ss and ff, all met at commit 83d632b (R19).
+   * - R31
+     - high
+     - ``tia_loop`` read the phase margin as 180 degrees plus the continuous
+       phase at the last falling 0 dB crossing, never wrapped, so at ff with
+       passives at 1.2 and 20 fF more on each TIA output the active loop
+       passed at 409 degrees.
+     - Every 0 dB crossing judged, its phase wrapped against the loop's sign
+       at low frequency, the least margin taken, and a margin outside -180 to
+       180 degrees an error.
+     - ``lanemeas loop`` reads each margined loop's wrdata table, and its
+       known-answer tests read a three-pole loop at 58.2 degrees and an
+       unstable one at -33.7 degrees, each also with its sign flipped, and a
+       loop whose sampled phase steps by 360 degrees at 44.0 degrees, each
+       within 1 degree of its formula, where the old reading is 180 to 360
+       degrees off. ``signoff sim`` of ``tia_loop`` at tt and ff read the
+       same least margins as before (60.33 and 52.80 degrees, commit
+       3f1e09f, schematic). At the 20 fF condition the active loop reads
+       49.1 degrees, but its phase rises about 150 degrees through a 33 dB
+       peak near 17.5 GHz, so the broken loop has right-half-plane poles
+       there, and no closed-loop check of the TIA at that load has been run
+       (pending ``tia-active-loop-peak``).
+   * - R32
+     - medium
+     - The TIA's least margin at ff falls about 0.5 degree a fF of output
+       load, and the lane top's inter-block nets carried only a local wire
+       load.
+     - Each inter-block net carries its route as an RC section from a
+       floorplan, doubled by ``make wireloads``; the TIA keeps 45 degrees
+       with its route doubled at every corner.
+     - The datasheet's floorplan sets each route's metal and length, and
+       the route cell places it as a pi section from the flow platform's
+       layer figures, in the lane top, in the block stage's fragments and in
+       ``tia_loop``. ``make wireloads`` doubles every route with the local
+       loads. ``tia_loop`` with the route reads 59.69, 69.99 and 52.19
+       degrees at tt, ss and ff, and 58.97, 69.40 and 51.57 with the route
+       and the local loads doubled (``make wireloads`` narrowed to
+       ``tia_loop``, commit 985c796, schematic).
+   * - R34
+     - medium
+     - ``la_settle`` stopped at ff and at four crossed corners about 30 ps
+       into ``cal_en``'s rise, the time step collapsing at the constant-gm
+       core's gate, and the logic's default wait covers 4.0 offset-loop
+       time constants at ss.
+     - The cause found and mended in the circuit if it is one; the default
+       wait covers five time constants at the slowest corner.
+     - The stop was numerical and in the bench. The kick start-up carried
+       about 1.8 pA through the edge, the stop stayed with the bias core
+       replaced by ideal sources on its four lines, and it needed the LA
+       output stage's cal switches and second-order gear; with the clock
+       held high the slicers' operating point sat on their latches'
+       balanced point, which broke the trapezoidal rule and short gear
+       steps. The bench now starts the slicers decided, integrates with the
+       trapezoidal rule and writes ``cal_en``'s edges in 5 ps pieces, and it
+       runs at tt, ss, ff and the four crossed corners (``signoff sim`` at
+       commit a094965, schematic). Its row ``la_offset_wait`` reads the
+       wait from the logic's register reset: 13.7, 4.02 and 25.3 time
+       constants at tt, ss and ff, so ss stays open (pending
+       ``lane:spec:la_offset_wait``).
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells

@@ -130,6 +130,36 @@ Eye width always 1 UI
    The TIA eye bench classed bits by the threshold, which makes every phase
    look open. Bits are now classed by the pattern at their centre.
 
+TIA loop margin read past 180 degrees
+   At ff with passives at 1.2 and 20 fF more on each TIA output,
+   ``tia_loop`` passed the active loop at 409 degrees. It read the margin as
+   180 degrees plus the continuous phase at the last falling 0 dB crossing,
+   and the phase had turned about 150 degrees upward through a 33 dB gain
+   peak near 17.5 GHz. ``lanemeas loop`` now judges every crossing with its
+   phase wrapped against the loop's sign at low frequency, and reads
+   49.1 degrees there (commit 3f1e09f). The rising phase comes from
+   right-half-plane poles of the TIA with the active path's gain removed: a
+   17 GHz pair that grows by 1.19 a cycle in a scratch transient with that
+   gain cancelled. A margin on such a loop is no stability verdict, so the
+   closed TIA was kicked with 20 uA for 5 ps at the same condition, and its
+   ringing at 21.7 GHz fell to about 0.09 of the last peak each cycle, and
+   stayed damped up to 640 fF a side (scratch ngspice runs at ff, schematic,
+   not committed decks).
+
+Offset loop bench stopping at the fast corners
+   ``la_settle`` stopped at ff, tt, ff_hot, ss_rc_low and ff_rc_high with
+   the time step collapsing and ngspice naming the constant-gm core's gate.
+   The kick start-up carried about 1.8 pA through the edge, and the stop
+   stayed with the bias core replaced by ideal sources, so the bias was not
+   the cause. Second-order gear collapsed the step while ``cal_en`` switched
+   the LA output stage's tail, and with the clock held high the slicers'
+   operating point sat on their latches' balanced point, which broke the
+   trapezoidal rule and short gear steps. The bench now starts the slicers
+   decided, integrates with the trapezoidal rule and writes ``cal_en``'s
+   edges in 5 ps pieces. At ss the time constant reads 254.94 ns against
+   254.92 ns with gear before, and the residue 1.545 mV in both
+   (``signoff sim`` at commit a094965, schematic).
+
 Input noise at ss with passives at 0.8 (open)
    With the constant-gm and constant-swing bias and the TIA's lighter node 1
    loads, the input noise at the slicer input at ss with passives at 0.8 fell
@@ -451,6 +481,14 @@ Model's slicer-input edges ahead of the lane's
    row is met. The rest of D1's early gap is the model's D1 instant, which
    lay about 1 ps after the deck's ``clk_db`` crossing plus the aperture on
    the decks of commit 313095f.
+
+Route cells missing from the netlist
+   The first route cell held one subcircuit a route class besides the
+   ``route`` section itself. The sign-off netlist takes from each cell's file
+   only the subcircuit named as the cell, so every deck that placed a class
+   stopped on an unknown subcircuit. The cell is now one ``route``
+   subcircuit whose path is chosen by number, and a path without a length
+   stops the deck.
 
 Lane deck's CPU time a bit differs between runs (open)
    The lane deck of 1,679 devices took 2.00 to 2.13 CPU s a bit in the CI
