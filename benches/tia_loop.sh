@@ -64,12 +64,13 @@ driver_node() {
   echo "xtia.$node"
 }
 
-loop_deck() {
-  local loop=$1 loads=$2 driver=$3 margin=$4 k
+# the tia in its place: bias, detector, pads, and the LAs through the lane
+# top's route; extra lines go in after the tia
+tia_netlist() {
+  local cells=$1 loads=$2 extra=${3:-} k
   cat <<DECK
-* tia loop $loop at $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
-.include cells_$loop.inc
+.include $cells
 .include $root/benches/detector.inc
 
 Vdd vdd 0 {vdd}
@@ -82,13 +83,21 @@ Vpat pat 0 dc 0.503937
 Xdetector pat inp inn detector
 Xpads inp inn pads
 Xtia inp inn outp outn vbn_tia vdd 0 tia
-
+$extra
 Rcal cal_en_drive cal_en 1k
 Vcal cal_en_drive 0 0
 Xr_outp outp lainp 0 route path=1
 Xr_outn outn lainn 0 route path=1
 $(for k in $(seq 1 "$loads"); do echo "Xla$k lainp lainn la${k}_outp la${k}_outn cal_en vbn_la vbs_la vdd 0 la"; done)
 .options klu
+DECK
+}
+
+loop_deck() {
+  local loop=$1 loads=$2 driver=$3 margin=$4
+  echo "* tia loop $loop at $SIGNOFF_CORNER"
+  tia_netlist "cells_$loop.inc" "$loads"
+  cat <<DECK
 
 .control
 op
@@ -170,6 +179,93 @@ for device in nin_pmos_p nin_nmos_p ntail2 ntail3 nactive_p ntail_feedback2 ntai
   echo "${device}_ua = $current"
   awk -v i="$current" 'BEGIN { exit !(i > 20) }' || { echo "$device carries $current uA: the tia is not biased" >&2; exit 1; }
 done
+
+# closed tia kicked by 20 uA for 5 ps into inp once settled
+kick_deck() {
+  echo "* tia kick at $SIGNOFF_CORNER"
+  tia_netlist cells.inc 1 "Ikick 0 inp PWL(0 0 ${kick_ps}p 0 $((kick_ps + 1))p 20u $((kick_ps + 5))p 20u $((kick_ps + 6))p 0)"
+  cat <<DECK
+
+.control
+tran 0.1p $kick_stop 0 0.2p
+let tlast = time[length(time) - 1]
+echo "tlast = \$&tlast"
+set wr_singlescale
+set wr_vecnames
+wrdata kick.txt v(outp)-v(outn)
+.endc
+.end
+DECK
+}
+
+# Ringing of the kick response on the deviation from the mean of the 50 ps
+# before the kick. The first peak is the first extremum of at least a fifth of
+# the largest, so a small bump during the pulse is passed over and a growing ring
+# is still caught. Extrema under 1% of the first peak are left out, as a slow
+# tail there can give a false ratio. The frequency comes from the spacing of the
+# peaks that are left, and the ratio is 0 when no peak is followed by another of
+# its sign, that is when the ringing dies within a cycle.
+kick_figures() {
+  awk -v kick="$1" '
+    function magnitude(x) { return x < 0 ? -x : x }
+    function fail(message) { print message > "/dev/stderr"; failed = 1; exit 1 }
+    BEGIN { number = "^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$" }
+    NR == 1 { if ($1 != "time" || NF != 2) fail("kick table header is " $0); next }
+    NF != 2 || $1 !~ number || $2 !~ number { fail("kick table line " NR " is " $0) }
+    $1 + 0 <= last && NR > 2 { fail("kick table time goes back at line " NR) }
+    { last = $1 + 0 }
+    last < kick && last >= kick - 50e-12 { base += $2; counted++ }
+    last >= kick { n++; time[n] = last; value[n] = $2 }
+    END {
+      if (failed) exit 1
+      if (counted == 0 || n < 3) fail("kick table holds " counted " points before the kick and " n " after")
+      for (i = 1; i <= n; i++) value[i] -= base / counted
+
+      for (i = 2; i <= n; i++) {
+        step = value[i] - value[i - 1]
+        if (step == 0) continue
+        slope = step > 0 ? 1 : -1
+        if (previous && slope != previous) { extrema++; at[extrema] = i - 1 }
+        previous = slope
+      }
+      largest = 0
+      for (k = 1; k <= extrema; k++) if (magnitude(value[at[k]]) > largest) largest = magnitude(value[at[k]])
+      for (k = 1; k <= extrema && !first; k++) if (magnitude(value[at[k]]) >= largest / 5) first = k
+      if (!first || largest == 0) fail("no peak in the kick response")
+      peak = magnitude(value[at[first]])
+
+      ratio = 0
+      for (k = first; k <= extrema; k++) {
+        v = value[at[k]]
+        if (magnitude(v) < peak / 100) continue
+        peaks++; latest = time[at[k]]
+        side = v > 0 ? "+" : "-"
+        if (side in held && magnitude(v) / held[side] > ratio) ratio = magnitude(v) / held[side]
+        held[side] = magnitude(v)
+      }
+      if (peaks < 2) fail("no peak over 1% of the first after it in the kick response")
+
+      for (i = n; i >= 1 && magnitude(value[i]) < peak / 100; i--) ;
+      if (i == n) fail("kick response still over 1% of its first peak at the end of the run")
+
+      printf "kick_ring_ghz = %.2f\n", (peaks - 1) / (latest - time[at[first]]) / 2e9
+      printf "kick_peak_ratio = %.3f\n", ratio
+      printf "kick_peaks = %d\n", peaks
+      printf "kick_settle_ps = %.1f\n", (time[i] - kick) * 1e12
+    }' "$2"
+}
+
+kick_ps=300
+kick_stop=1e-9
+kick_deck > kick.sp
+rm -f kick.txt
+run_ngspice kick.sp kick.log "$kick_stop"
+cpu_total=$(awk -v a="$cpu_total" -v b="$cpu" 'BEGIN { printf "%.1f", a + b }')
+kick_figures "${kick_ps}e-12" kick.txt > kick.figures || { echo "no kick figures from kick.txt" >&2; exit 1; }
+cat kick.figures
+ratio=$(value_of kick.figures kick_peak_ratio)
+awk -v r="$ratio" 'BEGIN { exit !(r < 1) }' \
+  || { echo "kick ringing grows: successive peaks in a ratio of $ratio" >&2; exit 1; }
 
 echo "phase_margin_deg = $worst"
 echo "cpu_s = $cpu_total"
