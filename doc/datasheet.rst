@@ -69,7 +69,8 @@ Blocks
 
 The lane top (``circuits/lane.sp``) connects one bias block, the TIA, the LA,
 two interpolators with their clock buffers, four slicers, the divider, four
-demultiplexers and the edge side's ``clkload``.
+demultiplexers and the edge side's ``clkload``, with a route between each
+pair of blocks that a net joins.
 
 Floorplan
 ~~~~~~~~~
@@ -618,8 +619,12 @@ referred to a current source at the illuminated pad, integrates each generator
 by the trapezoid rule, and fails if ngspice's own total differs by more than
 2%, if a 500 Ohm resistor misses 4kT/R by more than 1%, or if KLU reaches its
 decks. ``tia_loop`` measures each TIA loop's return ratio by Tian's double
-injection, and its row is the least margin of the shunt loop broken
-differentially, with a second LA on the outputs, and in common mode.
+injection, with the LA loading the TIA through the lane top's route, and
+its row is the least margin of the shunt loop broken differentially, with a
+second LA on the outputs, and in common mode. ``lanemeas loop`` judges every
+0 dB crossing of each loop, with the phase at the crossing taken against the
+loop's sign at low frequency and the margin wrapped into -180 to 180
+degrees, and the least margin is the loop's.
 
 .. table:: Model parameters, slicer offset, front end, noise, TIA loops and interpolator (CI run at commit 6cc89a4)
 

@@ -483,8 +483,12 @@ item also stands in ``signoff/pending``.
        3f1e09f, schematic). At the 20 fF condition the active loop reads
        49.1 degrees, but its phase rises about 150 degrees through a 33 dB
        peak near 17.5 GHz, so the broken loop has right-half-plane poles
-       there, and no closed-loop check of the TIA at that load has been run
-       (pending ``tia-active-loop-peak``).
+       there and its margin is no stability verdict. ``tia_loop`` therefore
+       also kicks the closed TIA with 20 uA for 5 ps and fails if its
+       ringing grows: the largest ratio of successive peaks reads 0.062,
+       0 and 0.081 at tt, ss and ff, settling to 1% in 116, 173 and 85 ps
+       (commit f235d70, schematic), and 0.109 at 21.6 GHz at the 20 fF
+       condition (scratch run of the same measurement).
    * - R32
      - medium
      - The TIA's least margin at ff falls about 0.5 degree a fF of output

@@ -143,8 +143,9 @@ TIA loop margin read past 180 degrees
    gain cancelled. A margin on such a loop is no stability verdict, so the
    closed TIA was kicked with 20 uA for 5 ps at the same condition, and its
    ringing at 21.7 GHz fell to about 0.09 of the last peak each cycle, and
-   stayed damped up to 640 fF a side (scratch ngspice runs at ff, schematic,
-   not committed decks).
+   stayed damped up to 640 fF a side (scratch ngspice runs at ff, schematic).
+   ``tia_loop`` now kicks the closed TIA at every corner and fails on
+   growing ringing.
 
 Offset loop bench stopping at the fast corners
    ``la_settle`` stopped at ff, tt, ff_hot, ss_rc_low and ff_rc_high with
