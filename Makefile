@@ -81,12 +81,15 @@ layout-plot:
 
 # crossed corners, outside CI
 # The temperature crossings keep their process corner's passive scale (1.2 at
-# ss_cold, 0.8 at ff_hot), as benches/crossed.toml sets out. The table is
-# written whether or not the runs pass, and the target fails if any does.
+# ss_cold, 0.8 at ff_hot), as benches/crossed.toml sets out. The lane bench
+# takes about 25 minutes and one core at each crossing. CROSSED_OPTIONS narrows
+# the run (--bench lane --corner ss_cold). The table is written whether or not
+# the runs pass, and the target fails if any does.
+CROSSED_OPTIONS ?=
 .PHONY: crossed crossed-test
 
 crossed: crossed-test
-	python3 tools/crossed.py run benches/crossed.toml build/crossed doc/crossed_corners.txt -j 2
+	python3 tools/crossed.py run benches/crossed.toml build/crossed doc/crossed_corners.txt -j 2 $(CROSSED_OPTIONS)
 	python3 tools/crossed.py table benches/crossed.toml build/crossed doc/crossed_corners.txt
 
 crossed-test:

@@ -73,16 +73,18 @@ block_table() {
     || { echo "table $file is malformed" >&2; exit 1; }
 }
 
-# the data interpolator's outputs at code 0 as sources pidp and pidn: its mean, then the
-# period of period.txt repeated for cycles 0 to N, the first from 10 ps
+# the data interpolator's outputs at code 0 as sources pidp and pidn: the period of
+# period.txt repeated for cycles 0 to N from its value at the period's start, where the
+# clock buffer starts from the clock deck's state (buffer_bias_p and buffer_bias_n)
 replay_period() {
   awk -v n="$1" -v period="$blocks_period" '
-  { t[NR] = $1; p[NR] = $2; q[NR] = $3; sp += $2; sq += $3 }
+  { t[NR] = $1; p[NR] = $2; q[NR] = $3 }
   END {
-    line_p = sprintf("0 %.6f", sp / NR); line_n = sprintf("0 %.6f", sq / NR)
+    across = (period - t[NR]) / (t[1] + period - t[NR])
+    line_p = sprintf("0 %.6f", p[NR] + across * (p[1] - p[NR]))
+    line_n = sprintf("0 %.6f", q[NR] + across * (q[1] - q[NR]))
     for (c = 0; c <= n; c++)
       for (i = 1; i <= NR; i++) {
-        if (c == 0 && t[i] < 10) continue
         line_p = line_p sprintf(" %.5fp %.6f", t[i] + period * c, p[i])
         line_n = line_n sprintf(" %.5fp %.6f", t[i] + period * c, q[i])
       }
@@ -305,6 +307,22 @@ measure_blocks() {
     NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(pidp)") p = i; if ($i == "v(pidn)") q = i } next }
     { t = $1 * 1e12 - s; if (t >= 0 && t < period && (!n || t > last + 1e-4)) { print t, $p, $q; last = t; n++ } }' clock_wave.txt > period.txt
   [ "$(wc -l < period.txt)" -gt "$(awk -v p="$period" 'BEGIN { print int(p * 0.8) }')" ] || { echo "interpolator period too short" >&2; exit 1; }
+
+  # The clock buffer's coupling nodes at the period's start, from the clock deck. The
+  # replays start there, so their buffer runs at its settled bias from the first cycle.
+  # From the operating point at the mean input it would take several cycles to settle,
+  # because the inverters' mean level under the full swing is not their trip point, and
+  # at ss, 0.665 V and -20 C more than the aperture deck's three.
+  awk -v s="$period_start" '
+    NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(xckd.bias_p)") p = i; if ($i == "v(xckd.bias_n)") q = i } next }
+    { t = $1 * 1e12
+      if (p && q && t >= s && n) {
+        f = (s - last) / (t - last)
+        printf ".param buffer_bias_p=%.6f\n.param buffer_bias_n=%.6f\n", bias_p + f * ($p - bias_p), bias_n + f * ($q - bias_n)
+        found = 1; exit
+      }
+      n++; last = t; bias_p = $p; bias_n = $q }
+    END { exit !found }' clock_wave.txt >> values.inc || { echo "no clock buffer state at the period start" >&2; exit 1; }
 
   # slope after the second inverter at its operating level, code 0, for the jitter
   local slope

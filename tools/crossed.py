@@ -12,6 +12,8 @@ from benchruns import bench_log, commit_text, load_config, numbers, parse_figure
 ROWS = {
     "tia_noise": [("input_noise_ua", "input_noise"), ("input_noise_la_ua", "input_noise")],
     "pi": [("codes", "pi_codes"), ("monotonic", "pi_monotonic"), ("inl_deg", "pi_inl")],
+    "lane": [("errors", "prbs16_errors"), ("bits", "prbs16_bits"),
+             ("eye_height_mv", "eye_height"), ("eye_width_ui", "eye_width")],
 }
 
 # Each bias line in uA a fin of a 10-fin tail at 0.35 V, 10 at tt. The constant-gm lines follow
@@ -93,6 +95,10 @@ WORKING = {
         ("split_slack_min_ps", 0, None, "split-flop setup and hold slack"),
         ("ck2_rise_capture_margin_ps", 0, None, "outputs settled at the logic's ck2 rise"),
     ],
+    "lane": [
+        (f"{slicer}_margin_{side}_ps", None, None, f"data slicer {slicer.upper()}'s {side} time margin on the transistor lane")
+        for slicer in ("d0", "d1") for side in ("early", "late")
+    ],
     "lane_op": [
         # the deck prints no figure at all when the operating point fails
         ("op_converged", 1, None, "operating point of the whole lane converged"),
@@ -109,6 +115,12 @@ def run(args):
     config, _ = load_config(args.config)
     corners = [corner["name"] for corner in config.get("corner", [])]
     benches = [bench["name"] for bench in config.get("bench", [])]
+    for wanted, known, kind in ((args.corner, corners, "corner"), (args.bench, benches, "bench")):
+        unknown = sorted(set(wanted or []) - set(known))
+        if unknown:
+            raise SystemExit(f"no {kind} {', '.join(unknown)} in {args.config}")
+    corners = [name for name in corners if not args.corner or name in args.corner]
+    benches = [name for name in benches if not args.bench or name in args.bench]
     os.makedirs(args.runs, exist_ok=True)
     with open(os.path.join(args.runs, "commit"), "w") as file:
         file.write(commit_text(args.output) + "\n")
@@ -257,6 +269,8 @@ def main():
     run_parser.add_argument("runs")
     run_parser.add_argument("output")
     run_parser.add_argument("-j", "--jobs", type=int, default=2)
+    run_parser.add_argument("--bench", action="append", help="run this bench only (repeatable)")
+    run_parser.add_argument("--corner", action="append", help="run at this corner only (repeatable)")
     table_parser = steps.add_parser("table")
     table_parser.add_argument("config")
     table_parser.add_argument("runs")

@@ -21,6 +21,6 @@ meas tran path_current avg i(vsense) from=$&clock_settle to=$&clock_stop
 echo "path_current = $&path_current"
 set wr_singlescale
 set wr_vecnames
-wrdata clock_wave.txt v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xckd.second_p) v(pidp) v(pidn)
+wrdata clock_wave.txt v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xckd.second_p) v(pidp) v(pidn) v(xckd.bias_p) v(xckd.bias_n)
 .endc
 .end
