@@ -425,14 +425,16 @@ measure_blocks() {
   }' > aperture_data.inc
   block_param aperture_reference "$(awk -v p="$period" 'BEGIN { printf "%ge-12", 45 + 3 * p }')"
   block_param aperture_previous_from "$(awk -v p="$period" 'BEGIN { printf "%ge-12", 45 + 2 * p - 40 }')"
-  block_deck aperture.sp 6
-  local instant loaded_rise previous_rise aperture clock_offset load_delay
+  block_deck aperture.sp aperture_passes 6
+  local instant loaded_rise previous_rise aperture clock_offset load_delay window_from window_to
   reference=$(block_value aperture.log reference_ps)
   instant=$(block_value aperture.log instant_ps)
+  window_from=$(block_value aperture.log window_from_ps)
+  window_to=$(block_value aperture.log window_to_ps)
   loaded_rise=$(awk -v t="$(block_value aperture.log loaded_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
   previous_rise=$(awk -v t="$(block_value aperture.log previous_rise)" 'BEGIN { printf "%.4f", t * 1e12 }')
-  awk -v i="$instant" -v r="$reference" 'BEGIN { exit !(i > r - 2.8 && i < r + 12.8) }' \
-    || { echo "sampling instant at the edge of the aperture search" >&2; exit 1; }
+  awk -v i="$instant" -v a="$window_from" -v b="$window_to" 'BEGIN { exit !(i > a + 0.2 && i < b - 0.2) }' \
+    || { echo "sampling instant at the edge of the aperture search ($instant ps in $window_from to $window_to ps)" >&2; exit 1; }
   awk -v a="$loaded_rise" -v b="$previous_rise" -v p="$period" 'BEGIN { e = a - b - p; exit !(e < 0.3 && e > -0.3) }' \
     || { echo "aperture deck clock not settled ($previous_rise, $loaded_rise ps)" >&2; exit 1; }
   aperture=$(awk -v i="$instant" -v r="$loaded_rise" 'BEGIN { printf "%.4f", i - r }')

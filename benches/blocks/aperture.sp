@@ -40,30 +40,71 @@ let stop = reference + 85e-12
 let loaded_from = reference - 40e-12
 let reference_ps = reference*1e12
 echo "reference_ps = $&reference_ps"
-let early = reference - 3e-12
-let late = reference + 13e-12
-let step = 0
-while step < 6
-  let middle = (early + late)/2
-  alter vwhen dc = $&middle
-  tran 1p $&stop 0 1p
-  let tlast = time[length(time) - 1]
-  echo "reached = $&tlast $&stop"
-  meas tran loaded_rise when v(clk_d)=$&half rise=1 from=$&loaded_from
-  meas tran previous_rise when v(clk_d)=$&half rise=1 from=$&previous_from
-  echo "loaded_rise = $&loaded_rise"
-  echo "previous_rise = $&previous_rise"
-  let dlast = v(q0)[length(time) - 1] - v(qb0)[length(time) - 1]
-  set dvalue = "$&dlast"
-  destroy all
-  let dread = $dvalue
-  if dread > 0
-    let early = middle
-  else
-    let late = middle
+let low = reference - 3e-12
+let high = reference + 13e-12
+let early = low
+let late = high
+let passes = 0
+let searching = 1
+while searching > 0
+  let step = 0
+  while step < 6
+    let middle = (early + late)/2
+    alter vwhen dc = $&middle
+    tran 1p $&stop 0 1p
+    let tlast = time[length(time) - 1]
+    echo "reached = $&tlast $&stop"
+    meas tran loaded_rise when v(clk_d)=$&half rise=1 from=$&loaded_from
+    meas tran previous_rise when v(clk_d)=$&half rise=1 from=$&previous_from
+    echo "loaded_rise = $&loaded_rise"
+    echo "previous_rise = $&previous_rise"
+    let dlast = v(q0)[length(time) - 1] - v(qb0)[length(time) - 1]
+    set dvalue = "$&dlast"
+    destroy all
+    let dread = $dvalue
+    if dread > 0
+      let early = middle
+    else
+      let late = middle
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let passes = passes + 1
+  let searching = 0
+
+  * An instant that never left one end of its window (a slicer far slower or faster than
+  * the design, as at ss with the wire loads doubled) is searched once more in the 16 ps
+  * beyond that end.
+  let below = 0
+  let above = 0
+  if early < low + 0.01e-12
+    let below = 1
+  end
+  if late > high - 0.01e-12
+    let above = 1
+  end
+  if passes < 2
+    if below > 0
+      let high = low
+      let low = low - 16e-12
+      let searching = 1
+    end
+    if above > 0
+      let low = high
+      let high = high + 16e-12
+      let searching = 1
+    end
+    if searching > 0
+      let early = low
+      let late = high
+    end
+  end
 end
+let window_from_ps = low*1e12
+let window_to_ps = high*1e12
+echo "window_from_ps = $&window_from_ps"
+echo "window_to_ps = $&window_to_ps"
+echo "aperture_passes = $&passes"
 let instant_ps = (early + late)/2*1e12
 echo "instant_ps = $&instant_ps"
 .endc
