@@ -158,5 +158,49 @@ expect lane_tail_off 1 "^lane_op ss_cold: vbn_tia = 0\.0494895, at least 0\.2 \(
 lane_record lane_line_gone 's/^vbs_pi = 0.405667/vbs_pi = /'
 expect lane_line_gone 1 "^lane_op ss_cold: vbs_pi = empty, not a number"
 
+# the whole lane, a command bench, judged on its own configuration
+config=$cases/lane.toml
+lane_run() {
+    local name=$1 edit=$2 record=${3:-lane} folder=$work/$1/ss_cold
+    mkdir -p "$folder/lane/spec/lane/ss_cold"
+    sed "$edit" "$cases/$record.command.log" > "$folder/lane/spec/lane/ss_cold/command.log"
+    cp "$cases/$record.log" "$folder/lane.log"
+    cp "$cases/lane.json" "$folder/lane.json"
+}
+
+lane_run lane_run_sound ''
+expect lane_run_sound 0 "^lane +ss_cold +errors +0 +at most 0 +met +specification's row prbs16_errors$"
+expect lane_run_sound 0 "^lane +ss_cold +bits +[0-9]+ +at least 254 +met"
+expect lane_run_sound 0 "^lane +ss_cold +eye_height_mv +[0-9.]+ +at least 60 +met +specification's row eye_height$"
+expect lane_run_sound 0 "^lane +ss_cold +eye_width_ui +0\.[0-9]+ +at least 0\.5 +met"
+expect lane_run_sound 0 "^lane +ss_cold +d1_margin_late_ps +[0-9.]+ +reported +reported +data slicer D1's late time margin"
+expect lane_run_sound 0 "^lane +ss_cold +pass +[0-9.]+$"
+
+# errors, a shut eye and a margin left out
+lane_run lane_run_errors 's/^errors = 0$/errors = 3/'
+expect lane_run_errors 1 "^lane ss_cold: errors = 3, at most 0 \(specification's row prbs16_errors\)"
+lane_run lane_run_shut 's/^eye_height_mv = .*/eye_height_mv = 41.2/'
+expect lane_run_shut 1 "^lane ss_cold: eye_height_mv = 41\.2, at least 60"
+lane_run lane_run_no_margin '/^d0_margin_early_ps = /d'
+expect lane_run_no_margin 1 "^lane ss_cold: d0_margin_early_ps not printed"
+
+# the block stage's stop before these figures existed
+lane_run lane_run_stopped '' lane_stopped
+echo '{"exit": 1, "cpu_s": 888.2}' > "$work/lane_run_stopped/ss_cold/lane.json"
+expect lane_run_stopped 1 "^lane ss_cold: signoff sim exited with 1: lane ss_cold: the command of bench lane exited with 1: aperture deck clock not settled"
+expect lane_run_stopped 1 "^lane +ss_cold +errors +missing +at most 0 +not met"
+expect lane_run_stopped 1 "^lane +ss_cold +fail +888\.2$"
+unset config
+
+# a run narrowed to a bench or corner that the configuration lacks runs nothing
+if python3 tools/crossed.py run benches/crossed.toml "$work/narrowed" "$work/narrowed.txt" --bench lane --corner tt \
+        > "$work/narrowed.out" 2>&1 || ! grep -q "no corner tt" "$work/narrowed.out" || [ -e "$work/narrowed" ]; then
+    echo "FAIL  narrowed: an unknown corner was not refused"
+    failed=$((failed + 1))
+else
+    echo "pass  narrowed"
+    passed=$((passed + 1))
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
