@@ -483,6 +483,22 @@ Model's slicer-input edges ahead of the lane's
    lay about 1 ps after the deck's ``clk_db`` crossing plus the aperture on
    the decks of commit 313095f.
 
+Replayed clock not settled at the cold slow corner
+   The lane bench stopped at ss, 0.665 V and -20 C in the block stage's
+   aperture deck, where the replayed clock rose 124.56 ps after the previous
+   rise against 125 +- 0.3 ps at the test edge, and at ss with every wire
+   load doubled for the same reason. The replay started the clock buffer
+   from its operating point at the interpolator's mean output, and the
+   buffer's inverters, ac-coupled and self-biased through 20 kOhm, do not
+   sit at their trip point under the full swing, so their bias drifted over
+   several cycles (about 0.42 left a cycle at tt, slower with passives at
+   1.2). Holding the bias node at its mean did not help, because the gate
+   charge moved it by about 4 mV at the start. The clock deck now writes the
+   buffer's two bias nodes, and the aperture and edge decks start the buffer
+   from their values at the replayed period's start, so the fourth rise
+   reads 125.018 ps at tt and 124.997 ps at ss_cold (commit 73af50a,
+   schematic).
+
 Route cells missing from the netlist
    The first route cell held one subcircuit a route class besides the
    ``route`` section itself. The sign-off netlist takes from each cell's file
