@@ -624,7 +624,13 @@ its row is the least margin of the shunt loop broken differentially, with a
 second LA on the outputs, and in common mode. ``lanemeas loop`` judges every
 0 dB crossing of each loop, with the phase at the crossing taken against the
 loop's sign at low frequency and the margin wrapped into -180 to 180
-degrees, and the least margin is the loop's.
+degrees, and the least margin is the loop's. A margin cannot judge a loop
+whose broken response has right-half-plane poles, which the active loop's
+has at ff with 20 fF more on each output, so the bench also kicks the closed
+TIA with 20 uA for 5 ps into its input and fails if the ringing grows. The
+largest ratio of successive peaks reads 0.062, 0 and 0.081 at tt, ss and
+ff, and the ringing settles to 1% in 116, 173 and 85 ps (``signoff sim``
+at commit f235d70, schematic).
 
 .. table:: Model parameters, slicer offset, front end, noise, TIA loops and interpolator (CI run at commit 6cc89a4)
 
