@@ -221,21 +221,22 @@ kick_figures() {
       if (counted == 0 || n < 3) fail("kick table holds " counted " points before the kick and " n " after")
       for (i = 1; i <= n; i++) value[i] -= base / counted
 
-      for (i = 2; i <= n; i++) {
-        step = value[i] - value[i - 1]
-        if (step == 0) continue
-        slope = step > 0 ? 1 : -1
-        if (previous && slope != previous) { extrema++; at[extrema] = i - 1 }
-        previous = slope
+      # A lobe runs between sign changes of the deviation and its peak is its largest
+      # magnitude, so a wiggle on the slow tail, which never crosses zero, is no peak.
+      for (i = 1; i <= n; i++) {
+        if (value[i] == 0) continue
+        side = value[i] > 0 ? 1 : -1
+        if (side != current) { lobes++; current = side; at[lobes] = i }
+        else if (magnitude(value[i]) > magnitude(value[at[lobes]])) at[lobes] = i
       }
       largest = 0
-      for (k = 1; k <= extrema; k++) if (magnitude(value[at[k]]) > largest) largest = magnitude(value[at[k]])
-      for (k = 1; k <= extrema && !first; k++) if (magnitude(value[at[k]]) >= largest / 5) first = k
+      for (k = 1; k <= lobes; k++) if (magnitude(value[at[k]]) > largest) largest = magnitude(value[at[k]])
+      for (k = 1; k <= lobes && !first; k++) if (magnitude(value[at[k]]) >= largest / 5) first = k
       if (!first || largest == 0) fail("no peak in the kick response")
       peak = magnitude(value[at[first]])
 
       ratio = 0
-      for (k = first; k <= extrema; k++) {
+      for (k = first; k <= lobes; k++) {
         v = value[at[k]]
         if (magnitude(v) < peak / 100) continue
         peaks++; latest = time[at[k]]
