@@ -74,7 +74,9 @@ let early_f = clock_f - delay_f
 let late_f = clock_f - delay_f + 5e-12
 
 * A crossing whose flip lies outside its window (a front end far from the design) is
-* searched again once, 40 ps on the side where it left, in 7 steps.
+* searched again once, over the first window and 40 ps beyond on the side where it left,
+* in 7 steps. The second search keeps the first window because a flip just past its end
+* would otherwise sit on the second search's own end and be flagged there.
 let low_r = early_r
 let high_r = late_r
 let low_f = early_f
@@ -143,19 +145,15 @@ while searching > 0
   end
   let outside = below_r + above_r + below_f + above_f
   if below_r > 0
-    let high_r = low_r
     let low_r = low_r - 40e-12
   end
   if above_r > 0
-    let low_r = high_r
     let high_r = high_r + 40e-12
   end
   if below_f > 0
-    let high_f = low_f
     let low_f = low_f - 40e-12
   end
   if above_f > 0
-    let low_f = high_f
     let high_f = high_f + 40e-12
   end
   if outside > 0
