@@ -105,9 +105,13 @@ Every net between blocks carries its route as a pi section
 (``circuits/route.sp``): half the wire capacitance at each end and the wire
 resistance between, scaled by ``res_scale`` and ``cap_scale``. The figures a
 micron are the flow platform's layer resistance and capacitance for ASAP7 at
-each layer's minimum width, and no route is widened, because every one is
-short against its driver's own output resistance. The table gives the values
-at scale 1. ``make wireloads`` doubles every route with the local wire loads.
+each layer's minimum width. The data routes stay on one track, because each
+is short against its driver's own output resistance. The four clock routes
+each run on four strapped tracks, which quarters the resistance and
+quadruples the capacitance: on one track the clock edge at the slicers took
+15 ps from 10% to 90% at tt (lane bench at commit 985c796, schematic) and
+37 ps at ss with the routes doubled. The table gives the values at scale 1.
+``make wireloads`` doubles every route with the local wire loads.
 
 .. table:: Routes between blocks
 
@@ -118,8 +122,8 @@ at scale 1. ``make wireloads`` doubles every route with the local wire loads.
                                                                            1.76 fF     least resistance
    LA outputs to the four slicers   M6, then M5 down the      10 + 8       273 Ohm,    the far end is the farthest slicer gate, so every slicer
                                     column                                 3.13 fF     sees at most this route
-   ``clk_d``, ``clk_db``,           M7                        20           251 Ohm,    from the buffer under the slicer column past its slicers to
-   ``clk_e``, ``clk_eb``                                                   2.94 fF     the divider and demultiplexers; M7 has the least
+   ``clk_d``, ``clk_db``,           M7, four tracks           20           63 Ohm,     from the buffer under the slicer column past its slicers to
+   ``clk_e``, ``clk_eb``                                                   11.8 fF     the divider and demultiplexers; M7 has the least
                                                                                        capacitance a micron, so the buffer's edge is loaded least
    ``ck2``, ``ck2b`` and the 16     M4                        30           609 Ohm,    the logic's pins are on M4 along its left edge, and 30 um
    demultiplexer outputs                                                   5.68 fF     reaches the farthest of them
