@@ -16,20 +16,20 @@ Nsecond_pn second_p first_p vss vss nmos_slvt nfin=4  $ same ratio, so it sits a
 Nsecond_pp second_p first_p vdd vdd pmos_slvt nfin=4
 Nsecond_nn second_n first_n vss vss nmos_slvt nfin=4
 Nsecond_np second_n first_n vdd vdd pmos_slvt nfin=4
-Nthird_pn third_p second_p vss vss nmos_slvt nfin=6  $ fanout of one and a half into the driver
-Nthird_pp third_p second_p vdd vdd pmos_slvt nfin=8
-Nthird_nn third_n second_n vss vss nmos_slvt nfin=6
-Nthird_np third_n second_n vdd vdd pmos_slvt nfin=8
+Nthird_pn third_p second_p vss vss nmos_slvt nfin=10  $ fanout of one and a half into the driver
+Nthird_pp third_p second_p vdd vdd pmos_slvt nfin=14
+Nthird_nn third_n second_n vss vss nmos_slvt nfin=10
+Nthird_np third_n second_n vdd vdd pmos_slvt nfin=14
 
 * output drivers
-Ndrive_pn clk third_p vss vss nmos_lvt nfin=8  $ 15 ps edges into 10 fF
-Ndrive_pp clk third_p vdd vdd pmos_lvt nfin=10
-Ndrive_nn clkb third_n vss vss nmos_lvt nfin=8
-Ndrive_np clkb third_n vdd vdd pmos_lvt nfin=10
+Ndrive_pn clk third_p vss vss nmos_lvt nfin=16  $ 14 ps edges at ss through the 20 um route into the slicers and clock pins
+Ndrive_pp clk third_p vdd vdd pmos_lvt nfin=20
+Ndrive_nn clkb third_n vss vss nmos_lvt nfin=16
+Ndrive_np clkb third_n vdd vdd pmos_lvt nfin=20
 
 * output keeper
 * a weak cross-coupled pair on the full-swing outputs holds clk and clkb in antiphase without latching the small-signal stages
-Nkeep_pn clkb clk vss vss nmos_lvt nfin=1  $ an eighth of the driver
+Nkeep_pn clkb clk vss vss nmos_lvt nfin=1  $ a sixteenth of the driver
 Nkeep_pp clkb clk vdd vdd pmos_lvt nfin=1
 Nkeep_nn clk clkb vss vss nmos_lvt nfin=1
 Nkeep_np clk clkb vdd vdd pmos_lvt nfin=1
