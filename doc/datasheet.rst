@@ -58,7 +58,7 @@ Blocks
    pi       Current-mode interpolator of 16 unit cells, each steered to I,    10-fin tail a cell (95 uA), 8-fin slvt phase pairs,
             Q, Ib or Qb by a 2-bit Gray select. Code n puts n mod 16 cells    200 Ohm loads, inputs shaped to near triangles by
             on the next phase, so one code step flips one select bit.         1 kOhm and 150 fF.
-   clkbuf   Self-biased CML-to-CMOS converter and inverter chain.             AC-coupled inverter gain stages, 8n/10p drivers.
+   clkbuf   Self-biased CML-to-CMOS converter and inverter chain.             AC-coupled inverter gain stages, 16n/20p drivers.
    divider  Divides the data clock by 2 (ck4) and 4 (ck2). ``rstb`` sets the  Transmission-gate master-slave toggles with NAND and
             phase.                                                            NOR reset.
    demux    Retimes one slicer stream, aligns it onto ``clk_db`` and splits   Static transmission-gate latches, 1 fin.
@@ -105,13 +105,15 @@ Every net between blocks carries its route as a pi section
 (``circuits/route.sp``): half the wire capacitance at each end and the wire
 resistance between, scaled by ``res_scale`` and ``cap_scale``. The figures a
 micron are the flow platform's layer resistance and capacitance for ASAP7 at
-each layer's minimum width. The data routes stay on one track, because each
-is short against its driver's own output resistance. The four clock routes
-each run on four strapped tracks, which quarters the resistance and
-quadruples the capacitance: on one track the clock edge at the slicers took
-15 ps from 10% to 90% at tt (lane bench at commit 985c796, schematic) and
-37 ps at ss with the routes doubled. The table gives the values at scale 1.
-``make wireloads`` doubles every route with the local wire loads.
+each layer's minimum width. Every route stays on one track, because its
+capacitance, not its resistance, loads its driver: at ss the clock edge at
+the slicers took 23, 34 and more than 60 ps from 10% to 90% with the clock
+route on one, two and four strapped tracks and the first clock buffer,
+against 10.5 ps without a route (scratch runs of the block stage's aperture
+deck at commit d7614c9, schematic). The clock buffer's drivers were doubled
+for the route, which gives 13.7 ps on one track. The table gives the values
+at scale 1. ``make wireloads`` doubles every route with the local wire
+loads.
 
 .. table:: Routes between blocks
 
@@ -122,8 +124,8 @@ quadruples the capacitance: on one track the clock edge at the slicers took
                                                                            1.76 fF     least resistance
    LA outputs to the four slicers   M6, then M5 down the      10 + 8       273 Ohm,    the far end is the farthest slicer gate, so every slicer
                                     column                                 3.13 fF     sees at most this route
-   ``clk_d``, ``clk_db``,           M7, four tracks           20           63 Ohm,     from the buffer under the slicer column past its slicers to
-   ``clk_e``, ``clk_eb``                                                   11.8 fF     the divider and demultiplexers; M7 has the least
+   ``clk_d``, ``clk_db``,           M7                        20           251 Ohm,    from the buffer under the slicer column past its slicers to
+   ``clk_e``, ``clk_eb``                                                   2.94 fF     the divider and demultiplexers; M7 has the least
                                                                                        capacitance a micron, so the buffer's edge is loaded least
    ``ck2``, ``ck2b`` and the 16     M4                        30           609 Ohm,    the logic's pins are on M4 along its left edge, and 30 um
    demultiplexer outputs                                                   5.68 fF     reaches the farthest of them

@@ -499,6 +499,19 @@ Replayed clock not settled at the cold slow corner
    reads 125.018 ps at tt and 124.997 ps at ss_cold (commit 73af50a,
    schematic).
 
+Clock edge through the route
+   With the routes in place the lane bench stopped at ss in the block
+   stage's aperture deck, the sampling instant past both of its searches.
+   The clock at the slicers no longer reached the rails at ss: its 10% to
+   90% edge took 23 ps with the 20 um clock route on one M7 track against
+   10.5 ps without it, and a first try that put the route on four strapped
+   tracks to cut its resistance made it worse (34 ps on two tracks, a
+   triangle from 0.03 to 0.59 V on four), because the route's capacitance,
+   not its resistance, loaded the buffer's 8-fin and 10-fin drivers (scratch
+   runs of that deck at ss at commit d7614c9, schematic). The drivers are now
+   16 and 20 fins with the third stage at 10 and 14, which gives 13.7 ps on
+   one track.
+
 Route cells missing from the netlist
    The first route cell held one subcircuit a route class besides the
    ``route`` section itself. The sign-off netlist takes from each cell's file
