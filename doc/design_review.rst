@@ -504,7 +504,15 @@ item also stands in ``signoff/pending``.
        loads. ``tia_loop`` with the route reads 59.69, 69.99 and 52.19
        degrees at tt, ss and ff, and 58.97, 69.40 and 51.57 with the route
        and the local loads doubled (``make wireloads`` narrowed to
-       ``tia_loop``, commit 985c796, schematic).
+       ``tia_loop``, commit 985c796, schematic). The clock route's
+       capacitance slowed the clock edge at the slicers at ss from 10.5 to
+       23 ps and stopped the lane bench's aperture deck, so the clock
+       buffer's drivers were doubled (design failures, "Clock edge through
+       the route"). With the routes the lane bench meets every row at tt, ss
+       and ff: 0 errors in 264 bits, eye heights of 327.8, 270.9 and
+       347.5 mV, energies of 0.72, 0.53 and 1.06 pJ/bit, and margin
+       differences within 1.35 ps (``signoff sim`` at commit d7af212,
+       schematic).
    * - R34
      - medium
      - ``la_settle`` stopped at ff and at four crossed corners about 30 ps
