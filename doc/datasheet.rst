@@ -337,9 +337,10 @@ Integration rules
   of the offset loop at its slowest corner after ``cal_en`` falls before
   using the slicers. At ss that time constant is 255 ns, so the wait is
   1.27 us (640 words in OFFSET_WAIT). The logic's default of 512 words
-  (1.02 us) covers 4.0 time constants and leaves 1.5 mV at the slicers from
-  a 70.5 mV start (``la_settle`` at commit 93144b7, pending
-  ``la-settle-wait``). With 640 words the logic's own acquisition under
+  (1.02 us) covers 4.02 time constants and leaves 1.55 mV at the slicers
+  from a 70.5 mV start, against 13.7 and 25.3 time constants at tt and ff
+  (``la_settle`` at commit a094965, row ``la_offset_wait``, pending at
+  ss). With 640 words the logic's own acquisition under
   0.4 UIpp of jitter at 4 MHz failed in the logic bench, so an integrator
   that sets OFFSET_WAIT to 640 must run that bench's jitter cases again.
 * The trims carry the LA dummy pair's offset, 1.63 mV sigma at the slicers
