@@ -705,9 +705,11 @@ Block figures
 -------------
 
 The blocks' own benches carry no row and CI does not run them. Their run at
-commit 93144b7 has the circuits of the CI run at commit 6cc89a4.
+commit 93144b7 has the circuits of the CI run at commit 6cc89a4. The clock
+buffer's benches (``clk_delay``, ``clk_skew`` and ``pi_r7``) ran again at
+commit d7af212, after its drivers were doubled for the routed clock.
 
-.. table:: Block benches (``signoff sim`` at commit 93144b7)
+.. table:: Block benches (``signoff sim`` at commit 93144b7, the clock buffer's at commit d7af212)
 
    ==============================================================================  =========  ================  ================  ================
    Bench and figure                                                                Source     tt                ss                ff
@@ -727,13 +729,13 @@ commit 93144b7 has the circuits of the CI run at commit 6cc89a4.
    ``la_oc`` offset-loop range at the LA input, dummy-pair sigma (mV)              schematic  64.8, 1.63        62.2, 1.51        67.6, 1.70
    ``biasop`` bias power (mW)                                                      schematic  0.73              0.61              0.94
    ``biasop`` constant-gm and constant-swing lines (uA a fin)                      schematic  9.87, 10.13       9.52, 7.86        11.05, 13.44
-   ``clk_delay`` bench clock to ``clk`` at code 0 (ps)                             schematic  52.8              67.9              42.0
-   ``clk_delay`` delay against supply, clk and clkb (ps/mV)                        schematic  -0.026, -0.028    -0.044, -0.047    -0.014, -0.016
-   ``clk_skew`` data to edge skew (ps)                                             schematic  0.19              0.25              0.60
-   ``clk_skew`` duty error, data and edge (ps)                                     schematic  -0.45, -0.41      -1.36, -1.33      +0.29, +0.21
-   ``clk_skew`` skew, data duty and half the edge duty (ps)                        schematic  0.85              2.27              0.99
-   ``pi_r7`` ``clk_d`` period over steps 15/16, 31/32, 63/0 (ps)                   schematic  124.88 to 126.49  124.89 to 126.08  124.87 to 126.36
-   ``pi_r7`` ck2 period over the same steps (ps)                                   schematic  499.97 to 501.48  499.96 to 501.18  499.98 to 501.54
+   ``clk_delay`` bench clock to ``clk`` at code 0 (ps)                             schematic  52.1              66.8              41.6
+   ``clk_delay`` delay against supply, clk and clkb (ps/mV)                        schematic  -0.024, -0.026    -0.040, -0.042    -0.013, -0.014
+   ``clk_skew`` data to edge skew (ps)                                             schematic  0.15              0.15              0.57
+   ``clk_skew`` duty error, data and edge (ps)                                     schematic  -0.96, -0.98      -1.94, -2.06      -0.39, -0.55
+   ``clk_skew`` skew, data duty and half the edge duty (ps)                        schematic  1.60              3.12              1.23
+   ``pi_r7`` ``clk_d`` period over steps 15/16, 31/32, 63/0 (ps)                   schematic  124.91 to 126.43  124.92 to 125.99  124.91 to 126.33
+   ``pi_r7`` ck2 period over the same steps (ps)                                   schematic  499.97 to 501.46  499.96 to 501.06  499.97 to 501.51
    ``demux_r3`` walking one, errors of 32; least retiming or alignment slack (ps)  schematic  not kept; 13.2    0; 18.4           0; 10.0
    ``demux_r4`` worst split-flop slack (ps)                                        schematic  19.8              29.3              14.0
    ``demux_r4`` ck2 fall to q (ps)                                                 schematic  29.8 to 34.5      43.4 to 48.1      21.1 to 25.5
@@ -799,7 +801,7 @@ Budgets.
    edge code against data code, mismatch           -2.0 ps                               -3.1 ps (worst seed's skew change)    schematic  model bench, CI run at commit d88af07
    bang-bang dither and tracking lag               -5.0 ps                               peak phase error 11.00 ps             model      model bench, CI run at commit d88af07
    clock delay under aggressor ripple              -1.0 ps                               -0.8 ps (13.4 mV pp at 0.060 ps/mV)   schematic  lane and model benches, CI run at commit 6cc89a4
-   clock buffers' skew and duty error              -2.0 ps                               -2.3 ps                               schematic  ``clk_skew``, commit 93144b7
+   clock buffers' skew and duty error              -2.0 ps                               -3.1 ps                               schematic  ``clk_skew``, commit d7af212
    left a side of the eye (7.0 sigma for 1e-12)    5.6 ps, 8 sigma (rj 0.7 ps)           rj 1.403 ps                           model      model bench, CI run at commit d88af07
    ==============================================  ====================================  ====================================  =========  ================================================
 

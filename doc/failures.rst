@@ -358,7 +358,9 @@ Clock buffer duty error at ss (open)
    Skew plus duty error comes to 2.27 ps at ss against 2 ps in the sampling
    budget (``clk_skew`` at commit 93144b7, schematic). The duty error spreads from -1.3 ps at ss to 0.8 ps at ff. A
    smaller change of the third stage's ratio that centres the spread is the
-   next step, not applied yet.
+   next step, not applied yet. With the drivers doubled for the routed clock
+   (third stage 10 and 14 fins) the sum reads 3.12 ps at ss, with duty
+   errors of -1.94 and -2.06 ps (``clk_skew`` at commit d7af212, schematic).
 
 Divider and demultiplexer
 -------------------------
