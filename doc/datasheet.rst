@@ -763,22 +763,44 @@ latch, and its walking-one count at tt was not kept (design failures,
 Crossed corners and wire loads
 ------------------------------
 
-``make crossed`` runs the short benches, the lane's operating point and the
-frontend and noise benches on the schematic at ss_cold (ss at -20 C), ff_hot
-(ff at 0.665 V and 105 C), ss_rc_low (ss, passives at 0.8) and ff_rc_high (ff,
-passives at 1.2). In its runs at commit ac7ddcc (2026-12-21, slicer of
-123 devices) 74 of 76 passed. At ss_rc_low the input noise is 3.45 uA rms
-against the specification's 3 uA, because the LA's gain there is 10.3 dB
-(pending ``crossed-rc-low``), and ``la_settle`` stops at three of the corners
-(pending ``la-settle-fast-corners``). demux_r3, la_oc, pi_r7, slicer_trim and
-the lane, model and sampling benches were not run there.
+``make crossed`` runs the short benches, the lane's operating point, the
+frontend and noise benches and the whole lane bench on the schematic at
+ss_cold (ss at -20 C), ff_hot (ff at 0.665 V and 105 C), ss_rc_low (ss,
+passives at 0.8) and ff_rc_high (ff, passives at 1.2). In its runs at commit
+d7af212 (2026-12-23) 78 of 80 passed. The lane carried 264 bits with no
+error at every crossing.
 
-``make wireloads`` reruns every bench with a row at tt, ss and ff with the 194
-wire loads of ``circuits/`` doubled to 0.3 fF, and tables the figures beside
-the 1x run in "Margins with doubled wire loads" (2x at commit a28af83, 1x from
-the CI run at commit df4b274, both with the slicer of 123 devices). Every row
-holds at 2x. At ss the lane and model benches stopped in the block stage's
-aperture deck and have no 2x figure (pending ``wireloads-ss-lane``).
+.. table:: Lane bench at the crossed corners (``make crossed`` at commit d7af212, schematic)
+
+   ==========  ===========  ===============  ==============  =============================================
+   Corner      Errors/bits  Eye height (mV)  Eye width (UI)  D0 and D1 margins, early and late (ps)
+   ==========  ===========  ===============  ==============  =============================================
+   ss_cold     0/264        305.4            0.925           26.6, 31.8; 27.3, 31.0
+   ff_hot      0/264        219.6            0.903           25.6, 31.2; 26.5, 30.3
+   ss_rc_low   0/264        107.7            0.824           27.3, 24.6; 28.1, 23.9
+   ff_rc_high  0/264        399.6            0.965           30.2, 30.0; 30.8, 29.4
+   ==========  ===========  ===============  ==============  =============================================
+
+At ss_rc_low the input noise is 3.45 uA rms against the specification's
+3 uA, because the LA's gain there is 10.3 dB, and ``tia_noise`` and
+``noise`` fail there (pending ``crossed-rc-low``). ``la_settle`` ran at the
+four crossings in a copy of the crossed configuration at commit a094965,
+with 11.4, 6.45, 6.33 and 22.3 time constants in the logic's wait at
+ss_cold, ff_hot, ss_rc_low and ff_rc_high. demux_r3, la_oc, pi_r7, slicer_trim and the model and sampling
+benches were not run there.
+
+``make wireloads`` reruns every bench with a row at tt, ss and ff with the
+wire loads of ``circuits/`` doubled to 0.3 fF and every route doubled, and
+tables the figures beside the 1x run in "Margins with doubled wire loads"
+(2x at commit a28af83, 1x from the CI run at commit df4b274, both with the
+slicer of 123 devices and before the routes). Every row held at 2x there.
+With the routes, ``make wireloads`` narrowed to ``tia_loop`` at commit
+985c796 reads the TIA's least margin at 58.97, 69.40 and 51.57 degrees at
+tt, ss and ff with the routes doubled. The lane bench at ss with the loads
+and routes doubled (commit d7af212) stops in the block stage's aperture
+deck under the slower clock edge and has no 2x figure (pending
+``wireloads-ss-lane``). The full ``make wireloads`` has not been run with
+the routes.
 
 Budgets
 -------

@@ -513,6 +513,29 @@ item also stands in ``signoff/pending``.
        347.5 mV, energies of 0.72, 0.53 and 1.06 pJ/bit, and margin
        differences within 1.35 ps (``signoff sim`` at commit d7af212,
        schematic).
+   * - R33
+     - high
+     - The lane bench could not run at ss, 0.665 V and -20 C: the block
+       stage's aperture deck stopped on its clock-settling check, so the
+       lane's PRBS had never run at the cold slow crossing, and the 2x
+       wire-load lane at ss had no figure.
+     - The aperture deck lets the replayed clock settle before its test
+       edge, and the lane bench runs at every crossed corner.
+     - The replay started the clock buffer from its operating point at the
+       interpolator's mean output, away from its bias under the full swing.
+       The aperture and edge decks now start the buffer from the bias that
+       the clock deck measures at the replayed period's start, and the
+       fourth rise reads 125.018 ps at tt and 124.997 ps at ss_cold (commit
+       73af50a, schematic). ``make crossed`` runs the lane bench at the four
+       crossings and tables its errors, bits, eye and data-slicer margins in
+       ``doc/crossed_corners.txt``: 0 errors in 264 bits at each, eyes of
+       305.4 mV and 0.925 UI at ss_cold, 219.6 mV and 0.903 UI at ff_hot,
+       107.7 mV and 0.824 UI at ss_rc_low and 399.6 mV and 0.965 UI at
+       ff_rc_high, and the least data-slicer margin 23.9 ps (D1's late edge
+       at ss_rc_low; ``make crossed`` at commit d7af212, schematic). With every wire
+       load and route doubled the lane at ss now stops later, on the
+       aperture search under the slower clock edge (pending
+       ``wireloads-ss-lane``).
    * - R34
      - medium
      - ``la_settle`` stopped at ff and at four crossed corners about 30 ps
