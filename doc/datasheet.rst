@@ -500,11 +500,18 @@ Results
 Specification's rows
 ~~~~~~~~~~~~~~~~~~~~
 
-``make corner-table`` writes this table from the CI run at commit d88af07. Its
-flow rows, marked configured, come from the routed logic with its extracted
-parasitics. The project's own row, the TIA's phase margin, reads 60.3, 70.5
-and 52.8 degrees at tt, ss and ff against at least 45 (``tia_loop``, same run,
-schematic).
+``make corner-table`` writes this table from the CI run at commit 3ea944d,
+the first with the inter-block routes and the doubled clock buffer drivers.
+Its flow rows, marked configured, come from the routed logic with its
+extracted parasitics. The project's own rows read the TIA's phase margin at
+59.7, 70.0 and 52.2 degrees at tt, ss and ff against at least 45, and the
+offset loop's time constants in the logic's wait at 13.7, 4.02 and 25.3
+against at least 5 (``tia_loop`` and ``la_settle``, same run, schematic).
+The estimated error rate under jitter reads 0.5 at tt and ss, because one of
+the four jitter start phases ends in a failed PRBS check after acquisition
+(pending ``lane:spec:jitter_tolerance``). The tables after this one are from
+the runs that they name, which came before the routes, and were not made
+again.
 
 .. include:: corner_table.rst
 
