@@ -113,6 +113,21 @@ wireloads: wireloads-test
 wireloads-test:
 	tests/wireloads_check.sh
 
+# the pair bench at tt and ff, outside CI (CI runs it at ss); each corner runs in
+# its own folder, and the table records the runs whether or not they pass
+PAIR_CORNERS ?= tt ff
+PAIR_RUNS ?= build/pair
+.PHONY: pair
+
+pair: meas model
+	@mkdir -p $(PAIR_RUNS); status=0; \
+	for corner in $(PAIR_CORNERS); do \
+	  signoff sim signoff/lane.toml pair --corner $$corner --out $(PAIR_RUNS)/pair_$$corner > $(PAIR_RUNS)/pair_$$corner.log 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	bash tools/pair_table.sh $(PAIR_RUNS) doc/pair_corners.txt $(PAIR_CORNERS) || status=1; \
+	exit $$status
+
 include model/model.mk
 
 # slicer_trim's thresholds against the model's trim table of the same corner
