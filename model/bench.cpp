@@ -49,6 +49,42 @@ double lane_rj_ps(const Model& model, const Lane& lane)
     return random_jitter_ps(figures.input_noise_ua, lane.waveform.tia_slope_ua_per_ps(), figures.clock_jitter_ps);
 }
 
+// Worst is the least eye height and best the greatest. Heights within 1e-6 mV tie, and a tie
+// goes to the lesser margin for the worst and the greater for the best, then to the smaller offset
+// and phase.
+PairExtremes pair_extremes(const std::vector<PairPoint>& points)
+{
+    if (points.empty())
+        fail("no alignments to pick from");
+    auto earlier = [](const PairPoint& a, const PairPoint& b) {
+        return a.offset != b.offset ? a.offset < b.offset : a.phase_eighths < b.phase_eighths;
+    };
+    auto worse = [&](const PairPoint& a, const PairPoint& b) {
+        if (std::fabs(a.eye_height_mv - b.eye_height_mv) > 1e-6)
+            return a.eye_height_mv < b.eye_height_mv;
+        if (a.margin_ps != b.margin_ps)
+            return a.margin_ps < b.margin_ps;
+        return earlier(a, b);
+    };
+    auto better = [&](const PairPoint& a, const PairPoint& b) {
+        if (std::fabs(a.eye_height_mv - b.eye_height_mv) > 1e-6)
+            return a.eye_height_mv > b.eye_height_mv;
+        if (a.margin_ps != b.margin_ps)
+            return a.margin_ps > b.margin_ps;
+        return earlier(a, b);
+    };
+    PairExtremes extremes{points.front(), points.front()};
+    for (const PairPoint& point : points) {
+        if (!std::isfinite(point.eye_height_mv) || !std::isfinite(point.margin_ps))
+            fail("alignment " + std::to_string(point.offset) + " at " + std::to_string(point.phase_eighths) + "/8 UI has no finite figures");
+        if (worse(point, extremes.worst))
+            extremes.worst = point;
+        if (better(point, extremes.best))
+            extremes.best = point;
+    }
+    return extremes;
+}
+
 // recorded data samples against the data eye centre
 Analysis analyse(Lane& lane, double rj_ps, const MarginGaps& gaps)
 {

@@ -24,9 +24,23 @@ struct Analysis {
     long wrong;
 };
 
+// lane A's figures at one alignment of lane B
+struct PairPoint {
+    int offset;
+    int phase_eighths;
+    double eye_height_mv;
+    double margin_ps;
+};
+
+struct PairExtremes {
+    PairPoint worst;
+    PairPoint best;
+};
+
 Lock run_to_lock(Lane& lane, long word_limit);
 Eye data_eye(Waveform& waveform, long first_bit, long bits);
 Analysis analyse(Lane& lane, double rj_ps, const MarginGaps& gaps);
 double lane_rj_ps(const Model& model, const Lane& lane);
+PairExtremes pair_extremes(const std::vector<PairPoint>& points);
 
 std::vector<std::string> run_forked(int tasks, const std::function<std::string(int)>& task);

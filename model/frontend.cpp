@@ -169,6 +169,106 @@ double FrontEnd::tia_at(double tau) const
     return tia_step[index] + fraction * (tia_step[index + 1] - tia_step[index]);
 }
 
+double Coupling::at(double tau) const
+{
+    double position = (tau - start) / grid_step;
+    if (position <= 0.0)
+        return 0.0;
+    std::size_t index = static_cast<std::size_t>(position);
+    if (index + 1 >= response.size())
+        return 0.0;
+    double fraction = position - static_cast<double>(index);
+    return response[index] + fraction * (response[index + 1] - response[index]);
+}
+
+double Coupling::end() const
+{
+    return start + static_cast<double>(response.size()) * grid_step;
+}
+
+double Coupling::peak() const
+{
+    double largest = 0.0;
+    for (double y : response)
+        largest = std::max(largest, std::fabs(y));
+    return largest;
+}
+
+Pad pad_named(const std::string& name)
+{
+    if (name == "shielded")
+        return Pad::shielded;
+    if (name == "illuminated")
+        return Pad::illuminated;
+    fail("pad '" + name + "' is neither shielded nor illuminated");
+}
+
+// i = C dv/dt of the neighbour's pad, through the impulse response of the victim's
+// step per ampere; pad and step share the grid and their time origin
+std::vector<double> coupled_response(const std::vector<double>& pad, const std::vector<double>& step, double farads)
+{
+    std::size_t count = std::min(pad.size(), step.size());
+    std::vector<double> current(count), impulse(count);
+    for (std::size_t m = 0; m < count; ++m) {
+        current[m] = farads * (pad[m] - (m ? pad[m - 1] : 0.0)) / grid_step;
+        impulse[m] = step[m] - (m ? step[m - 1] : 0.0);
+    }
+    std::vector<double> response(count, 0.0);
+    for (std::size_t n = 0; n < count; ++n)
+        for (std::size_t m = 0; m <= n; ++m)
+            response[n] += current[m] * impulse[n - m];
+    return response;
+}
+
+// The victim's own pad motion across the coupling capacitance loads its pad by 0.45%
+// and is left out. The current step's 10 ps ramp is taken as a step at its middle.
+Coupling build_coupling(const PairParameters& pair, const Figures& figures, Pad pad)
+{
+    Trace neighbour = pair.pad_step.trace(pad == Pad::shielded ? "v(inp)" : "v(inn)");
+    const Table& table = pad == Pad::shielded ? pair.shielded : pair.illuminated;
+    Trace tia = differential(table, "v(tiap)", "v(tian)");
+    Trace slicer = differential(table, "v(slp)", "v(sln)");
+
+    // both referred to the middle of their ramps, as the pattern centres its edges
+    double origin = figures.t_step + 0.5 * pattern_rise;
+    double start = origin - pre_step;
+    double stop = std::min(neighbour.time.back(), tia.time.back());
+    std::size_t count = static_cast<std::size_t>((stop - start) / grid_step);
+    std::vector<double> pad_voltage = resample(neighbour, start, count);
+    std::vector<double> step = resample(tia, start, count);
+    double pad_before = baseline(neighbour, origin);
+    double tia_before = baseline(tia, origin);
+    for (double& v : pad_voltage)
+        v = (v - pad_before) / figures.step_delta;
+    for (double& v : step)
+        v = (v - tia_before) / pair.coupling_step_a;
+
+    // a product of the differences at m and n - m belongs one grid step before n
+    Coupling coupling;
+    coupling.start = -2.0 * pre_step - grid_step;
+    coupling.response = coupled_response(pad_voltage, step, pair.pad_coupling_f);
+    double slicer_before = baseline(slicer, origin);
+    coupling.tia_step_peak_ohm = 0.0;
+    coupling.slicer_step_peak_ohm = 0.0;
+    for (double v : step)
+        coupling.tia_step_peak_ohm = std::max(coupling.tia_step_peak_ohm, std::fabs(v));
+    for (std::size_t n = 0; n < slicer.time.size(); ++n)
+        if (slicer.time[n] >= start)
+            coupling.slicer_step_peak_ohm = std::max(coupling.slicer_step_peak_ohm, std::fabs(slicer.value[n] - slicer_before) / pair.coupling_step_a);
+    if (!(coupling.tia_step_peak_ohm > 0.0))
+        fail(table.path + ": the TIA output does not move with the current step");
+    if (!(coupling.peak() > 0.0))
+        fail(pair.pad_step.path + ": the neighbour's pad does not move with the step");
+
+    // the settled tail adds nothing but time
+    double largest = coupling.peak();
+    std::size_t end = coupling.response.size();
+    while (end > 1 && std::fabs(coupling.response[end - 1]) < 1e-5 * largest)
+        --end;
+    coupling.response.resize(std::min(end + 1, coupling.response.size()));
+    return coupling;
+}
+
 // settled output of the stages for a constant input
 double chain_level(const std::array<Stage, 3>& stages, double input)
 {

@@ -35,6 +35,21 @@ struct FrontEnd {
     double tia_at(double tau) const;
 };
 
+// the pad of this lane that lies next to the neighbour's
+enum class Pad { shielded, illuminated };
+
+// this lane's TIA output per unit transition of the neighbour's pattern
+struct Coupling {
+    double start;
+    std::vector<double> response;
+    double tia_step_peak_ohm;
+    double slicer_step_peak_ohm;
+
+    double at(double tau) const;
+    double end() const;
+    double peak() const;
+};
+
 struct TanhFit {
     double swing;
     double scale;
@@ -45,6 +60,9 @@ TanhFit fit_tanh(const std::vector<double>& input, const std::vector<double>& ou
 std::vector<double> deconvolve(const std::vector<double>& input, const std::vector<double>& output, std::size_t taps);
 double chain_level(const std::array<Stage, 3>& stages, double input);
 FrontEnd build_front_end(const Parameters& parameters);
+Pad pad_named(const std::string& name);
+std::vector<double> coupled_response(const std::vector<double>& pad, const std::vector<double>& step, double farads);
+Coupling build_coupling(const PairParameters& pair, const Figures& figures, Pad pad);
 double step_error_pct(const FrontEnd& front_end, const Parameters& parameters);
 
 class Supply {

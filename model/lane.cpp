@@ -16,10 +16,24 @@ Model::Model(Parameters measured) : parameters(std::move(measured)), front_end(b
     calibrate_edges(front_end, parameters);
 }
 
+void Model::add_pair(const PairParameters& pair)
+{
+    couplings = {build_coupling(pair, parameters.figures, Pad::shielded), build_coupling(pair, parameters.figures, Pad::illuminated)};
+}
+
+const Coupling& Model::coupling(Pad pad) const
+{
+    if (!couplings)
+        fail("the model holds no pair parameters for a neighbour");
+    return (*couplings)[pad == Pad::shielded ? 0 : 1];
+}
+
 Lane::Lane(const Model& model, const Conditions& conditions)
     : model(model),
       supply(model.parameters, conditions.aggressor),
-      waveform(model.front_end, supply, conditions.source),
+      waveform(model.front_end, supply, conditions.source,
+               conditions.neighbour ? &model.coupling(conditions.neighbour->pad) : nullptr,
+               conditions.neighbour ? conditions.neighbour->source : Source{}),
       clocking(model.parameters)
 {
     read_outputs();

@@ -8,18 +8,28 @@
 #include <array>
 #include <cstdint>
 #include <memory>
+#include <optional>
 #include <vector>
 
 struct Model {
     explicit Model(const std::string& folder);
     explicit Model(Parameters measured);
+    void add_pair(const PairParameters& pair);
+    const Coupling& coupling(Pad pad) const;
     Parameters parameters;
     FrontEnd front_end;
+    std::optional<std::array<Coupling, 2>> couplings;
+};
+
+struct Neighbour {
+    Source source;
+    Pad pad;
 };
 
 struct Conditions {
     Source source;
     bool aggressor = true;
+    std::optional<Neighbour> neighbour;
 };
 
 struct DataSample {

@@ -23,8 +23,17 @@ const char* usage = R"(usage: lanemodel SUBCOMMAND OPTIONS
 
   train --params DIR [--rate R] [--eye-from T] [--eye-bits N] [--eye-file F]
         [--trace-file F] [--bathtub-file F] [--apply-code C --apply-trims a,b,c,d]
+        [--pattern-offset N] [--pattern-phase F]
+        [--neighbour-offset N --neighbour-phase F --neighbour-pad shielded|illuminated]
         (the eye and margins come from a run at the trained code and trims, or at
-        those given, as when a deck ran at the codes of another model)
+        those given, as when a deck ran at the codes of another model; an offset
+        N starts the PRBS7 at its bit N and a phase F delays it by F of a UI;
+        a neighbour needs DIR to be a pair folder, whose pad next to this lane's
+        named pad couples in)
+  pair-sweep --params DIR --apply-code C --apply-trims a,b,c,d [--eye-from T]
+        [--eye-bits N] [--sweep-file F]
+        (lane A's eye height and least data-slicer margin at the given code and
+        trims, for lane B at every offset 0 to 126 and phase k/8 of a UI)
   jtol --params DIR --margin-gaps F
         (with DIR/clock_mismatch.txt and clock_mismatch_figures.txt; F holds the
         model's margin less the transistors' at the corner of DIR, and each
@@ -107,9 +116,9 @@ std::vector<int> parse_trims(const std::string& text)
 
 // each data slicer folded on its own instants in the window, as the deck's slicers sample;
 // the window holds the clock crossings, and the instants lie the aperture after them
-std::vector<SlicerEye> data_slicer_eyes(const Model& model, Applied& applied, double window_start, double window_stop)
+std::vector<SlicerEye> data_slicer_eyes(const Model& model, const Lane& lane, Waveform& waveform, double window_start,
+                                        double window_stop)
 {
-    const Lane& lane = applied.applied_lane();
     double aperture = model.parameters.figures.aperture_ps * 1e-12;
     std::vector<std::vector<double>> instants(2);
     long first_edge = static_cast<long>(std::floor(window_start / clock_period));
@@ -124,8 +133,30 @@ std::vector<SlicerEye> data_slicer_eyes(const Model& model, Applied& applied, do
                 instants[static_cast<std::size_t>(s)].push_back(t);
         }
     }
-    Waveform& waveform = applied.waveform();
     return slicer_eyes([&](double t) { return waveform.at(t); }, instants, unit_interval, 0.25e-12);
+}
+
+int whole_in(double value, int low, int high, const std::string& option)
+{
+    if (value != std::round(value) || value < low || value > high)
+        fail(option + " must be a whole number from " + std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+Source pattern_source(std::optional<double> offset, std::optional<double> phase, const std::string& prefix)
+{
+    Source source;
+    source.offset = whole_in(offset.value_or(0.0), 0, prbs7_period - 1, "--" + prefix + "-offset");
+    source.phase = phase.value_or(0.0);
+    if (!(source.phase >= 0.0 && source.phase < 1.0))
+        fail("--" + prefix + "-phase must lie from 0 up to 1");
+    return source;
+}
+
+void check_window(double window_start, double window_bits)
+{
+    if (!(window_start >= pattern_start) || window_bits != std::round(window_bits) || window_bits < prbs7_period)
+        fail("--eye-from must lie after the pattern start and --eye-bits must hold a whole PRBS7 period");
 }
 
 std::string run_train(Options& options)
@@ -139,18 +170,30 @@ std::string run_train(Options& options)
     std::optional<double> rate = options.optional_number("rate");
     std::optional<double> apply_code = options.optional_number("apply-code");
     std::optional<std::string> apply_trims = options.optional_text("apply-trims");
+    std::optional<double> pattern_offset = options.optional_number("pattern-offset");
+    std::optional<double> pattern_phase = options.optional_number("pattern-phase");
+    std::optional<double> neighbour_offset = options.optional_number("neighbour-offset");
+    std::optional<double> neighbour_phase = options.optional_number("neighbour-phase");
+    std::optional<std::string> neighbour_pad = options.optional_text("neighbour-pad");
     options.finish();
     if (rate)
         set_line_rate(*rate);
     if (apply_code.has_value() != apply_trims.has_value())
         fail("--apply-code and --apply-trims go together");
-    if (apply_code && (*apply_code != std::round(*apply_code) || *apply_code < 0 || *apply_code > 63))
-        fail("--apply-code must be a whole number from 0 to 63");
-    if (!(window_start >= pattern_start) || window_bits != std::round(window_bits) || window_bits < prbs7_period)
-        fail("--eye-from must lie after the pattern start and --eye-bits must hold a whole PRBS7 period");
+    if (apply_code)
+        whole_in(*apply_code, 0, 63, "--apply-code");
+    check_window(window_start, window_bits);
+    int neighbour_options = neighbour_offset.has_value() + neighbour_phase.has_value() + neighbour_pad.has_value();
+    if (neighbour_options != 0 && neighbour_options != 3)
+        fail("--neighbour-offset, --neighbour-phase and --neighbour-pad go together");
 
-    Model model(folder);
     Conditions deck;
+    deck.source = pattern_source(pattern_offset, pattern_phase, "pattern");
+    if (neighbour_pad)
+        deck.neighbour = Neighbour{pattern_source(neighbour_offset, neighbour_phase, "neighbour"), pad_named(*neighbour_pad)};
+    Model model(folder);
+    if (deck.neighbour)
+        model.add_pair(load_pair(folder, model.parameters.figures));
     Lane lane(model, deck);
     lane.record = trace_path.has_value();
     Lock lock = run_to_lock(lane, lock_word_limit);
@@ -183,14 +226,14 @@ std::string run_train(Options& options)
     const double window_stop = window_start + window_bits * unit_interval;
     long first_bit = std::lround((window_start - pattern_start) / unit_interval);
     Eye eye = data_eye(applied.waveform(), first_bit, static_cast<long>(window_bits));
-    double instant = applied.sampling_instant(window_start, window_stop) - pattern_start;
+    double instant = applied.sampling_instant(window_start, window_stop) - pattern_start - deck.source.phase * unit_interval;
     Margins margins = eye_margins(eye, instant, unit_interval);
 
     // the deck measures from the data clock's crossing, the aperture ahead of the instant
     Margins clock_margins = eye_margins(eye, instant - model.parameters.figures.aperture_ps * 1e-12, unit_interval);
     if (eye_path)
         write_eye_file(*eye_path, applied.waveform(), applied.applied_lane().supply, window_start, window_stop);
-    std::vector<SlicerEye> slicers = data_slicer_eyes(model, applied, window_start, window_stop);
+    std::vector<SlicerEye> slicers = data_slicer_eyes(model, applied.applied_lane(), applied.waveform(), window_start, window_stop);
 
     // bathtub at the derived random jitter, open where the error rate is under 1e-12
     double rj_ps = lane_rj_ps(model, applied.applied_lane());
@@ -244,7 +287,79 @@ std::string run_train(Options& options)
     text += line("model_step_error_pct", step_error_pct(model.front_end, model.parameters));
     text += line("model_rise_delay_ps", model.front_end.rise_delay * 1e12);
     text += line("model_fall_delay_ps", model.front_end.fall_delay * 1e12);
+    if (deck.neighbour) {
+        const Coupling& coupling = model.coupling(deck.neighbour->pad);
+        text += line("coupling_tia_peak_mv", coupling.peak() * 1e3);
+        text += line("coupling_slicer_step_peak_ohm", coupling.slicer_step_peak_ohm);
+        text += line("coupling_tia_step_peak_ohm", coupling.tia_step_peak_ohm);
+    }
     text += state;
+    return text;
+}
+
+// Lane A at the applied code for every alignment of lane B. The codes are fixed, so the
+// clocks come from one applied run and only the waveform is rebuilt for each alignment.
+std::string run_pair_sweep(Options& options)
+{
+    std::string folder = options.text("params");
+    int code = whole_in(options.number("apply-code"), 0, 63, "--apply-code");
+    std::vector<int> given = parse_trims(options.text("apply-trims"));
+    double window_start = options.optional_number("eye-from").value_or(4e-9);
+    double window_bits = options.optional_number("eye-bits").value_or(256);
+    std::optional<std::string> sweep_path = options.optional_text("sweep-file");
+    options.finish();
+    check_window(window_start, window_bits);
+
+    Model model(folder);
+    model.add_pair(load_pair(folder, model.parameters.figures));
+    Conditions victim;
+    victim.neighbour = Neighbour{Source{}, Pad::shielded};
+    std::array<int, 4> trims{};
+    std::copy(given.begin(), given.end(), trims.begin());
+    Applied applied(model, victim, code, trims, early_late_words);
+    const Lane& lane = applied.applied_lane();
+    const double window_stop = window_start + window_bits * unit_interval;
+    long first_bit = std::lround((window_start - pattern_start) / unit_interval);
+
+    std::vector<PairPoint> points;
+    for (int offset = 0; offset < prbs7_period; ++offset)
+        for (int eighths = 0; eighths < 8; ++eighths) {
+            Source neighbour;
+            neighbour.offset = offset;
+            neighbour.phase = eighths / 8.0;
+            Waveform waveform(model.front_end, lane.supply, victim.source, &model.coupling(Pad::shielded), neighbour);
+            Eye eye = data_eye(waveform, first_bit, static_cast<long>(window_bits));
+            std::vector<SlicerEye> slicers = data_slicer_eyes(model, lane, waveform, window_start, window_stop);
+            double margin = std::min({slicers[d0].early, slicers[d0].late, slicers[d1].early, slicers[d1].late});
+            points.push_back({offset, eighths, eye.height * 1e3, margin * 1e12});
+        }
+
+    if (sweep_path) {
+        std::ofstream file(*sweep_path);
+        if (!file)
+            fail("cannot write " + *sweep_path);
+        file << "offset phase_eighths eye_height_mv margin_ps\n";
+        char text[96];
+        for (const PairPoint& point : points) {
+            std::snprintf(text, sizeof text, "%d %d %.6f %.6f\n", point.offset, point.phase_eighths, point.eye_height_mv, point.margin_ps);
+            file << text;
+        }
+        if (!file)
+            fail("cannot write " + *sweep_path);
+    }
+
+    PairExtremes extremes = pair_extremes(points);
+    std::string text = line("sweep_alignments", static_cast<double>(points.size()), true);
+    auto extreme = [&](const std::string& name, const PairPoint& point) {
+        text += line(name + "_offset", point.offset, true);
+        text += line(name + "_phase_eighths", point.phase_eighths, true);
+        text += line(name + "_eye_height_mv", point.eye_height_mv);
+        text += line(name + "_margin_ps", point.margin_ps);
+    };
+    extreme("worst", extremes.worst);
+    extreme("best", extremes.best);
+    text += line("eye_spread_mv", extremes.best.eye_height_mv - extremes.worst.eye_height_mv);
+    text += line("margin_spread_ps", extremes.best.margin_ps - extremes.worst.margin_ps);
     return text;
 }
 
@@ -419,7 +534,7 @@ int main(int argc, char** argv)
         return 0;
     }
     const std::map<std::string, std::string (*)(Options&)> commands = {
-        {"train", run_train}, {"jtol", run_jtol}, {"replay", run_replay}, {"logic", run_logic},
+        {"train", run_train}, {"jtol", run_jtol}, {"replay", run_replay}, {"logic", run_logic}, {"pair-sweep", run_pair_sweep},
     };
     std::vector<std::string> rest(words.begin() + 1, words.end());
     std::string output;

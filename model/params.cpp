@@ -173,6 +173,36 @@ Parameters load_parameters(const std::string& folder, bool with_slicer_input)
     return parameters;
 }
 
+PairParameters load_pair(const std::string& folder, const Figures& figures)
+{
+    PairParameters pair;
+    std::string path = folder + "/pair.txt";
+    std::map<std::string, std::string> keys = read_keys(path);
+    pair.pad_coupling_f = key_number(keys, path, "pad_coupling_f");
+    pair.coupling_step_a = key_number(keys, path, "coupling_step_a");
+    if (!(pair.pad_coupling_f > 0.0 && pair.pad_coupling_f < 1e-12))
+        fail(path + ": pad_coupling_f must lie between 0 and 1 pF");
+    if (!(pair.coupling_step_a > 0.0 && pair.coupling_step_a < 1e-3))
+        fail(path + ": coupling_step_a must lie between 0 and 1 mA");
+
+    pair.pad_step = read_table(folder + "/pad_step.txt");
+    require_columns(pair.pad_step, {"v(inp)", "v(inn)"});
+    pair.shielded = read_table(folder + "/coupling_shielded.txt");
+    pair.illuminated = read_table(folder + "/coupling_illuminated.txt");
+    for (const Table* table : {&pair.shielded, &pair.illuminated})
+        require_columns(*table, {"v(tiap)", "v(tian)", "v(slp)", "v(sln)"});
+
+    // the settled tail must follow the step as well as the level before it
+    for (const Table* table : {&pair.pad_step, &pair.shielded, &pair.illuminated}) {
+        const std::vector<double>& time = table->columns.front();
+        if (time.size() < 2000)
+            fail(table->path + ": expected at least 2000 rows, found " + std::to_string(time.size()));
+        if (!(time.front() <= figures.t_step - 40e-12 && time.back() >= figures.t_step + 0.5e-9))
+            fail(table->path + " must run from 40 ps before t_step to 0.5 ns after it");
+    }
+    return pair;
+}
+
 // one row a corner under a header, lines from # on ignored
 MarginGaps read_margin_gaps(const std::string& path, const std::string& corner)
 {

@@ -39,6 +39,15 @@ struct Parameters {
     std::array<std::array<double, 63>, 4> threshold_mv;
 };
 
+// a pair folder's tables of one lane's pads and of a current into either pad
+struct PairParameters {
+    Table pad_step;
+    Table shielded;
+    Table illuminated;
+    double pad_coupling_f;
+    double coupling_step_a;
+};
+
 enum Slicer { d0 = 0, d1 = 1, e0 = 2, e1 = 3 };
 
 // model's time margin less the transistors', in ps, for d0 and d1
@@ -50,4 +59,5 @@ struct MarginGaps {
 std::map<std::string, std::string> read_keys(const std::string& path);
 Figures read_figures(const std::string& path);
 Parameters load_parameters(const std::string& folder, bool with_slicer_input = true);
+PairParameters load_pair(const std::string& folder, const Figures& figures);
 MarginGaps read_margin_gaps(const std::string& path, const std::string& corner);

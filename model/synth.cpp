@@ -9,6 +9,8 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <string>
+#include <utility>
 #include <sys/stat.h>
 #include <vector>
 
@@ -16,9 +18,12 @@ namespace {
 
 const double pi = std::acos(-1.0);
 
-// first-order response to a linear ramp of the given rise, centred on zero, after a delay
+// first-order response to a linear ramp of the given rise, centred on zero, after a delay;
+// no time constant leaves the ramp itself
 double ramp_response(double t, double rise, double tau)
 {
+    if (tau <= 0.0)
+        return std::clamp(t / rise + 0.5, 0.0, 1.0);
     auto integral = [tau](double x) { return x <= 0.0 ? 0.0 : x - tau * (1.0 - std::exp(-x / tau)); };
     double a = t + 0.5 * rise;
     return (integral(a) - integral(a - rise)) / rise;
@@ -69,6 +74,9 @@ std::map<std::string, double> synth_defaults()
         {"trim_step_mv", 1.5},    {"offset_d0_mv", 0.0},     {"offset_d1_mv", 0.0},
         {"offset_e0_mv", 0.0},    {"offset_e1_mv", 0.0},
         {"rise_delay_ps", 0.0},   {"fall_delay_ps", 0.0},
+        {"pad_coupling_ff", 1.0}, {"coupling_step_ua", 1.0}, {"pad_inp_mv", 12.0},
+        {"pad_inn_mv", -2.0},     {"pad_tau_ps", 16.0},      {"coupling_zt_ohm", 600.0},
+        {"coupling_tau_ps", 16.0}, {"coupling_la_gain", 40.0},
     };
 }
 
@@ -213,6 +221,30 @@ void write_synthetic(const std::string& folder, const std::map<std::string, doub
             double step = p["trim_step_mv"] * code;
             trim.row({static_cast<double>(code), p["offset_d0_mv"] + step, p["offset_d1_mv"] + step,
                       p["offset_e0_mv"] + step, p["offset_e1_mv"] + step});
+        }
+    }
+
+    // pair: the pads on the pattern step, and the TIA and LA on a current into either pad,
+    // all on a 10 ps ramp from t_step
+    {
+        std::ofstream file(folder + "/pair.txt");
+        file << "pad_coupling_f = " << p["pad_coupling_ff"] * 1e-15 << "\ncoupling_step_a = " << p["coupling_step_ua"] * 1e-6 << "\n";
+        if (!file)
+            fail("cannot write " + folder + "/pair.txt");
+        double stop = t_step + 0.6e-9 + 0.5 * ps;
+        Writer pads(folder + "/pad_step.txt", "time v(inp) v(inn)");
+        for (double t = 0.0; t <= stop; t += ps) {
+            double rise = p["step_delta"] * ramp_response(t - t_step - 5 * ps, 10 * ps, p["pad_tau_ps"] * ps);
+            pads.row({t, 0.35 + p["pad_inp_mv"] * 1e-3 * rise, 0.35 + p["pad_inn_mv"] * 1e-3 * rise});
+        }
+        for (const auto& [name, sign] : {std::pair<std::string, double>{"shielded", -1.0}, {"illuminated", 1.0}}) {
+            Writer step(folder + "/coupling_" + name + ".txt", "time v(tiap) v(tian) v(slp) v(sln)");
+            for (double t = 0.0; t <= stop; t += ps) {
+                double v = sign * p["coupling_step_ua"] * 1e-6 * p["coupling_zt_ohm"] * ramp_response(t - t_step - 5 * ps, 10 * ps, p["coupling_tau_ps"] * ps);
+                double y = p["coupling_la_gain"] * sign * p["coupling_step_ua"] * 1e-6 * p["coupling_zt_ohm"]
+                           * ramp_response(t - t_step - 5 * ps - 3 * la_delay, 10 * ps, p["coupling_tau_ps"] * ps + 3 * la_tau);
+                step.row({t, 0.35 + v / 2, 0.35 - v / 2, common + y / 2, common - y / 2});
+            }
         }
     }
 

@@ -1,21 +1,37 @@
 #include "waveform.hpp"
 #include "../tools/lanemeas/measure.hpp"
+#include "../tools/lanemeas/prbs.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 #include <utility>
 
-Pattern::Pattern(const Source& source) : source(source) {}
+Pattern::Pattern(const Source& source) : source(source)
+{
+    if (source.offset < 0 || source.offset >= prbs7_period)
+        fail("pattern offset " + std::to_string(source.offset) + " lies outside 0 to 126");
+    if (!(source.phase >= 0.0 && source.phase < 1.0))
+        fail("pattern phase " + std::to_string(source.phase) + " lies outside 0 to 1 UI");
+    for (int k = 0; k < source.offset; ++k)
+        shift();
+}
+
+int Pattern::shift()
+{
+    int out = (state >> 6) & 1;
+    unsigned feedback = ((state >> 6) ^ (state >> 5)) & 1;
+    state = ((state << 1) | feedback) & 0x7f;
+    return out;
+}
 
 void Pattern::extend(long k)
 {
     while (static_cast<long>(bits.size()) <= k) {
-        long index = static_cast<long>(bits.size());
-        int out = (state >> 6) & 1;
-        unsigned feedback = ((state >> 6) ^ (state >> 5)) & 1;
-        state = ((state << 1) | feedback) & 0x7f;
+        double index = static_cast<double>(bits.size());
+        int out = shift();
         bits.push_back(source.still ? 1 : out);
-        double nominal = pattern_start + static_cast<double>(index) * unit_interval * (1.0 + source.ppm * 1e-6);
+        double nominal = pattern_start + (index + source.phase) * unit_interval * (1.0 + source.ppm * 1e-6);
         times.push_back(nominal + jitter(nominal));
     }
 }
@@ -31,7 +47,7 @@ double Pattern::jitter(double t) const
 double Pattern::time(long k)
 {
     if (k < 0)
-        return pattern_start + static_cast<double>(k) * unit_interval;
+        return pattern_start + (static_cast<double>(k) + source.phase) * unit_interval;
     extend(k);
     return times[static_cast<std::size_t>(k)];
 }
@@ -57,7 +73,7 @@ long Pattern::nearest(double t, double delay)
 {
     double period = unit_interval * (1.0 + source.ppm * 1e-6);
     double edge = t - delay;
-    long k = std::lround((edge - pattern_start - jitter(edge)) / period);
+    long k = std::lround((edge - pattern_start - jitter(edge)) / period - source.phase);
     for (int pass = 0; pass < 2; ++pass) {
         double error = edge - time(std::max(k, 0L));
         k += std::lround(error / period);
@@ -65,9 +81,12 @@ long Pattern::nearest(double t, double delay)
     return k;
 }
 
-Waveform::Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source)
-    : pattern(source), front_end(front_end), supply(supply)
+Waveform::Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source, const Coupling* coupling,
+                   const Source& neighbour_source)
+    : pattern(source), front_end(front_end), supply(supply), coupling(coupling)
 {
+    if (coupling)
+        neighbour.emplace(neighbour_source);
     for (const Stage& stage : front_end.stages) {
         double largest = 0.0;
         for (double h : stage.response)
@@ -111,6 +130,23 @@ void Waveform::extend(double t)
         double tia = settled_level * front_end.tia_final;
         for (std::size_t k = first_active; k < transitions.size() && now - transitions[k].time > front_end.step_start; ++k)
             tia += transitions[k].change * front_end.tia_at(now - transitions[k].time);
+
+        // pad coupling, on the neighbour's bit boundaries without the edge delays fitted to the slicer crossings
+        if (coupling) {
+            while (true) {
+                double edge = neighbour->time(next_neighbour_bit);
+                if (!(edge < now - coupling->start))
+                    break;
+                double change = neighbour->level(next_neighbour_bit) - neighbour->level(next_neighbour_bit - 1);
+                if (change != 0.0)
+                    neighbour_transitions.push_back({edge, change});
+                ++next_neighbour_bit;
+            }
+            while (first_coupled < neighbour_transitions.size() && now - neighbour_transitions[first_coupled].time >= coupling->end())
+                ++first_coupled;
+            for (std::size_t k = first_coupled; k < neighbour_transitions.size(); ++k)
+                tia += neighbour_transitions[k].change * coupling->at(now - neighbour_transitions[k].time);
+        }
         if (now > pattern_start && (tia > 0.0) != (previous_tia > 0.0)) {
             slope_sum += std::fabs(tia - previous_tia) / (grid_step * 1e12);
             ++slope_count;

@@ -3,6 +3,7 @@
 #include "frontend.hpp"
 
 #include <cstddef>
+#include <optional>
 #include <vector>
 
 struct Source {
@@ -11,6 +12,8 @@ struct Source {
     double jitter_hz = 0.0;
     double jitter_phase = 0.0;
     bool still = false;
+    int offset = 0;
+    double phase = 0.0;
 };
 
 constexpr double pattern_start = 1e-9;
@@ -26,6 +29,7 @@ public:
 
 private:
     void extend(long k);
+    int shift();
     Source source;
     std::vector<int> bits;
     std::vector<double> times;
@@ -34,7 +38,8 @@ private:
 
 class Waveform {
 public:
-    Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source);
+    Waveform(const FrontEnd& front_end, const Supply& supply, const Source& source, const Coupling* coupling = nullptr,
+             const Source& neighbour = Source{});
     double at(double t);
     double tia_slope_ua_per_ps() const;
     double ripple_mv() const { return (die_high - die_low) * 1e3; }
@@ -68,6 +73,11 @@ private:
     double die_high = -1e9;
     double slope_sum = 0.0;
     long slope_count = 0;
+    const Coupling* coupling;
+    std::optional<Pattern> neighbour;
+    std::vector<Transition> neighbour_transitions;
+    std::size_t first_coupled = 0;
+    long next_neighbour_bit = 0;
 };
 
 void calibrate_edges(FrontEnd& front_end, const Parameters& parameters);

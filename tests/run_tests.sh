@@ -181,6 +181,18 @@ check prbs_include_current include_check
 
 must_fail prbs_edge_slower_than_ui prbs --rate 16e9 --bits 10 --start 1n --rise 70p --node pat
 
+# a skipped pattern is the sequence from bit 3 on, which a skip of 2 or 4 does not match
+skip_check() {
+    local skipped
+    skipped=$(pwl_bits "$("$meas" prbs --rate 16e9 --bits 130 --start 1n --rise 10p --node pat --skip 3)" 130)
+    [ "${skipped:0:16}" = "1111000000100000" ] || { echo "skip 3 opens with ${skipped:0:16}"; return 1; }
+    [ "$skipped" = "${bits:3:130}" ] || echo "skip 3 differs from the unskipped sequence's bits 3 on"
+}
+check prbs_skip_three skip_check
+must_fail prbs_skip_negative prbs --rate 16e9 --bits 10 --start 1n --rise 10p --node pat --skip -1
+must_fail prbs_skip_fraction prbs --rate 16e9 --bits 10 --start 1n --rise 10p --node pat --skip 2.5
+must_fail prbs_skip_past_period prbs --rate 16e9 --bits 10 --start 1n --rise 10p --node pat --skip 127
+
 # bits from four demultiplexer outputs
 words=(--clock ck2 --vth 0.35 --from 0.9n --to 40.9n)
 

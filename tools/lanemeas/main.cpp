@@ -23,10 +23,11 @@ ones. Each bit is the register's last stage before the shift, so bit n =
 bit n-6 xor bit n-7 and the sequence opens with 1111111000000100. Shift s
 means that received bit i is compared with PRBS7 bit (i + s) mod 127.
 
-  prbs --rate R --bits N --start T --rise T --node NODE [--name Vpat]
+  prbs --rate R --bits N --start T --rise T --node NODE [--name Vpat] [--skip S]
       Prints a PWL source from 0 to 1 V holding the PRBS7 mean (64/127)
       until --start, then N bits of 1/R each. Every edge is a linear ramp of
-      --rise centred on its bit boundary.
+      --rise centred on its bit boundary. With --skip (0 to 126) the bits
+      start at PRBS7 bit S, so that bit n is PRBS7 bit n + S.
 
   bits --file F --clock NAME --vth V --from T0 --to T1 --columns c0,c1,...
       Samples each column at every rising crossing of the clock through vth

@@ -2,6 +2,7 @@
 #include "measure.hpp"
 #include "prbs.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <string>
 #include <utility>
@@ -26,6 +27,7 @@ std::string run_prbs(Options& options)
     double rise = options.number("rise");
     std::string node = options.text("node");
     std::string name = options.optional_text("name").value_or("Vpat");
+    double skip = options.optional_number("skip").value_or(0.0);
     options.finish();
 
     double ui = 1.0 / rate;
@@ -37,11 +39,14 @@ std::string run_prbs(Options& options)
         fail("--rise must lie between 0 and one unit interval");
     if (!(start - rise / 2 > 0.0))
         fail("--start must leave room for half an edge after time 0");
+    if (!(skip >= 0.0 && skip < prbs7_period) || skip != std::floor(skip))
+        fail("--skip must be a whole number from 0 to 126");
 
     double mean = 64.0 / 127.0;
     std::vector<std::pair<double, double>> points = {{0.0, mean}};
     double level = mean;
-    std::vector<int> bits = prbs7(static_cast<std::size_t>(count));
+    std::vector<int> sequence = prbs7(static_cast<std::size_t>(count + skip));
+    std::vector<int> bits(sequence.begin() + static_cast<long>(skip), sequence.end());
     for (std::size_t k = 0; k < bits.size(); ++k) {
         double boundary = start + static_cast<double>(k) * ui;
         double next = bits[k];
