@@ -238,8 +238,13 @@ Coupling build_coupling(const PairParameters& pair, const Figures& figures, Pad 
     std::vector<double> step = resample(tia, start, count);
     double pad_before = baseline(neighbour, origin);
     double tia_before = baseline(tia, origin);
-    for (double& v : pad_voltage)
+    double pad_reach = 0.0;
+    for (double& v : pad_voltage) {
         v = (v - pad_before) / figures.step_delta;
+        pad_reach = std::max(pad_reach, std::fabs(v));
+    }
+    if (!(pad_reach > 1e-9))
+        fail(pair.pad_step.path + ": the neighbour's pad does not move with the step");
     for (double& v : step)
         v = (v - tia_before) / pair.coupling_step_a;
 
@@ -257,8 +262,6 @@ Coupling build_coupling(const PairParameters& pair, const Figures& figures, Pad 
             coupling.slicer_step_peak_ohm = std::max(coupling.slicer_step_peak_ohm, std::fabs(slicer.value[n] - slicer_before) / pair.coupling_step_a);
     if (!(coupling.tia_step_peak_ohm > 0.0))
         fail(table.path + ": the TIA output does not move with the current step");
-    if (!(coupling.peak() > 0.0))
-        fail(pair.pad_step.path + ": the neighbour's pad does not move with the step");
 
     // the settled tail adds nothing but time
     double largest = coupling.peak();

@@ -10,14 +10,17 @@
 #include "../../tools/lanemeas/measure.hpp"
 #include "../../tools/lanemeas/options.hpp"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <optional>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <sys/stat.h>
 #include <vector>
 
@@ -1018,6 +1021,302 @@ void test_analysis(const std::string& folder)
     near("analysis_wrong", static_cast<double>(analysis.wrong), 0.0, 0.0);
 }
 
+// a neighbour pad ramp of P over T into a victim step of R ohms: C R P / T while it
+// ramps and nothing after
+void test_coupled_ramp()
+{
+    const double farads = 2e-15, ohms = -600.0, height = 0.012;
+    const int ramp_steps = 10, step_at = 30;
+    std::vector<double> pad(120), step(120);
+    for (int m = 0; m < 120; ++m) {
+        pad[m] = height * std::clamp((m - 10.0) / ramp_steps, 0.0, 1.0);
+        step[m] = m >= step_at ? ohms : 0.0;
+    }
+    std::vector<double> y = coupled_response(pad, step, farads);
+    double expected = farads * ohms * height / (ramp_steps * grid_step);
+    near("coupled_ramp_during", y[step_at + 15] * 1e3, expected * 1e3, 1e-9);
+    near("coupled_ramp_last_step", y[step_at + 20] * 1e3, expected * 1e3, 1e-9);
+    near("coupled_ramp_before", y[step_at + 10] * 1e3, 0.0, 1e-12);
+    near("coupled_ramp_after", y[step_at + 21] * 1e3, 0.0, 1e-12);
+    double area = 0.0;
+    for (double v : y)
+        area += v * grid_step;
+    near("coupled_ramp_area", area, farads * ohms * height, 1e-6 * std::fabs(farads * ohms * height));
+}
+
+Table pair_table(const std::vector<std::string>& names, const std::function<std::vector<double>(double)>& row)
+{
+    Table table;
+    table.path = "pair table";
+    table.names = names;
+    table.columns.assign(names.size(), {});
+    for (long n = 0; n <= 2600; ++n) {
+        double t = n * 1e-12;
+        std::vector<double> values = row(t);
+        table.columns[0].push_back(t);
+        for (std::size_t c = 1; c < names.size(); ++c)
+            table.columns[c].push_back(values[c - 1]);
+    }
+    return table;
+}
+
+// The same ramp from pair tables, through the loader's step and the waveform: the
+// victim holds ones, and the neighbour's falls give -C R P / T at their boundaries.
+void test_coupled_waveform(const std::string& folder)
+{
+    Parameters parameters = load_parameters(folder);
+    const double t_step = parameters.figures.t_step, delta = parameters.figures.step_delta;
+    const double farads = 2e-15, ohms = -600.0, pad_height = 0.012, current = 1e-6;
+    PairParameters pair;
+    pair.pad_coupling_f = farads;
+    pair.coupling_step_a = current;
+    pair.pad_step = pair_table({"time", "v(inp)", "v(inn)"}, [&](double t) {
+        double ramp = std::clamp((t - t_step) / 10e-12, 0.0, 1.0);
+        return std::vector<double>{0.35 + pad_height * delta * ramp, 0.35};
+    });
+    auto step_table = [&](double sign) {
+        return pair_table({"time", "v(tiap)", "v(tian)", "v(slp)", "v(sln)"}, [&, sign](double t) {
+            double v = t >= t_step + 5e-12 - 1e-15 ? sign * ohms * current : 0.0;
+            return std::vector<double>{0.35 + v / 2, 0.35 - v / 2, 0.45 + 20 * v, 0.45 - 20 * v};
+        });
+    };
+    pair.shielded = step_table(1.0);
+    pair.illuminated = step_table(-1.0);
+    Coupling coupling = build_coupling(pair, parameters.figures, Pad::shielded);
+    near("coupling_tia_step_peak", coupling.tia_step_peak_ohm, 600.0, 1e-6);
+    near("coupling_slicer_step_peak", coupling.slicer_step_peak_ohm, 24000.0, 1e-3);
+
+    FrontEnd front_end = ramp_front_end(ramp_swing_ua, ramp_zt_ohm, ramp_steps);
+    Supply supply(parameters, false);
+    Source ones;
+    ones.still = true;
+    Waveform alone(front_end, supply, ones);
+    Waveform coupled(front_end, supply, ones, &coupling, Source{});
+    double expected = farads * ohms * pad_height / 10e-12;
+    double boundary = 1e-9 + 7 * 62.5e-12;
+    near("coupled_waveform_at_fall", (coupled.at(boundary) - alone.at(boundary)) * 1e3, -expected * 1e3, 0.01 * std::fabs(expected) * 1e3);
+    near("coupled_waveform_at_rise", (coupled.at(boundary + 6 * 62.5e-12) - alone.at(boundary + 6 * 62.5e-12)) * 1e3, expected * 1e3,
+         0.01 * std::fabs(expected) * 1e3);
+    near("coupled_waveform_between", (coupled.at(boundary + 31.25e-12) - alone.at(boundary + 31.25e-12)) * 1e3, 0.0, 1e-6);
+
+    must_fail("coupling_quiet_pad", [&] { build_coupling(pair, parameters.figures, Pad::illuminated); });
+}
+
+void test_pattern_offset(const std::string& folder)
+{
+    Pattern plain{Source{}};
+    Source moved;
+    moved.offset = 5;
+    moved.phase = 0.375;
+    Pattern shifted{moved};
+    bool same = true;
+    for (long k = 0; k < 300; ++k)
+        same = same && shifted.bit(k) == plain.bit(k + 5);
+    check("pattern_offset_bits", same);
+    std::string first;
+    for (long k = 0; k < 8; ++k)
+        first += std::to_string(shifted.bit(k));
+    check("pattern_offset_first_bits", first == "11000000", first);
+    near("pattern_phase_time", shifted.time(10), 1e-9 + 10.375 * 62.5e-12, 1e-18);
+    near("pattern_phase_before_start", shifted.time(-2), 1e-9 - 1.625 * 62.5e-12, 1e-18);
+    near("pattern_offset_mean_before_start", shifted.level(-1), 64.0 / 127.0, 0.0);
+    near("pattern_phase_nearest", static_cast<double>(shifted.nearest(shifted.time(500) + 40e-12, 40e-12)), 500, 0);
+    near("pattern_phase_nearest_late", static_cast<double>(shifted.nearest(shifted.time(500) + 20e-12, 0.0)), 500, 0);
+    Source stretched = moved;
+    stretched.ppm = 100.0;
+    near("pattern_phase_with_ppm", Pattern{stretched}.time(10000) - 1e-9, 10000.375 * 62.5e-12 * 1.0001, 1e-18);
+
+    Source last;
+    last.offset = 126;
+    check("pattern_offset_126_wraps", Pattern{last}.bit(1) == plain.bit(0) && Pattern{last}.bit(0) == plain.bit(126));
+    for (auto [offset, phase] : {std::pair<int, double>{127, 0.0}, {-1, 0.0}, {0, 1.0}, {0, -0.01}}) {
+        Source bad;
+        bad.offset = offset;
+        bad.phase = phase;
+        must_fail("pattern_rejects_" + std::to_string(offset) + "_" + show(phase), [bad] { Pattern{bad}; });
+    }
+
+    // no offset and no phase leave the waveform as it was
+    Parameters parameters = load_parameters(folder);
+    FrontEnd front_end = build_front_end(parameters);
+    Supply supply(parameters, true);
+    Waveform before(front_end, supply, Source{});
+    Source zero;
+    zero.offset = 0;
+    zero.phase = 0.0;
+    Waveform after(front_end, supply, zero);
+    bool equal = true;
+    for (double t = 0.0; t < 12e-9; t += 0.7e-12)
+        equal = equal && before.at(t) == after.at(t);
+    check("pattern_zero_offset_unchanged", equal);
+}
+
+void copy_pair_folder(const std::string& from, const std::string& to)
+{
+    copy_folder(from, to);
+    for (const char* name : {"pad_step.txt", "coupling_shielded.txt", "coupling_illuminated.txt", "pair.txt"}) {
+        std::ifstream in(from + "/" + name);
+        std::ofstream out(to + "/" + name);
+        out << in.rdbuf();
+    }
+}
+
+void test_pair_files(const std::string& good, const std::string& work)
+{
+    Figures figures = read_figures(good + "/figures.txt");
+    guarded("pair_good", [&] {
+        PairParameters pair = load_pair(good, figures);
+        near("pair_good", pair.pad_coupling_f, 1e-15, 1e-27);
+    });
+    auto broken = [&](const std::string& name, const std::function<void(const std::string&)>& change) {
+        std::string folder = work + "/" + name;
+        copy_pair_folder(good, folder);
+        change(folder);
+        must_fail(name, [&] { load_pair(folder, figures); });
+    };
+    for (const char* file : {"pad_step.txt", "coupling_shielded.txt", "coupling_illuminated.txt", "pair.txt"})
+        broken(std::string("pair_without_") + file, [file](const std::string& folder) { std::remove((folder + "/" + file).c_str()); });
+    broken("pair_without_capacitance", [](const std::string& folder) { std::ofstream(folder + "/pair.txt") << "coupling_step_a = 1e-6\n"; });
+    broken("pair_garbled_step", [](const std::string& folder) {
+        std::ofstream(folder + "/pair.txt") << "pad_coupling_f = 1e-15\ncoupling_step_a = 1u6\n";
+    });
+    broken("pair_negative_capacitance", [](const std::string& folder) {
+        std::ofstream(folder + "/pair.txt") << "pad_coupling_f = -1e-15\ncoupling_step_a = 1e-6\n";
+    });
+    broken("pair_missing_column", [](const std::string& folder) {
+        edit_file(folder + "/pad_step.txt", [](std::string text) { return replace_first(text, "v(inn)", "v(inx)"); });
+    });
+    broken("pair_garbled_row", [](const std::string& folder) {
+        edit_file(folder + "/coupling_shielded.txt", [](std::string text) { return replace_first(text, "\n1.000000000e-12 ", "\n1.000000000e-12x "); });
+    });
+    broken("pair_short_table", [](const std::string& folder) {
+        edit_file(folder + "/coupling_illuminated.txt", [](std::string text) {
+            std::size_t at = 0;
+            for (int row = 0; row < 1800; ++row)
+                at = text.find('\n', at) + 1;
+            return text.substr(0, at);
+        });
+    });
+}
+
+// A lane's eye on the ramp front end, its neighbour at the same alignment so that every
+// edge meets one of the neighbour's. The neighbour's pad ramp of P over T into the TIA
+// step's ramp of R over T gives a triangle of height h = C P R / T and half width T about
+// the edge, so the crossing at t0 on the slope S moves to (S t0 - h) / (S - h / T).
+void test_coupled_eye(const std::string& work)
+{
+    std::string folder = work + "/pair_ramps";
+    write_synthetic(folder, {{"pad_tau_ps", 0.0}, {"coupling_tau_ps", 0.0}, {"pad_coupling_ff", 20.0}, {"pad_inn_mv", -6.0}});
+    Parameters parameters = load_parameters(folder);
+    Model model(parameters);
+    model.front_end = ramp_front_end(ramp_swing_ua, ramp_zt_ohm, ramp_steps);
+    model.add_pair(load_pair(folder, parameters.figures));
+
+    const double ui = 62.5e-12, rise = ramp_steps * ui / 64, slope = ramp_swing_ua * 1e-6 * ramp_zt_ohm / rise;
+    const double farads = 20e-15, ramp = 10e-12, coupling_ohm = 600.0;
+    auto eye_with = [&](std::optional<Pad> pad) {
+        Conditions conditions;
+        conditions.aggressor = false;
+        if (pad)
+            conditions.neighbour = Neighbour{Source{}, *pad};
+        Lane lane(model, conditions);
+        return data_eye(lane.waveform, 64, 254);
+    };
+    Eye alone = eye_with(std::nullopt);
+    near("coupled_eye_alone_early", alone.early * 1e12, rise / 254 * 1e12, 1e-6);
+
+    for (auto [pad, name, pad_mv, sign] : {std::tuple<Pad, std::string, double, double>{Pad::shielded, "shielded", 12.0, -1.0},
+                                           {Pad::illuminated, "illuminated", -6.0, 1.0}}) {
+        double h = farads * pad_mv * 1e-3 * sign * coupling_ohm / ramp;
+        double rising = (slope * rise / 254 - h) / (slope - h / ramp);
+        double falling = (-slope * rise / 254 - h) / (slope - h / ramp);
+        Eye eye = eye_with(pad);
+        near("coupled_eye_" + name + "_early", eye.early * 1e12, rising * 1e12, 0.01);
+        near("coupled_eye_" + name + "_late", eye.late * 1e12, (ui + falling) * 1e12, 0.01);
+        near("coupled_eye_" + name + "_height", eye.height * 1e3, alone.height * 1e3, 1e-6);
+    }
+}
+
+// unequal heights and margins, in both orders, and ties within 1e-6 mV
+void test_pair_extremes()
+{
+    auto both_orders = [](const std::string& name, std::vector<PairPoint> points, std::pair<int, int> worst, std::pair<int, int> best) {
+        for (int order = 0; order < 2; ++order) {
+            PairExtremes extremes = pair_extremes(points);
+            std::string label = name + (order ? "_reversed" : "");
+            check(label + "_worst", extremes.worst.offset == worst.first && extremes.worst.phase_eighths == worst.second,
+                  std::to_string(extremes.worst.offset) + "/" + std::to_string(extremes.worst.phase_eighths));
+            check(label + "_best", extremes.best.offset == best.first && extremes.best.phase_eighths == best.second,
+                  std::to_string(extremes.best.offset) + "/" + std::to_string(extremes.best.phase_eighths));
+            std::reverse(points.begin(), points.end());
+        }
+    };
+    both_orders("pair_pick_heights", {{3, 1, 300.0, 20.0}, {1, 2, 310.0, 15.0}, {2, 0, 290.0, 30.0}}, {2, 0}, {1, 2});
+    both_orders("pair_pick_height_over_margin", {{4, 0, 300.0, 10.0}, {5, 0, 300.00001, 40.0}}, {4, 0}, {5, 0});
+    both_orders("pair_pick_tied_heights", {{5, 0, 300.0, 20.0}, {6, 0, 300.0000005, 18.0}, {7, 0, 299.9999995, 25.0}}, {6, 0}, {7, 0});
+    both_orders("pair_pick_tied_margins", {{7, 0, 300.0, 20.0}, {4, 3, 300.0, 20.0}, {4, 1, 300.0, 20.0}}, {4, 1}, {4, 1});
+    must_fail("pair_pick_empty", [] { pair_extremes({}); });
+    must_fail("pair_pick_not_finite", [] { pair_extremes({{0, 0, 300.0, 20.0}, {1, 0, std::nan(""), 20.0}}); });
+}
+
+// the sweep's row at an alignment against train at the same alignment and codes
+void test_pair_command(const std::string& folder, const std::string& binary, const std::string& work)
+{
+    std::string codes = " --apply-code 50 --apply-trims -1,-1,-1,-1";
+    std::string table = work + "/pair_sweep.txt";
+    std::string text = run_output(binary + " pair-sweep --params " + folder + codes + " --sweep-file " + table);
+    near("pair_sweep_alignments", figure(text, "sweep_alignments"), 1016, 0);
+    Table rows = read_table(table);
+    check("pair_sweep_rows", rows.columns.front().size() == 1016 && rows.names.size() == 4, std::to_string(rows.columns.front().size()));
+    double least = 1e9, greatest = -1e9;
+    std::size_t lowest = 0;
+    for (std::size_t k = 0; k < rows.columns[2].size(); ++k) {
+        double height = rows.columns[2][k];
+        if (height < least)
+            lowest = k;
+        least = std::min(least, height);
+        greatest = std::max(greatest, height);
+    }
+    near("pair_sweep_worst_height", figure(text, "worst_eye_height_mv"), least, 1e-3);
+    check("pair_sweep_worst_row", figure(text, "worst_offset") == rows.columns[0][lowest] && figure(text, "worst_phase_eighths") == rows.columns[1][lowest],
+          text);
+    near("pair_sweep_spread", figure(text, "eye_spread_mv"), greatest - least, 1e-5);
+
+    std::size_t row = 5 * 8 + 3;
+    check("pair_sweep_row_order", rows.columns[0][row] == 5 && rows.columns[1][row] == 3);
+    std::string trained = run_output(binary + " train --params " + folder + codes +
+                                     " --neighbour-offset 5 --neighbour-phase 0.375 --neighbour-pad shielded");
+    near("pair_sweep_height_as_train", rows.columns[2][row], figure(trained, "model_eye_height_mv"), 0.001);
+    double margin = std::min({figure(trained, "model_d0_margin_early_ps"), figure(trained, "model_d0_margin_late_ps"),
+                              figure(trained, "model_d1_margin_early_ps"), figure(trained, "model_d1_margin_late_ps")});
+    near("pair_sweep_margin_as_train", rows.columns[3][row], margin, 1e-4);
+    check("train_prints_coupling", figure(trained, "coupling_tia_peak_mv") > 0.0 && figure(trained, "coupling_tia_step_peak_ohm") > 0.0
+                                       && figure(trained, "coupling_slicer_step_peak_ohm") > 0.0, trained);
+}
+
+void test_pair_command_line(const std::string& binary, const std::string& work)
+{
+    auto fails_quietly = [&](const std::string& arguments) {
+        std::string out = work + "/pair_command.txt";
+        std::string command = binary + " " + arguments + " > " + out + " 2>/dev/null";
+        int code = std::system(command.c_str());
+        std::ifstream file(out);
+        return WIFEXITED(code) && WEXITSTATUS(code) == 1 && file.peek() == std::ifstream::traits_type::eof();
+    };
+    std::string lone = work + "/one_lane";
+    copy_folder(work + "/synth", lone);
+    std::string neighbour = " --neighbour-offset 3 --neighbour-phase 0.5 --neighbour-pad shielded";
+    check("train_neighbour_without_pair_files", fails_quietly("train --params " + lone + neighbour));
+    check("pair_sweep_without_pair_files", fails_quietly("pair-sweep --params " + lone + " --apply-code 50 --apply-trims 0,0,0,0"));
+    std::string synth = " --params " + work + "/synth";
+    check("train_neighbour_without_pad", fails_quietly("train" + synth + " --neighbour-offset 3 --neighbour-phase 0.5"));
+    check("train_neighbour_pad_unknown", fails_quietly("train" + synth + " --neighbour-offset 3 --neighbour-phase 0.5 --neighbour-pad left"));
+    check("train_pattern_offset_past_period", fails_quietly("train" + synth + " --pattern-offset 127"));
+    check("train_pattern_offset_fraction", fails_quietly("train" + synth + " --pattern-offset 2.5"));
+    check("train_pattern_phase_whole_ui", fails_quietly("train" + synth + " --pattern-phase 1"));
+    check("pair_sweep_without_codes", fails_quietly("pair-sweep" + synth));
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -1051,6 +1350,14 @@ int main(int argc, char** argv)
     guarded("clock_shift", [&] { test_clock_shift(synth); });
     guarded("stream_map", [&] { test_stream_map(synth); });
     guarded("analysis", [&] { test_analysis(synth); });
+    guarded("coupled_ramp", test_coupled_ramp);
+    guarded("coupled_waveform", [&] { test_coupled_waveform(synth); });
+    guarded("pattern_offset", [&] { test_pattern_offset(synth); });
+    guarded("pair_files", [&] { test_pair_files(synth, work); });
+    guarded("coupled_eye", [&] { test_coupled_eye(work); });
+    guarded("pair_extremes", test_pair_extremes);
+    guarded("pair_command", [&] { test_pair_command(synth, binary, work); });
+    guarded("pair_command_line", [&] { test_pair_command_line(binary, work); });
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
