@@ -12,19 +12,19 @@ source benches/blocks.sh
 model=$root/build/bin/lanemodel
 [ -x "$model" ] || { echo "lanemodel missing (make model)" >&2; exit 1; }
 
-# timing as the lane bench's; the step deck runs 2 ns longer so that B, released at
-# 5 ns, still delivers 254 bits after its first words
+# timing as the lane bench's; the step deck runs 1.5 ns longer so that B, released at
+# 4.5 ns, still delivers 254 bits from 2.5 ns after its release
 ui=6.25e-11
 pattern_start=1e-9
 window_start=4e-9
 window_bits=256
 latency=1.5e-9
-release=5e-9
+release=4.5e-9
 read -r window_stop tstop step_stop bits_from bits_to step_bits_from pattern_bits < <(awk -v u="$ui" \
     -v w="$window_start" -v n="$window_bits" -v l="$latency" -v p="$pattern_start" -v r="$release" 'BEGIN {
   stop = w + n * u
   t = stop + l + 0.5e-9
-  printf "%.6e %.6e %.6e %.6e %.6e %.6e %d\n", stop, t, t + 2e-9, w + l, t, r + l + 1e-9, int((t + 2e-9 - p) / u) + 8 }')
+  printf "%.6e %.6e %.6e %.6e %.6e %.6e %d\n", stop, t, t + 1.5e-9, w + l, t, r + 2.5e-9, int((t + 1.5e-9 - p) / u) + 8 }')
 
 # pads 50 um square on the top metal, the two of a lane at 100 um and the lanes at
 # 250 um, leave 100 um between A's shielded pad and B's illuminated pad
