@@ -125,7 +125,7 @@ window=(--eye-from "$window_start" --eye-bits "$window_bits")
 read -r first_code first_trims < <(codes_of train_first.txt)
 "$model" pair-sweep --params params_pair "${window[@]}" --apply-code "$first_code" --apply-trims "$first_trims" \
   --sweep-file sweep.txt > sweep_figures.txt
-sed 's/^/sweep_/' sweep_figures.txt
+sed 's/^/sweep_/; s/^sweep_sweep_/sweep_/' sweep_figures.txt
 offset=$(figure "$(cat sweep_figures.txt)" worst_offset "the sweep")
 eighths=$(figure "$(cat sweep_figures.txt)" worst_phase_eighths "the sweep")
 phase=$(awk -v k="$eighths" 'BEGIN { printf "%.3f", k / 8 }')
