@@ -120,13 +120,20 @@ PAIR_RUNS ?= build/pair
 .PHONY: pair
 
 pair: meas model
-	@mkdir -p $(PAIR_RUNS); status=0; \
+	@mkdir -p $(PAIR_RUNS); status=0; runs=""; \
 	for corner in $(PAIR_CORNERS); do \
 	  signoff sim signoff/lane.toml pair --corner $$corner --out $(PAIR_RUNS)/pair_$$corner > $(PAIR_RUNS)/pair_$$corner.log 2>&1 & \
+	  runs="$$runs $$!"; \
 	done; \
-	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for run in $$runs; do wait $$run || status=1; done; \
 	bash tools/pair_table.sh $(PAIR_RUNS) doc/pair_corners.txt $(PAIR_CORNERS) || status=1; \
 	exit $$status
+
+# lane A's eye alone and beside B from a pair run (PAIR_RUN)
+.PHONY: pair-plot
+
+pair-plot:
+	bash tools/pair_plot.sh
 
 include model/model.mk
 
