@@ -809,6 +809,124 @@ deck under the slower clock edge and has no 2x figure (pending
 ``wireloads-ss-lane``). The full ``make wireloads`` has not been run with
 the routes.
 
+Second lane
+-----------
+
+Two lanes sit side by side on one die, as in a two-channel module. The pair
+bench (``benches/pair.sh``) places ``circuits/lane.sp`` twice, A and B, each
+with its own detector, pads, bias reference, codes and logic loads, and each
+taking the bench's I and Q clock sources through its own 100 Ohm, so neither
+lane's interpolators load the other's clock edge. Both lanes and the 16 mA
+word-clock aggressor draw from the one die supply node behind 0.5 nH and
+0.2 Ohm with 1 nF on the die. Lane A is the victim and receives the lane
+bench's PRBS7. Lane B receives the same sequence started a number of bits
+later and a fraction of a UI later in time.
+
+Coupling paths
+~~~~~~~~~~~~~~
+
+.. table:: Coupling between the lanes
+
+   ==================  ===========================================  =====================================================
+   Path                Value                                         In the model
+   ==================  ===========================================  =====================================================
+   shared supply       B draws 12.6 mA at ss beside A's 12.6 mA     die supply replayed from both lanes' currents
+   pads                1.5 fF from B's illuminated pad to A's       coupled current through the measured pad response
+                       shielded pad, times ``cap_scale``
+   substrate           not modelled                                 none
+   ==================  ===========================================  =====================================================
+
+The pads are 50 um squares on the top metal. The two pads of a lane are at
+100 um, and the lanes at the module's 250 um channel pitch, so A's shielded
+pad and B's illuminated pad face each other across a 100 um gap. Taken as
+coplanar strips of width w = 50 um and gap s = 100 um, with k = s / (s + 2w)
+= 0.5 and K(k') / K(k) = 1.279, in an effective permittivity of 2.45 (oxide
+below, air above), the pads couple by 1.39 fF over their 50 um length. The
+grounded substrate under the pads takes field from the gap, so this is an
+upper estimate, and the bench uses 1.5 fF scaled by ``cap_scale``. Coupling
+through the substrate is not modelled.
+
+The pair's block stage measures three responses on the front end with its
+detector, pads, TIA, LA and slicer loads: the pad voltages for the pattern
+step of the one-lane block stage, and the TIA output and slicer input for a
+10 uA step pushed into the shielded pad and into the illuminated pad, with
+the pattern at its mean and the coupling capacitance on the pad. The model
+turns the neighbour's pad voltage into a current through the coupling
+capacitance and adds its response at the TIA output ahead of the LA stages,
+so that the LA limits the coupled signal together with the lane's own. The
+supply is replayed from the one-lane block stage's lane current, drawn
+twice: B takes the same clocks, and its data current differs from A's by
+about 0.1 mA.
+
+Floorplan
+~~~~~~~~~
+
+The two lanes are placed as two rows at the 250 um channel pitch, each row as
+in the one-lane floorplan, with the pads at the left end and the two logic
+blocks at the right. The die supply and ground come in from the pads between
+the rows and feed both rows and the word-clock logic from one node, which is
+the network of the bench. The I and Q clock pair runs down the column of
+interpolators between the rows, and each lane taps it through its own series
+resistance.
+
+Alignment and training
+~~~~~~~~~~~~~~~~~~~~~~
+
+Because B's sequence is A's shifted, the joint pattern repeats every 127 bits.
+The model holds A at its codes and sweeps B's offset over the 127 bits at 8
+phases within the UI, and the transistor decks run the alignment with the
+lowest eye height of A. Each lane is then trained on the model under the
+pair's supply and coupling, and the decks apply the codes found.
+
+Three transistor decks run side by side, each ngspice on one thread: the pair,
+lane A alone at the same codes, and the pair with B held in reset until
+4.5 ns, inside A's compared window. The crosstalk is the change from A alone
+to A beside B. The eye height is the lower of the two data slicers' heights,
+each folded on its own clock crossings plus the aperture over the 256-bit
+window, and the margins are those of the same folds.
+
+Results
+~~~~~~~
+
+.. table:: Pair bench (``signoff sim`` of bench ``pair``; tt and ff from ``make pair`` at commit 67b1649, ss from SS_RUN; schematic and model)
+
+   ===================================================  ============  ============  ============
+   Figure                                               tt            ss            ff
+   ===================================================  ============  ============  ============
+   worst alignment (offset, phase in eighths of a UI)   85, 2         SS_ALIGN      54, 4
+   spread of A's model eye height over the sweep (mV)   0.20          SS_SPREAD     0.16
+   codes of A and B                                     42, 51        SS_CODES      12, 28
+   errors/bits A, B in the pair deck                    0/264, 0/264  SS_BITS       0/264, 0/264
+   errors/bits A, B in the reset-step deck              0/288, 0/264  SS_STEPBITS   0/288, 0/264
+   A's eye height alone, beside B (mV)                  320.7, 318.1  SS_HEIGHTS    325.3, 322.3
+   fall of A's eye height (%, limit 25)                 0.82          SS_FALL       0.92
+   change of height, deck and model (mV)                -2.62, -2.41  SS_SHIFTS     -2.99, -2.64
+   height agreement (limit 1)                           0.21          SS_AGREE      0.35
+   margin change, model less deck (ps, limit 0.5)       -0.12 to      SS_MARGINS    -0.06 to
+                                                        0.15                        0.12
+   die supply mean alone, beside B (V)                  0.6950,       SS_DIE        0.7299,
+                                                        0.6918                      0.7263
+   replayed supply against the pair deck, largest (mV)  0.46          SS_SUPPLY     0.65
+   B's current step at its release (mA)                 -0.09         SS_STEP       -0.27
+   ===================================================  ============  ============  ============
+
+Almost all of the crosstalk comes through the supply. B's 12 to 13 mA lowers
+the die supply by about 3.5 mV, which narrows the LA's levels, while the pad
+coupling moves A's model eye by under 0.4 mV over all alignments. The model
+follows the deck's change of eye height within 0.21 to SS_AGREE_MAX of its
+allowance and each margin change within 0.15 ps.
+
+The lane's reset holds only the divider, so releasing B changes its current
+by less than 0.3 mA and rings nothing. The reset-step deck therefore shows
+that A carries its bits while B's divider and demultiplexers start, but it
+does not contain the 10 mA mode step of a lane powering up, which needs a
+power-down state that the lane does not have (pending ``pair-power-step``).
+
+.. figure:: plots/pair_eye_ss.png
+
+   Lane A's slicer input folded on the UI over the compared window, alone and
+   beside B (SS_RUN, schematic).
+
 Budgets
 -------
 
@@ -853,9 +971,18 @@ figures above. The lane bench prints the device count as ``lane_devices``.
                                                                            133, 132, 133
    ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         274; 4; 3, 3, 4   282
    ``logic``, ``reset``, ``model_tests``                                   12, 0, 15         none
+   ``pair`` at tt (``make pair`` at commit 67b1649, beside the ff run;     2758              5507
+   pair, alone and reset-step decks 2011, 783 and 2220 CPU s)
    nine faults (flow, offset, pi, logic and model-test reruns)             997 in all
    set-up, build, tests, smoke cases, detector check                       about 167
    ======================================================================  ================  ===========
+
+The pair bench took 92 CPU minutes at tt against the 80 of its plan, because
+its pair deck costs 2.6 times the alone deck rather than twice. With 3,358
+devices every Newton iteration evaluates twice the devices, and every time
+point takes about 1.5 times the iterations (scratch decks of 1.5 ns at ss:
+5,488 iterations for 1,802 points with lane A alone, 8,190 for 1,802 with
+both lanes). CI runs the pair bench at ss only. CI_PAIR_SENTENCE
 
 The lane deck of 1,679 devices cost 2.56, 2.45 and 2.59 CPU s a bit at tt, ss
 and ff in that run (``cpu_s_per_bit``). The block stage's lane start deck,

@@ -7,7 +7,8 @@ cases through it by hand and ran no simulation. A second reading of the plan
 added three cases (S1 to S3), the review of the first transistor lane
 added R11 to R16, the review of the trained lane and its corners added
 R17 to R30, and the review of the stable front end, the flow and the model's
-margins added R31 to R34. Each finding below names the test or run that
+margins added R31 to R34, and the review of the second lane's plan added
+R35 to R39. Each finding below names the test or run that
 covers it, and says plainly where that test does not exist yet. Every open
 item also stands in ``signoff/pending``.
 
@@ -557,6 +558,64 @@ item also stands in ``signoff/pending``.
        wait from the logic's register reset: 13.7, 4.02 and 25.3 time
        constants at tt, ss and ff, so ss stays open (pending
        ``lane:spec:la_offset_wait``).
+   * - R35
+     - high
+     - Lane A beside B compared with B "quiet" (constant photocurrent, clocks
+       running) cancels almost all that B draws from the shared supply, so
+       the figure would be the pad coupling and numerical noise.
+     - The reference is lane A alone at the same codes, and a third deck
+       releases B from reset inside A's window.
+     - The pair bench's alone deck and its crosstalk rows
+       (``pair_eye_fall``, ``pair_eye_shift_agreement`` and the four margin
+       rows) at ss in CI, and ``make pair`` at tt and ff. A's eye height
+       falls by 0.82, SS_FALL and 0.92% at tt, ss and ff (SS_RUN and
+       ``make pair`` at commit 67b1649, schematic). The reset-step deck runs,
+       but the lane's reset holds only the divider, so B's current moves by
+       less than 0.3 mA at its release and the 10 mA step of this finding is
+       not produced (pending ``pair-power-step``).
+   * - R36
+     - high
+     - B as A's PRBS7 started half a period later is A's sequence shifted by
+       63 or 64 bits, one alignment of 127, and the sign of the result can
+       flip between the two readings.
+     - The model sweeps B's offset over 127 bits at 8 phases within the UI,
+       and the deck runs the worst alignment.
+     - ``lanemodel pair-sweep`` in the pair bench prints the worst and best
+       alignment and their spread (0.20 and 0.16 mV of A's model eye height
+       at tt and ff, SS_SPREAD mV at ss), and the decks run the worst. Its
+       pick of the worst and best is a model test.
+   * - R37
+     - high
+     - The model's 20% check on the eye height cannot see a crosstalk of a
+       few mV, and a 0.5 ps margin shift hides in the 2 ps margin tolerance.
+     - The model's change from A alone to A beside B is compared with the
+       deck's.
+     - Rows ``pair_eye_shift_agreement`` (30% of the deck's change or 1 mV,
+       the larger) and ``pair_d0/d1_margin_early/late_shift_diff`` (0.5 ps)
+       at ss. The model test of the coupled eye fails with the coupled
+       current removed (fault ``coupling_removed``).
+   * - R38
+     - medium
+     - The pad-coupled current enters at A's pad and bypasses the detector,
+       so sending it through the detector's response understates it by about
+       1.6 times at 8 GHz.
+     - A block-stage deck measures a current step at the pad with the
+       detector's impedance in place and its sources at their mean, and the
+       model uses that response.
+     - The pair's block stage measures the step into each pad at the TIA
+       output and the slicer input. The model adds the coupled signal at
+       the TIA output ahead of the LA stages, because the LA limits it with
+       the lane's own signal, and takes the coupling capacitance as part of
+       the pad load. Covered by the agreement rows of R37.
+   * - R39
+     - medium
+     - One 100 Ohm clock source loaded by both lanes' interpolators adds 1 to
+       2 ps of delay and 2 to 4 ps of edge time against the block stage's
+       table.
+     - Each lane takes the I and Q clocks through its own 100 Ohm.
+     - The pair deck's netlist (``benches/pair.sh``, function ``pair_deck``)
+       places ``Rip_a`` to ``Rqn_a`` and ``Rip_b`` to ``Rqn_b`` from the
+       same four sources.
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells

@@ -75,6 +75,8 @@ The jitter-tolerance run (bench `model`) runs no transistor lane beyond the bloc
 
 `make crossed` runs each block's shortest bench and the operating point of the whole transistor lane at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
+`make pair` runs the pair bench, two lanes on the shared supply with lane B's pad beside lane A's, at tt and ff in `build/pair` and writes `doc/pair_corners.txt` whether or not the runs pass (CI runs it at ss). `make pair-plot` draws lane A's eye alone and beside B from a pair run (`PAIR_RUN`).
+
 `make wireloads` runs every bench that carries a row at tt, ss and ff in two copies of the project, one as it is and one with every wire load in `circuits/` doubled to 0.3 fF, and writes `doc/wireloads.rst` with the figures and their margins side by side. CI does not run it, and it takes about 13 CPU hours.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make check` prints. It also needs ngspice 45 with OSDI, the ASAP7 models and BSIM-CMG OSDI library under `$PDK_ROOT/asap7`, Verilator 5 and Icarus Verilog, which the machine provides. `make plots` remakes the plots in `doc/` and needs gnuplot.
@@ -86,13 +88,14 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | `circuits/` | leaf blocks (bias, tia, la, slicer, pi, clkbuf, divider, demux, clkload) and the lane top `lane.sp` |
 | `rtl/` | the logic, one module a file, in compile order in `rtl/files.f` |
 | `model/` | the lane model around the Verilated logic (`make model`) |
-| `benches/` | ngspice decks and command benches: the lane and model script (bench `lane20` runs it at 20 Gb/s with 10 GHz clocks), the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the TIA's loop-gain and step benches, the bias start-up deck, the whole lane's operating point, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
+| `benches/` | ngspice decks and command benches: the lane and model script (bench `lane20` runs it at 20 Gb/s with 10 GHz clocks), the pair bench of two lanes on the shared supply, the block decks that measure the model's parameters, the clock-path mismatch run, the noise and slicer-offset benches, the TIA's loop-gain and step benches, the bias start-up deck, the whole lane's operating point, the sampling-instant check, the logic and reset benches, and the crossed-corner configuration |
 | `benches/blocks/` | the block decks that measure the lane model's parameters at a corner and their shared netlist fragments, run by `benches/blocks.sh` |
 | `flow/` | the logic's OpenROAD flow on ASAP7: its ORFS configuration, SDC and the script that runs it and prints the bench's figures (`make flow`) |
 | `benches/standin/` | behavioural stand-ins of the blocks, for debugging the lane bench only |
 | `tools/lanemeas/` | measurement code in C++: pattern, bit comparison, eye, each data slicer's eye on its own clock, the model's replayed die supply against the deck's, energy, offset drift, detector check, noise integration, mismatch copies of a cell, clock-path changes under mismatch |
 | `tools/crossed.py` | runs and tables the crossed corners (`make crossed`) |
 | `tools/wireloads.py` | runs and tables the margins with doubled wire loads (`make wireloads`) |
+| `tools/pair_table.sh`, `tools/pair_plot.sh` | table and eye plot of the pair bench (`make pair`, `make pair-plot`) |
 | `tests/` | tests of the measurement code and the model, the logic's smoke cases, the logic bench's cases in `tests/cases/logic/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration `lane.toml` and the open list `pending` |
 | `doc/` | datasheet, design review, design failures, plots |
