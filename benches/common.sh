@@ -159,6 +159,19 @@ lane_controls() {
 
 lane_outputs="d0q3 d0q2 d0q1 d0q0 d1q3 d1q2 d1q1 d1q0 e0q3 e0q2 e0q1 e0q0 e1q3 e1q2 e1q1 e1q0"
 
+# the lane on its bench nodes, with vlane as its supply
+lane_instance() {
+  cat <<NET
+Xlane inp inn ip in qp qn iref cal_en rstb
+$(bus seld)
+$(bus sele)
++ trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0
++ tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0
++ $lane_outputs ck2 ck2b
++ vlane 0 lane
+NET
+}
+
 # the lane deck up to its control block: the lane on the controls of controls.inc,
 # the supply network with the aggressor, detector and pads on pattern.inc, the
 # quadrature clocks of the line rate, reset and calibration enable
@@ -192,13 +205,7 @@ Rrst crst rstb 1k
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
 
-Xlane inp inn ip in qp qn iref cal_en rstb
-$(bus seld)
-$(bus sele)
-+ trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0
-+ tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0
-+ $lane_outputs ck2 ck2b
-+ vlane 0 lane
+$(lane_instance)
 
 * logic inputs
 .param logic_load=1f

@@ -166,13 +166,7 @@ Vrst crst 0 PWL(0 0 $release_at 0 $(awk -v r="$release_at" 'BEGIN { printf "%.6e
 Rrst crst rstb 1k
 Vcal ccal 0 0
 Rcal ccal cal_en 1k
-Xlane inp inn ip in qp qn iref cal_en rstb
-$(bus seld)
-$(bus sele)
-+ trd0_5 trd0_4 trd0_3 trd0_2 trd0_1 trd0_0 trd1_5 trd1_4 trd1_3 trd1_2 trd1_1 trd1_0
-+ tre0_5 tre0_4 tre0_3 tre0_2 tre0_1 tre0_0 tre1_5 tre1_4 tre1_3 tre1_2 tre1_1 tre1_0
-+ $lane_outputs ck2 ck2b
-+ vlane 0 lane
+$(lane_instance)
 $(for q in $lane_outputs ck2 ck2b; do echo "Cl_$q $q 0 {logic_load}"; done)
 .ends
 SITE
