@@ -36,6 +36,10 @@ measure_blocks params
 figure() { awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { exit !found }' <<< "$1" \
   || { echo "no $2 in $3" >&2; exit 1; }; }
 
+# The decks of this bench take an absolute current tolerance of 0.1 nA, because at ss
+# the pair deck's time step collapsed on the branch current of a trim line's source,
+# which carries only gate charge.
+
 # pair block stage: pad voltages for a pattern step, and the TIA and slicer input for a
 # current step into each pad with the pattern at its mean
 mkdir -p pair_blocks
@@ -60,7 +64,7 @@ Vpat pat 0 $pattern
 .include $root/benches/blocks/slicer_loads.inc
 $injection
 
-.options klu
+.options klu abstol=1e-10
 .control
 tran 1p 2.6e-9 0 1p
 let tlast = time[length(time) - 1]
@@ -215,7 +219,7 @@ Cpair inn_a inp_b {$pad_coupling*cap_scale}
 LANE_B
 )
 
-.options klu
+.options klu abstol=1e-10
 .control
 tran 1p $stop 0 1p
 let tlast = time[length(time) - 1]
