@@ -827,3 +827,36 @@ Word-clock buffer without supply pins
    the drawn layout, but a netlist comparison would fail and the
    power analysis left it out. The flow now connects the supply pins before
    it marks the cell.
+
+Second lane
+-----------
+
+Pair deck stopped at ss
+   The first pair bench at ss stopped at 6.48 ns of its 22 ns pair deck
+   with ngspice's time step too small (``signoff sim`` of bench ``pair`` at
+   commit 3812b28, schematic), while the same decks at tt and ff ran
+   through. ngspice named the branch current of the source on lane B's D1
+   trim line, which drives only gates and is judged against the absolute
+   current tolerance of 1 pA. Second-order gear passed that point but ran
+   at about a third of the speed, and an absolute current tolerance of
+   0.1 nA with the trapezoidal rule passed it at the same speed as before
+   (scratch copies of commit 8d33999 at ss). The pair bench's decks now use
+   0.1 nA, far below every device current that sets a figure. The tt and
+   ff runs at commit 67b1649 ran with the default tolerance.
+
+Pair bench over its CPU plan
+   The plan took the pair deck as twice the lane deck, but at tt it cost
+   2011 CPU s against 783 for lane A alone over the same 22 ns (``make pair``
+   at commit 67b1649, schematic). Twice the devices double each Newton
+   iteration, and both lanes together need about 1.5 times the iterations a
+   time point, because every node of both lanes must converge before ngspice
+   accepts the point. The bench took 92 CPU minutes at tt against 80. This is
+   open, and no attempt to cut it is recorded.
+
+Reset release without a current step
+   The reset-step deck was planned as the mode change that rings the shared
+   supply, but the lane's reset holds only the divider, so B's current moved
+   by -0.09 mA at tt and -0.27 mA at ff when B left reset (``make pair`` at
+   commit 67b1649). A lane powering up would step about 12 mA, and the lane
+   has no power-down state to release. This is open (pending
+   ``pair-power-step``).
