@@ -885,36 +885,36 @@ to A beside B. The eye height is the lower of the two data slicers' heights,
 each folded on its own clock crossings plus the aperture over the 256-bit
 window, and the margins are those of the same folds.
 
-Results
-~~~~~~~
+Crosstalk figures
+~~~~~~~~~~~~~~~~~
 
-.. table:: Pair bench (``signoff sim`` of bench ``pair``; tt and ff from ``make pair`` at commit 67b1649, ss from SS_RUN; schematic and model)
+.. table:: Pair bench (``signoff sim`` of bench ``pair``; tt and ff from ``make pair`` at commit 67b1649, ss from a copy of commit 8d33999 with the decks' 0.1 nA tolerance, ``signoff sim`` at ss; schematic and model)
 
    ===================================================  ============  ============  ============
    Figure                                               tt            ss            ff
    ===================================================  ============  ============  ============
-   worst alignment (offset, phase in eighths of a UI)   85, 2         SS_ALIGN      54, 4
-   spread of A's model eye height over the sweep (mV)   0.20          SS_SPREAD     0.16
-   codes of A and B                                     42, 51        SS_CODES      12, 28
-   errors/bits A, B in the pair deck                    0/264, 0/264  SS_BITS       0/264, 0/264
-   errors/bits A, B in the reset-step deck              0/288, 0/264  SS_STEPBITS   0/288, 0/264
-   A's eye height alone, beside B (mV)                  320.7, 318.1  SS_HEIGHTS    325.3, 322.3
-   fall of A's eye height (%, limit 25)                 0.82          SS_FALL       0.92
-   change of height, deck and model (mV)                -2.62, -2.41  SS_SHIFTS     -2.99, -2.64
-   height agreement (limit 1)                           0.21          SS_AGREE      0.35
-   margin change, model less deck (ps, limit 0.5)       -0.12 to      SS_MARGINS    -0.06 to
-                                                        0.15                        0.12
-   die supply mean alone, beside B (V)                  0.6950,       SS_DIE        0.7299,
-                                                        0.6918                      0.7263
-   replayed supply against the pair deck, largest (mV)  0.46          SS_SUPPLY     0.65
-   B's current step at its release (mA)                 -0.09         SS_STEP       -0.27
+   worst alignment (offset, phase in eighths of a UI)   85, 2         24, 1         54, 4
+   spread of A's model eye height over the sweep (mV)   0.20          0.40          0.16
+   codes of A and B                                     42, 51        40, 44        12, 28
+   errors/bits A, B in the pair deck                    0/264, 0/264  0/264, 0/264  0/264, 0/264
+   errors/bits A, B in the reset-step deck              0/288, 0/264  0/288, 0/264  0/288, 0/264
+   A's eye height alone, beside B (mV)                  320.7, 318.1  270.9, 268.2  325.3, 322.3
+   fall of A's eye height (%, limit 25)                 0.82          0.99          0.92
+   change of height, deck and model (mV)                -2.62, -2.41  -2.67, -2.15  -2.99, -2.64
+   height agreement (limit 1)                           0.21          0.52          0.35
+   margin change, model less deck (ps, limit 0.5)       -0.12 to      -0.22 to      -0.06 to
+                                                        0.15          0.34          0.12
+   die supply mean alone, beside B (V)                  0.6950,       0.6600,       0.7299,
+                                                        0.6918        0.6570        0.7263
+   replayed supply against the pair deck, largest (mV)  0.46          0.29          0.65
+   B's current step at its release (mA)                 -0.09         -0.09         -0.27
    ===================================================  ============  ============  ============
 
 Almost all of the crosstalk comes through the supply. B's 12 to 13 mA lowers
-the die supply by about 3.5 mV, which narrows the LA's levels, while the pad
-coupling moves A's model eye by under 0.4 mV over all alignments. The model
-follows the deck's change of eye height within 0.21 to SS_AGREE_MAX of its
-allowance and each margin change within 0.15 ps.
+the die supply by 3.0 to 3.6 mV, which narrows the LA's levels, while the pad
+coupling moves A's model eye by at most 0.4 mV over all alignments. The model
+follows the deck's change of eye height within 0.21 to 0.52 of its
+allowance and each margin change within 0.34 ps.
 
 The lane's reset holds only the divider, so releasing B changes its current
 by less than 0.3 mA and rings nothing. The reset-step deck therefore shows
@@ -925,7 +925,7 @@ power-down state that the lane does not have (pending ``pair-power-step``).
 .. figure:: plots/pair_eye_ss.png
 
    Lane A's slicer input folded on the UI over the compared window, alone and
-   beside B (SS_RUN, schematic).
+   beside B (pair bench at ss, a copy of commit 8d33999 with the decks' 0.1 nA tolerance, schematic).
 
 Budgets
 -------

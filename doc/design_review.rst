@@ -568,8 +568,9 @@ item also stands in ``signoff/pending``.
      - The pair bench's alone deck and its crosstalk rows
        (``pair_eye_fall``, ``pair_eye_shift_agreement`` and the four margin
        rows) at ss in CI, and ``make pair`` at tt and ff. A's eye height
-       falls by 0.82, SS_FALL and 0.92% at tt, ss and ff (SS_RUN and
-       ``make pair`` at commit 67b1649, schematic). The reset-step deck runs,
+       falls by 0.82, 0.99 and 0.92% at tt, ss and ff (``make pair`` at
+       commit 67b1649 for tt and ff, a copy of commit 8d33999 with the
+       decks' 0.1 nA tolerance for ss, schematic). The reset-step deck runs,
        but the lane's reset holds only the divider, so B's current moves by
        less than 0.3 mA at its release and the 10 mA step of this finding is
        not produced (pending ``pair-power-step``).
@@ -582,7 +583,7 @@ item also stands in ``signoff/pending``.
        and the deck runs the worst alignment.
      - ``lanemodel pair-sweep`` in the pair bench prints the worst and best
        alignment and their spread (0.20 and 0.16 mV of A's model eye height
-       at tt and ff, SS_SPREAD mV at ss), and the decks run the worst. Its
+       at tt and ff, 0.40 mV at ss), and the decks run the worst. Its
        pick of the worst and best is a model test.
    * - R37
      - high
