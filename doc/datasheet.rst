@@ -888,7 +888,7 @@ window, and the margins are those of the same folds.
 Crosstalk figures
 ~~~~~~~~~~~~~~~~~
 
-.. table:: Pair bench (``signoff sim`` of bench ``pair``; tt and ff from ``make pair`` at commit 67b1649, ss from a copy of commit 8d33999 with the decks' 0.1 nA tolerance, ``signoff sim`` at ss; schematic and model)
+.. table:: Pair bench (bench ``pair``; tt and ff from ``make pair`` at commit 67b1649, ss from the CI run at commit f1fdc5c; schematic and model)
 
    ===================================================  ============  ============  ============
    Figure                                               tt            ss            ff
@@ -925,7 +925,7 @@ power-down state that the lane does not have (pending ``pair-power-step``).
 .. figure:: plots/pair_eye_ss.png
 
    Lane A's slicer input folded on the UI over the compared window, alone and
-   beside B (pair bench at ss, a copy of commit 8d33999 with the decks' 0.1 nA tolerance, schematic).
+   beside B (pair bench at ss, CI run at commit f1fdc5c, schematic).
 
 Budgets
 -------
@@ -982,7 +982,11 @@ its pair deck costs 2.6 times the alone deck rather than twice. With 3,358
 devices every Newton iteration evaluates twice the devices, and every time
 point takes about 1.5 times the iterations (scratch decks of 1.5 ns at ss:
 5,488 iterations for 1,802 points with lane A alone, 8,190 for 1,802 with
-both lanes). CI runs the pair bench at ss only. CI_PAIR_SENTENCE
+both lanes). CI runs the pair bench at ss only. In the CI run at commit f1fdc5c it took
+2870 s and 5490 CPU s of ngspice there, and it started 30 minutes in,
+because sign-off starts the benches in the order of the rows and the
+pair's rows follow the specification's. CI took 97 minutes in all, over
+the hour that it is held to (pending ``pair-cpu-budget``).
 
 The lane deck of 1,679 devices cost 2.56, 2.45 and 2.59 CPU s a bit at tt, ss
 and ff in that run (``cpu_s_per_bit``). The block stage's lane start deck,

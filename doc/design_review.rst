@@ -569,8 +569,8 @@ item also stands in ``signoff/pending``.
        (``pair_eye_fall``, ``pair_eye_shift_agreement`` and the four margin
        rows) at ss in CI, and ``make pair`` at tt and ff. A's eye height
        falls by 0.82, 0.99 and 0.92% at tt, ss and ff (``make pair`` at
-       commit 67b1649 for tt and ff, a copy of commit 8d33999 with the
-       decks' 0.1 nA tolerance for ss, schematic). The reset-step deck runs,
+       commit 67b1649 for tt and ff, the CI run at commit f1fdc5c for ss,
+       schematic). The reset-step deck runs,
        but the lane's reset holds only the divider, so B's current moves by
        less than 0.3 mA at its release and the 10 mA step of this finding is
        not produced (pending ``pair-power-step``).

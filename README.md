@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit 3ea944d on 2026-12-23 with an empty HOME. The run took 47 minutes on the 8-core machine, with four crossed-corner lane runs at the lowest priority beside it: 1638 s for the rows and 1003 s for the nine faults, each caught. Every row passed except three, which stand in `signoff/pending` with their figures: the flow's KLayout markers (2, both inside the kit's own DFFASRHQNx1 cell), the offset loop's time constants in the logic's wait at ss (4.02 against 5), and the estimated error rate under jitter at tt and ss, where one of the four jitter start phases ends in a failed PRBS check after acquisition. The lane, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, eye agreement, margin differences and replayed supply come from the lane model against the transistor lane, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit f1fdc5c on 2026-12-23 with an empty HOME. The run took 97 minutes on the 8-core machine, over the hour that CI is held to: 4436 s for the rows and 1126 s for the ten faults, each caught. The pair bench at ss was its critical path, because sign-off starts the benches in the order of the rows and the pair's rows come after the specification's, so it started 30 minutes in and took 48 minutes (5490 CPU s of ngspice). Every row passed except three, which stand in `signoff/pending` with their figures: the flow's KLayout markers (2, both inside the kit's own DFFASRHQNx1 cell), the offset loop's time constants in the logic's wait at ss (4.02 against 5), and the estimated error rate under jitter at tt and ss, where one of the four jitter start phases ends in a failed PRBS check after acquisition. The lane, pair, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, eye agreement, margin differences, replayed supply and the pair's agreement on the crosstalk come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.0214 | ns | tt | 0.0214 | 0.0214 | met |
 | phase margin of the TIA's shunt loop with every other loop closed, the least of the differential loop, the same with the LA load doubled and the common-mode loop, from Tian's double injection | at least 45 | 52.189 | degrees | ff | 52.189 | 69.986 | met on the schematic |
 | failed known-answer tests of the lane model, the lane's stream map, clock shift and analysis among them | at most 0 | 0 |  | tt | 0 | 0 | met |
-| tests run by that bench | at least 210 | 233 |  | tt | 233 | 233 | met |
+| tests run by that bench | at least 210 | 311 |  | tt | 311 | 311 | met |
 | the logic's default wait after cal_en falls, the reset value of offset_wait in words of 2 ns, over the LA offset loop's time constant read from the 1/e point of the slicer-side error's decay | at least 5 | 4.017 | time constants | ss | 4.017 | 25.3 | missed on the schematic |
 | early time margin of data slicer D0 on the model's training run less that on the transistor lane, each eye folded on every clk_d crossing of the compared window plus the aperture | at least -2, at most 2 | 0.19848 | ps | tt | -0.16903 | 0.19848 | met on the schematic |
 | late time margin of data slicer D0 on the model's training run less that on the transistor lane, each eye folded on every clk_d crossing of the compared window plus the aperture | at least -2, at most 2 | 1.3486 | ps | ff | 0.090693 | 1.3486 | met on the schematic |
@@ -59,10 +59,24 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | eye width of data slicer D1 on the model less that on the transistor lane, folded the same way; the width is the sum of the two margins, so two margin differences within 2 ps bound it by 4 ps | at least -4, at most 4 | 1.2523 | ps | ff | 0.2667 | 1.2523 | met on the schematic |
 | largest difference between the die supply that the model replays and the transistor lane's over the compared window; 1 mV moves a clock edge by 0.06 ps at ss and the LA's swing by 0.24% | at most 1 | 0.5843 | mV | ff | 0.12966 | 0.5843 | met on the schematic |
 | peak-to-peak die supply that the model replays less the transistor lane's over the compared window | at least -1, at most 1 | 0.39792 | mV | ff | -0.017576 | 0.39792 | met on the schematic |
+| bit errors of lane A in the two-lane deck at the alignment of B that the model finds worst for A | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
+| bits of lane A compared in that deck | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
+| bit errors of lane B in the two-lane deck at the alignment of B that the model finds worst for A | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
+| bits of lane B compared in that deck | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
+| bit errors of lane A in the two-lane deck in which B leaves reset inside A's window | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
+| bits of lane A compared in that deck, B's from its release plus 2.5 ns | at least 254 | 288 | bits | ss | 288 | 288 | met on the schematic |
+| bit errors of lane B in the two-lane deck in which B leaves reset inside A's window | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
+| bits of lane B compared in that deck, B's from its release plus 2.5 ns | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
+| fall of lane A's slicer-input eye height, the lower of its two data slicers' on their own instants, from A alone at the same codes to A beside B | at most 25 | 0.985 | % | ss | 0.985 | 0.985 | met on the schematic |
+| the model's change of that eye height from A alone to A beside B less the deck's, over the larger of 30% of the deck's change and 1 mV | at most 1 | 0.522 |  | ss | 0.522 | 0.522 | met on the schematic |
+| the model's change of data slicer D0's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.343 | ps | ss | 0.343 | 0.343 | met on the schematic |
+| the model's change of data slicer D0's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.222 | ps | ss | -0.222 | -0.222 | met on the schematic |
+| the model's change of data slicer D1's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.307 | ps | ss | 0.307 | 0.307 | met on the schematic |
+| the model's change of data slicer D1's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.216 | ps | ss | -0.216 | -0.216 | met on the schematic |
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 23 to 28 CPU minutes of ngspice a corner with its block stage and training run in the CI run above, and `make check` took 50 minutes on 8 cores in the CI run above, with the corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 23 to 28 CPU minutes of ngspice a corner with its block stage and training run in the CI run above, and `make check` took 97 minutes on 8 cores in the CI run above, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
