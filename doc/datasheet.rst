@@ -830,7 +830,7 @@ Coupling paths
    ==================  ===========================================  =====================================================
    Path                Value                                         In the model
    ==================  ===========================================  =====================================================
-   shared supply       B draws 12.6 mA at ss beside A's 12.6 mA     die supply replayed from both lanes' currents
+   shared supply       12.6 mA a lane at ss                         die supply replayed from both lanes' currents
    pads                1.5 fF from B's illuminated pad to A's       coupled current through the measured pad response
                        shielded pad, times ``cap_scale``
    substrate           not modelled                                 none
@@ -844,7 +844,9 @@ coplanar strips of width w = 50 um and gap s = 100 um, with k = s / (s + 2w)
 below, air above), the pads couple by 1.39 fF over their 50 um length. The
 grounded substrate under the pads takes field from the gap, so this is an
 upper estimate, and the bench uses 1.5 fF scaled by ``cap_scale``. Coupling
-through the substrate is not modelled.
+through the substrate is not modelled. Each lane drew 12.6 mA on average
+over the compared window at ss (pair deck of the CI run at commit f1fdc5c,
+schematic).
 
 The pair's block stage measures three responses on the front end with its
 detector, pads, TIA, LA and slicer loads: the pad voltages for the pattern
@@ -856,7 +858,7 @@ capacitance and adds its response at the TIA output ahead of the LA stages,
 so that the LA limits the coupled signal together with the lane's own. The
 supply is replayed from the one-lane block stage's lane current, drawn
 twice: B takes the same clocks, and its data current differs from A's by
-about 0.1 mA.
+about 0.1 mA (an estimate of the design review, R35, not simulated).
 
 Floorplan
 ~~~~~~~~~

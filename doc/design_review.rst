@@ -583,7 +583,8 @@ item also stands in ``signoff/pending``.
        and the deck runs the worst alignment.
      - ``lanemodel pair-sweep`` in the pair bench prints the worst and best
        alignment and their spread (0.20 and 0.16 mV of A's model eye height
-       at tt and ff, 0.40 mV at ss), and the decks run the worst. Its
+       at tt and ff, 0.40 mV at ss, model on the schematic's
+       parameters, same runs as R35), and the decks run the worst. Its
        pick of the worst and best is a model test.
    * - R37
      - high
