@@ -90,7 +90,7 @@ let corner_mhz = corner / 1e6
 echo "settle_corner_mhz = $&corner_mhz"
 echo "settle_tau_ac_ns = $&tau_ac_ns"
 
-tran 10p 2200n 0 200p
+tran 10p 2400n 0 200p
 let tlast = time[length(time) - 1]
 echo "tlast_ns = $&tlast"
 let output = v(outp) - v(outn)

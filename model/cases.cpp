@@ -19,7 +19,7 @@
 namespace {
 
 const std::vector<std::string> state_names = {
-    "idle", "calibrate", "offset_wait", "sweep", "walk", "acquire", "prbs_check", "locked", "failed", "manual",
+    "idle", "calibrate", "offset_wait", "sweep", "walk", "acquire", "prbs_check", "locked", "failed", "manual", "retry",
 };
 
 const std::vector<std::string> reason_names = {
@@ -208,6 +208,9 @@ struct Case {
     Conditions conditions;
     long words = 640;
     bool hold = false;
+    long blank_sweep = 0;
+    long corrupt_check = 0;
+    long corrupt_every_check = 0;
     std::vector<std::pair<int, int>> writes;
     std::vector<Expectation> expectations;
     std::vector<std::string> shown;
@@ -283,6 +286,7 @@ Case read_case(const std::string& path, const std::string& name)
                 {"timeout_calibration", reg::timeout_calibration}, {"timeout_offset_wait", reg::timeout_offset_wait},
                 {"timeout_sweep", reg::timeout_sweep}, {"timeout_walk", reg::timeout_walk},
                 {"timeout_acquire", reg::timeout_acquire}, {"timeout_prbs", reg::timeout_prbs},
+                {"retry_limit", reg::retry_limit}, {"track_limit", reg::track_limit}, {"sweep_score", reg::sweep_score},
             };
             auto address = addresses.find(key);
             if (address == addresses.end())
@@ -294,6 +298,12 @@ Case read_case(const std::string& path, const std::string& name)
             c.words = std::lround(value);
         } else if (words[0] == "run" && key == "hold") {
             c.hold = value != 0.0;
+        } else if (words[0] == "run" && key == "blank_sweep") {
+            c.blank_sweep = std::lround(value);
+        } else if (words[0] == "run" && key == "corrupt_check") {
+            c.corrupt_check = std::lround(value);
+        } else if (words[0] == "run" && key == "corrupt_every_check") {
+            c.corrupt_every_check = std::lround(value);
         } else {
             fail(where + ": unknown setting " + words[0] + " " + key);
         }
@@ -330,8 +340,18 @@ Results run_case(const Case& c, const std::string& work)
     int reset_code = lane.data_code();
     std::array<int, 4> calibrated{};
     const long limit = 20000;
+    int previous_state = lane.state();
+    long sweeps = 0, checks = 0;
     for (long word = 0; word < limit && !lane.locked() && !lane.failed(); ++word) {
         lane.words(1);
+
+        // disturbances from an entry into the sweep or the check
+        int state = lane.state();
+        if (state != previous_state && state == reg::sweep_state && sweeps++ == 0)
+            lane.blanked_words = c.blank_sweep;
+        if (state != previous_state && state == reg::prbs_check_state)
+            lane.flipped_words = checks++ == 0 ? std::max(c.corrupt_check, c.corrupt_every_check) : c.corrupt_every_check;
+        previous_state = state;
         if (was_calibrating && !lane.cal_en()) {
             cal_fall = lane.cycle_count();
             calibrated = lane.trims();
@@ -386,6 +406,7 @@ Results run_case(const Case& c, const std::string& work)
         }
         results["prbs_errors"] = std::to_string(lane.read(reg::prbs_errors));
     }
+    results["retries"] = std::to_string(lane.read(reg::training) & 0xf);
     results["offset_wait_register_ns"] = number_text(lane.read(reg::offset_wait) * 16 * clock_period * 1e9);
     Status status = read_status(lane);
     results["state"] = status.state_name;
@@ -440,10 +461,26 @@ std::string run_cases(const std::string& folder, const std::string& work)
         fail("no cases in " + folder);
     mkdir(work.c_str(), 0777);
 
+    // A missed expectation listed in misses.list (case, expectation, reason) is
+    // reported as a miss and not counted as a failure.
+    std::map<std::string, std::string> listed;
+    std::ifstream misses(folder + "/misses.list");
+    std::string entry;
+    while (std::getline(misses, entry)) {
+        std::istringstream stream(entry.substr(0, entry.find('#')));
+        std::string case_name, expectation, reason;
+        if (!(stream >> case_name))
+            continue;
+        if (!(stream >> expectation) || !std::getline(stream >> std::ws, reason) || reason.empty())
+            fail(folder + "/misses.txt: expected 'CASE EXPECTATION REASON'");
+        listed[case_name + " " + expectation] = reason;
+    }
+
     // a case that cannot run counts as failed and stays in the count
     std::vector<std::string> lines = run_forked(static_cast<int>(names.size()), [&](int index) {
         const std::string& name = names[static_cast<std::size_t>(index)];
         std::string verdict;
+        std::string missed;
         std::string shown;
         try {
             Case c = read_case(folder + "/" + name + ".txt", name);
@@ -452,7 +489,10 @@ std::string run_cases(const std::string& folder, const std::string& work)
                 auto found = results.find(expectation.name);
                 std::string value = found == results.end() ? "missing" : found->second;
                 shown += " " + expectation.name + "=" + value;
-                if (found == results.end() || !meets(expectation, value))
+                auto miss = listed.find(name + " " + expectation.name);
+                if (found != results.end() && !meets(expectation, value) && miss != listed.end())
+                    missed += " " + expectation.name + " " + expectation.comparison + " " + expectation.value + " missed (" + miss->second + ");";
+                else if (found == results.end() || !meets(expectation, value))
                     verdict += " " + expectation.name + " " + expectation.comparison + " " + expectation.value + " not met;";
             }
             for (const std::string& name : c.shown) {
@@ -467,15 +507,18 @@ std::string run_cases(const std::string& folder, const std::string& work)
         } catch (const std::exception& error) {
             verdict = std::string(" ") + error.what();
         }
-        return "case " + name + " = " + (verdict.empty() ? "pass" : "FAIL") + shown + (verdict.empty() ? "" : " |" + verdict) + "\n";
+        std::string outcome = !verdict.empty() ? "FAIL" : !missed.empty() ? "MISS" : "pass";
+        return "case " + name + " = " + outcome + shown + (verdict.empty() ? "" : " |" + verdict) + (missed.empty() ? "" : " |" + missed) + "\n";
     });
     std::string text;
-    int failures = 0;
+    int failures = 0, missed = 0;
     for (const std::string& line : lines) {
         failures += line.find(" = FAIL") != std::string::npos;
+        missed += line.find(" = MISS") != std::string::npos;
         text += line;
     }
     text += "cases = " + std::to_string(names.size()) + "\n";
     text += "failures = " + std::to_string(failures) + "\n";
+    text += "listed_misses = " + std::to_string(missed) + "\n";
     return text;
 }

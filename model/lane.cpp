@@ -77,9 +77,19 @@ void Lane::read_outputs()
     calibrating = logic.cal_en();
 }
 
+// A bench can blank the slicers' outputs (no transitions) or flip one data bit
+// a word, for a number of words.
 void Lane::cycle()
 {
     Bundle fresh = sample_cycle();
+    if (blanked_words > 0)
+        fresh = Bundle{};
+    else if (flipped_words > 0 && count % 4 == 0)
+        fresh.d0q ^= 1;
+    if (count % 4 == 3) {
+        blanked_words = std::max(0L, blanked_words - 1);
+        flipped_words = std::max(0L, flipped_words - 1);
+    }
     logic.clock(pending);
     pending = fresh;
     read_outputs();

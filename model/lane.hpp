@@ -56,6 +56,7 @@ public:
     bool cal_en() const { return calibrating; }
     bool locked() const { return logic.locked(); }
     bool failed() const { return logic.failed(); }
+    int state() const { return logic.state(); }
     long cycle_count() const { return count; }
     double ripple_mv() const { return waveform.ripple_mv(); }
     Bundle sample_cycle();
@@ -66,6 +67,8 @@ public:
     Waveform waveform;
     Clocking clocking;
     bool record = false;
+    long blanked_words = 0;
+    long flipped_words = 0;
     std::vector<DataSample> samples;
     std::vector<double> unwrapped_codes;
 

@@ -1,6 +1,7 @@
 #include "logic.hpp"
 
 #include "Vlane_logic.h"
+#include "Vlane_logic___024root.h"
 #include "verilated.h"
 
 Logic::Logic() : top(std::make_unique<Vlane_logic>())
@@ -52,6 +53,9 @@ bool Logic::locked() const { return top->locked; }
 bool Logic::failed() const { return top->failed; }
 bool Logic::word_clk() const { return top->word_clk; }
 int Logic::read_data() const { return top->reg_read_data; }
+
+// the sequencer's state, for benches that act on a training step
+int Logic::state() const { return top->rootp->lane_logic__DOT__state; }
 
 int Logic::trim_bits(int slicer) const
 {

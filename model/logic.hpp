@@ -28,6 +28,7 @@ public:
     bool failed() const;
     bool word_clk() const;
     int read_data() const;
+    int state() const;
 
 private:
     std::unique_ptr<Vlane_logic> top;

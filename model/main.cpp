@@ -34,10 +34,12 @@ const char* usage = R"(usage: lanemodel SUBCOMMAND OPTIONS
         [--eye-bits N] [--sweep-file F]
         (lane A's eye height and least data-slicer margin at the given code and
         trims, for lane B at every offset 0 to 126 and phase k/8 of a UI)
-  jtol --params DIR --margin-gaps F
+  jtol --params DIR --margin-gaps F [--phases N]
         (with DIR/clock_mismatch.txt and clock_mismatch_figures.txt; F holds the
         model's margin less the transistors' at the corner of DIR, and each
-        positive gap is taken off every data sample's margin)
+        positive gap is taken off every data sample's margin; the jitter starts
+        at N phases, 8 unless given, at +100 and at -100 ppm, and the
+        acquisition range is scanned without jitter in 50 ppm steps to 300)
   replay --file lane.txt --vth V --from T0 --to T1 --data-code C --trims a,b,c,d
   logic --cases DIR [--work DIR]
   synth --out DIR [key=value ...]
@@ -378,17 +380,48 @@ Tracking track(const Model& model, const Source& source, const MarginGaps& gaps)
     conditions.source = source;
     Lane lane(model, conditions);
     Lock lock = run_to_lock(lane, lock_word_limit);
+    double retries = lane.read(reg::training) & 0xf;
     // a lane that never locks delivers no data, so every decision counts as a
     // coin toss, and the lock time is printed as the whole wait
     if (!lock.locked)
         return {std::log10(0.5), 0.0, 0.0, 0.0, lock_word_limit * 16 * clock_period * 1e6, 0.0, lane.ripple_mv(), 0.0,
-                0.0, 1.0};
+                0.0, 1.0, retries};
     lane.record = true;
     lane.words(tracking_words);
     double rj_ps = lane_rj_ps(model, lane);
     Analysis analysis = analyse(lane, rj_ps, gaps);
     return {analysis.log10_error_rate, analysis.margin_sigma, analysis.peak_phase_error_ps, analysis.mean_phase_error_ps,
-            lock.lock_us, rj_ps, lane.ripple_mv(), static_cast<double>(analysis.wrong), static_cast<double>(analysis.samples)};
+            lock.lock_us, rj_ps, lane.ripple_mv(), static_cast<double>(analysis.wrong), static_cast<double>(analysis.samples),
+            0.0, retries};
+}
+
+// one run from reset to lock at a frequency offset, without jitter
+struct Acquisition {
+    double ppm;
+    bool locked;
+    double lock_us;
+    int retries;
+};
+
+Acquisition acquire(const Model& model, double ppm)
+{
+    Conditions conditions;
+    conditions.source = Source{ppm, 0.0, 0.0, 0.0};
+    Lane lane(model, conditions);
+    Lock lock = run_to_lock(lane, lock_word_limit);
+    return {ppm, lock.locked, lock.lock_us, lane.read(reg::training) & 0xf};
+}
+
+// the largest offset of one sign up to which every scanned offset locks
+double acquisition_range(const std::vector<Acquisition>& scan, double sign)
+{
+    double range = 0.0;
+    for (const Acquisition& point : scan)
+        if (point.ppm * sign > 0.0 && !point.locked)
+            return range;
+        else if (point.ppm * sign > 0.0)
+            range = std::fabs(point.ppm);
+    return range;
 }
 
 // the clock table carries the worst seed of the clock-path mismatch run
@@ -396,59 +429,113 @@ std::string run_jtol(Options& options)
 {
     std::string folder = options.text("params");
     std::string gaps_path = options.text("margin-gaps");
+    double phase_value = options.optional_number("phases").value_or(8.0);
     options.finish();
+    if (phase_value != std::round(phase_value) || phase_value < 1 || phase_value > 360)
+        fail("--phases must be a whole number from 1 to 360");
+    const int phases = static_cast<int>(phase_value);
     Parameters parameters = load_parameters(folder);
     MarginGaps gaps = read_margin_gaps(gaps_path, parameters.figures.corner);
     ClockMismatch mismatch = read_clock_mismatch(folder);
     apply_clock_mismatch(parameters, mismatch);
     Model model(std::move(parameters));
 
-    // four jitter start phases, then 100 ppm alone
+    // jitter start phases at +100 and -100 ppm, then 100 ppm alone, then the
+    // acquisition scan from the smallest offset out, each sign in turn
     const double pi = std::acos(-1.0);
-    const int phases = 4;
-    std::vector<std::string> texts = run_forked(phases + 1, [&](int k) {
-        Source source{100.0, k < phases ? 0.4 : 0.0, 4e6, 2.0 * pi * k / phases};
+    const double offsets[] = {100.0, -100.0};
+    const int jittered_runs = 2 * phases;
+    const int range_steps = 6;
+    const double range_step_ppm = 50.0;
+    std::vector<double> scan_ppm;
+    for (int k = 1; k <= range_steps; ++k)
+        for (double sign : {1.0, -1.0})
+            scan_ppm.push_back(sign * k * range_step_ppm);
+    const int tasks = jittered_runs + 1 + static_cast<int>(scan_ppm.size());
+    std::vector<std::string> texts = run_forked(tasks, [&](int k) {
+        char text[480];
+        if (k > jittered_runs) {
+            Acquisition a = acquire(model, scan_ppm[static_cast<std::size_t>(k - jittered_runs - 1)]);
+            std::snprintf(text, sizeof text, "%.17g %d %.17g %d", a.ppm, a.locked ? 1 : 0, a.lock_us, a.retries);
+            return std::string(text);
+        }
+        Source source{100.0, 0.0, 4e6, 0.0};
+        if (k < jittered_runs)
+            source = Source{offsets[k / phases], 0.4, 4e6, 2.0 * pi * (k % phases) / phases};
         Tracking t = track(model, source, gaps);
-        char text[440];
-        std::snprintf(text, sizeof text, "%.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g", t.log10_rate,
-                      t.sigma, t.peak, t.mean, t.lock_us, t.rj_ps, t.ripple_mv, t.wrong, t.samples, t.unlocked);
+        std::snprintf(text, sizeof text, "%.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g %.17g", t.log10_rate,
+                      t.sigma, t.peak, t.mean, t.lock_us, t.rj_ps, t.ripple_mv, t.wrong, t.samples, t.unlocked, t.retries);
         return std::string(text);
     });
     std::vector<Tracking> runs;
-    for (const std::string& text : texts) {
+    std::vector<Acquisition> scan;
+    for (int k = 0; k < tasks; ++k) {
+        const std::string& text = texts[static_cast<std::size_t>(k)];
+        if (k > jittered_runs) {
+            Acquisition a{};
+            int locked = 0;
+            if (std::sscanf(text.c_str(), "%lf %d %lf %d", &a.ppm, &locked, &a.lock_us, &a.retries) != 4)
+                fail("garbled result from a worker: " + text);
+            a.locked = locked != 0;
+            scan.push_back(a);
+            continue;
+        }
         Tracking t{};
-        if (std::sscanf(text.c_str(), "%lf %lf %lf %lf %lf %lf %lf %lf %lf %lf", &t.log10_rate, &t.sigma, &t.peak,
-                        &t.mean, &t.lock_us, &t.rj_ps, &t.ripple_mv, &t.wrong, &t.samples, &t.unlocked) != 10)
+        if (std::sscanf(text.c_str(), "%lf %lf %lf %lf %lf %lf %lf %lf %lf %lf %lf", &t.log10_rate, &t.sigma, &t.peak,
+                        &t.mean, &t.lock_us, &t.rj_ps, &t.ripple_mv, &t.wrong, &t.samples, &t.unlocked, &t.retries) != 11)
             fail("garbled result from a worker: " + text);
         runs.push_back(t);
     }
 
-    std::vector<Tracking> jittered(runs.begin(), runs.begin() + phases);
+    std::vector<Tracking> jittered(runs.begin(), runs.begin() + jittered_runs);
     Tracking worst = worst_tracking(jittered);
+    const Tracking& quiet = runs.back();
     std::string per_phase;
-    for (int k = 0; k < phases; ++k) {
+    for (int k = 0; k < jittered_runs; ++k) {
         const Tracking& t = runs[static_cast<std::size_t>(k)];
-        char text[200];
-        std::snprintf(text, sizeof text, "phase_%d = log10 ber %.1f, peak %.2f ps, mean %.2f ps, lock %.3f us, %.0f samples\n",
-                      k * 360 / phases, t.log10_rate, t.peak, t.mean, t.lock_us, t.samples);
+        char text[240];
+        std::snprintf(text, sizeof text,
+                      "phase_%+.0f_%g = log10 ber %.1f, peak %.2f ps, mean %.2f ps, lock %.3f us, %.0f retries, %.0f samples\n",
+                      offsets[k / phases], 360.0 * (k % phases) / phases, t.log10_rate, t.peak, t.mean, t.lock_us, t.retries,
+                      t.samples);
         per_phase += text;
     }
-    const Tracking& quiet = runs.back();
-    double unlocked = 0.0;
-    for (const Tracking& t : runs)
+    double unlocked = 0.0, lock_us = quiet.lock_us, retries = quiet.retries;
+    for (const Tracking& t : runs) {
         unlocked += t.unlocked;
+        lock_us = std::max(lock_us, t.lock_us);
+        retries = std::max(retries, t.retries);
+    }
+    std::string per_offset;
+    double scan_lock_us = 0.0, scan_retries = 0.0;
+    for (const Acquisition& a : scan) {
+        char text[160];
+        std::snprintf(text, sizeof text, "acquisition_%+.0f = %s, lock %.3f us, %d retries\n", a.ppm,
+                      a.locked ? "locked" : "not locked", a.lock_us, a.retries);
+        per_offset += text;
+        scan_lock_us = std::max(scan_lock_us, a.lock_us);
+        scan_retries = std::max(scan_retries, static_cast<double>(a.retries));
+    }
+    double range_up = acquisition_range(scan, 1.0), range_down = acquisition_range(scan, -1.0);
 
     std::string text = line("jtol_ber", std::pow(10.0, worst.log10_rate));
     text += line("jtol_log10_ber", worst.log10_rate);
     text += line("jtol_margin_sigma", worst.sigma);
     text += line("rj_ps", worst.rj_ps);
     text += line("ripple_mv", worst.ripple_mv);
-    text += line("lock_us", worst.lock_us);
+    text += line("lock_us", lock_us);
+    text += line("retries", retries, true);
+    text += line("jitter_phases", phases, true);
     text += line("peak_phase_error_ps", worst.peak);
     text += line("peak_phase_error_no_jitter_ps", quiet.peak);
     text += line("mean_phase_error_no_jitter_ps", quiet.mean);
     text += line("decision_errors", worst.wrong, true);
     text += line("unlocked_runs", unlocked, true);
+    text += line("acquisition_range_ppm", std::min(range_up, range_down));
+    text += line("acquisition_range_up_ppm", range_up);
+    text += line("acquisition_range_down_ppm", range_down);
+    text += line("acquisition_lock_us", scan_lock_us);
+    text += line("acquisition_retries", scan_retries, true);
     const char* gap_names[] = {"d0", "d1"};
     for (std::size_t s = 0; s < 2; ++s) {
         text += line(std::string("jtol_gap_") + gap_names[s] + "_early_ps", std::max(0.0, gaps.early[s]));
@@ -458,6 +545,7 @@ std::string run_jtol(Options& options)
     text += line("jtol_mismatch_sigma_mv", mismatch.sigma_mv);
     text += line("jtol_mismatch_largest_ps", largest_change_ps(mismatch));
     text += per_phase;
+    text += per_offset;
     text += assumptions_line();
     return text;
 }

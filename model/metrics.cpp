@@ -186,6 +186,7 @@ Tracking worst_tracking(const std::vector<Tracking>& runs)
         worst.sigma = std::min(worst.sigma, run.sigma);
         worst.peak = std::max(worst.peak, run.peak);
         worst.lock_us = std::max(worst.lock_us, run.lock_us);
+        worst.retries = std::max(worst.retries, run.retries);
         worst.rj_ps = std::max(worst.rj_ps, run.rj_ps);
         worst.ripple_mv = std::max(worst.ripple_mv, run.ripple_mv);
         worst.wrong += run.wrong;

@@ -35,6 +35,7 @@ double closest_margin(const std::vector<SampleMargin>& margins);
 struct Tracking {
     double log10_rate, sigma, peak, mean, lock_us, rj_ps, ripple_mv, wrong, samples;
     double unlocked = 0.0;
+    double retries = 0.0;
 };
 
 Tracking worst_tracking(const std::vector<Tracking>& runs);

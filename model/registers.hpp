@@ -11,17 +11,24 @@ constexpr int kp = 0x08;
 constexpr int ki = 0x09;
 constexpr int prbs_errors = 0x0b;
 constexpr int early_late = 0x0c;
+constexpr int sweep_result = 0x0d;
+constexpr int training = 0x0e;
 constexpr int calibration_dwell = 0x10;
 constexpr int offset_wait = 0x11;
 constexpr int sweep_dwell = 0x12;
 constexpr int cdr_settle = 0x13;
 constexpr int prbs_lock_run = 0x14;
+constexpr int prbs_check_length = 0x15;
+constexpr int prbs_error_limit = 0x16;
+constexpr int retry_limit = 0x17;
 constexpr int timeout_calibration = 0x18;
 constexpr int timeout_offset_wait = 0x19;
 constexpr int timeout_sweep = 0x1a;
 constexpr int timeout_walk = 0x1b;
 constexpr int timeout_acquire = 0x1c;
 constexpr int timeout_prbs = 0x1d;
+constexpr int track_limit = 0x1e;
+constexpr int sweep_score = 0x1f;
 
 // control bits
 constexpr int run = 1 << 0;
@@ -39,6 +46,8 @@ constexpr int failed_bit = 1 << 13;
 constexpr int prbs_locked_bit = 1 << 14;
 constexpr int sweep_found_bit = 1 << 15;
 
+constexpr int sweep_state = 3;
+constexpr int prbs_check_state = 6;
 constexpr int locked_state = 7;
 
 }

@@ -7,6 +7,7 @@ rtl/phase_step.sv
 rtl/cdr_loop.sv
 rtl/offset_cal.sv
 rtl/phase_sweep.sv
+rtl/track_detector.sv
 rtl/prbs_generator.sv
 rtl/prbs_checker.sv
 rtl/lane_registers.sv

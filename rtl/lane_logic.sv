@@ -35,8 +35,13 @@ module lane_logic (
   logic [15:0] prbs_lock_run, prbs_check_length, prbs_error_limit;
   logic [15:0] timeout_calibration, timeout_offset_wait, timeout_sweep;
   logic [15:0] timeout_walk, timeout_acquire, timeout_prbs;
+  logic [3:0] retry_limit, retries;
+  logic [9:0] track_limit;
+  logic [7:0] sweep_score;
+  logic tracking;
 
-  logic [3:0] state, fail_reason, range_flags;
+  logic [3:0] state /* verilator public_flat_rd */;
+  logic [3:0] fail_reason, range_flags;
   logic calibration_enable, calibration_busy, calibration_done;
   logic [5:0] cal_trim_d0, cal_trim_d1, cal_trim_e0, cal_trim_e1;
   logic sweep_enable, sweep_active, sweep_walking, sweep_done, sweep_found;
@@ -96,8 +101,12 @@ module lane_logic (
 
   phase_sweep sweep (
     .clock(word_clk), .reset_n(word_reset_n), .enable(sweep_enable), .dwell(sweep_dwell),
-    .vote, .start_code(phase[13:8]), .code(sweep_code), .active(sweep_active),
+    .score_min(sweep_score), .vote, .start_code(phase[13:8]), .code(sweep_code), .active(sweep_active),
     .walking(sweep_walking), .done(sweep_done), .found(sweep_found), .lock_code
+  );
+
+  track_detector track (
+    .clock(word_clk), .reset_n(word_reset_n), .enable(loop_run), .vote, .limit(track_limit), .tracking
   );
 
   prbs_generator generator (
@@ -114,11 +123,11 @@ module lane_logic (
   lane_sequencer sequencer (
     .clock(word_clk), .reset_n(word_reset_n), .run, .manual, .skip_calibration,
     .calibration_done, .range_flags, .sweep_walking, .sweep_done, .sweep_found,
-    .frequency_limit, .prbs_locked, .prbs_word_errors,
+    .frequency_limit, .tracking, .prbs_locked, .prbs_word_errors,
     .offset_wait, .cdr_settle, .prbs_check_length, .prbs_error_limit,
     .timeout_calibration, .timeout_offset_wait, .timeout_sweep, .timeout_walk,
-    .timeout_acquire, .timeout_prbs,
-    .state, .fail_reason, .calibration_enable, .sweep_enable, .loop_run, .locked, .failed
+    .timeout_acquire, .timeout_prbs, .retry_limit,
+    .state, .fail_reason, .retries, .calibration_enable, .sweep_enable, .loop_run, .locked, .failed
   );
 
   lane_registers registers (
@@ -126,13 +135,13 @@ module lane_logic (
     .write_data(reg_write_data), .read_data(reg_read_data),
     .state, .fail_reason, .range_flags, .locked, .failed, .prbs_locked, .prbs_word_errors,
     .vote, .phase, .frequency, .trim_d0, .trim_d1, .trim_e0, .trim_e1,
-    .sweep_found, .sweep_code(lock_code),
+    .sweep_found, .sweep_code(lock_code), .retries,
     .run, .hold, .manual, .prbs_self_test, .skip_calibration, .inject,
     .manual_code, .manual_trim_d0, .manual_trim_d1, .manual_trim_e0, .manual_trim_e1,
     .kp, .ki, .calibration_dwell, .offset_wait, .sweep_dwell, .cdr_settle,
     .prbs_lock_run, .prbs_check_length, .prbs_error_limit,
     .timeout_calibration, .timeout_offset_wait, .timeout_sweep, .timeout_walk,
-    .timeout_acquire, .timeout_prbs
+    .timeout_acquire, .timeout_prbs, .retry_limit, .track_limit, .sweep_score
   );
 
   // trims and cal_en leave from flops

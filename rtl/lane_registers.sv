@@ -23,6 +23,7 @@ module lane_registers (
   input  logic [5:0]         trim_e1,
   input  logic               sweep_found,
   input  logic [5:0]         sweep_code,
+  input  logic [3:0]         retries,
 
   // control
   output logic               run,
@@ -50,7 +51,10 @@ module lane_registers (
   output logic [15:0]        timeout_sweep,
   output logic [15:0]        timeout_walk,
   output logic [15:0]        timeout_acquire,
-  output logic [15:0]        timeout_prbs
+  output logic [15:0]        timeout_prbs,
+  output logic [3:0]         retry_limit,
+  output logic [9:0]         track_limit,
+  output logic [7:0]         sweep_score
 );
   localparam logic [4:0] CONTROL             = 5'h00;
   localparam logic [4:0] STATUS              = 5'h01;
@@ -66,6 +70,7 @@ module lane_registers (
   localparam logic [4:0] PRBS_ERRORS         = 5'h0b;
   localparam logic [4:0] EARLY_LATE          = 5'h0c;
   localparam logic [4:0] SWEEP_RESULT        = 5'h0d;
+  localparam logic [4:0] TRAINING            = 5'h0e;
   localparam logic [4:0] CALIBRATION_DWELL   = 5'h10;
   localparam logic [4:0] OFFSET_WAIT         = 5'h11;
   localparam logic [4:0] SWEEP_DWELL         = 5'h12;
@@ -73,12 +78,15 @@ module lane_registers (
   localparam logic [4:0] PRBS_LOCK_RUN       = 5'h14;
   localparam logic [4:0] PRBS_CHECK_LENGTH   = 5'h15;
   localparam logic [4:0] PRBS_ERROR_LIMIT    = 5'h16;
+  localparam logic [4:0] RETRY_LIMIT         = 5'h17;
   localparam logic [4:0] TIMEOUT_CALIBRATION = 5'h18;
   localparam logic [4:0] TIMEOUT_OFFSET_WAIT = 5'h19;
   localparam logic [4:0] TIMEOUT_SWEEP       = 5'h1a;
   localparam logic [4:0] TIMEOUT_WALK        = 5'h1b;
   localparam logic [4:0] TIMEOUT_ACQUIRE     = 5'h1c;
   localparam logic [4:0] TIMEOUT_PRBS        = 5'h1d;
+  localparam logic [4:0] TRACK_LIMIT         = 5'h1e;
+  localparam logic [4:0] SWEEP_SCORE         = 5'h1f;
 
   localparam logic signed [16:0] EARLY_LATE_MAX = 17'sd32767;
 
@@ -118,8 +126,8 @@ module lane_registers (
       kp                  <= 9'd64;
       ki                  <= 16'd2304;
       calibration_dwell   <= 16'd64;
-      offset_wait         <= 16'd512;
-      sweep_dwell         <= 16'd4;
+      offset_wait         <= 16'd640;
+      sweep_dwell         <= 16'd1;
       cdr_settle          <= 16'd256;
       prbs_lock_run       <= 16'd16;
       prbs_check_length   <= 16'd1024;
@@ -130,6 +138,9 @@ module lane_registers (
       timeout_walk        <= 16'd64;
       timeout_acquire     <= 16'd1024;
       timeout_prbs        <= 16'd4096;
+      retry_limit         <= 4'd3;
+      track_limit         <= 10'd416;
+      sweep_score         <= 8'd64;
       prbs_errors         <= '0;
       early_late          <= '0;
     end else begin
@@ -178,6 +189,9 @@ module lane_registers (
           TIMEOUT_WALK:        timeout_walk <= write_data;
           TIMEOUT_ACQUIRE:     timeout_acquire <= write_data;
           TIMEOUT_PRBS:        timeout_prbs <= write_data;
+          RETRY_LIMIT:         retry_limit <= write_data[3:0];
+          TRACK_LIMIT:         track_limit <= write_data[9:0];
+          SWEEP_SCORE:         sweep_score <= write_data[7:0];
           default: ;
         endcase
     end
@@ -199,6 +213,7 @@ module lane_registers (
       PRBS_ERRORS:         read_next = prbs_errors;
       EARLY_LATE:          read_next = early_late;
       SWEEP_RESULT:        read_next = {10'b0, sweep_code};
+      TRAINING:            read_next = {12'b0, retries};
       CALIBRATION_DWELL:   read_next = calibration_dwell;
       OFFSET_WAIT:         read_next = offset_wait;
       SWEEP_DWELL:         read_next = sweep_dwell;
@@ -212,6 +227,9 @@ module lane_registers (
       TIMEOUT_WALK:        read_next = timeout_walk;
       TIMEOUT_ACQUIRE:     read_next = timeout_acquire;
       TIMEOUT_PRBS:        read_next = timeout_prbs;
+      RETRY_LIMIT:         read_next = {12'b0, retry_limit};
+      TRACK_LIMIT:         read_next = {6'b0, track_limit};
+      SWEEP_SCORE:         read_next = {8'b0, sweep_score};
       default:             read_next = '0;
     endcase
 

@@ -10,6 +10,7 @@ module lane_sequencer (
   input  logic        sweep_done,
   input  logic        sweep_found,
   input  logic        frequency_limit,
+  input  logic        tracking,
   input  logic        prbs_locked,
   input  logic [5:0]  prbs_word_errors,
   input  logic [15:0] offset_wait,
@@ -22,8 +23,10 @@ module lane_sequencer (
   input  logic [15:0] timeout_walk,
   input  logic [15:0] timeout_acquire,
   input  logic [15:0] timeout_prbs,
+  input  logic [3:0]  retry_limit,
   output logic [3:0]  state,
   output logic [3:0]  fail_reason,
+  output logic [3:0]  retries,
   output logic        calibration_enable,
   output logic        sweep_enable,
   output logic        loop_run,
@@ -40,6 +43,7 @@ module lane_sequencer (
   localparam logic [3:0] LOCKED      = 4'd7;
   localparam logic [3:0] FAILED      = 4'd8;
   localparam logic [3:0] MANUAL      = 4'd9;
+  localparam logic [3:0] RETRY       = 4'd10;
 
   localparam logic [3:0] NO_FAILURE            = 4'd0;
   localparam logic [3:0] CALIBRATION_TIMEOUT   = 4'd1;
@@ -52,7 +56,7 @@ module lane_sequencer (
   localparam logic [3:0] PRBS_TIMEOUT          = 4'd8;
   localparam logic [3:0] PRBS_ERRORS           = 4'd9;
 
-  logic [3:0]  next_state, next_reason;
+  logic [3:0]  next_state, next_reason, failure;
   logic [15:0] timer, window;
   logic [16:0] error_sum, error_sum_next;
   logic        checking;
@@ -66,6 +70,7 @@ module lane_sequencer (
   always_comb begin
     next_state  = state;
     next_reason = fail_reason;
+    failure     = NO_FAILURE;
 
     if (manual)
       next_state = MANUAL;
@@ -99,44 +104,53 @@ module lane_sequencer (
           if (timer >= timeout_sweep) begin
             next_state  = FAILED;
             next_reason = SWEEP_TIMEOUT;
-          end else if (sweep_done && !sweep_found) begin
-            next_state  = FAILED;
-            next_reason = SWEEP_NO_LOCK_POINT;
-          end else if (sweep_walking || sweep_done)
+          end else if (sweep_done && !sweep_found)
+            failure = SWEEP_NO_LOCK_POINT;
+          else if (sweep_walking || sweep_done)
             next_state = WALK;
 
         WALK:
           if (timer >= timeout_walk) begin
             next_state  = FAILED;
             next_reason = WALK_TIMEOUT;
-          end else if (sweep_done && !sweep_found) begin
-            next_state  = FAILED;
-            next_reason = SWEEP_NO_LOCK_POINT;
-          end else if (sweep_done)
+          end else if (sweep_done && !sweep_found)
+            failure = SWEEP_NO_LOCK_POINT;
+          else if (sweep_done)
             next_state = ACQUIRE;
 
-        // the settle time is over once the integrator is off its limit
+        // the check waits until the loop tracks and its integrator is off its limit
         ACQUIRE:
-          if (timer >= timeout_acquire) begin
-            next_state  = FAILED;
-            next_reason = ACQUIRE_TIMEOUT;
-          end else if (timer >= cdr_settle && !frequency_limit)
+          if (timer >= timeout_acquire)
+            failure = ACQUIRE_TIMEOUT;
+          else if (timer >= cdr_settle && tracking && !frequency_limit)
             next_state = PRBS_CHECK;
 
         PRBS_CHECK:
-          if (timer >= timeout_prbs) begin
-            next_state  = FAILED;
-            next_reason = PRBS_TIMEOUT;
-          end else if (checking && window + 16'd1 >= prbs_check_length) begin
-            if (error_sum_next > 17'(prbs_error_limit)) begin
-              next_state  = FAILED;
-              next_reason = PRBS_ERRORS;
-            end else
+          if (timer >= timeout_prbs)
+            failure = PRBS_TIMEOUT;
+          else if (checking && window + 16'd1 >= prbs_check_length) begin
+            if (error_sum_next > 17'(prbs_error_limit))
+              failure = PRBS_ERRORS;
+            else
               next_state = LOCKED;
           end
 
+        // one word with the sweep disabled, so that it starts afresh
+        RETRY:
+          next_state = SWEEP;
+
         default: ;
       endcase
+
+    // a failed acquisition trains again from the sweep, without calibration
+    if (failure != NO_FAILURE) begin
+      if (retries < retry_limit)
+        next_state = RETRY;
+      else begin
+        next_state  = FAILED;
+        next_reason = failure;
+      end
+    end
   end
 
   assign calibration_enable = state == CALIBRATE;
@@ -147,6 +161,7 @@ module lane_sequencer (
     if (!reset_n) begin
       state       <= IDLE;
       fail_reason <= NO_FAILURE;
+      retries     <= '0;
       timer       <= '0;
       window      <= '0;
       error_sum   <= '0;
@@ -156,6 +171,10 @@ module lane_sequencer (
     end else begin
       state       <= next_state;
       fail_reason <= next_reason;
+      if (state == IDLE || state == MANUAL)
+        retries <= '0;
+      else if (next_state == RETRY)
+        retries <= retries + 4'd1;
       locked      <= next_state == LOCKED;
       failed      <= next_state == FAILED;
 

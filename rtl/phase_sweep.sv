@@ -3,6 +3,7 @@ module phase_sweep (
   input  logic              reset_n,
   input  logic              enable,
   input  logic [15:0]       dwell,
+  input  logic [7:0]        score_min,
   input  logic signed [6:0] vote,
   input  logic [5:0]        start_code,
   output logic [5:0]        code,
@@ -27,7 +28,7 @@ module phase_sweep (
   logic signed [15:0] sum;
   logic signed [16:0] sum_next;
   logic signed [15:0] history [8];
-  logic signed [18:0] score, pushed_score, best_score;
+  logic signed [18:0] score, pushed_score;
   logic [5:0]  first_code, distance, pushed_code;
   logic        boundary, shaped, candidate;
 
@@ -45,9 +46,10 @@ module phase_sweep (
     score = (19'(history[4]) + 19'(history[5])) + (19'(history[6]) + 19'(history[7]))
             - ((19'(history[0]) + 19'(history[1])) + (19'(history[2]) + 19'(history[3])));
 
-  // the score and shape of a pushed code are registered, and the best score
-  // is compared a word later to keep the score's adders out of lock_code
-  assign candidate = compare && shaped && (!found || pushed_score > best_score);
+  // The first lock point ends the scan. Under a frequency offset the lock
+  // point drifts away from the code where it was seen, so a later and better
+  // one would be further from where the walk ends.
+  assign candidate = compare && shaped && !found && pushed_score >= $signed({11'b0, score_min});
   assign distance  = lock_code - code;
 
   // a vote belongs to the code set LATENCY words earlier
@@ -75,7 +77,6 @@ module phase_sweep (
       found           <= 1'b0;
       lock_code       <= '0;
       first_code      <= '0;
-      best_score      <= '0;
       for (int i = 0; i < LATENCY; i++)
         pipe[i] <= '0;
       for (int i = 0; i < 8; i++)
@@ -113,12 +114,6 @@ module phase_sweep (
       pushed_score <= score;
       pushed_code  <= first_code + 6'(pushed_position) - 6'd3;
 
-      if (candidate) begin
-        found      <= 1'b1;
-        best_score <= pushed_score;
-        lock_code  <= pushed_code;
-      end
-
       case (step)
         IDLE: begin
           step     <= SCANNING;
@@ -129,9 +124,13 @@ module phase_sweep (
           found    <= 1'b0;
         end
 
-        // one code a word, dwell words at each
+        // one code every dwell words
         SCANNING:
-          if (count + 16'd1 >= dwell) begin
+          if (candidate) begin
+            found     <= 1'b1;
+            lock_code <= pushed_code;
+            step      <= WALKING;
+          end else if (count + 16'd1 >= dwell) begin
             count <= '0;
             if (position == LAST_POSITION)
               step <= DRAINING;
@@ -143,11 +142,12 @@ module phase_sweep (
             count <= count + 16'd1;
 
         DRAINING:
-          if (!pipe[LATENCY-1][7] && !bin_valid && !evaluate && !compare)
-            if (found)
-              step <= WALKING;
-            else
-              step <= FINISHED;
+          if (candidate) begin
+            found     <= 1'b1;
+            lock_code <= pushed_code;
+            step      <= WALKING;
+          end else if (!pipe[LATENCY-1][7] && !bin_valid && !evaluate && !compare)
+            step <= FINISHED;
 
         // the short way round
         WALKING:
