@@ -129,6 +129,26 @@ pair: meas model
 	bash tools/pair_table.sh $(PAIR_RUNS) doc/pair_corners.txt $(PAIR_CORNERS) || status=1; \
 	exit $$status
 
+# the jitter run at 48 start phases of each sign at tt and ss, outside CI (CI runs
+# 8); each corner's model bench measures the parameters, and the table records
+# every phase whether or not it locks
+JITTER_CORNERS ?= tt ss
+JITTER_PHASES ?= 48
+JITTER_RUNS ?= build/jitter
+.PHONY: jitter-phases
+
+jitter-phases: meas model
+	@mkdir -p $(JITTER_RUNS); status=0; runs=""; \
+	for corner in $(JITTER_CORNERS); do \
+	  ( signoff sim signoff/lane.toml model --corner $$corner --out $(JITTER_RUNS)/model_$$corner > $(JITTER_RUNS)/model_$$corner.log 2>&1; \
+	    build/bin/lanemodel jtol --params $(JITTER_RUNS)/model_$$corner/spec/model/$$corner/params \
+	      --margin-gaps model/margin_gaps.txt --phases $(JITTER_PHASES) > $(JITTER_RUNS)/jitter_$$corner.txt ) & \
+	  runs="$$runs $$!"; \
+	done; \
+	for run in $$runs; do wait $$run || status=1; done; \
+	bash tools/jitter_table.sh $(JITTER_RUNS) doc/jitter_phases.txt $(JITTER_CORNERS) || status=1; \
+	exit $$status
+
 # lane A's eye alone and beside B from a pair run (PAIR_RUN)
 .PHONY: pair-plot
 
