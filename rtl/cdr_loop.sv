@@ -4,6 +4,7 @@ module cdr_loop (
   input  logic               up,
   input  logic               down,
   input  logic               hold,
+  input  logic               integrate,
   input  logic               load,
   input  logic [5:0]         load_code,
   input  logic [8:0]         kp,
@@ -103,12 +104,12 @@ module cdr_loop (
         edge_select <= hold ? edge_fixed : edge_level;
       end else if (up) begin
         phase       <= phase_up;
-        frequency   <= frequency_up;
+        frequency   <= integrate ? frequency_up : frequency;
         data_select <= data_up;
         edge_select <= edge_up;
       end else begin
         phase       <= phase_down;
-        frequency   <= frequency_down;
+        frequency   <= integrate ? frequency_down : frequency;
         data_select <= data_down;
         edge_select <= edge_down;
       end

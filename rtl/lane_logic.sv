@@ -46,7 +46,7 @@ module lane_logic (
   logic [5:0] cal_trim_d0, cal_trim_d1, cal_trim_e0, cal_trim_e1;
   logic sweep_enable, sweep_active, sweep_walking, sweep_done, sweep_found;
   logic [5:0] sweep_code, lock_code;
-  logic loop_run, loop_hold, loop_load;
+  logic loop_run, loop_integrate, loop_hold, loop_load;
   logic [5:0] load_code;
   logic [13:0] phase;
   logic [15:0] frequency;
@@ -85,7 +85,7 @@ module lane_logic (
 
   cdr_loop loop (
     .clock(word_clk), .reset_n(word_reset_n), .up(vote_up), .down(vote_down),
-    .hold(loop_hold), .load(loop_load),
+    .hold(loop_hold), .integrate(loop_integrate), .load(loop_load),
     .load_code, .kp, .ki, .phase, .frequency_readback(frequency), .frequency_limit,
     .data_select(seld), .edge_select(sele)
   );
@@ -127,7 +127,7 @@ module lane_logic (
     .offset_wait, .cdr_settle, .prbs_check_length, .prbs_error_limit,
     .timeout_calibration, .timeout_offset_wait, .timeout_sweep, .timeout_walk,
     .timeout_acquire, .timeout_prbs, .retry_limit,
-    .state, .fail_reason, .retries, .calibration_enable, .sweep_enable, .loop_run, .locked, .failed
+    .state, .fail_reason, .retries, .calibration_enable, .sweep_enable, .loop_run, .loop_integrate, .locked, .failed
   );
 
   lane_registers registers (

@@ -30,6 +30,7 @@ module lane_sequencer (
   output logic        calibration_enable,
   output logic        sweep_enable,
   output logic        loop_run,
+  output logic        loop_integrate,
   output logic        locked,
   output logic        failed
 );
@@ -44,6 +45,10 @@ module lane_sequencer (
   localparam logic [3:0] FAILED      = 4'd8;
   localparam logic [3:0] MANUAL      = 4'd9;
   localparam logic [3:0] RETRY       = 4'd10;
+
+  // the loop pulls in on its proportional path first, so that the integrator
+  // does not wind up while the phase error is large
+  localparam logic [15:0] PULL_IN = 16'd64;
 
   localparam logic [3:0] NO_FAILURE            = 4'd0;
   localparam logic [3:0] CALIBRATION_TIMEOUT   = 4'd1;
@@ -156,6 +161,7 @@ module lane_sequencer (
   assign calibration_enable = state == CALIBRATE;
   assign sweep_enable       = state == SWEEP || state == WALK;
   assign loop_run           = state == ACQUIRE || state == PRBS_CHECK || state == LOCKED;
+  assign loop_integrate     = state != ACQUIRE || timer >= PULL_IN;
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
