@@ -223,15 +223,23 @@ State  Name         Leaves when                                                 
 0      idle         ``run`` is set                                                                            none
 1      calibrate    the search is done (reason 2 if a range flag is set)                                      TIMEOUT_CALIBRATION   1
 2      offset wait  OFFSET_WAIT words after ``cal_en`` fell                                                   TIMEOUT_OFFSET_WAIT   3
-3      sweep        all codes visited (reason 5 if no lock point)                                             TIMEOUT_SWEEP         4
-4      walk         the chosen code is reached                                                                TIMEOUT_WALK          6
-5      acquire      CDR_SETTLE words have passed and the integrator is off its limit                          TIMEOUT_ACQUIRE       7
+3      sweep        a lock point is found, or all codes are visited (reason 5 if none)                        TIMEOUT_SWEEP         4
+4      walk         the lock point's code is reached                                                          TIMEOUT_WALK          6
+5      acquire      CDR_SETTLE words have passed, the loop tracks and the integrator is off its limit         TIMEOUT_ACQUIRE       7
 6      PRBS check   the checker locked, then PRBS_CHECK_LENGTH words with at most PRBS_ERROR_LIMIT errors     TIMEOUT_PRBS          8
                     (reason 9 otherwise)
 7      locked       ``run`` cleared or ``manual`` set                                                         none, tracking
 8      failed       ``run`` cleared or ``manual`` set                                                         none
 9      manual       ``manual`` cleared                                                                        none
+10     retry        one word, with the sweep disabled so that it starts again                                 none
 =====  ===========  ========================================================================================  ====================  ======
+
+Reasons 5, 7, 8 and 9 end an acquisition, not the training. While fewer than
+RETRY_LIMIT retries have been made, the sequencer passes through state 10 and
+trains again from the sweep, without calibrating again, and TRAINING counts
+the retry. Only the last failure sets ``failed`` and its reason. A retry after
+a failed check costs about 1,600 words (3.2 us). Without one, the lane locks
+about 2,290 words (4.6 us) after reset.
 
 The offset search runs on all four slicers at once, by successive
 approximation on the offset-binary code u = trim + 32 from bit 5 down. Each
@@ -242,13 +250,28 @@ then still below the input. A search that ends at u = 0, 1 or 63 sets that
 slicer's range flag and fails calibration with reason 2. The residual offset
 lies between zero and one trim step below zero.
 
-The sweep steps the data code by one every SWEEP_DWELL words over 71 codes and
-sums the net vote at each code, credited to the code set 6 words earlier to
-cover the pipeline. Every code c with an up sum at c - 1 and a down or zero
-sum at c is a candidate, scored by the sum of the four codes before it less
-the sum of the four from it. The best candidate is the lock point, the first
-one on a tie. The logic walks there one code a word and hands over to the
-loop.
+The sweep steps the data code by one every SWEEP_DWELL words over up to 71
+codes and sums the net vote at each code, credited to the code set 6 words
+earlier to cover the pipeline. A code c with an up sum at c - 1 and a down or
+zero sum at c is a candidate, scored by the sum of the four codes before it
+less the sum of the four from it. The first candidate scoring at least
+SWEEP_SCORE is the lock point and ends the scan, and the logic walks back to
+it one code a word and hands over to the loop. The lock point drifts during
+the scan, so the scan stops early rather than search for a better one.
+At one word a code the sweep covers 41 codes of phase against the data (one
+UI is 32) when the data drifts 0.42 code a word the same way, the most that
+100 ppm and the specified jitter give together, and 101 codes when it drifts
+the other way.
+
+For the first 64 words of the acquire state the integrator is held, so that
+the loop pulls in on its proportional path and the integrator does not wind
+up while the phase error is large. The loop tracks when the net vote over
+each of four windows of 32 words in a
+row lies within TRACK_LIMIT. A loop that pulls in or slips votes one way for
+most of a window, while the tracking lag under 0.4 UIpp at 4 MHz reaches
+about 10 a word (332 over a window on the model with the logic bench's
+parameters of case ``lock_jitter``). The integrator cannot
+serve, because it swings by about 0.32 code a word under that jitter.
 
 Clock recovery loop
 ~~~~~~~~~~~~~~~~~~~
@@ -302,19 +325,23 @@ Address     Name                  Bits   Reset   Access           Meaning
 0x0b        PRBS_ERRORS           15:0   0       r, write clears  bit errors while the checker is locked, saturating
 0x0c        EARLY_LATE            15:0   0       r, write clears  net votes, signed, saturating at +-32767
 0x0d        SWEEP_RESULT          5:0    0       r                lock code of the last sweep
+0x0e        TRAINING              3:0    0       r                retries of the present training
 0x10        CALIBRATION_DWELL     15:0   64      rw               words counted for each bit of the search
-0x11        OFFSET_WAIT           15:0   512     rw               words waited after ``cal_en`` falls
-0x12        SWEEP_DWELL           15:0   4       rw               words at each code of the sweep
+0x11        OFFSET_WAIT           15:0   640     rw               words waited after ``cal_en`` falls
+0x12        SWEEP_DWELL           15:0   1       rw               words at each code of the sweep
 0x13        CDR_SETTLE            15:0   256     rw               words of the acquire state
 0x14        PRBS_LOCK_RUN         15:0   16      rw               error-free words for the checker to lock
 0x15        PRBS_CHECK_LENGTH     15:0   1024    rw               words of the PRBS check
 0x16        PRBS_ERROR_LIMIT      15:0   0       rw               errors allowed in the PRBS check
+0x17        RETRY_LIMIT           3:0    3       rw               retries of acquisition before the sequencer fails
 0x18        TIMEOUT_CALIBRATION   15:0   1024    rw               time-out of state 1, in words
 0x19        TIMEOUT_OFFSET_WAIT   15:0   1024    rw               time-out of state 2, in words
 0x1a        TIMEOUT_SWEEP         15:0   1024    rw               time-out of state 3, in words
 0x1b        TIMEOUT_WALK          15:0   64      rw               time-out of state 4, in words
 0x1c        TIMEOUT_ACQUIRE       15:0   1024    rw               time-out of state 5, in words
 0x1d        TIMEOUT_PRBS          15:0   4096    rw               time-out of state 6, in words
+0x1e        TRACK_LIMIT           9:0    416     rw               largest net vote of a 32-word window of a tracking loop
+0x1f        SWEEP_SCORE           7:0    64      rw               least score of a lock point
 ==========  ====================  =====  ======  ===============  ======================================================================================
 
 A time-out must exceed the time its state needs with the other settings, for
@@ -335,14 +362,11 @@ Integration rules
   time. The edge code is the data code plus 16.
 * Find the slicer trims with ``cal_en`` high, then wait five time constants
   of the offset loop at its slowest corner after ``cal_en`` falls before
-  using the slicers. At ss that time constant is 255 ns, so the wait is
-  1.27 us (640 words in OFFSET_WAIT). The logic's default of 512 words
-  (1.02 us) covers 4.02 time constants and leaves 1.55 mV at the slicers
-  from a 70.5 mV start, against 13.7 and 25.3 time constants at tt and ff
-  (``la_settle`` at commit a094965, row ``la_offset_wait``, pending at
-  ss). With 640 words the logic's own acquisition under
-  0.4 UIpp of jitter at 4 MHz failed in the logic bench, so an integrator
-  that sets OFFSET_WAIT to 640 must run that bench's jitter cases again.
+  using the slicers. At ss that time constant is 255 ns, and the logic's
+  default of 640 words (1.28 us) covers 5.02 of them and leaves 0.62 mV at
+  the slicers from a 70.5 mV start (``la_settle`` at ss, ``signoff sim`` on
+  the tree of commit e6b9778, schematic). The time constants measured at
+  commit a094965 give 17.1 and 31.6 at tt and ff.
 * The trims carry the LA dummy pair's offset, 1.63 mV sigma at the slicers
   (``la_oc`` at tt), into normal operation.
 * Capture the 16 demultiplexer outputs on the rise of ck2. They change 21 to

@@ -555,13 +555,58 @@ Die supply frozen after 10.5 ns
 Offset wait of 640 words
    The offset loop's time constant of 255 ns at ss asks for a wait of 640
    words after ``cal_en`` falls, five time constants, against the logic's
-   default of 512. With OFFSET_WAIT reset to 640 the logic bench
+   former default of 512. With OFFSET_WAIT reset to 640 the logic bench
    (``signoff sim`` at commit 9aca072, model) failed two cases: under
    100 ppm and 0.4 UIpp of jitter at 4 MHz the lane failed its PRBS check,
    and from the jitter's peak the peak phase error read 5.11 ps against
-   5 ps. Both pass at 512 words, so the later start of the sweep meets the
-   jitter at a phase that the acquisition does not survive. The default
-   stays at 512 words and the item stays open.
+   5 ps. The later start of the sweep met the jitter at a phase that the
+   acquisition did not survive (see the next note). With the acquisition
+   mended the default is 640 words, every logic bench case passes, and
+   ``la_settle`` reads 5.02 time constants at ss. Its transient was lengthened
+   from 2200 to 2400 ns, because the decay it records ended 44 ns short of
+   the longer wait.
+
+Acquisition lost at some jitter phases and past 150 ppm
+   The jitter run at 16 start phases failed at +100 ppm (270 degrees) and
+   at -100 ppm (112 and 180 degrees) with ``prbs_errors``, and without
+   jitter the sweep found no lock point at +200 and +300 ppm. A tracing
+   build of the model, which prints the logic's registers every word and is
+   not kept in the project, was run on the logic bench's parameters of the
+   case ``lock_jitter`` at commit f4c93c6 (model). It showed two causes.
+
+   At +300 ppm the data moved 1.2 codes while the sweep dwelt 4 words on a
+   code, so the sampling phase went backwards against the data by 0.45 ps
+   a step, 16 codes over the 71 steps. The one vote reversal that the
+   sweep met ran from down to up, which the lock-point shape rejects, and
+   the sweep ended with no lock point.
+
+   At +100 ppm and 225 degrees (and at -100 ppm and 112.5 degrees) the
+   sweep found its lock point at code 36 about 170 words before the walk
+   ended there. In that time the data drifted 17 codes at 100 ppm and the
+   jitter moved it further, so the loop started 27.5 ps from the lock point,
+   next to the unstable crossing (12.6 ps from it at -100 ppm). The votes
+   stayed one-sided for 28 words and wound the integrator to its limit of
+   one code a word, and the loop swung between the limits, slipping a UI
+   each half swing, for about 1,000 words. The acquire state ended after its
+   256 words on a word when the integrator happened to be off its limit, so
+   the PRBS check ran during the swing and counted 137 errors.
+
+   The sweep now steps one code a word, which covers 41 codes of relative
+   phase against 0.42 code a word of drift and 101 codes against -0.42, and
+   the first lock point with a score of 64 ends the scan, so the loop starts
+   about 26 words after the lock point was seen. The PRBS check starts only
+   after four windows of 32 words in a row with a net vote within 416
+   (13 a word); a tracking loop read at most 332 under the specified jitter,
+   and the swing above 476 to 519 in most windows. A failed check, an
+   acquisition that never tracks or a sweep without a lock point trains again
+   from the sweep, up to RETRY_LIMIT times. On the same parameters every one
+   of 32 start phases at +-100 ppm and every offset from -300 to +300 ppm
+   in steps of 50 locked, but one (+100 ppm, 0 degrees) only after a retry:
+   the loop started 10 codes from the lock point, wound its integrator up
+   and swung until the acquire time-out, and locked on the retry at 6.7 us.
+   The loop now pulls in on its proportional path alone for the first 64
+   words of the acquire state, and every phase locked without a retry in
+   2,394 to 2,577 words (tracing build at commit 86160d8).
 
 Loop swinging after lock
    With an integral gain of 1024 (1/64 code a word), the model estimated an
@@ -582,8 +627,9 @@ Mismatch decks with the slicers as loads
 Sweep too slow at 100 ppm
    A sweep dwelling longer at each code saw the lock point drift by more
    than its own pace at 100 ppm, read the vote profile in reverse order and
-   picked the unstable crossing. The sweep dwells 4 words a code, and the
-   loop finishes the pull-in.
+   picked the unstable crossing. The sweep then dwelt 4 words a code, which
+   still fell behind past 150 ppm (see 'Acquisition lost at some jitter
+   phases and past 150 ppm'), and now dwells one.
 
 Sampling instants late at ss
    The model's sampling instants read 3.8 to 4.7 ps early against a swept

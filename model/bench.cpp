@@ -85,6 +85,23 @@ PairExtremes pair_extremes(const std::vector<PairPoint>& points)
     return extremes;
 }
 
+// the largest offset of one sign up to which every scanned offset of that sign locks
+double acquisition_range(const std::vector<Acquisition>& scan, double sign)
+{
+    std::vector<Acquisition> side;
+    for (const Acquisition& point : scan)
+        if (point.ppm * sign > 0.0)
+            side.push_back(point);
+    std::sort(side.begin(), side.end(), [](const Acquisition& a, const Acquisition& b) { return std::fabs(a.ppm) < std::fabs(b.ppm); });
+    double range = 0.0;
+    for (const Acquisition& point : side) {
+        if (!point.locked)
+            break;
+        range = std::fabs(point.ppm);
+    }
+    return range;
+}
+
 // recorded data samples against the data eye centre
 Analysis analyse(Lane& lane, double rj_ps, const MarginGaps& gaps)
 {

@@ -43,4 +43,13 @@ Analysis analyse(Lane& lane, double rj_ps, const MarginGaps& gaps);
 double lane_rj_ps(const Model& model, const Lane& lane);
 PairExtremes pair_extremes(const std::vector<PairPoint>& points);
 
+struct Acquisition {
+    double ppm;
+    bool locked;
+    double lock_us;
+    int retries;
+};
+
+double acquisition_range(const std::vector<Acquisition>& scan, double sign);
+
 std::vector<std::string> run_forked(int tasks, const std::function<std::string(int)>& task);

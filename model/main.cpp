@@ -396,13 +396,6 @@ Tracking track(const Model& model, const Source& source, const MarginGaps& gaps)
 }
 
 // one run from reset to lock at a frequency offset, without jitter
-struct Acquisition {
-    double ppm;
-    bool locked;
-    double lock_us;
-    int retries;
-};
-
 Acquisition acquire(const Model& model, double ppm)
 {
     Conditions conditions;
@@ -410,18 +403,6 @@ Acquisition acquire(const Model& model, double ppm)
     Lane lane(model, conditions);
     Lock lock = run_to_lock(lane, lock_word_limit);
     return {ppm, lock.locked, lock.lock_us, lane.read(reg::training) & 0xf};
-}
-
-// the largest offset of one sign up to which every scanned offset locks
-double acquisition_range(const std::vector<Acquisition>& scan, double sign)
-{
-    double range = 0.0;
-    for (const Acquisition& point : scan)
-        if (point.ppm * sign > 0.0 && !point.locked)
-            return range;
-        else if (point.ppm * sign > 0.0)
-            range = std::fabs(point.ppm);
-    return range;
 }
 
 // the clock table carries the worst seed of the clock-path mismatch run

@@ -1259,6 +1259,21 @@ void test_pair_extremes()
     must_fail("pair_pick_not_finite", [] { pair_extremes({{0, 0, 300.0, 20.0}, {1, 0, std::nan(""), 20.0}}); });
 }
 
+// the range stops at the first offset of its sign that does not lock, in any scan order
+void test_acquisition_range()
+{
+    std::vector<Acquisition> scan = {{50, true, 4.6, 0},    {-50, true, 4.6, 0},  {100, true, 4.6, 0},
+                                     {-100, false, 40, 3},  {150, false, 40, 3},  {200, true, 4.6, 0}};
+    for (int order = 0; order < 2; ++order) {
+        std::string label = order ? "_reversed" : "";
+        near("acquisition_range_up" + label, acquisition_range(scan, 1.0), 100.0, 0.0);
+        near("acquisition_range_down" + label, acquisition_range(scan, -1.0), 50.0, 0.0);
+        std::reverse(scan.begin(), scan.end());
+    }
+    near("acquisition_range_first_fails", acquisition_range({{50, false, 40, 3}, {100, true, 4.6, 0}}, 1.0), 0.0, 0.0);
+    near("acquisition_range_no_side", acquisition_range({{50, true, 4.6, 0}}, -1.0), 0.0, 0.0);
+}
+
 // the sweep's row at an alignment against train at the same alignment and codes
 void test_pair_command(const std::string& folder, const std::string& binary, const std::string& work)
 {
@@ -1356,6 +1371,7 @@ int main(int argc, char** argv)
     guarded("pair_files", [&] { test_pair_files(synth, work); });
     guarded("coupled_eye", [&] { test_coupled_eye(work); });
     guarded("pair_extremes", test_pair_extremes);
+    guarded("acquisition_range", test_acquisition_range);
     guarded("pair_command", [&] { test_pair_command(synth, binary, work); });
     guarded("pair_command_line", [&] { test_pair_command_line(binary, work); });
 
