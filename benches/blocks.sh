@@ -419,18 +419,22 @@ measure_blocks() {
   # the sum is held at one there to keep the data step at its size.
   awk -v p="$period" 'BEGIN {
     for (k = 0; k < 4; k++) { d[k] = 45 + k * p; b[k] = d[k] + p / 2 }
-    first = "{threshold_zero} - {aperture_step}/2 + {aperture_step}*"
+    first = "v(centre) - {aperture_step}/2 + {aperture_step}*"
+    held = sprintf(" + {aperture_step}/2*v(held)*ramp(%.4e)", (d[3] - 40) * 1e-12)
     zero = sprintf("window(v(when)) + window(%.4e) + window(%.4e) + window(%.4e)", (d[0] - 20) * 1e-12, (d[1] + 25) * 1e-12, (d[2] - 20) * 1e-12)
     one = sprintf("0 + window(%.4e) + window(%.4e) + window(%.4e) + window(%.4e)", (b[0] - 20) * 1e-12, (b[1] + 25) * 1e-12, (b[2] - 20) * 1e-12, (b[3] + 25) * 1e-12)
     if (p < 105) { zero = "min(1, " zero ")"; one = "min(1, " one ")" }
     printf "* data of the aperture deck at a %g ps period, written by benches/blocks.sh\n", p
-    printf "Bdata0 data0 0 v = %s(%s)\n", first, zero
+    printf "Bdata0 data0 0 v = %s(%s)%s\n", first, zero, held
     printf "Bdata1 data1 0 v = %s(%s)\n", first, one
   }' > aperture_data.inc
   block_param aperture_reference "$(awk -v p="$period" 'BEGIN { printf "%ge-12", 45 + 3 * p }')"
   block_param aperture_previous_from "$(awk -v p="$period" 'BEGIN { printf "%ge-12", 45 + 2 * p - 40 }')"
-  block_deck aperture.sp aperture_passes 6
-  local instant loaded_rise previous_rise aperture clock_offset load_delay window_from window_to
+  block_deck aperture.sp aperture_runs 1
+  local instant loaded_rise previous_rise aperture clock_offset load_delay window_from window_to aperture_threshold
+  aperture_threshold=$(block_value aperture.log threshold_mv)
+  [ "$(block_value aperture.log threshold_outside)" = 0 ] \
+    || { echo "slicer threshold on the aperture deck's clock outside its search ($aperture_threshold mV, code 0 on the trim deck $threshold_zero V)" >&2; exit 1; }
   reference=$(block_value aperture.log reference_ps)
   instant=$(block_value aperture.log instant_ps)
   window_from=$(block_value aperture.log window_from_ps)
@@ -575,6 +579,7 @@ FIGURES
   echo "clock_path_current_ma = $(awk -v i="$path_current" 'BEGIN { printf "%.3f", i * 1e3 }')"
   echo "clock_zero_ps = $clock_zero"
   echo "clock_load_delay_ps = $load_delay"
+  echo "aperture_threshold_shift_mv = $(awk -v a="$aperture_threshold" -v z="$threshold_zero" 'BEGIN { printf "%.4f", a - z * 1e3 }')"
   echo "sampling_offset_ps = $clock_offset"
   echo "edge_rise_ps = $edge_rise"
   echo "edge_fall_ps = $edge_fall"

@@ -7,6 +7,8 @@
 .csparam half={vdd/2}
 .csparam reference={aperture_reference}
 .csparam previous_from={aperture_previous_from}
+.csparam zero={threshold_zero}
+.csparam span={2*aperture_step}
 
 * The data interpolator's outputs at code 0 are replayed into a clock buffer that carries
 * its clkload and the d0 and d1 slicers, so the edge has the slicers' own load. The slicer
@@ -15,13 +17,16 @@
 * point samples 1.6 ps later at ss). Loads and drive are those of the direct sampling deck,
 * with q read 85 ps after the clock.
 .func window(centre) 'max(0, min(1, (time - centre)/10e-12 + 0.5))*max(0, min(1, (centre + 50e-12 - time)/10e-12 + 0.5))'
+.func ramp(start) 'max(0, min(1, (time - start)/10e-12 + 0.5))'
 
 Vdd vdd 0 {vdd}
 * the trim reference's line
 .include $ROOT/benches/blocks/bias.inc
 .include replay_aperture.inc
 .include $ROOT/benches/blocks/loaded_clock.inc
+Vcentre centre 0 {threshold_zero}
 Vwhen when 0 0
+Vheld held 0 0
 .include aperture_data.inc
 Bp0 data_p0 0 v = {la_common} + v(data0)/2
 Bn0 data_n0 0 v = {la_common} - v(data0)/2
@@ -40,12 +45,58 @@ let stop = reference + 85e-12
 let loaded_from = reference - 40e-12
 let reference_ps = reference*1e12
 echo "reference_ps = $&reference_ps"
+let runs = 0
+
+* The slicer's threshold on this clock edge can lie mV from the trim deck's code-0
+* threshold (2.5 mV low at ss with the wire loads doubled, on the step's lower level), so
+* it is bisected first over two steps either side, with the test cycle's input held at the
+* trial level from 40 ps before the reference edge. The instant search's step then
+* straddles it. The step is parked after the stop, because a step time of 1 s left the
+* first operating point without convergence.
+let never = stop + 100e-12
+alter vwhen dc = $&never
+alter vheld dc = 1
+let level_low = zero - span
+let level_high = zero + span
+let trial = 0
+while trial < 8
+  let level = (level_low + level_high)/2
+  alter vcentre dc = $&level
+  tran 1p $&stop 0 1p
+  let tlast = time[length(time) - 1]
+  echo "reached = $&tlast $&stop"
+  let dlast = v(q0)[length(time) - 1] - v(qb0)[length(time) - 1]
+  set dvalue = "$&dlast"
+  destroy all
+  let dread = $dvalue
+  if dread > 0
+    let level_high = level
+  else
+    let level_low = level
+  end
+  let trial = trial + 1
+  let runs = runs + 1
+end
+let threshold = (level_low + level_high)/2
+let threshold_mv = threshold*1e3
+echo "threshold_mv = $&threshold_mv"
+let threshold_outside = 0
+if (threshold - (zero - span)) < span/50
+  let threshold_outside = 1
+end
+if ((zero + span) - threshold) < span/50
+  let threshold_outside = 1
+end
+echo "threshold_outside = $&threshold_outside"
+
 let low = reference - 3e-12
 let high = reference + 13e-12
 let early = low
 let late = high
 let passes = 0
-let searching = 1
+let searching = 1 - threshold_outside
+alter vheld dc = 0
+alter vcentre dc = $&threshold
 while searching > 0
   let step = 0
   while step < 6
@@ -68,13 +119,13 @@ while searching > 0
       let late = middle
     end
     let step = step + 1
+    let runs = runs + 1
   end
   let passes = passes + 1
   let searching = 0
 
   * An instant that never left one end of its window (a slicer far slower or faster than
-  * the design, as at ss with the wire loads doubled) is searched once more in the 16 ps
-  * beyond that end.
+  * the design) is searched once more in the 16 ps beyond that end.
   let below = 0
   let above = 0
   if early < low + 0.01e-12
@@ -100,6 +151,7 @@ while searching > 0
     end
   end
 end
+echo "aperture_runs = $&runs"
 let window_from_ps = low*1e12
 let window_to_ps = high*1e12
 echo "window_from_ps = $&window_from_ps"
