@@ -47,12 +47,12 @@ let reference_ps = reference*1e12
 echo "reference_ps = $&reference_ps"
 let runs = 0
 
-* The slicer's threshold on this clock edge can lie mV from the trim deck's code-0
-* threshold (2.5 mV low at ss with the wire loads doubled, on the step's lower level), so
-* it is bisected first over two steps either side, with the test cycle's input held at the
-* trial level from 40 ps before the reference edge. The instant search's step then
-* straddles it. The step is parked after the stop, because a step time of 1 s left the
-* first operating point without convergence.
+* The slicer's threshold on this clock edge is not the trim deck's code-0 threshold, which
+* comes from a resistive drive on a replica clock (0.8 mV higher at tt), and a step centred
+* off it moves the instant found (1.5 ps at tt). It is bisected first over two steps either
+* side, with the test cycle's input held at the trial level from 40 ps before the reference
+* edge, and the instant search's step then straddles it. The step is parked after the stop,
+* because a step time of 1 s left the first operating point without convergence.
 let never = stop + 100e-12
 alter vwhen dc = $&never
 alter vheld dc = 1
@@ -94,12 +94,13 @@ let high = reference + 13e-12
 let early = low
 let late = high
 let passes = 0
+let steps = 6
 let searching = 1 - threshold_outside
 alter vheld dc = 0
 alter vcentre dc = $&threshold
 while searching > 0
   let step = 0
-  while step < 6
+  while step < steps
     let middle = (early + late)/2
     alter vwhen dc = $&middle
     tran 1p $&stop 0 1p
@@ -125,7 +126,9 @@ while searching > 0
   let searching = 0
 
   * An instant that never left one end of its window (a slicer far slower or faster than
-  * the design) is searched once more in the 16 ps beyond that end.
+  * the design) is searched once more in the 32 ps beyond that end, in one step more. At
+  * ss with the wire loads doubled the instant lies 27.4 ps after the loaded clock's rise,
+  * within 0.4 ps of the end of a 16 ps second window.
   let below = 0
   let above = 0
   if early < low + 0.01e-12
@@ -137,17 +140,18 @@ while searching > 0
   if passes < 2
     if below > 0
       let high = low
-      let low = low - 16e-12
+      let low = low - 32e-12
       let searching = 1
     end
     if above > 0
       let low = high
-      let high = high + 16e-12
+      let high = high + 32e-12
       let searching = 1
     end
     if searching > 0
       let early = low
       let late = high
+      let steps = 7
     end
   end
 end
