@@ -485,6 +485,14 @@ except the clock path's.
                                                            crossing, each bisected in time to 0.3 ps
    ======================================================  ========================================================================================================
 
+The aperture deck first bisects the slicer's threshold on its own loaded
+clock, with the input held at each trial level through the test cycle, in
+eight transients over two data steps either side of the trim deck's code-0
+threshold. It then bisects the instant of a 5 mV data step that straddles
+that threshold, from 3 ps before to 13 ps after the replayed clock's rise
+and, if the instant stays at an end, over the 32 ps beyond it. A threshold
+or an instant at the end of its search stops the block stage.
+
 Bench ``model_tests`` runs the model's known-answer tests, worked by hand on a
 linear synthetic front end (the crossing slope of an 8 uA/ps ramp, the clock
 shift of a fixed supply offset, the slicer and demultiplexer slot of each
@@ -803,9 +811,12 @@ tables the figures beside the 1x run in "Margins with doubled wire loads"
 slicer of 123 devices and before the routes). Every row held at 2x there.
 With the routes, ``make wireloads`` narrowed to ``tia_loop`` at commit
 985c796 reads the TIA's least margin at 58.97, 69.40 and 51.57 degrees at
-tt, ss and ff with the routes doubled. The lane bench at ss with the loads
-and routes doubled (commit d7af212) stops in the block stage's aperture
-deck under the slower clock edge and has no 2x figure (pending
+tt, ss and ff with the routes doubled. At ss with the loads and routes
+doubled the block stage's aperture deck stops the lane bench, because on
+the slower clock edge the slicer has not resolved the 5 mV data step by the
+read (scratch run of the deck in a ``make wireloads`` copy at commit
+5d2b184, schematic; design failures, 'Small-step aperture unresolved on the
+doubled clock route'), so that column has no lane figure at ss (pending
 ``wireloads-ss-lane``). The full ``make wireloads`` has not been run with
 the routes.
 

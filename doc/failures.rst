@@ -617,6 +617,41 @@ Trim search thrown off by the slicer's hysteresis
    2026-12-21, schematic). Only a threshold still at the edge after four searches
    stops the stage.
 
+Aperture step off the slicer's threshold
+   The lane bench at ss with every wire load and route doubled stopped in
+   the block stage's aperture deck with the sampling instant past both of
+   its searches (448.9 ps, 27.6 ps after the loaded clock's rise, commit
+   d7af212, schematic). The deck stepped the data by 5 mV about the trim
+   deck's code-0 threshold, which comes from a resistive drive on a replica
+   clock. On the deck's own loaded clock, with the input held at each trial
+   level, the slicer's threshold reads +0.82, -1.13 and +0.66 mV from the
+   trim deck's at tt, ss and ff, and the off-centre step had read the
+   aperture 1.50 ps early at tt and ff and 2.25 ps late at ss. The deck now
+   bisects that threshold first, over two steps either side of the trim
+   deck's, and steps about it. A threshold at an end of that search stops
+   the block stage. The aperture reads 3.14, 4.28 and 2.38 ps at tt, ss and
+   ff against 1.64, 6.53 and 0.88 before, and the edge slicers' shift d_e
+   +0.18, +0.19 and +0.11 ps against +1.67, -2.04 and +1.49, so the centred
+   step and the limited crossing agree within 0.2 ps (``signoff sim`` of the
+   model bench at commits fe32fa7 for tt and 5d2b184 for ss and ff against
+   commit f4c93c6, schematic, each stopped after the block stage).
+
+Small-step aperture unresolved on the doubled clock route (open)
+   With the threshold centred, the copy with the loads doubled reads the
+   threshold 0.59 mV below the trim deck's at ss, not 2.5 mV, and the 5 mV
+   step's instant stays late. A second search over the 16 ps beyond the
+   first window ended at 448.6 ps, 27.4 ps after the loaded clock's rise,
+   just inside its end, and the lane bench then ran through and read 91
+   errors in 264 bits (commit fe32fa7). That instant is not a sampling
+   instant. A 20 mV step gives 4.9 ps and the edge deck's limited crossing
+   4.8 ps, while the 5 mV step follows the input to the end of a 32 ps
+   second search, whether q is read 85 or 120 ps after the reference edge
+   (scratch runs of the deck in that copy at commit 5d2b184). On the doubled
+   route's slow clock edge the slicer has not resolved 2.5 mV of overdrive
+   by the read. The second search now spans 32 ps, so the block stage stops
+   there with the instant at its end. Whether the lane's errors come from
+   the same slow resolution is not measured.
+
 Edge slicers vote away from the data slicers' instant
    In the CI run of 2026-12-21 at commit f4f4e49, the transistor lane's net
    early-late votes through the logic disagreed in sign with the model's at

@@ -47,12 +47,13 @@ let reference_ps = reference*1e12
 echo "reference_ps = $&reference_ps"
 let runs = 0
 
-* The slicer's threshold on this clock edge is not the trim deck's code-0 threshold, which
-* comes from a resistive drive on a replica clock (0.8 mV higher at tt), and a step centred
-* off it moves the instant found (1.5 ps at tt). It is bisected first over two steps either
-* side, with the test cycle's input held at the trial level from 40 ps before the reference
-* edge, and the instant search's step then straddles it. The step is parked after the stop,
-* because a step time of 1 s left the first operating point without convergence.
+* The slicer's threshold on this clock edge is not the trim deck's code-0 threshold, taken
+* with a resistive drive on a replica clock (0.8 mV above it at tt, 1.1 mV below at ss), and
+* a step centred on the trim deck's threshold read the instant 1.5 ps early at tt and
+* 2.25 ps late at ss. The threshold is bisected first over two steps either side, with the
+* test cycle's input held at the trial level from 40 ps before the reference edge, and the
+* instant search's step then straddles it. The step is parked after the stop, because a
+* step time of 1 s left the first operating point without convergence.
 let never = stop + 100e-12
 alter vwhen dc = $&never
 alter vheld dc = 1
@@ -126,9 +127,9 @@ while searching > 0
   let searching = 0
 
   * An instant that never left one end of its window (a slicer far slower or faster than
-  * the design) is searched once more in the 32 ps beyond that end, in one step more. At
-  * ss with the wire loads doubled the instant lies 27.4 ps after the loaded clock's rise,
-  * within 0.4 ps of the end of a 16 ps second window.
+  * the design) is searched once more in the 32 ps beyond that end, in one step more. A
+  * slicer that has not resolved the step by the read follows it to the end of that search,
+  * which stops the block stage.
   let below = 0
   let above = 0
   if early < low + 0.01e-12
