@@ -33,10 +33,13 @@ set_input_delay -clock ck2 -clock_fall -min 21.1 $demux_outputs
 
 # the reset is synchronised on each clock
 set_false_path -from [get_ports rst_n]
-# ck2's synchronised reset holds the word clock's divider, so the word clock
-# is still when that reset leaves the word reset's synchroniser, and no word
-# clock edge meets it there
-set_false_path -from [get_cells -of_objects [get_pins {ck2_reset.synced_n*/CLK}]] -to [get_clocks word_clk]
+# The word reset's hold leaves ck2 for the word reset's synchroniser and for
+# the outputs' gates, where the word reset, still low, masks it.
+set hold_stages [get_cells -of_objects [get_pins {word_hold.stages*/CLK}]]
+if { [llength $hold_stages] != 8 } {
+  error "expected 8 registers holding the word reset, found [llength $hold_stages]"
+}
+set_false_path -from $hold_stages -to [get_clocks word_clk]
 
 # register bus and outputs, a fifth of the word period
 set_input_delay -clock word_clk 400 [get_ports {reg_write reg_address[*] reg_write_data[*]}]

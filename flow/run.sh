@@ -139,14 +139,36 @@ awk '
   END { if (changed != 3) exit 1 }' "$FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef" > "$tech_lef" \
   || { echo "the technology LEF is not laid out as expected" >&2; exit 1; }
 
+# Cut out of the GDS alone, the kit's flops with a reset or on the rising
+# edge carry V1.S.4 markers under the KLayout deck, and DFFLQNx1, DFFLQNx2
+# and DFFLQx4 none, so synthesis and repair get only those three, added to
+# the platform's own list. The platform sets its list after the design's
+# configuration, so the whole list goes on the command line.
+clean_flops="DFFLQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_R"
+platform_dont_use=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" print-DONT_USE_CELLS \
+  | sed -n "s/^DONT_USE_CELLS: //p")
+[ -n "$platform_dont_use" ] || { echo "no platform dont_use list" >&2; exit 1; }
+dont_use="$platform_dont_use DFFH* DFFASR* DFFLQNx3* DHL* DLL*"
+
 /usr/bin/time -o "$run_dir/flow_time.txt" -f "%e %U %S" \
-  make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" NUM_CORES="$cores" TECH_LEF="$tech_lef" finish \
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$flow" NUM_CORES="$cores" TECH_LEF="$tech_lef" \
+  DONT_USE_CELLS="$dont_use" finish \
   > "$run_dir/flow.log" 2>&1 || { tail -30 "$run_dir/flow.log" >&2; echo "the flow stopped" >&2; exit 1; }
 results=$flow/results/asap7/lane_logic/base
 reports=$flow/reports/asap7/lane_logic/base
-for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$reports/5_route_drc.rpt"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$results/6_final.v" "$reports/5_route_drc.rpt"; do
   [ -f "$file" ] || { echo "the flow left no $file" >&2; exit 1; }
 done
+
+# registers and latches of the routed netlist, each of a clean flop
+awk '$1 ~ /^(DFF|SDF|DHL|DLL|ICG)[A-Za-z0-9]*_ASAP7_75t_[RLS]+$/ { print $1 }' "$results/6_final.v" \
+  | sort | uniq -c > "$run_dir/flops.txt"
+cat "$run_dir/flops.txt" >&2
+[ -s "$run_dir/flops.txt" ] || { echo "no flop found in the routed netlist" >&2; exit 1; }
+marked=$(awk -v clean="$clean_flops" '
+  BEGIN { n = split(clean, names, " "); for (i = 1; i <= n; i++) allowed[names[i]] = 1 }
+  !($2 in allowed) { print $2 }' "$run_dir/flops.txt")
+[ -z "$marked" ] || { echo "the routed logic holds flops other than $clean_flops: $marked" >&2; exit 1; }
 
 drc_jobs=()
 for part in "${drc_parts[@]}"; do

@@ -78,7 +78,7 @@ module cdr_loop (
   select_map edge_fixed_map (.code(code_fixed + 6'd16), .select(edge_fixed));
 
   // code 0 puts every data cell on I and, at code 16, every edge cell on Q
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       phase       <= 14'h0080;
       frequency   <= '0;

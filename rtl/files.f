@@ -1,3 +1,4 @@
+rtl/clock_inverter.sv
 rtl/reset_sync.sv
 rtl/clock_buffer.sv
 rtl/word_capture.sv

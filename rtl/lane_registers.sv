@@ -102,7 +102,7 @@ module lane_registers (
   end
 
   // writes
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       run                 <= 1'b1;
       hold                <= 1'b0;
@@ -215,7 +215,7 @@ module lane_registers (
       default:             read_next = '0;
     endcase
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n)
       read_data <= '0;
     else

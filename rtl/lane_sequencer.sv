@@ -143,7 +143,7 @@ module lane_sequencer (
   assign sweep_enable       = state == SWEEP || state == WALK;
   assign loop_run           = state == ACQUIRE || state == PRBS_CHECK || state == LOCKED;
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       state       <= IDLE;
       fail_reason <= NO_FAILURE;

@@ -71,7 +71,7 @@ module offset_cal (
   assign trim_e1 = sign_magnitude(trial[3]);
 
   // successive approximation, all four slicers at once
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       step        <= IDLE;
       bit_index   <= 3'd5;

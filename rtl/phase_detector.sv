@@ -30,7 +30,7 @@ module phase_detector (
   assign up   = offset_in > threshold;
   assign down = offset_in < threshold;
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       data_word <= '0;
       edge_word <= '0;

@@ -57,7 +57,7 @@ module phase_sweep (
   assign walking = step == WALKING;
   assign done    = step == FINISHED;
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       step            <= IDLE;
       position        <= '0;

@@ -25,7 +25,7 @@ module prbs_checker (
     mismatch_count = 6'($countones(mismatch));
   end
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       received_tail <= '0;
       reference     <= '0;

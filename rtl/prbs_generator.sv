@@ -14,7 +14,7 @@ module prbs_generator (
       sequence_bits[i + 7] = sequence_bits[i + 1] ^ sequence_bits[i];
   end
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       state <= 7'h7f;
       word  <= '0;

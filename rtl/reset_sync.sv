@@ -1,17 +1,18 @@
-module reset_sync (
+module reset_sync #(
+  parameter int STAGES = 2
+) (
   input  logic clock,
   input  logic reset_n,
   input  logic release_n,
   output logic synced_n
 );
-  logic first_n;
+  logic [STAGES-1:0] stages;
 
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) begin
-      first_n  <= 1'b0;
-      synced_n <= 1'b0;
-    end else begin
-      first_n  <= release_n;
-      synced_n <= first_n;
-    end
+  always_ff @(negedge clock)
+    if (!reset_n)
+      stages <= '0;
+    else
+      stages <= {stages[STAGES-2:0], release_n};
+
+  assign synced_n = stages[STAGES-1];
 endmodule

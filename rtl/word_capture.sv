@@ -1,6 +1,8 @@
 module word_capture (
   input  logic        ck2,
+  input  logic        ck2_n,
   input  logic        reset_n,
+  input  logic        rst_n,
   input  logic [3:0]  d0q,
   input  logic [3:0]  d1q,
   input  logic [3:0]  e0q,
@@ -24,7 +26,8 @@ module word_capture (
   // of the same next state as slot[1] into it, and the divider would then
   // drive the slot logic. The flop holds the word clock inverted, so that the
   // clock buffer takes the cell's inverting output without an inverter
-  // between them.
+  // between them. rst_n holds the word clock low ahead of the buffer, so that
+  // the port is defined while ck2 is stopped in reset.
   (* keep *) logic word_divider;
 
   // interleave one ck2 cycle, earliest bit first
@@ -46,7 +49,7 @@ module word_capture (
 
   // The shift registers hold the last four ck2 groups, so that after the
   // slot 3 rise they hold the word.
-  always_ff @(posedge ck2 or negedge reset_n)
+  always_ff @(negedge ck2_n)
     if (!reset_n) begin
       slot         <= 2'd0;
       word_divider <= 1'b1;
@@ -66,7 +69,7 @@ module word_capture (
   // word clock's edge lies half a ck2 cycle after that edge, which covers
   // the word clock's later tree. Their load enables are registered on the
   // fall before, so that the enables' fanout has a whole ck2 cycle.
-  always_ff @(negedge ck2 or negedge reset_n)
+  always_ff @(negedge ck2)
     if (!reset_n) begin
       load_word    <= 1'b0;
       load_count   <= 1'b0;
@@ -91,7 +94,7 @@ module word_capture (
   // last group is counted from the word. The sums run every cycle and are
   // only right at slots 1 and 2, which keeps a load enable out of the adders'
   // paths.
-  always_ff @(posedge ck2 or negedge reset_n)
+  always_ff @(negedge ck2_n)
     if (!reset_n) begin
       early_mask   <= '0;
       late_mask    <= '0;
@@ -118,5 +121,5 @@ module word_capture (
       total <= pair + 6'(group);
     end
 
-  clock_buffer word_buffer (.in(~word_divider), .out(word_clk));
+  clock_buffer word_buffer (.in(~word_divider & rst_n), .out(word_clk));
 endmodule
