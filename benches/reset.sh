@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Outputs of the lane logic under reset with ck2 stopped and every input unknown, then after release.
+# Outputs of the lane logic under reset with ck2 stopped and every input unknown, or with ck2 running for the
+# fewest cycles of reset, then after release.
 set -euo pipefail
 
 root=$(pwd)
@@ -21,13 +22,14 @@ iverilog -g2012 -s reset_tb -o "$run_dir/reset_tb.vvp" "${sources[@]}" "$root/be
 cd "$run_dir"
 checked=0
 unknown=0
-for level in 0 1; do
-  vvp -n reset_tb.vvp +ck2_level=$level > reset_ck2_$level.log
-  cat reset_ck2_$level.log
-  grep -q "^reset_tb finished" reset_ck2_$level.log || { echo "run with ck2 at $level did not finish" >&2; exit 1; }
-  run_checked=$(awk '/^reset_tb checked = / { print $4 }' reset_ck2_$level.log)
-  run_unknown=$(awk '/^reset_tb unknown = / { print $4 }' reset_ck2_$level.log)
-  [[ $run_checked =~ ^[0-9]+$ && $run_unknown =~ ^[0-9]+$ ]] || { echo "unparsed result with ck2 at $level" >&2; exit 1; }
+for run in ck2_level=0 ck2_level=1 ck2_running; do
+  log=reset_${run/=/_}.log
+  vvp -n reset_tb.vvp +$run > "$log"
+  cat "$log"
+  grep -q "^reset_tb finished" "$log" || { echo "run $run did not finish" >&2; exit 1; }
+  run_checked=$(awk '/^reset_tb checked = / { print $4 }' "$log")
+  run_unknown=$(awk '/^reset_tb unknown = / { print $4 }' "$log")
+  [[ $run_checked =~ ^[0-9]+$ && $run_unknown =~ ^[0-9]+$ ]] || { echo "unparsed result of run $run" >&2; exit 1; }
   checked=$((checked + run_checked))
   unknown=$((unknown + run_unknown))
 done

@@ -2,6 +2,7 @@
 
 module reset_tb;
   localparam int OUTPUT_BITS = 140;
+  localparam int RESET_CYCLES = 4;
 
   logic        ck2;
   logic        rst_n;
@@ -17,7 +18,7 @@ module reset_tb;
   logic        locked, failed;
 
   logic        running;
-  bit          ck2_level;
+  bit          ck2_level, ck2_running;
   int          checked, unknown;
 
   lane_logic dut (.*);
@@ -54,29 +55,40 @@ module reset_tb;
   initial begin
     if (!$value$plusargs("ck2_level=%d", ck2_level))
       ck2_level = 1'b0;
+    ck2_running = $test$plusargs("ck2_running");
     ck2 = ck2_level;
     checked = 0;
     unknown = 0;
-    running = 1'b0;
+    running = ck2_running;
     rst_n = 1'b0;
     {d0q, d1q, e0q, e1q} = 'x;
     reg_write = 1'bx;
     reg_address = 'x;
     reg_write_data = 'x;
 
-    // reset held, clock stopped, every input unknown
-    #2000;
-    check_outputs($sformatf("reset, ck2 at %0d", ck2_level));
-    #100000;
-    check_outputs($sformatf("reset after 100 ns, ck2 at %0d", ck2_level));
+    if (ck2_running) begin
+      // reset held for the fewest ck2 cycles, bus unknown
+      repeat (RESET_CYCLES) @(posedge ck2);
+      #100;
+      check_outputs($sformatf("reset, ck2 running for %0d cycles", RESET_CYCLES));
+      reg_write = 1'b0;
+      reg_address = 5'h01;
+      reg_write_data = '0;
+    end else begin
+      // reset held, clock stopped, every input unknown
+      #2000;
+      check_outputs($sformatf("reset, ck2 at %0d", ck2_level));
+      #100000;
+      check_outputs($sformatf("reset after 100 ns, ck2 at %0d", ck2_level));
 
-    // known inputs, clock running, reset released
-    reg_write = 1'b0;
-    reg_address = 5'h01;
-    reg_write_data = '0;
-    {d0q, d1q, e0q, e1q} = '0;
-    running = 1'b1;
-    #10000;
+      // known inputs, clock running, reset released
+      reg_write = 1'b0;
+      reg_address = 5'h01;
+      reg_write_data = '0;
+      {d0q, d1q, e0q, e1q} = '0;
+      running = 1'b1;
+      #10000;
+    end
     rst_n = 1'b1;
     #(64 * 2000);
     check_outputs("released, 64 words");

@@ -180,8 +180,12 @@ The logic (``rtl/``, top ``lane_logic``, sources in compile order in
 ck2 in a flop of its own. It assembles four ck2 cycles of the demultiplexer
 outputs into a 32-bit data word and a 32-bit edge word, votes early or late on
 every transition, closes a second-order loop through both interpolators, and
-trains the lane from reset. Every output is a flop with an asynchronous reset.
-The selects reset to data code 0 and edge code 16, both valid, so the
+trains the lane from reset. Every register is one of the kit's falling-edge
+flops, clocked from an inverter cell at the root of ck2 and of the word clock,
+so that the logic captures on the rise of each clock. The resets are
+synchronous. Gates hold every output at its reset value while ``rst_n`` is low
+and until the word-clock logic has been reset, with ck2 running or stopped.
+The selects are held at data code 0 and edge code 16, both valid, so the
 interpolators run and ck2 starts while the logic is still in reset.
 
 In a ck2 cycle, data bit 2j of the word is ``d0q[j]`` and bit 2j+1 is
@@ -199,8 +203,7 @@ on the fall of ck2 and hold for four ck2 cycles.
    Port                                                Direction  Width     Description
    ==================================================  =========  ========  ================================================================================
    ``ck2``                                             in         1         2 GHz clock from the divider
-   ``rst_n``                                           in         1         reset, asserted low asynchronously, released through two ck2 and two word-clock
-                                                                            flops
+   ``rst_n``                                           in         1         reset, low for at least four ck2 cycles with ck2 running (see Reset)
    ``d0q``, ``d1q``, ``e0q``, ``e1q``                  in         4 each    demultiplexer outputs, captured on the rise of ck2
    ``reg_write``, ``reg_address``, ``reg_write_data``  in         1, 5, 16  register bus, taken on the rise of ``word_clk``
    ``reg_read_data``                                   out        16        data of ``reg_address``, one ``word_clk`` later
@@ -211,6 +214,31 @@ on the fall of ck2 and hold for four ck2 cycles.
    ``word``                                            out        32        received data word, bit 0 the earliest
    ``locked``, ``failed``                              out        1 each    sequencer in its locked or failed state
    ==================================================  =========  ========  ================================================================================
+
+Reset
+~~~~~
+
+Two ck2 flops synchronise ``rst_n``, and their output resets the ck2 logic and
+the word-clock divider. The word clock stands still while the divider is in
+reset, so the word-clock logic can only be reset after the divider starts. A
+chain of eight ck2 flops holds the word reset for eight ck2 cycles past the
+divider's release, and two word-clock flops synchronise it, which gives the
+word-clock logic two word-clock rises in reset. The table counts ck2 rises
+from the first one that sees ``rst_n`` high.
+
+.. table:: Release of the reset
+
+   ================================================  ============
+   Event                                             ck2 rise
+   ================================================  ============
+   ck2 reset ends                                    2
+   divider's first count                             3
+   first word-clock rise                             4
+   word reset's hold ends                            10
+   word-clock logic reset                            12 and 16
+   outputs follow the logic                          16
+   word-clock logic's first count                    20
+   ================================================  ============
 
 Sequencer
 ~~~~~~~~~
@@ -327,10 +355,11 @@ this mode to feed the transistor deck's outputs through the logic.
 Integration rules
 ~~~~~~~~~~~~~~~~~
 
-* The interpolator select registers must reset asynchronously to a valid
-  code, without ck2. With eight cells on I and eight on Ib the interpolator
-  output cancels, ``clk_d`` stops and ck2 never runs. Release the divider's
-  ``rstb`` before the logic's own synchronised reset.
+* The interpolator selects must be valid without ck2. With eight cells on I
+  and eight on Ib the interpolator output cancels, ``clk_d`` stops and ck2
+  never runs. Gates from ``rst_n`` hold them at a valid code. Release the
+  divider's ``rstb`` first, and keep ``rst_n`` low for at least four ck2
+  cycles after ck2 starts, because the logic's resets are synchronous.
 * Step the code by at most one a word, so that one select bit flips at a
   time. The edge code is the data code plus 16.
 * Find the slicer trims with ``cal_en`` high, then wait five time constants
@@ -362,14 +391,16 @@ with a 5% derate. The SDC is in ps and fF.
    ============================================  ======================================================================================================
    Item                                          Constraint
    ============================================  ======================================================================================================
-   ``ck2``                                       500 ps on its port
-   word clock                                    generated, divide by 4, on the output of the kept buffer ``capture.word_buffer.buffer``
+   ``ck2``                                       500 ps on its port, inverted by ``ck2_inverter`` for the registers on its rise
+   word clock                                    generated, divide by 4, on the output of the kept buffer ``capture.word_buffer.buffer``, inverted
+                                                 by ``word_inverter`` for the registers
    crossing from ck2 into the word clock         ``-setup -start 2`` and ``-hold -start 1`` on the 70 crossing registers alone, which load on the fall
                                                  of ck2
    demultiplexer outputs                         input delay from the fall of ck2, 48.1 ps max and 21.1 ps min (``demux_r4`` at ss and ff)
    register bus and outputs                      400 ps against the word clock, 2 fF a load
    ``rst_n``                                     false path, synchronised on each clock
-   ck2's synchronised reset into the word clock  false path, because the word clock is still until after its release
+   word reset's hold into the word clock         false path from the 8 ``word_hold`` registers, which feed the word reset's synchroniser
+                                                 and the output gates, where the word reset, still low, masks them
    ============================================  ======================================================================================================
 
 The word clock's tree had 1,100 sinks against 181 on ck2 and reached its

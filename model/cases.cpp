@@ -139,7 +139,7 @@ Replay replay_logic(const std::vector<Bundle>& bundles, int code, const std::arr
         logic.hold_reset(true);
         cycles(8, idle);
         logic.hold_reset(false);
-        cycles(8, idle);
+        cycles(16, idle);
         write(reg::control, reg::run | reg::manual);
         write(reg::data_code, code);
         for (int s = 0; s < 4; ++s)

@@ -100,7 +100,9 @@ void Lane::reset()
     read_outputs();
     cycles(8);
     logic.hold_reset(false);
-    cycles(8);
+
+    // the word logic leaves reset on the fifth word clock rise after rst_n
+    cycles(16);
 }
 
 // the bus is sampled on a word_clk rise, and one falls in every four ck2 cycles
