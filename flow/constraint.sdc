@@ -31,8 +31,13 @@ set demux_outputs [get_ports {d0q[*] d1q[*] e0q[*] e1q[*]}]
 set_input_delay -clock ck2 -clock_fall -max 48.1 $demux_outputs
 set_input_delay -clock ck2 -clock_fall -min 21.1 $demux_outputs
 
-# the reset is synchronised on each clock
-set_false_path -from [get_ports rst_n]
+# The reset is synchronised on ck2, and its gates on the outputs and the
+# word clock act only in reset. The synchroniser's first flop is kept a
+# constrained endpoint by a setup check from an input delay of 0, and the
+# hold check of that asynchronous input is dropped.
+set_input_delay -clock ck2 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n] -to [get_clocks word_clk]
+set_false_path -hold -from [get_ports rst_n]
 # The word reset's hold leaves ck2 for the word reset's synchroniser and for
 # the outputs' gates, where the word reset, still low, masks it.
 set hold_stages [get_cells -of_objects [get_pins {word_hold.stages*/CLK}]]

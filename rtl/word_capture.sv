@@ -19,7 +19,7 @@ module word_capture (
   logic [1:0][2:0] early_half, level_half;
   logic [3:0]  early_group, level_group;
   logic [4:0]  group, first;
-  logic        load_word, load_count;
+  logic        load_word, load_count, fall_reset_n;
   logic [5:0]  pair, total;
 
   // The word clock toggles on its own flop, because synthesis merges a flop
@@ -69,8 +69,12 @@ module word_capture (
   // word clock's edge lies half a ck2 cycle after that edge, which covers
   // the word clock's later tree. Their load enables are registered on the
   // fall before, so that the enables' fanout has a whole ck2 cycle.
+  // The reset comes the same way, through a flop on the fall.
   always_ff @(negedge ck2)
-    if (!reset_n) begin
+    fall_reset_n <= reset_n;
+
+  always_ff @(negedge ck2)
+    if (!fall_reset_n) begin
       load_word    <= 1'b0;
       load_count   <= 1'b0;
       data_word    <= '0;
