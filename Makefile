@@ -71,10 +71,14 @@ margin-gaps:
 
 # the logic through the stock OpenROAD flow, and its routed layout for the datasheet
 FLOW_RUN ?= build/flow
-.PHONY: flow layout-plot
+.PHONY: flow layout-plot flop-markers
 
 flow:
 	SIGNOFF_DIR=$(FLOW_RUN) bash flow/run.sh
+
+# markers of each of the kit's flops alone, under the decks of the flow run
+flop-markers:
+	bash tools/flop_markers.sh $(FLOW_RUN)
 
 layout-plot:
 	$${PYTHON_EXE:-python3} tools/layout_plot.py $(FLOW_RUN)/flow doc/plots/lane_logic_layout.png
