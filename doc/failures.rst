@@ -818,6 +818,19 @@ Design-rule markers of the routed logic
    Those two markers would go only with a synchronous reset and another
    flop, which is not tried.
 
+Synchronous ck2 reset into the crossing registers
+   The first flow run on the falling-edge flops (``make flow`` on 3
+   threads at commit e3cf5d3, extracted routed layout) read setup slack
+   -0.0118 ns at the slow corner, from the ck2 reset's synchroniser into
+   the crossing registers. With the reset synchronous, that path runs from
+   a rise of ck2 to the next fall, half a cycle, into 72 registers. The
+   crossing registers now take the reset from a flop of their own on the
+   fall of ck2, as their load enables do. The same run counted one
+   unconstrained endpoint, the data pin of the reset's first synchronising
+   flop, whose only path came from ``rst_n`` and was declared false. That
+   input now has an input delay of 0 against ck2 for a setup check, with
+   its hold check and its paths into the word clock declared false.
+
 Word-clock buffer without supply pins
    The flow marks the buffer that carries the word clock dont_touch before
    the floorplan, and OpenROAD's global_connect skips such a cell
