@@ -398,7 +398,7 @@ with a 5% derate. The SDC is in ps and fF.
                                                  of ck2
    demultiplexer outputs                         input delay from the fall of ck2, 48.1 ps max and 21.1 ps min (``demux_r4`` at ss and ff)
    register bus and outputs                      400 ps against the word clock, 2 fF a load
-   ``rst_n``                                     false path, synchronised on each clock
+   ``rst_n``                                     input delay 0 against ck2 into its synchroniser, hold check and paths into the word clock false
    word reset's hold into the word clock         false path from the 8 ``word_hold`` registers, which feed the word reset's synchroniser
                                                  and the output gates, where the word reset, still low, masks them
    ============================================  ======================================================================================================
