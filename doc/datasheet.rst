@@ -717,24 +717,32 @@ at commit f235d70, schematic).
 Routed logic
 ~~~~~~~~~~~~
 
-.. table:: Routed logic (``make flow`` on the flow files of commit 0dc84d2)
+.. table:: Routed logic (``signoff sim signoff/lane.toml flow --corner tt`` at commit 0e59f88, 2026-12-23, 3 threads)
 
    ==============================================  ================  ==========================================
    Figure                                          Source            Value
    ==============================================  ================  ==========================================
-   cells after synthesis                           netlist           9,524, 1,326 um2
-   die                                             layout            58.3 um square, 51% utilisation
+   cells after synthesis                           netlist           10,207, 1,379 um2
+   registers                                       netlist           1,309, all DFFLQx4
+   die                                             layout            59.4 um square, 54% utilisation
    routing violations after routing                layout            0
-   KLayout markers from M2 up                      layout            2 (pending ``lane:spec:flow_violations``)
-   setup slack, slow and fast corner               extracted layout  +0.022 ns, +0.131 ns
-   hold slack, slow and fast corner                extracted layout  +0.051 ns, +0.021 ns
+   KLayout markers from M2 up                      layout            0
+   setup slack, slow and fast corner               extracted layout  +0.019 ns, +0.135 ns
+   hold slack, slow and fast corner                extracted layout  +0.074 ns, +0.028 ns
    unconstrained endpoints                         extracted layout  0
-   worst static drop, VDD and VSS (flow's report)  layout            5.2 mV, 5.0 mV
+   worst static drop, VDD and VSS (flow's report)  layout            3.1 mV, 3.1 mV
    ==============================================  ================  ==========================================
 
-Both markers are V1.S.4 between two V1 that the kit draws inside its
-DFFASRHQNx1 cell, which every register uses (design failures, "Design-rule
-markers of the routed logic").
+Of the kit's flops the flow gives synthesis only DFFLQNx1, DFFLQNx2 and
+DFFLQx4, and it stops if the routed netlist holds another. Cut out of the
+kit's GDS alone, under the run-time decks of the run above (``make
+flop-markers``), DFFASRHQNx1 carries two V1.S.4 markers, each rising-edge
+flop one, and the four falling-edge flops none.
+The tree step of the flow clones each root inverter next to its registers,
+which left 1,236 INVx4 cells (108 um2) in that run. The logic with
+asynchronous resets on DFFASRHQNx1 had 9,524 cells and 1,326 um2 after
+synthesis and 2 markers (design failures, "Design-rule markers of the
+routed logic").
 
 .. image:: plots/lane_logic_layout.png
    :width: 60%
@@ -1037,5 +1045,6 @@ Open items
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
 at commit d88af07 every row passed except the flow's KLayout markers (2,
 extracted layout, both inside the kit's DFFASRHQNx1 cell, after four recorded
-attempts). The block benches, crossed corners and wire-load copies are design
+attempts). The flow bench at commit 0e59f88, on falling-edge flops with
+synchronous resets, reads none (Routed logic). The block benches, crossed corners and wire-load copies are design
 checks that CI does not run.

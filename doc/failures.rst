@@ -813,10 +813,17 @@ Design-rule markers of the routed logic
      kit's DFFASRHQNx1. Setup slack was +0.022 ns slow and +0.131 ns fast,
      and hold slack +0.051 ns and +0.021 ns.
 
-   Every one of the logic's 1,299 registers is a DFFASRHQNx1, because its
-   resets are asynchronous and the kit has no other flop with a reset.
-   Those two markers would go only with a synchronous reset and another
-   flop, which is not tried.
+   Every one of the logic's 1,299 registers was a DFFASRHQNx1, because its
+   resets were asynchronous and the kit has no other flop with a reset.
+   Cut out of the kit's GDS alone, under the same decks, DFFASRHQNx1
+   carries two V1.S.4 markers and each of the rising-edge flops one, so a
+   synchronous reset on those flops would still leave markers, and the
+   falling-edge flops carry none (``make flop-markers``). The logic now
+   uses only falling-edge flops, clocked from an inverter at the root of
+   each clock, with synchronous resets, and the flow keeps every other flop
+   out of synthesis. The flow bench at commit 0e59f88 left 0 router
+   violations and 0 KLayout markers, with setup slack +0.019 ns slow and
+   +0.135 ns fast and hold slack +0.074 ns and +0.028 ns.
 
 Synchronous ck2 reset into the crossing registers
    The first flow run on the falling-edge flops (``make flow`` on 3
