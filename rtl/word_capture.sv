@@ -24,10 +24,8 @@ module word_capture (
 
   // The word clock toggles on its own flop, because synthesis merges a flop
   // of the same next state as slot[1] into it, and the divider would then
-  // drive the slot logic. The flop holds the word clock inverted, so that the
-  // clock buffer takes the cell's inverting output without an inverter
-  // between them. rst_n holds the word clock low ahead of the buffer, so that
-  // the port is defined while ck2 is stopped in reset.
+  // drive the slot logic. rst_n holds the word clock low ahead of its buffer,
+  // so that the port is defined while ck2 is stopped in reset.
   (* keep *) logic word_divider;
 
   // interleave one ck2 cycle, earliest bit first
