@@ -163,7 +163,7 @@ module lane_sequencer (
   assign loop_run           = state == ACQUIRE || state == PRBS_CHECK || state == LOCKED;
   assign loop_integrate     = state != ACQUIRE || timer >= PULL_IN;
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       state       <= IDLE;
       fail_reason <= NO_FAILURE;

@@ -24,7 +24,7 @@ module track_detector (
 
   assign tracking = passed == WINDOWS;
 
-  always_ff @(posedge clock or negedge reset_n)
+  always_ff @(negedge clock)
     if (!reset_n) begin
       count  <= '0;
       sum    <= '0;
