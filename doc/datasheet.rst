@@ -278,7 +278,7 @@ then still below the input. A search that ends at u = 0, 1 or 63 sets that
 slicer's range flag and fails calibration with reason 2. The residual offset
 lies between zero and one trim step below zero.
 
-The sweep steps the data code by one every SWEEP_DWELL words over up to 71
+The sweep steps the data code by one every SWEEP_DWELL words over up to 96
 codes and sums the net vote at each code, credited to the code set 6 words
 earlier to cover the pipeline. A code c with an up sum at c - 1 and a down or
 zero sum at c is a candidate, scored by the sum of the four codes before it
@@ -286,10 +286,11 @@ less the sum of the four from it. The first candidate scoring at least
 SWEEP_SCORE is the lock point and ends the scan, and the logic walks back to
 it one code a word and hands over to the loop. The lock point drifts during
 the scan, so the scan stops early rather than search for a better one.
-At one word a code the sweep covers 41 codes of phase against the data (one
+At one word a code the sweep covers 56 codes of phase against the data (one
 UI is 32) when the data drifts 0.42 code a word the same way, the most that
-100 ppm and the specified jitter give together, and 101 codes when it drifts
-the other way.
+100 ppm and the specified jitter give together, and 136 codes when it drifts
+the other way. A lock point is found within 32 codes of phase plus the eight
+codes that its score needs.
 
 For the first 64 words of the acquire state the integrator is held, so that
 the loop pulls in on its proportional path and the integrator does not wind

@@ -292,8 +292,9 @@ item also stands in ``signoff/pending``.
        0dc84d2. That run had a run-time LEF with the deck's M4, M5 and V1
        rules, a power grid up to M5 without M6, and signals on M2 to M5, and
        read setup slack +0.022 and +0.131 ns and hold slack +0.051 and
-       +0.021 ns. The two markers left lie inside the kit's DFFASRHQNx1 cell
-       (``lane:spec:flow_violations`` in pending).
+       +0.021 ns. The two markers left lay inside the kit's DFFASRHQNx1
+       cell; with only falling-edge flops and a synchronous reset the flow
+       reads none (R42).
    * - R21
      - high
      - The sign-off takes about two hours on 8 cores, 85 to 90% of the lane
@@ -625,10 +626,13 @@ item also stands in ``signoff/pending``.
        and a synchronous reset of the select registers never takes effect.
      - The select registers take an asynchronous reset to a valid code, and
        the divider is released before the logic's synchronised reset.
-     - Every output of the logic is a flop with an asynchronous reset, and the
-       selects reset to data code 0 and edge code 16. ``reset`` (Icarus) holds
-       ck2 at 0 and then at 1 with every input unknown and reset low, then
-       releases it: 0 unknown outputs of 840 output bits checked.
+     - The logic now resets synchronously (R42), and every output is held
+       at its reset value from ``rst_n`` through gates, so the selects read
+       data code 0 and edge code 16 with no clock edge (R45). ``reset``
+       (Icarus) holds ck2 at 0 and then at 1 with every input unknown and
+       reset low, then releases it, and runs a third phase with ck2
+       running: 0 unknown outputs of 1,120 output bits checked (reset bench
+       at commit 96bc34b).
    * - S2
      - high
      - The trims are found with ``cal_en`` high, so the dummy pair's own

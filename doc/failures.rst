@@ -591,10 +591,16 @@ Acquisition lost at some jitter phases and past 150 ppm
    256 words on a word when the integrator happened to be off its limit, so
    the PRBS check ran during the swing and counted 137 errors.
 
-   The sweep now steps one code a word, which covers 41 codes of relative
-   phase against 0.42 code a word of drift and 101 codes against -0.42, and
-   the first lock point with a score of 64 ends the scan, so the loop starts
-   about 26 words after the lock point was seen. The PRBS check starts only
+   The sweep now steps one code a word, and the first lock point with a
+   score of 64 ends the scan, so the loop starts about 25 words after the
+   lock point was seen. Over 71 codes it covered 41 codes of relative phase
+   against 0.42 code a word of drift, barely more than the 40 that a lock
+   point can need, and in ``make jitter-phases`` at commit a4f2085 two of 96
+   start phases at ss (+100 ppm, 22.5 and 30 degrees) found no lock point in
+   the first sweep and locked on a retry. Over 96 codes it covers 56, and
+   the same 96 phases on the same parameters locked without a retry
+   (``lanemodel jtol --phases 48`` on the tree of commit 96bc34b with the
+   sweep lengthened, model). The PRBS check starts only
    after four windows of 32 words in a row with a net vote within 416
    (13 a word); a tracking loop read at most 332 under the specified jitter,
    and the swing above 476 to 519 in most windows. A failed check, an

@@ -14,7 +14,7 @@ module phase_sweep (
   output logic [5:0]        lock_code
 );
   localparam int LATENCY = 6;
-  localparam logic [6:0] LAST_POSITION = 7'd70;
+  localparam logic [6:0] LAST_POSITION = 7'd95;
   localparam logic signed [16:0] SUM_MAX = 17'sd32767;
 
   typedef enum logic [2:0] {IDLE, SCANNING, DRAINING, WALKING, FINISHED} step_t;
