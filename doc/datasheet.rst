@@ -601,62 +601,77 @@ clocks with the aggressor at the 625 MHz word clock. Its replay is cycle-based
 and the flow times ck2 at 2 GHz only, so the logic's timing at a 2.5 GHz ck2
 is not covered.
 
-The model bench runs the model from reset at 100 ppm with 0.4 UIpp of
-sinusoidal jitter at 4 MHz from start phases of 0, 90, 180 and 270 degrees,
-and once with 100 ppm alone, each for 640 words after lock (1.28 us, one turn
-of the code at 100 ppm). The peak phase error is taken from the middle of the
-open eye.
+The model bench runs the model from reset at +100 and at -100 ppm with
+0.4 UIpp of sinusoidal jitter at 4 MHz from 8 start phases each (0 to 315
+degrees in steps of 45), and once with 100 ppm alone, each for 640 words after
+lock (1.28 us, one turn of the code at 100 ppm). The error rate and the peak
+phase error are the worst of the 16 jittered runs, and the lock time and the
+retries the worst of all 17. The peak phase error is taken from the middle of
+the open eye. The same bench scans the acquisition range without jitter, from
+reset to lock at every offset from -300 to +300 ppm in steps of 50, and reads
+the largest offset of each sign up to which every offset locks.
+``make jitter-phases`` runs the same at 48 start phases of each sign at tt
+and ss and writes every phase to ``doc/jitter_phases.txt``. At commit
+e90775f (model on the schematic's parameters of each corner) all 96 runs of
+each corner locked without a retry in 4.82 to 5.24 us, the worst error rates
+read 1.3e-145 at tt and 3.6e-36 at ss, and every offset of the scan locked
+at both corners. With the sweep over 71 codes, two phases at ss (+100 ppm,
+22.5 and 30 degrees) locked only on a retry (design failures, 'Acquisition
+lost at some jitter phases and past 150 ppm').
 
-.. table:: Lane bench, bench ``lane20`` and model bench (CI run at commit d88af07)
+.. table:: Lane bench, bench ``lane20`` and model bench (CI run at commit e90775f)
 
-   =================================================  =========  ===================  ===================  ===================  ===========
-   Bench and figure                                   Source     tt                   ss                   ff                   tt, 20 Gb/s
-   =================================================  =========  ===================  ===================  ===================  ===========
-   data code; trims d0, d1, e0, e1                    model      42; 0 0 0 0          41; -1 -1 -1 -1      43; 0 0 0 0          11; 0 0 0 0
-   edge delays d_r, d_f (ps)                          model      1.41, 1.70           0.07, 2.84           1.68, 1.76           1.35, 1.69
-   errors in bits compared                            schematic  0 in 264             0 in 264             0 in 264             0 in 272
-   eye height at the slicer input (mV)                schematic  329.6                278.5                354.9                322.2
-   the same (mV)                                      model      328.7                282.2                344.5                326.8
-   eye agreement (%)                                  both       0.29                 1.34                 2.92                 1.44
-   eye width (UI)                                     schematic  0.947                0.853                0.954                0.927
-   the same (UI)                                      model      0.955                0.858                0.976                0.937
-   margin to early, late edge (ps)                    schematic  26.6, 32.6           25.6, 27.7           26.4, 33.2           21.8, 24.6
-   the same (ps)                                      model      27.5, 32.2           27.4, 26.3           27.1, 33.9           21.6, 25.2
-   D0 early, late margin (ps)                         schematic  27.02, 32.24         26.90, 26.42         26.85, 33.06
-   the same (ps)                                      model      27.50, 32.10         27.40, 26.12         27.17, 33.86
-   D0 difference, early, late, width (ps)             both       +0.48, -0.14, +0.34  +0.51, -0.30, +0.20  +0.32, +0.80, +1.11
-   D1 early, late margin (ps)                         schematic  28.04, 31.15         28.41, 24.98         27.76, 32.07
-   the same (ps)                                      model      29.31, 30.32         29.86, 23.73         28.80, 32.17
-   D1 difference, early, late, width (ps)             both       +1.27, -0.83, +0.44  +1.46, -1.25, +0.20  +1.04, +0.10, +1.14
-   die supply peak to peak, window (mV)               schematic  12.08                9.68                 15.84
-   the same, replayed (mV)                            model      12.29                9.68                 16.27
-   replayed supply, largest difference (mV)           both       0.28                 0.12                 0.59                 0.19
-   replay: checker locked, errors                     schematic  yes, 0               yes, 0               yes, 0               yes, 0
-   net votes, deck and model                          both       -21, -186            +14, +176            +87, +730            -20, -58
-   power without aggressor (mW)                       schematic  11.38                8.30                 16.87                11.45
-   energy a bit (pJ)                                  schematic  0.711                0.519                1.055                0.573
-   offset-loop drift at LA input (mV)                 schematic  -0.22                -0.17                -0.22                -0.16
-   model step error, of peak (%)                      both       21.2                 8.6                  34.4                 21.2
-   lock in training (us)                              model      5.12                 5.12                 5.12                 4.06
-   ``model`` error rate, worst phase (at most 1e-12)  model      2.9e-153             1.7e-35              1.2e-290
-   ``model`` closest sample to an eye edge (sigma)    model      26.0                 11.6                 36.1
-   ``model`` random jitter, derived (ps rms)          model      0.838                1.403                0.643
-   ``model`` supply ripple replayed (mV pp)           model      15.0                 13.3                 20.5
-   ``model`` peak phase error, with jitter (ps)       model      8.21                 11.00                7.65
-   ``model`` peak phase error, 100 ppm alone (ps)     model      6.75                 8.57                 6.56
-   ``model`` wrong decisions, unlocked runs           model      0, 0                 0, 0                 0, 0
-   ``model`` lock from reset, longest (us)            model      5.11                 5.11                 5.11
-   =================================================  =========  ===================  ===================  ===================  ===========
+   ==================================================  =========  ===================  ===================  ===================  ===========
+   Bench and figure                                    Source     tt                   ss                   ff                   tt, 20 Gb/s
+   ==================================================  =========  ===================  ===================  ===================  ===========
+   data code; trims d0, d1, e0, e1                     model      10; 0 0 0 0          9; -1 -1 -1 -1       12; 0 0 0 0          11; 0 0 0 0
+   edge delays d_r, d_f (ps)                           model      2.36, 2.60           1.00, 3.79           2.55, 2.60           2.29, 2.59
+   errors in bits compared                             schematic  0 in 264             0 in 264             0 in 264             0 in 264
+   eye height at the slicer input (mV)                 schematic  327.4                271.9                347.5                310.5
+   the same (mV)                                       model      328.3                279.1                344.0                323.9
+   eye agreement (%)                                   both       0.28                 2.65                 1.01                 4.32
+   eye width (UI)                                      schematic  0.946                0.855                0.953                0.928
+   the same (UI)                                       model      0.956                0.857                0.976                0.937
+   margin to early, late edge (ps)                     schematic  28.9, 30.3           27.4, 26.0           29.5, 30.1           22.9, 23.5
+   the same (ps)                                       model      28.8, 30.9           26.4, 27.2           29.6, 31.4           22.4, 24.5
+   D0 early, late margin (ps)                          schematic  29.00, 30.24         26.89, 26.33         29.85, 29.96
+   the same (ps)                                       model      28.88, 30.81         26.41, 27.12         29.68, 31.31
+   D0 difference, early, late, width (ps)              both       -0.12, +0.56, +0.44  -0.48, +0.79, +0.30  -0.17, +1.35, +1.18
+   D1 early, late margin (ps)                          schematic  29.64, 29.55         27.67, 25.56         30.36, 29.42
+   the same (ps)                                       model      30.39, 29.27         28.25, 25.22         31.08, 29.94
+   D1 difference, early, late, width (ps)              both       +0.75, -0.28, +0.47  +0.57, -0.34, +0.24  +0.72, +0.53, +1.25
+   die supply peak to peak, window (mV)                schematic  12.09                9.62                 15.82
+   the same, replayed (mV)                             model      12.27                9.61                 16.22
+   replayed supply, largest difference (mV)            both       0.26                 0.13                 0.58                 0.20
+   replay: checker locked, errors                      schematic  yes, 0               yes, 0               yes, 0               yes, 0
+   net votes, deck and model                           both       -23, +58             +0, -58              -75, -84             -31, +6
+   power without aggressor (mW)                        schematic  11.50                8.43                 16.99                11.60
+   energy a bit (pJ)                                   schematic  0.719                0.527                1.062                0.580
+   offset-loop drift at LA input (mV)                  schematic  -0.22                -0.17                -0.22                -0.16
+   model step error, of peak (%)                       both       21.0                 8.5                  34.2                 21.0
+   lock in training (us)                               model      4.80                 4.80                 4.80                 3.84
+   ``model`` error rate, worst phase (at most 1e-12)   model      4.1e-178             4.5e-37              7.3e-266
+   ``model`` closest sample to an eye edge (sigma)     model      28.1                 11.9                 34.5
+   ``model`` random jitter, derived (ps rms)           model      0.857                1.413                0.661
+   ``model`` supply ripple replayed (mV pp)            model      15.0                 13.2                 20.4
+   ``model`` peak phase error, with jitter (ps)        model      6.60                 10.83                7.54
+   ``model`` peak phase error, 100 ppm alone (ps)      model      5.46                 6.61                 4.82
+   ``model`` wrong decisions, unlocked runs            model      0, 0                 0, 0                 0, 0
+   ``model`` lock from reset, longest (us)             model      5.03                 5.11                 5.04
+   ``model`` retries, most in one run                  model      0                    0                    0
+   ``model`` acquisition range, each sign (ppm)        model      300, 300             300, 300             300, 300
+   ==================================================  =========  ===================  ===================  ===================  ===========
 
 The replayed checker counts no error over the 128 bits it checks after
-locking. The net votes of the deck (8 words) and of the model (64 words)
-agree in sign at every corner and at 20 Gb/s. Every margin difference lies
-within 1.46 ps and every replayed supply within 0.59 mV of the deck's. The
-jitter run takes the positive gaps of ``model/margin_gaps.txt`` (from the
-lane bench at commit 83d632b, whose figures are the same as these) off each
-slicer's margins. The peak phase error exceeds the 5 ps that the sampling
-budget gives dither and tracking lag at every corner, partly because the
-loop balances the edge slicers where they vote (pending ``review-r6``).
+locking. The net votes of the deck (8 words) and of the model (64 words) agree in
+sign only at ff (pending ``net-vote-sign``). Every margin difference lies within 1.35 ps and every
+replayed supply within 0.58 mV of the deck's. The jitter run takes the
+positive gaps of ``model/margin_gaps.txt`` (from the lane bench at commit
+d7af212) off each slicer's margins. This run's differences exceed the file's
+by up to 0.70 ps (D0 late at ss), about 0.5 sigma of the margin at ss (pending
+``margin-gaps-refresh``). The peak phase error exceeds the 5 ps that the
+sampling budget gives dither and tracking lag at every corner, partly because
+the loop balances the edge slicers where they vote (pending ``review-r6``).
 
 .. image:: plots/eye_tt.png
 
@@ -667,9 +682,12 @@ loop balances the edge slicers where they vote (pending ``review-r6``).
 .. image:: plots/bathtub_ss.png
 
 ``make plots`` drew these from the tt and ss lane runs of the CI run at commit
-d88af07: the tt deck's eye at the slicer input (schematic), the model's data
+e90775f: the tt deck's eye at the slicer input (schematic), the model's data
 code from reset, and the model's error rate against the sampling phase at tt
-and ss. The bathtubs' opening below 1e-12 reads 0.77 and 0.54 UI (model).
+and ss. The training trace shows the sweep ending about 20 codes on, once its
+first lock point is seen, the walk back to that point and the loop's
+pull-in. The bathtubs'
+opening below 1e-12 reads 0.76 and 0.54 UI (model).
 
 Model parameters, offset and front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

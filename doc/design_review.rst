@@ -7,8 +7,9 @@ cases through it by hand and ran no simulation. A second reading of the plan
 added three cases (S1 to S3), the review of the first transistor lane
 added R11 to R16, the review of the trained lane and its corners added
 R17 to R30, and the review of the stable front end, the flow and the model's
-margins added R31 to R34, and the review of the second lane's plan added
-R35 to R39. Each finding below names the test or run that
+margins added R31 to R34, the review of the second lane's plan added
+R35 to R39, and the review of the routed lane and its training added R40 to
+R48. Each finding below names the test or run that
 covers it, and says plainly where that test does not exist yet. Every open
 item also stands in ``signoff/pending``.
 
@@ -619,6 +620,142 @@ item also stands in ``signoff/pending``.
      - The pair deck's netlist (``benches/pair.sh``, function ``pair_deck``)
        places ``Rip_a`` to ``Rqn_a`` and ``Rip_b`` to ``Rqn_b`` from the
        same four sources.
+   * - R40
+     - critical
+     - Training is fragile. Under the specified jitter and +-100 ppm some
+       jitter start phases end failed with ``prbs_errors``, and without
+       jitter the sweep finds no lock point at +200 and +300 ppm. The
+       sequencer has no way back from a failed check.
+     - The cause is found and mended in the logic: the sweep finds its lock
+       point from -300 to +300 ppm, the PRBS check starts only when the loop
+       tracks, and a failed acquisition retrains from the sweep a bounded
+       number of times, counted in a status field.
+     - Causes in the design failures ('Acquisition lost at some jitter
+       phases and past 150 ppm', from a tracing build of the model). The
+       sweep steps one code a word and stops at the first lock point, the
+       loop pulls in on its proportional path for 64 words, the check waits
+       for four tracking windows, and RETRY_LIMIT (3) retries are counted in
+       TRAINING. The model bench's jitter run (8 phases of each sign) and
+       the row ``acquisition_range`` (50 ppm steps to 300) at tt, ss and ff,
+       the row ``jitter_retries``, ``make jitter-phases`` (48 phases of
+       each sign at tt and ss), and the logic bench's cases
+       ``retry_after_check``, ``retry_after_sweep``, ``retry_exhausted``,
+       ``retry_limit_zero``, ``acquire_plus_300ppm``,
+       ``acquire_minus_300ppm`` and ``lock_jitter_minus``.
+       In the CI run at commit e90775f the model bench reads error rates of
+       4.1e-178, 4.5e-37 and 7.3e-266 at tt, ss and ff, every run locks
+       without a retry within 5.11 us, and the acquisition range reads
+       300 ppm each way at every corner (model on the schematic's
+       parameters); the logic bench's 15 cases pass. ``make jitter-phases``
+       at the same commit locked all 96 runs of tt and of ss without a
+       retry (``doc/jitter_phases.txt``).
+   * - R41
+     - medium
+     - The offset loop's wait covers 4.02 time constants at ss against five.
+     - With R40 mended, the default wait covers five time constants at ss.
+     - OFFSET_WAIT resets to 640 words, and ``la_offset_wait`` reads
+       17.1, 5.02 and 31.6 time constants at tt, ss and ff (CI run at
+       commit e90775f, schematic). Every logic bench case passes with it,
+       the jitter cases among them.
+   * - R42
+     - medium
+     - The routed logic keeps 2 KLayout markers (V1.S.4) inside the kit's
+       DFFASRHQNx1, and the kit's rising-edge flops carry one each under its
+       deck.
+     - Only flops clean under the kit's deck are placed.
+     - Every register is a falling-edge flop (DFFLQx4) clocked from an
+       inverter at the root of ck2 and of the word clock, with a synchronous
+       reset, and the flow keeps the rising-edge, set-reset and latch cells
+       out of synthesis and fails if any other flop is placed. Cut out of
+       the kit's GDS alone, the falling-edge flops carry no marker under the
+       flow platform's decks (``make flop-markers``). The flow bench at
+       commit 96bc34b (extracted routed layout) reads 0 router violations
+       and 0 markers, setup slack +0.018 ns slow and +0.134 ns fast, hold
+       slack +0.082 and +0.036 ns and no unconstrained endpoint; the fault
+       ``input_delay_typo`` read -0.240 ns of slow setup slack on a patched
+       copy (flow run at commit ffd182a). The CI run at commit e90775f reads 0
+       violations, setup slack +0.016 and +0.129 ns and hold slack +0.070
+       and +0.027 ns, and catches the fault.
+   * - R43
+     - medium
+     - The report on doubled wire loads predates the routes, and its 2x
+       column has no lane at ss because the aperture deck's fixed 5 mV step
+       never straddles the slicer's threshold under the slower clock edge.
+     - The aperture deck brackets the threshold by search first, and the
+       report is made again at one commit with the routes.
+     - The aperture deck bisects the slicer's threshold on its own loaded
+       clock in 8 transients before its instant search, and centres the
+       5 mV step there. At 1x the threshold lies +0.82, -1.13 and +0.66 mV
+       from the trim deck's code-0 threshold at tt, ss and ff, and the data
+       slicers' instants moved by +1.5, -2.25 and +1.5 ps (block stage of
+       the model bench against commit f4c93c6, schematic); the lane bench
+       met every row at tt, ss and ff with it (commit a4f2085). At 2x and
+       ss the threshold read 0.59 mV low, but the slicer on the doubled
+       route's slow clock edge does not resolve the 5 mV step's 2.5 mV of
+       overdrive by the read, so the deck stops at the end of its second
+       search and the 2x column has no lane at ss (pending
+       ``wireloads-ss-lane``). The report itself is not remade
+       (pending ``wireloads-report-routes``).
+   * - R44
+     - critical
+     - A synchronous reset of the word divider holds the word clock low
+       through reset, so the word-clock registers see no edge in reset.
+     - The divider leaves reset first, on ck2, and the word-clock logic's
+       reset is held for at least two word-clock rises after it starts.
+     - rst_n passes a two-flop ck2 synchroniser that resets the ck2 logic
+       and the divider, an eight-stage ck2 chain holds the word-clock reset,
+       and a two-flop word-clock synchroniser releases it, so the word
+       logic sees two word-clock rises in reset. The reset test's third
+       phase runs ck2 with rst_n low for 4 cycles and reads the outputs
+       after release; with the eight-stage hold taken out on a scratch copy
+       it read 107 of 140 bits unknown.
+   * - R45
+     - high
+     - With a synchronous reset and no clock edge every output reads
+       unknown, and random selects may keep ck2 from starting.
+     - Outputs that must hold a value with the clocks stopped are forced
+       from ``rst_n`` through gates.
+     - Every output is held at its reset value while ``rst_n``, the word
+       hold or the word reset is low, the selects at data code 0 and edge
+       code 16, and ``word_clk`` low ahead of its kept buffer. The reset
+       test's phases with ck2 stopped at 0 and at 1 read no unknown output
+       (0 of 1,120 bits over the three phases, reset bench at commit
+       96bc34b).
+   * - R46
+     - high
+     - A retry after a sweep without a lock point never sweeps again,
+       because the sweep leaves its finished state only when its enable
+       falls, and the state's timer is not cleared.
+     - Each retry passes one word with the sweep disabled, and lock within
+       10 us holds with no retry.
+     - State 10 (retry) lasts one word with the sweep disabled and clears
+       the timer. The logic bench's case ``retry_after_sweep`` blanks the
+       slicer outputs through the first sweep, which ends with no lock
+       point, and locks on the retry at 5.04 us; ``no_transitions`` ends
+       failed with reason 5 after three retries (logic bench at commit
+       e90775f in the CI run, model).
+   * - R47
+     - medium
+     - A sweep of 71 codes at a dwell of d words covers 71(1 - 0.3d) codes
+       of phase at +300 ppm, against the 32 between stable crossings, and
+       under 100 ppm and the specified jitter the drift peaks at 0.42 code a
+       word.
+     - The sweep covers at least 40 codes against 0.42 code a word either
+       way.
+     - SWEEP_DWELL resets to 1 word and the sweep runs over up to 96 codes,
+       which covers 56 codes against 0.42 code a word the same way and 136
+       the other way (71 codes, 41 of phase, left two of 96 start phases at
+       ss to a retry). Covered by the row ``acquisition_range`` and the
+       jitter run's phases (R40).
+   * - R48
+     - medium
+     - 16 jitter phases of each sign at three corners would add about 1,260
+       CPU s to CI, and as much again through the faults' reruns.
+     - 8 phases of each sign in CI, 48 in a make target whose results are
+       recorded.
+     - The model bench runs 8 phases of each sign, 100 ppm alone and 12
+       acquisition runs at each corner, 29 runs forked two at a time, and
+       ``make jitter-phases`` runs 48 phases of each sign at tt and ss.
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells

@@ -9,8 +9,8 @@ module track_detector (
   localparam logic [2:0] WINDOWS = 3'd4;
 
   // The net vote of a tracking loop stays near zero over a window, while a
-  // loop that pulls in or slips votes one way for most of it. Under the
-  // specified jitter the tracking lag alone reaches about 10 a word over
+  // loop that pulls in or slips votes one way for most of it. Under 0.4 UIpp
+  // of jitter at 4 MHz the tracking lag alone reaches about 10 a word over
   // 32 words, so several windows in a row must pass.
   logic [4:0]  count;
   logic signed [11:0] sum, sum_next;
