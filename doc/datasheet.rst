@@ -564,18 +564,19 @@ Results
 Specification's rows
 ~~~~~~~~~~~~~~~~~~~~
 
-``make corner-table`` writes this table from the CI run at commit 3ea944d,
-the first with the inter-block routes and the doubled clock buffer drivers.
+``make corner-table`` writes this table from the CI run at commit e90775f.
 Its flow rows, marked configured, come from the routed logic with its
 extracted parasitics. The project's own rows read the TIA's phase margin at
-59.7, 70.0 and 52.2 degrees at tt, ss and ff against at least 45, and the
-offset loop's time constants in the logic's wait at 13.7, 4.02 and 25.3
-against at least 5 (``tia_loop`` and ``la_settle``, same run, schematic).
-The estimated error rate under jitter reads 0.5 at tt and ss, because one of
-the four jitter start phases ends in a failed PRBS check after acquisition
-(pending ``lane:spec:jitter_tolerance``). The tables after this one are from
-the runs that they name, which came before the routes, and were not made
-again.
+59.7, 70.0 and 52.2 degrees at tt, ss and ff against at least 45
+(``tia_loop``), the offset loop's time constants in the logic's
+wait at 17.1, 5.02 and 31.6 against at least 5 (``la_settle``, same run,
+schematic), and the acquisition range at 300 ppm each way at every corner
+against at least 200 (model). Every row of the specification is met. The
+run ended SIGNOFF FAIL all the same, because its open list still named three
+rows that it met (the flow's markers, the offset wait and the jitter
+tolerance), and the sign-off fails a row of that list under which nothing
+fails; the list no longer names them. The tables after this one are from the
+runs that they name.
 
 .. include:: corner_table.rst
 
@@ -888,19 +889,21 @@ benches were not run there.
 
 ``make wireloads`` reruns every bench with a row at tt, ss and ff with the
 wire loads of ``circuits/`` doubled to 0.3 fF and every route doubled, and
-tables the figures beside the 1x run in "Margins with doubled wire loads"
-(2x at commit a28af83, 1x from the CI run at commit df4b274, both with the
-slicer of 123 devices and before the routes). Every row held at 2x there.
-With the routes, ``make wireloads`` narrowed to ``tia_loop`` at commit
-985c796 reads the TIA's least margin at 58.97, 69.40 and 51.57 degrees at
-tt, ss and ff with the routes doubled. At ss with the loads and routes
-doubled the block stage's aperture deck stops the lane bench, because on
-the slower clock edge the slicer has not resolved the 5 mV data step by the
-read (scratch run of the deck in a ``make wireloads`` copy at commit
-5d2b184, schematic; design failures, 'Small-step aperture unresolved on the
-doubled clock route'), so that column has no lane figure at ss (pending
-``wireloads-ss-lane``). The full ``make wireloads`` has not been run with
-the routes.
+tables the figures beside the 1x run in "Margins with doubled wire loads".
+That report is made at commit e90775f, with the routes: the 1x column from
+the CI run's values file and the 2x column from the benches lane, model, pi,
+la_settle, tia_loop, frontend, noise and offset (``tools/wireloads.py run``,
+schematic and model). Every figure that the 2x runs measured meets its row,
+for example no bit error at tt and ff, eye heights of 309.3 and 334.2 mV,
+error rates of 2.0e-164 and 3.3e-292 under jitter, the TIA's least phase
+margin at 59.0, 69.4 and 51.6 degrees and the offset wait at 17.1, 5.03 and
+31.6 time constants at tt, ss and ff. The lane and model benches stopped at
+ss in the block stage, because on the doubled route's slower clock edge the
+slicer has not resolved the aperture deck's 5 mV step by the read (design
+failures, 'Small-step aperture unresolved on the doubled clock route'), so
+the 2x column has no lane, model or jitter figure at ss (pending
+``wireloads-ss-lane``), and ``lane20`` and ``pair`` were not run at 2x
+(pending ``wireloads-report-routes``).
 
 Second lane
 -----------
@@ -1097,8 +1100,6 @@ Open items
 ----------
 
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
-at commit d88af07 every row passed except the flow's KLayout markers (2,
-extracted layout, both inside the kit's DFFASRHQNx1 cell, after four recorded
-attempts). The flow bench at commit 0e59f88, on falling-edge flops with
-synchronous resets, reads none (Routed logic). The block benches, crossed corners and wire-load copies are design
+at commit e90775f every row passed, the flow's KLayout markers among them
+(none on falling-edge flops with synchronous resets, Routed logic). The block benches, crossed corners and wire-load copies are design
 checks that CI does not run.

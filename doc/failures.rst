@@ -700,9 +700,12 @@ Small-step aperture unresolved on the doubled clock route (open)
    second search, whether q is read 85 or 120 ps after the reference edge
    (scratch runs of the deck in that copy at commit 5d2b184). On the doubled
    route's slow clock edge the slicer has not resolved 2.5 mV of overdrive
-   by the read. The second search now spans 32 ps, so the block stage stops
-   there with the instant at its end. Whether the lane's errors come from
-   the same slow resolution is not measured.
+   by the read. The second search now spans 32 ps, but in the 2x run at
+   commit e90775f (``tools/wireloads.py run``, schematic) it ended at
+   464.6 ps, 0.4 ps inside its end, which passes the block stage's check of
+   0.2 ps against a search step of 0.25 ps, and the stage stopped one deck
+   later, in the edge deck, with no falling-edge instant. Whether the lane's
+   errors come from the same slow resolution is not measured.
 
 Edge slicers vote away from the data slicers' instant
    In the CI run of 2026-12-21 at commit f4f4e49, the transistor lane's net

@@ -128,8 +128,8 @@ while searching > 0
 
   * An instant that never left one end of its window (a slicer far slower or faster than
   * the design) is searched once more in the 32 ps beyond that end, in one step more. A
-  * slicer that has not resolved the step by the read follows it to the end of that search,
-  * which stops the block stage.
+  * slicer that has not resolved the step by the read follows it towards the end of that
+  * search.
   let below = 0
   let above = 0
   if early < low + 0.01e-12
