@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit f1fdc5c on 2026-12-23 with an empty HOME. The run took 97 minutes on the 8-core machine, over the hour that CI is held to: 4436 s for the rows and 1126 s for the ten faults, each caught. The pair bench at ss was its critical path, because sign-off starts the benches in the order of the rows and the pair's rows come after the specification's, so it started 30 minutes in and took 48 minutes (5490 CPU s of ngspice). Every row passed except three, which stand in `signoff/pending` with their figures: the flow's KLayout markers (2, both inside the kit's own DFFASRHQNx1 cell), the offset loop's time constants in the logic's wait at ss (4.02 against 5), and the estimated error rate under jitter at tt and ss, where one of the four jitter start phases ends in a failed PRBS check after acquisition. The lane, pair, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, eye agreement, margin differences, replayed supply and the pair's agreement on the crosstalk come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit e90775f on 2026-12-24 with an empty HOME. Every row of the table is met, and the ten faults were each caught (1338 s). The run still ended SIGNOFF FAIL, with exit status 2 from make, because the open list of that commit kept three rows under which nothing failed any more (the flow's KLayout markers, the offset loop's wait at ss and the estimated error rate under jitter), and sign-off fails such a row; the list no longer holds them, and CI has not been run again since. The run took 116 minutes on the 8-core machine, over the hour that CI is held to, partly because a wire-load run shared the machine for most of it: 5434 s for the rows, whose critical path was the pair bench at ss, started 46 minutes in. The lane, pair, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, acquisition range, eye agreement, margin differences, replayed supply and the pair's agreement on the crosstalk come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
