@@ -472,7 +472,7 @@ std::string run_cases(const std::string& folder, const std::string& work)
         if (!(stream >> case_name))
             continue;
         if (!(stream >> expectation) || !std::getline(stream >> std::ws, reason) || reason.empty())
-            fail(folder + "/misses.txt: expected 'CASE EXPECTATION REASON'");
+            fail(folder + "/misses.list: expected 'CASE EXPECTATION REASON'");
         listed[case_name + " " + expectation] = reason;
     }
 
