@@ -1,4 +1,4 @@
-demultiplexer split timing and ck2 to output delay
+demultiplexer split timing, and ck2 fall to output delay and transition at the logic's pins
 
 .param resolve=35p
 .csparam half={vdd/2}
@@ -58,31 +58,86 @@ Xdata_e0 drive_data_e0 se0 vdd 0 data_driver
 Xdata_e1 drive_data_e1 se1 vdd 0 data_driver
 
 * divider and demultiplexers as in the lane
-Xdivider clk_d clk_db rstb ck4 ck4b ck2 ck2b vdd_divider 0 divider
-Xd0 sd0 clk_d clk_db ck4 ck2 d0q3 d0q2 d0q1 d0q0 vdd_demux 0 demux
-Xd1 sd1 clk_db clk_db ck4 ck2 d1q3 d1q2 d1q1 d1q0 vdd_demux 0 demux
-Xe0 se0 clk_d clk_db ck4 ck2 e0q3 e0q2 e0q1 e0q0 vdd_demux 0 demux
-Xe1 se1 clk_db clk_db ck4 ck2 e1q3 e1q2 e1q1 e1q0 vdd_demux 0 demux
+Xdivider clk_d clk_db rstb ck4 ck4b div_ck2 div_ck2b vdd_divider 0 divider
+Xd0 sd0 clk_d clk_db ck4 div_ck2 dd0_q3 dd0_q2 dd0_q1 dd0_q0 vdd_demux 0 demux
+Xd1 sd1 clk_db clk_db ck4 div_ck2 dd1_q3 dd1_q2 dd1_q1 dd1_q0 vdd_demux 0 demux
+Xe0 se0 clk_d clk_db ck4 div_ck2 de0_q3 de0_q2 de0_q1 de0_q0 vdd_demux 0 demux
+Xe1 se1 clk_db clk_db ck4 div_ck2 de1_q3 de1_q2 de1_q1 de1_q0 vdd_demux 0 demux
 
-* logic inputs and route, estimate
-Cd0q3 d0q3 0 1f
-Cd0q2 d0q2 0 1f
-Cd0q1 d0q1 0 1f
-Cd0q0 d0q0 0 1f
-Cd1q3 d1q3 0 1f
-Cd1q2 d1q2 0 1f
-Cd1q1 d1q1 0 1f
-Cd1q0 d1q0 0 1f
-Ce0q3 e0q3 0 1f
-Ce0q2 e0q2 0 1f
-Ce0q1 e0q1 0 1f
-Ce0q0 e0q0 0 1f
-Ce1q3 e1q3 0 1f
-Ce1q2 e1q2 0 1f
-Ce1q1 e1q1 0 1f
-Ce1q0 e1q0 0 1f
-* logic clock root and route, estimate
-Clogic ck2 0 4f
+* routes to the logic's pins, as in the lane top
+Xr_ck2 div_ck2 ck2 0 route path=4
+Xr_ck2b div_ck2b ck2b 0 route path=4
+Xr_d0q3 dd0_q3 d0q3 0 route path=4
+Xr_d0q2 dd0_q2 d0q2 0 route path=4
+Xr_d0q1 dd0_q1 d0q1 0 route path=4
+Xr_d0q0 dd0_q0 d0q0 0 route path=4
+Xr_d1q3 dd1_q3 d1q3 0 route path=4
+Xr_d1q2 dd1_q2 d1q2 0 route path=4
+Xr_d1q1 dd1_q1 d1q1 0 route path=4
+Xr_d1q0 dd1_q0 d1q0 0 route path=4
+Xr_e0q3 de0_q3 e0q3 0 route path=4
+Xr_e0q2 de0_q2 e0q2 0 route path=4
+Xr_e0q1 de0_q1 e0q1 0 route path=4
+Xr_e0q0 de0_q0 e0q0 0 route path=4
+Xr_e1q3 de1_q3 e1q3 0 route path=4
+Xr_e1q2 de1_q2 e1q2 0 route path=4
+Xr_e1q1 de1_q1 e1q1 0 route path=4
+Xr_e1q0 de1_q0 e1q0 0 route path=4
+Cw_div_ck2 div_ck2 0 {0.15f*cap_scale}
+Cw_div_ck2b div_ck2b 0 {0.15f*cap_scale}
+Cw_dd0_q3 dd0_q3 0 {0.15f*cap_scale}
+Cw_dd0_q2 dd0_q2 0 {0.15f*cap_scale}
+Cw_dd0_q1 dd0_q1 0 {0.15f*cap_scale}
+Cw_dd0_q0 dd0_q0 0 {0.15f*cap_scale}
+Cw_dd1_q3 dd1_q3 0 {0.15f*cap_scale}
+Cw_dd1_q2 dd1_q2 0 {0.15f*cap_scale}
+Cw_dd1_q1 dd1_q1 0 {0.15f*cap_scale}
+Cw_dd1_q0 dd1_q0 0 {0.15f*cap_scale}
+Cw_de0_q3 de0_q3 0 {0.15f*cap_scale}
+Cw_de0_q2 de0_q2 0 {0.15f*cap_scale}
+Cw_de0_q1 de0_q1 0 {0.15f*cap_scale}
+Cw_de0_q0 de0_q0 0 {0.15f*cap_scale}
+Cw_de1_q3 de1_q3 0 {0.15f*cap_scale}
+Cw_de1_q2 de1_q2 0 {0.15f*cap_scale}
+Cw_de1_q1 de1_q1 0 {0.15f*cap_scale}
+Cw_de1_q0 de1_q0 0 {0.15f*cap_scale}
+
+* logic pins
+* Each data input meets the BUFx2_ASAP7_75t_R that the flow puts on the port and
+* ck2 the INVx4_ASAP7_75t_R at its root, as transistors with the kit cells' fins.
+.subckt logic_data_pin a vdd vss
+Nfirst_n mid a vss vss nmos_rvt nfin=2
+Nfirst_p mid a vdd vdd pmos_rvt nfin=2
+Nsecond_n y mid vss vss nmos_rvt nfin=6
+Nsecond_p y mid vdd vdd pmos_rvt nfin=6
+Cw_a a vss {0.15f*cap_scale}
+Cw_mid mid vss {0.15f*cap_scale}
+.ends
+.subckt logic_clock_pin a vdd vss
+Ninvert_n y a vss vss nmos_rvt nfin=12
+Ninvert_p y a vdd vdd pmos_rvt nfin=12
+Cw_a a vss {0.15f*cap_scale}
+Cw_y y vss {0.15f*cap_scale}
+.ends
+Xpin_d0q3 d0q3 vdd 0 logic_data_pin
+Xpin_d0q2 d0q2 vdd 0 logic_data_pin
+Xpin_d0q1 d0q1 vdd 0 logic_data_pin
+Xpin_d0q0 d0q0 vdd 0 logic_data_pin
+Xpin_d1q3 d1q3 vdd 0 logic_data_pin
+Xpin_d1q2 d1q2 vdd 0 logic_data_pin
+Xpin_d1q1 d1q1 vdd 0 logic_data_pin
+Xpin_d1q0 d1q0 vdd 0 logic_data_pin
+Xpin_e0q3 e0q3 vdd 0 logic_data_pin
+Xpin_e0q2 e0q2 vdd 0 logic_data_pin
+Xpin_e0q1 e0q1 vdd 0 logic_data_pin
+Xpin_e0q0 e0q0 vdd 0 logic_data_pin
+Xpin_e1q3 e1q3 vdd 0 logic_data_pin
+Xpin_e1q2 e1q2 vdd 0 logic_data_pin
+Xpin_e1q1 e1q1 vdd 0 logic_data_pin
+Xpin_e1q0 e1q0 vdd 0 logic_data_pin
+Xpin_ck2 ck2 vdd 0 logic_clock_pin
+* ck2b has no logic pin, and ends on its route as in the lane deck
+Cpin_ck2b ck2b 0 {1f*cap_scale}
 
 * latch timing, the data edge walks 1 ps a cycle against the clock
 Vcharacter_clock character_source 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
@@ -117,7 +172,7 @@ echo "divider_power_mw = $&divider_power"
 echo "demux_power_mw = $&demux_power"
 echo "divider_demux_power_mw = $&total_power"
 
-linearize v(ck4) v(ck2) v(xd0.aligned) v(xd1.aligned) v(xe0.aligned) v(xe1.aligned) v(xd0.fall4_early) v(xd1.fall4_early) v(xe0.fall4_early) v(xe1.fall4_early) v(xd0.rise4) v(xd1.rise4) v(xe0.rise4) v(xe1.rise4) v(xd0.fall4) v(xd1.fall4) v(xe0.fall4) v(xe1.fall4) v(xd0.first_held) v(xd1.first_held) v(xe0.first_held) v(xe1.first_held) v(xd0.second_held) v(xd1.second_held) v(xe0.second_held) v(xe1.second_held) v(d0q3) v(d0q2) v(d0q1) v(d0q0) v(d1q3) v(d1q2) v(d1q1) v(d1q0) v(e0q3) v(e0q2) v(e0q1) v(e0q0) v(e1q3) v(e1q2) v(e1q1) v(e1q0) v(character_clk) v(character_d_high) v(character_d_low) v(character_high) v(character_low)
+linearize v(ck4) v(div_ck2) v(ck2) v(xd0.aligned) v(xd1.aligned) v(xe0.aligned) v(xe1.aligned) v(xd0.fall4_early) v(xd1.fall4_early) v(xe0.fall4_early) v(xe1.fall4_early) v(xd0.rise4) v(xd1.rise4) v(xe0.rise4) v(xe1.rise4) v(xd0.fall4) v(xd1.fall4) v(xe0.fall4) v(xe1.fall4) v(xd0.first_held) v(xd1.first_held) v(xe0.first_held) v(xe1.first_held) v(xd0.second_held) v(xd1.second_held) v(xe0.second_held) v(xe1.second_held) v(d0q3) v(d0q2) v(d0q1) v(d0q0) v(d1q3) v(d1q2) v(d1q1) v(d1q0) v(e0q3) v(e0q2) v(e0q1) v(e0q0) v(e1q3) v(e1q2) v(e1q1) v(e1q0) v(character_clk) v(character_d_high) v(character_d_low) v(character_high) v(character_low)
 let last = length(time) - 1
 let step = time[1] - time[0]
 let stop_ps = time[last]*1e12
@@ -128,6 +183,7 @@ let edge_ck4_rise = 0
 let edge_ck4_fall = 0
 let edge_ck2_rise = 0
 let edge_ck2_fall = 0
+let edge_pin_fall = 0
 let edge_character_rise = 0
 let edge_character_fall = 0
 let i = 2000
@@ -147,16 +203,23 @@ while i < 3000
     end
   end
   if edge_ck2_rise = 0
-    if v(ck2)[i] > half
-      if v(ck2)[i-1] <= half
-        let edge_ck2_rise = time[i-1] + (half - v(ck2)[i-1])/(v(ck2)[i] - v(ck2)[i-1])*step
+    if v(div_ck2)[i] > half
+      if v(div_ck2)[i-1] <= half
+        let edge_ck2_rise = time[i-1] + (half - v(div_ck2)[i-1])/(v(div_ck2)[i] - v(div_ck2)[i-1])*step
       end
     end
   end
   if edge_ck2_fall = 0
+    if v(div_ck2)[i] < half
+      if v(div_ck2)[i-1] >= half
+        let edge_ck2_fall = time[i-1] + (half - v(div_ck2)[i-1])/(v(div_ck2)[i] - v(div_ck2)[i-1])*step
+      end
+    end
+  end
+  if edge_pin_fall = 0
     if v(ck2)[i] < half
       if v(ck2)[i-1] >= half
-        let edge_ck2_fall = time[i-1] + (half - v(ck2)[i-1])/(v(ck2)[i] - v(ck2)[i-1])*step
+        let edge_pin_fall = time[i-1] + (half - v(ck2)[i-1])/(v(ck2)[i] - v(ck2)[i-1])*step
       end
     end
   end
@@ -359,13 +422,22 @@ end
 let figure = slack_min*1e12
 echo "split_slack_min_ps = $&figure"
 
-* ck2 fall to output change, all sixteen outputs
+* ck2 fall to output change at the logic's pins, both read at the pins, all sixteen outputs
+* The transition runs from 10% to 90% of the supply, as the kit's Liberty reads it.
+let low = 0.1*supply
+let high = 0.9*supply
 let delay_max = 0
 let delay_min = 1
+let rise_max = 0
+let rise_min = 1
+let fall_max = 0
+let fall_min = 1
 let changes = 0
+let rises = 0
+let falls = 0
 foreach output d0q0 d0q1 d0q2 d0q3 d1q0 d1q1 d1q2 d1q3 e0q0 e0q1 e0q2 e0q3 e1q0 e1q1 e1q2 e1q3
   let w = v($output)
-  let i = floor((edge_ck2_fall + 500p - time[0])/step)
+  let i = floor((edge_pin_fall + 500p - time[0])/step)
   while i < last - 4
     if (w[i] - half)*(w[i+4] - half) <= 0
       let j = i
@@ -373,11 +445,12 @@ foreach output d0q0 d0q1 d0q2 d0q3 d1q0 d1q1 d1q2 d1q3 e0q0 e0q1 e0q2 e0q3 e1q0 
         if (w[j] - half)*(w[j+1] - half) <= 0
           if w[j+1] <> w[j]
             let change = time[j] + (half - w[j])/(w[j+1] - w[j])*step
+            let at = j
           end
         end
         let j = j + 1
       end
-      let launch = edge_ck2_fall + 500p*floor((change - edge_ck2_fall)/500p)
+      let launch = edge_pin_fall + 500p*floor((change - edge_pin_fall)/500p)
       let delay = change - launch
       if delay > delay_max
         let delay_max = delay
@@ -386,6 +459,59 @@ foreach output d0q0 d0q1 d0q2 d0q3 d1q0 d1q1 d1q2 d1q3 e0q0 e0q1 e0q2 e0q3 e1q0 
         let delay_min = delay
       end
       let changes = changes + 1
+
+      * 10% and 90% crossings on either side of the change, within 400 ps
+      let rising = w[at+1] gt w[at]
+      if rising
+        let before_level = low
+        let after_level = high
+      else
+        let before_level = high
+        let after_level = low
+      end
+      let k = at
+      let stop = at - 400
+      while (w[k] - before_level)*(w[at] - before_level) > 0
+        if k <= stop
+          break
+        end
+        let k = k - 1
+      end
+      let start_time = time[k] + (before_level - w[k])/(w[k+1] - w[k])*step
+      let found_before = k gt stop
+      let m = at + 1
+      let stop = at + 400
+      if stop > last
+        let stop = last
+      end
+      while (w[m] - after_level)*(w[at+1] - after_level) > 0
+        if m >= stop
+          break
+        end
+        let m = m + 1
+      end
+      let end_time = time[m-1] + (after_level - w[m-1])/(w[m] - w[m-1])*step
+      let found_after = m lt stop
+      if found_before*found_after
+        let transition = end_time - start_time
+        if rising
+          let rises = rises + 1
+          if transition > rise_max
+            let rise_max = transition
+          end
+          if transition < rise_min
+            let rise_min = transition
+          end
+        else
+          let falls = falls + 1
+          if transition > fall_max
+            let fall_max = transition
+          end
+          if transition < fall_min
+            let fall_min = transition
+          end
+        end
+      end
       let i = i + 8
     else
       let i = i + 4
@@ -399,6 +525,17 @@ echo "ck2_fall_to_q_min_ps = $&figure"
 echo "output_changes = $&changes"
 let figure = 250 - delay_max*1e12
 echo "ck2_rise_capture_margin_ps = $&figure"
+* an edge without both crossings in the window is left out, so the counts are printed
+echo "output_rises = $&rises"
+echo "output_falls = $&falls"
+let figure = rise_max*1e12
+echo "output_rise_max_ps = $&figure"
+let figure = rise_min*1e12
+echo "output_rise_min_ps = $&figure"
+let figure = fall_max*1e12
+echo "output_fall_max_ps = $&figure"
+let figure = fall_min*1e12
+echo "output_fall_min_ps = $&figure"
 .endc
 
 .end

@@ -26,10 +26,14 @@ set_multicycle_path -hold -start 1 -from $crossing -to [get_clocks word_clk]
 
 # demultiplexer outputs, launched on the fall of ck2
 # The figures are the demultiplexer bench's ck2 fall to output delay, the
-# greatest at ss and the least at ff.
+# greatest at ss and the least at ff, with ideal edges.
 set demux_outputs [get_ports {d0q[*] d1q[*] e0q[*] e1q[*]}]
 set_input_delay -clock ck2 -clock_fall -max 48.1 $demux_outputs
 set_input_delay -clock ck2 -clock_fall -min 21.1 $demux_outputs
+set_input_transition -rise -max 0 $demux_outputs
+set_input_transition -fall -max 0 $demux_outputs
+set_input_transition -rise -min 0 $demux_outputs
+set_input_transition -fall -min 0 $demux_outputs
 
 # The reset is synchronised on ck2, and its gates on the outputs and the
 # word clock act only in reset. The synchroniser's first flop is kept a
