@@ -1,12 +1,13 @@
-.subckt demux_latch d clk clkb q vdd vss
+.subckt demux_latch d clk clkb q vdd vss invert=1 drive=1
 
 * 1 fin: minimal, 8 GHz
 Npass_n store clk d vss nmos_lvt nfin=1
 Npass_p store clkb d vdd pmos_lvt nfin=1
-Ninvert_n inverse store vss vss nmos_lvt nfin=1
-Ninvert_p inverse store vdd vdd pmos_lvt nfin=1
-Nout_n q inverse vss vss nmos_lvt nfin=1
-Nout_p q inverse vdd vdd pmos_lvt nfin=1
+* wider in the output latches, which drive a route to the logic
+Ninvert_n inverse store vss vss nmos_lvt nfin={invert}
+Ninvert_p inverse store vdd vdd pmos_lvt nfin={invert}
+Nout_n q inverse vss vss nmos_lvt nfin={drive}
+Nout_p q inverse vdd vdd pmos_lvt nfin={drive}
 Nhold_n store clkb q vss nmos_lvt nfin=1
 Nhold_p store clk q vdd pmos_lvt nfin=1
 
@@ -47,16 +48,18 @@ Xfall4_align fall4_early ck4 ck4_b fall4 vdd vss demux_latch
 
 * split by ck2, outputs change on its fall
 * q0 carries the earliest of the four samples and q3 the latest
+* Each output latch drives 30 um of M4 and the logic's input buffer, about
+* 8 fF at ss, so its output stage has 6 fins after a 2-fin stage.
 Xfirst_master fall4 ck2_b ck2 first_master vdd vss demux_latch
 Xfirst_slave first_master ck2 ck2_b first_held vdd vss demux_latch
-Xfirst_out first_held ck2_b ck2 q0 vdd vss demux_latch
+Xfirst_out first_held ck2_b ck2 q0 vdd vss demux_latch invert=2 drive=6
 Xsecond_master rise4 ck2_b ck2 second_master vdd vss demux_latch
 Xsecond_slave second_master ck2 ck2_b second_held vdd vss demux_latch
-Xsecond_out second_held ck2_b ck2 q1 vdd vss demux_latch
+Xsecond_out second_held ck2_b ck2 q1 vdd vss demux_latch invert=2 drive=6
 Xthird_master fall4 ck2 ck2_b third_master vdd vss demux_latch
-Xthird_slave third_master ck2_b ck2 q2 vdd vss demux_latch
+Xthird_slave third_master ck2_b ck2 q2 vdd vss demux_latch invert=2 drive=6
 Xfourth_master rise4 ck2 ck2_b fourth_master vdd vss demux_latch
-Xfourth_slave fourth_master ck2_b ck2 q3 vdd vss demux_latch
+Xfourth_slave fourth_master ck2_b ck2 q3 vdd vss demux_latch invert=2 drive=6
 
 * wire loads
 Cw_launch_b launch_b vss {0.15f*cap_scale}

@@ -25,15 +25,18 @@ set_multicycle_path -setup -start 2 -from $crossing -to [get_clocks word_clk]
 set_multicycle_path -hold -start 1 -from $crossing -to [get_clocks word_clk]
 
 # demultiplexer outputs, launched on the fall of ck2
-# The figures are the demultiplexer bench's ck2 fall to output delay, the
-# greatest at ss and the least at ff, with ideal edges.
+# The figures are the demultiplexer bench's delay from the fall of ck2 to each
+# output and the outputs' 10% to 90% transitions, both read at these pins at
+# the end of their routes: the greatest at ss and the least at ff, rounded out
+# to the whole ps with at least 0.5 ps to spare. The bench fails when its own
+# figures leave these bounds.
 set demux_outputs [get_ports {d0q[*] d1q[*] e0q[*] e1q[*]}]
-set_input_delay -clock ck2 -clock_fall -max 48.1 $demux_outputs
-set_input_delay -clock ck2 -clock_fall -min 21.1 $demux_outputs
-set_input_transition -rise -max 0 $demux_outputs
-set_input_transition -fall -max 0 $demux_outputs
-set_input_transition -rise -min 0 $demux_outputs
-set_input_transition -fall -min 0 $demux_outputs
+set_input_delay -clock ck2 -clock_fall -max 59 $demux_outputs
+set_input_delay -clock ck2 -clock_fall -min 23 $demux_outputs
+set_input_transition -rise -max 48 $demux_outputs
+set_input_transition -fall -max 36 $demux_outputs
+set_input_transition -rise -min 15 $demux_outputs
+set_input_transition -fall -min 13 $demux_outputs
 
 # The reset is synchronised on ck2, and its gates on the outputs and the
 # word clock act only in reset. The synchroniser's first flop is kept a
