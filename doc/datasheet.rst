@@ -61,8 +61,8 @@ Blocks
    clkbuf   Self-biased CML-to-CMOS converter and inverter chain.             AC-coupled inverter gain stages, 16n/20p drivers.
    divider  Divides the data clock by 2 (ck4) and 4 (ck2). ``rstb`` sets the  Transmission-gate master-slave toggles with NAND and
             phase.                                                            NOR reset.
-   demux    Retimes one slicer stream, aligns it onto ``clk_db`` and splits   Static transmission-gate latches, 1 fin.
-            it 1:4. Outputs change on the fall of ck2.
+   demux    Retimes one slicer stream, aligns it onto ``clk_db`` and splits   Static transmission-gate latches, 1 fin, the output
+            it 1:4. Outputs change on the fall of ck2.                        latches' last two stages 2 and 6 fins.
    clkload  Gate-load copy of the divider and retimer clock pins on the edge  20 fins on clk, 44 fins on clkb.
             clock buffer, so both buffers drive the same load.
    =======  ================================================================  ======================================================
@@ -399,8 +399,12 @@ Integration rules
   commit a094965 give 17.1 and 31.6 at tt and ff.
 * The trims carry the LA dummy pair's offset, 1.63 mV sigma at the slicers
   (``la_oc`` at tt), into normal operation.
-* Capture the 16 demultiplexer outputs on the rise of ck2. They change 21 to
-  48 ps after its fall (``demux_r4`` at ff and ss).
+* Capture the 16 demultiplexer outputs on the rise of ck2. Read at the
+  logic's pins, at the end of their 30 um routes, they change 24.4 to
+  58.2 ps after the fall of ck2 at its own pin, with 10% to 90% rises of
+  16.0 to 46.9 ps and falls of 14.0 to 35.3 ps (``demux_r4`` at ff and ss,
+  ``signoff sim`` at commit 1510fcb, schematic). Each pin's load is taken
+  as the kit's BUFx2 and ck2's as its INVx4.
 
 Logic layout
 ------------
@@ -421,7 +425,8 @@ with a 5% derate. The SDC is in ps and fF.
                                                  by ``word_inverter`` for the registers
    crossing from ck2 into the word clock         ``-setup -start 2`` and ``-hold -start 1`` on the 70 crossing registers alone, which load on the fall
                                                  of ck2
-   demultiplexer outputs                         input delay from the fall of ck2, 48.1 ps max and 21.1 ps min (``demux_r4`` at ss and ff)
+   demultiplexer outputs                         input delay from the fall of ck2, 59 ps max and 23 ps min, input transition 48 ps rising and
+                                                 36 ps falling max, 15 and 13 ps min (``demux_r4`` at the pins at ss and ff, rounded out)
    register bus and outputs                      400 ps against the word clock, 2 fF a load
    ``rst_n``                                     input delay 0 against ck2 into its synchroniser, hold check and paths into the word clock false
    word reset's hold into the word clock         false path from the 8 ``word_hold`` registers, which feed the word reset's synchroniser
@@ -431,7 +436,12 @@ with a 5% derate. The SDC is in ps and fF.
 The word clock's tree had 1,100 sinks against 181 on ck2 and reached its
 registers 475 ps after its source edge against 77 ps for ck2 (CI run at
 commit 6cc89a4, extracted routed layout), so the crossing registers load on
-the fall of ck2. The power grid is the
+the fall of ck2. With the demultiplexer figures above, the paths from the
+16 inputs have +130.3 ps of setup slack and +174.7 ps of hold slack at the
+slow corner (``flow/run.sh`` at commit 1510fcb in a folder of its own,
+extracted routed layout). ``demux_r4`` fails its rows ``demux_pin_delay``
+and ``demux_pin_transition`` when its figures at the pins leave the SDC's
+bounds. The power grid is the
 project's own (``flow/run.sh``), with VDD and VSS stripes of 0.216 um on M5 at
 a 5.4 um pitch over M1 and M2 rails and nothing on M6 or above. The block's
 supply pins are on M5, where an integrating grid reaches them, and signals are
@@ -802,12 +812,15 @@ routed logic").
 Block figures
 -------------
 
-The blocks' own benches carry no row and CI does not run them. Their run at
-commit 93144b7 has the circuits of the CI run at commit 6cc89a4. The clock
+Apart from ``demux_r4``, which carries the rows on the timing at the
+logic's pins, the blocks' own benches carry no row and CI does not run
+them. Their run at commit 93144b7 has the circuits of the CI run at commit 6cc89a4. The clock
 buffer's benches (``clk_delay``, ``clk_skew`` and ``pi_r7``) ran again at
-commit d7af212, after its drivers were doubled for the routed clock.
+commit d7af212, after its drivers were doubled for the routed clock, and
+``demux_r4`` at commit 1510fcb, with the routes and the logic's input cells
+at its outputs and 6-fin output stages.
 
-.. table:: Block benches (``signoff sim`` at commit 93144b7, the clock buffer's at commit d7af212)
+.. table:: Block benches (``signoff sim`` at commit 93144b7, the clock buffer's at commit d7af212, ``demux_r4`` at commit 1510fcb)
 
    ==============================================================================  =========  ================  ================  ================
    Bench and figure                                                                Source     tt                ss                ff
@@ -835,8 +848,9 @@ commit d7af212, after its drivers were doubled for the routed clock.
    ``pi_r7`` ``clk_d`` period over steps 15/16, 31/32, 63/0 (ps)                   schematic  124.91 to 126.43  124.92 to 125.99  124.91 to 126.33
    ``pi_r7`` ck2 period over the same steps (ps)                                   schematic  499.97 to 501.46  499.96 to 501.06  499.97 to 501.51
    ``demux_r3`` walking one, errors of 32; least retiming or alignment slack (ps)  schematic  not kept; 13.2    0; 18.4           0; 10.0
-   ``demux_r4`` worst split-flop slack (ps)                                        schematic  19.8              29.3              14.0
-   ``demux_r4`` ck2 fall to q (ps)                                                 schematic  29.8 to 34.5      43.4 to 48.1      21.1 to 25.5
+   ``demux_r4`` worst split-flop slack (ps)                                        schematic  20.6              29.3              14.3
+   ``demux_r4`` ck2 fall to q at the logic's pins (ps)                             schematic  35.7 to 40.3      54.2 to 58.2      24.4 to 28.8
+   ``demux_r4`` q rise and fall at the logic's pins, 10% to 90% (ps)               schematic  27.0, 22.1        46.9, 35.3        16.0, 14.0
    ``div_tran`` ck2 rise after ck4 fall (ps), divider power (mW)                   schematic  29.9, 0.025       42.9, 0.022       21.7, 0.030
    ``slicer_tran`` clock to q at 2 mV, 150 mV (ps)                                 schematic  33.4, 25.7        46.4, 34.6        26.0, 19.9
    ``slicer_tran`` power at 8 GHz (uW)                                             schematic  41.8              33.9              53.6
@@ -1069,6 +1083,8 @@ figures above. The lane bench prints the device count as ``lane_devices``.
                                                                            133, 132, 133
    ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         274; 4; 3, 3, 4   282
    ``logic``, ``reset``, ``model_tests``                                   12, 0, 15         none
+   ``demux_r4`` at tt, ss, ff (not in that run; one ngspice a corner on    about 385, 330,   1111
+   the circuits of commit 1510fcb, 85% of it the 10 ns transient)          400
    ``pair`` at tt (``make pair`` at commit 67b1649, beside the ff run;     2758              5507
    pair, alone and reset-step decks 2011, 783 and 2220 CPU s)
    nine faults (flow, offset, pi, logic and model-test reruns)             997 in all

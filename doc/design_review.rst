@@ -9,7 +9,8 @@ added R11 to R16, the review of the trained lane and its corners added
 R17 to R30, and the review of the stable front end, the flow and the model's
 margins added R31 to R34, the review of the second lane's plan added
 R35 to R39, and the review of the routed lane and its training added R40 to
-R48. Each finding below names the test or run that
+R48. A check of the logic's input timing at its pins added R49. Each
+finding below names the test or run that
 covers it, and says plainly where that test does not exist yet. Every open
 item also stands in ``signoff/pending``.
 
@@ -756,6 +757,12 @@ item also stands in ``signoff/pending``.
      - The model bench runs 8 phases of each sign, 100 ppm alone and 12
        acquisition runs at each corner, 29 runs forked two at a time, and
        ``make jitter-phases`` runs 48 phases of each sign at tt and ss.
+   * - R49
+     - low
+     - At ss the outputs reached the logic's pins 142 ps after ck2 fell,
+       rising in 255 ps, against 48 ps in the SDC.
+     - Output latches of 2 and 6 fins, SDC from the pin figures.
+     - Rows ``demux_pin_delay`` and ``demux_pin_transition``, flow slack rows.
    * - S1
      - high
      - At power-up the select registers hold random values. With eight cells

@@ -417,6 +417,37 @@ Dynamic demultiplexer within its device budget (open)
    transmission gate with the keeper on the same eleven latches (101
    devices) was not run.
 
+Demultiplexer outputs slow at the logic's pins
+   The flow's SDC took the outputs' arrival from ``demux_r4``, which loaded
+   each output with 1 fF, read ck2 at the divider and set no transition:
+   48.1 ps after the fall of ck2 at ss and 21.1 ps at ff, with ideal edges.
+   In the lane each output latch drove its 30 um M4 route (6.8 fF at ss)
+   and the logic's input buffer through a one-fin inverter. With the
+   routes, the kit's BUFx2 on each pin and INVx4 on ck2, and ck2 read at
+   its pin, the deck gave 121.5 to 142.1 ps at ss, 77.9 to 83.8 ps at tt
+   and 49.3 to 50.6 ps at ff, with a 255 ps rise and a 185 ps fall at ss
+   (scratch runs of ``demux_r4`` at commit f56549a, schematic), so its rows
+   ``demux_pin_delay`` and ``demux_pin_transition`` read -94.0 and
+   -255.5 ps at ss against that SDC. The flow run again from synthesis
+   with those figures in the SDC (``flow/run.sh`` in a folder of its own,
+   extracted routed layout) repaired its input paths and met every slack
+   row, but at the slow corner its worst setup path became d1q[2] through
+   its input buffer (86 ps into a 256 ps edge) with +11.5 ps, and the fast
+   corner's setup slack fell to +66.5 ps.
+
+   The four output latches of each demultiplexer now drive through a 2-fin
+   inner stage and a 6-fin output stage, with the device count unchanged.
+   At ss, 1 and 3 fins gave 72.9 ps and an 88 ps rise, 1 and 4 68.1 ps
+   and 68 ps, 2 and 4 62.8 ps and 67 ps, 2 and 6 58.2 ps and 47 ps, and
+   2 and 8 57.0 ps and 37 ps (scratch runs). With 2 and 6 fins the outputs
+   change 54.2 to 58.2 ps after ck2 falls at ss and 24.4 to 28.8 ps at ff
+   (``signoff sim`` at commit 1510fcb), and 49.1 to 53.9, 30.4 to 35.2,
+   43.9 to 49.3 and 29.0 to 33.0 ps at ss_cold, ff_hot, ss_rc_low and
+   ff_rc_high (scratch runs of the deck at those corners, inside the SDC's
+   bounds; ``make crossed`` was not run again). The SDC carries the ss and
+   ff figures rounded out, and the flow at commit 1510fcb met every row
+   with +130.3 ps of setup slack on the input paths at the slow corner.
+
 Lane bench
 ----------
 
