@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit e90775f on 2026-12-24 with an empty HOME. Every row of the table is met, and the ten faults were each caught (1338 s). The run still ended SIGNOFF FAIL, with exit status 2 from make, because the open list of that commit kept three rows under which nothing failed any more (the flow's KLayout markers, the offset loop's wait at ss and the estimated error rate under jitter), and sign-off fails such a row; the list no longer holds them, and CI has not been run again since. The run took 116 minutes on the 8-core machine, over the hour that CI is held to, partly because a wire-load run shared the machine for most of it: 5434 s for the rows, whose critical path was the pair bench at ss, started 46 minutes in. The lane, pair, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, acquisition range, eye agreement, margin differences, replayed supply and the pair's agreement on the crosstalk come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit c155b78 on 2026-12-24 with an empty HOME. Every row of the table is met, the ten faults were each caught (2651 s), and the run ended SIGNOFF PASS with exit status 0. It took 172 minutes on the 8-core machine, well over the hour that CI is held to: 7308 s for the rows, whose critical path was the pair bench at ss (4412 s, started about 47 minutes in). The lane benches took 3187 to 3338 s of wall each, for 2681 to 2825 CPU s of ngspice, against about 1,500 s in earlier CI runs. The cause is not traced, and it is not the demultiplexer's 6-fin output stages: the lane deck's first 4 ns at tt took 241 CPU s with them against 282 s with the earlier one-fin stages (`farm-bench`, median of three runs of each in turn, on the same machine after that run). The lane, pair, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, acquisition range, eye agreement, margin differences, replayed supply and the pair's agreement on the crosstalk come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | bits compared in that run: two whole PRBS7 periods at least | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
 | PRBS7 at 16 Gb/s on transistors at the typical corner, aggressor on | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | bits compared in the typical run | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic |
-| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 271.88 | mV | ss | 271.88 | 271.88 | met on the schematic |
+| differential eye height at the slicer input, on transistors, aggressor on | at least 60 | 271.87 | mV | ss | 271.87 | 271.87 | met on the schematic |
 | eye width at the slicer input at zero differential, on transistors, aggressor on | at least 0.5 | 0.8545 | UI | ss | 0.8545 | 0.8545 | met on the schematic |
 | fall of the slicer-input eye height with the aggressor on, from its quiet value, on the TIA and limiting-amplifier bench | at most 25 | 1.66 | % | ss | 1.66 | 1.66 | met on the schematic |
 | input-referred noise current integrated to 12 GHz, from .noise | at most 3 | 2.6751 | uA rms | ss | 2.6751 | 2.6751 | met on the schematic |
@@ -30,37 +30,39 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | interpolator codes in one period of the 8 GHz clock | at least 64, at most 64 | 64 | codes per clock period | tt | 64 | 64 | met on the schematic |
 | interpolator phase rises at every code step | at least 1 | 1 | 1 when every code step moves the phase forward | tt | 1 | 1 | met on the schematic |
 | interpolator integral nonlinearity | at most 14 | 4.0825 | degrees | ss | 4.0825 | 4.0825 | met on the schematic |
-| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 4.0731e-178 |  | tt | 7.2535e-266 | 4.4808e-37 | met on the schematic |
+| estimated error rate on the model with 0.4 UIpp sinusoidal jitter at 4 MHz and 100 ppm frequency offset | at most 1e-12 | 5.318e-175 |  | tt | 7.2918e-266 | 2.9624e-37 | met on the schematic |
 | random jitter that the estimate assumes, reported | no limit | 0.85703 | ps rms | tt | 0.66122 | 1.4128 | measured on the schematic (stretch) |
-| supply ripple that the estimate replays, reported | no limit | 14.985 | mV peak to peak | tt | 13.186 | 20.425 | measured on the schematic (stretch) |
-| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.71858 | pJ/bit | tt | 0.71858 | 0.71858 | met on the schematic |
+| supply ripple that the estimate replays, reported | no limit | 14.988 | mV peak to peak | tt | 13.193 | 20.434 | measured on the schematic (stretch) |
+| supply energy of the lane on transistors per bit at 16 Gb/s, clock buffers included, aggressor excluded | at most 1.8 | 0.71884 | pJ/bit | tt | 0.71884 | 0.71884 | met on the schematic |
 | PRBS7 at 20 Gb/s on transistors | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic (stretch) |
 | bits compared in the 20 Gb/s run | at least 254 | 264 | bits | tt | 264 | 264 | met on the schematic (stretch) |
 | lock from reset on the model | at most 10 | 5.1075 | us | ss | 5.0315 | 5.1075 | met on the schematic (stretch) |
-| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 2.652 | % | ss | 0.276 | 2.652 | met on the schematic |
+| slicer-input eye height of the model against the transistor lane at the same corner | at most 20 | 2.656 | % | ss | 0.278 | 2.656 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run, one of them a calibration that cannot succeed | at least 3 | 15 |  | tt | 15 | 15 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs checked by the reset test | at least 1 | 1120 |  | tt | 1120 | 1120 | met |
 | routing and DRC violations of the logic in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow corner with a 5% derate | at least 0 | 0.0156 | ns | tt | 0.0156 | 0.0156 | met |
-| worst hold slack at the slow corner with a 5% derate | at least 0 | 0.0698 | ns | tt | 0.0698 | 0.0698 | met |
-| worst setup slack at the fast corner with a 5% derate | at least 0 | 0.1294 | ns | tt | 0.1294 | 0.1294 | met |
-| worst hold slack at the fast corner with a 5% derate | at least 0 | 0.0273 | ns | tt | 0.0273 | 0.0273 | met |
+| worst setup slack at the slow corner with a 5% derate | at least 0 | 0.0149 | ns | tt | 0.0149 | 0.0149 | met |
+| worst hold slack at the slow corner with a 5% derate | at least 0 | 0.0795 | ns | tt | 0.0795 | 0.0795 | met |
+| worst setup slack at the fast corner with a 5% derate | at least 0 | 0.1311 | ns | tt | 0.1311 | 0.1311 | met |
+| worst hold slack at the fast corner with a 5% derate | at least 0 | 0.0328 | ns | tt | 0.0328 | 0.0328 | met |
 | phase margin of the TIA's shunt loop with every other loop closed, the least of the differential loop, the same with the LA load doubled and the common-mode loop, from Tian's double injection | at least 45 | 52.189 | degrees | ff | 52.189 | 69.986 | met on the schematic |
 | failed known-answer tests of the lane model, the lane's stream map, clock shift and analysis among them | at most 0 | 0 |  | tt | 0 | 0 | met |
 | tests run by that bench | at least 210 | 317 |  | tt | 317 | 317 | met |
 | the logic's default wait after cal_en falls, the reset value of offset_wait in words of 2 ns, over the LA offset loop's time constant read from the 1/e point of the slicer-side error's decay | at least 5 | 5.021 | time constants | ss | 5.021 | 31.62 | met on the schematic |
 | frequency offset up to which every offset scanned in 50 ppm steps to 300 ppm locks from reset on the model without jitter, the lesser of the two signs | at least 200 | 300 | ppm | tt | 300 | 300 | met on the schematic |
 | retries of acquisition in the slowest of the jitter run's locks, at every start phase of each sign and at 100 ppm alone, so that the lock time holds without a retry | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| early time margin of data slicer D0 on the model's training run less that on the transistor lane, each eye folded on every clk_d crossing of the compared window plus the aperture | at least -2, at most 2 | -0.48113 | ps | ss | -0.48113 | -0.12383 | met on the schematic |
-| late time margin of data slicer D0 on the model's training run less that on the transistor lane, each eye folded on every clk_d crossing of the compared window plus the aperture | at least -2, at most 2 | 1.3489 | ps | ff | 0.56132 | 1.3489 | met on the schematic |
-| eye width of data slicer D0 on the model less that on the transistor lane, folded the same way; the width is the sum of the two margins, so two margin differences within 2 ps bound it by 4 ps | at least -4, at most 4 | 1.1795 | ps | ff | 0.30492 | 1.1795 | met on the schematic |
-| early time margin of data slicer D1 on the model's training run less that on the transistor lane, each eye folded on every clk_db crossing of the compared window plus the aperture | at least -2, at most 2 | 0.75033 | ps | tt | 0.57438 | 0.75033 | met on the schematic |
-| late time margin of data slicer D1 on the model's training run less that on the transistor lane, each eye folded on every clk_db crossing of the compared window plus the aperture | at least -2, at most 2 | 0.52894 | ps | ff | -0.33936 | 0.52894 | met on the schematic |
-| eye width of data slicer D1 on the model less that on the transistor lane, folded the same way; the width is the sum of the two margins, so two margin differences within 2 ps bound it by 4 ps | at least -4, at most 4 | 1.2523 | ps | ff | 0.23502 | 1.2523 | met on the schematic |
-| largest difference between the die supply that the model replays and the transistor lane's over the compared window; 1 mV moves a clock edge by 0.06 ps at ss and the LA's swing by 0.24% | at most 1 | 0.5843 | mV | ff | 0.13386 | 0.5843 | met on the schematic |
-| peak-to-peak die supply that the model replays less the transistor lane's over the compared window | at least -1, at most 1 | 0.39792 | mV | ff | -0.008755 | 0.39792 | met on the schematic |
+| early time margin of data slicer D0 on the model's training run less that on the transistor lane, each eye folded on every clk_d crossing of the compared window plus the aperture | at least -2, at most 2 | -0.48411 | ps | ss | -0.48411 | -0.12368 | met on the schematic |
+| late time margin of data slicer D0 on the model's training run less that on the transistor lane, each eye folded on every clk_d crossing of the compared window plus the aperture | at least -2, at most 2 | 1.3487 | ps | ff | 0.56034 | 1.3487 | met on the schematic |
+| eye width of data slicer D0 on the model less that on the transistor lane, folded the same way; the width is the sum of the two margins, so two margin differences within 2 ps bound it by 4 ps | at least -4, at most 4 | 1.1785 | ps | ff | 0.3005 | 1.1785 | met on the schematic |
+| early time margin of data slicer D1 on the model's training run less that on the transistor lane, each eye folded on every clk_db crossing of the compared window plus the aperture | at least -2, at most 2 | 0.75064 | ps | tt | 0.57453 | 0.75064 | met on the schematic |
+| late time margin of data slicer D1 on the model's training run less that on the transistor lane, each eye folded on every clk_db crossing of the compared window plus the aperture | at least -2, at most 2 | 0.52878 | ps | ff | -0.33925 | 0.52878 | met on the schematic |
+| eye width of data slicer D1 on the model less that on the transistor lane, folded the same way; the width is the sum of the two margins, so two margin differences within 2 ps bound it by 4 ps | at least -4, at most 4 | 1.2524 | ps | ff | 0.23528 | 1.2524 | met on the schematic |
+| largest difference between the die supply that the model replays and the transistor lane's over the compared window; 1 mV moves a clock edge by 0.06 ps at ss and the LA's swing by 0.24% | at most 1 | 0.59143 | mV | ff | 0.14774 | 0.59143 | met on the schematic |
+| peak-to-peak die supply that the model replays less the transistor lane's over the compared window | at least -1, at most 1 | 0.40207 | mV | ff | -0.0027923 | 0.40207 | met on the schematic |
+| the demultiplexer outputs' delay from the fall of ck2, both read at the logic's pins at the end of the lane's routes with the kit cells that the logic puts there, inside the input delays of the flow's SDC: the lesser of the SDC's greatest less the greatest delay and the least delay less the SDC's least | at least 0 | 0.79 | ps | ss | 0.79 | 12.67 | met on the schematic |
+| the same outputs' 10% to 90% rise and fall at the logic's pins inside the input transitions of the flow's SDC, the least of the four margins (greatest rise and fall under the SDC's greatest, least over its least) | at least 0 | 0.72 | ps | ss | 0.72 | 9.05 | met on the schematic |
 | bit errors of lane A in the two-lane deck at the alignment of B that the model finds worst for A | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
 | bits of lane A compared in that deck | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
 | bit errors of lane B in the two-lane deck at the alignment of B that the model finds worst for A | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
@@ -70,15 +72,15 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | bit errors of lane B in the two-lane deck in which B leaves reset inside A's window | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
 | bits of lane B compared in that deck, B's from its release plus 2.5 ns | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
 | fall of lane A's slicer-input eye height, the lower of its two data slicers' on their own instants, from A alone at the same codes to A beside B | at most 25 | 0.975 | % | ss | 0.975 | 0.975 | met on the schematic |
-| the model's change of that eye height from A alone to A beside B less the deck's, over the larger of 30% of the deck's change and 1 mV | at most 1 | 0.604 |  | ss | 0.604 | 0.604 | met on the schematic |
-| the model's change of data slicer D0's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.266 | ps | ss | 0.266 | 0.266 | met on the schematic |
-| the model's change of data slicer D0's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.225 | ps | ss | -0.225 | -0.225 | met on the schematic |
-| the model's change of data slicer D1's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.323 | ps | ss | 0.323 | 0.323 | met on the schematic |
-| the model's change of data slicer D1's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.206 | ps | ss | -0.206 | -0.206 | met on the schematic |
+| the model's change of that eye height from A alone to A beside B less the deck's, over the larger of 30% of the deck's change and 1 mV | at most 1 | 0.605 |  | ss | 0.605 | 0.605 | met on the schematic |
+| the model's change of data slicer D0's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.273 | ps | ss | 0.273 | 0.273 | met on the schematic |
+| the model's change of data slicer D0's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.224 | ps | ss | -0.224 | -0.224 | met on the schematic |
+| the model's change of data slicer D1's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.325 | ps | ss | 0.325 | 0.325 | met on the schematic |
+| the model's change of data slicer D1's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.2 | ps | ss | -0.2 | -0.2 | met on the schematic |
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 23 to 28 CPU minutes of ngspice a corner with its block stage and training run in the CI run above, and `make check` took 97 minutes on 8 cores in the CI run above, with the corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 45 to 47 CPU minutes of ngspice a corner with its block stage and training run in the CI run above, and `make check` took 172 minutes on 8 cores, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
