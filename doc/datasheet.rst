@@ -400,11 +400,11 @@ Integration rules
 * The trims carry the LA dummy pair's offset, 1.63 mV sigma at the slicers
   (``la_oc`` at tt), into normal operation.
 * Capture the 16 demultiplexer outputs on the rise of ck2. Read at the
-  logic's pins, at the end of their 30 um routes, they change 24.4 to
-  58.2 ps after the fall of ck2 at its own pin, with 10% to 90% rises of
-  16.0 to 46.9 ps and falls of 14.0 to 35.3 ps (``demux_r4`` at ff and ss,
-  ``signoff sim`` at commit 1510fcb, schematic). Each pin's load is taken
-  as the kit's BUFx2 and ck2's as its INVx4.
+  logic's pins, at the end of their 30 um routes, they change after the
+  fall of ck2 at its own pin within the input delays and transitions of
+  the constraints below, and ``demux_r4`` gives them at each corner under
+  Block figures. Each pin's load is taken as the kit's BUFx2 and ck2's as
+  its INVx4.
 
 Logic layout
 ------------
@@ -426,7 +426,7 @@ with a 5% derate. The SDC is in ps and fF.
    crossing from ck2 into the word clock         ``-setup -start 2`` and ``-hold -start 1`` on the 70 crossing registers alone, which load on the fall
                                                  of ck2
    demultiplexer outputs                         input delay from the fall of ck2, 59 ps max and 23 ps min, input transition 48 ps rising and
-                                                 36 ps falling max, 15 and 13 ps min (``demux_r4`` at the pins at ss and ff, rounded out)
+                                                 36 ps falling max, 15 and 13 ps min (``demux_r4`` at the pins at ss and ff, rounded out, schematic)
    register bus and outputs                      400 ps against the word clock, 2 fF a load
    ``rst_n``                                     input delay 0 against ck2 into its synchroniser, hold check and paths into the word clock false
    word reset's hold into the word clock         false path from the 8 ``word_hold`` registers, which feed the word reset's synchroniser

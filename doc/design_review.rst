@@ -760,7 +760,7 @@ item also stands in ``signoff/pending``.
    * - R49
      - low
      - At ss the outputs reached the logic's pins 142 ps after ck2 fell,
-       rising in 255 ps, against 48 ps in the SDC.
+       rising in 255 ps (``demux_r4``, schematic), against 48 ps in the SDC.
      - Output latches of 2 and 6 fins, SDC from the pin figures.
      - Rows ``demux_pin_delay`` and ``demux_pin_transition``, flow slack rows.
    * - S1
