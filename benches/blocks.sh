@@ -1,5 +1,7 @@
-# Block decks of benches/blocks at the current corner, run one at a time in the run
-# folder's blocks/ subfolder and collected into the lane model's parameter folder.
+# Block decks of benches/blocks at the current corner, run in the run folder's
+# blocks/ subfolder and collected into the lane model's parameter folder. The
+# clock decks run one after another; the front-end decks and the lane start,
+# which need only the operating points, run beside them.
 # Sourced after benches/common.sh and enter_run_folder.
 
 # clock period in ps of the line rate, 8 GHz at 16 Gb/s
@@ -32,6 +34,52 @@ block_run() {
 block_deck() {
   cp "$root/benches/blocks/$1" .
   block_run "$@"
+}
+
+# A part of the stage that needs only the operating points runs beside the
+# clock decks, in a folder of its own beside blocks/ (so that the decks'
+# ../ includes still reach the run folder), on a copy of values.inc as it
+# stands; block_side_join waits for it, moves what it made into blocks/ and
+# adds its CPU seconds. Each part is one ngspice run at a time.
+block_side() {
+  local name=$1 side=$blocks_run/blocks_$1
+  rm -rf "$side"
+  mkdir -p "$side"
+  cp .spiceinit values.inc "$side/"
+  # (errexit holds in the subshell only outside an && list)
+  (
+    cd "$side"
+    blocks_cpu=0
+    "blocks_$name"
+    echo "$blocks_cpu" > cpu.txt
+  ) > "$side/out.txt" 2> "$side/err.txt" &
+  block_sides="$block_sides $name:$!"
+}
+
+block_side_join() {
+  local entry name side failed=0 file
+  for entry in $block_sides; do
+    name=${entry%%:*}
+    wait "${entry#*:}" || failed=1
+    side=$blocks_run/blocks_$name
+    cat "$side/err.txt" >&2
+    [ "$failed" -eq 0 ] && [ -s "$side/cpu.txt" ] || { echo "block stage part $name failed" >&2; exit 1; }
+    blocks_cpu=$(awk -v a="$blocks_cpu" -v b="$(cat "$side/cpu.txt")" 'BEGIN { printf "%.1f", a + b }')
+    cat "$side/out.txt"
+    for file in "$side"/*; do
+      case ${file##*/} in values.inc|out.txt|err.txt|cpu.txt) ;; *) mv "$file" . ;; esac
+    done
+    rm -rf "$side"
+  done
+  block_sides=""
+}
+
+# front end step, la ramp and step, and the la levels at two supplies
+blocks_front() {
+  block_deck frontend_step.sp 1
+  block_deck la_ramp.sp 1
+  block_deck la_step.sp 1
+  block_deck la_level.sp 2
 }
 
 # corner values for the later decks
@@ -208,6 +256,51 @@ NET
   fi
 }
 
+# The lane on transistors at code 0 under the lane deck's network, pattern and
+# clocks gives the die supply and the slicer input of its first words. The
+# network alone then carries the ring's decay on, driven by the lane's current
+# with its last word repeated.
+blocks_start() {
+  "$meas" prbs --rate "${rate:-16e9}" --bits "$(awk -v p="$period" 'BEGIN { print int(180 * 125 / p + 0.5) }')" \
+    --start 1e-9 --rise 10e-12 --node pat > pattern.inc
+  lane_controls 0 0 0 0 0 > controls.inc
+  { lane_netlist "lane start at $SIGNOFF_CORNER for the die supply and the slicer input" "$blocks_run/cells.inc"
+    cat <<CONTROL
+
+.options klu
+.control
+tran 1p $lane_start_stop 0 1p
+let tlast = time[length(time) - 1]
+echo "reached = \$&tlast $lane_start_stop"
+set wr_singlescale
+set wr_vecnames
+wrdata lane_start.txt v(vdie) i(vmeas) v(xlane.slp) v(xlane.sln)
+.endc
+.end
+CONTROL
+  } > lane_start.sp
+  block_run lane_start.sp 1
+  awk -v word="$(awk -v r="${rate:-16e9}" 'BEGIN { printf "%.6e", 32 / r }')" -v stop="$lane_start_stop" '
+    NR > 1 { t[++n] = $1; i[n] = $3 }
+    END {
+      from = stop - word
+      if (n < 100 || t[n] < stop * 0.9999 || t[1] > 0) exit 1
+      print "* the lane current of lane_start.sp, its last word repeated, written by benches/blocks.sh"
+      print "* as a voltage, because ngspice repeats the PWL of voltage sources only"
+      print "Glane vdie 0 lane_current 0 1"
+      printf "Vlane_current lane_current 0 PWL(0 %.6e", i[1]
+      for (k = 2; k <= n; k++) {
+        if (t[k - 1] < from && t[k] > from)
+          printf "\n+ %.9e %.6e", from, i[k - 1] + (i[k] - i[k - 1]) * (from - t[k - 1]) / (t[k] - t[k - 1])
+        if (t[k] > t[k - 1]) printf "\n+ %.9e %.6e", t[k], i[k]
+      }
+      printf ") r=%.9e\n", from
+    }' lane_start.txt > lane_current.inc || { echo "lane current missing in lane_start.txt" >&2; exit 1; }
+  aggressor_source vdie 16m > aggressor.inc
+  block_deck supply.sp 1
+  awk 'NR == 1 { print "time v(slp) v(sln)"; next } { print $1, $4, $5 }' lane_start.txt > slicer_input.txt
+}
+
 measure_blocks() {
   local out=$1
   mkdir -p "$out"
@@ -232,6 +325,11 @@ measure_blocks() {
   input_noise=$(block_value noise.log input_noise_ua)
   block_param tia_common "$tia_common"
   block_param la_common "$la_common"
+
+  # the parts that need only these operating points, beside the clock decks
+  block_sides=""
+  block_side front
+  block_side start
 
   # clock path at code 0: noise at the crossing, and delay at two supplies
   block_deck delay.sp 2
@@ -485,11 +583,10 @@ measure_blocks() {
       printf "clock_repeat_ps = %.4f\n", r > "/dev/stderr"
     }' edges.txt > clock_table.txt || exit 1
 
-  # front end step, la ramp and step, la swing at two supplies
-  block_deck frontend_step.sp 1
-  block_deck la_ramp.sp 1
-  block_deck la_step.sp 1
-  block_deck la_level.sp 2
+  # the parts beside the clock decks
+  block_side_join
+
+  # la swing at two supplies
   local swing_high swing_low level_per_mv
   read -r swing_high swing_low < <(for index in 0 1; do
       awk 'NR > 1 { t = $1 * 1e12; d = $2 - $3
@@ -500,49 +597,6 @@ measure_blocks() {
   [ -n "$swing_low" ] || { echo "la swing missing" >&2; exit 1; }
   delta_supply=$(block_value la_level.log supply_step)
   level_per_mv=$(awk -v h="$swing_high" -v l="$swing_low" -v d="$delta_supply" 'BEGIN { printf "%.6f", (h - l) / ((h + l) / 2) / (2 * d * 1e3) }')
-
-  # The lane on transistors at code 0 under the lane deck's network, pattern and clocks
-  # gives the die supply and the slicer input of its first words. The network alone
-  # then carries the ring's decay on, driven by the lane's current with its last word
-  # repeated.
-  "$meas" prbs --rate "${rate:-16e9}" --bits "$(awk -v p="$period" 'BEGIN { print int(180 * 125 / p + 0.5) }')" \
-    --start 1e-9 --rise 10e-12 --node pat > pattern.inc
-  lane_controls 0 0 0 0 0 > controls.inc
-  { lane_netlist "lane start at $SIGNOFF_CORNER for the die supply and the slicer input" "$blocks_run/cells.inc"
-    cat <<CONTROL
-
-.options klu
-.control
-tran 1p $lane_start_stop 0 1p
-let tlast = time[length(time) - 1]
-echo "reached = \$&tlast $lane_start_stop"
-set wr_singlescale
-set wr_vecnames
-wrdata lane_start.txt v(vdie) i(vmeas) v(xlane.slp) v(xlane.sln)
-.endc
-.end
-CONTROL
-  } > lane_start.sp
-  block_run lane_start.sp 1
-  awk -v word="$(awk -v r="${rate:-16e9}" 'BEGIN { printf "%.6e", 32 / r }')" -v stop="$lane_start_stop" '
-    NR > 1 { t[++n] = $1; i[n] = $3 }
-    END {
-      from = stop - word
-      if (n < 100 || t[n] < stop * 0.9999 || t[1] > 0) exit 1
-      print "* the lane current of lane_start.sp, its last word repeated, written by benches/blocks.sh"
-      print "* as a voltage, because ngspice repeats the PWL of voltage sources only"
-      print "Glane vdie 0 lane_current 0 1"
-      printf "Vlane_current lane_current 0 PWL(0 %.6e", i[1]
-      for (k = 2; k <= n; k++) {
-        if (t[k - 1] < from && t[k] > from)
-          printf "\n+ %.9e %.6e", from, i[k - 1] + (i[k] - i[k - 1]) * (from - t[k - 1]) / (t[k] - t[k - 1])
-        if (t[k] > t[k - 1]) printf "\n+ %.9e %.6e", t[k], i[k]
-      }
-      printf ") r=%.9e\n", from
-    }' lane_start.txt > lane_current.inc || { echo "lane current missing in lane_start.txt" >&2; exit 1; }
-  aggressor_source vdie 16m > aggressor.inc
-  block_deck supply.sp 1
-  awk 'NR == 1 { print "time v(slp) v(sln)"; next } { print $1, $4, $5 }' lane_start.txt > slicer_input.txt
 
   # parameter folder
   block_rename frontend_step.txt "v(xla.stage1p)=v(la1p)" "v(xla.stage1n)=v(la1n)" "v(xla.stage2p)=v(la2p)" "v(xla.stage2n)=v(la2n)"
@@ -588,4 +642,61 @@ FIGURES
   awk 'NR > 1 { if (n == 0 || $2 > hi) hi = $2; if (n == 0 || $2 < lo) lo = $2; n++ } END { printf "supply_ripple_mv = %.3f\n", (hi - lo) * 1e3 }' supply.txt
   echo "blocks_cpu_s = $blocks_cpu"
   cd "$blocks_run"
+}
+
+# The lane and model benches at one corner and rate run the same block stage.
+# The first to come measures it, under a lock, and keeps it in build/blocks/KEY;
+# a later one copies it. KEY is a hash of all that the stage reads: the cells
+# and header of the run (less the cells' title line, which names the bench),
+# the corner's settings, the rate, the stand-ins, the benches and circuits
+# folders and lanemeas. A kept stage is used only if its manifest checks. The
+# copy prints the stage's figures with blocks_cpu_s = 0 and blocks_shared = 1.
+shared_blocks() {
+  local out=$1 key store entry fresh status
+  blocks_cpu=0
+  key=$( { tail -n +2 cells.inc
+           cat header.spice
+           env | grep '^SIGNOFF_' | grep -vE '^SIGNOFF_(DIR|HEADER|NETLIST)=' | LC_ALL=C sort
+           echo "rate=${rate:-16e9} standin=${LANE_STANDIN:-}"
+           find "$root/benches" "$root/circuits" -type f | LC_ALL=C sort | xargs sha256sum
+           sha256sum < "$meas"
+         } | sha256sum | cut -c1-20)
+  store=$root/build/blocks
+  entry=$store/$key
+  mkdir -p "$store"
+  exec {lock}> "$store/$key.lock"
+  flock "$lock"
+  if [ -f "$entry/manifest" ] && (cd "$entry" && sha256sum --quiet -c manifest > /dev/null 2>&1); then
+    echo "block stage from $entry" >&2
+    blocks_run=$(pwd)
+    mkdir -p blocks "$out"
+    cp -r "$entry/blocks/." blocks/
+    cp -r "$entry/params/." "$out/"
+    cat "$entry/err.txt" >&2
+    sed 's/^blocks_cpu_s = .*/blocks_cpu_s = 0/' "$entry/out.txt"
+    echo "blocks_shared = 1"
+  else
+    blocks_run=$(pwd)
+    # in a subshell whose errors stop it, and whose stderr goes into the entry
+    set +e
+    ( set -e; measure_blocks "$out" ) > blocks_out.txt 2> blocks_err.txt
+    status=$?
+    set -e
+    cat blocks_err.txt >&2
+    [ "$status" -eq 0 ] || { echo "the block stage failed" >&2; exit 1; }
+    cat blocks_out.txt
+    blocks_cpu=$(awk '$1 == "blocks_cpu_s" { print $3 }' blocks_out.txt)
+    echo "blocks_shared = 0"
+    fresh=$store/$key.new.$$
+    rm -rf "$fresh" "$entry"
+    mkdir -p "$fresh"
+    cp -r blocks "$fresh/blocks"
+    cp -r "$out" "$fresh/params"
+    cp blocks_out.txt "$fresh/out.txt"
+    cp blocks_err.txt "$fresh/err.txt"
+    (cd "$fresh" && find . -type f ! -name manifest | LC_ALL=C sort | xargs sha256sum > manifest)
+    mv "$fresh" "$entry"
+  fi
+  flock -u "$lock"
+  exec {lock}>&-
 }

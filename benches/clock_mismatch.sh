@@ -1,5 +1,5 @@
 # Threshold mismatch of both interpolators and clock buffers, written as the lane model's
-# clock_mismatch.txt. Sourced after benches/blocks.sh and measure_blocks.
+# clock_mismatch.txt. Sourced after benches/blocks.sh and shared_blocks.
 
 mismatch_codes="0 40"
 mismatch_seeds=4

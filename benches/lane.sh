@@ -32,7 +32,7 @@ read -r window_stop tstop bits_from bits_to pattern_bits < <(awk -v u="$ui" -v w
   printf "%.6e %.6e %.6e %.6e %d\n", stop, t, w + l, t, int((t - p) / u) + 8 }')
 
 enter_run_folder
-measure_blocks params
+shared_blocks params
 
 if [ "$bench" = model ]; then
   measure_clock_mismatch params

@@ -32,7 +32,7 @@ pad_coupling=1.5e-15
 coupling_step=10e-6
 
 enter_run_folder
-measure_blocks params
+shared_blocks params
 figure() { awk -v n="$2" '$1 == n && $2 == "=" { print $3; found = 1 } END { exit !found }' <<< "$1" \
   || { echo "no $2 in $3" >&2; exit 1; }; }
 

@@ -7,7 +7,7 @@ source benches/common.sh
 enter_run_folder
 source "$root/benches/blocks.sh"
 
-measure_blocks params
+shared_blocks params
 stage_cpu=$blocks_cpu
 params=$(pwd)/params
 
