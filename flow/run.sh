@@ -4,7 +4,10 @@ set -euo pipefail
 
 root=$(pwd)
 run_dir=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
-cores=${NUM_CORES:-4}
+# The flow's threads, all of the machine's by default: its results do not
+# depend on the count (every stage's database had the same hash with 4 and 8),
+# and in sign-off it is the longest run.
+cores=${NUM_CORES:-$(nproc)}
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
 command -v openroad > /dev/null || { echo "openroad missing" >&2; exit 1; }
 command -v yosys > /dev/null || { echo "yosys missing" >&2; exit 1; }
