@@ -117,20 +117,21 @@ wireloads: wireloads-test
 wireloads-test:
 	tests/wireloads_check.sh
 
-# the pair bench at tt and ff, outside CI (CI runs it at ss); each corner runs in
-# its own folder, and the table records the runs whether or not they pass
-PAIR_CORNERS ?= tt ff
-PAIR_RUNS ?= build/pair
+# the pair bench, outside CI: signoff run on benches/pair.toml judges its rows at
+# tt, ss and ff (a run a corner, side by side), after the configuration's corners
+# are checked against the lane's, and the table records the runs whether or not
+# they pass
+PAIR_OUT ?= build/signoff/pair
 .PHONY: pair
 
 pair: meas model
-	@mkdir -p $(PAIR_RUNS); status=0; runs=""; \
-	for corner in $(PAIR_CORNERS); do \
-	  signoff sim signoff/lane.toml pair --corner $$corner --out $(PAIR_RUNS)/pair_$$corner > $(PAIR_RUNS)/pair_$$corner.log 2>&1 & \
-	  runs="$$runs $$!"; \
-	done; \
-	for run in $$runs; do wait $$run || status=1; done; \
-	bash tools/pair_table.sh $(PAIR_RUNS) doc/pair_corners.txt $(PAIR_CORNERS) || status=1; \
+	@mkdir -p build/pair_corners
+	awk '/^\[\[corner\]\]/ { on = 1 } /^$$/ { on = 0 } on' signoff/lane.limits.toml > build/pair_corners/lane.txt
+	awk '/^\[\[corner\]\]/ { on = 1 } /^$$/ { on = 0 } on' benches/pair.toml > build/pair_corners/pair.txt
+	@[ -s build/pair_corners/lane.txt ] && cmp build/pair_corners/lane.txt build/pair_corners/pair.txt \
+	  || { echo "benches/pair.toml's corners differ from signoff/lane.limits.toml's" >&2; exit 1; }
+	status=0; signoff run benches/pair.toml --out $(PAIR_OUT) || status=1; \
+	bash tools/pair_table.sh $(PAIR_OUT)/spec/pair doc/pair_corners.txt tt ss ff || status=1; \
 	exit $$status
 
 # the jitter run at 48 start phases of each sign at tt and ss, outside CI (CI runs

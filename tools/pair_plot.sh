@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # Lane A's slicer-input eye alone and beside lane B, from the folds that the pair
-# bench leaves in its run folder (PAIR_RUN, by default the ss run of signoff sim).
+# bench leaves in its run folder (PAIR_RUN, by default the ss run of make pair).
 set -euo pipefail
 command -v gnuplot >/dev/null || { echo "gnuplot missing (apt-get install gnuplot-nox)" >&2; exit 1; }
 
-run=${PAIR_RUN:-build/signoff/lane.sim.pair/spec/pair/ss}
+run=${PAIR_RUN:-build/signoff/pair/spec/pair/ss}
 for file in eye_alone.txt eye_pair.txt command.log; do
   [ -f "$run/$file" ] || { echo "missing $run/$file" >&2; exit 1; }
 done

@@ -17,7 +17,8 @@ alone_die_mean_v pair_die_mean_v step_current_ma blocks_cpu_s cpu_s"
   for name in $names; do
     printf "%-34s" "$name"
     for corner in "$@"; do
-      log=$(ls "$runs/pair_$corner"/spec/pair/*/command.log 2>/dev/null | head -n 1 || true)
+      log=$runs/$corner/command.log
+      [ -f "$log" ] || log=""
       value=""
       [ -z "$log" ] || value=$(awk -v n="$name" '$1 == n && $2 == "=" { v = $3 } END { print v }' "$log")
       printf " %12s" "${value:-missing}"

@@ -93,7 +93,7 @@ The jitter-tolerance run (bench `model`) runs no transistor lane beyond the bloc
 
 `make crossed` runs each block's shortest bench and the operating point of the whole transistor lane at four corners beyond the signed-off three (slow and cold, fast and hot at low supply, and the passives against the transistors) and writes `doc/crossed_corners.txt`; CI does not run it, and it needs Python 3.11 or later.
 
-`make pair` runs the pair bench, two lanes on the shared supply with lane B's pad beside lane A's, at tt and ff in `build/pair` and writes `doc/pair_corners.txt` whether or not the runs pass (CI runs it at ss). `make pair-plot` draws lane A's eye alone and beside B from a pair run (`PAIR_RUN`).
+`make pair` runs the pair bench, two lanes on the shared supply with lane B's pad beside lane A's, outside CI: `signoff run` on its own configuration, `benches/pair.toml`, judges the pair's rows at tt, ss and ff (about 2.4 CPU hours a corner, the three side by side in `build/signoff/pair`), after a check that its corners are the lane's, and `doc/pair_corners.txt` records the runs whether or not they pass. `make pair-plot` draws lane A's eye alone and beside B from a pair run (`PAIR_RUN`, by default the ss run of `make pair`).
 
 `make wireloads` runs every bench that carries a row at tt, ss and ff in two copies of the project, one as it is and one with every wire load in `circuits/` doubled to 0.3 fF, and writes `doc/wireloads.rst` with the figures and their margins side by side. CI does not run it, and it takes about 13 CPU hours.
 
