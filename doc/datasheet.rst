@@ -1000,33 +1000,33 @@ window, and the margins are those of the same folds.
 Crosstalk figures
 ~~~~~~~~~~~~~~~~~
 
-.. table:: Pair bench (bench ``pair``; tt and ff from ``make pair`` at commit 67b1649, ss from the CI run at commit f1fdc5c; schematic and model)
+.. table:: Pair bench (bench ``pair``, ``make pair`` at commit 65b0587, signoff run of ``benches/pair.toml``: SIGNOFF PASS, 14 of 14 rows; schematic and model)
 
    ===================================================  ============  ============  ============
    Figure                                               tt            ss            ff
    ===================================================  ============  ============  ============
    worst alignment (offset, phase in eighths of a UI)   85, 2         24, 1         54, 4
-   spread of A's model eye height over the sweep (mV)   0.20          0.40          0.16
-   codes of A and B                                     42, 51        40, 44        12, 28
+   spread of A's model eye height over the sweep (mV)   0.21          0.40          0.16
+   codes of A and B                                     10, 19        9, 12         12, 28
    errors/bits A, B in the pair deck                    0/264, 0/264  0/264, 0/264  0/264, 0/264
    errors/bits A, B in the reset-step deck              0/288, 0/264  0/288, 0/264  0/288, 0/264
-   A's eye height alone, beside B (mV)                  320.7, 318.1  270.9, 268.2  325.3, 322.3
-   fall of A's eye height (%, limit 25)                 0.82          0.99          0.92
-   change of height, deck and model (mV)                -2.62, -2.41  -2.67, -2.15  -2.99, -2.64
-   height agreement (limit 1)                           0.21          0.52          0.35
-   margin change, model less deck (ps, limit 0.5)       -0.12 to      -0.22 to      -0.06 to
-                                                        0.15          0.34          0.12
+   A's eye height alone, beside B (mV)                  317.1, 314.5  271.0, 268.4  318.9, 315.8
+   fall of A's eye height (%, limit 25)                 0.82          0.98          0.96
+   change of height, deck and model (mV)                -2.59, -2.36  -2.64, -2.04  -3.07, -2.66
+   height agreement (limit 1)                           0.23          0.61          0.42
+   margin change, model less deck (ps, limit 0.5)       -0.09 to      -0.22 to      -0.06 to
+                                                        0.15          0.33          0.13
    die supply mean alone, beside B (V)                  0.6950,       0.6600,       0.7299,
                                                         0.6918        0.6570        0.7263
-   replayed supply against the pair deck, largest (mV)  0.46          0.29          0.65
-   B's current step at its release (mA)                 -0.09         -0.09         -0.27
+   replayed supply against the pair deck, largest (mV)  0.46          0.33          0.65
+   B's current step at its release (mA)                 -0.08         -0.08         -0.26
    ===================================================  ============  ============  ============
 
 Almost all of the crosstalk comes through the supply. B's 12 to 13 mA lowers
 the die supply by 3.0 to 3.6 mV, which narrows the LA's levels, while the pad
 coupling moves A's model eye by at most 0.4 mV over all alignments. The model
-follows the deck's change of eye height within 0.21 to 0.52 of its
-allowance and each margin change within 0.34 ps.
+follows the deck's change of eye height within 0.23 to 0.61 of its
+allowance and each margin change within 0.33 ps.
 
 The lane's reset holds only the divider, so releasing B changes its current
 by less than 0.3 mA and rings nothing. The reset-step deck therefore shows
@@ -1037,7 +1037,7 @@ power-down state that the lane does not have (pending ``pair-power-step``).
 .. figure:: plots/pair_eye_ss.png
 
    Lane A's slicer input folded on the UI over the compared window, alone and
-   beside B (pair bench at ss, CI run at commit f1fdc5c, schematic).
+   beside B (pair bench at ss, ``make pair`` at commit 65b0587, schematic).
 
 Budgets
 -------
@@ -1117,5 +1117,5 @@ Open items
 
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
 at commit e90775f every row passed, the flow's KLayout markers among them
-(none on falling-edge flops with synchronous resets, Routed logic). The block benches, crossed corners and wire-load copies are design
-checks that CI does not run.
+(none on falling-edge flops with synchronous resets, Routed logic). The block benches, crossed corners, wire-load copies and the pair bench
+(``make pair``) are design checks that CI does not run.

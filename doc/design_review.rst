@@ -570,10 +570,9 @@ item also stands in ``signoff/pending``.
        releases B from reset inside A's window.
      - The pair bench's alone deck and its crosstalk rows
        (``pair_eye_fall``, ``pair_eye_shift_agreement`` and the four margin
-       rows) at ss in CI, and ``make pair`` at tt and ff. A's eye height
-       falls by 0.82, 0.99 and 0.92% at tt, ss and ff (``make pair`` at
-       commit 67b1649 for tt and ff, the CI run at commit f1fdc5c for ss,
-       schematic). The reset-step deck runs,
+       rows) at tt, ss and ff in ``make pair``, outside CI. A's eye height
+       falls by 0.82, 0.98 and 0.96% at tt, ss and ff (``make pair`` at
+       commit 65b0587, schematic). The reset-step deck runs,
        but the lane's reset holds only the divider, so B's current moves by
        less than 0.3 mA at its release and the 10 mA step of this finding is
        not produced (pending ``pair-power-step``).
@@ -585,8 +584,8 @@ item also stands in ``signoff/pending``.
      - The model sweeps B's offset over 127 bits at 8 phases within the UI,
        and the deck runs the worst alignment.
      - ``lanemodel pair-sweep`` in the pair bench prints the worst and best
-       alignment and their spread (0.20 and 0.16 mV of A's model eye height
-       at tt and ff, 0.40 mV at ss, model on the schematic's
+       alignment and their spread (0.21, 0.40 and 0.16 mV of A's model eye
+       height at tt, ss and ff, model on the schematic's
        parameters, same runs as R35), and the decks run the worst. Its
        pick of the worst and best is a model test.
    * - R37
@@ -597,7 +596,7 @@ item also stands in ``signoff/pending``.
        deck's.
      - Rows ``pair_eye_shift_agreement`` (30% of the deck's change or 1 mV,
        the larger) and ``pair_d0/d1_margin_early/late_shift_diff`` (0.5 ps)
-       at ss. The model test of the coupled eye fails with the coupled
+       at tt, ss and ff in ``make pair``. The model test of the coupled eye fails with the coupled
        current removed (fault ``coupling_removed``).
    * - R38
      - medium

@@ -1001,3 +1001,28 @@ Reset release without a current step
    commit 67b1649). A lane powering up would step about 12 mA, and the lane
    has no power-down state to release. This is open (pending
    ``pair-power-step``).
+
+Continuous integration
+----------------------
+
+CI past its two hours
+   The CI run at commit c155b78 took 172 minutes on the 8-core machine, and
+   a later CI run, at commit d19b273 (documents changed only), was stopped
+   at two hours before it ended. The
+   rows took 7308 s: the pair bench at ss (4412 s of wall, 8762 CPU s of
+   ngspice) started about 47 minutes in, because sign-off starts the runs in
+   the order of the rows and the pair's rows came after the
+   specification's, and the flow took 3066 s on 4 threads, 27 minutes of it
+   in the router. The faults took 2651 s more, nearly all of it the flow run
+   again for ``input_delay_typo``. That machine also ran the lane deck at
+   about 60 CPU s a ns against about 37 in earlier runs. Three changes cut
+   it: the pair bench left CI for ``make pair``, which judges its rows at
+   tt, ss and ff with ``signoff run`` on a configuration of its own
+   (``benches/pair.toml``); the flow runs on all the machine's threads, which
+   leaves every stage's database the same (the route took 688 s on 8 threads
+   against 1618 s on 4); and the block stage runs the front-end decks and the
+   lane start beside its clock decks (about 720 s of wall against 1100 s at
+   tt), and is measured once a corner for the lane and model benches, which
+   read it from ``build/blocks`` under a hash of its inputs (the lane and
+   model benches at tt gave the same figures as in the CI run at commit
+   c155b78).

@@ -2,7 +2,7 @@
 # Installs what the build, the benches and the tests use on a fresh machine.
 set -euo pipefail
 
-packages="g++ make gawk time coreutils gnuplot-nox python3"
+packages="g++ make gawk time coreutils util-linux gnuplot-nox python3"
 missing=""
 for package in $packages; do
   dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
