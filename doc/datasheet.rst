@@ -1069,53 +1069,59 @@ are the mismatch, dither and skew rows of the sampling budget (pending
 ``sampling-mismatch-budget`` and, for the last two, ``review-r6``). The sampling budget has not been summed again on the
 figures above. The lane bench prints the device count as ``lane_devices``.
 
-.. table:: CPU (CI run at commit d88af07, quiet 8-core machine, benches in parallel on one core each except the flow)
+.. table:: CPU (CI run at commit 4c6fecd, 8-core machine, runs in parallel, one core each by sign-off's count, the flow on 8 threads; wall seconds from each run's first input to its last file)
 
    ======================================================================  ================  ===========
    Item                                                                    Wall seconds      ngspice CPU
                                                                                              seconds
    ======================================================================  ================  ===========
-   ``lane`` at tt, ss, ff (block stage 537 CPU s at tt)                    1580, 1510, 1846  4506
-   ``lane20`` at tt                                                        1483              1334
-   ``model`` at tt, ss, ff (block stage, mismatch and jitter runs)         799, 749, 1120    2261
-   ``flow`` on 4 threads (flow and KLayout decks, CPU s of all tools)      1339              3217
-   ``offset`` at tt, ss, ff; ``pi`` at tt, ss, ff                          157, 160, 157;    408 (offset)
-                                                                           133, 132, 133
-   ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         274; 4; 3, 3, 4   282
-   ``logic``, ``reset``, ``model_tests``                                   12, 0, 15         none
-   ``demux_r4`` at tt, ss, ff (not in that run; one ngspice a corner on    about 385, 330,   1111
-   the circuits of commit 1510fcb, 85% of it the 10 ns transient)          400
-   ``pair`` at tt (``make pair`` at commit 67b1649, beside the ff run;     2758              5507
-   pair, alone and reset-step decks 2011, 783 and 2220 CPU s)
-   nine faults (flow, offset, pi, logic and model-test reruns)             997 in all
-   set-up, build, tests, smoke cases, detector check                       about 167
+   ``lane`` at tt, ss, ff (block stage 1401, 1387, 1381 CPU s)             3655, 3568, 3717  9570
+   ``lane20`` at tt (block stage 1271 CPU s)                               3110              2851
+   ``model`` at tt, ss, ff (block stage read from the lane's, mismatch     1264, 1221, 888   925
+   and jitter runs; the wall includes the wait for the lane's stage)
+   ``flow`` on 8 threads (flow and KLayout decks, CPU s of all tools)      2899              8448
+   ``offset`` at tt, ss, ff; ``pi`` at tt, ss, ff                          549, 541, 538;    1023 (offset)
+                                                                           538, 406, 412
+   ``frontend`` at ss, ``noise`` at ss, ``tia_loop`` at tt, ss, ff         966; 60; 16, 19,  813
+                                                                           23
+   ``la_settle`` at tt, ss, ff; ``demux_r4`` at tt, ss, ff                 160, 164, 151;    not printed
+                                                                           753, 735, 724
+   ``logic``, ``reset``, ``model_tests``                                   56, 1, 96         none
+   ten faults, side by side (the flow, offset and pi again among them)     2375 in all
+   set-up, build, tests, smoke cases, detector check                       517
+   ``pair`` at tt, ss, ff (``make pair`` at commit 65b0587, outside CI,    4473 for the      24682
+   side by side; tt on a block stage kept from a model run)                three
    ======================================================================  ================  ===========
 
-The pair bench took 92 CPU minutes at tt against the 80 of its plan, because
-its pair deck costs 2.6 times the alone deck rather than twice. With 3,358
-devices every Newton iteration evaluates twice the devices, and every time
-point takes about 1.5 times the iterations (scratch decks of 1.5 ns at ss:
-5,488 iterations for 1,802 points with lane A alone, 8,190 for 1,802 with
-both lanes). CI runs the pair bench at ss only. In the CI run at commit f1fdc5c it took
-2870 s and 5490 CPU s of ngspice there, and it started 30 minutes in,
-because sign-off starts the benches in the order of the rows and the
-pair's rows follow the specification's. CI took 97 minutes in all, over
-the hour that it is held to (pending ``pair-cpu-budget``).
+CI took 116 minutes in all (pending ``ci-time``). Sign-off starts the runs in
+the order of the rows, so ``lane20`` started 952 s and the flow 1023 s into
+the rows, behind the specification's earlier rows, and ``lane20`` ended
+last, at 4062 s. In the CI run at commit c155b78, whose rows took 7308 s, the
+flow had started 681 s in: the block stage's front-end decks and lane start,
+which run beside its clock decks, put up to three ngspice runs in each lane
+bench at the start, and the offset, interpolator and frontend benches beside
+them took 540 to 970 s against 290 to 620 s there. The side decks shorten a
+bench run alone, not CI. The faults' critical path is the flow run again for
+``input_delay_typo``.
 
-The lane deck of 1,679 devices cost 2.56, 2.45 and 2.59 CPU s a bit at tt, ss
-and ff in that run (``cpu_s_per_bit``). The block stage's lane start deck,
-which gives the replayed supply and the model's edge delays, took about
-170 CPU s a corner of the block stage (``signoff sim`` of the lane bench at
-commit 83d632b). The rows took 1847 s and the faults 997 s, 50 minutes in all
-with the set-up, build and tests, and the ``lane`` bench at ff is the
-critical path of the rows. Every transient and ac deck runs with ``.options
-klu``, except those that run .noise and the offset bench's .nodeset decks,
-which ngspice 45 aborts under KLU.
+The pair bench took 134, 134 and 143 CPU minutes at tt, ss and ff against the
+80 of its plan, because its pair deck costs 2.6 times the alone deck rather
+than twice. With 3,358 devices every Newton iteration evaluates twice the
+devices, and every time point takes about 1.5 times the iterations (scratch
+decks of 1.5 ns at ss: 5,488 iterations for 1,802 points with lane A alone,
+8,190 for 1,802 with both lanes). It runs in ``make pair``, outside CI
+(pending ``pair-cpu-budget``).
+
+The lane deck of 1,679 devices cost 4.8 to 5.3 CPU s a bit in that run
+(``cpu_s_per_bit``), against 2.45 to 2.59 in the quieter CI run at commit
+d88af07: with every core busy, each run's CPU seconds grow. Every transient
+and ac deck runs with ``.options klu``, except those that run .noise and the
+offset bench's .nodeset decks, which ngspice 45 aborts under KLU.
 
 Open items
 ----------
 
 Every open item stands in ``signoff/pending`` with its figures. In the CI run
-at commit e90775f every row passed, the flow's KLayout markers among them
+at commit 4c6fecd every row passed, the flow's KLayout markers among them
 (none on falling-edge flops with synchronous resets, Routed logic). The block benches, crossed corners, wire-load copies and the pair bench
 (``make pair``) are design checks that CI does not run.

@@ -13,7 +13,7 @@ tulip-lock is a 16 Gb/s NRZ receive lane for the electrical side of a short-reac
 
 ## Results
 
-The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit c155b78 on 2026-12-24 with an empty HOME. Every row of the table is met, the ten faults were each caught (2651 s), and the run ended SIGNOFF PASS with exit status 0. It took 172 minutes on the 8-core machine, well over the hour that CI is held to: 7308 s for the rows, whose critical path was the pair bench at ss (4412 s, started about 47 minutes in). The lane benches took 3187 to 3338 s of wall each, for 2681 to 2825 CPU s of ngspice, against about 1,500 s in earlier CI runs. The cause is not traced, and it is not the demultiplexer's 6-fin output stages: the lane deck's first 4 ns at tt took 241 CPU s with them against 282 s with the earlier one-fin stages (`farm-bench`, median of three runs of each in turn, on the same machine after that run). The lane, pair, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, acquisition range, eye agreement, margin differences, replayed supply and the pair's agreement on the crosstalk come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
+The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command, `.ci/run`), copied as it was generated, from a run on a fresh clone of this repository at commit 4c6fecd on 2026-12-25 with an empty HOME. Every row of the table is met, the ten faults were each caught (2375 s), and the run ended SIGNOFF PASS with exit status 0. It took 116 minutes (6955 s) on the 8-core machine, against the 30 minutes that CI aims at and only 4 minutes inside the two hours at which a CI run is stopped (pending `ci-time`): 517 s of set-up, build and tests, 4064 s for the rows and 2375 s for the faults. The rows' critical path was the `lane20` bench (3110 s from 952 s in, behind the specification's earlier rows), with the flow (2899 s on 8 threads from 1023 s in) and the lane benches (3568 to 3717 s) close behind; the faults' was the flow run again for `input_delay_typo`. The pair bench's rows are not in CI: `make pair` judges them at tt, ss and ff (below, and the datasheet's section Second lane). The lane, frontend, noise, offset, interpolator, offset-loop and TIA loop figures come from ngspice on the schematic (no analog block is drawn), with wire loads of 0.15 fF a net and the inter-block routes of the datasheet's floorplan. The flow rows come from the routed logic with its extracted parasitics. The rows of the estimated error rate, lock time, acquisition range, eye agreement, margin differences and replayed supply come from the lane model against the transistor decks, whose parameters were measured on the schematic in the same run. The logic and reset rows come from the Verilated logic and Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,24 +63,10 @@ The table is `build/signoff/lane/spec/table.md` of `make check` (the CI command,
 | peak-to-peak die supply that the model replays less the transistor lane's over the compared window | at least -1, at most 1 | 0.40207 | mV | ff | -0.0027923 | 0.40207 | met on the schematic |
 | the demultiplexer outputs' delay from the fall of ck2, both read at the logic's pins at the end of the lane's routes with the kit cells that the logic puts there, inside the input delays of the flow's SDC: the lesser of the SDC's greatest less the greatest delay and the least delay less the SDC's least | at least 0 | 0.79 | ps | ss | 0.79 | 12.67 | met on the schematic |
 | the same outputs' 10% to 90% rise and fall at the logic's pins inside the input transitions of the flow's SDC, the least of the four margins (greatest rise and fall under the SDC's greatest, least over its least) | at least 0 | 0.72 | ps | ss | 0.72 | 9.05 | met on the schematic |
-| bit errors of lane A in the two-lane deck at the alignment of B that the model finds worst for A | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
-| bits of lane A compared in that deck | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
-| bit errors of lane B in the two-lane deck at the alignment of B that the model finds worst for A | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
-| bits of lane B compared in that deck | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
-| bit errors of lane A in the two-lane deck in which B leaves reset inside A's window | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
-| bits of lane A compared in that deck, B's from its release plus 2.5 ns | at least 254 | 288 | bits | ss | 288 | 288 | met on the schematic |
-| bit errors of lane B in the two-lane deck in which B leaves reset inside A's window | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
-| bits of lane B compared in that deck, B's from its release plus 2.5 ns | at least 254 | 264 | bits | ss | 264 | 264 | met on the schematic |
-| fall of lane A's slicer-input eye height, the lower of its two data slicers' on their own instants, from A alone at the same codes to A beside B | at most 25 | 0.975 | % | ss | 0.975 | 0.975 | met on the schematic |
-| the model's change of that eye height from A alone to A beside B less the deck's, over the larger of 30% of the deck's change and 1 mV | at most 1 | 0.605 |  | ss | 0.605 | 0.605 | met on the schematic |
-| the model's change of data slicer D0's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.273 | ps | ss | 0.273 | 0.273 | met on the schematic |
-| the model's change of data slicer D0's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.224 | ps | ss | -0.224 | -0.224 | met on the schematic |
-| the model's change of data slicer D1's early margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | 0.325 | ps | ss | 0.325 | 0.325 | met on the schematic |
-| the model's change of data slicer D1's late margin from A alone to A beside B less the deck's | at least -0.5, at most 0.5 | -0.2 | ps | ss | -0.2 | -0.2 | met on the schematic |
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 45 to 47 CPU minutes of ngspice a corner with its block stage and training run in the CI run above, and `make check` took 172 minutes on 8 cores, with the corners in parallel.
+Two commands do all the set-up on a fresh machine of this project's kind. The first runs the transistor lane at the typical corner and prints, among its figures, the bits compared and the errors. The second builds everything from source (the measurement code, the Verilated model and the logic's lint and synthesis check), runs the measurement and model tests, the logic's smoke cases and the detector check, runs `signoff run` whole on each configuration in `signoff/`, and prints the open list. It is the command that CI runs. The lane took 51 to 55 CPU minutes of ngspice a corner with its block stage in the CI run above, and `make check` took 116 minutes on 8 cores, with the corners in parallel.
 
 ```
 tools/setup.sh && make lane
