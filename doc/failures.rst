@@ -1020,12 +1020,14 @@ CI past its two hours
    tt, ss and ff with ``signoff run`` on a configuration of its own
    (``benches/pair.toml``); the flow runs on all the machine's threads, which
    leaves every stage's database the same (the route took 688 s on 8 threads
-   against 1618 s on 4); and the block stage runs the front-end decks and the
-   lane start beside its clock decks (about 720 s of wall against 1100 s at
-   tt, the bench alone), and is measured once a corner for the lane and model benches, which
-   read it from ``build/blocks`` under a hash of its inputs (the lane and
-   model benches at tt gave the same figures as in the CI run at commit
-   c155b78). The CI run at commit 4c6fecd then took 116 minutes: rows 4064 s,
+   in a scratch flow run at commit d19b273, against 1618 s on 4 in the CI
+   run at commit c155b78); and the block stage runs the front-end decks and
+   the lane start beside its clock decks (about 720 s of wall for the stage
+   in ``signoff sim`` of the lane bench alone at tt, whose decks take about
+   1100 CPU s one after another), and is measured once a corner for the lane
+   and model benches, which read it from ``build/blocks`` under a hash of
+   its inputs (those ``signoff sim`` runs of the lane and model benches at tt
+   gave the same figures as the CI run at commit c155b78, schematic). The CI run at commit 4c6fecd then took 116 minutes: rows 4064 s,
    faults 2375 s. That is only 4 minutes inside the two hours and far over
    the 30 minutes that CI aims at, and it stays open (pending ``ci-time``).
    The side decks slowed the first runs, so the flow started 1023 s into the

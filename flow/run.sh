@@ -6,7 +6,7 @@ root=$(pwd)
 run_dir=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 # The flow's threads, all of the machine's by default: its results do not
 # depend on the count (every stage's database had the same hash with 4 and 8),
-# and in sign-off it is the longest run. nproc would follow the
+# and sign-off runs it twice, for its rows and again for a fault. nproc would follow the
 # OMP_NUM_THREADS=1 that sign-off gives a bench, so that is dropped for it.
 cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
